@@ -1,0 +1,212 @@
+Design review
+=============
+
+The ELKIN plan went through a design review before any design work. Each
+finding is a failing case, worked at the tt corner and 25 C with real loads
+and parasitics, and the plan was changed to fix it. The tables below keep
+every finding with its severity, its fix and the test or run that covers it
+today. A part that is not built yet has a ``brief:`` row in
+``signoff/pending``, and that row carries any rule its builder must follow, so
+you should read it before you start on the part.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The 11-stage inv_x1 ring (604.6 ps period) comes out at least 14 %
+       fast from the alpha-power delay, 8 % slow from the effective-current
+       estimate and 11 % fast from a solve with linearised charges.
+     - high
+     - The stage is solved as a one-node transient on the I-V and
+       terminal-charge tables, with the supply charge booked through the
+       pull-up's source and bulk terminals. The closed forms are reported
+       beside the solve, which is compared with a direct one-stage transient
+       before any ring.
+     - Not built yet (``brief:stage_model``, ``brief:ring_inv``,
+       ``brief:ring_nand3``).
+   * - R2
+     - A stack model with only the saturation law puts 2-high and 3-high
+       NMOS stacks at V_G = 1.8 V 63 % and 128 % high.
+     - high
+     - Stacks are solved on the measured I-V tables, linear region included,
+       with the fitted body-effect shift on every device above its rail.
+     - Not built yet (``brief:stack_model``).
+   * - R3
+     - In nand3_x1 hidden A rising with (B, C) = (1, 0), the internal nodes
+       charge slowly and every window doubling adds 0.13 to 0.40 fJ.
+     - medium
+     - Each measured edge follows a full toggle of the same input. The
+       window ends once the output is within 1 % of its rail and the supply
+       current is within 1 % of its peak excursion, and no earlier than five
+       input ramps after the edge. It is doubled at most four times, and a
+       window that never settles is an error. Slow-charging vectors are kept
+       out of the doubling test and get their tail to 100 ns reported by
+       vector.
+     - Partly built. The window rule is in ``elkin/arcs.py``, and
+       ``tests/test_energy.py`` checks that doubling a settled inv_x1 window
+       moves its energy by less than 0.1 fJ. The slow-charging hidden vectors
+       belong to hidden power (``brief:hidden_power``).
+   * - R4
+     - Converting ELKIN's energies into the kit's 1/2 C V^2 convention makes
+       large-load entries agree whatever ELKIN measured, and a halved internal
+       energy still passes 40 % per edge.
+     - medium
+     - The gate is the median error of rise plus fall, which needs no
+       convention. Per edge, the 1/2 C V^2 terms are taken out of the kit's
+       values, never added to ELKIN's.
+     - Not built yet (``brief:bench_kit_power``).
+   * - R5
+     - Velocity saturation gives nand3 g_fall about 1.2 and p_fall about 2.1
+       at mu = 2, so a test against the textbook 5/3 and 3 fails.
+     - medium
+     - The textbook test uses ideal series resistance as well as ideal
+       capacitances. The real g and p are measured from a fanout sweep and
+       reported beside the predicted ones.
+     - Not built yet (``brief:effort_g_p``).
+   * - R6
+     - In a 3-high NMOS stack at V_G = 0.9 V the alpha-power law is 17 to
+       30 % high, and a negative overdrive returns NaN.
+     - high
+     - Drive currents come from the tables, which cover subthreshold. The
+       alpha-power law is fitted on a log scale with its threshold free and
+       serves explanation and attribution only.
+     - Not built yet (``brief:device_tables``, ``brief:device_fits``,
+       ``brief:stack_model``).
+   * - R7
+     - A bench that renders the main build's deck never reads
+       ``$SIGNOFF_NETLIST``, and a cache key of library, section and
+       temperature ignores the header's options, seed and parameters.
+     - high
+     - Every bench deck includes ``$SIGNOFF_HEADER`` and
+       ``$SIGNOFF_NETLIST`` verbatim. The cache key is the full deck text,
+       with every included file and the ngspice version line.
+     - ``tests/test_engine.py`` shows that a changed header line or a changed
+       included netlist changes the cache key.
+   * - R8
+     - A ``load_energy_twice`` patch to ``elkin/energy.py`` leaves every
+       deck hash unchanged, so cached energies hide it.
+     - high
+     - Decks print the raw integrals and static currents, the cache holds
+       only printed values, and energy is recomputed from them on every run.
+     - ``tests/test_energy.py`` shows that a change to ``elkin/energy.py``
+       changes the Liberty with no new simulation. The fault itself is not
+       built yet (``brief:fault_load_energy_twice``).
+   * - R9
+     - Writing every spec row at the start puts accuracy rows such as
+       ``elkin:spec:ring_inv_freq`` on the pending list, so CI fails on
+       every landing before the last.
+     - medium
+     - Spec rows land with the part they judge. Parts not built yet stand as
+       ``brief:`` rows, which ``signoff`` ignores and CI prints.
+     - ``tests/test_pending.py``, and the pending rule
+       (``python -m elkin.checks.pending signoff/pending``) in every CI run.
+   * - R10
+     - An ss row that copies tt's nominal conditions and voltage maps fails
+       the voltage check and scales switching power by 1.27, and an ss run
+       would resize the cells (mu 3.31 at ss against 3.57 at tt).
+     - medium
+     - Only units and thresholds come from the tt header. Conditions and
+       voltage maps come from the corner row, build paths carry kit and
+       corner, and sizing stays at the tt fit.
+     - Not built yet (``brief:corner_ss``, ``brief:corner_ff``).
+   * - R11
+     - Interpolating I-V tables linearly in L is 13 % off for
+       pfet_01v8_hvt at L = 0.75 um.
+     - medium
+     - Tables are interpolated in 1/L.
+     - Not built yet (``brief:device_tables``, ``brief:bench_tables``).
+   * - R12
+     - CharLib builds a new circuit for every point, about 9 hours of CPU on
+       the full grid.
+     - high
+     - CharLib runs outside CI through ``elkin peer`` on a 3 by 3 subset,
+       and the peer row stays pending until a recorded run exists.
+     - Not built yet (``brief:peer_charlib``).
+   * - R13
+     - Recomputing energies in a fault copy would simulate every arc again
+       (13 to 50 minutes).
+     - high
+     - Same fix as R8.
+     - ``tests/test_energy.py``, as for R8.
+   * - R14
+     - On the kit's inv_1 index grid, 15 of 120 fall-delay midpoints miss
+       5 % or 2 ps (6.6 ps off at 1.075 ns and 2.45 fF).
+     - high
+     - The twins keep the kit's index values and gain points between them by
+       the same refinement as the team's cells.
+     - Built for the team's cells (``tests/test_refine.py``). The twins are
+       not built yet (``brief:twin_inv_1`` to ``brief:twin_mux2i_1``).
+   * - R15
+     - Refining every midpoint of every table costs about 20,000 transients.
+     - medium
+     - Refinement runs on one pilot arc per cell and edge, from a grid that is
+       denser above 0.5 ns, with a cap on pilot runs per cell (see P4).
+     - ``tests/test_refine.py`` for the team's cells. The twins are not built
+       yet, as for R14.
+
+Cases worked on the fixed plan
+------------------------------
+
+Four more cases were worked through the plan after the fixes above. Two of
+them (P1 and P2) rest on reasoning and were not simulated. Their parts are not
+built yet, so each stands as a rule in its part's ``brief:`` row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Ring attribution. A common R_eff error (both devices 10 % weak)
+       lengthens both delays by about 11 %, as a capacitance error does, so
+       two delays cannot separate them.
+     - medium
+     - The attribution adds a common-R_eff candidate and puts the measured
+       supply charge per cycle into the residual, because capacitance
+       changes that charge and R_eff hardly does. It is tested with known
+       R_eff, C_g and mu perturbations.
+     - Not built yet (``brief:ring_attribution``).
+   * - P2
+     - Short-circuit map. Total internal energy also holds the charging of
+       the cell's own drain and Miller capacitance. An inv_x1 with a very
+       fast input, 2 fF own output capacitance and a 10 fF load has about
+       6.5 fJ internal against 32 fJ load, a false 20 %.
+     - medium
+     - Short-circuit energy is VDD times the conduction charge that passes
+       from supply to ground, taken from the device channel currents without
+       displacement current. One point is checked against a hand
+       calculation.
+     - Not built yet (``brief:report_short_circuit_map``).
+   * - P3
+     - Junction geometry. The kit's device subcircuits default ad, as, pd
+       and ps to zero, so junction capacitance vanishes from every cell.
+     - high
+     - One rule in ``config/sky130.toml`` is used by every cell netlist. A
+       terminal on a contacted net gets its own contacted strip 0.29 um
+       long, and an uncontacted stack node is one 0.21 um strip shared by
+       its two devices. Area is W times the strip length, and the perimeter
+       of a contacted strip is 2 (W + length), with the gate edge counted as
+       the kit's model expects.
+     - ``tests/test_junction.py`` checks a nonzero drain junction capacitance
+       against a hand calculation.
+   * - P4
+     - Pilot limit. A cap of 400 pilot runs a cell ends before one pass over
+       a 10 by 9 table, which has 233 midpoints an edge.
+     - high
+     - The cap is 1,500 runs a cell, enough for every midpoint of the
+       largest allowed 16 by 16 table on both edges (1,410). Reaching the cap
+       with intervals still unchecked is an error.
+     - ``tests/test_refine.py``.

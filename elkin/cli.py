@@ -1,0 +1,89 @@
+# elkin command line
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+
+from . import engine
+from .config import ConfigError, load
+from .engine import Engine, SimulationError
+
+BUILT = ("inv_x1", "nand3_x1")
+
+
+def run_note(setup):
+    """Date, commit and configuration hash of this run, for every written figure."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=engine.ROOT, capture_output=True,
+                                text=True).stdout.strip() or "uncommitted"
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=engine.ROOT,
+                               capture_output=True, text=True).stdout.strip()
+    except OSError:
+        commit, dirty = "unknown", ""
+    return (f"{time.strftime('%Y-%m-%d', time.gmtime())}, commit {commit}{' with local changes' if dirty else ''}, "
+            f"config/{setup.kit}.toml {setup.digest()}")
+
+
+def command_mu(setup, pool, arguments):
+    from .devices import mu
+    result = mu(setup, pool)
+    for row in result["rows"]:
+        print(f"{row['kind']}  W = {row['w_um']:5.2f} um  I_on = {row['ion_ua_per_um']:7.1f} uA/um  "
+              f"R_eff = {row['reff_ohm_um']:7.0f} ohm um")
+    print(f"mu = {result['mu']:.2f} (R_eff P {result['reff_p_ohm_um']:.0f} / N {result['reff_n_ohm_um']:.0f} ohm um)")
+    return result
+
+
+def command_cells(setup, pool, arguments):
+    from .views import write_netlists
+    write_netlists(setup, pool, arguments.cells)
+
+
+def command_characterise(setup, pool, arguments):
+    from .arcs import characterise_all
+    characterise_all(setup, pool, arguments.cells)
+
+
+def command_lib(setup, pool, arguments):
+    from .views import write_views
+    write_views(setup, pool, arguments.cells, run_note(setup))
+
+
+def command_all(setup, pool, arguments):
+    started = time.time()
+    command_mu(setup, pool, arguments)
+    command_cells(setup, pool, arguments)
+    command_characterise(setup, pool, arguments)
+    command_lib(setup, pool, arguments)
+    print(f"elkin all: {time.time() - started:.0f} s wall, {pool.simulated} decks simulated "
+          f"({pool.transients} transients), {pool.cached} from the cache, --jobs {pool.jobs}")
+
+
+COMMANDS = {"mu": command_mu, "cells": command_cells, "characterise": command_characterise, "lib": command_lib,
+            "all": command_all}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="elkin", description="Characterise the team's sky130 cells from their transistors up.")
+    parser.add_argument("command", choices=COMMANDS)
+    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel ngspice runs (default: cores)")
+    parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--cells", nargs="+", default=list(BUILT))
+    parser.add_argument("--quiet", action="store_true", help="no progress bars")
+    arguments = parser.parse_args(argv)
+    try:
+        setup = load(arguments.kit, arguments.corner)
+        pool = Engine(jobs=arguments.jobs, progress=not arguments.quiet)
+        COMMANDS[arguments.command](setup, pool, arguments)
+    except (ConfigError, SimulationError) as error:
+        print(f"elkin {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,148 @@
+# Netlists, Liberty and Verilog views
+
+import json
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import cells, energy, liberty, verilog
+from .arcs import Arc, sense
+from .config import ConfigError
+from .engine import ROOT
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6}
+
+
+def unit(text, base):
+    """SI factor of a Liberty unit such as 1ns or 1nW."""
+    match = re.fullmatch(rf"\s*(\d+(?:\.\d*)?)\s*([fpnumkM]?){base}\s*", str(text))
+    if not match:
+        raise ConfigError(f"cannot read the unit {text!r} (expected a multiple of {base})")
+    return float(match[1]) * SCALE[match[2]]
+
+
+def units(header):
+    value, name = header["capacitive_load_unit"]
+    farad = float(value) * SCALE[name.lower()[0]]
+    volt = unit(header["voltage_unit"], "V")
+    return {"time": unit(header["time_unit"], "s"), "capacitance": farad, "voltage": volt,
+            "energy": farad * volt * volt, "leakage": unit(header["leakage_power_unit"], "W")}
+
+
+def mu_fit(setup, pool):
+    path = setup.build / "mu.json"
+    if not path.is_file():
+        from .devices import mu
+        return mu(setup, pool)
+    return json.loads(path.read_text())
+
+
+def generator_line(setup, result):
+    return (f"elkin cells from the {setup.corner.name} on-current run, mu = {result['mu']:.2f}, "
+            f"W_u = {setup.settings['cells']['unit_width_um']:g} um")
+
+
+def write_netlists(setup, pool, names):
+    result = mu_fit(setup, pool)
+    for name in names:
+        cell = cells.topology(name)
+        text = cells.netlist(cell, result["mu"], setup.settings, generator_line(setup, result))
+        path = cells.CELLS / f"{name}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"wrote {path.relative_to(ROOT)}")
+
+
+def worst_state(delays, slews):
+    """Per grid point, the delay of the slowest side state and that state's slew."""
+    delays = np.asarray(delays, float)
+    slews = np.asarray(slews, float)
+    if delays.ndim != 3 or delays.shape != slews.shape or delays.shape[0] == 0:
+        raise ValueError("worst_state needs equal stacks of delay and slew tables, one per side state")
+    choice = np.argmax(delays, axis=0)
+    rows, columns = np.indices(choice.shape)
+    return delays[choice, rows, columns], slews[choice, rows, columns]
+
+
+def cell_view(setup, record, header):
+    """One characterised cell as the Liberty and Verilog writers take it."""
+    factor = units(header)
+    vdd = record["vdd"]
+    cell = cells.topology(record["cell"])
+    static = {tuple(sorted(item["state"].items())): item["ivpwr"] for item in record["static"]}
+    slews, loads = record["slews_ns"], record["loads_pf"]
+    middle = (len(slews) // 2, len(loads) // 2)
+    mu = json.loads((setup.build / "mu.json").read_text())["mu"]
+
+    timing, power, capacitance = [], [], {}
+    for pin in cell.inputs:
+        by_edge = {"rise": ([], []), "fall": ([], [])}
+        for entry in record["arcs"]:
+            if entry["pin"] != pin:
+                continue
+            arc = Arc(cell.name, pin, entry["edge"], tuple(sorted(entry["side"].items())), entry["out_edge"])
+            points = entry["points"]
+            delay = [[(point["tout"] - point["tin"]) / factor["time"] for point in row] for row in points]
+            slew = [[abs(point["thigh"] - point["tlow"]) / header["slew_derate_from_library"] / factor["time"]
+                     for point in row] for row in points]
+            by_edge[arc.out_edge][0].append(delay)
+            by_edge[arc.out_edge][1].append(slew)
+            before = static[arc.state(0 if arc.edge == "rise" else 1)]
+            after = static[arc.state(1 if arc.edge == "rise" else 0)]
+            table = [[energy.internal_energy(point, vdd, before, after) / factor["energy"] for point in row]
+                     for row in points]
+            key = (pin, arc.when)
+            entry_power = next((item for item in power if (item["related_pin"], item["when"]) == key), None)
+            if entry_power is None:
+                entry_power = {"related_pin": pin, "when": arc.when, "index_1": slews, "index_2": loads}
+                power.append(entry_power)
+            entry_power[f"{arc.out_edge}_power"] = table
+            charge = energy.pin_capacitance(points[middle[0]][middle[1]], vdd) / factor["capacitance"]
+            capacitance.setdefault(f"{arc.edge}_capacitance", {}).setdefault(pin, []).append(charge)
+        group = {"related_pin": pin, "timing_sense": sense(cell, pin), "index_1": slews, "index_2": loads}
+        for edge in ("rise", "fall"):
+            if not by_edge[edge][0]:
+                raise ConfigError(f"{cell.name}: pin {pin} has no arc with a {edge} output")
+            delay, slew = worst_state(*by_edge[edge])
+            group[f"cell_{edge}"] = delay.tolist()
+            group[f"{edge}_transition"] = slew.tolist()
+        timing.append(group)
+
+    inputs = {pin: {name: float(np.mean(capacitance[name][pin])) for name in ("rise_capacitance", "fall_capacitance")}
+              for pin in cell.inputs}
+    leakage = []
+    for state, current in sorted(static.items()):
+        if current < 0:
+            raise ConfigError(f"{cell.name}: static supply current {current:g} A in state {cells.when(dict(state))} "
+                              f"is negative")
+        leakage.append({"when": cells.when(dict(state), list(cell.inputs)), "value": current * vdd / factor["leakage"]})
+    return {"name": cell.name, "area": round(cells.area(cell, mu, setup.settings), 4), "function": cell.function,
+            "verilog_function": cell.verilog_function, "inputs": inputs, "output": "Y",
+            "max_capacitance": loads[-1], "timing": timing, "internal_power": power, "leakage": leakage}
+
+
+def library_path(setup):
+    return Path(setup.root) / "lib" / setup.corner.name / f"elkin_{setup.corner.name}.lib"
+
+
+def write_views(setup, pool, names, note):
+    header = liberty.read_header(setup.liberty_header)
+    views = []
+    for name in names:
+        path = setup.build / "char" / f"{name}.json"
+        if not path.is_file():
+            raise ConfigError(f"{path.relative_to(ROOT)} is missing; run elkin characterise first")
+        views.append(cell_view(setup, json.loads(path.read_text()), header))
+    corner = {"name": setup.corner.name, "process": setup.corner.section, "vdd": setup.corner.vdd,
+              "temp": setup.corner.temp, "gmin": setup.gmin}
+    target = library_path(setup)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    liberty.write_library(target, header, corner, views, note)
+    print(f"wrote {target.relative_to(ROOT)}")
+    result = mu_fit(setup, pool)
+    for view in views:
+        path = cells.CELLS / f"{view['name']}.v"
+        verilog.write_verilog(path, view, generator_line(setup, result).replace("elkin cells", "elkin lib"))
+        print(f"wrote {path.relative_to(ROOT)}")
+    return target

@@ -1,0 +1,116 @@
+# Arc energy, window rule and recomputation from cached charges
+
+import copy
+
+import pytest
+
+from elkin import arcs, cells, devices, energy, liberty, views
+from elkin.config import load
+from elkin.engine import Engine, SimulationError
+
+POINTS = [(0.08, 0.00455765), (1.2, 0.0867832)]
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    root = tmp_path_factory.mktemp("energy")
+    setup = load(root=root)
+    pool = Engine(jobs=2, build=root, progress=False)
+    devices.mu(setup, pool)
+    bench = arcs.Bench(setup, pool, cells.topology("inv_x1"))
+    inverter = arcs.arcs_of(bench.cell)
+    print("simulating inv_x1 at", POINTS)
+    bench.ensure([(arc, slew, load) for arc in inverter for slew, load in POINTS])
+    return bench
+
+
+def statics(bench, arc):
+    static = bench.leakage()
+    return static[arc.state(0 if arc.edge == "rise" else 1)], static[arc.state(1 if arc.edge == "rise" else 0)]
+
+
+def test_load_energy_is_the_load_charge(bench):
+    rising = next(arc for arc in arcs.arcs_of(bench.cell) if arc.out_edge == "rise")
+    falling = next(arc for arc in arcs.arcs_of(bench.cell) if arc.out_edge == "fall")
+    slew, load = POINTS[1]
+    record = bench.results[(rising, slew, load)]
+    vdd = bench.vdd
+    print(f"E_load = {energy.load_energy(record, vdd) * 1e15:.3f} fJ, C VDD^2 = {load * 1e-12 * vdd ** 2 * 1e15:.3f} fJ")
+    assert energy.load_energy(record, vdd) == pytest.approx(vdd * record["qload"], rel=1e-12)
+    assert energy.load_energy(record, vdd) == pytest.approx(load * 1e-12 * vdd ** 2, rel=0.01)
+
+    # A discharged load takes nothing from the supply
+    assert energy.load_energy(bench.results[(falling, slew, load)], vdd) == 0.0
+
+
+def test_doubled_window_moves_energy_less_than_a_tenth_fj(bench):
+    for arc in arcs.arcs_of(bench.cell):
+        before, after = statics(bench, arc)
+        for slew, load in POINTS:
+            record = bench.results[(arc, slew, load)]
+            stretch = record["stretch"]
+            output = bench.pool.run_all([arcs_run(bench, arc, [(slew, load)], stretch * 2)])[0]
+            doubled = output["points"]["0"]
+            assert bench.settled(arc, doubled)
+            change = energy.internal_energy(doubled, bench.vdd, before, after) - energy.internal_energy(
+                record, bench.vdd, before, after)
+            print(f"{arc.label} slew {slew} load {load}: doubling moves the energy by {change * 1e15:.4f} fJ")
+            assert abs(change) < 0.1e-15
+
+
+def arcs_run(bench, arc, points, stretch):
+    from elkin.engine import Run
+    return Run(f"{arc.label} x{stretch}", bench.deck(arc, points, stretch), point_expected=arcs.RAW,
+               points=len(points), transients=len(points))
+
+
+def test_window_doubling_count_just_past(bench, monkeypatch):
+    print("a window that settles only after one doubling: one allowed passes, none allowed fails")
+    falling = next(arc for arc in arcs.arcs_of(bench.cell) if arc.out_edge == "fall")
+    slew, load = POINTS[1]
+    original = bench.timing
+
+    # Shorten the first window so that the output is still moving at its end
+    def short(slew, load, stretch, edge):
+        times = original(slew, load, stretch, edge)
+        if stretch == 1:
+            edge_time = float(times["edge"])
+            stop = edge_time + bench.ramp(slew, edge) * 1.05
+            times = {**times, "stop": f"{stop:.6e}", "end": f"{stop - 1e-13:.6e}"}
+        return times
+
+    monkeypatch.setattr(bench, "timing", short)
+    for doublings, fails in ((1, False), (0, True)):
+        trial = arcs.Bench.__new__(arcs.Bench)
+        trial.__dict__.update(copy.copy(bench.__dict__))
+        trial.results = {}
+        trial.window = {**bench.window, "max_doublings": doublings}
+        if fails:
+            with pytest.raises(SimulationError, match="never settled"):
+                trial.ensure([(falling, slew, load)])
+        else:
+            trial.ensure([(falling, slew, load)])
+            assert trial.results[(falling, slew, load)]["stretch"] == 2
+
+
+def test_liberty_energy_follows_energy_py_with_no_new_simulation(bench, monkeypatch):
+    setup = bench.setup
+    header = liberty.read_header(setup.liberty_header)
+    inverter = arcs.arcs_of(bench.cell)
+    slews = sorted({slew for slew, _ in POINTS})
+    loads = sorted({load for _, load in POINTS})
+    bench.ensure([(arc, slew, load) for arc in inverter for slew in slews for load in loads])
+    record = {"cell": "inv_x1", "vdd": bench.vdd, "slews_ns": slews, "loads_pf": loads,
+              "static": [{"state": dict(state), "ivpwr": current} for state, current in bench.leakage().items()],
+              "arcs": [{"pin": arc.pin, "edge": arc.edge, "side": dict(arc.side), "out_edge": arc.out_edge,
+                        "points": [[bench.results[(arc, slew, load)] for load in loads] for slew in slews]}
+                       for arc in inverter]}
+    simulated = bench.pool.simulated
+    first = views.cell_view(setup, record, header)["internal_power"][0]["rise_power"]
+
+    # Change the arithmetic the way a code fault would, and rebuild from the same record
+    monkeypatch.setattr(energy, "load_energy", lambda record, vdd: 2 * vdd * max(record["qload"], 0.0))
+    second = views.cell_view(setup, record, header)["internal_power"][0]["rise_power"]
+    print("rise_power before and after the change (pJ):", first, second)
+    assert bench.pool.simulated == simulated
+    assert all(abs(a - b) > 1e-4 for row_a, row_b in zip(first, second) for a, b in zip(row_a, row_b))

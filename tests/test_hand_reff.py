@@ -1,0 +1,132 @@
+# R_eff of inv_x1 against one operating point
+
+import re
+from pathlib import Path
+
+import jinja2
+import numpy as np
+import pytest
+
+from elkin import config, devices
+from elkin.engine import Engine, Run
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "tests" / "cases" / "decks"
+NETLIST = ROOT / "cells" / "inv_x1.spice"
+
+# Both R_eff figures come from the same device current, so only the width interpolation separates them
+AGREEMENT = (0.97, 1.03)
+
+
+def render(template, **context):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECKS)), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    return environment.get_template(template).render(**context)
+
+
+def device_widths(path, settings):
+    """Widths in um of the NMOS and PMOS devices of a netlist, by model name."""
+    kinds = {settings["kit"]["nmos"].lower(): "n", settings["kit"]["pmos"].lower(): "p"}
+    widths = {"n": [], "p": []}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0].upper().startswith(("X", "M")):
+            continue
+        kind = kinds.get(words[5].lower())
+        match = re.search(r"\bw\s*=\s*([\d.eE+-]+)", line, re.I)
+        assert kind and match, f"{path.name}: cannot read the device line {line!r}"
+        widths[kind].append(float(match[1]))
+    return widths
+
+
+def reff_at(mu_result, kind, width):
+    """R_eff per um of the mu run at a width, linear in W between its rows."""
+    rows = sorted((row["w_um"], row["reff_ohm_um"]) for row in mu_result["rows"] if row["kind"] == kind)
+    sizes = [size for size, _ in rows]
+    assert sizes[0] <= width <= sizes[-1], f"W = {width} um lies outside the mu run ({sizes[0]} to {sizes[-1]} um)"
+    return float(np.interp(width, sizes, [value for _, value in rows]))
+
+
+def agrees(hand, product):
+    return AGREEMENT[0] <= hand / product <= AGREEMENT[1]
+
+
+@pytest.fixture(scope="module")
+def setup(tmp_path_factory):
+    return config.load(root=tmp_path_factory.mktemp("reff"))
+
+
+@pytest.fixture(scope="module")
+def pool(setup):
+    return Engine(jobs=2, build=setup.root, progress=False)
+
+
+@pytest.fixture(scope="module")
+def mu_result(setup, pool):
+    print("running the mu deck")
+    return devices.mu(setup, pool)
+
+
+@pytest.fixture(scope="module")
+def widths(setup):
+    found = device_widths(NETLIST, setup.settings)
+    assert len(found["n"]) == 1 and len(found["p"]) == 1, f"inv_x1 should hold one device of each kind: {found}"
+    return {kind: values[0] for kind, values in found.items()}
+
+
+@pytest.fixture(scope="module")
+def on_currents(setup, pool):
+    """I_on of each pull network of the committed inv_x1 from a single op."""
+    corner = setup.corner
+    deck = render("reff_op.sp", cell="inv_x1", netlist=NETLIST, models=setup.models, section=corner.section,
+                  options=setup.options, temp=corner.temp, vdd=corner.vdd)
+    print("running the inv_x1 op deck")
+    values = pool.run_all([Run("inv_x1 reff op", deck, expected=("ion_n", "ion_p"))], label="reff op")[0]["values"]
+    print(f"I_on N = {values['ion_n'] * 1e6:.2f} uA, P = {values['ion_p'] * 1e6:.2f} uA")
+    return values
+
+
+@pytest.fixture(scope="module")
+def figures(setup, mu_result, widths, on_currents):
+    """Hand and product R_eff in ohm um for each device kind."""
+    vdd = setup.corner.vdd
+    found = {}
+    for kind in ("n", "p"):
+        current = on_currents[f"ion_{kind}"]
+        assert current > 0, f"I_on {kind} = {current:g} A flows the wrong way through its sense source"
+        hand = 0.75 * vdd / current * widths[kind]
+        product = reff_at(mu_result, kind, widths[kind])
+        found[kind] = (hand, product)
+    return found
+
+
+def test_nmos_reff_against_op(figures, widths, mu_result):
+    hand, product = figures["n"]
+    rows = [row["w_um"] for row in mu_result["rows"] if row["kind"] == "n"]
+    print(f"R_eff N at W = {widths['n']:g} um: op {hand:.1f} ohm um, mu run {product:.1f} ohm um, "
+          f"ratio {hand / product:.4f}")
+    assert widths["n"] in rows, f"the NMOS width {widths['n']} um is not a mu-run row {rows}"
+    assert agrees(hand, product), f"R_eff N {hand:.1f} against {product:.1f} ohm um is outside {AGREEMENT}"
+
+
+def test_pmos_reff_against_op(figures, widths):
+    # The PMOS is mu W_u wide (2.29 um), between the 2 and 4 um rows of the mu run, where R_eff per um
+    # still falls with width by about 1.4 %, so the rows are interpolated linearly in W.
+    hand, product = figures["p"]
+    print(f"R_eff P at W = {widths['p']:g} um: op {hand:.1f} ohm um, mu run (interpolated in W) {product:.1f} "
+          f"ohm um, ratio {hand / product:.4f}")
+    assert agrees(hand, product), f"R_eff P {hand:.1f} against {product:.1f} ohm um is outside {AGREEMENT}"
+
+
+def test_factor_two_and_swap_fail(figures):
+    (hand_n, product_n), (hand_p, product_p) = figures["n"], figures["p"]
+    print(f"P over N: op {hand_p / hand_n:.3f}, mu run {product_p / product_n:.3f}")
+
+    # Check the window excludes a factor of 2 both ways
+    assert not agrees(2.0, 1.0) and not agrees(0.5, 1.0)
+    for kind, (hand, product) in figures.items():
+        assert not agrees(2 * hand, product) and not agrees(hand / 2, product), kind
+
+    # Check the two kinds are far enough apart that a swap cannot pass
+    assert hand_p / hand_n > 2 and product_p / product_n > 2
+    assert not agrees(hand_n, product_p) and not agrees(hand_p, product_n)

@@ -1,0 +1,74 @@
+# ELKIN
+
+ELKIN (Effort, Leakage and Kinetic-energy INternals) characterises the team's own sky130 cells from their transistors up. It runs ngspice on the kit's `nfet_01v8` and `pfet_01v8_hvt` devices, fits the P/N ratio mu from their drive currents, sizes and writes the cell netlists, measures delay, slew, internal energy, pin capacitance and leakage for every arc, and writes Liberty that OpenSTA and Yosys read. Every figure comes from ELKIN's ngspice runs, and the sign-off command `signoff` checks the written library against direct transistor-level runs.
+
+This release builds the mu run, the cells inv_x1 and nand3_x1, their characterisation and the tt Liberty. The parts still to come are listed in `signoff/pending`.
+
+## What you need
+
+| Tool | Used for |
+|---|---|
+| ngspice | every simulation, in batch mode |
+| OpenSTA (`sta`) | reading the written Liberty |
+| Yosys | mapping a design with the written Liberty |
+| iverilog | the cells' Verilog models |
+| sky130A PDK under `$PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`) and the tt Liberty header of `sky130_fd_sc_hd` |
+| Python 3.10 or later | ELKIN itself |
+| `signoff` | sign-off of what ELKIN writes |
+
+The project needs `signoff` on PATH but does not ship it. The Python packages (numpy, scipy, lmfit, pandas, Jinja2, liberty-parser, matplotlib, tqdm and pytest) are installed by `make`. The Liberty reader is liberty-parser (imported as `liberty.parser`), which ELKIN uses to read the units and thresholds from the kit's tt Liberty header.
+
+## Setting up
+
+Run these from the repository root:
+
+```sh
+make        # builds the virtual environment in build/venv, then runs elkin all
+make test   # runs the tests
+```
+
+## Commands
+
+Each stage has its own command, and each takes `--jobs N` (the number of ngspice runs at once, by default the number of cores). Run them from the repository root with the virtual environment active (`. build/venv/bin/activate`).
+
+| Command | What it does |
+|---|---|
+| `elkin mu` | measures I_on of `nfet_01v8` and `pfet_01v8_hvt` at L = 0.15 um over six widths (0.42 to 7 um) and fits mu = R_eff(P) / R_eff(N) |
+| `elkin cells` | sizes inv_x1 and nand3_x1 with the fitted mu and writes `cells/CELL.spice` and `cells/CELL.v` |
+| `elkin characterise` | measures delay, slew, internal energy, pin capacitance and leakage on a 10-slew by 9-load grid, with points added where the pilot arc needs them |
+| `elkin lib` | writes `build/lib/tt/elkin_tt.lib` from the measurements |
+| `elkin all` | runs the four stages above in order |
+
+A run that fails names its deck and the missing measurement, and nothing from it is cached. Internal energy is taken over a settled window, which ends once the output is within 1 % of its rail and the supply current is within 1 % of its peak excursion. A window that has not settled after four doublings is an error.
+
+## Results
+
+Every result goes under `build/`, which is never committed. The cache (`build/cache/`) is keyed by the full text of each rendered deck, its included files and the ngspice version, and it holds only the values that ngspice printed. Energies, delays and fits are recomputed from those values on every run, so a change to the Python takes effect without new simulations. To start from an empty cache, remove `build/cache/`.
+
+The generated cell views in `cells/` and the samples in `doc/` are committed. Results tables will be added to this guide as the remaining parts land.
+
+## Sign-off
+
+Run sign-off from the repository root once `make` has built the library:
+
+```sh
+signoff run signoff/elkin.toml
+```
+
+A whole run takes minutes, so you may want to start it in the background. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`. The full report is written to `build/signoff/elkin/report.json`.
+
+## The pending list
+
+`signoff/pending` is the one list of what is not met yet. Each row is a key, two or more spaces and a reason. A `brief:NAME` row stands for a part of the specification that is not built yet, and `signoff` ignores it. Rows of the form `elkin:CHECK` or `elkin:CHECK:ITEM` are open items that `signoff` reads. When you build a part, remove its `brief:` row and add its bench, spec rows and planted faults to `signoff/elkin.toml` in the same change. Read the part's `brief:` row before you start, because it may carry a rule the part must follow.
+
+An accuracy row can never stand on the list. These are `elkin:arcs`, `elkin:reference`, and any `elkin:spec` row of the rings, stage, stack, energy, hidden, sta_power, paths, tables or kit_power benches (a key with `*` that could cover one counts too). A cell, arc or corner that misses its bound is left out of the written library and listed by name with its measured error. A `tool:` reason does not exempt an accuracy row. The rule is checked by
+
+```sh
+python -m elkin.checks.pending signoff/pending
+```
+
+which prints every row and fails on an accuracy row, a missing file or a garbled line.
+
+## CI
+
+`.ci/run` installs what it uses, checks that ngspice, `sta` and `yosys` are on PATH and runs `make test`. It then runs the main job on a fixed sample from an empty cache, runs `signoff run signoff/elkin.toml` whole and fails when it fails, and prints the pending list through the rule above. It must end within 60 minutes on two cores.
