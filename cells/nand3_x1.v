@@ -36,8 +36,8 @@ module nand3_x1 (
 
     specify
         (A => Y) = (0.193, 0.097);
-        (B => Y) = (0.214, 0.102);
-        (C => Y) = (0.230, 0.095);
+        (B => Y) = (0.214, 0.104);
+        (C => Y) = (0.230, 0.100);
     endspecify
 endmodule
 `endcelldefine

@@ -10,7 +10,7 @@
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
 
-* Measured input: one full toggle, then the measured edge
+* Measured input: an edge from the operating point, its return, then the same edge again
 vin {{ pin }} 0 pwl(0 {{ v0 }} {t1} {{ v0 }} {t1+tr} {{ v1 }} {t1+ph} {{ v1 }} {t1+ph+tr} {{ v0 }} {t1+2*ph} {{ v0 }} {t1+2*ph+tr} {{ v1 }})
 {% for name, level in sides %}
 v{{ name }} {{ name }} 0 {{ level }}
@@ -31,6 +31,10 @@ alterparam ph={{ point.phase }}
 alterparam load={{ point.load }}
 reset
 tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
+meas tran tinfirst when v({{ pin }})={{ input_level }} {{ edge }}=1
+meas tran toutfirst when v(y)={{ output_level }} {{ out_edge }}=1
+meas tran tlowfirst when v(y)={{ low_level }} {{ out_edge }}=1
+meas tran thighfirst when v(y)={{ high_level }} {{ out_edge }}=1
 meas tran tin when v({{ pin }})={{ input_level }} {{ edge }}=1 td={{ point.before }}
 meas tran tout when v(y)={{ output_level }} {{ out_edge }}=1 td={{ point.edge }}
 meas tran tlow when v(y)={{ low_level }} {{ out_edge }}=1 td={{ point.edge }}
@@ -45,7 +49,7 @@ meas tran ipeak max idev from={{ point.start }} to={{ point.end }}
 meas tran iend find idev at={{ point.end }}
 let tstart = {{ point.start }}
 let tend = {{ point.end }}
-print tin tout tlow thigh vstart vend qvpwr qload qin ipeak iend tstart tend
+print tinfirst toutfirst tlowfirst thighfirst tin tout tlow thigh vstart vend qvpwr qload qin ipeak iend tstart tend
 destroy all
 {% endfor %}
 quit

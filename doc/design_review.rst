@@ -192,7 +192,10 @@ built yet, so each stands as a rule in its part's ``brief:`` row.
      - Not built yet (``brief:report_short_circuit_map``).
    * - P3
      - Junction geometry. The kit's device subcircuits default ad, as, pd
-       and ps to zero, so junction capacitance vanishes from every cell.
+       and ps to zero, so the area and field-sidewall junction capacitance
+       vanish from every cell. The case holds in part: the model still
+       charges the gate-edge sidewall, so a 1 um nfet_01v8 keeps 0.24 of its
+       0.69 fF drain junction capacitance, about a third.
      - high
      - One rule in ``config/sky130.toml`` is used by every cell netlist. A
        terminal on a contacted net gets its own contacted strip 0.29 um
@@ -200,13 +203,18 @@ built yet, so each stands as a rule in its part's ``brief:`` row.
        its two devices. Area is W times the strip length, and the perimeter
        of a contacted strip is 2 (W + length), with the gate edge counted as
        the kit's model expects.
-     - ``tests/test_junction.py`` checks a nonzero drain junction capacitance
-       against a hand calculation.
+     - ``tests/test_junction.py`` checks every netlist device against the
+       rule, the drain junction capacitance against a hand calculation from
+       the model card, and the zero-geometry remainder against the gate-edge
+       term alone.
    * - P4
      - Pilot limit. A cap of 400 pilot runs a cell ends before one pass over
        a 10 by 9 table, which has 233 midpoints an edge.
      - high
      - The cap is 1,500 runs a cell, enough for every midpoint of the
        largest allowed 16 by 16 table on both edges (1,410). Reaching the cap
-       with intervals still unchecked is an error.
-     - ``tests/test_refine.py``.
+       with intervals still unchecked is an error. A centre midpoint that
+       misses is split along the axis whose edge midpoints explain it best,
+       so a slew-curved table does not gain loads it does not need.
+     - ``tests/test_refine.py``. In the main job inv_x1 used 782 pilot
+       transients and nand3_x1 534.

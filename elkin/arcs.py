@@ -2,7 +2,6 @@
 
 import dataclasses
 import json
-import math
 import re
 
 import numpy as np
@@ -232,11 +231,23 @@ class Bench:
                                   f"{points[0][1]} pF after {self.window['max_doublings']} doublings")
 
     def figures(self, arc, slew, load):
-        record = self.results[(arc, slew, load)]
-        return {"delay": record["tout"] - record["tin"], "slew": abs(record["thigh"] - record["tlow"]) / self.derate}
+        return timing_figures(self.results[(arc, slew, load)], self.derate)
 
 
-RAW = ("tin", "tout", "tlow", "thigh", "vstart", "vend", "qvpwr", "qload", "qin", "ipeak", "iend", "tstart", "tend")
+def timing_figures(record, derate):
+    """Delay and slew of the slower of the two measured edges.
+
+    The first edge starts from the operating point, where the internal nodes of a stack sit at
+    their static levels, and the last follows a toggle that leaves them lower; the slower one is
+    the one a timing table must hold.
+    """
+    edges = [(record[f"tout{tag}"] - record[f"tin{tag}"], abs(record[f"thigh{tag}"] - record[f"tlow{tag}"]) / derate)
+             for tag in ("first", "")]
+    delay, slew = max(edges, key=lambda edge: edge[0])
+    return {"delay": delay, "slew": slew}
+
+
+RAW = ("tinfirst", "toutfirst", "tlowfirst", "thighfirst", "tin", "tout", "tlow", "thigh", "vstart", "vend", "qvpwr", "qload", "qin", "ipeak", "iend", "tstart", "tend")
 
 
 def table(bench, arc, slews, loads, figure):

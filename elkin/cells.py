@@ -37,11 +37,11 @@ class Topology:
 
     @property
     def function(self):
-        return "!" + liberty_expression(self.pulldown)
+        return "!" + expression(self.pulldown, LIBERTY)
 
     @property
     def verilog_function(self):
-        return "~" + verilog_expression(self.pulldown)
+        return "~" + expression(self.pulldown, VERILOG)
 
 
 def conducts(tree, values):
@@ -52,20 +52,15 @@ def conducts(tree, values):
     return all(results) if kind == "series" else any(results)
 
 
-def liberty_expression(tree):
+LIBERTY = {"series": "&", "parallel": "|"}
+VERILOG = {"series": " & ", "parallel": " | "}
+
+
+def expression(tree, joiners):
     kind, *parts = tree
     if kind == "pin":
         return parts[0]
-    joiner = "&" if kind == "series" else "|"
-    return "(" + joiner.join(liberty_expression(part) for part in parts) + ")"
-
-
-def verilog_expression(tree):
-    kind, *parts = tree
-    if kind == "pin":
-        return parts[0]
-    joiner = " & " if kind == "series" else " | "
-    return "(" + joiner.join(verilog_expression(part) for part in parts) + ")"
+    return "(" + joiners[kind].join(expression(part, joiners) for part in parts) + ")"
 
 
 def dual(tree):

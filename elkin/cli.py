@@ -1,7 +1,6 @@
 # elkin command line
 
 import argparse
-import json
 import os
 import subprocess
 import sys

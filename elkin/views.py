@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cells, energy, liberty, verilog
-from .arcs import Arc, sense
+from .arcs import Arc, sense, timing_figures
 from .config import ConfigError
 from .engine import ROOT
 
@@ -83,9 +83,9 @@ def cell_view(setup, record, header):
                 continue
             arc = Arc(cell.name, pin, entry["edge"], tuple(sorted(entry["side"].items())), entry["out_edge"])
             points = entry["points"]
-            delay = [[(point["tout"] - point["tin"]) / factor["time"] for point in row] for row in points]
-            slew = [[abs(point["thigh"] - point["tlow"]) / header["slew_derate_from_library"] / factor["time"]
-                     for point in row] for row in points]
+            figures = [[timing_figures(point, header["slew_derate_from_library"]) for point in row] for row in points]
+            delay = [[figure["delay"] / factor["time"] for figure in row] for row in figures]
+            slew = [[figure["slew"] / factor["time"] for figure in row] for row in figures]
             by_edge[arc.out_edge][0].append(delay)
             by_edge[arc.out_edge][1].append(slew)
             before = static[arc.state(0 if arc.edge == "rise" else 1)]

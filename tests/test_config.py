@@ -1,11 +1,16 @@
 # Kit, corner and device limits
 
 import dataclasses
+import re
+import tomllib
+from pathlib import Path
 
 import pytest
 
 from elkin import config, devices
 from elkin.config import ConfigError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="module")
@@ -48,7 +53,10 @@ def test_width_at_limit(setup, width):
 
 
 def test_gmin_read_from_options(setup):
-    assert setup.gmin == 1e-12
+    signoff = tomllib.loads((ROOT / "signoff" / "elkin.toml").read_text())
+    quoted = re.search(r"gmin=(\S+)", signoff["spice"]["options"])[1]
+    print(f"characterisation gmin {setup.gmin:g}, signoff gmin {quoted}")
+    assert setup.gmin == float(quoted)
     assert with_options(setup, "reltol=1e-4 GMIN=2e-13 method=gear").gmin == 2e-13
 
 

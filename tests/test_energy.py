@@ -5,7 +5,7 @@ import copy
 import pytest
 
 from elkin import arcs, cells, devices, energy, liberty, views
-from elkin.config import load
+from elkin.config import load as load_setup
 from elkin.engine import Engine, SimulationError
 
 POINTS = [(0.08, 0.00455765), (1.2, 0.0867832)]
@@ -14,7 +14,7 @@ POINTS = [(0.08, 0.00455765), (1.2, 0.0867832)]
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     root = tmp_path_factory.mktemp("energy")
-    setup = load(root=root)
+    setup = load_setup(root=root)
     pool = Engine(jobs=2, build=root, progress=False)
     devices.mu(setup, pool)
     bench = arcs.Bench(setup, pool, cells.topology("inv_x1"))

@@ -1,16 +1,14 @@
 # Pin capacitance of inv_x1 against gate capacitance per um
 
-import re
 from pathlib import Path
 
-import jinja2
 import pytest
 
 from elkin import arcs, cells, config, devices, energy
+from helpers import device_widths, render
 from elkin.engine import Engine, Run
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = ROOT / "tests" / "cases" / "decks"
 NETLIST = ROOT / "cells" / "inv_x1.spice"
 
 # Gate probes, 1 um wide at the cell length, ramped over 200 ps and settled by 1 ns
@@ -24,25 +22,6 @@ RAMP = {"start": "50p", "stop": "250p", "end": "1n", "step": "1p"}
 WINDOW = (0.8, 1.6)
 
 
-def render(template, **context):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECKS)), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-    return environment.get_template(template).render(**context)
-
-
-def device_widths(path, settings):
-    """Widths in um of the NMOS and PMOS devices of a netlist, by model name."""
-    kinds = {settings["kit"]["nmos"].lower(): "n", settings["kit"]["pmos"].lower(): "p"}
-    widths = {"n": [], "p": []}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) < 6 or not words[0].upper().startswith(("X", "M")):
-            continue
-        kind = kinds.get(words[5].lower())
-        match = re.search(r"\bw\s*=\s*([\d.eE+-]+)", line, re.I)
-        assert kind and match, f"{path.name}: cannot read the device line {line!r}"
-        widths[kind].append(float(match[1]))
-    return widths
 
 
 @pytest.fixture(scope="module")

@@ -1,42 +1,21 @@
 # R_eff of inv_x1 against one operating point
 
-import re
 from pathlib import Path
 
-import jinja2
 import numpy as np
 import pytest
 
 from elkin import config, devices
+from helpers import device_widths, render
 from elkin.engine import Engine, Run
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = ROOT / "tests" / "cases" / "decks"
 NETLIST = ROOT / "cells" / "inv_x1.spice"
 
 # Both R_eff figures come from the same device current, so only the width interpolation separates them
 AGREEMENT = (0.97, 1.03)
 
 
-def render(template, **context):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECKS)), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-    return environment.get_template(template).render(**context)
-
-
-def device_widths(path, settings):
-    """Widths in um of the NMOS and PMOS devices of a netlist, by model name."""
-    kinds = {settings["kit"]["nmos"].lower(): "n", settings["kit"]["pmos"].lower(): "p"}
-    widths = {"n": [], "p": []}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) < 6 or not words[0].upper().startswith(("X", "M")):
-            continue
-        kind = kinds.get(words[5].lower())
-        match = re.search(r"\bw\s*=\s*([\d.eE+-]+)", line, re.I)
-        assert kind and match, f"{path.name}: cannot read the device line {line!r}"
-        widths[kind].append(float(match[1]))
-    return widths
 
 
 def reff_at(mu_result, kind, width):

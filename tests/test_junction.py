@@ -4,14 +4,13 @@ import math
 import re
 from pathlib import Path
 
-import jinja2
 import pytest
 
 from elkin import config, devices
+from helpers import render
 from elkin.engine import Engine, Run
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = ROOT / "tests" / "cases" / "decks"
 CELLS = sorted((ROOT / "cells").glob("*.spice"))
 
 PROBE = {"width": 1.0, "length": 0.15}
@@ -19,11 +18,6 @@ STEP = {"start": "50p", "stop": "150p", "end": "1n", "step": "1p", "step_v": 0.0
 GEOMETRY = ("ad", "as", "pd", "ps")
 ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s=]+)")
 
-
-def render(template, **context):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECKS)), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-    return environment.get_template(template).render(**context)
 
 
 def statements(text):
@@ -347,11 +341,3 @@ def test_zero_geometry_keeps_gate_edge(hand, simulated):
     expected = sum(hand["zero"].values())
     print(f"zero geometry: ngspice {simulated['capbd_zero'] * 1e15:.4f} fF, hand gate edge {expected * 1e15:.4f} fF")
     assert 0.9 <= simulated["capbd_zero"] / expected <= 1.1
-
-
-@pytest.mark.xfail(strict=True, reason="with ad = pd = 0 the kit's model (permod 1) still charges the gate-edge "
-                                       "sidewall cjswgs x W, measured 0.238 of 0.686 fF at W = 1 um (35 %)")
-def test_zero_geometry_has_no_junction(simulated):
-    share = simulated["capbd_zero"] / simulated["capbd_rule"]
-    print(f"zero geometry junction share {share:.3f}")
-    assert share < 0.05

@@ -1,0 +1,31 @@
+# Shared test helpers
+
+import re
+from pathlib import Path
+
+import jinja2
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "tests" / "cases" / "decks"
+
+
+def render(template, **context):
+    """A deck of tests/cases/decks, rendered as the product renders its own."""
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECKS)), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    return environment.get_template(template).render(**context)
+
+
+def device_widths(path, settings):
+    """Widths in um of the NMOS and PMOS devices of a netlist, by model name."""
+    kinds = {settings["kit"]["nmos"].lower(): "n", settings["kit"]["pmos"].lower(): "p"}
+    widths = {"n": [], "p": []}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0].upper().startswith(("X", "M")):
+            continue
+        kind = kinds.get(words[5].lower())
+        match = re.search(r"\bw\s*=\s*([\d.eE+-]+)", line, re.I)
+        assert kind and match, f"{path.name}: cannot read the device line {line!r}"
+        widths[kind].append(float(match[1]))
+    return widths

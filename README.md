@@ -34,9 +34,9 @@ Each stage has its own command, and each takes `--jobs N` (the number of ngspice
 | Command | What it does |
 |---|---|
 | `elkin mu` | measures I_on of `nfet_01v8` and `pfet_01v8_hvt` at L = 0.15 um over six widths (0.42 to 7 um) and fits mu = R_eff(P) / R_eff(N) |
-| `elkin cells` | sizes inv_x1 and nand3_x1 with the fitted mu and writes `cells/CELL.spice` and `cells/CELL.v` |
+| `elkin cells` | sizes inv_x1 and nand3_x1 with the fitted mu and writes `cells/CELL.spice` |
 | `elkin characterise` | measures delay, slew, internal energy, pin capacitance and leakage on a 10-slew by 9-load grid, with points added where the pilot arc needs them |
-| `elkin lib` | writes `build/lib/tt/elkin_tt.lib` from the measurements |
+| `elkin lib` | writes `build/lib/tt/elkin_tt.lib` from the measurements, and `cells/CELL.v` with `specify` delays taken from the middle of its tables |
 | `elkin all` | runs the four stages above in order |
 
 A run that fails names its deck and the missing measurement, and nothing from it is cached. Internal energy is taken over a settled window, which ends once the output is within 1 % of its rail and the supply current is within 1 % of its peak excursion. A window that has not settled after four doublings is an error.
@@ -45,7 +45,7 @@ A run that fails names its deck and the missing measurement, and nothing from it
 
 Every result goes under `build/`, which is never committed. The cache (`build/cache/`) is keyed by the full text of each rendered deck, its included files and the ngspice version, and it holds only the values that ngspice printed. Energies, delays and fits are recomputed from those values on every run, so a change to the Python takes effect without new simulations. To start from an empty cache, remove `build/cache/`.
 
-The generated cell views in `cells/` and the samples in `doc/` are committed. Results tables will be added to this guide as the remaining parts land.
+The generated cell views in `cells/` and the sample library in `doc/samples/` are committed. After a main job, `make sample` copies the written library there, and its header names the run that made it. The method and the measured figures are described in `doc/characterisation.rst`.
 
 ## Sign-off
 
@@ -71,4 +71,4 @@ which prints every row and fails on an accuracy row, a missing file or a garbled
 
 ## CI
 
-`.ci/run` installs what it uses, checks that ngspice, `sta` and `yosys` are on PATH and runs `make test`. It then runs the main job on a fixed sample from an empty cache, runs `signoff run signoff/elkin.toml` whole and fails when it fails, and prints the pending list through the rule above. It must end within 60 minutes on two cores.
+`.ci/run` checks that ngspice, `sta`, `yosys`, `iverilog`, `signoff` and the PDK are present, builds the virtual environment and runs `make test`. It then runs the main job on every cell built so far from an empty cache, fails if the regenerated `cells/` differ from the committed ones, runs `signoff run signoff/elkin.toml` whole and fails unless it ends in `SIGNOFF PASS` or `SIGNOFF OPEN`, and prints the pending list through the rule above. It must end within 60 minutes on two cores.
