@@ -216,5 +216,5 @@ built yet, so each stands as a rule in its part's ``brief:`` row.
        with intervals still unchecked is an error. A centre midpoint that
        misses is split along the axis whose edge midpoints explain it best,
        so a slew-curved table does not gain loads it does not need.
-     - ``tests/test_refine.py``. In the main job inv_x1 used 782 pilot
-       transients and nand3_x1 534.
+     - ``tests/test_refine.py``. In the main job of commit fb13f55 inv_x1
+       used 882 pilot transients and nand3_x1 534.

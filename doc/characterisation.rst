@@ -1,0 +1,142 @@
+Characterisation
+================
+
+ELKIN measures every figure of its Liberty in its own ngspice runs of the
+committed cell netlists, with the kit's tt models loaded from
+``libs.tech/combined/sky130.lib.spice``. This page describes how the two cells
+of this release are sized and measured, and gives the figures of the run that
+made the sample library in ``doc/samples/elkin_tt.lib``.
+
+Sizing
+------
+
+The P/N ratio mu comes from the on-current run (``elkin mu``). I_on of
+``nfet_01v8`` and ``pfet_01v8_hvt`` at L = 0.15 um and
+|V_GS| = |V_DS| = 1.8 V is measured at W = 0.42, 0.65, 1, 2, 4 and 7 um, each
+gives R_eff = 0.75 VDD / I_on in ohm um, and mu is the ratio of the mean
+PMOS and NMOS values, rounded to two decimals. A width under 0.42 um is
+refused, because the kit's models have no bin there.
+
+A device on a longest series path of k devices gets width k W_u (NMOS) or
+k mu W_u (PMOS), with W_u = 0.65 um, rounded to 0.01 um. Every device terminal
+gets junction geometry, because the kit's device subcircuits default ad, as,
+pd and ps to zero:
+
+============================  ==================  ===================
+Terminal                      Area                Perimeter
+============================  ==================  ===================
+on a rail or a cell port      W x 0.29 um         2 (W + 0.29 um)
+on an internal stack node     W x 0.21 um / 2     W + 0.21 um
+============================  ==================  ===================
+
+The perimeter includes the gate edge, as the kit's model (permod 1) expects.
+The internal strip is shared by the two devices of the stack, so each takes
+half of it. The cell area in Liberty is the active area, each device's width
+times its gate length and its two strips.
+
+=========  =======  ========================================  ============
+Cell       Devices  Widths (um)                               Area (um^2)
+=========  =======  ========================================  ============
+inv_x1     2        N 0.65, P 2.29                            2.1462
+nand3_x1   6        N 1.95 (three in series), P 2.29 (three)  7.8426
+=========  =======  ========================================  ============
+
+Arcs and measurement
+--------------------
+
+Every input is characterised at every side-input state that lets it move the
+output, for both edges. The input is a straight ramp whose 20 to 80 % time is
+the index value, so its full swing lasts slew / 0.6. The load is an ideal
+capacitor behind a zero-volt source, which carries its current. VPWR and VPB
+share one source, and VGND and VNB share another. The thresholds (50 % for
+delay, 20 and 80 % for slew) and every unit are read from the kit's tt Liberty
+header at run time.
+
+Each point of a deck runs one transient with three edges of the measured
+input: an edge from the operating point, its return, and the same edge again.
+Delay and slew are taken from the slower of the first and the last edge. The
+first starts with the internal nodes of a stack at their static levels, the
+last after a toggle that leaves them lower, and on nand3_x1 input C the two
+differ by up to 10 %. Energy and pin charge are taken from the last edge, so
+floating nodes start from the state a previous toggle leaves.
+
+The internal energy of an arc is VDD x Q(VPWR) - E_load - E_leak over the
+window. E_load is VDD times the net charge into the load capacitor where that
+charge is positive, and E_leak is VDD (I_before (t50 - t0) + I_after
+(t_end - t50)), with the static supply currents of the two states and the
+output's 50 % crossing t50. The window starts 10 ps before the measured ramp.
+It is settled when, at its end, the output is within 1 % of its rail, the
+supply current is within 1 % of its peak excursion from I_after, and at least
+five input ramps have passed. A window that is not settled is doubled, at most
+four times, and one that never settles stops the run. The deck prints only the
+raw charges and times, and ``elkin/energy.py`` turns them into energy on every
+run, so a change to the arithmetic needs no new simulation.
+
+Pin capacitance is the charge the input source moves over its swing, divided
+by VDD, at the middle point of the grid, for the rise and the fall of the
+input. Leakage is VDD times the static VPWR current in every input state, at
+gmin = 1e-15 S, the value that ``signoff/elkin.toml`` gives ``signoff``. At the
+default gmin of 1e-12 S the gmin currents alone are of the order of the
+cells' leakage.
+
+Timing groups hold, at each grid point, the slowest side state. Internal power
+is written once per side state, each with its own ``when``.
+
+Grid and refinement
+-------------------
+
+Each cell starts with ten slews (0.01 to 1.5 ns, denser above 0.5 ns) and nine
+loads, log-spaced from 0.5 fF to the kit's ``max_capacitance`` of the same
+function and drive (inv_1: 0.1813 pF, nand3_1: 0.1465 pF). The slowest arc of
+each output edge at the middle of the grid is the pilot. Every interval
+midpoint of the pilot's delay and slew tables is simulated: along each axis at
+every line of the other, and each cell centre. Where a midpoint differs from
+the bilinear value by more than half of max(5 %, 2 ps), the midpoint is
+inserted for the whole cell. A missed centre is split along the axis whose own
+midpoints explain it best. Passes repeat over the new intervals until none
+misses.
+
+The refinement stops the run when an axis would pass 16 points or when the
+pilot transients would pass 1,500 in a cell, so a table is never written with
+intervals left unchecked. The cap covers every midpoint of a 16 by 16 table on
+both edges (1,410).
+
+=========  ====  =========  ===========  =================
+Cell       Arcs  Pilot      Final grid   Pilot transients
+=========  ====  =========  ===========  =================
+inv_x1     2     A          13 x 11      882
+nand3_x1   6     A          11 x 9       534
+=========  ====  =========  ===========  =================
+
+Results
+-------
+
+The figures below come from the main job and the ``signoff`` run of commit
+fb13f55 on 2026-12-20 (``make all JOBS=2`` in a clean clone, config/sky130.toml
+0cb6972ff53b), which also wrote the sample library.
+``signoff`` simulated every delay and slew table of both cells again at one
+grid point and at one point between grid points.
+
+=========  ============  ==============================  ==================
+Cell       Items         Worst delay or slew error       Where
+=========  ============  ==============================  ==================
+inv_x1     8 timing      2.20 ps (0.8 %)                 A-Y fall slew, between points
+nand3_x1   24 timing     4.08 ps (2.0 %)                 A-Y fall delay, between points
+=========  ============  ==============================  ==================
+
+The bound is max(5 %, 2 ps). ``signoff`` compares capacitance, leakage and
+rise-plus-fall energy within a factor of 1.35 only. On those items the written
+values and its own runs agree as follows.
+
+=========  ========================  ========================  ==========================
+Cell       Pin capacitance (fF)      Leakage (pW), per state   Rise plus fall energy (fJ)
+=========  ========================  ========================  ==========================
+inv_x1     A 3.423 (3.417 to 3.422)  0.2082 and 2.119, equal   7.956 against 8.031
+nand3_x1   A 5.395 (3.549 to 5.394)  0.0719 to 6.356, equal    21.21 against 21.26
+=========  ========================  ========================  ==========================
+
+The energy figures are at slew 10 ps and load 0.5 fF. A tighter bound on
+energy at points the tables never saw is the energy bench, which is not built
+yet (``brief:bench_energy``). The main job ran 2,198 transients in 63 decks
+and took 422 s of wall time with ``--jobs 2`` on an 8-core machine, from an
+empty cache.
