@@ -1,9 +1,9 @@
 Design review
 =============
 
-The ELKIN plan went through a design review before any design work. Each
+The ELKIN architecture went through a design review before any design work. Each
 finding is a failing case, worked at the tt corner and 25 C with real loads
-and parasitics, and the plan was changed to fix it. The tables below keep
+and parasitics, and the architecture was changed to fix it. The tables below keep
 every finding with its severity, its fix and the test or run that covers it
 today. A part that is not built yet has a ``brief:`` row in
 ``signoff/pending``, and that row carries any rule its builder must follow, so
@@ -153,11 +153,11 @@ Findings
      - ``tests/test_refine.py`` for the team's cells. The twins are not built
        yet, as for R14.
 
-Cases worked on the fixed plan
-------------------------------
+Cases worked on the fixed architecture
+--------------------------------------
 
-Four more cases were worked through the plan after the fixes above. Two of
-them (P1 and P2) rest on reasoning and were not simulated. Their parts are not
+Four more cases were worked through the architecture after the fixes above.
+Two of them (P1 and P2) rest on reasoning and were not simulated. Their parts are not
 built yet, so each stands as a rule in its part's ``brief:`` row.
 
 .. list-table::

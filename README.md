@@ -16,7 +16,7 @@ This release builds the mu run, the cells inv_x1 and nand3_x1, their characteris
 | Python 3.10 or later | ELKIN itself |
 | `signoff` | sign-off of what ELKIN writes |
 
-The project needs `signoff` on PATH but does not ship it. The Python packages (numpy, scipy, lmfit, pandas, Jinja2, liberty-parser, matplotlib, tqdm and pytest) are installed by `make`. The Liberty reader is liberty-parser (imported as `liberty.parser`), which ELKIN uses to read the units and thresholds from the kit's tt Liberty header.
+The project needs `signoff` on PATH but does not ship it. The Python packages that ELKIN imports (numpy, Jinja2, liberty-parser, tqdm, and pytest for the tests) are installed by `make`. scipy, lmfit, pandas and matplotlib are added as the device fits and the report land. The Liberty reader is liberty-parser (imported as `liberty.parser`), which ELKIN uses to read the units and thresholds from the kit's tt Liberty header.
 
 ## Setting up
 
