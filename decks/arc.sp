@@ -49,7 +49,8 @@ meas tran ipeak max idev from={{ point.start }} to={{ point.end }}
 meas tran iend find idev at={{ point.end }}
 let tstart = {{ point.start }}
 let tend = {{ point.end }}
-print tinfirst toutfirst tlowfirst thighfirst tin tout tlow thigh vstart vend qvpwr qload qin ipeak iend tstart tend
+let tback = {{ point.back }}
+print tinfirst toutfirst tlowfirst thighfirst tin tout tlow thigh vstart vend qvpwr qload qin ipeak iend tstart tend tback
 destroy all
 {% endfor %}
 quit

@@ -67,7 +67,8 @@ charge is positive, and E_leak is VDD (I_before (t50 - t0) + I_after
 output's 50 % crossing t50. The window starts 10 ps before the measured ramp.
 It is settled when, at its end, the output is within 1 % of its rail, the
 supply current is within 1 % of its peak excursion from I_after, and at least
-five input ramps have passed. A window that is not settled is doubled, at most
+five input ramps have passed. The first edge must also have crossed all of its
+thresholds before the input turns back. A window that is not settled is doubled, at most
 four times, and one that never settles stops the run. The deck prints only the
 raw charges and times, and ``elkin/energy.py`` turns them into energy on every
 run, so a change to the arithmetic needs no new simulation.

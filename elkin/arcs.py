@@ -161,12 +161,11 @@ class Bench:
         phase = (ramp + 8 * tau + 0.2e-9) * stretch
         window = (max(self.window["min_ramps"] * ramp, ramp + 8 * tau) + 0.2e-9) * stretch
         first = FIRST_EDGE_NS * 1e-9
-        edge = first + 2 * phase
-        step = min(ramp / 10, 10e-12)
+        measured = first + 2 * phase
         return {"tr": f"{ramp:.6e}", "phase": f"{phase:.6e}", "load": f"{load * 1e-12:.6e}",
-                "edge": f"{edge:.6e}", "before": f"{edge - 1e-12:.6e}",
-                "start": f"{edge - BEFORE_EDGE_NS * 1e-9:.6e}", "stop": f"{edge + window:.6e}", "end": f"{edge + window - 1e-13:.6e}",
-                "step": f"{step:.4e}", "ramps": window / ramp}
+                "back": f"{first + phase:.6e}", "edge": f"{measured:.6e}", "before": f"{measured - 1e-12:.6e}",
+                "start": f"{measured - BEFORE_EDGE_NS * 1e-9:.6e}", "stop": f"{measured + window:.6e}",
+                "end": f"{measured + window - 1e-13:.6e}", "step": f"{min(ramp / 10, 10e-12):.4e}"}
 
     def deck(self, arc, points, stretch):
         static = self.leakage()
@@ -189,10 +188,12 @@ class Bench:
                                   ("high", "slew_upper"))}
 
     def settled(self, arc, record):
+        """The first edge done before the input turns back, and the measured edge settled."""
         fraction = self.window["rail_fraction"]
         start_rail = 0.0 if arc.out_edge == "rise" else self.vdd
         end_rail = self.vdd - start_rail
-        return (abs(record["vstart"] - start_rail) <= fraction * self.vdd
+        return (max(record["toutfirst"], record["tlowfirst"], record["thighfirst"]) < record["tback"]
+                and abs(record["vstart"] - start_rail) <= fraction * self.vdd
                 and abs(record["vend"] - end_rail) <= fraction * self.vdd
                 and record["iend"] <= self.window["current_fraction"] * record["ipeak"])
 
@@ -247,7 +248,8 @@ def timing_figures(record, derate):
     return {"delay": delay, "slew": slew}
 
 
-RAW = ("tinfirst", "toutfirst", "tlowfirst", "thighfirst", "tin", "tout", "tlow", "thigh", "vstart", "vend", "qvpwr", "qload", "qin", "ipeak", "iend", "tstart", "tend")
+RAW = ("tinfirst", "toutfirst", "tlowfirst", "thighfirst", "tin", "tout", "tlow", "thigh", "vstart", "vend",
+       "qvpwr", "qload", "qin", "ipeak", "iend", "tstart", "tend", "tback")
 
 
 def table(bench, arc, slews, loads, figure):

@@ -2,7 +2,7 @@
 
 import pytest
 
-from elkin.arcs import timing_figures
+from elkin.arcs import Arc, Bench, timing_figures
 
 
 def record(first, last):
@@ -35,3 +35,40 @@ def test_missing_time_fails():
     del values["toutfirst"]
     with pytest.raises(KeyError):
         timing_figures(values, 1.0)
+
+
+def settled_bench():
+    bench = Bench.__new__(Bench)
+    bench.vdd = 1.8
+    bench.window = {"rail_fraction": 0.01, "current_fraction": 0.01, "min_ramps": 5, "max_doublings": 4}
+    return bench
+
+
+def settled_record(**changes):
+    """A rising-output point that meets every settling condition by a margin."""
+    record = {"toutfirst": 1.0e-9, "tlowfirst": 0.9e-9, "thighfirst": 1.1e-9, "tback": 2.0e-9,
+              "vstart": 0.0, "vend": 1.8, "iend": 1e-9, "ipeak": 1e-4}
+    record.update(changes)
+    return record
+
+
+@pytest.mark.parametrize("changes, expected", [
+    ({}, True),
+    ({"thighfirst": 2.0e-9 * 1.001}, False),
+    ({"vend": 1.8 - 0.018 * 0.999}, True),
+    ({"vend": 1.8 - 0.018 * 1.001}, False),
+    ({"vstart": 0.018 * 1.001}, False),
+    ({"iend": 1e-6 * 0.999}, True),
+    ({"iend": 1e-6 * 1.001}, False),
+])
+def test_settling_limits(changes, expected):
+    print(f"settling with {changes or 'every margin met'}: expect {expected}")
+    rising = Arc("synthetic", "A", "fall", (), "rise")
+    assert settled_bench().settled(rising, settled_record(**changes)) is expected
+
+
+def test_settling_missing_figure_fails():
+    record = settled_record()
+    del record["tback"]
+    with pytest.raises(KeyError):
+        settled_bench().settled(Arc("synthetic", "A", "fall", (), "rise"), record)
