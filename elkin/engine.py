@@ -51,13 +51,13 @@ class Run:
             raise SimulationError(f"{self.name}: {error}") from None
 
 
-def environment():
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECKS)), undefined=jinja2.StrictUndefined,
+def environment(folder=DECKS):
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(folder)), undefined=jinja2.StrictUndefined,
                               keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
 
 
-def render(template, **context):
-    return environment().get_template(template).render(**context)
+def render(template, folder=DECKS, **context):
+    return environment(folder).get_template(template).render(**context)
 
 
 def ngspice():

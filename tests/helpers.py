@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-import jinja2
+from elkin import engine
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "tests" / "cases" / "decks"
@@ -11,9 +11,7 @@ DECKS = ROOT / "tests" / "cases" / "decks"
 
 def render(template, **context):
     """A deck of tests/cases/decks, rendered as the product renders its own."""
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECKS)), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-    return environment.get_template(template).render(**context)
+    return engine.render(template, folder=DECKS, **context)
 
 
 def device_widths(path, settings):

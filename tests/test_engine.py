@@ -4,7 +4,6 @@ import math
 import shutil
 from pathlib import Path
 
-import jinja2
 import pytest
 
 from elkin import engine
@@ -13,12 +12,10 @@ from elkin.engine import Engine, Run, SimulationError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "engine"
 NETLIST = CASES / "divider.spice"
-TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(str(CASES)), undefined=jinja2.StrictUndefined,
-                               keep_trailing_newline=True)
 
 
 def render(template, **context):
-    return TEMPLATES.get_template(template).render(**context)
+    return engine.render(template, folder=CASES, **context)
 
 
 def divider(vin=1.0, netlist=NETLIST, options="reltol=1e-4", temp=25, step="100p"):

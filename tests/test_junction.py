@@ -19,7 +19,6 @@ GEOMETRY = ("ad", "as", "pd", "ps")
 ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s=]+)")
 
 
-
 def statements(text):
     """Logical SPICE lines, with continuations joined and comment lines dropped."""
     joined = []
