@@ -1,9 +1,30 @@
-# Device runs and mu
+# Device sweeps and tables
 
+import csv
 import json
+import math
+
+import numpy as np
 
 from . import engine
 from .config import ConfigError
+from .engine import SimulationError
+
+PREFIX = "sky130_fd_pr__"
+
+# Operating-point outputs of the BSIM4 instance inside the kit's subcircuit
+CHARGES = ("qg", "qd", "qs", "qb")
+MATRIX = ("cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "cds", "cdb", "csg", "csd", "css", "csb", "cbg", "cbd", "cbs",
+          "cbb")
+OVERLAP = ("cgso", "cgdo", "cgbo")
+JUNCTION = ("capbd", "capbs")
+QUANTITIES = CHARGES + MATRIX + OVERLAP + JUNCTION
+
+# Whole terminal charges: the instance's qg, qd, qs and qb leave out the overlap charges, which
+# are integrated here from cgso (along V_GS) and cgdo (along V_GD), and the drain junction charge,
+# integrated from capbd along V_DS. The source junction sits at zero bias everywhere on the grid.
+TERMINALS = ("gate_charge", "drain_charge", "source_charge", "bulk_charge")
+COLUMNS = ("vgs", "vds", "id", *QUANTITIES, *TERMINALS)
 
 
 def junctions(width, settings, source="contacted", drain="contacted"):
@@ -34,40 +55,227 @@ def check_width(width, settings, what="device"):
         raise ConfigError(f"{what} width {width:g} um is below {least:g} um, where the kit's models have no bin")
 
 
-def on_current_run(setup):
-    settings = setup.settings
-    widths = settings["mu"]["widths_um"]
-    length = settings["mu"]["length_um"]
-    devices = []
-    for kind in ("n", "p"):
-        for width in widths:
-            check_width(width, settings)
-            devices.append({"kind": kind, "w": width, "l": length, "name": f"ion_{kind}_{width:g}".replace(".", "p"),
-                            "junctions": junctions(width, settings)})
-    deck = engine.render("ion.sp", models=setup.models, section=setup.corner.section, options=setup.options,
-                         temp=setup.corner.temp, vdd=setup.corner.vdd, nmos=settings["kit"]["nmos"],
-                         pmos=settings["kit"]["pmos"], devices=devices)
-    return devices, engine.Run("ion", deck, expected=tuple(device["name"] for device in devices))
+def size_name(model, width, length):
+    return f"{short(model)}_w{width:g}_l{length:g}".replace(".", "p")
 
 
-def mu(setup, pool):
-    """R_eff = 0.75 VDD / I_on per um for each width, and mu = R_eff(P) / R_eff(N) from the mean over widths."""
-    devices, run = on_current_run(setup)
-    values = pool.run_all([run], label="on-current")[0]["values"]
-    vdd = setup.corner.vdd
-    rows = []
-    for device in devices:
-        current = values[device["name"]]
-        if current <= 0:
-            raise ConfigError(f"{device['name']}: on-current {current:g} A is not positive")
-        rows.append({"kind": device["kind"], "w_um": device["w"], "l_um": device["l"], "ion_a": current,
-                     "ion_ua_per_um": current / device["w"] * 1e6,
-                     "reff_ohm_um": 0.75 * vdd / current * device["w"]})
-    mean = {kind: sum(row["reff_ohm_um"] for row in rows if row["kind"] == kind) / len(setup.settings["mu"]["widths_um"])
-            for kind in ("n", "p")}
-    result = {"corner": setup.corner.name, "vdd": vdd, "rows": rows, "reff_n_ohm_um": mean["n"],
-              "reff_p_ohm_um": mean["p"], "mu_exact": mean["p"] / mean["n"], "mu": round(mean["p"] / mean["n"], 2)}
-    folder = setup.build
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "mu.json").write_text(json.dumps(result, indent=1))
-    return result
+def short(model):
+    return model[len(PREFIX):] if model.startswith(PREFIX) else model
+
+
+def axis(low, high, step):
+    count = int(round((high - low) / step)) + 1
+    values = low + step * np.arange(count)
+    if abs(values[-1] - high) > 1e-9 or count < 2:
+        raise ConfigError(f"the sweep {low:g} to {high:g} V is not a whole number of {step:g} V steps")
+    return np.round(values, 9)
+
+
+class Sweep:
+    """The devices stage of one kit and corner: its decks, and the tables they give."""
+
+    def __init__(self, setup):
+        self.setup = setup
+        self.settings = setup.settings
+        options = self.settings.get("devices")
+        if not options:
+            raise ConfigError(f"{setup.path.name} has no [devices] table")
+        self.options = options
+        self.vdd = setup.corner.vdd
+        margin = options["margin_v"]
+        self.voltages = axis(-margin, self.vdd + margin, options["step_v"])
+        self.gate_steps = axis(0.0, self.vdd, options["threshold_step_v"])
+        self.body = [float(value) for value in options["body_vsb_v"]]
+        steps = np.diff(self.body)
+        if self.body[0] != 0 or len(self.body) < 3 or np.any(np.abs(steps - steps[0]) > 1e-9) or steps[0] <= 0:
+            raise ConfigError("[devices] body_vsb_v must start at 0 V and rise in equal steps")
+        self.drains = {"lin": options["linear_vds_v"], "sat": self.vdd}
+        for width in options["widths_um"]:
+            check_width(width, self.settings)
+        kit = self.settings["kit"]
+        self.models = {kit["nmos"]: False, kit["pmos"]: True}
+        self.reference = kit["pmos_standard"]
+
+    @property
+    def folder(self):
+        return self.setup.build / "tables"
+
+    def decks(self):
+        """One deck per model and length, every width in one netlist and one sweep."""
+        idsat_width, idsat_length = self.options["idsat_size_um"]
+        found = []
+        for model, mirrored in self.models.items():
+            for length in self.options["lengths_um"]:
+                devices = [{"model": model, "w": width, "l": length, "junctions": junctions(width, self.settings)}
+                           for width in self.options["widths_um"]]
+                if mirrored and abs(length - idsat_length) < 1e-9:
+                    devices.append({"model": self.reference, "w": idsat_width, "l": length,
+                                    "junctions": junctions(idsat_width, self.settings)})
+                label = f"{short(model)} L = {length:g} um"
+                drains = [{"vds": value, "file": f"vt_{name}.txt"} for name, value in self.drains.items()]
+                deck = engine.render(
+                    "devices.sp", label=label, models=self.setup.models, section=self.setup.corner.section,
+                    options=self.setup.options, temp=self.setup.corner.temp, vdd=self.vdd, mirrored=mirrored,
+                    devices=devices, quantities=QUANTITIES, low=self.voltages[0], high=self.voltages[-1],
+                    step=self.options["step_v"], drains=drains, threshold_step=self.options["threshold_step_v"],
+                    vsb_top=self.body[-1], vsb_step=self.body[1] - self.body[0])
+                files = {"grid.txt": len(self.voltages) ** 2}
+                files.update({drain["file"]: len(self.gate_steps) * len(self.body) for drain in drains})
+                run = engine.Run(f"devices {label}", deck, expected=("sweeps",), files=files)
+                found.append((run, devices, mirrored))
+        return found
+
+    def run(self, pool):
+        decks = self.decks()
+        results = pool.run_all([run for run, _, _ in decks], label="device sweeps")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        index = {"corner": self.setup.corner.name, "vdd": self.vdd, "columns": list(COLUMNS),
+                 "voltages": self.voltages.tolist(), "models": {}}
+        thresholds = []
+        for (run, devices, mirrored), result in zip(decks, results):
+            grid = columns_of(result["files"]["grid.txt"], run.name)
+            for number, device in enumerate(devices):
+                name = size_name(device["model"], device["w"], device["l"])
+                table = grid_table(grid, number, device, mirrored, self.voltages, run.name)
+                write_csv(self.folder / f"{name}.csv", table)
+                entry = index["models"].setdefault(device["model"], {"mirrored": mirrored, "sizes": []})
+                entry["sizes"].append({"w": device["w"], "l": device["l"], "file": f"{name}.csv"})
+            for drain, vds in self.drains.items():
+                sweep = columns_of(result["files"][f"vt_{drain}.txt"], run.name)
+                for number, device in enumerate(devices):
+                    for vsb, vt in threshold_curve(sweep, number, device, mirrored, self.body, self.gate_steps,
+                                                   self.options["threshold_current_a_per_square"], run.name):
+                        thresholds.append({"model": device["model"], "w": device["w"], "l": device["l"],
+                                           "drain": drain, "vds": vds, "vsb": vsb, "vt": vt})
+        write_rows(self.folder / "thresholds.csv", ("model", "w", "l", "drain", "vds", "vsb", "vt"), thresholds)
+        (self.folder / "index.json").write_text(json.dumps(index, indent=1))
+        return self.folder
+
+
+def columns_of(text, name):
+    """A wrdata file as {vector name: array}."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    header = lines[0].split()
+    values = np.array([[float(word) for word in line.split()] for line in lines[1:]], float)
+    if values.ndim != 2 or values.shape[1] != len(header):
+        raise SimulationError(f"{name}: data file has {values.shape} values under {len(header)} names")
+    return {word.lower(): values[:, index] for index, word in enumerate(header)}
+
+
+def vector(columns, key, name):
+    if key not in columns:
+        raise SimulationError(f"{name}: data file has no vector {key}")
+    return columns[key]
+
+
+def grid_table(columns, number, device, mirrored, voltages, name):
+    """One device's grid in its own frame.
+
+    A PMOS is written as V_SG, V_SD and the source-to-drain current. Its charges need no sign
+    change, because ngspice already reports a PMOS instance's charges in the n-type frame.
+    """
+    sign = -1.0 if mirrored else 1.0
+    instance = f"@m.x{number}.m{device['model'].lower()}"
+    table = {"vgs": sign * vector(columns, "v(g)", name), "vds": sign * vector(columns, "v(d)", name),
+             "id": sign * vector(columns, f"i(vs{number})", name)}
+    for quantity in QUANTITIES:
+        table[quantity] = vector(columns, f"{instance}[{quantity}]", name)
+    count = len(voltages)
+    order = np.lexsort((table["vds"], table["vgs"]))
+    table = {key: values[order] for key, values in table.items()}
+    expected_gate = np.repeat(voltages, count)
+    expected_drain = np.tile(voltages, count)
+    if (len(table["vgs"]) != count * count or np.max(np.abs(table["vgs"] - expected_gate)) > 1e-6
+            or np.max(np.abs(table["vds"] - expected_drain)) > 1e-6):
+        raise SimulationError(f"{name}: the sweep of {device['model']} W = {device['w']} does not cover the grid")
+    table["vgs"], table["vds"] = expected_gate, expected_drain
+    table.update(terminal_charges(table, voltages, name))
+    return table
+
+
+def integral(capacitance, step, zero):
+    """Running trapezoid integral of a capacitance along an axis of equal steps, zero at index zero."""
+    running = np.concatenate(([0.0], np.cumsum((capacitance[1:] + capacitance[:-1]) / 2 * step)))
+    return running - running[zero]
+
+
+def terminal_charges(table, voltages, name):
+    count = len(voltages)
+    step = float(voltages[1] - voltages[0])
+    zero = int(np.argmin(np.abs(voltages)))
+    if abs(voltages[zero]) > 1e-9 or np.max(np.abs(np.diff(voltages) - step)) > 1e-9:
+        raise SimulationError(f"{name}: the voltage axis must pass through 0 V in equal steps")
+    grid = {key: values.reshape(count, count) for key, values in table.items()}
+    gate_index, drain_index = np.indices((count, count))
+
+    # Source overlap charge depends on V_GS alone
+    source_overlap = integral(grid["cgso"][:, zero], step, zero)[gate_index]
+
+    # Drain overlap charge depends on V_GD, which runs over twice the axis in the same steps
+    lattice = np.concatenate((grid["cgdo"][0, :0:-1], grid["cgdo"][:, 0]))
+    drain_overlap = integral(lattice, step, count - 1)[gate_index - drain_index + count - 1]
+    gate_bulk = grid["cgbo"] * grid["vgs"]
+
+    # Drain junction charge along V_DS, from 0 V on every row
+    junction = np.stack([integral(row, step, zero) for row in grid["capbd"]])
+
+    charges = {"gate_charge": grid["qg"] + source_overlap + drain_overlap + gate_bulk,
+               "drain_charge": grid["qd"] - drain_overlap + junction,
+               "source_charge": grid["qs"] - source_overlap,
+               "bulk_charge": grid["qb"] - gate_bulk - junction}
+    return {key: values.reshape(-1) for key, values in charges.items()}
+
+
+def threshold_curve(columns, number, device, mirrored, body, gate_steps, per_square, name):
+    """Constant-current threshold at each V_SB: I_D = per_square x W/L, read on log current."""
+    sign = -1.0 if mirrored else 1.0
+    gate = sign * vector(columns, "v(g)", name)
+    bulk = -sign * vector(columns, "v(b)", name)
+    current = sign * vector(columns, f"i(vs{number})", name)
+    target = per_square * device["w"] / device["l"]
+    count = len(gate_steps)
+    if len(gate) != count * len(body):
+        raise SimulationError(f"{name}: threshold sweep holds {len(gate)} points, not {count * len(body)}")
+    curve = []
+    for index, vsb in enumerate(body):
+        rows = slice(index * count, (index + 1) * count)
+        if np.max(np.abs(bulk[rows] - vsb)) > 1e-6:
+            raise SimulationError(f"{name}: threshold sweep block {index} is not at V_SB = {vsb:g} V")
+        curve.append((vsb, crossing(gate[rows], current[rows], target,
+                                    f"{name}: {device['model']} W = {device['w']} at V_SB = {vsb:g} V")))
+    return curve
+
+
+def crossing(gate, current, target, what):
+    """First V_GS where the current reaches the target, linear in log current between sweep points."""
+    above = np.nonzero(current >= target)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise SimulationError(f"{what}: the current never crosses {target:.3g} A inside the sweep")
+    high = above[0]
+    low = high - 1
+    if current[low] <= 0:
+        raise SimulationError(f"{what}: the current below the threshold is not positive")
+    fraction = (math.log(target) - math.log(current[low])) / (math.log(current[high]) - math.log(current[low]))
+    return float(gate[low] + fraction * (gate[high] - gate[low]))
+
+
+def write_csv(path, table):
+    rows = zip(*(table[column] for column in COLUMNS))
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(COLUMNS)
+        for row in rows:
+            writer.writerow([f"{value:.9g}" for value in row])
+
+
+def write_rows(path, columns, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def devices_stage(setup, pool):
+    folder = Sweep(setup).run(pool)
+    print(f"wrote {folder.relative_to(engine.ROOT) if folder.is_relative_to(engine.ROOT) else folder}")
+    return folder

@@ -1,6 +1,8 @@
 # ngspice engine
 
+import base64
 import dataclasses
+import gzip
 import hashlib
 import json
 import math
@@ -43,6 +45,8 @@ class Run:
     point_expected: tuple = ()
     points: int = 0
     transients: int = 0
+    # Data files the deck writes with wrdata, each with the number of rows it must hold
+    files: dict = dataclasses.field(default_factory=dict)
 
     def key(self):
         try:
@@ -171,6 +175,41 @@ def check(run, log, returncode):
     return {"values": values, "points": {str(index): points[index] for index in range(run.points)}}
 
 
+def read_data(run, folder):
+    """Text of every data file a run must write, checked for its header, row count and finite values."""
+    found = {}
+    for name, rows in run.files.items():
+        path = folder / name
+        if not path.is_file():
+            raise SimulationError(f"{run.name}: data file {name} was not written")
+        text = path.read_text(errors="replace")
+        lines = text.splitlines()
+        if not lines:
+            raise SimulationError(f"{run.name}: data file {name} is empty")
+        columns = len(lines[0].split())
+        body = [line for line in lines[1:] if line.strip()]
+        if len(body) != rows:
+            raise SimulationError(f"{run.name}: data file {name} holds {len(body)} rows, not {rows}")
+        for number, line in enumerate(body, start=2):
+            words = line.split()
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise SimulationError(f"{run.name}: data file {name} line {number} is not numeric") from None
+            if len(values) != columns or not all(math.isfinite(value) for value in values):
+                raise SimulationError(f"{run.name}: data file {name} line {number} is short or not finite")
+        found[name] = text
+    return found
+
+
+def pack(text):
+    return base64.b64encode(gzip.compress(text.encode(), mtime=0)).decode()
+
+
+def unpack(blob):
+    return gzip.decompress(base64.b64decode(blob)).decode()
+
+
 def tail(text, lines=12):
     return "\n".join(text.splitlines()[-lines:])
 
@@ -191,20 +230,28 @@ class Engine:
     def lookup(self, run):
         path = self.cache / f"{run.key()}.json"
         if path.is_file():
-            return json.loads(path.read_text())
+            found = json.loads(path.read_text())
+            if "files" in found:
+                found["files"] = {name: unpack(blob) for name, blob in found["files"].items()}
+            return found
         return None
 
     def execute(self, run, folder):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
         (folder / "deck.sp").write_text(run.deck)
+        for name in run.files:
+            (folder / name).unlink(missing_ok=True)
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         with open(folder / "run.log", "w") as log:
             result = subprocess.run([ngspice(), "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                     stdin=subprocess.DEVNULL, env=environment)
         text = (folder / "run.log").read_text(errors="replace")
         try:
-            return check(run, text, result.returncode)
+            found = check(run, text, result.returncode)
+            if run.files:
+                found["files"] = read_data(run, folder)
+            return found
         except SimulationError as error:
             kept = self.failed / run.key()[:16]
             kept.mkdir(parents=True, exist_ok=True)
@@ -216,7 +263,10 @@ class Engine:
         self.cache.mkdir(parents=True, exist_ok=True)
         path = self.cache / f"{run.key()}.json"
         temporary = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
-        temporary.write_text(json.dumps({"name": run.name, **result}))
+        stored = dict(result)
+        if "files" in stored:
+            stored["files"] = {name: pack(text) for name, text in stored["files"].items()}
+        temporary.write_text(json.dumps({"name": run.name, **stored}))
         temporary.replace(path)
 
     def run_all(self, runs, label="ngspice"):

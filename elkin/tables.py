@@ -1,6 +1,9 @@
 # Two-axis tables
 
 import bisect
+import json
+import math
+from pathlib import Path
 
 import numpy as np
 
@@ -49,3 +52,249 @@ def midpoints(index_1, index_2):
         for j in range(len(index_2) - 1):
             points.append(("centre", (index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2))
     return points
+
+
+# Device tables
+
+# Currents are interpolated along V_GS on asinh(I / I_0), which is linear near zero and logarithmic
+# above I_0, so a 50 mV step through threshold does not turn an exponential into a chord.
+CURRENT_FLOOR_A_PER_SQUARE = 1e-9
+
+
+def device_columns():
+    from .devices import COLUMNS
+    return COLUMNS
+
+
+def read_device_csv(path, voltages):
+    """One swept size as {column: n x n array over (V_GS, V_DS)}; a short, garbled or off-grid file fails."""
+    columns = device_columns()
+    count = len(voltages)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise TableError(f"device table {path.name} cannot be read: {error}") from None
+    if not lines or tuple(lines[0].split(",")) != tuple(columns):
+        raise TableError(f"device table {path.name} does not start with the header {','.join(columns)}")
+    body = [line for line in lines[1:] if line.strip()]
+    if len(body) != count * count:
+        raise TableError(f"device table {path.name} holds {len(body)} rows, not {count * count}")
+    values = np.empty((len(body), len(columns)))
+    for number, line in enumerate(body, start=2):
+        words = line.split(",")
+        if len(words) != len(columns):
+            raise TableError(f"device table {path.name} line {number} has {len(words)} fields, not {len(columns)}")
+        try:
+            values[number - 2] = [float(word) for word in words]
+        except ValueError:
+            raise TableError(f"device table {path.name} line {number} is not numeric") from None
+    if not np.all(np.isfinite(values)):
+        raise TableError(f"device table {path.name} holds a value that is not finite")
+    gate = np.repeat(voltages, count)
+    drain = np.tile(voltages, count)
+    if np.max(np.abs(values[:, 0] - gate)) > 1e-6 or np.max(np.abs(values[:, 1] - drain)) > 1e-6:
+        raise TableError(f"device table {path.name} is not on the {voltages[0]:g} to {voltages[-1]:g} V grid")
+    return {name: values[:, index].reshape(count, count) for index, name in enumerate(columns)}
+
+
+def bracket(axis_values, value, what):
+    """Lower index and fraction of value on a rising axis; one point allows only that point."""
+    if len(axis_values) == 1:
+        if abs(value - axis_values[0]) > 1e-9 * max(1.0, abs(value)):
+            raise TableError(f"{what} {value:g} is not the one swept value {axis_values[0]:g}")
+        return 0, 0.0
+    low, high = axis_values[0], axis_values[-1]
+    span = 1e-9 * max(1.0, abs(high - low))
+    if not (low - span <= value <= high + span):
+        raise TableError(f"{what} {value:g} lies outside the swept range {low:g} to {high:g}")
+    index = min(max(bisect.bisect_right(axis_values, value) - 1, 0), len(axis_values) - 2)
+    return index, float(np.clip((value - axis_values[index]) / (axis_values[index + 1] - axis_values[index]), 0, 1))
+
+
+class DeviceTable:
+    """One size of one model on the (V_GS, V_DS) grid, in the model's own frame."""
+
+    def __init__(self, model, width, length, voltages, data, mirrored):
+        self.model = model
+        self.w = width
+        self.l = length
+        self.voltages = np.asarray(voltages, float)
+        self.data = data
+        self.mirrored = mirrored
+        self.floor = CURRENT_FLOOR_A_PER_SQUARE * width / length
+
+    def locate(self, values, what):
+        values = np.asarray(values, float)
+        low, high = self.voltages[0], self.voltages[-1]
+        outside = (values < low - 1e-9) | (values > high + 1e-9) | ~np.isfinite(values)
+        if np.any(outside):
+            bad = values[outside].flat[0]
+            raise TableError(f"{self.model} W = {self.w:g} L = {self.l:g}: {what} = {bad:g} V lies outside the "
+                             f"table's {low:g} to {high:g} V")
+        index = np.clip(np.searchsorted(self.voltages, values, side="right") - 1, 0, len(self.voltages) - 2)
+        fraction = (values - self.voltages[index]) / (self.voltages[index + 1] - self.voltages[index])
+        return index, np.clip(fraction, 0.0, 1.0)
+
+    def value(self, name, vgs, vds):
+        """A column at (V_GS, V_DS), element by element for arrays."""
+        if name not in self.data or name in ("vgs", "vds"):
+            raise TableError(f"device tables have no quantity {name!r}")
+        table = self.data[name]
+        row, u = self.locate(vgs, "V_GS")
+        column, v = self.locate(vds, "V_DS")
+
+        # Interpolate each bracketing V_GS row along V_DS, then across V_GS
+        lower = (1 - v) * table[row, column] + v * table[row, column + 1]
+        upper = (1 - v) * table[row + 1, column] + v * table[row + 1, column + 1]
+        if name != "id":
+            result = (1 - u) * lower + u * upper
+        else:
+            result = self.floor * np.sinh((1 - u) * np.arcsinh(lower / self.floor) + u * np.arcsinh(upper / self.floor))
+        return float(result) if np.ndim(result) == 0 else result
+
+    def current(self, vgs, vds):
+        return self.value("id", vgs, vds)
+
+
+class DeviceTables:
+    """Every swept size of one model, interpolated in W and 1/L between sizes.
+
+    Sizes are blended on per-um values, linearly in W and in 1/L, because current is far from
+    linear in L. A size between grid points is a weighted table of its four neighbours.
+    """
+
+    def __init__(self, model, voltages, sizes, mirrored):
+        self.model = model
+        self.voltages = np.asarray(voltages, float)
+        self.sizes = sizes
+        self.mirrored = mirrored
+        self.widths = sorted({width for width, _ in sizes})
+        self.lengths = sorted({length for _, length in sizes})
+        missing = [(width, length) for width in self.widths for length in self.lengths if (width, length) not in sizes]
+        if missing:
+            raise TableError(f"{model}: the swept sizes are not a full W by L grid (missing {missing[:3]})")
+        self._blended = {}
+
+    @classmethod
+    def load(cls, folder, model):
+        folder = Path(folder)
+        index_path = folder / "index.json"
+        if not index_path.is_file():
+            raise TableError(f"{index_path} is missing; run elkin devices first")
+        try:
+            index = json.loads(index_path.read_text())
+            entry = index["models"][model]
+            voltages = np.asarray(index["voltages"], float)
+        except (ValueError, KeyError) as error:
+            raise TableError(f"{index_path} has no usable entry for {model}: {error}") from None
+        sizes = {}
+        for size in entry["sizes"]:
+            data = read_device_csv(folder / size["file"], voltages)
+            sizes[(float(size["w"]), float(size["l"]))] = data
+        return cls(model, voltages, sizes, entry["mirrored"])
+
+    def at(self, width, length):
+        """The table of one size, blended from its neighbours in W and 1/L."""
+        key = (round(width, 9), round(length, 9))
+        if key in self._blended:
+            return self._blended[key]
+        if length <= 0 or width <= 0:
+            raise TableError(f"{self.model}: W = {width:g} um and L = {length:g} um must be positive")
+        column, u = bracket(self.widths, width, f"{self.model}: W (um)")
+        inverse = [1 / value for value in reversed(self.lengths)]
+        row, v = bracket(inverse, 1 / length, f"{self.model}: 1/L (1/um), L = {length:g} um,")
+        lengths = list(reversed(self.lengths))
+        corners = []
+        for width_index, width_weight in ((column, 1 - u), (column + 1, u)):
+            for length_index, length_weight in ((row, 1 - v), (row + 1, v)):
+                weight = width_weight * length_weight
+                if weight == 0:
+                    continue
+                size = (self.widths[width_index], lengths[length_index])
+                corners.append((weight, size))
+        data = {}
+        for name in device_columns():
+            if name in ("vgs", "vds"):
+                data[name] = self.sizes[corners[0][1]][name]
+                continue
+            data[name] = width * sum(weight * self.sizes[size][name] / size[0] for weight, size in corners)
+        table = DeviceTable(self.model, width, length, self.voltages, data, self.mirrored)
+        self._blended[key] = table
+        return table
+
+    def value(self, name, width, length, vgs, vds):
+        return self.at(width, length).value(name, vgs, vds)
+
+
+class Thresholds:
+    """Constant-current thresholds of every swept size, by drain level and V_SB."""
+
+    COLUMNS = ("model", "w", "l", "drain", "vds", "vsb", "vt")
+
+    def __init__(self, rows):
+        self.rows = rows
+        self.curves = {}
+        for row in rows:
+            self.curves.setdefault((row["model"], row["drain"]), {}).setdefault(
+                (row["w"], row["l"]), []).append((row["vsb"], row["vt"]))
+        for curves in self.curves.values():
+            for curve in curves.values():
+                curve.sort()
+
+    @classmethod
+    def load(cls, folder):
+        path = Path(folder) / "thresholds.csv"
+        if not path.is_file():
+            raise TableError(f"{path} is missing; run elkin devices first")
+        lines = path.read_text().splitlines()
+        if not lines or tuple(lines[0].split(",")) != cls.COLUMNS:
+            raise TableError(f"{path.name} does not start with the header {','.join(cls.COLUMNS)}")
+        rows = []
+        for number, line in enumerate(lines[1:], start=2):
+            words = line.split(",")
+            if len(words) != len(cls.COLUMNS):
+                raise TableError(f"{path.name} line {number} has {len(words)} fields, not {len(cls.COLUMNS)}")
+            try:
+                row = {"model": words[0], "drain": words[3]}
+                row.update({name: float(words[index]) for index, name in enumerate(cls.COLUMNS) if name in
+                            ("w", "l", "vds", "vsb", "vt")})
+            except ValueError:
+                raise TableError(f"{path.name} line {number} is not numeric") from None
+            if not all(math.isfinite(row[name]) for name in ("w", "l", "vds", "vsb", "vt")):
+                raise TableError(f"{path.name} line {number} holds a value that is not finite")
+            rows.append(row)
+        if not rows:
+            raise TableError(f"{path.name} holds no rows")
+        return cls(rows)
+
+    def curve(self, model, drain, width, length):
+        """[(V_SB, V_T)] of one swept size."""
+        try:
+            return self.curves[(model, drain)][(width, length)]
+        except KeyError:
+            raise TableError(f"no threshold sweep of {model} W = {width:g} L = {length:g} at the {drain} drain") from None
+
+    def sizes(self, model, drain):
+        return sorted(self.curves.get((model, drain), {}))
+
+    def at(self, model, drain, width, length, vsb):
+        """V_T at any size inside the swept range, linear in W and 1/L, at a swept V_SB."""
+        sizes = self.sizes(model, drain)
+        if not sizes:
+            raise TableError(f"no threshold sweep of {model} at the {drain} drain")
+        widths = sorted({size[0] for size in sizes})
+        lengths = sorted({size[1] for size in sizes}, reverse=True)
+        column, u = bracket(widths, width, f"{model}: W (um)")
+        row, v = bracket([1 / value for value in lengths], 1 / length, f"{model}: 1/L (1/um), L = {length:g} um,")
+        total = 0.0
+        for width_index, width_weight in ((column, 1 - u), (column + min(1, len(widths) - 1), u)):
+            for length_index, length_weight in ((row, 1 - v), (row + min(1, len(lengths) - 1), v)):
+                weight = width_weight * length_weight
+                if weight == 0:
+                    continue
+                curve = dict(self.curve(model, drain, widths[width_index], lengths[length_index]))
+                match = [value for key, value in curve.items() if abs(key - vsb) < 1e-9]
+                if not match:
+                    raise TableError(f"{model}: V_SB = {vsb:g} V was not swept")
+                total += weight * match[0]
+        return total
