@@ -21,9 +21,10 @@ test: $(VENV)/.installed
 signoff:
 	signoff run signoff/elkin.toml
 
-# Copy the written library into the committed sample, with the run named in its header
+# Copy the written library and the fit report into the committed samples, each naming its run
 sample:
 	cp build/lib/tt/elkin_tt.lib doc/samples/elkin_tt.lib
+	cp build/sky130/tt/fit/report.md doc/device_fits.md
 
 clean-cache:
 	rm -rf build/cache build/runs build/failed

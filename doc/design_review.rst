@@ -39,7 +39,12 @@ Findings
      - high
      - Stacks are solved on the measured I-V tables, linear region included,
        with the fitted body-effect shift on every device above its rail.
-     - Not built yet (``brief:stack_model``).
+     - ``elkin/stack.py`` solves stacks on the I-V tables with the fitted
+       body-effect shift. The ``stack`` bench under ``signoff`` holds 2- and
+       3-high NMOS and 2-high PMOS stacks at V_G = 0.9, 1.2 and 1.8 V to
+       10 % of direct ngspice (spec row ``stack_current_error``), and
+       ``tests/test_stack.py`` checks the solver against hand values and a
+       direct run.
    * - R3
      - In nand3_x1 hidden A rising with (B, C) = (1, 0), the internal nodes
        charge slowly and every window doubling adds 0.13 to 0.40 fJ.
@@ -79,8 +84,12 @@ Findings
      - Drive currents come from the tables, which cover subthreshold. The
        alpha-power law is fitted on a log scale with its threshold free and
        serves explanation and attribution only.
-     - Not built yet (``brief:device_tables``, ``brief:device_fits``,
-       ``brief:stack_model``).
+     - Drive currents come from the tables through ``elkin/stack.py``. The
+       ``stack`` bench includes the 3-high NMOS and 2-high PMOS stacks at
+       V_G = 0.9 V, and the ``tables`` bench checks the tables' currents at
+       off-grid points (spec row ``tables_error``). The alpha-power fit
+       is reported with its residuals in ``doc/device_fits.md`` and feeds
+       no drive current.
    * - R7
      - A bench that renders the main build's deck never reads
        ``$SIGNOFF_NETLIST``, and a cache key of library, section and
@@ -123,7 +132,11 @@ Findings
        pfet_01v8_hvt at L = 0.75 um.
      - medium
      - Tables are interpolated in 1/L.
-     - Not built yet (``brief:device_tables``, ``brief:bench_tables``).
+     - ``elkin/tables.py`` interpolates in 1/L. ``tests/test_device_tables.py``
+       checks the 1/L blend against a hand value that differs from a
+       blend in L, and the ``tables`` bench holds interpolated currents and
+       charges to 5 % of direct runs at L = 0.2 and 0.7 um (spec row
+       ``tables_error``).
    * - R12
      - CharLib builds a new circuit for every point, about 9 hours of CPU on
        the full grid.

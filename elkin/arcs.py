@@ -112,10 +112,11 @@ class Bench:
         self.window = setup.settings["window"]
         self.results = {}
         self.static = None
-        mu = json.loads((setup.build / "mu.json").read_text())
+        from .fit import load_params
+        mu = load_params(setup)["mu"]
         unit = setup.settings["cells"]["unit_width_um"]
         # Drive of either network by the stack rule, for a first window guess only
-        self.drive_ohm = max(mu["reff_n_ohm_um"] / unit, mu["reff_p_ohm_um"] / (mu["mu"] * unit)) / cell.strength
+        self.drive_ohm = max(mu["reff_n_ohm_um"] / unit, mu["reff_p_ohm_um"] / (mu["value"] * unit)) / cell.strength
         self.own_farad = 10e-15 * cell.strength
         header = liberty.read_header(setup.liberty_header)
         self.thresholds = liberty.threshold_fractions(header)

@@ -9,6 +9,8 @@ import time
 from . import engine
 from .config import ConfigError, load
 from .engine import Engine, SimulationError
+from .fit import FitError
+from .tables import TableError
 
 BUILT = ("inv_x1", "nand3_x1")
 
@@ -26,14 +28,23 @@ def run_note(setup):
             f"config/{setup.kit}.toml {setup.digest()}")
 
 
-def command_mu(setup, pool, arguments):
-    from .devices import mu
-    result = mu(setup, pool)
-    for row in result["rows"]:
-        print(f"{row['kind']}  W = {row['w_um']:5.2f} um  I_on = {row['ion_ua_per_um']:7.1f} uA/um  "
-              f"R_eff = {row['reff_ohm_um']:7.0f} ohm um")
-    print(f"mu = {result['mu']:.2f} (R_eff P {result['reff_p_ohm_um']:.0f} / N {result['reff_n_ohm_um']:.0f} ohm um)")
-    return result
+def command_devices(setup, pool, arguments):
+    from .devices import devices_stage
+    devices_stage(setup, pool)
+
+
+def command_fit(setup, pool, arguments):
+    from .fit import fit_devices
+    params = fit_devices(setup, run_note(setup))
+    mu = params["mu"]
+    print(f"mu = {mu['value']:.2f} (R_eff P {mu['reff_p_ohm_um']:.0f} / N {mu['reff_n_ohm_um']:.0f} ohm um "
+          f"at L = {mu['length_um']:g} um)")
+    for model, value in params["idsat_ma"].items():
+        documented = params["documented_idsat_ma"].get(model)
+        beside = f", documented {documented:.3f} mA" if documented is not None else ""
+        print(f"I_dsat {model} = {value:.3f} mA{beside}")
+    print(f"wrote {(setup.build / 'fit' / 'report.md').relative_to(engine.ROOT)}")
+    return params
 
 
 def command_cells(setup, pool, arguments):
@@ -53,7 +64,8 @@ def command_lib(setup, pool, arguments):
 
 def command_all(setup, pool, arguments):
     started = time.time()
-    command_mu(setup, pool, arguments)
+    command_devices(setup, pool, arguments)
+    command_fit(setup, pool, arguments)
     command_cells(setup, pool, arguments)
     command_characterise(setup, pool, arguments)
     command_lib(setup, pool, arguments)
@@ -61,7 +73,7 @@ def command_all(setup, pool, arguments):
           f"({pool.transients} transients), {pool.cached} from the cache, --jobs {pool.jobs}")
 
 
-COMMANDS = {"mu": command_mu, "cells": command_cells, "characterise": command_characterise, "lib": command_lib,
+COMMANDS = {"devices": command_devices, "fit": command_fit, "cells": command_cells, "characterise": command_characterise, "lib": command_lib,
             "all": command_all}
 
 
@@ -78,7 +90,7 @@ def main(argv=None):
         setup = load(arguments.kit, arguments.corner)
         pool = Engine(jobs=arguments.jobs, progress=not arguments.quiet)
         COMMANDS[arguments.command](setup, pool, arguments)
-    except (ConfigError, SimulationError) as error:
+    except (ConfigError, SimulationError, TableError, FitError) as error:
         print(f"elkin {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

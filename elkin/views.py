@@ -30,24 +30,26 @@ def units(header):
             "energy": farad * volt * volt, "leakage": unit(header["leakage_power_unit"], "W")}
 
 
-def mu_fit(setup, pool):
-    path = setup.build / "mu.json"
-    if not path.is_file():
-        from .devices import mu
-        return mu(setup, pool)
-    return json.loads(path.read_text())
+def device_fit(setup, pool):
+    """The fitted device parameters, running the device sweeps and the fit when they are missing."""
+    from . import fit
+    if not (setup.build / "fit" / "params.json").is_file():
+        from .devices import Sweep
+        Sweep(setup).run(pool)
+        return fit.fit_devices(setup)
+    return fit.load_params(setup)
 
 
-def generator_line(setup, result):
-    return (f"elkin cells from the {setup.corner.name} on-current run, mu = {result['mu']:.2f}, "
+def generator_line(setup, params):
+    return (f"elkin cells from the {setup.corner.name} device fit, mu = {params['mu']['value']:.2f}, "
             f"W_u = {setup.settings['cells']['unit_width_um']:g} um")
 
 
 def write_netlists(setup, pool, names):
-    result = mu_fit(setup, pool)
+    params = device_fit(setup, pool)
     for name in names:
         cell = cells.topology(name)
-        text = cells.netlist(cell, result["mu"], setup.settings, generator_line(setup, result))
+        text = cells.netlist(cell, params["mu"]["value"], setup.settings, generator_line(setup, params))
         path = cells.CELLS / f"{name}.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
@@ -73,7 +75,8 @@ def cell_view(setup, record, header):
     static = {tuple(sorted(item["state"].items())): item["ivpwr"] for item in record["static"]}
     slews, loads = record["slews_ns"], record["loads_pf"]
     middle = (len(slews) // 2, len(loads) // 2)
-    mu = json.loads((setup.build / "mu.json").read_text())["mu"]
+    from .fit import load_params
+    mu = load_params(setup)["mu"]["value"]
 
     timing, power, capacitance = [], [], {}
     for pin in cell.inputs:
@@ -140,9 +143,9 @@ def write_views(setup, pool, names, note):
     target.parent.mkdir(parents=True, exist_ok=True)
     liberty.write_library(target, header, corner, views, note)
     print(f"wrote {target.relative_to(ROOT)}")
-    result = mu_fit(setup, pool)
+    params = device_fit(setup, pool)
     for view in views:
         path = cells.CELLS / f"{view['name']}.v"
-        verilog.write_verilog(path, view, generator_line(setup, result).replace("elkin cells", "elkin lib"))
+        verilog.write_verilog(path, view, generator_line(setup, params).replace("elkin cells", "elkin lib"))
         print(f"wrote {path.relative_to(ROOT)}")
     return target

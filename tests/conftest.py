@@ -22,3 +22,11 @@ def device_tables(device_setup, device_pool):
     """The folder of the swept device tables."""
     print("running the device sweeps")
     return devices.Sweep(device_setup).run(device_pool)
+
+
+@pytest.fixture(scope="session")
+def fit_params(device_setup, device_tables):
+    """The device fits of the session's tables."""
+    from elkin import fit
+    print("fitting the device tables")
+    return fit.fit_devices(device_setup, note="test session")

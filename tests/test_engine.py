@@ -259,3 +259,58 @@ def test_parse_keeps_points_apart():
 def test_parse_ignores_meas_trig_targ_line():
     values, points = engine.parse("tdel = 1.2e-11 targ= 3e-9 trig= 2e-9\n")
     assert values == {} and points == {}
+
+
+# Data files
+
+def data_run(template="data_divider.sp", rows=11, **context):
+    deck = render(template, netlist=NETLIST, **context)
+    return Run(template.removesuffix(".sp"), deck, expected=("swept",), files={"divider.txt": rows})
+
+
+def test_missing_data_file_is_named(tmp_path, pool):
+    message = failure(pool, data_run(file="elsewhere.txt", step=0.1))
+    assert message.startswith("data_divider:")
+    assert "data file divider.txt was not written" in message
+    assert names(tmp_path / "cache") == []
+
+
+@pytest.mark.parametrize("rows", [10, 12])
+def test_wrong_row_count_fails(tmp_path, pool, rows):
+    message = failure(pool, data_run(rows=rows, file="divider.txt", step=0.1))
+    assert f"data file divider.txt holds 11 rows, not {rows}" in message
+    assert names(tmp_path / "cache") == []
+
+
+@pytest.mark.parametrize("template, rows, cause", [
+    ("data_overflow.sp", 11, "line 3 is short or not finite"),
+    ("data_garbled.sp", 2, "line 3 is not numeric"),
+])
+def test_bad_data_value_fails(tmp_path, pool, template, rows, cause):
+    message = failure(pool, data_run(template, rows=rows))
+    assert f"data file divider.txt {cause}" in message
+    assert names(tmp_path / "cache") == []
+
+
+def test_good_data_file_is_cached_unchanged(tmp_path, pool, monkeypatch):
+    good = data_run(file="divider.txt", step=0.1)
+    first = pool.run_all([good], label="divider data")[0]
+    text = first["files"]["divider.txt"]
+    assert text == (tmp_path / "runs" / "w00" / "divider.txt").read_text()
+
+    # Check the divider ratio in every written row
+    rows = [[float(word) for word in line.split()] for line in text.splitlines()[1:]]
+    print(f"divider.txt: {len(rows)} rows, last {rows[-1]}")
+    assert len(rows) == 11
+    for sweep, vin, vout in rows:
+        assert vin == pytest.approx(sweep, abs=1e-12)
+        assert vout == pytest.approx(vin / 2, rel=1e-6, abs=1e-12)
+    assert names(tmp_path / "cache") == [f"{good.key()}.json"]
+
+    # Read it back with ngspice unable to simulate
+    monkeypatch.setenv("PATH", str(version_only(tmp_path / "bin")))
+    second = pool.run_all([good], label="divider data")[0]
+    print(f"second run: {pool.cached} cached, {pool.simulated} simulated")
+    assert (pool.simulated, pool.cached) == (1, 1)
+    assert second["files"] == first["files"]
+    assert second["values"] == first["values"]

@@ -1,8 +1,8 @@
 # ELKIN
 
-ELKIN (Effort, Leakage and Kinetic-energy INternals) characterises the team's own sky130 cells from their transistors up. It runs ngspice on the kit's `nfet_01v8` and `pfet_01v8_hvt` devices, fits the P/N ratio mu from their drive currents, sizes and writes the cell netlists, measures delay, slew, internal energy, pin capacitance and leakage for every arc, and writes Liberty that OpenSTA and Yosys read. Every figure comes from ELKIN's ngspice runs, and the sign-off command `signoff` checks the written library against direct transistor-level runs.
+ELKIN (Effort, Leakage and Kinetic-energy INternals) characterises the team's own sky130 cells from their transistors up. It sweeps the kit's `nfet_01v8` and `pfet_01v8_hvt` devices in ngspice into I-V and charge tables, fits their threshold, body effect, alpha-power law, R_eff, I_eff, capacitances and the P/N ratio mu, solves series stacks on the tables, sizes and writes the cell netlists, measures delay, slew, internal energy, pin capacitance and leakage for every arc, and writes Liberty that OpenSTA and Yosys read. Every figure comes from ELKIN's ngspice runs, and the sign-off command `signoff` checks the written library against direct transistor-level runs.
 
-This release builds the mu run, the cells inv_x1 and nand3_x1, their characterisation and the tt Liberty. The parts still to come are listed in `signoff/pending`.
+This release builds the device tables, the fits and the stack model, the cells inv_x1 and nand3_x1, their characterisation and the tt Liberty. The parts still to come are listed in `signoff/pending`.
 
 ## What you need
 
@@ -16,7 +16,7 @@ This release builds the mu run, the cells inv_x1 and nand3_x1, their characteris
 | Python 3.10 or later | ELKIN itself |
 | `signoff` | sign-off of what ELKIN writes |
 
-The project needs `signoff` on PATH but does not ship it. The Python packages that ELKIN imports (numpy, Jinja2, liberty-parser, tqdm, and pytest for the tests) are installed by `make`. scipy, lmfit, pandas and matplotlib are added as the device fits and the report land. The Liberty reader is liberty-parser (imported as `liberty.parser`), which ELKIN uses to read the units and thresholds from the kit's tt Liberty header.
+The project needs `signoff` on PATH but does not ship it. The Python packages that ELKIN imports (numpy, scipy, lmfit, Jinja2, liberty-parser, tqdm, and pytest for the tests) are installed by `make`. pandas and matplotlib are added when the report lands. The Liberty reader is liberty-parser (imported as `liberty.parser`), which ELKIN uses to read the units and thresholds from the kit's tt Liberty header.
 
 ## Setting up
 
@@ -33,19 +33,20 @@ Each stage has its own command, and each takes `--jobs N` (the number of ngspice
 
 | Command | What it does |
 |---|---|
-| `elkin mu` | measures I_on of `nfet_01v8` and `pfet_01v8_hvt` at L = 0.15 um over six widths (0.42 to 7 um) and fits mu = R_eff(P) / R_eff(N) |
+| `elkin devices` | sweeps `nfet_01v8` and `pfet_01v8_hvt` over seven widths (0.42 to 10 um) and five lengths (0.15 to 1 um), and writes I-V, charge and threshold tables to `build/sky130/tt/tables/` |
+| `elkin fit` | fits the device parameters and mu = R_eff(P) / R_eff(N), and writes `build/sky130/tt/fit/params.json` and a short report |
 | `elkin cells` | sizes inv_x1 and nand3_x1 with the fitted mu and writes `cells/CELL.spice` |
 | `elkin characterise` | measures delay, slew, internal energy, pin capacitance and leakage on a 10-slew by 9-load grid, with points added where the pilot arc needs them |
 | `elkin lib` | writes `build/lib/tt/elkin_tt.lib` from the measurements, and `cells/CELL.v` with `specify` delays taken from the middle of its tables |
-| `elkin all` | runs the four stages above in order |
+| `elkin all` | runs the six stages above in order |
 
 A run that fails names its deck and the missing measurement, and nothing from it is cached. Internal energy is taken over a settled window, which ends once the output is within 1 % of its rail and the supply current is within 1 % of its peak excursion. A window that has not settled after four doublings is an error.
 
 ## Results
 
-Every result goes under `build/`, which is never committed. The cache (`build/cache/`) is keyed by the full text of each rendered deck, its included files and the ngspice version, and it holds only the values that ngspice printed. Energies, delays and fits are recomputed from those values on every run, so a change to the Python takes effect without new simulations. To start from an empty cache, remove `build/cache/`.
+Every result goes under `build/`, which is never committed. The cache (`build/cache/`) is keyed by the full text of each rendered deck, its included files and the ngspice version, and it holds only the values that ngspice printed and the data files that the device decks write with `wrdata`. Energies, delays and fits are recomputed from those values on every run, so a change to the Python takes effect without new simulations. To start from an empty cache, remove `build/cache/`.
 
-The generated cell views in `cells/` and the sample library in `doc/samples/` are committed. After a main job, `make sample` copies the written library there, and its header names the run that made it. The method and the measured figures are described in `doc/characterisation.rst`.
+The generated cell views in `cells/`, the sample library in `doc/samples/` and the fit report `doc/device_fits.md` are committed. After a main job, `make sample` copies the written library and the fit report there, and each names the run that made it. The device tables, fits and stack model are described in `doc/devices.rst`, and the characterisation of the cells in `doc/characterisation.rst`.
 
 ## Sign-off
 
