@@ -9,6 +9,7 @@ import numpy as np
 from . import engine
 from .config import ConfigError
 from .engine import SimulationError
+from .tables import file_digest
 
 PREFIX = "sky130_fd_pr__"
 
@@ -139,7 +140,8 @@ class Sweep:
                 table = grid_table(grid, number, device, mirrored, self.voltages, run.name)
                 write_csv(self.folder / f"{name}.csv", table)
                 entry = index["models"].setdefault(device["model"], {"mirrored": mirrored, "sizes": []})
-                entry["sizes"].append({"w": device["w"], "l": device["l"], "file": f"{name}.csv"})
+                entry["sizes"].append({"w": device["w"], "l": device["l"], "file": f"{name}.csv",
+                                       "sha256": file_digest(self.folder / f"{name}.csv")})
             for drain, vds in self.drains.items():
                 sweep = columns_of(result["files"][f"vt_{drain}.txt"], run.name)
                 for number, device in enumerate(devices):
@@ -148,16 +150,21 @@ class Sweep:
                         thresholds.append({"model": device["model"], "w": device["w"], "l": device["l"],
                                            "drain": drain, "vds": vds, "vsb": vsb, "vt": vt})
         write_rows(self.folder / "thresholds.csv", ("model", "w", "l", "drain", "vds", "vsb", "vt"), thresholds)
+        index["thresholds"] = {"file": "thresholds.csv", "sha256": file_digest(self.folder / "thresholds.csv"),
+                               "drains": self.drains, "vsb": self.body}
         (self.folder / "index.json").write_text(json.dumps(index, indent=1))
         return self.folder
 
 
 def columns_of(text, name):
     """A wrdata file as {vector name: array}."""
-    lines = [line for line in text.splitlines() if line.strip()]
+    lines = text.splitlines()
     header = lines[0].split()
-    values = np.array([[float(word) for word in line.split()] for line in lines[1:]], float)
-    if values.ndim != 2 or values.shape[1] != len(header):
+    try:
+        values = np.loadtxt(lines[1:], dtype=float, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{name}: data file cannot be read: {error}") from None
+    if values.shape[1] != len(header):
         raise SimulationError(f"{name}: data file has {values.shape} values under {len(header)} names")
     return {word.lower(): values[:, index] for index, word in enumerate(header)}
 
@@ -248,6 +255,8 @@ def threshold_curve(columns, number, device, mirrored, body, gate_steps, per_squ
 
 def crossing(gate, current, target, what):
     """First V_GS where the current reaches the target, linear in log current between sweep points."""
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(gate))):
+        raise SimulationError(f"{what}: the sweep holds a value that is not finite")
     above = np.nonzero(current >= target)[0]
     if len(above) == 0 or above[0] == 0:
         raise SimulationError(f"{what}: the current never crosses {target:.3g} A inside the sweep")
@@ -260,12 +269,8 @@ def crossing(gate, current, target, what):
 
 
 def write_csv(path, table):
-    rows = zip(*(table[column] for column in COLUMNS))
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(COLUMNS)
-        for row in rows:
-            writer.writerow([f"{value:.9g}" for value in row])
+    values = np.column_stack([table[column] for column in COLUMNS])
+    np.savetxt(path, values, fmt="%.9g", delimiter=",", header=",".join(COLUMNS), comments="")
 
 
 def write_rows(path, columns, rows):

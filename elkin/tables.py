@@ -1,6 +1,7 @@
 # Two-axis tables
 
 import bisect
+import hashlib
 import json
 import math
 from pathlib import Path
@@ -56,9 +57,11 @@ def midpoints(index_1, index_2):
 
 # Device tables
 
-# Currents are interpolated along V_GS on asinh(I / I_0), which is linear near zero and logarithmic
-# above I_0, so a 50 mV step through threshold does not turn an exponential into a chord.
+# Currents are interpolated on asinh(I / I_0), which is linear near zero and logarithmic above
+# I_0, so a 50 mV step through threshold or a threshold that moves with size does not turn an
+# exponential into a chord.
 CURRENT_FLOOR_A_PER_SQUARE = 1e-9
+CURRENT_FLOOR_A_PER_UM = 1e-9
 
 
 def device_columns():
@@ -66,14 +69,21 @@ def device_columns():
     return COLUMNS
 
 
-def read_device_csv(path, voltages):
+def file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def read_device_csv(path, voltages, digest=None):
     """One swept size as {column: n x n array over (V_GS, V_DS)}; a short, garbled or off-grid file fails."""
     columns = device_columns()
     count = len(voltages)
     try:
-        lines = path.read_text().splitlines()
+        data = path.read_bytes()
     except OSError as error:
         raise TableError(f"device table {path.name} cannot be read: {error}") from None
+    if digest is not None and hashlib.sha256(data).hexdigest() != digest:
+        raise TableError(f"device table {path.name} is not the file its sweep wrote (SHA-256 differs)")
+    lines = data.decode(errors="replace").splitlines()
     if not lines or tuple(lines[0].split(",")) != tuple(columns):
         raise TableError(f"device table {path.name} does not start with the header {','.join(columns)}")
     body = [line for line in lines[1:] if line.strip()]
@@ -109,6 +119,28 @@ def bracket(axis_values, value, what):
         raise TableError(f"{what} {value:g} lies outside the swept range {low:g} to {high:g}")
     index = min(max(bisect.bisect_right(axis_values, value) - 1, 0), len(axis_values) - 2)
     return index, float(np.clip((value - axis_values[index]) / (axis_values[index + 1] - axis_values[index]), 0, 1))
+
+
+def reciprocal_bracket(axis_values, value, what):
+    """Neighbours and weights of value on an axis taken in 1/x."""
+    ordered = sorted(axis_values, reverse=True)
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        raise TableError(f"{what} {value!r} must be a positive number")
+    index, fraction = bracket([1 / item for item in ordered], 1 / value,
+                              f"{what} {value:g} (1/x = {1 / value:g}), swept {ordered[-1]:g} to {ordered[0]:g},")
+    if len(ordered) == 1:
+        return [(ordered[0], 1.0)]
+    return [(ordered[index], 1 - fraction), (ordered[index + 1], fraction)]
+
+
+def linear_bracket(axis_values, value, what):
+    ordered = sorted(axis_values)
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        raise TableError(f"{what} {value!r} must be a positive number")
+    index, fraction = bracket(ordered, value, f"{what} {value:g}, swept {ordered[0]:g} to {ordered[-1]:g},")
+    if len(ordered) == 1:
+        return [(ordered[0], 1.0)]
+    return [(ordered[index], 1 - fraction), (ordered[index + 1], fraction)]
 
 
 class DeviceTable:
@@ -157,22 +189,26 @@ class DeviceTable:
 
 
 class DeviceTables:
-    """Every swept size of one model, interpolated in W and 1/L between sizes.
+    """Every swept size of one model, blended between sizes on per-um values.
 
-    Sizes are blended on per-um values, linearly in W and in 1/L, because current is far from
-    linear in L. A size between grid points is a weighted table of its four neighbours.
+    Both kinds of column are blended linearly in 1/W, because the kit's threshold and
+    effective width move with 1/W. Current is blended on asinh of the current per um and
+    linearly in 1/L, the way drive and threshold roll off with length. Charges and
+    capacitances are blended linearly in L, because the gate area grows with L.
+    A size's table is read only when a blend needs it.
     """
 
-    def __init__(self, model, voltages, sizes, mirrored):
+    def __init__(self, model, voltages, files, mirrored):
         self.model = model
         self.voltages = np.asarray(voltages, float)
-        self.sizes = sizes
+        self.files = files
         self.mirrored = mirrored
-        self.widths = sorted({width for width, _ in sizes})
-        self.lengths = sorted({length for _, length in sizes})
-        missing = [(width, length) for width in self.widths for length in self.lengths if (width, length) not in sizes]
+        self.widths = sorted({width for width, _ in files})
+        self.lengths = sorted({length for _, length in files})
+        missing = [(width, length) for width in self.widths for length in self.lengths if (width, length) not in files]
         if missing:
             raise TableError(f"{model}: the swept sizes are not a full W by L grid (missing {missing[:3]})")
+        self._read = {}
         self._blended = {}
 
     @classmethod
@@ -185,39 +221,53 @@ class DeviceTables:
             index = json.loads(index_path.read_text())
             entry = index["models"][model]
             voltages = np.asarray(index["voltages"], float)
-        except (ValueError, KeyError) as error:
-            raise TableError(f"{index_path} has no usable entry for {model}: {error}") from None
-        sizes = {}
-        for size in entry["sizes"]:
-            data = read_device_csv(folder / size["file"], voltages)
-            sizes[(float(size["w"]), float(size["l"]))] = data
-        return cls(model, voltages, sizes, entry["mirrored"])
+            files = {(float(size["w"]), float(size["l"])): (folder / size["file"], str(size["sha256"]))
+                     for size in entry["sizes"]}
+            mirrored = bool(entry["mirrored"])
+        except (ValueError, KeyError, TypeError) as error:
+            raise TableError(f"{index_path} has no usable entry for {model}: {error!r}") from None
+        if voltages.ndim != 1 or len(voltages) < 2 or not np.all(np.diff(voltages) > 0):
+            raise TableError(f"{index_path}: the voltage axis must rise")
+        for path, _ in files.values():
+            if not path.is_file():
+                raise TableError(f"device table {path.name} named in {index_path.name} is missing")
+        return cls(model, voltages, files, mirrored)
+
+    @property
+    def sizes(self):
+        return {size: self.size(size) for size in self.files}
+
+    def size(self, key):
+        if key not in self._read:
+            path, digest = self.files[key]
+            self._read[key] = read_device_csv(path, self.voltages, digest)
+        return self._read[key]
+
+    def weights(self, width, length, in_length):
+        across = reciprocal_bracket(self.widths, width, f"{self.model}: W (um)")
+        if in_length:
+            along = linear_bracket(self.lengths, length, f"{self.model}: L (um)")
+        else:
+            along = reciprocal_bracket(self.lengths, length, f"{self.model}: L (um)")
+        return [(a * b, (size_w, size_l)) for size_w, a in across for size_l, b in along if a * b > 0]
 
     def at(self, width, length):
-        """The table of one size, blended from its neighbours in W and 1/L."""
-        key = (round(width, 9), round(length, 9))
+        """The table of one size, blended from its neighbours."""
+        key = (round(float(width), 9), round(float(length), 9))
         if key in self._blended:
             return self._blended[key]
-        if length <= 0 or width <= 0:
-            raise TableError(f"{self.model}: W = {width:g} um and L = {length:g} um must be positive")
-        column, u = bracket(self.widths, width, f"{self.model}: W (um)")
-        inverse = [1 / value for value in reversed(self.lengths)]
-        row, v = bracket(inverse, 1 / length, f"{self.model}: 1/L (1/um), L = {length:g} um,")
-        lengths = list(reversed(self.lengths))
-        corners = []
-        for width_index, width_weight in ((column, 1 - u), (column + 1, u)):
-            for length_index, length_weight in ((row, 1 - v), (row + 1, v)):
-                weight = width_weight * length_weight
-                if weight == 0:
-                    continue
-                size = (self.widths[width_index], lengths[length_index])
-                corners.append((weight, size))
+        for_current = self.weights(width, length, in_length=False)
+        for_charge = self.weights(width, length, in_length=True)
         data = {}
+        first = self.size(for_current[0][1])
+        data["vgs"], data["vds"] = first["vgs"], first["vds"]
+        floor = CURRENT_FLOOR_A_PER_UM
+        data["id"] = width * floor * np.sinh(sum(weight * np.arcsinh(self.size(size)["id"] / size[0] / floor)
+                                                 for weight, size in for_current))
         for name in device_columns():
-            if name in ("vgs", "vds"):
-                data[name] = self.sizes[corners[0][1]][name]
+            if name in ("vgs", "vds", "id"):
                 continue
-            data[name] = width * sum(weight * self.sizes[size][name] / size[0] for weight, size in corners)
+            data[name] = width * sum(weight * self.size(size)[name] / size[0] for weight, size in for_charge)
         table = DeviceTable(self.model, width, length, self.voltages, data, self.mirrored)
         self._blended[key] = table
         return table
@@ -243,9 +293,23 @@ class Thresholds:
 
     @classmethod
     def load(cls, folder):
-        path = Path(folder) / "thresholds.csv"
+        folder = Path(folder)
+        path = folder / "thresholds.csv"
+        index_path = folder / "index.json"
         if not path.is_file():
             raise TableError(f"{path} is missing; run elkin devices first")
+        if not index_path.is_file():
+            raise TableError(f"{index_path} is missing; run elkin devices first")
+        try:
+            index = json.loads(index_path.read_text())
+            expected = index["thresholds"]
+            digest, drains, body = str(expected["sha256"]), dict(expected["drains"]), list(expected["vsb"])
+            sizes = {model: [(float(size["w"]), float(size["l"])) for size in entry["sizes"]]
+                     for model, entry in index["models"].items()}
+        except (ValueError, KeyError, TypeError) as error:
+            raise TableError(f"{index_path} has no usable thresholds entry: {error!r}") from None
+        if file_digest(path) != digest:
+            raise TableError(f"{path.name} is not the file its sweep wrote (SHA-256 differs)")
         lines = path.read_text().splitlines()
         if not lines or tuple(lines[0].split(",")) != cls.COLUMNS:
             raise TableError(f"{path.name} does not start with the header {','.join(cls.COLUMNS)}")
@@ -263,9 +327,17 @@ class Thresholds:
             if not all(math.isfinite(row[name]) for name in ("w", "l", "vds", "vsb", "vt")):
                 raise TableError(f"{path.name} line {number} holds a value that is not finite")
             rows.append(row)
-        if not rows:
-            raise TableError(f"{path.name} holds no rows")
-        return cls(rows)
+        found = cls(rows)
+
+        # Check every swept size has a whole curve at every drain
+        for model, model_sizes in sizes.items():
+            for drain in drains:
+                for size in model_sizes:
+                    curve = found.curves.get((model, drain), {}).get(size, [])
+                    if [round(vsb, 9) for vsb, _ in curve] != [round(float(vsb), 9) for vsb in body]:
+                        raise TableError(f"{path.name}: {model} W = {size[0]:g} L = {size[1]:g} at the {drain} drain "
+                                         f"does not hold one threshold at each V_SB of the sweep")
+        return found
 
     def curve(self, model, drain, width, length):
         """[(V_SB, V_T)] of one swept size."""

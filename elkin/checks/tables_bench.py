@@ -16,16 +16,13 @@ from elkin.cells import read_netlist
 from elkin.config import ConfigError
 from elkin.devices import junctions, short
 from elkin.engine import Engine, Run, SimulationError
-from elkin.tables import DeviceTables, TableError
+from elkin.tables import DeviceTables, TableError, Thresholds
 
 CELL = "inv_x1"
 GATES_V = (0.325, 0.925, 1.375, 1.975)
 DRAINS_V = (0.125, 0.925, 1.975)
-KIT_SIZES_UM = ((1.5, 0.2), (8.5, 0.7))
 CHARGES = ("qg", "qd", "qs", "qb", "capbd", "cgdo")
 QUANTITIES = ("id", *CHARGES)
-ON_GATE_V = 0.925
-SUBTHRESHOLD_GATE_V = 0.325
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
 
 
@@ -52,6 +49,7 @@ class Comparison:
     model: float
     error: float
     basis: str = "direct"
+    threshold: float = 0.0
 
 
 # Signoff's environment
@@ -209,22 +207,48 @@ def worst(comparisons):
     return max(comparisons, key=lambda comparison: abs(comparison.error))
 
 
-def compare(table, quantity, vgs, vds, direct, scales, where):
+def compare(table, quantity, vgs, vds, direct, scales, where, threshold=0.0):
     # Currents are judged on their own value, and a charge or capacitance on the range that
     # its column of this size's table spans from 0 to VDD on both axes.
     model = table.value(quantity, vgs, vds)
     if quantity == "id":
-        return Comparison(where, quantity, vgs, vds, direct, model, relative_error_pct(model, direct))
+        return Comparison(where, quantity, vgs, vds, direct, model, relative_error_pct(model, direct),
+                          threshold=threshold)
     scale, basis = scales[quantity]
     return Comparison(where, quantity, vgs, vds, direct, model, span_error_pct(model, direct, scale), basis)
 
 
 def judged(comparison):
-    return comparison.quantity != "id" or comparison.vgs >= ON_GATE_V - 1e-9
+    """Current is held to the bound from the device's own threshold up, every other column everywhere."""
+    return comparison.quantity != "id" or comparison.vgs >= comparison.threshold - 1e-9
 
 
 def subthreshold(comparison):
-    return comparison.quantity == "id" and abs(comparison.vgs - SUBTHRESHOLD_GATE_V) < 1e-9
+    return comparison.quantity == "id" and comparison.vgs < comparison.threshold - 1e-9
+
+
+def between(values, index):
+    """The point halfway in 1/x between two neighbours of a sorted axis."""
+    low, high = values[index], values[index + 1]
+    return round(2 / (1 / low + 1 / high), 3)
+
+
+def kit_sizes(settings):
+    """Kit devices off the sweep grid: in the middle interval and in the last interval of W and of L."""
+    widths = sorted(float(value) for value in settings["devices"]["widths_um"])
+    lengths = sorted(float(value) for value in settings["devices"]["lengths_um"])
+    if len(widths) < 3 or len(lengths) < 3:
+        raise BenchError("the sweep needs three widths and three lengths at least for an inner and a last interval")
+    return ((between(widths, len(widths) // 2 - 1), between(lengths, len(lengths) // 2 - 1)),
+            (between(widths, len(widths) - 2), between(lengths, len(lengths) - 2)))
+
+
+def device_threshold(thresholds, model, width, length):
+    """The higher of the device's lin- and sat-drain thresholds at V_SB = 0, interpolated between sizes."""
+    try:
+        return max(thresholds.at(model, drain, width, length, 0.0) for drain in ("lin", "sat"))
+    except TableError as error:
+        raise BenchError(f"thresholds: {error}") from None
 
 
 def describe(comparison):
@@ -255,7 +279,7 @@ def model_run(context, setup, model, mirrored, cell, ports, device):
             nodes[port] = "y" if port == "Y" else "g"
     probes = [{"name": "cell", "sense": "vscell", "path": instance_path(name, model)}]
     kit = []
-    for number, (width, length) in enumerate(KIT_SIZES_UM):
+    for number, (width, length) in enumerate(kit_sizes(setup.settings)):
         kit.append({"model": model, "w": width, "l": length, "junctions": junctions(width, setup.settings)})
         probes.append({"name": f"kit{number}", "sense": f"vs{number}", "path": f"x{number}.m{model.lower()}"})
     deck = engine.render("tables_bench.sp", title=f"tables bench: {short(model)} against direct op points",
@@ -288,7 +312,7 @@ def cell_devices(found, settings):
     return chosen
 
 
-def measure(context, setup, pool, tables):
+def measure(context, setup, pool, tables, thresholds):
     ports, found = subcircuit(context.netlist, CELL)
     chosen = cell_devices(found, setup.settings)
     runs, layouts = [], []
@@ -312,8 +336,9 @@ def measure(context, setup, pool, tables):
                 width, length = device[6]["w"], device[6]["l"]
                 where = f"{short(model)} {CELL} X{device[0]} {width:g}/{length:g} um,"
             else:
-                width, length = KIT_SIZES_UM[int(probe["name"][3:])]
+                width, length = kit_sizes(setup.settings)[int(probe["name"][3:])]
                 where = f"{short(model)} kit device {width:g}/{length:g} um,"
+            threshold = device_threshold(thresholds, model, width, length)
             try:
                 table = tables[model].at(width, length)
             except TableError as error:
@@ -325,7 +350,8 @@ def measure(context, setup, pool, tables):
                     # A PMOS sense source carries the drain current, the opposite of source to drain
                     if quantity == "id":
                         direct *= sign
-                    comparisons.append(compare(table, quantity, point["vgs"], point["vds"], direct, scales, where))
+                    comparisons.append(compare(table, quantity, point["vgs"], point["vds"], direct, scales, where,
+                                               threshold))
 
     idsat = {}
     for device in listed:
@@ -350,7 +376,7 @@ def report(comparisons, idsat, documented, width, length, vdd):
 
     low = [comparison for comparison in comparisons if subthreshold(comparison)]
     worst_low = worst(low)
-    print(f"worst subthreshold current (recorded, no bound): {describe(worst_low)}")
+    print(f"worst current below the device's threshold (recorded, no bound): {describe(worst_low)}")
     worst_all = worst(comparison for comparison in comparisons if judged(comparison))
     print(f"worst judged point: {describe(worst_all)}")
 
@@ -367,10 +393,14 @@ def bench(build):
     tables = {}
     for model in (kit["nmos"], kit["pmos"]):
         tables[model] = load_tables(setup, model)
-        print(f"tables: read {len(tables[model].sizes)} swept sizes of {short(model)}", flush=True)
+        print(f"tables: {len(tables[model].files)} swept sizes of {short(model)}", flush=True)
+    try:
+        thresholds = Thresholds.load(setup.build / "tables")
+    except TableError as error:
+        raise BenchError(f"thresholds: {error}") from None
     check_supply(setup.build / "tables", context.vdd)
     pool = Engine(jobs=2, build=context.folder / "elkin", progress=False)
-    comparisons, idsat = measure(context, setup, pool, tables)
+    comparisons, idsat = measure(context, setup, pool, tables, thresholds)
     width, length = setup.settings["devices"]["idsat_size_um"]
     report(comparisons, idsat, setup.settings["devices"]["documented_idsat_ma"], width, length, context.vdd)
 
