@@ -10,12 +10,12 @@ made the sample library in ``doc/samples/elkin_tt.lib``.
 Sizing
 ------
 
-The P/N ratio mu comes from the on-current run (``elkin mu``). I_on of
-``nfet_01v8`` and ``pfet_01v8_hvt`` at L = 0.15 um and
-|V_GS| = |V_DS| = 1.8 V is measured at W = 0.42, 0.65, 1, 2, 4 and 7 um, each
-gives R_eff = 0.75 VDD / I_on in ohm um, and mu is the ratio of the mean
-PMOS and NMOS values, rounded to two decimals. A width under 0.42 um is
-refused, because the kit's models have no bin there.
+The P/N ratio mu comes from the device fit (``elkin fit``, described in
+``doc/devices.rst``). R_eff = 0.75 VDD / I_on per um of ``nfet_01v8`` and
+``pfet_01v8_hvt`` at L = 0.15 um and |V_GS| = |V_DS| = 1.8 V is taken from
+the device tables at W = 0.42, 0.65, 1, 2, 4 and 7 um, and mu is the ratio of
+the mean PMOS and NMOS values, rounded to two decimals. A width under 0.42 um
+is refused, because the kit's models have no bin there.
 
 A device on a longest series path of k devices gets width k W_u (NMOS) or
 k mu W_u (PMOS), with W_u = 0.65 um, rounded to 0.01 um. Every device terminal

@@ -231,3 +231,97 @@ built yet, so each stands as a rule in its part's ``brief:`` row.
        so a slew-curved table does not gain loads it does not need.
      - ``tests/test_refine.py``. In the main job of commit fb13f55 inv_x1
        used 882 pilot transients and nand3_x1 534.
+
+Device tables
+-------------
+
+The device stage changed the plan in three ways: the sweep gained the kit's
+model-bin edges and a denser length grid, current is blended between sizes on
+a log scale in 1/W and 1/L, and charges are blended linearly in L. One
+reviewer who had no part in that work read the specification and the device
+design and worked cases through it with small ngspice decks at tt and 25 C,
+using the product's own tables and stack solver. None of the findings is
+fixed in the device stage itself, because each meets a part that is not built
+yet, so each stands as a rule in that part's ``brief:`` row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Current is interpolated linearly along V_DS on the 50 mV grid, but
+       near threshold it bends within a few kT/q of V_DS = 0. On swept
+       2/0.15 um devices at V_DS = 12.5 mV the table is 32 % low (NMOS) and
+       20 % low (PMOS), and the nand3_x1 NMOS (1.95/0.15 um) is 22 % low at
+       V_GS = 0.725 V and V_DS = 25 mV. The tables bench samples V_DS from
+       0.125 V up, so it does not see this.
+     - high
+     - Not fixed here. A cubic Hermite step along V_DS with the device's
+       output conductance brought the same points within 0.8 % in the
+       review's own script. The rule stands in ``brief:stage_model``, whose
+       tails and stacks read this region.
+     - ``tests/test_device_tables.py`` keeps the cases as a listed miss
+       with the errors of the test session's tables (-29.8 % at 12.5 mV and
+       -21.9 % at 25 mV on the 2/0.15 um NMOS at V_GS = 0.725 V, -11.9 % on
+       the PMOS at V_GS = 0.975 V and 25 mV).
+   * - D2
+     - nand3_x1 with A = B = 1.8 V and C = 0 settles with n1 at 1.505 V and
+       n2 at 1.467 V, above the body-effect sweep's top V_SB of 1.0 V, so the
+       stack solve of any state with a lower device off stops with an error.
+     - high
+     - Not fixed here. Sweeping and fitting V_SB to 1.6 V was tried: the
+       square-root law then misses its 3 mV limit by up to 5.2 mV on the
+       short NMOS devices (4.8 mV on unseen points at 0.42/0.15 um), and the
+       limit was kept. The gate sweep now runs to VDD + 0.2 V, so a wider
+       V_SB range still crosses threshold. The rule stands in
+       ``brief:stage_model``.
+     - ``tests/test_stack.py`` keeps a 3-high stack with its bottom device
+       off as a listed miss.
+   * - D3
+     - Rings driven on B, C or all three nand3_x1 inputs push n1 and n2 to
+       -0.47 V and up to +0.42 V, outside the tables and below V_SB = 0,
+       and the ring then draws 20 to 39 % more energy than driven on A.
+     - medium
+     - The specification's ring drives input A, where n1 dips to -0.062 V.
+       A ring on another input needs n1 and n2 solved as nodes with their
+       own charges. The rule stands in ``brief:stage_model``.
+     - Not built yet (``brief:stage_model``, ``brief:ring_nand3``).
+   * - D4
+     - inv_x1 driven by a 10 ps ramp with a fanout-of-1 load overshoots to
+       2.101 V, past the tables' 2.0 V. The inv_x1 ring stays inside, with
+       9 to 22 mV to spare over the corners worked.
+     - medium
+     - A stage solve for g and p with the kit's fastest slew needs a wider
+       margin (0.5 V) or must report the overshoot. The rule stands in
+       ``brief:stage_model``.
+     - Not built yet (``brief:stage_model``, ``brief:effort_g_p``).
+   * - D5
+     - At a VDD below about 1.32 V the gate sweep (0 to VDD) never reaches
+       the threshold of a 10/1 um pfet_01v8_hvt at high V_SB, and a VDD
+       that is not a whole number of 50 mV steps is refused.
+     - medium
+     - The gate sweep now runs to VDD + 0.2 V. The V_SB range and the grid
+       step for lower-VDD corners stand as a rule in
+       ``brief:rings_low_vdd``.
+     - Not built yet (``brief:rings_low_vdd``).
+   * - D6
+     - The tables bench compares the instance's intrinsic charges and the
+       junction and overlap capacitances off the grid, but not the whole
+       terminal charges that a stage solve uses.
+     - low
+     - The whole charges are checked against a transient at swept sizes in
+       ``tests/test_charges.py``. A check at a size between swept sizes is
+       not built yet.
+     - Named in ``brief:stage_model``.
+
+Cases worked on the device design and found sound: one sweep deck takes 10 s
+and 81 MB, and all 30 decks take about 2.5 minutes on two cores; the tables
+hold 271 MB in 303 files; qg and qd are within 0.52 % of their range at 14
+sizes between swept ones, both cell sizes among them; current from V_DS =
+0.125 V up is within 4.3 % everywhere checked; the 11-stage inv_x1 ring stays
+inside the table's voltage range at tt, ff and ss.

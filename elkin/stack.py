@@ -5,7 +5,7 @@ from collections import namedtuple
 
 from scipy.optimize import brentq
 
-from .tables import TableError, bracket
+from .tables import TableError, size_weights
 
 # Settling tolerances
 CURRENT_RTOL = 1e-9
@@ -94,13 +94,11 @@ def body_shift(params, model, width, length, vsb, vds, vdd, linear_vds=None, top
     # Find the neighbouring swept sizes
     fits = body_fits(params, model)
     widths = sorted({size[0] for size in fits})
-    lengths = sorted({size[1] for size in fits}, reverse=True)
+    lengths = sorted({size[1] for size in fits})
     if width <= 0 or length <= 0:
         raise StackError(f"{model}: W = {width:g} um and L = {length:g} um must be positive")
     try:
-        column, u = bracket(widths, width, f"{model}: W (um)")
-        row, v = bracket([1 / value for value in lengths], 1 / length,
-                         f"{model}: 1/L (1/um), L = {length:g} um,")
+        neighbours = size_weights(widths, lengths, width, length, model)
     except TableError as error:
         raise StackError(f"the body fit does not cover the size: {error}") from None
 
@@ -108,16 +106,11 @@ def body_shift(params, model, width, length, vsb, vds, vdd, linear_vds=None, top
     shifts = {}
     for drain in ("lin", "sat"):
         total = 0.0
-        for width_index, width_weight in ((column, 1 - u), (column + min(1, len(widths) - 1), u)):
-            for length_index, length_weight in ((row, 1 - v), (row + min(1, len(lengths) - 1), v)):
-                weight = width_weight * length_weight
-                if weight == 0:
-                    continue
-                size = (widths[width_index], lengths[length_index])
-                if size not in fits:
-                    raise StackError(f"the body fit has no {model} W = {size[0]:g} L = {size[1]:g}")
-                gamma, phi = fits[size][drain]
-                total += weight * gamma * (math.sqrt(phi + vsb) - math.sqrt(phi))
+        for weight, size in neighbours:
+            if size not in fits:
+                raise StackError(f"the body fit has no {model} W = {size[0]:g} L = {size[1]:g}")
+            gamma, phi = fits[size][drain]
+            total += weight * gamma * (math.sqrt(phi + vsb) - math.sqrt(phi))
         shifts[drain] = total
 
     # Interpolate between the drains

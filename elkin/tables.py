@@ -143,6 +143,13 @@ def linear_bracket(axis_values, value, what):
     return [(ordered[index], 1 - fraction), (ordered[index + 1], fraction)]
 
 
+def size_weights(widths, lengths, width, length, what):
+    """Neighbouring swept sizes and their weights, linear in W and in 1/L."""
+    across = linear_bracket(widths, width, f"{what}: W (um)")
+    along = reciprocal_bracket(lengths, length, f"{what}: L (um)")
+    return [(a * b, (size_width, size_length)) for size_width, a in across for size_length, b in along if a * b > 0]
+
+
 class DeviceTable:
     """One size of one model on the (V_GS, V_DS) grid, in the model's own frame."""
 
@@ -354,19 +361,12 @@ class Thresholds:
         sizes = self.sizes(model, drain)
         if not sizes:
             raise TableError(f"no threshold sweep of {model} at the {drain} drain")
-        widths = sorted({size[0] for size in sizes})
-        lengths = sorted({size[1] for size in sizes}, reverse=True)
-        column, u = bracket(widths, width, f"{model}: W (um)")
-        row, v = bracket([1 / value for value in lengths], 1 / length, f"{model}: 1/L (1/um), L = {length:g} um,")
         total = 0.0
-        for width_index, width_weight in ((column, 1 - u), (column + min(1, len(widths) - 1), u)):
-            for length_index, length_weight in ((row, 1 - v), (row + min(1, len(lengths) - 1), v)):
-                weight = width_weight * length_weight
-                if weight == 0:
-                    continue
-                curve = dict(self.curve(model, drain, widths[width_index], lengths[length_index]))
-                match = [value for key, value in curve.items() if abs(key - vsb) < 1e-9]
-                if not match:
-                    raise TableError(f"{model}: V_SB = {vsb:g} V was not swept")
-                total += weight * match[0]
+        for weight, size in size_weights(sorted({size[0] for size in sizes}), sorted({size[1] for size in sizes}),
+                                         width, length, model):
+            curve = dict(self.curve(model, drain, *size))
+            match = [value for key, value in curve.items() if abs(key - vsb) < 1e-9]
+            if not match:
+                raise TableError(f"{model}: V_SB = {vsb:g} V was not swept")
+            total += weight * match[0]
         return total

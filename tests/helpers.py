@@ -1,9 +1,10 @@
 # Shared test helpers
 
+import json
 import re
 from pathlib import Path
 
-from elkin import engine
+from elkin import config, engine
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "tests" / "cases" / "decks"
@@ -27,3 +28,12 @@ def device_widths(path, settings):
         assert kind and match, f"{path.name}: cannot read the device line {line!r}"
         widths[kind].append(float(match[1]))
     return widths
+
+
+def fitted_setup(root, params):
+    """A tt setup on its own build root, holding the given device fit as its params.json."""
+    setup = config.load(root=root)
+    folder = setup.build / "fit"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "params.json").write_text(json.dumps(params, indent=1))
+    return setup

@@ -2,54 +2,56 @@
 
 import pytest
 
-from elkin import cells, devices, views
+from elkin import cells, views
 from elkin.config import ConfigError, load
-from elkin.engine import Engine
+from helpers import fitted_setup
 
 BUILT = ("inv_x1", "nand3_x1")
 
 
 @pytest.fixture(scope="module")
-def fit(tmp_path_factory):
-    root = tmp_path_factory.mktemp("cells")
-    setup = load(root=root)
-    print("running the on-current deck for mu")
-    return setup, devices.mu(setup, Engine(jobs=2, build=root, progress=False))
+def fit(tmp_path_factory, fit_params):
+    setup = fitted_setup(tmp_path_factory.mktemp("cells"), fit_params)
+    mu = fit_params["mu"]
+    print(f"mu from the session's device fit: {mu['value']:.2f} (exact {mu['exact']:.4f})")
+    return setup, fit_params
 
 
 @pytest.mark.parametrize("name", BUILT)
 def test_committed_netlist_is_regenerated_exactly(fit, name):
-    setup, result = fit
-    print(f"{name}: regenerating from mu = {result['mu']}")
-    text = cells.netlist(cells.topology(name), result["mu"], setup.settings, views.generator_line(setup, result))
+    setup, params = fit
+    generator = views.generator_line(setup, params)
+    print(f"{name}: regenerating from mu = {params['mu']['value']:.2f}, title {generator!r}")
+    text = cells.netlist(cells.topology(name), params["mu"]["value"], setup.settings, generator)
     assert (cells.CELLS / f"{name}.spice").read_text() == text
 
 
 @pytest.mark.parametrize("name", BUILT)
 def test_committed_netlist_keeps_the_stack_rule(fit, name):
-    setup, result = fit
+    setup, params = fit
     text = (cells.CELLS / f"{name}.spice").read_text()
-    assert cells.stack_rule_errors(cells.topology(name), text, result["mu"], setup.settings) == []
+    assert cells.stack_rule_errors(cells.topology(name), text, params["mu"]["value"], setup.settings) == []
 
 
 def test_widened_device_breaks_the_stack_rule(fit):
-    setup, result = fit
+    setup, params = fit
     text = (cells.CELLS / "nand3_x1.spice").read_text()
     broken = text.replace("XMN1 n1 B n2 VNB sky130_fd_pr__nfet_01v8 w=1.95", "XMN1 n1 B n2 VNB sky130_fd_pr__nfet_01v8 w=1.3")
     assert broken != text
-    errors = cells.stack_rule_errors(cells.topology("nand3_x1"), broken, result["mu"], setup.settings)
+    errors = cells.stack_rule_errors(cells.topology("nand3_x1"), broken, params["mu"]["value"], setup.settings)
     print(errors)
     assert len(errors) == 1 and "XMN1" not in errors[0] and "MN1" in errors[0]
 
 
 def test_missing_and_rewired_devices_fail(fit):
-    setup, result = fit
+    setup, params = fit
+    mu = params["mu"]["value"]
     text = (cells.CELLS / "nand3_x1.spice").read_text()
     dropped = "\n".join(line for line in text.splitlines() if not line.startswith("XMP2"))
     rewired = text.replace("XMN0 Y A n1", "XMN0 Y B n1")
     topology = cells.topology("nand3_x1")
-    assert any("MP2 is missing" in error for error in cells.stack_rule_errors(topology, dropped, result["mu"], setup.settings))
-    assert any("wired" in error for error in cells.stack_rule_errors(topology, rewired, result["mu"], setup.settings))
+    assert any("MP2 is missing" in error for error in cells.stack_rule_errors(topology, dropped, mu, setup.settings))
+    assert any("wired" in error for error in cells.stack_rule_errors(topology, rewired, mu, setup.settings))
 
 
 @pytest.mark.parametrize("name, widths", [

@@ -15,10 +15,15 @@ from elkin.checks import stack_bench, tables_bench
 from elkin.checks.stack_bench import Case
 from elkin.checks.tables_bench import BenchError, Comparison, Signoff
 from elkin.engine import SimulationError
+from elkin.tables import Thresholds
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ("elkin.checks.stack_bench", "elkin.checks.tables_bench")
 NAND_PORTS = ["A", "B", "C", "Y", "VPWR", "VGND", "VPB", "VNB"]
+NMOS = "sky130_fd_pr__nfet_01v8"
+
+# Threshold of the stand-in devices of the figure tests, between their 0.325 V and 0.925 V gate points
+THRESHOLD_V = 0.6
 
 
 def comparison(error, quantity="id", vgs=1.375, where="case"):
@@ -151,12 +156,48 @@ def test_column_scale_refuses_zero_or_garbled_column(column):
 
 
 def test_compare_uses_the_two_measures():
-    current = tables_bench.compare(Plane(105.01e-6), "id", 1.375, 0.925, 100e-6, {}, "case")
-    charge = tables_bench.compare(Plane(2.501e-15), "qg", 1.375, 0.925, 2.0e-15, {"qg": (10e-15, "range")}, "case")
+    current = tables_bench.compare(Plane(105.01e-6), "id", 1.375, 0.925, 100e-6, {}, "case", THRESHOLD_V)
+    charge = tables_bench.compare(Plane(2.501e-15), "qg", 1.375, 0.925, 2.0e-15, {"qg": (10e-15, "range")}, "case",
+                                  THRESHOLD_V)
     print(f"id {current.error:.4f} %, qg {charge.error:.4f} % of {charge.basis}")
     assert current.error == pytest.approx(5.01)
     assert charge.error == pytest.approx(5.01)
     assert charge.basis == "range"
+    assert current.threshold == THRESHOLD_V
+
+
+# Judging from the device's own threshold
+
+def current_at(vgs, error, threshold=THRESHOLD_V, quantity="id"):
+    return Comparison("case", quantity, vgs, 0.925, 1.0, 1.0 + error / 100, error, threshold=threshold)
+
+
+@pytest.mark.parametrize("vgs, judged", [
+    (THRESHOLD_V - 1e-3, False),
+    (THRESHOLD_V - 2e-9, False),
+    (THRESHOLD_V, True),
+    (THRESHOLD_V + 1e-3, True),
+])
+def test_current_judged_from_the_threshold_up(vgs, judged):
+    comparison = current_at(vgs, 5.0)
+    print(f"V_GS {vgs:.9f} V against V_T {THRESHOLD_V} V: judged {tables_bench.judged(comparison)}, "
+          f"recorded below threshold {tables_bench.subthreshold(comparison)}")
+    assert tables_bench.judged(comparison) is judged
+    assert tables_bench.subthreshold(comparison) is not judged
+
+
+@pytest.mark.parametrize("quantity", ["qg", "capbd", "cgdo"])
+def test_charge_judged_below_the_threshold_too(quantity):
+    comparison = current_at(THRESHOLD_V - 0.3, 5.0, quantity=quantity)
+    print(f"{quantity} at V_GS {comparison.vgs:g} V, below V_T {THRESHOLD_V} V: judged {tables_bench.judged(comparison)}")
+    assert tables_bench.judged(comparison) and not tables_bench.subthreshold(comparison)
+
+
+def test_each_current_judged_from_its_own_threshold():
+    # One gate voltage lies above the threshold of one device and below that of another
+    low, high = current_at(0.5, 3.0, threshold=0.45), current_at(0.5, 40.0, threshold=0.55)
+    print(f"V_GS 0.5 V: judged {tables_bench.judged(low)} with V_T 0.45 V, {tables_bench.judged(high)} with 0.55 V")
+    assert tables_bench.judged(low) and not tables_bench.judged(high)
 
 
 # Printed figures
@@ -179,10 +220,11 @@ def tables_figures(comparisons, capsys):
 
 def test_tables_figure_just_past_five_percent(capsys):
     comparisons = [
-        tables_bench.compare(Plane(104.0e-6), "id", 1.375, 0.925, 100e-6, {}, "size a,"),
-        tables_bench.compare(Plane(105.01e-6), "id", 0.925, 0.125, 100e-6, {}, "size b,"),
-        tables_bench.compare(Plane(160e-12), "id", 0.325, 0.125, 100e-12, {}, "size b,"),
-        tables_bench.compare(Plane(2.49e-15), "qg", 1.975, 1.975, 2.0e-15, {"qg": (10e-15, "range")}, "size a,"),
+        tables_bench.compare(Plane(104.0e-6), "id", 1.375, 0.925, 100e-6, {}, "size a,", THRESHOLD_V),
+        tables_bench.compare(Plane(105.01e-6), "id", 0.925, 0.125, 100e-6, {}, "size b,", THRESHOLD_V),
+        tables_bench.compare(Plane(160e-12), "id", 0.325, 0.125, 100e-12, {}, "size b,", THRESHOLD_V),
+        tables_bench.compare(Plane(2.49e-15), "qg", 1.975, 1.975, 2.0e-15, {"qg": (10e-15, "range")}, "size a,",
+                             THRESHOLD_V),
     ]
     figures = tables_figures(comparisons, capsys)
     assert figures["error_pct"] == pytest.approx(5.01)
@@ -192,21 +234,128 @@ def test_tables_figure_just_past_five_percent(capsys):
 
 def test_tables_figure_just_past_five_percent_on_a_charge(capsys):
     comparisons = [
-        tables_bench.compare(Plane(100e-6), "id", 1.375, 0.925, 100e-6, {}, "size a,"),
-        tables_bench.compare(Plane(100e-12), "id", 0.325, 0.125, 100e-12, {}, "size a,"),
-        tables_bench.compare(Plane(1.4995e-15), "cgdo", 0.925, 0.925, 2.0e-15, {"cgdo": (10e-15, "range")}, "size a,"),
+        tables_bench.compare(Plane(100e-6), "id", 1.375, 0.925, 100e-6, {}, "size a,", THRESHOLD_V),
+        tables_bench.compare(Plane(100e-12), "id", 0.325, 0.125, 100e-12, {}, "size a,", THRESHOLD_V),
+        tables_bench.compare(Plane(1.4995e-15), "cgdo", 0.925, 0.925, 2.0e-15, {"cgdo": (10e-15, "range")}, "size a,",
+                             THRESHOLD_V),
     ]
     assert tables_figures(comparisons, capsys)["error_pct"] == pytest.approx(5.005)
 
 
 def test_tables_figure_leaves_subthreshold_current_unjudged(capsys):
     comparisons = [
-        tables_bench.compare(Plane(104.99e-6), "id", 0.925, 0.925, 100e-6, {}, "size a,"),
-        tables_bench.compare(Plane(300e-12), "id", 0.325, 0.925, 100e-12, {}, "size a,"),
+        tables_bench.compare(Plane(104.99e-6), "id", 0.925, 0.925, 100e-6, {}, "size a,", THRESHOLD_V),
+        tables_bench.compare(Plane(300e-12), "id", 0.325, 0.925, 100e-12, {}, "size a,", THRESHOLD_V),
     ]
     figures = tables_figures(comparisons, capsys)
     assert figures["error_pct"] == pytest.approx(4.99)
     assert figures["subthreshold_error_pct"] == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("order", ["below first", "above first"])
+def test_tables_figure_on_either_side_of_the_threshold(capsys, order):
+    # A large miss just below the threshold is recorded only, and a 5.01 % miss just above it is judged
+    below = tables_bench.compare(Plane(150e-9), "id", THRESHOLD_V - 1e-3, 0.925, 100e-9, {}, "size a,", THRESHOLD_V)
+    above = tables_bench.compare(Plane(105.01e-9), "id", THRESHOLD_V + 1e-3, 0.925, 100e-9, {}, "size a,",
+                                 THRESHOLD_V)
+    comparisons = [below, above] if order == "below first" else [above, below]
+    figures = tables_figures(comparisons, capsys)
+    assert figures["error_pct"] == pytest.approx(5.01)
+    assert figures["subthreshold_error_pct"] == pytest.approx(50.0)
+
+
+def test_tables_figure_needs_a_current_below_the_threshold(capsys):
+    comparisons = [tables_bench.compare(Plane(100e-6), "id", 1.375, 0.925, 100e-6, {}, "size a,", THRESHOLD_V)]
+    with pytest.raises(BenchError, match="nothing to judge") as caught:
+        tables_figures(comparisons, capsys)
+    print(caught.value)
+
+
+# Kit devices off the sweep grid
+
+def grid_settings(widths, lengths):
+    return {"devices": {"widths_um": widths, "lengths_um": lengths}}
+
+
+def interval_of(values, value):
+    """Index of the interval of a sorted axis that holds value strictly inside it, or None."""
+    for index in range(len(values) - 1):
+        if values[index] < value < values[index + 1]:
+            return index
+    return None
+
+
+@pytest.mark.parametrize("grid", ["kit config", "test session"])
+def test_kit_sizes_lie_inside_the_middle_and_last_intervals(grid, device_setup):
+    settings = config.load().settings if grid == "kit config" else device_setup.settings
+    widths = sorted(float(value) for value in settings["devices"]["widths_um"])
+    lengths = sorted(float(value) for value in settings["devices"]["lengths_um"])
+    middle, last = tables_bench.kit_sizes(settings)
+    print(f"{grid}: kit sizes {middle} and {last} um")
+    for axis, values in ((0, widths), (1, lengths)):
+        inner, outer = interval_of(values, middle[axis]), interval_of(values, last[axis])
+        centre = (len(values) - 2) / 2
+        assert inner is not None and abs(inner - centre) <= 0.5, (axis, middle[axis], inner)
+        assert outer == len(values) - 2, (axis, last[axis], outer)
+
+        # Check each lies halfway in 1/x between its neighbours, to the rounding of 1 nm
+        for value, index in ((middle[axis], inner), (last[axis], outer)):
+            assert value == pytest.approx(2 / (1 / values[index] + 1 / values[index + 1]), abs=5e-4)
+
+
+def test_kit_sizes_of_the_kit_config():
+    middle, last = tables_bench.kit_sizes(config.load().settings)
+    print(f"kit sizes {middle} and {last} um")
+    assert middle == (2.4, 0.273) and last == (8.235, 0.919)
+
+
+@pytest.mark.parametrize("widths, lengths", [([0.42, 1.0], [0.15, 0.5, 1.0]), ([0.42, 1.0, 2.0], [0.15])])
+def test_kit_sizes_need_three_points_on_each_axis(widths, lengths):
+    with pytest.raises(BenchError, match="three widths and three lengths") as caught:
+        tables_bench.kit_sizes(grid_settings(widths, lengths))
+    print(caught.value)
+
+
+def test_kit_sizes_of_a_short_grid():
+    middle, last = tables_bench.kit_sizes(grid_settings([4.0, 1.0, 2.0], [1.0, 0.15, 0.5]))
+    print(f"widths 1, 2, 4 and lengths 0.15, 0.5, 1 um: {middle} and {last}")
+    assert middle == (1.333, 0.231) and last == (2.667, 0.667)
+
+
+def threshold_rows(offsets):
+    """Thresholds of a 2 by 2 grid of sizes, every corner and drain different, at V_SB = 0 and 0.1 V."""
+    rows = []
+    for drain, offset in offsets.items():
+        for width in (1.0, 2.0):
+            for length in (0.15, 0.5):
+                for vsb in (0.0, 0.1):
+                    vt = 0.45 + offset + 0.02 / width + 0.01 / length + 0.1 * vsb
+                    rows.append({"model": NMOS, "w": width, "l": length, "drain": drain, "vds": 0.05, "vsb": vsb,
+                                 "vt": vt})
+    return Thresholds(rows)
+
+
+@pytest.mark.parametrize("offsets, higher", [({"lin": 0.05, "sat": 0.0}, "lin"), ({"lin": 0.0, "sat": 0.05}, "sat")])
+def test_device_threshold_takes_the_higher_drain(offsets, higher):
+    found = threshold_rows(offsets)
+    value = tables_bench.device_threshold(found, NMOS, 1.5, 0.3)
+    lin, sat = (found.at(NMOS, drain, 1.5, 0.3, 0.0) for drain in ("lin", "sat"))
+    print(f"1.5/0.3 um: lin {lin:.6f} V, sat {sat:.6f} V, device threshold {value:.6f} V")
+    assert value == max(lin, sat) == (lin if higher == "lin" else sat)
+    assert abs(lin - sat) > 0.04
+
+
+@pytest.mark.parametrize("model, width, length", [(NMOS, 2.5, 0.3), (NMOS, 1.5, 0.1), ("sky130_fd_pr__pfet_01v8", 1.5, 0.3)])
+def test_device_threshold_outside_the_sweep_fails(model, width, length):
+    with pytest.raises(BenchError, match="thresholds") as caught:
+        tables_bench.device_threshold(threshold_rows({"lin": 0.0, "sat": 0.05}), model, width, length)
+    print(caught.value)
+
+
+def test_device_threshold_without_a_drain_fails():
+    with pytest.raises(BenchError, match="no threshold sweep") as caught:
+        tables_bench.device_threshold(threshold_rows({"lin": 0.0}), NMOS, 1.5, 0.3)
+    print(caught.value)
 
 
 def stack_figures(thresholds, currents, capsys):

@@ -1,4 +1,4 @@
-# Device-table interpolation in V_GS, V_DS, W and 1/L
+# Device-table interpolation in V_GS, V_DS, W and L
 
 import json
 import math
@@ -14,7 +14,9 @@ VOLTAGES = [round(-0.2 + 0.2 * index, 9) for index in range(12)]
 WIDTHS = [0.42, 1.0, 2.0, 4.0]
 LENGTHS = [0.15, 0.25, 1.0]
 BODY = [0.0, 0.1, 0.2]
+DRAINS = {"lin": 0.05, "sat": 1.8}
 FLOOR = tables.CURRENT_FLOOR_A_PER_SQUARE
+FLOOR_PER_UM = tables.CURRENT_FLOOR_A_PER_UM
 QUANTITIES = [name for name in devices.COLUMNS if name not in ("vgs", "vds")]
 
 
@@ -49,16 +51,31 @@ def size_table(width, length):
 
 
 def write_tables(folder):
+    """Every synthetic size and the thresholds, with an index that records each file's SHA-256."""
     sizes = []
     for width in WIDTHS:
         for length in LENGTHS:
             name = devices.size_name(NMOS, width, length)
             devices.write_csv(folder / f"{name}.csv", size_table(width, length))
-            sizes.append({"w": width, "l": length, "file": f"{name}.csv"})
+            sizes.append({"w": width, "l": length, "file": f"{name}.csv",
+                          "sha256": tables.file_digest(folder / f"{name}.csv")})
+    write_thresholds(folder)
     index = {"corner": "tt", "vdd": 1.8, "columns": list(devices.COLUMNS), "voltages": VOLTAGES,
-             "models": {NMOS: {"mirrored": False, "sizes": sizes}}}
+             "models": {NMOS: {"mirrored": False, "sizes": sizes}},
+             "thresholds": {"file": "thresholds.csv", "sha256": tables.file_digest(folder / "thresholds.csv"),
+                            "drains": DRAINS, "vsb": BODY}}
     (folder / "index.json").write_text(json.dumps(index, indent=1))
     return folder
+
+
+def record_digests(folder):
+    """Record the SHA-256 of every file as it now stands, as a sweep that wrote it would."""
+    path = folder / "index.json"
+    index = json.loads(path.read_text())
+    for size in index["models"][NMOS]["sizes"]:
+        size["sha256"] = tables.file_digest(folder / size["file"])
+    index["thresholds"]["sha256"] = tables.file_digest(folder / "thresholds.csv")
+    path.write_text(json.dumps(index, indent=1))
 
 
 @pytest.fixture(scope="module")
@@ -185,14 +202,29 @@ def test_unknown_quantity_fails(nmos, name):
 
 # Sizes
 
+def inverse_fraction(low, high, value):
+    if low == high:
+        return 0.0
+    return (1 / value - 1 / low) / (1 / high - 1 / low)
+
+
 def hand_size(name, vgs, vds, width, length, widths, lengths):
-    """Per-um values linear in W and in 1/L between the bracketing sizes, times W."""
-    u = fraction(*widths, width)
-    v = fraction(1 / lengths[0], 1 / lengths[1], 1 / length)
+    """The blend of the bracketing sizes at one grid point.
+
+    Every column is linear in 1/W. Current is blended on asinh of the current per um, linear in
+    1/L, and every other column on its value per um, linear in L.
+    """
+    u = inverse_fraction(*widths, width)
+    v = inverse_fraction(*lengths, length) if name == "id" else fraction(*lengths, length)
     total = 0.0
     for size_width, width_weight in ((widths[0], 1 - u), (widths[1], u)):
         for size_length, length_weight in ((lengths[0], 1 - v), (lengths[1], v)):
-            total += width_weight * length_weight * corner(name, vgs, vds, size_width, size_length) / size_width
+            value = corner(name, vgs, vds, size_width, size_length) / size_width
+            if name == "id":
+                value = math.asinh(value / FLOOR_PER_UM)
+            total += width_weight * length_weight * value
+    if name == "id":
+        return width * FLOOR_PER_UM * math.sinh(total)
     return width * total
 
 
@@ -201,20 +233,21 @@ SIZES = [
     (1.5, 0.25, (1.0, 2.0), (0.25, 0.25)),
     (3.1, 1.0, (2.0, 4.0), (1.0, 1.0)),
 
-    # off the grid in 1/L, in the last 1/L interval (short L) and the first (long L)
+    # off the grid in L, in the short interval (last in 1/L) and the long one (last in L)
     (1.0, 0.2, (1.0, 1.0), (0.25, 0.15)),
     (2.0, 0.5, (2.0, 2.0), (1.0, 0.25)),
 
     # both, and both in their last intervals
     (0.7, 0.4, (0.42, 1.0), (1.0, 0.25)),
     (3.5, 0.17, (2.0, 4.0), (0.25, 0.15)),
+    (3.5, 0.8, (2.0, 4.0), (1.0, 0.25)),
 ]
 
 
 @pytest.mark.parametrize("width, length, widths, lengths", SIZES)
 def test_size_off_grid(nmos, width, length, widths, lengths):
     table = nmos.at(width, length)
-    for name in ("qg", "source_charge", "id"):
+    for name in ("qg", "source_charge", "cgdo", "id"):
         value = table.value(name, 0.6, 1.0)
         expected = hand_size(name, 0.6, 1.0, width, length, widths, lengths)
         print(f"{name} at {width}/{length} um: {value:.9e}, hand {expected:.9e}")
@@ -234,27 +267,74 @@ def test_size_and_voltage_off_grid(nmos):
     assert value == pytest.approx(expected, rel=1e-12, abs=0)
 
 
-def test_length_blend_is_linear_in_inverse_length(nmos):
+@pytest.mark.parametrize("width, length, widths, lengths", [SIZES[5], SIZES[6]])
+def test_current_size_and_voltage_off_grid(nmos, width, length, widths, lengths):
+    # The sizes are blended at the grid points first, then the voltages on asinh(I / I_0) of the blended size
+    vgs, vds, gate, drain = 0.71, 1.93, (0.6, 0.8), (1.8, 2.0)
+    u = fraction(*gate, vgs)
+    v = fraction(*drain, vds)
+    points = [[hand_size("id", x, y, width, length, widths, lengths) for y in drain] for x in gate]
+    lower = (1 - v) * points[0][0] + v * points[0][1]
+    upper = (1 - v) * points[1][0] + v * points[1][1]
+    floor = FLOOR * width / length
+    expected = floor * math.sinh((1 - u) * math.asinh(lower / floor) + u * math.asinh(upper / floor))
+    value = nmos.value("id", width, length, vgs, vds)
+    print(f"id at {width}/{length} um, ({vgs}, {vds}) V: {value:.9e} A, hand {expected:.9e} A")
+    assert value == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_width_blend_is_linear_in_inverse_width(nmos):
+    # Linear in W puts 1.5 um halfway from 1 to 2 um, linear in 1/W puts it two thirds of the way
+    for name in ("qg", "id"):
+        value = nmos.at(1.5, 0.25).value(name, 0.6, 1.0)
+        inverse = hand_size(name, 0.6, 1.0, 1.5, 0.25, (1.0, 2.0), (0.25, 0.25))
+        per_um = [corner(name, 0.6, 1.0, width, 0.25) / width for width in (1.0, 2.0)]
+        linear = 1.5 * (per_um[0] + per_um[1]) / 2
+        print(f"{name} at 1.5/0.25 um: {value:.6e}, linear in 1/W {inverse:.6e}, linear in W {linear:.6e}")
+        assert value == pytest.approx(inverse, rel=1e-12, abs=0)
+        assert abs(linear / value - 1) > 1e-3
+
+
+def test_charge_length_blend_is_linear_in_length(nmos):
     value = nmos.at(1.0, 0.2).value("qg", 0.6, 1.0)
-    inverse = hand_size("qg", 0.6, 1.0, 1.0, 0.2, (1.0, 1.0), (0.25, 0.15))
+    linear = hand_size("qg", 0.6, 1.0, 1.0, 0.2, (1.0, 1.0), (0.25, 0.15))
 
     # Linear in L puts 0.2 um halfway, linear in 1/L puts it 3/8 of the way from 0.25 um
-    linear = (corner("qg", 0.6, 1.0, 1.0, 0.25) + corner("qg", 0.6, 1.0, 1.0, 0.15)) / 2
-    print(f"qg at 1/0.2 um: {value:.6e} C, linear in 1/L {inverse:.6e} C, linear in L {linear:.6e} C")
-    assert value == pytest.approx(inverse, rel=1e-12, abs=0)
-    assert abs(linear / value - 1) > 0.02
+    ends = [corner("qg", 0.6, 1.0, 1.0, length) for length in (0.25, 0.15)]
+    inverse = ends[0] + 0.375 * (ends[1] - ends[0])
+    print(f"qg at 1/0.2 um: {value:.6e} C, linear in L {linear:.6e} C, linear in 1/L {inverse:.6e} C")
+    assert value == pytest.approx(linear, rel=1e-12, abs=0)
+    assert value == pytest.approx(sum(ends) / 2, rel=1e-12, abs=0)
+    assert abs(inverse / value - 1) > 0.02
+
+
+def test_current_length_blend_is_logarithmic_in_inverse_length(nmos):
+    value = nmos.at(1.0, 0.2).current(0.6, 1.0)
+    expected = hand_size("id", 0.6, 1.0, 1.0, 0.2, (1.0, 1.0), (0.25, 0.15))
+
+    # Show that a linear blend of the current, or a blend linear in L, both miss the product's rule
+    ends = [corner("id", 0.6, 1.0, 1.0, length) for length in (0.25, 0.15)]
+    linear_current = ends[0] + 0.375 * (ends[1] - ends[0])
+    logs = [math.asinh(end / FLOOR_PER_UM) for end in ends]
+    in_length = FLOOR_PER_UM * math.sinh((logs[0] + logs[1]) / 2)
+    print(f"id at 1/0.2 um: {value:.6e} A, hand {expected:.6e} A, linear current {linear_current:.6e} A, "
+          f"asinh linear in L {in_length:.6e} A")
+    assert value == pytest.approx(expected, rel=1e-12, abs=0)
+    assert abs(linear_current / value - 1) > 0.02
+    assert abs(in_length / value - 1) > 0.02
 
 
 @pytest.mark.parametrize("width, length", [(1.0, 0.15), (0.42, 1.0), (4.0, 0.25), (2.0, 0.15)])
 def test_size_on_grid(nmos, width, length):
     print(f"swept size {width}/{length} um")
-    assert nmos.at(width, length).value("qg", 0.6, 1.0) == pytest.approx(
-        corner("qg", 0.6, 1.0, width, length), rel=1e-12, abs=0)
+    table = nmos.at(width, length)
+    for name in ("qg", "id"):
+        assert table.value(name, 0.6, 1.0) == pytest.approx(corner(name, 0.6, 1.0, width, length), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("width, length", [
     (0.42 - 1e-6, 0.5), (4.0 + 1e-6, 0.5), (1.0, 0.15 - 1e-6), (1.0, 1.0 + 1e-6),
-    (1.0, 0.0), (-1.0, 0.5), (1.0, -0.5),
+    (1.0, 0.0), (-1.0, 0.5), (1.0, -0.5), (math.nan, 0.5), (1.0, math.inf),
 ])
 def test_size_outside_fails(nmos, width, length):
     with pytest.raises(TableError) as caught:
@@ -327,24 +407,66 @@ def test_grid_tolerance_just_inside(synthetic, tmp_path):
 
 def copy_tables(source, folder):
     for path in source.iterdir():
-        (folder / path.name).write_text(path.read_text())
+        (folder / path.name).write_bytes(path.read_bytes())
     return folder
+
+
+def index_digest(folder, width, length):
+    index = json.loads((folder / "index.json").read_text())
+    return next(size["sha256"] for size in index["models"][NMOS]["sizes"] if (size["w"], size["l"]) == (width, length))
+
+
+def test_recorded_digest_reads(synthetic):
+    name = f"{devices.size_name(NMOS, 1.0, 0.15)}.csv"
+    digest = index_digest(synthetic, 1.0, 0.15)
+    print(f"{name}: SHA-256 {digest}")
+    assert digest == tables.file_digest(synthetic / name)
+    assert read_device_csv(synthetic / name, np.array(VOLTAGES), digest)["qg"].shape == (12, 12)
+
+
+@pytest.mark.parametrize("kind", ["last digit", "garbled number", "truncated"])
+def test_csv_unlike_its_digest_fails(synthetic, tmp_path, kind):
+    name = f"{devices.size_name(NMOS, 1.0, 0.15)}.csv"
+    path = tmp_path / name
+    path.write_bytes((synthetic / name).read_bytes())
+    if kind == "last digit":
+        # Change one digit of one number, so the file still reads but is not the file the sweep wrote
+        lines = path.read_text().splitlines(keepends=True)
+        words = lines[40].split(",")
+        words[3] = words[3][:-1] + ("1" if words[3][-1] != "1" else "2")
+        lines[40] = ",".join(words)
+        path.write_text("".join(lines))
+        assert read_device_csv(path, np.array(VOLTAGES))["qg"].shape == (12, 12)
+    else:
+        damage(path, kind)
+    with pytest.raises(TableError, match="SHA-256 differs") as caught:
+        read_device_csv(path, np.array(VOLTAGES), index_digest(synthetic, 1.0, 0.15))
+    print(f"{kind}: {caught.value}")
 
 
 def test_missing_csv_fails(synthetic, tmp_path):
     folder = copy_tables(synthetic, tmp_path)
     (folder / f"{devices.size_name(NMOS, 2.0, 0.25)}.csv").unlink()
-    with pytest.raises(TableError, match="cannot be read") as caught:
+    with pytest.raises(TableError, match="named in index.json is missing") as caught:
         DeviceTables.load(folder, NMOS)
     print(caught.value)
 
 
-def test_damaged_csv_fails_the_load(synthetic, tmp_path):
+@pytest.mark.parametrize("recorded, cause", [(False, "SHA-256 differs"), (True, "line 21 is not numeric")],
+                         ids=["digest of the sweep", "digest of the damaged file"])
+def test_damaged_csv_fails_when_read(synthetic, tmp_path, recorded, cause):
     folder = copy_tables(synthetic, tmp_path)
     damage(folder / f"{devices.size_name(NMOS, 4.0, 1.0)}.csv", "garbled number")
-    with pytest.raises(TableError, match="not numeric") as caught:
-        DeviceTables.load(folder, NMOS)
-    print(caught.value)
+    if recorded:
+        record_digests(folder)
+
+    # Sizes are read only when a blend needs them, so the damage shows on the first use of 4/1 um
+    model = DeviceTables.load(folder, NMOS)
+    print(f"2/1 um away from the damage: qg {model.at(2.0, 1.0).value('qg', 0.6, 1.0):.4e} C")
+    for use in (lambda: model.at(3.0, 0.8), lambda: model.at(4.0, 1.0), lambda: model.sizes):
+        with pytest.raises(TableError, match=cause) as caught:
+            use()
+        print(caught.value)
 
 
 def edit_index(folder, change):
@@ -385,12 +507,18 @@ def test_index_with_a_size_missing_fails(synthetic, tmp_path):
     print(caught.value)
 
 
-@pytest.mark.xfail(strict=True, reason="an index size entry without its file name raises KeyError('file') "
-                                       "from DeviceTables.load, not TableError")
-def test_index_size_without_file_fails(synthetic, tmp_path):
+@pytest.mark.parametrize("change", [
+    lambda index: index["models"][NMOS]["sizes"][3].pop("file"),
+    lambda index: index["models"][NMOS]["sizes"][3].pop("sha256"),
+    lambda index: index["models"][NMOS].pop("mirrored"),
+    lambda index: index["models"][NMOS]["sizes"][3].pop("w"),
+    lambda index: index["models"][NMOS]["sizes"][3].update(l="long"),
+    lambda index: index["models"][NMOS]["sizes"][3].update(w=None),
+], ids=["no file", "no sha256", "no mirrored", "no width", "length not a number", "width null"])
+def test_index_size_entry_garbled_fails(synthetic, tmp_path, change):
     folder = copy_tables(synthetic, tmp_path)
-    edit_index(folder, lambda index: index["models"][NMOS]["sizes"][3].pop("file"))
-    with pytest.raises(TableError) as caught:
+    edit_index(folder, change)
+    with pytest.raises(TableError, match="no usable entry") as caught:
         DeviceTables.load(folder, NMOS)
     print(caught.value)
 
@@ -404,7 +532,7 @@ def threshold(width, length, vsb, drain):
 
 def write_thresholds(folder):
     rows = []
-    for drain, vds in (("lin", 0.05), ("sat", 1.8)):
+    for drain, vds in DRAINS.items():
         for width in WIDTHS:
             for length in LENGTHS:
                 for vsb in BODY:
@@ -415,8 +543,8 @@ def write_thresholds(folder):
 
 
 @pytest.fixture
-def thresholds_path(tmp_path):
-    return write_thresholds(tmp_path)
+def thresholds_path(synthetic, tmp_path):
+    return copy_tables(synthetic, tmp_path) / "thresholds.csv"
 
 
 def hand_threshold(width, length, vsb, drain, widths, lengths):
@@ -461,15 +589,14 @@ def test_threshold_unknown_drain_fails(thresholds_path):
     print(caught.value)
 
 
-def test_threshold_missing_point_fails_on_use(thresholds_path):
+def test_threshold_missing_point_fails_at_load(thresholds_path):
     lines = thresholds_path.read_text().splitlines(keepends=True)
     kept = [line for line in lines if not line.startswith(f"{NMOS},2.0,0.25,lin,0.05,0.2,")]
     assert len(kept) == len(lines) - 1
     thresholds_path.write_text("".join(kept))
-    found = Thresholds.load(thresholds_path.parent)
-    print(f"V_T at 1.5/0.2 um, V_SB = 0.1 V: {found.at(NMOS, 'lin', 1.5, 0.2, 0.1):.6f} V")
-    with pytest.raises(TableError, match="V_SB = 0.2 V was not swept") as caught:
-        found.at(NMOS, "lin", 1.5, 0.2, 0.2)
+    record_digests(thresholds_path.parent)
+    with pytest.raises(TableError, match="W = 2 L = 0.25 at the lin drain does not hold one threshold") as caught:
+        Thresholds.load(thresholds_path.parent)
     print(caught.value)
 
 
@@ -477,11 +604,13 @@ def test_threshold_missing_point_fails_on_use(thresholds_path):
     ("garbled", "line 8 is not numeric"),
     ("not finite", "line 8 holds a value that is not finite"),
     ("cut mid-line", "fields, not 7"),
-    ("header only", "holds no rows"),
+    ("cut after a line", "does not hold one threshold at each V_SB"),
+    ("header only", "does not hold one threshold at each V_SB"),
     ("wrong header", "does not start with the header"),
     ("missing", "is missing"),
 ])
 def test_damaged_thresholds_fail(thresholds_path, kind, cause):
+    # Each damage is recorded in the index as a sweep that wrote it would, so the reader meets it
     lines = thresholds_path.read_text().splitlines(keepends=True)
     if kind == "garbled":
         lines[7] = lines[7].rstrip().rsplit(",", 1)[0] + ",0.4x\r\n"
@@ -489,11 +618,14 @@ def test_damaged_thresholds_fail(thresholds_path, kind, cause):
         lines[7] = lines[7].rstrip().rsplit(",", 1)[0] + ",inf\r\n"
     elif kind == "cut mid-line":
         lines = lines[:-1] + [lines[-1][:len(lines[-1]) // 2]]
+    elif kind == "cut after a line":
+        lines = lines[:59]
     elif kind == "header only":
         lines = lines[:1]
     elif kind == "wrong header":
         lines[0] = lines[0].replace("vsb,vt", "vt,vsb")
     thresholds_path.write_text("".join(lines))
+    record_digests(thresholds_path.parent)
     if kind == "missing":
         thresholds_path.unlink()
     with pytest.raises(TableError, match=cause) as caught:
@@ -501,14 +633,38 @@ def test_damaged_thresholds_fail(thresholds_path, kind, cause):
     print(f"{kind}: {caught.value}")
 
 
-@pytest.mark.xfail(strict=True, reason="Thresholds.load accepts a thresholds.csv cut after a whole line "
-                                       "(58 of 72 rows kept), and the loss shows only when at() asks for a lost point")
-def test_thresholds_cut_after_a_line_fail(thresholds_path):
-    lines = thresholds_path.read_text().splitlines(keepends=True)
-    thresholds_path.write_text("".join(lines[:59]))
-    with pytest.raises(TableError):
-        found = Thresholds.load(thresholds_path.parent)
-        print(f"loaded {len(found.rows)} rows")
+@pytest.mark.parametrize("kind", ["cut after a line", "cut in the last number", "one digit changed"])
+def test_thresholds_unlike_their_digest_fail(thresholds_path, kind):
+    lines = thresholds_path.read_bytes().splitlines(keepends=True)
+    if kind == "cut after a line":
+        data = b"".join(lines[:59])
+    elif kind == "cut in the last number":
+        # Every line keeps its seven fields and reads as numbers, so only the digest shows the cut
+        cut = lines[-1].rstrip(b"\r\n")[:-4]
+        assert len(cut.split(b",")) == 7 and math.isfinite(float(cut.rsplit(b",", 1)[1]))
+        data = b"".join(lines[:-1]) + cut
+    else:
+        words = lines[30].rstrip(b"\r\n").split(b",")
+        words[-1] = words[-1][:-1] + (b"1" if words[-1][-1:] != b"1" else b"2")
+        data = b"".join(lines[:30]) + b",".join(words) + b"\r\n" + b"".join(lines[31:])
+    assert len(data.splitlines()) == (59 if kind == "cut after a line" else len(lines))
+    thresholds_path.write_bytes(data)
+    with pytest.raises(TableError, match="SHA-256 differs") as caught:
+        Thresholds.load(thresholds_path.parent)
+    print(f"{kind}: {caught.value}")
+
+
+@pytest.mark.parametrize("change", [
+    lambda index: index.pop("thresholds"),
+    lambda index: index["thresholds"].pop("sha256"),
+    lambda index: index["thresholds"].pop("drains"),
+    lambda index: index["thresholds"].update(vsb=None),
+], ids=["no thresholds entry", "no sha256", "no drains", "vsb null"])
+def test_thresholds_index_garbled_fails(thresholds_path, change):
+    edit_index(thresholds_path.parent, change)
+    with pytest.raises(TableError, match="no usable thresholds entry") as caught:
+        Thresholds.load(thresholds_path.parent)
+    print(caught.value)
 
 
 # Swept tables
@@ -542,3 +698,40 @@ def test_real_size_between_swept_sizes(device_tables):
     values = [model.at(width, 0.15).value("id", 1.8, 1.8) for width in (0.65, 0.8, 1.0)]
     print(f"nfet_01v8 I_D at 1.8 V for W = 0.65, 0.8, 1 um, L = 0.15 um: {values}")
     assert values[0] < values[1] < values[2]
+
+
+# Low drain voltage near threshold
+
+LOW_DRAIN_CASES = [
+    # model, mirrored, W, L, V_GS, V_DS
+    ("sky130_fd_pr__nfet_01v8", False, 2.0, 0.15, 0.725, 0.0125),
+    ("sky130_fd_pr__nfet_01v8", False, 2.0, 0.15, 0.725, 0.025),
+    ("sky130_fd_pr__pfet_01v8_hvt", True, 2.0, 0.15, 0.975, 0.025),
+]
+
+
+@pytest.mark.xfail(strict=True, reason="design review D1: the 50 mV V_DS grid is linear through a current that "
+                   "bends within a few kT/q of V_DS = 0, measured -29.8 % (nfet 2/0.15 um, V_GS 0.725 V, V_DS "
+                   "12.5 mV), -21.9 % at 25 mV and -11.9 % (pfet_01v8_hvt, V_GS 0.975 V, V_DS 25 mV)")
+def test_low_drain_current_near_threshold(device_setup, device_pool, device_tables):
+    from elkin import devices
+    from elkin.engine import Run
+    from helpers import render
+    corner = device_setup.corner
+    probes = [{"name": f"low{index}", "model": model, "mirrored": mirrored, "w": width, "l": length, "vgs": vgs,
+               "vds": vds, "junctions": devices.junctions(width, device_setup.settings)}
+              for index, (model, mirrored, width, length, vgs, vds) in enumerate(LOW_DRAIN_CASES)]
+    deck = render("device_op.sp", devices=probes, models=device_setup.models, section=corner.section,
+                  options=device_setup.options, temp=corner.temp, vdd=corner.vdd)
+    print("running the low-drain op deck")
+    values = device_pool.run_all([Run("low drain op", deck, expected=tuple(probe["name"] for probe in probes))],
+                                 label="low drain")[0]["values"]
+    errors = []
+    for probe in probes:
+        table = DeviceTables.load(device_tables, probe["model"]).at(probe["w"], probe["l"])
+        model = table.current(probe["vgs"], probe["vds"])
+        error = 100 * (model / values[probe["name"]] - 1)
+        print(f"{probe['model']} {probe['w']:g}/{probe['l']:g} V_GS {probe['vgs']} V_DS {probe['vds']}: direct "
+              f"{values[probe['name']] * 1e6:.4g} uA, table {model * 1e6:.4g} uA, error {error:+.1f} %")
+        errors.append(abs(error))
+    assert max(errors) <= 5.0

@@ -69,20 +69,33 @@ def test_crossing_just_above_the_first_point():
     assert 0 < found < 1e-4
 
 
-@pytest.mark.xfail(strict=True, reason="crossing returns nan for a nan current below the target "
-                                       "(measured: nan), instead of raising")
 def test_crossing_refuses_nan():
-    with pytest.raises(SimulationError):
+    with pytest.raises(SimulationError, match="not finite") as caught:
         found = devices.crossing(np.array([0.0, 0.1, 0.2]), np.array([1e-9, math.nan, 1e-6]), 1e-7, "synthetic")
         print(f"nan current gave {found}")
+    print(caught.value)
 
 
-@pytest.mark.xfail(strict=True, reason="crossing returns 0.1 V, the lower gate step, for an infinite current "
-                                       "above the target (measured: 0.1), instead of raising")
 def test_crossing_refuses_infinite():
-    with pytest.raises(SimulationError):
+    with pytest.raises(SimulationError, match="not finite") as caught:
         found = devices.crossing(np.array([0.0, 0.1, 0.2]), np.array([1e-9, 1e-8, math.inf]), 1e-7, "synthetic")
         print(f"infinite current gave {found}")
+    print(caught.value)
+
+
+@pytest.mark.parametrize("gate, current", [
+    # a bad point past the crossing, which the first crossing alone would never reach
+    ([0.0, 0.1, 0.2, 0.3], [1e-9, 1e-6, 1e-5, math.nan]),
+    ([0.0, 0.1, 0.2, 0.3], [1e-9, 1e-6, 1e-5, -math.inf]),
+
+    # a gate point that is not finite
+    ([0.0, math.nan, 0.2, 0.3], [1e-9, 1e-8, 1e-6, 1e-5]),
+    ([0.0, 0.1, 0.2, math.inf], [1e-9, 1e-8, 1e-6, 1e-5]),
+])
+def test_crossing_refuses_any_value_not_finite(gate, current):
+    with pytest.raises(SimulationError, match="not finite") as caught:
+        devices.crossing(np.array(gate), np.array(current), 1e-7, "synthetic")
+    print(f"{gate}, {current}: {caught.value}")
 
 
 # Threshold curve
@@ -351,8 +364,23 @@ def test_sweep_refuses_narrow_width(setup, width):
 
 def test_sweep_takes_minimum_width(setup):
     setup.settings["devices"]["widths_um"] = [0.42, 1.0]
-    print("widths 0.42 and 1 um")
-    assert len(devices.Sweep(setup).decks()) == 10
+    lengths = setup.settings["devices"]["lengths_um"]
+    print(f"widths 0.42 and 1 um at {len(lengths)} lengths")
+    decks = devices.Sweep(setup).decks()
+    assert len(decks) == 2 * len(lengths)
+    assert {width for run, _, mirrored in decks for name, width, _ in deck_devices(run.deck)
+            if name == (PMOS if mirrored else NMOS)} == {0.42, 1.0}
+
+
+def test_sweep_grid_holds_the_bin_edges(setup):
+    options = setup.settings["devices"]
+    print(f"widths {options['widths_um']} um, lengths {options['lengths_um']} um")
+    assert {0.55, 1, 3, 5, 7} <= set(options["widths_um"])
+    assert {0.18, 0.25, 0.5, 1} <= set(options["lengths_um"])
+    assert set(setup.settings["mu"]["widths_um"]) <= set(options["widths_um"])
+    assert setup.settings["cells"]["unit_width_um"] in options["widths_um"]
+    assert options["widths_um"] == sorted(options["widths_um"])
+    assert options["lengths_um"] == sorted(options["lengths_um"])
 
 
 @pytest.mark.parametrize("body", [[0.1, 0.2, 0.3], [0.0, 0.1, 0.3], [0.0, 0.1], [0.0, -0.1, -0.2]])

@@ -4,19 +4,18 @@ import copy
 
 import pytest
 
-from elkin import arcs, cells, devices, energy, liberty, views
-from elkin.config import load as load_setup
+from elkin import arcs, cells, energy, liberty, views
 from elkin.engine import Engine, SimulationError
+from helpers import fitted_setup
 
 POINTS = [(0.08, 0.00455765), (1.2, 0.0867832)]
 
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    root = tmp_path_factory.mktemp("energy")
-    setup = load_setup(root=root)
-    pool = Engine(jobs=2, build=root, progress=False)
-    devices.mu(setup, pool)
+def bench(tmp_path_factory, fit_params):
+    setup = fitted_setup(tmp_path_factory.mktemp("energy"), fit_params)
+    pool = Engine(jobs=2, build=setup.root, progress=False)
+    print(f"inv_x1 bench with the session's device fit, mu = {fit_params['mu']['value']:.2f}")
     bench = arcs.Bench(setup, pool, cells.topology("inv_x1"))
     inverter = arcs.arcs_of(bench.cell)
     print("simulating inv_x1 at", POINTS)

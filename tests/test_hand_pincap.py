@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from elkin import arcs, cells, config, devices, energy
-from helpers import device_widths, render
+from elkin import arcs, cells, devices, energy, fit
+from helpers import device_widths, fitted_setup, render
 from elkin.engine import Engine, Run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,11 +22,9 @@ RAMP = {"start": "50p", "stop": "250p", "end": "1n", "step": "1p"}
 WINDOW = (0.8, 1.6)
 
 
-
-
 @pytest.fixture(scope="module")
-def setup(tmp_path_factory):
-    return config.load(root=tmp_path_factory.mktemp("pincap"))
+def setup(tmp_path_factory, fit_params):
+    return fitted_setup(tmp_path_factory.mktemp("pincap"), fit_params)
 
 
 @pytest.fixture(scope="module")
@@ -65,8 +63,7 @@ def hand(setup, gate_capacitance):
 def product(setup, pool):
     """Pin capacitance of inv_x1 by input edge, at the middle point of its initial grid."""
     cell = cells.topology("inv_x1")
-    print("running the mu deck")
-    devices.mu(setup, pool)
+    print(f"inv_x1 bench with the session's device fit, mu = {fit.load_params(setup)['mu']['value']:.2f}")
     bench = arcs.Bench(setup, pool, cell)
     slews, loads = arcs.initial_grid(setup, cell.name)
     slew, load = slews[len(slews) // 2], loads[len(loads) // 2]

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from elkin import devices, fit, stack
+from elkin import devices, stack
 from elkin.engine import Run
 from elkin.stack import OutOfRange, StackError, body_shift, solve, stack_current
 from elkin.tables import DeviceTables
@@ -234,10 +234,10 @@ def test_body_shift_on_the_grid_edges(width, length):
 
 
 @pytest.mark.parametrize("width, length, vsb, match", [
-    (4.001, 0.5, 0.5, "W \\(um\\) 4.001 lies outside"),
-    (0.999, 0.5, 0.5, "W \\(um\\) 0.999 lies outside"),
-    (2.0, 0.149, 0.5, "L = 0.149 um"),
-    (2.0, 1.001, 0.5, "L = 1.001 um"),
+    (4.001, 0.5, 0.5, "W \\(um\\) 4\\.001\\b.*lies outside"),
+    (0.999, 0.5, 0.5, "W \\(um\\) 0\\.999\\b.*lies outside"),
+    (2.0, 0.149, 0.5, "L \\(um\\) 0\\.149\\b.*lies outside"),
+    (2.0, 1.001, 0.5, "L \\(um\\) 1\\.001\\b.*lies outside"),
     (2.0, 0.5, -1e-6, "V_SB = -1e-06 V lies outside the swept 0 to 1 V"),
     (2.0, 0.5, 1.000001, "V_SB = 1.000001 V lies outside the swept 0 to 1 V"),
 ])
@@ -332,12 +332,11 @@ def test_patched_shift_is_zero(no_body):
 # Real device tables
 
 @pytest.fixture(scope="module")
-def fitted(device_tables, device_setup):
-    params = fit.fit_devices(device_setup)
-    worst = max(entry["body"][drain]["residual_mv"] for entry in params["models"][NMOS]["sizes"]
+def fitted(device_tables, fit_params):
+    worst = max(entry["body"][drain]["residual_mv"] for entry in fit_params["models"][NMOS]["sizes"]
                 for drain in ("lin", "sat"))
-    print(f"body fit of {len(params['models'][NMOS]['sizes'])} NMOS sizes, worst residual {worst:.2f} mV")
-    return DeviceTables.load(device_tables, NMOS), params
+    print(f"body fit of {len(fit_params['models'][NMOS]['sizes'])} NMOS sizes, worst residual {worst:.2f} mV")
+    return DeviceTables.load(device_tables, NMOS), fit_params
 
 
 @pytest.fixture(scope="module")
@@ -451,8 +450,8 @@ def test_device_driven_outside_the_tables_fails(fitted, gates, match):
 
 @pytest.mark.parametrize("model, sizes, match", [
     ("sky130_fd_pr__pfet_01v8_hvt", [(1.3, 0.15)] * 2, "the tables are of sky130_fd_pr__nfet_01v8"),
-    (NMOS, [(10.001, 0.15), (1.3, 0.15)], "W \\(um\\) 10.001 lies outside"),
-    (NMOS, [(1.3, 0.15), (1.3, 0.149)], "L = 0.149 um"),
+    (NMOS, [(10.001, 0.15), (1.3, 0.15)], "W \\(um\\) 10\\.001\\b.*lies outside"),
+    (NMOS, [(1.3, 0.15), (1.3, 0.149)], "L \\(um\\) 0\\.149\\b.*lies outside"),
 ])
 def test_bad_stack_fails(fitted, model, sizes, match):
     tables, params = fitted
@@ -468,3 +467,14 @@ def test_stack_without_a_fitted_size_fails(fitted):
     print(f"body fit without 2/0.15: {len(sizes)} sizes")
     with pytest.raises(StackError, match=f"{NMOS} stack 1.3/0.15, 1.3/0.15: the body fit has no {NMOS} W = 2 L = 0.15"):
         stack_current(tables, params, NMOS, [(1.3, 0.15)] * 2, [VDD, VDD], VDD, VDD)
+
+
+@pytest.mark.xfail(strict=True, raises=StackError, reason="design review D2: with its bottom device off, the "
+                   "3-high nand3_x1 stack settles with its nodes near 1.5 V (n1 1.505 V, n2 1.467 V by direct op), "
+                   "above the body fit's top V_SB of 1.0 V, and the solve stops")
+def test_stack_with_its_bottom_device_off(device_tables, fit_params):
+    tables = DeviceTables.load(device_tables, NMOS)
+    print("solving nand3_x1's pull-down with C = 0, B = A = 1.8 V and Y at 1.8 V")
+    solution = stack_current(tables, fit_params, NMOS, [(1.95, 0.15)] * 3, [0.0, VDD, VDD], VDD, VDD)
+    print(f"I = {solution.current:.4g} A, nodes {solution.nodes}")
+    assert solution.current >= 0

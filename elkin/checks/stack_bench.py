@@ -14,7 +14,6 @@ from elkin.checks.tables_bench import (BenchError, check_supply, command, instan
 
 CELL = "nand3_x1"
 AOI = "aoi21_x1"
-BODY_VSB_V = (0.1, 0.3, 0.5, 0.7, 0.9)
 GATES_V = (0.9, 1.2, 1.8)
 GATE_STEP_V = 0.001
 SWEEP_VSB_STEP_V = 0.1
@@ -165,6 +164,17 @@ def aoi_series(kind, mu, settings):
     return series
 
 
+def unseen_vsb(settings):
+    """The V_SB points that the body-effect fit never saw, from its own [fit] table."""
+    try:
+        points = tuple(float(value) for value in settings["fit"]["body_check_vsb_v"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"[fit] body_check_vsb_v gives no V_SB points: {error!r}") from None
+    if not points or min(points) <= 0:
+        raise BenchError(f"[fit] body_check_vsb_v must hold V_SB points above 0 V, not {points}")
+    return points
+
+
 # Decks
 
 def threshold_run(context, setup, device, index):
@@ -174,9 +184,9 @@ def threshold_run(context, setup, device, index):
     deck = engine.render("stack_bench.sp", title=f"stack bench: {short(model)} threshold sweeps", sweep=True,
                          header=context.header, netlist=context.netlist, options=setup.options, mirrored=mirrored,
                          model=model, parameters=parameters, drains=drains, vdd=context.vdd, step=GATE_STEP_V,
-                         vsb_low=0, vsb_high=max(BODY_VSB_V), vsb_step=SWEEP_VSB_STEP_V)
+                         vsb_low=0, vsb_high=max(unseen_vsb(setup.settings)), vsb_step=SWEEP_VSB_STEP_V)
     gates = int(round(context.vdd / GATE_STEP_V)) + 1
-    blocks = int(round(max(BODY_VSB_V) / SWEEP_VSB_STEP_V)) + 1
+    blocks = int(round(max(unseen_vsb(setup.settings)) / SWEEP_VSB_STEP_V)) + 1
     files = {drain["file"]: gates * blocks for drain in drains}
     return Run(f"stack thresholds {index} {short(model)}", deck, expected=("sweeps",), files=files), drains
 
@@ -229,8 +239,8 @@ def threshold_cases(sweeps, runs, results, params, settings, vdd):
         for drain in drains:
             columns = columns_of(result["files"][drain["file"]], run.name)
             what = f"{short(model)} {width:g}/{length:g} um at V_DS {drain['vds']:g} V"
-            measured = sweep_thresholds(columns, mirrored, target, (0.0, *BODY_VSB_V), what)
-            for vsb in BODY_VSB_V:
+            measured = sweep_thresholds(columns, mirrored, target, (0.0, *unseen_vsb(settings)), what)
+            for vsb in unseen_vsb(settings):
                 try:
                     shift = stack.body_shift(params, model, width, length, vsb, drain["vds"], vdd, **limits)
                 except stack.StackError as error:
