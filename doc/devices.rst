@@ -210,3 +210,43 @@ the three I_dsat figures as goals with no bound.
 
 The planted fault ``tests/faults/stack_no_body.patch`` drops gamma from the
 stack model, and ``signoff`` must see ``stack_vt_error`` fail with it.
+
+Measured figures
+~~~~~~~~~~~~~~~~
+
+These figures come from ``signoff sim signoff/elkin.toml stack`` and
+``signoff sim signoff/elkin.toml tables`` on 2026-12-20, on the tables and fit
+of commit 72abbe2.
+
+============================  ========  =====================================
+Figure                        Value     Worst case
+============================  ========  =====================================
+``vt_error_mv``               1.21 mV   nfet_01v8 1.95/0.15 um, V_DS 1.8 V,
+                                        V_SB 0.1 V
+``current_error_pct``         3.13 %    nand3_x1 3-high NMOS at V_G = 0.9 V
+                                        (21.74 uA direct, 21.06 uA model)
+``error_pct``                 3.14 %    nfet_01v8 2.4/0.273 um, V_GS 0.925 V,
+                                        V_DS 0.125 V (47.00 uA direct,
+                                        45.53 uA table)
+``subthreshold_error_pct``    58.6 %    pfet_01v8_hvt 2.4/0.273 um at
+                                        V_GS 0.325 V
+============================  ========  =====================================
+
+The body effect of the nand3_x1 NMOS (1.95/0.15 um) raises its threshold by
+122.8 mV at V_SB = 0.9 V with the linear drain (677.8 to 800.6 mV) and by
+105.2 mV with the saturated drain, measured directly in the stack bench. With
+the planted fault the stack bench's worst threshold error is 144.7 mV.
+
+Known limits
+~~~~~~~~~~~~
+
+The second design review of the device tables (``doc/design_review.rst``,
+findings D1 to D6) found cases that the tables and the stack model do not
+serve yet. Current is interpolated linearly along V_DS on the 50 mV grid, so
+near threshold it is up to 30 % low at V_DS = 12.5 mV, where the current
+bends within a few kT/q, and the tables bench does not sample below
+V_DS = 0.125 V. The body-effect fit covers V_SB up to 1.0 V, so a stack whose
+lower device is off, with its internal nodes near 1.5 V, is refused by the
+stack model. Each of these stands as a rule in the ``brief:`` row of the part
+that will meet it, and ``tests/test_device_tables.py`` and
+``tests/test_stack.py`` keep the failing cases as listed misses.

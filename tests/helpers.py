@@ -37,3 +37,17 @@ def fitted_setup(root, params):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "params.json").write_text(json.dumps(params, indent=1))
     return setup
+
+
+def statements(text):
+    """Logical SPICE lines, with continuations joined and comment lines dropped."""
+    joined = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined

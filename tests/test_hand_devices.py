@@ -7,7 +7,7 @@ import pytest
 
 from elkin import devices
 from elkin.engine import Run
-from helpers import render
+from helpers import render, statements
 
 # Probe size of every hand check, W and L in um
 PROBE = (1.0, 0.15)
@@ -46,20 +46,6 @@ def common(setup):
 
 
 # Model card
-
-def statements(text):
-    """Logical SPICE lines, continuations joined, comments dropped."""
-    joined = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return joined
-
 
 def model_cards(setup, subcircuit):
     """Every .model card inside the kit's subcircuit, as {parameter: text}, from the corner's section."""

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from elkin import config, devices
-from helpers import render
+from helpers import render, statements
 from elkin.engine import Engine, Run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,19 +18,6 @@ STEP = {"start": "50p", "stop": "150p", "end": "1n", "step": "1p", "step_v": 0.0
 GEOMETRY = ("ad", "as", "pd", "ps")
 ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s=]+)")
 
-
-def statements(text):
-    """Logical SPICE lines, with continuations joined and comment lines dropped."""
-    joined = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return joined
 
 
 # Cell netlists
