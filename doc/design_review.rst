@@ -235,7 +235,7 @@ built yet, so each stands as a rule in its part's ``brief:`` row.
 Device tables
 -------------
 
-The device stage changed the plan in three ways: the sweep gained the kit's
+The device stage changed the architecture in three ways: the sweep gained the kit's
 model-bin edges and a denser length grid, current is blended between sizes on
 a log scale in 1/W and 1/L, and charges are blended linearly in L. One
 reviewer who had no part in that work read the specification and the device

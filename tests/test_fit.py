@@ -209,7 +209,7 @@ def test_synthetic_run_recovers_every_figure(setup):
           f"{entry['cgd_f_per_um'] * 1e15:.4f}, C_d {entry['cd_f_per_um'] * 1e15:.4f} fF/um, mu {params['mu']['exact']:.6f}")
     assert params["failed"] == []
 
-    # Drive by hand from the law, every bias in saturation or on the grid
+    # Compute the drive from the law itself, every bias in saturation or on the grid
     def current(vgs, vds):
         return sakurai_newton([vgs], [vds], vdd, law["alpha"], law["k_per_um"] * entry["w"], law["vd0_v"],
                               law["lambda_per_v"], law["vt_v"])[0]
