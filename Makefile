@@ -21,10 +21,12 @@ test: $(VENV)/.installed
 signoff:
 	signoff run signoff/elkin.toml
 
-# Copy the written library and the fit report into the committed samples, each naming its run
+# Copy the written library and the reports into the committed samples, each naming its run
 sample:
 	cp build/lib/tt/elkin_tt.lib doc/samples/elkin_tt.lib
 	cp build/sky130/tt/fit/report.md doc/device_fits.md
+	cp build/sky130/tt/effort/report.md doc/effort.md
+	cp build/sky130/tt/stage/report.md doc/stage.md
 
 clean-cache:
 	rm -rf build/cache build/runs build/failed

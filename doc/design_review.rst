@@ -31,8 +31,14 @@ Findings
        pull-up's source and bulk terminals. The closed forms are reported
        beside the solve, which is compared with a direct one-stage transient
        before any ring.
-     - Not built yet (``brief:stage_model``, ``brief:ring_inv``,
-       ``brief:ring_nand3``).
+     - ``elkin/stage.py`` solves the stage on the I-V and whole-charge
+       tables and books the supply charge through every terminal on VPWR
+       and VPB. The ``stage_inv`` and ``stage_nand3`` benches hold delay and
+       slew to max(5 %, 2 ps) of a direct chain at 10 ps, the FO1 slew and
+       300 ps (spec rows ``stage_error_inv`` and ``stage_error_nand3``), and
+       record the supply charge per cycle. ``elkin stage`` reports the closed
+       forms with their factors (``doc/stage.md``). The rings are not built
+       yet (``brief:ring_inv``, ``brief:ring_nand3``).
    * - R2
      - A stack model with only the saturation law puts 2-high and 3-high
        NMOS stacks at V_G = 1.8 V 63 % and 128 % high.
@@ -76,7 +82,11 @@ Findings
      - The textbook test uses ideal series resistance as well as ideal
        capacitances. The real g and p are measured from a fanout sweep and
        reported beside the predicted ones.
-     - Not built yet (``brief:effort_g_p``).
+     - ``tests/test_effort.py`` checks the textbook values of every built
+       topology with ideal capacitances and ideal series resistance, and
+       ``elkin effort`` reports the predicted and measured g and p
+       (``doc/effort.md``). The fanout sweep gives nand3_x1 g_fall = 1.19
+       against 0.98 predicted.
    * - R6
      - In a 3-high NMOS stack at V_G = 0.9 V the alpha-power law is 17 to
        30 % high, and a negative overdrive returns NaN.
@@ -261,14 +271,15 @@ yet, so each stands as a rule in that part's ``brief:`` row.
        V_GS = 0.725 V and V_DS = 25 mV. The tables bench samples V_DS from
        0.125 V up, so it does not see this.
      - high
-     - Not fixed here. A cubic Hermite step along V_DS with the device's
-       output conductance brought the same points within 0.8 % in the
-       review's own script. The rule stands in ``brief:stage_model``, whose
-       tails and stacks read this region.
-     - ``tests/test_device_tables.py`` keeps the cases as a listed miss
-       with the errors of the test session's tables (-29.8 % at 12.5 mV and
-       -21.9 % at 25 mV on the 2/0.15 um NMOS at V_GS = 0.725 V, -11.9 % on
-       the PMOS at V_GS = 0.975 V and 25 mV).
+     - Fixed with the stage solve. The tables hold the output conductance
+       gds, and current is interpolated along V_DS by a cubic Hermite step
+       on gds from V_DS = 0 up. Below 0 V it stays linear, because ngspice
+       gives a reversed device's gds in the swapped frame.
+     - ``tests/test_device_tables.py`` holds the three cases to 5 % of
+       direct op points. On the test session's tables they are now -1.9 %,
+       -2.2 % and -1.1 %, where the linear step gave -29.8 %, -21.9 % and
+       -11.9 %. ``tests/test_tables.py`` checks the Hermite step against a
+       hand calculation off the grid and in the last interval.
    * - D2
      - nand3_x1 with A = B = 1.8 V and C = 0 settles with n1 at 1.505 V and
        n2 at 1.467 V, above the body-effect sweep's top V_SB of 1.0 V, so the
@@ -277,9 +288,10 @@ yet, so each stands as a rule in that part's ``brief:`` row.
      - Not fixed here. Sweeping and fitting V_SB to 1.6 V was tried: the
        square-root law then misses its 3 mV limit by up to 5.2 mV on the
        short NMOS devices (4.8 mV on unseen points at 0.42/0.15 um), and the
-       limit was kept. The gate sweep now runs to VDD + 0.2 V, so a wider
-       V_SB range still crosses threshold. The rule stands in
-       ``brief:stage_model``.
+       limit was kept. The gate sweep runs 0.5 V past VDD, so a wider V_SB
+       range still crosses threshold. The stage solve refuses such states
+       as the stack model does, and the stage benches and the rings drive
+       input A with B and C at VPWR, which never reaches one.
      - ``tests/test_stack.py`` keeps a 3-high stack with its bottom device
        off as a listed miss.
    * - D3
@@ -288,18 +300,18 @@ yet, so each stands as a rule in that part's ``brief:`` row.
        and the ring then draws 20 to 39 % more energy than driven on A.
      - medium
      - The specification's ring drives input A, where n1 dips to -0.062 V.
-       A ring on another input needs n1 and n2 solved as nodes with their
-       own charges. The rule stands in ``brief:stage_model``.
-     - Not built yet (``brief:stage_model``, ``brief:ring_nand3``).
+       The stage solve keeps n1 and n2 as nodes with their own charges, and
+       the tables now run from -0.5 V.
+     - The ``stage_nand3`` bench drives input A, where a 10 ps input takes
+       n1 from -0.12 to +0.44 V. No stage or ring on B or C has been run.
    * - D4
      - inv_x1 driven by a 10 ps ramp with a fanout-of-1 load overshoots to
        2.101 V, past the tables' 2.0 V. The inv_x1 ring stays inside, with
        9 to 22 mV to spare over the corners worked.
      - medium
-     - A stage solve for g and p with the kit's fastest slew needs a wider
-       margin (0.5 V) or must report the overshoot. The rule stands in
-       ``brief:stage_model``.
-     - Not built yet (``brief:stage_model``, ``brief:effort_g_p``).
+     - The device grid now runs 0.5 V past both rails (-0.5 to 2.3 V).
+     - The ``stage_inv`` bench solves a 10 ps input, where the direct
+       output peaks at 2.05 V.
    * - D5
      - At a VDD below about 1.32 V the gate sweep (0 to VDD) never reaches
        the threshold of a 10/1 um pfet_01v8_hvt at high V_SB, and a VDD
@@ -316,8 +328,10 @@ yet, so each stands as a rule in that part's ``brief:`` row.
      - low
      - The whole charges are checked against a transient at swept sizes in
        ``tests/test_charges.py``. A check at a size between swept sizes is
-       not built yet.
-     - Named in ``brief:stage_model``.
+       not built yet. The stage benches use the blended charges of the
+       off-grid widths 2.29 and 1.95 um, but only through delay and supply
+       charge.
+     - Not built yet (``brief:tables_whole_charges``).
 
 Cases worked on the device design and found sound: one sweep deck takes 10 s
 and 81 MB, and all 30 decks take about 2.5 minutes on two cores; the tables

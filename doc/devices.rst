@@ -22,14 +22,16 @@ Axis               Values
 W (um)             0.42, 0.55, 0.65, 1, 2, 3, 4, 5, 7, 10
 L (um)             0.15, 0.165, 0.18, 0.195, 0.21, 0.23, 0.25, 0.3, 0.36,
                    0.43, 0.5, 0.6, 0.72, 0.85, 1
-V_GS, V_DS (V)     -0.2 to 2.0 in 50 mV steps, at V_SB = 0
+V_GS, V_DS (V)     -0.5 to 2.3 in 50 mV steps, at V_SB = 0
 V_SB (V)           0 to 1.0 in 0.1 V steps, for the threshold only
 =================  =====================================================
 
 Every width and length at which the kit's model bins change (0.55, 1, 3, 5 and
 7 um, and 0.18, 0.25, 0.5 and 1 um) is a sweep point, because current bends at
-each change. The voltage grid runs 0.2 V past both rails, so a node that
-overshoots a rail in a transient stays inside the table. Widths under 0.42 um
+each change. The voltage grid runs 0.5 V past both rails, so a node that
+overshoots a rail in a transient stays inside the table. A 10 ps input into
+inv_x1 driving inv_x1 lifts the output to 2.05 V, and the first stack node of
+nand3_x1 rises to 0.44 V above a gate at 0 V. Widths under 0.42 um
 have no model bin and are refused.
 
 Each device gets the junction geometry of a contacted strip on both sides, as
@@ -55,6 +57,7 @@ Column                               Contents
 ``cgg`` ... ``cbb``                  the 16 entries of its capacitance matrix (F)
 ``cgso``, ``cgdo``, ``cgbo``         overlap capacitances (F)
 ``capbd``, ``capbs``                 junction capacitances (F)
+``gds``                              output conductance (S)
 ``gate_charge`` ... ``bulk_charge``  whole terminal charges (C)
 ===================================  ==================================================
 
@@ -81,7 +84,12 @@ Interpolation
 Inside one size, a column is interpolated linearly along V_DS and then across
 V_GS. Current is taken across V_GS on asinh(I / I_0), with I_0 = 1 nA x W/L,
 which is linear near zero and logarithmic above I_0, so a 50 mV step through
-threshold does not turn an exponential into a chord.
+threshold does not turn an exponential into a chord. Along V_DS, current
+takes a cubic Hermite step on the tabulated gds from V_DS = 0 up, because near
+threshold it bends within a few kT/q of 0 V, where a chord on the 50 mV grid
+was 30 % low at 12.5 mV. Below 0 V the step stays linear, because ngspice
+gives a reversed device's gds in the swapped frame. Between sizes, gds is
+taken as the V_DS derivative of the blended current.
 
 Between sizes, values per um of width are blended from the four neighbouring
 sizes. The rule differs by kind of column, because the kit's devices scale
@@ -216,18 +224,18 @@ Measured figures
 
 These figures come from ``signoff sim signoff/elkin.toml stack`` and
 ``signoff sim signoff/elkin.toml tables`` on 2026-12-20, on the tables and fit
-of commit 72abbe2.
+of commit TABLES_COMMIT.
 
 ============================  ========  =====================================
 Figure                        Value     Worst case
 ============================  ========  =====================================
 ``vt_error_mv``               1.21 mV   nfet_01v8 1.95/0.15 um, V_DS 1.8 V,
                                         V_SB 0.1 V
-``current_error_pct``         3.13 %    nand3_x1 3-high NMOS at V_G = 0.9 V
-                                        (21.74 uA direct, 21.06 uA model)
-``error_pct``                 3.14 %    nfet_01v8 2.4/0.273 um, V_GS 0.925 V,
-                                        V_DS 0.125 V (47.00 uA direct,
-                                        45.53 uA table)
+``current_error_pct``         2.42 %    aoi21_x1 2-high NMOS at V_G = 0.9 V
+                                        (22.58 uA direct, 22.04 uA model)
+``error_pct``                 1.90 %    nfet_01v8 2.4/0.273 um, V_GS 0.925 V,
+                                        V_DS 0.925 V (74.95 uA direct,
+                                        73.53 uA table)
 ``subthreshold_error_pct``    58.6 %    pfet_01v8_hvt 2.4/0.273 um at
                                         V_GS 0.325 V
 ============================  ========  =====================================
@@ -242,11 +250,10 @@ Known limits
 
 The second design review of the device tables (``doc/design_review.rst``,
 findings D1 to D6) found cases that the tables and the stack model do not
-serve yet. Current is interpolated linearly along V_DS on the 50 mV grid, so
-near threshold it is up to 30 % low at V_DS = 12.5 mV, where the current
-bends within a few kT/q, and the tables bench does not sample below
-V_DS = 0.125 V. The body-effect fit covers V_SB up to 1.0 V, so a stack whose
+serve yet. The body-effect fit covers V_SB up to 1.0 V, so a stack whose
 lower device is off, with its internal nodes near 1.5 V, is refused by the
-stack model. Each of these stands as a rule in the ``brief:`` row of the part
-that will meet it, and ``tests/test_device_tables.py`` and
-``tests/test_stack.py`` keep the failing cases as listed misses.
+stack model, and ``tests/test_stack.py`` keeps that case as a listed miss.
+The whole terminal charges are compared with a transient at swept sizes only
+(``brief:tables_whole_charges``). The tables bench does not sample below
+V_DS = 0.125 V, and ``tests/test_device_tables.py`` holds the low-drain
+current near threshold to 5 % of direct op points instead.

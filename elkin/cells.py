@@ -104,8 +104,9 @@ TOPOLOGIES = {
     "inv_x4": Topology("inv_x4", ("A",), ("pin", "A"), strength=4),
     "nand3_x1": Topology("nand3_x1", ("A", "B", "C"), ("series", ("pin", "A"), ("pin", "B"), ("pin", "C"))),
     "nor2_x2": Topology("nor2_x2", ("A", "B"), ("parallel", ("pin", "A"), ("pin", "B")), strength=2),
+    # B1 comes first, so its dual puts B1's single PMOS on Y and the A1/A2 pair at VPWR
     "aoi21_x1": Topology("aoi21_x1", ("A1", "A2", "B1"),
-                         ("parallel", ("series", ("pin", "A1"), ("pin", "A2")), ("pin", "B1"))),
+                         ("parallel", ("pin", "B1"), ("series", ("pin", "A1"), ("pin", "A2")))),
 }
 
 

@@ -10,6 +10,8 @@ from . import engine
 from .config import ConfigError, load
 from .engine import Engine, SimulationError
 from .fit import FitError
+from .prediction import PredictionError
+from .stage import StageError
 from .tables import TableError
 
 BUILT = ("inv_x1", "nand3_x1")
@@ -62,11 +64,33 @@ def command_lib(setup, pool, arguments):
     write_views(setup, pool, arguments.cells, run_note(setup))
 
 
+def command_effort(setup, pool, arguments):
+    from .effort import write_effort
+    started = time.time()
+    record = write_effort(setup, pool, run_note(setup))
+    print(f"elkin effort: {time.time() - started:.0f} s wall, {pool.simulated} decks simulated, "
+          f"{pool.cached} from the cache, --jobs {pool.jobs}")
+    return record
+
+
+def command_stage(setup, pool, arguments):
+    from .prediction import write_stage
+    started = time.time()
+    record = write_stage(setup, run_note(setup))
+    for name, cell in record["cells"].items():
+        print(f"{name}: FO1 slew {cell['fo1_slew_s'] * 1e12:.1f} ps, energy per cycle at FO1 "
+              f"{cell['energy_per_cycle_j']['FO1'] * 1e15:.2f} fJ, {cell['seconds_per_stage']:.2f} s per stage solve")
+    print(f"elkin stage: {time.time() - started:.0f} s wall")
+    return record
+
+
 def command_all(setup, pool, arguments):
     started = time.time()
     command_devices(setup, pool, arguments)
     command_fit(setup, pool, arguments)
     command_cells(setup, pool, arguments)
+    command_effort(setup, pool, arguments)
+    command_stage(setup, pool, arguments)
     command_characterise(setup, pool, arguments)
     command_lib(setup, pool, arguments)
     print(f"elkin all: {time.time() - started:.0f} s wall, {pool.simulated} decks simulated "
@@ -74,7 +98,7 @@ def command_all(setup, pool, arguments):
 
 
 COMMANDS = {"devices": command_devices, "fit": command_fit, "cells": command_cells, "characterise": command_characterise, "lib": command_lib,
-            "all": command_all}
+            "effort": command_effort, "stage": command_stage, "all": command_all}
 
 
 def main(argv=None):
@@ -90,7 +114,7 @@ def main(argv=None):
         setup = load(arguments.kit, arguments.corner)
         pool = Engine(jobs=arguments.jobs, progress=not arguments.quiet)
         COMMANDS[arguments.command](setup, pool, arguments)
-    except (ConfigError, SimulationError, TableError, FitError) as error:
+    except (ConfigError, SimulationError, TableError, FitError, StageError, PredictionError) as error:
         print(f"elkin {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

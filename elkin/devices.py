@@ -19,7 +19,9 @@ MATRIX = ("cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "cds", "cdb", "csg", "csd", 
           "cbb")
 OVERLAP = ("cgso", "cgdo", "cgbo")
 JUNCTION = ("capbd", "capbs")
-QUANTITIES = CHARGES + MATRIX + OVERLAP + JUNCTION
+# Output conductance, for interpolating current along V_DS where it bends within a few kT/q of 0 V
+CONDUCTANCE = ("gds",)
+QUANTITIES = CHARGES + MATRIX + OVERLAP + JUNCTION + CONDUCTANCE
 
 # Whole terminal charges: the instance's qg, qd, qs and qb leave out the overlap charges, which
 # are integrated here from cgso (along V_GS) and cgdo (along V_GD), and the drain junction charge,

@@ -75,6 +75,20 @@ def body_fits(params, model):
     return found
 
 
+def body_neighbours(params, model, width, length):
+    """The body fits of a model, and the swept sizes around (W, L) with their weights."""
+    fits = body_fits(params, model)
+    widths = sorted({size[0] for size in fits})
+    lengths = sorted({size[1] for size in fits})
+    if width <= 0 or length <= 0:
+        raise StackError(f"{model}: W = {width:g} um and L = {length:g} um must be positive")
+    try:
+        neighbours = size_weights(widths, lengths, width, length, model)
+    except TableError as error:
+        raise StackError(f"the body fit does not cover the size: {error}") from None
+    return fits, neighbours
+
+
 def body_shift(params, model, width, length, vsb, vds, vdd, linear_vds=None, top_vsb=None):
     """Threshold rise gamma (sqrt(phi + V_SB) - sqrt(phi)) of one size at one drain voltage.
 
@@ -92,15 +106,7 @@ def body_shift(params, model, width, length, vsb, vds, vdd, linear_vds=None, top
     vsb = min(max(vsb, 0.0), top_vsb)
 
     # Find the neighbouring swept sizes
-    fits = body_fits(params, model)
-    widths = sorted({size[0] for size in fits})
-    lengths = sorted({size[1] for size in fits})
-    if width <= 0 or length <= 0:
-        raise StackError(f"{model}: W = {width:g} um and L = {length:g} um must be positive")
-    try:
-        neighbours = size_weights(widths, lengths, width, length, model)
-    except TableError as error:
-        raise StackError(f"the body fit does not cover the size: {error}") from None
+    fits, neighbours = body_neighbours(params, model, width, length)
 
     # Blend the shift of each drain over the neighbours
     shifts = {}

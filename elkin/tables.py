@@ -183,13 +183,34 @@ class DeviceTable:
         column, v = self.locate(vds, "V_DS")
 
         # Interpolate each bracketing V_GS row along V_DS, then across V_GS
-        lower = (1 - v) * table[row, column] + v * table[row, column + 1]
-        upper = (1 - v) * table[row + 1, column] + v * table[row + 1, column + 1]
         if name != "id":
+            lower = (1 - v) * table[row, column] + v * table[row, column + 1]
+            upper = (1 - v) * table[row + 1, column] + v * table[row + 1, column + 1]
             result = (1 - u) * lower + u * upper
         else:
+            lower = self.along_drain(row, column, v)
+            upper = self.along_drain(row + 1, column, v)
             result = self.floor * np.sinh((1 - u) * np.arcsinh(lower / self.floor) + u * np.arcsinh(upper / self.floor))
         return float(result) if np.ndim(result) == 0 else result
+
+    def along_drain(self, row, column, fraction):
+        """Current of one V_GS row between two V_DS points, cubic Hermite on gds where V_DS >= 0.
+
+        Below V_DS = 0 the device runs reversed and ngspice's gds is taken in the swapped frame,
+        so those intervals stay linear.
+        """
+        current = self.data["id"]
+        first, second = current[row, column], current[row, column + 1]
+        linear = (1 - fraction) * first + fraction * second
+        if "gds" not in self.data:
+            return linear
+        step = self.voltages[column + 1] - self.voltages[column]
+        slope = self.data["gds"]
+        squared = fraction * fraction
+        cubed = squared * fraction
+        hermite = ((2 * cubed - 3 * squared + 1) * first + (cubed - 2 * squared + fraction) * step * slope[row, column]
+                   + (-2 * cubed + 3 * squared) * second + (cubed - squared) * step * slope[row, column + 1])
+        return np.where(self.voltages[column] >= -1e-9, hermite, linear)
 
     def current(self, vgs, vds):
         return self.value("id", vgs, vds)
@@ -269,10 +290,16 @@ class DeviceTables:
         first = self.size(for_current[0][1])
         data["vgs"], data["vds"] = first["vgs"], first["vds"]
         floor = CURRENT_FLOOR_A_PER_UM
-        data["id"] = width * floor * np.sinh(sum(weight * np.arcsinh(self.size(size)["id"] / size[0] / floor)
-                                                 for weight, size in for_current))
+        blend = sum(weight * np.arcsinh(self.size(size)["id"] / size[0] / floor) for weight, size in for_current)
+        data["id"] = width * floor * np.sinh(blend)
+
+        # Take gds as the derivative of the blended current, so the Hermite step stays consistent
+        if "gds" in first:
+            data["gds"] = width * np.cosh(blend) * sum(
+                weight * self.size(size)["gds"] / size[0] / np.sqrt(1 + (self.size(size)["id"] / size[0] / floor) ** 2)
+                for weight, size in for_current)
         for name in device_columns():
-            if name in ("vgs", "vds", "id"):
+            if name in ("vgs", "vds", "id", "gds"):
                 continue
             data[name] = width * sum(weight * self.size(size)[name] / size[0] for weight, size in for_charge)
         table = DeviceTable(self.model, width, length, self.voltages, data, self.mirrored)

@@ -51,3 +51,27 @@ def statements(text):
         else:
             joined.append(line)
     return joined
+
+
+def patched_module(folder, source, patch, name):
+    """A copy of one elkin module with a fault patch applied, imported as elkin.NAME."""
+    import importlib.util
+    import shutil
+    import subprocess
+
+    relative = Path(source).relative_to(ROOT)
+    copy = Path(folder) / relative
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(source, copy)
+    for option in (["--dry-run"], []):
+        result = subprocess.run(["patch", "-p1", "--forward", *option, "-i", str(patch)], cwd=folder,
+                                capture_output=True, text=True)
+        print(f"patch {' '.join(option) or 'applied'}: {result.stdout.strip()} {result.stderr.strip()}")
+        assert result.returncode == 0, result.stdout + result.stderr
+    assert copy.read_text() != Path(source).read_text()
+
+    # Name the copy inside the package, so its relative imports find the other modules
+    spec = importlib.util.spec_from_file_location(f"elkin.{name}", copy)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -58,7 +58,7 @@ def test_missing_and_rewired_devices_fail(fit):
     ("inv_x1", {"MN0": 1, "MP0": "mu"}),
     ("nand3_x1", {"MN0": 3, "MN1": 3, "MN2": 3, "MP0": "mu", "MP1": "mu", "MP2": "mu"}),
     ("nor2_x2", {"MN0": 2, "MN1": 2, "MP0": "4mu", "MP1": "4mu"}),
-    ("aoi21_x1", {"MN0": 2, "MN1": 2, "MN2": 1, "MP0": "2mu", "MP1": "2mu", "MP2": "2mu"}),
+    ("aoi21_x1", {"MN0": 1, "MN1": 2, "MN2": 2, "MP0": "2mu", "MP1": "2mu", "MP2": "2mu"}),
 ])
 def test_stack_rule_by_hand(name, widths):
     settings = load().settings

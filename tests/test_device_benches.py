@@ -443,8 +443,8 @@ def test_stacks_bottom_first():
     assert nand.nodes == ["v(xdut.n2)", "v(xdut.n1)"]
     pull_up = stack_bench.aoi_series("p", 3.53, setup.settings)
     print(pull_up.name, pull_up.sizes, pull_up.lines)
-    assert pull_up.name.endswith("A1-B1")
-    assert [line.split()[0] for line in pull_up.lines] == ["xapmp2", "xapmp0"]
+    assert pull_up.name.endswith("B1-A1")
+    assert [line.split()[0] for line in pull_up.lines] == ["xapmp1", "xapmp0"]
     assert pull_up.sizes == [(4.59, 0.15)] * 2
     pull_down = stack_bench.aoi_series("n", 3.53, setup.settings)
     assert pull_down.sizes == [(1.3, 0.15)] * 2

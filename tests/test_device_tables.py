@@ -27,6 +27,8 @@ def per_um(name, vgs, vds, width, length):
     size = (1 + 0.1 * math.sqrt(width)) * (1 + 0.6 / length + 0.02 / length ** 2)
     if name == "id":
         return 1e-7 / length * size * math.exp(vgs / 0.25) * math.tanh(vds / 0.4 + 0.1)
+    if name == "gds":
+        return 1e-7 / length * size * math.exp(vgs / 0.25) / 0.4 / math.cosh(vds / 0.4 + 0.1) ** 2
     position = QUANTITIES.index(name) + 1
     shape = 1 + 0.5 * vgs + 0.3 * vds + 0.2 * vgs * vds + 0.1 * vgs ** 2 + 0.05 * math.sin(3 * vds)
     return 1e-16 * position * size * shape
@@ -109,12 +111,27 @@ def fraction(low, high, value):
     return (value - low) / (high - low)
 
 
+def along_drain(values, slopes, drain, vds):
+    """Current between two V_DS points: cubic Hermite on gds from V_DS = 0 up, linear below."""
+    v = fraction(*drain, vds)
+    if drain[0] < 0:
+        return (1 - v) * values[0] + v * values[1]
+    step = drain[1] - drain[0]
+    return ((2 * v ** 3 - 3 * v ** 2 + 1) * values[0] + (v ** 3 - 2 * v ** 2 + v) * step * slopes[0]
+            + (-2 * v ** 3 + 3 * v ** 2) * values[1] + (v ** 3 - v ** 2) * step * slopes[1])
+
+
 def hand_value(name, vgs, vds, gate, drain, width=1.0, length=0.15):
     """Along V_DS first at both bracketing V_GS rows, then across V_GS."""
     v = fraction(*drain, vds)
     u = fraction(*gate, vgs)
-    lower = (1 - v) * corner(name, gate[0], drain[0], width, length) + v * corner(name, gate[0], drain[1], width, length)
-    upper = (1 - v) * corner(name, gate[1], drain[0], width, length) + v * corner(name, gate[1], drain[1], width, length)
+    if name == "id":
+        lower, upper = (along_drain([corner("id", row, point, width, length) for point in drain],
+                                    [corner("gds", row, point, width, length) for point in drain], drain, vds)
+                        for row in gate)
+    else:
+        lower = (1 - v) * corner(name, gate[0], drain[0], width, length) + v * corner(name, gate[0], drain[1], width, length)
+        upper = (1 - v) * corner(name, gate[1], drain[0], width, length) + v * corner(name, gate[1], drain[1], width, length)
     if name != "id":
         return (1 - u) * lower + u * upper
     floor = FLOOR * width / length
@@ -228,6 +245,20 @@ def hand_size(name, vgs, vds, width, length, widths, lengths):
     return width * total
 
 
+def hand_slope(vgs, vds, width, length, widths, lengths):
+    """gds of the blended size: the V_DS derivative of the asinh blend of the bracketing sizes."""
+    u = inverse_fraction(*widths, width)
+    v = inverse_fraction(*lengths, length)
+    total = slope = 0.0
+    for size_width, width_weight in ((widths[0], 1 - u), (widths[1], u)):
+        for size_length, length_weight in ((lengths[0], 1 - v), (lengths[1], v)):
+            current = corner("id", vgs, vds, size_width, size_length) / size_width / FLOOR_PER_UM
+            total += width_weight * length_weight * math.asinh(current)
+            slope += (width_weight * length_weight * corner("gds", vgs, vds, size_width, size_length) / size_width
+                      / math.sqrt(1 + current ** 2))
+    return width * math.cosh(total) * slope
+
+
 SIZES = [
     # off the grid in W, then in the last W interval
     (1.5, 0.25, (1.0, 2.0), (0.25, 0.25)),
@@ -272,10 +303,9 @@ def test_current_size_and_voltage_off_grid(nmos, width, length, widths, lengths)
     # The sizes are blended at the grid points first, then the voltages on asinh(I / I_0) of the blended size
     vgs, vds, gate, drain = 0.71, 1.93, (0.6, 0.8), (1.8, 2.0)
     u = fraction(*gate, vgs)
-    v = fraction(*drain, vds)
     points = [[hand_size("id", x, y, width, length, widths, lengths) for y in drain] for x in gate]
-    lower = (1 - v) * points[0][0] + v * points[0][1]
-    upper = (1 - v) * points[1][0] + v * points[1][1]
+    slopes = [[hand_slope(x, y, width, length, widths, lengths) for y in drain] for x in gate]
+    lower, upper = (along_drain(points[index], slopes[index], drain, vds) for index in (0, 1))
     floor = FLOOR * width / length
     expected = floor * math.sinh((1 - u) * math.asinh(lower / floor) + u * math.asinh(upper / floor))
     value = nmos.value("id", width, length, vgs, vds)
@@ -375,7 +405,7 @@ def damage(path, kind):
 
 @pytest.mark.parametrize("kind, cause", [
     ("truncated", "holds 143 rows, not 144"),
-    ("cut mid-line", "fields, not 32"),
+    ("cut mid-line", f"fields, not {len(devices.COLUMNS)}"),
     ("garbled number", "line 21 is not numeric"),
     ("not finite", "not finite"),
     ("wrong header", "does not start with the header"),
@@ -710,9 +740,6 @@ LOW_DRAIN_CASES = [
 ]
 
 
-@pytest.mark.xfail(strict=True, reason="design review D1: the 50 mV V_DS grid is linear through a current that "
-                   "bends within a few kT/q of V_DS = 0, measured -29.8 % (nfet 2/0.15 um, V_GS 0.725 V, V_DS "
-                   "12.5 mV), -21.9 % at 25 mV and -11.9 % (pfet_01v8_hvt, V_GS 0.975 V, V_DS 25 mV)")
 def test_low_drain_current_near_threshold(device_setup, device_pool, device_tables):
     from elkin import devices
     from elkin.engine import Run

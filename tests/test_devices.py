@@ -347,7 +347,8 @@ def test_sweep_decks_hold_every_width(setup):
         assert widths == options["widths_um"]
         assert len(found) == len(listed)
         assert run.deck.count("\ndc vds ") == 1
-        assert run.files["grid.txt"] == 45 * 45
+        points = round((setup.corner.vdd + 2 * options["margin_v"]) / options["step_v"]) + 1
+        assert run.files["grid.txt"] == points * points
         reference.extend((mirrored, length, name, width) for name, width in extra)
 
     # The standard PMOS appears once, at 7/0.15 um in the PMOS deck

@@ -1,9 +1,6 @@
 # Series stack model
 
-import importlib.util
 import math
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -12,7 +9,7 @@ from elkin import devices, stack
 from elkin.engine import Run
 from elkin.stack import OutOfRange, StackError, body_shift, solve, stack_current
 from elkin.tables import DeviceTables
-from helpers import render
+from helpers import patched_module, render
 
 ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "faults" / "stack_no_body.patch"
@@ -295,22 +292,7 @@ def test_limits_from_the_settings():
 @pytest.fixture(scope="module")
 def no_body(tmp_path_factory):
     """elkin/stack.py with the planted fault, imported from a temporary copy."""
-    folder = tmp_path_factory.mktemp("no_body")
-    (folder / "elkin").mkdir()
-    copy = folder / "elkin" / "stack.py"
-    shutil.copy(ROOT / "elkin" / "stack.py", copy)
-    for option in (["--dry-run"], []):
-        result = subprocess.run(["patch", "-p1", "--forward", *option, "-i", str(PATCH)], cwd=folder,
-                                capture_output=True, text=True)
-        print(f"patch {' '.join(option) or 'applied'}: {result.stdout.strip()} {result.stderr.strip()}")
-        assert result.returncode == 0, result.stdout + result.stderr
-    assert copy.read_text() != (ROOT / "elkin" / "stack.py").read_text()
-
-    # Name the copy inside the package, so its relative imports find elkin.tables
-    spec = importlib.util.spec_from_file_location("elkin.stack_no_body", copy)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return patched_module(tmp_path_factory.mktemp("no_body"), ROOT / "elkin" / "stack.py", PATCH, "stack_no_body")
 
 
 def test_patch_says_it_is_a_test_bug():
@@ -414,7 +396,7 @@ def test_three_high_from_the_tables(fitted):
 
 
 @pytest.mark.parametrize("output, match", [
-    (2.0 + 1e-6, "the output 2.000001 V lies outside the tables' 0 to 2 V"),
+    (2.3 + 1e-6, "the output 2.300001 V lies outside the tables' 0 to 2.3 V"),
     (-1e-6, "the output -1e-06 V lies outside"),
 ])
 def test_output_outside_the_tables_fails(fitted, output, match):
@@ -426,20 +408,20 @@ def test_output_outside_the_tables_fails(fitted, output, match):
 
 def test_top_edge_of_the_tables_solves(fitted):
     tables, params = fitted
-    solution = stack_current(tables, params, NMOS, [(1.3, 0.15)] * 2, [VDD, VDD], 2.0, VDD)
-    print(f"output at 2.0 V: {solution.current * 1e6:.2f} uA, node {solution.nodes[0] * 1e3:.1f} mV")
+    solution = stack_current(tables, params, NMOS, [(1.3, 0.15)] * 2, [VDD, VDD], 2.3, VDD)
+    print(f"output at 2.3 V: {solution.current * 1e6:.2f} uA, node {solution.nodes[0] * 1e3:.1f} mV")
     assert solution.current > 0
 
 
 @pytest.mark.parametrize("gates, match", [
-    # both devices nearly off: the node rises until the top gate falls below -0.2 V
-    ([-0.2, 0.0], "leaves its data .*V_GS = -0.2 V lies outside the table's -0.2 to 2 V"),
+    # both devices nearly off: the node rises until the top gate falls below -0.5 V
+    ([-0.5, 0.0], "leaves its data .*V_GS = -0.5[0-9]* V lies outside the table's -0.5 to 2.3 V"),
 
     # bottom device off: the node rises past the top swept V_SB
     ([0.0, VDD], "leaves its data .*V_SB = 1\\.0[0-9]* V lies outside the swept 0 to 1 V"),
 
     # a gate below the tables
-    ([VDD, -0.2 - 1e-6], "the gate -0.200001 V lies outside"),
+    ([VDD, -0.5 - 1e-6], "the gate -0.500001 V lies outside"),
 ])
 def test_device_driven_outside_the_tables_fails(fitted, gates, match):
     tables, params = fitted

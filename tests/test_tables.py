@@ -104,3 +104,63 @@ def test_midpoints_of_three_by_two():
         ("centre", 1.0, 2.5), ("centre", 2.5, 2.5),
     ]
     assert len(points) == 2 * 2 + 3 * 1 + 2 * 1
+
+
+# Device current along V_DS
+
+def drain_curve(vds):
+    return 1.0 + 0.5 * vds + 3.0 * vds * vds - 2.0 * vds ** 3
+
+
+def drain_slope(vds):
+    return 0.5 + 6.0 * vds - 6.0 * vds * vds
+
+
+def gate_scale(vgs):
+    return 1e-6 * (1.0 + vgs + 0.3 * vgs * vgs)
+
+
+def device_table():
+    """A device table whose current is a cubic in V_DS, so the Hermite step is exact along a row."""
+    import numpy as np
+    from elkin.tables import DeviceTable
+
+    voltages = np.array([-0.1, 0.0, 0.1, 0.2, 0.3])
+    gate, drain = np.meshgrid(voltages, voltages, indexing="ij")
+    data = {"vgs": gate, "vds": drain, "id": gate_scale(gate) * drain_curve(drain),
+            "gds": gate_scale(gate) * drain_slope(drain)}
+    return DeviceTable("nokit_nfet", 1.0, 1.0, voltages, data, False)
+
+
+def test_device_current_corners_all_differ():
+    table = device_table()
+    corners = table.data["id"].ravel()
+    assert len(set(corners.round(15))) == len(corners)
+
+
+@pytest.mark.parametrize("vgs, vds", [
+    (0.0, 0.037),      # on a V_GS row, inside V_DS
+    (0.1, 0.2715),     # on a row, last V_DS interval
+    (0.043, 0.137),    # off the grid on both axes
+    (0.261, 0.283),    # last interval of both axes
+])
+def test_device_current_hermite_along_drain(vgs, vds):
+    table = device_table()
+    floor = table.floor
+    voltages = list(table.voltages)
+    row = max(index for index, voltage in enumerate(voltages[:-1]) if voltage <= vgs + 1e-12)
+    share = (vgs - voltages[row]) / (voltages[row + 1] - voltages[row])
+    lower, upper = (gate_scale(voltages[index]) * drain_curve(vds) for index in (row, row + 1))
+    expected = floor * math.sinh((1 - share) * math.asinh(lower / floor) + share * math.asinh(upper / floor))
+    value = table.current(vgs, vds)
+    print(f"I_D at ({vgs}, {vds}) V: {value:.9e} A, hand value {expected:.9e} A")
+    assert value == pytest.approx(expected, rel=1e-9)
+
+
+def test_device_current_linear_below_zero_drain():
+    table = device_table()
+    low, high = drain_curve(-0.1), drain_curve(0.0)
+    expected = gate_scale(0.1) * (0.5 * low + 0.5 * high)
+    value = table.current(0.1, -0.05)
+    print(f"I_D at V_DS = -0.05 V: {value:.9e} A, chord {expected:.9e} A, cubic {gate_scale(0.1) * drain_curve(-0.05):.9e} A")
+    assert value == pytest.approx(expected, rel=1e-9)

@@ -6,11 +6,11 @@ import sys
 
 import numpy as np
 
-from elkin import cells, config, engine, stack
+from elkin import cells, engine, stack
 from elkin.devices import columns_of, junctions, short
 from elkin.engine import Engine, Run
-from elkin.checks.tables_bench import (BenchError, check_supply, command, instance, load_tables, point_values,
-                                       relative_error_pct, signoff_environment, simulate, subcircuit, worst)
+from elkin.checks.tables_bench import (BenchError, command, device_inputs, instance, point_values, relative_error_pct,
+                                       simulate, subcircuit, worst)
 
 CELL = "nand3_x1"
 AOI = "aoi21_x1"
@@ -280,11 +280,7 @@ def current_cases(stacks, run, result, tables, params, settings, vdd):
 
 
 def bench(build):
-    context = signoff_environment()
-    setup = config.load("sky130", context.corner, root=build)
-    kit = setup.settings["kit"]
-    tables = {model: load_tables(setup, model) for model in (kit["nmos"], kit["pmos"])}
-    check_supply(setup.build / "tables", context.vdd)
+    context, setup, tables = device_inputs(build)
     params = load_params(setup)
     try:
         mu = float(params["mu"]["value"])

@@ -150,6 +150,16 @@ def load_tables(setup, model):
         raise BenchError(f"device tables: {error}") from None
 
 
+def device_inputs(build):
+    """signoff's environment, the setup of its corner and the device tables of both models."""
+    context = signoff_environment()
+    setup = config.load("sky130", context.corner, root=build)
+    kit = setup.settings["kit"]
+    tables = {model: load_tables(setup, model) for model in (kit["nmos"], kit["pmos"])}
+    check_supply(setup.build / "tables", context.vdd)
+    return context, setup, tables
+
+
 def check_supply(folder, vdd):
     index = Path(folder) / "index.json"
     try:

@@ -1,0 +1,40 @@
+* {{ cell }} fanout sweep on pin {{ pin }}, h = {{ benches | map(attribute="h") | join(", ") }}
+
+.lib "{{ models }}" {{ section }}
+{% for netlist in netlists %}
+.include "{{ netlist }}"
+{% endfor %}
+.option {{ options }}
+.temp {{ temp }}
+
+* Supplies, wells on their rails
+vpwr vpwr 0 {{ vdd }}
+vgnd vgnd 0 0
+
+* Driver input: a fall, so the cell's output falls, then a rise once it has settled
+vin in 0 pwl(0 {{ vdd }} {{ t1 }} {{ vdd }} {{ t1_end }} 0 {{ t2 }} 0 {{ t2_end }} {{ vdd }})
+
+{% for bench in benches %}
+* h = {{ bench.h }}
+xdrive{{ bench.h }} in a{{ bench.h }} vpwr vgnd vpwr vgnd {{ driver }}
+xdut{{ bench.h }} {{ bench.dut }} {{ cell }}
+{% for ports in bench.loads %}
+xload{{ bench.h }}_{{ loop.index0 }} {{ ports }} {{ cell }}
+{% endfor %}
+
+{% endfor %}
+.control
+save{% for bench in benches %} v(a{{ bench.h }}) v(y{{ bench.h }}){% endfor %}
+
+tran {{ step }} {{ stop }} 0 {{ step }}
+{% for bench in benches %}
+meas tran fall_h{{ bench.h }} trig v(a{{ bench.h }}) val={{ half }} rise=1 targ v(y{{ bench.h }}) val={{ half }} fall=1
+meas tran rise_h{{ bench.h }} trig v(a{{ bench.h }}) val={{ half }} fall=1 targ v(y{{ bench.h }}) val={{ half }} rise=1
+meas tran low_h{{ bench.h }} find v(y{{ bench.h }}) at={{ t2 }}
+meas tran high_h{{ bench.h }} find v(y{{ bench.h }}) at={{ stop }}
+{% endfor %}
+print{% for bench in benches %} fall_h{{ bench.h }} rise_h{{ bench.h }} low_h{{ bench.h }} high_h{{ bench.h }}{% endfor %}
+
+quit
+.endc
+.end

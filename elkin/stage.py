@@ -1,0 +1,705 @@
+# Stage solve on the device tables
+
+import dataclasses
+import math
+import time
+
+import numpy as np
+
+from . import stack
+from .tables import TableError
+
+# Step control: a step may move no node by more than this, within these bounds
+STEP_VOLTAGE_V = 0.01
+MIN_STEP_S = 2e-15
+MAX_STEP_S = 2e-12
+FIRST_STEP_S = 1e-14
+
+# Iteration and step caps
+MAX_STEPS = 20000
+NEWTON_ITERATIONS = 40
+NEWTON_TOLERANCE_V = 1e-7
+NEWTON_LIMIT_V = 0.2
+SETTLE_STEPS = 400
+SETTLE_STEP_S = 1e-11
+SETTLE_TOLERANCE_V = 1e-6
+JACOBIAN_STEP_V = 1e-6
+JACOBIAN_REFRESH = 4
+
+# The output counts as settled within this share of VDD of its rail
+SETTLED_FRACTION = 0.001
+
+RAILS = ("VPWR", "VPB", "VGND", "VNB")
+SUPPLY = ("VPWR", "VPB")
+GROUND = ("VGND", "VNB")
+
+
+class StageError(ValueError):
+    """A stage that cannot be built or solved."""
+
+
+# Devices
+
+@dataclasses.dataclass(frozen=True)
+class Placement:
+    """One transistor of a stage: its nets, size and the share of a contacted strip on each side."""
+
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    width: float
+    length: float
+    drain_strip: float = 1.0
+    source_strip: float = 1.0
+
+
+def body_law(params, model, width, length):
+    """(gamma, phi) of the lin and sat drains at one size, blended over the swept sizes."""
+    try:
+        fits, neighbours = stack.body_neighbours(params, model, width, length)
+    except stack.StackError as error:
+        raise StageError(f"{model} {width:g}/{length:g}: {error}") from None
+    laws = {}
+    for drain in ("lin", "sat"):
+        laws[drain] = [(weight, *fits[size][drain]) for weight, size in neighbours]
+    return laws
+
+
+class Transistor:
+    """A placed device read from its blended table, in physical terms.
+
+    evaluate() gives the DC current into the drain and the whole charge on each terminal.
+    A PMOS is looked up in the tables' mirrored frame and its current and charges negated.
+    The tables hold the junction of a contacted drain strip at V_SB = 0, so the drain junction
+    is rescaled to the device's own strip and V_DB, and the source junction is added from the
+    same curve at V_SB.
+    """
+
+    def __init__(self, placement, tables, params, vdd, top_vsb, linear_vds):
+        self.placement = placement
+        self.mirrored = bool(tables.mirrored)
+        try:
+            table = tables.at(placement.width, placement.length)
+        except TableError as error:
+            raise StageError(f"{placement.name}: {error}") from None
+        self.voltages = table.voltages
+        self.origin = float(table.voltages[0])
+        self.step = float(table.voltages[1] - table.voltages[0])
+        self.count = len(table.voltages)
+        if np.max(np.abs(np.diff(table.voltages) - self.step)) > 1e-9:
+            raise StageError(f"{placement.name}: the table's voltage axis is not evenly stepped")
+        self.high = float(table.voltages[-1])
+        self.floor = table.floor
+        self.current = np.asarray(table.data["id"], float)
+        self.charges = np.stack([np.asarray(table.data[name], float) for name in
+                                 ("gate_charge", "drain_charge", "source_charge", "bulk_charge")], axis=-1)
+
+        # Integrate the drain junction along V_DS, from 0 V, on the V_GS = 0 row
+        row = int(round(-self.origin / self.step))
+        capacitance = np.asarray(table.data["capbd"], float)[row]
+        steps = (capacitance[1:] + capacitance[:-1]) / 2 * self.step
+        junction = np.concatenate([[0.0], np.cumsum(steps)])
+        self.junction = junction - np.interp(0.0, table.voltages, junction)
+
+        # Keep plain lists, because scalar look-ups on them are several times faster than on arrays
+        self.current_rows = self.current.tolist()
+        if "gds" not in table.data:
+            raise StageError(f"{placement.name}: the tables hold no gds; sweep the devices again")
+        self.conductance_rows = np.asarray(table.data["gds"], float).tolist()
+        self.forward = [voltage >= -1e-9 for voltage in table.voltages.tolist()]
+        self.charge_rows = [[tuple(point) for point in row] for row in self.charges.tolist()]
+        self.junction_points = self.junction.tolist()
+
+        self.laws = body_law(params, placement.model, placement.width, placement.length)
+        self.vdd = vdd
+        self.top_vsb = top_vsb
+        self.linear_vds = linear_vds
+
+    def shift(self, vsb, vds):
+        """Body shift of the fitted law, taken along its tangent below V_SB = 0.
+
+        The fit saw no forward bias and its phi is as low as 0.18 V at L = 0.15 um, so the law
+        itself would bend steeply for a stack node that dips under its rail.
+        """
+        if vsb > self.top_vsb + 1e-9:
+            raise stack.OutOfRange(f"{self.placement.name}: V_SB = {vsb:.4f} V lies above the body fit's "
+                                   f"{self.top_vsb:g} V")
+        shifts = []
+        for drain in ("lin", "sat"):
+            total = 0.0
+            for weight, gamma, phi in self.laws[drain]:
+                if vsb >= 0:
+                    total += weight * gamma * (math.sqrt(phi + vsb) - math.sqrt(phi))
+                else:
+                    total += weight * gamma * vsb / (2 * math.sqrt(phi))
+            shifts.append(total)
+        fraction = min(max((vds - self.linear_vds) / (self.vdd - self.linear_vds), 0.0), 1.0)
+        return (1 - fraction) * shifts[0] + fraction * shifts[1]
+
+    def locate(self, value, what):
+        if not (self.origin - 1e-9 <= value <= self.high + 1e-9):
+            raise stack.OutOfRange(f"{self.placement.name}: {what} = {value:.4f} V lies outside the tables' "
+                                   f"{self.origin:g} to {self.high:g} V")
+        position = (value - self.origin) / self.step
+        index = int(position)
+        if index < 0:
+            return 0, 0.0
+        if index > self.count - 2:
+            return self.count - 2, 1.0
+        return index, position - index
+
+    def along_drain(self, row, column, fraction):
+        """Current along V_DS as DeviceTable.along_drain takes it, cubic Hermite on gds where V_DS >= 0."""
+        first, second = self.current_rows[row][column], self.current_rows[row][column + 1]
+        if not self.forward[column]:
+            return (1 - fraction) * first + fraction * second
+        slopes = self.conductance_rows[row]
+        squared = fraction * fraction
+        cubed = squared * fraction
+        return ((2 * cubed - 3 * squared + 1) * first + (cubed - 2 * squared + fraction) * self.step * slopes[column]
+                + (-2 * cubed + 3 * squared) * second + (cubed - squared) * self.step * slopes[column + 1])
+
+    def junction_charge(self, voltage):
+        index, fraction = self.locate(voltage, "V_DB")
+        points = self.junction_points
+        return (1 - fraction) * points[index] + fraction * points[index + 1]
+
+    def evaluate(self, voltages):
+        """(drain current, (q_gate, q_drain, q_source, q_bulk)) at the device's node voltages."""
+        place = self.placement
+        drain, gate, source, bulk = (voltages[place.drain], voltages[place.gate], voltages[place.source],
+                                     voltages[place.bulk])
+        sign = -1.0 if self.mirrored else 1.0
+        vgs, vds, vsb = sign * (gate - source), sign * (drain - source), sign * (source - bulk)
+
+        # Current at V_GS less the body shift, linear along V_DS and on asinh across V_GS
+        shifted = vgs - self.shift(vsb, vds)
+        row, u = self.locate(shifted, "V_GS less the body shift")
+        column, v = self.locate(vds, "V_DS")
+        lower = self.along_drain(row, column, v)
+        upper = self.along_drain(row + 1, column, v)
+        floor = self.floor
+        current = floor * math.sinh((1 - u) * math.asinh(lower / floor) + u * math.asinh(upper / floor))
+
+        # Charges at the unshifted V_GS
+        row, u = self.locate(vgs, "V_GS")
+        rows = self.charge_rows
+        corners = (rows[row][column], rows[row][column + 1], rows[row + 1][column], rows[row + 1][column + 1])
+        weights = ((1 - u) * (1 - v), (1 - u) * v, u * (1 - v), u * v)
+        first, second, third, fourth = corners
+        w1, w2, w3, w4 = weights
+        q_gate, q_drain, q_source, q_bulk = (w1 * first[index] + w2 * second[index] + w3 * third[index]
+                                             + w4 * fourth[index] for index in range(4))
+
+        # Junctions at the device's own strips and V_SB
+        table_junction = self.junction_charge(vds)
+        drain_junction = place.drain_strip * self.junction_charge(vds + vsb)
+        source_junction = place.source_strip * self.junction_charge(vsb)
+        q_drain += drain_junction - table_junction
+        q_source += source_junction
+        q_bulk -= drain_junction - table_junction + source_junction
+        return sign * current, (sign * q_gate, sign * q_drain, sign * q_source, sign * q_bulk)
+
+
+# Stages
+
+def strip_share(area, width, contacted_um):
+    """Share of a contacted strip that a netlist's diffusion area gives."""
+    if not (width > 0 and contacted_um > 0 and area >= 0):
+        raise StageError(f"diffusion area {area:g} um^2 at W = {width:g} um cannot be scaled")
+    return area / (width * contacted_um)
+
+
+def placements(found, settings, prefix=""):
+    """Placements of a netlist's devices (cells.read_netlist rows), nets renamed by prefix where internal."""
+    kit = settings["kit"]
+    contacted = float(kit["contacted_diffusion_um"])
+    models = {kit["nmos"].lower(): kit["nmos"], kit["pmos"].lower(): kit["pmos"]}
+    placed = []
+    for name, drain, gate, source, bulk, model, values in found:
+        if model.lower() not in models:
+            raise StageError(f"device {name} is a {model}, which the device tables do not hold")
+        try:
+            width, length = values["w"], values["l"]
+            drain_area, source_area = values["ad"], values["as"]
+        except KeyError as error:
+            raise StageError(f"device {name} has no {error.args[0]} parameter") from None
+        placed.append(Placement(name, models[model.lower()], drain, gate, source, bulk, width, length,
+                                strip_share(drain_area, width, contacted), strip_share(source_area, width, contacted)))
+    return placed
+
+
+@dataclasses.dataclass
+class Stage:
+    """One cell instance: its devices on local nets, the pin driven by the input and the side pins."""
+
+    name: str
+    devices: list
+    input: str
+    output: str = "Y"
+    sides: dict = dataclasses.field(default_factory=dict)
+
+    def internal(self):
+        known = {self.input, self.output, *self.sides, *RAILS}
+        nets = []
+        for device in self.devices:
+            for net in (device.placement.drain, device.placement.source):
+                if net not in known and net not in nets:
+                    nets.append(net)
+        for device in self.devices:
+            if device.placement.gate not in {self.input, *self.sides}:
+                raise StageError(f"{self.name}: {device.placement.name} has its gate on {device.placement.gate}, "
+                                 f"which is neither the input nor a side pin")
+        return nets
+
+
+def build_stage(name, found, pin, sides, tables, params, settings, vdd):
+    """A Stage from netlist rows, with its transistors looked up from the tables of each model."""
+    limits = stack.body_limits(settings)
+    devices = []
+    for placement in placements(found, settings):
+        if placement.model not in tables:
+            raise StageError(f"{name}: no tables of {placement.model}")
+        devices.append(Transistor(placement, tables[placement.model], params, vdd, limits["top_vsb"],
+                                  limits["linear_vds"]))
+    stage = Stage(name, devices, pin, "Y", dict(sides))
+    stage.internal()
+    return stage
+
+
+# Waveforms
+
+def ramp(start, slew, low, high, rising=True, lower=0.2, upper=0.8):
+    """Breakpoints of a straight ramp whose lower-to-upper time is slew, so the full swing takes slew / 0.6."""
+    if not slew > 0:
+        raise StageError(f"the input slew {slew!r} s must be positive")
+    full = slew / (upper - lower)
+    first, last = (low, high) if rising else (high, low)
+    return [(0.0, first), (start, first), (start + full, last)]
+
+
+class Waveform:
+    """Piecewise-linear voltage against time, held at its last value."""
+
+    def __init__(self, points):
+        times = np.asarray([point[0] for point in points], float)
+        values = np.asarray([point[1] for point in points], float)
+        if len(times) < 2 or np.any(np.diff(times) < 0) or not np.all(np.isfinite(values)):
+            raise StageError("a waveform needs two points or more, in time order and finite")
+        self.times = times
+        self.values = values
+
+    def __call__(self, time):
+        return float(np.interp(time, self.times, self.values))
+
+    @property
+    def end(self):
+        return float(self.times[-1])
+
+
+# Solve
+
+@dataclasses.dataclass
+class Result:
+    """Waveforms of one solved stage and the charges it drew.
+
+    supply_charge is the charge out of VPWR and VPB, the channel currents of the devices on them
+    plus the change of their terminal charges, so a pull-up's source and bulk are booked, and
+    ground_charge is the charge into VGND and VNB, booked the same way. The
+    short-circuit charge is the opposing network's channel current at the output, counted
+    where it runs from the supply towards ground.
+    """
+
+    times: np.ndarray
+    nodes: dict
+    steps: int
+    supply_charge: float
+    ground_charge: float
+    short_circuit_charge: float
+    output_charge: tuple
+
+
+class Solver:
+    """Transient of one stage's free nets (output and stack nodes), on variable-step BDF2.
+
+    Each free net balances the time derivative of the charge on every terminal that touches
+    it against the DC current into those terminals. The input, side pins and rails are given,
+    and so are the nets of the next stage, whose gate charge loads the output.
+    """
+
+    def __init__(self, stage, vdd, load=None, max_steps=MAX_STEPS, newton_iterations=NEWTON_ITERATIONS):
+        self.stage = stage
+        self.vdd = vdd
+        self.load = load
+        self.free = [stage.output, *stage.internal()]
+        self.max_steps = max_steps
+        self.newton_iterations = newton_iterations
+        self.fixed = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
+        for pin, value in stage.sides.items():
+            self.fixed[pin] = value
+        self.index = {net: number for number, net in enumerate(self.free)}
+
+    def voltages(self, state, time, source):
+        values = dict(self.fixed)
+        values[self.stage.input] = source(time)
+        for net, value in zip(self.free, state):
+            values[net] = value
+        return values
+
+    def balance(self, state, time, source):
+        """(charge on each free net, DC current out of each free net, supply current, ground current).
+
+        It also leaves the pull-up's channel current into the output and the pull-down's out of it
+        in pullup and pulldown.
+        """
+        charge = np.zeros(len(self.free))
+        current = np.zeros(len(self.free))
+        supply = ground = 0.0
+        self.pullup = self.pulldown = 0.0
+        values = self.voltages(state, time, source)
+        output = self.stage.output
+        for device in self.stage.devices:
+            place = device.placement
+            drain_current, charges = device.evaluate(values)
+
+            # Channel currents at the output, for the short-circuit charge
+            for net, terminal_current in ((place.drain, drain_current), (place.source, -drain_current)):
+                if net == output:
+                    if device.mirrored:
+                        self.pullup -= terminal_current
+                    else:
+                        self.pulldown += terminal_current
+            for net, terminal_charge in zip((place.gate, place.drain, place.source, place.bulk), charges):
+                number = self.index.get(net)
+                if number is not None:
+                    charge[number] += terminal_charge
+            for net, terminal_current in ((place.drain, drain_current), (place.source, -drain_current)):
+                number = self.index.get(net)
+                if number is not None:
+                    current[number] += terminal_current
+                elif net in SUPPLY:
+                    supply += terminal_current
+                elif net in GROUND:
+                    ground -= terminal_current
+        if self.load is not None:
+            charge[0] += self.load.gate_charge(values[self.stage.output], time)
+        return charge, current, supply, ground
+
+    def rail_charge(self, state, time, source, rails):
+        """Charge held on the terminals that sit on the given rails."""
+        values = self.voltages(state, time, source)
+        total = 0.0
+        for device in self.stage.devices:
+            place = device.placement
+            _, charges = device.evaluate(values)
+            for net, terminal_charge in zip((place.gate, place.drain, place.source, place.bulk), charges):
+                if net in rails:
+                    total += terminal_charge
+        return total
+
+    def newton(self, guess, time, source, target, factor):
+        """State where factor * charge + current * step = target, by Newton on a numerical Jacobian."""
+        state = np.array(guess, float)
+        size = len(state)
+        for iteration in range(self.newton_iterations):
+            charge, current, _, _ = self.balance(state, time, source)
+            residual = factor * charge + current - target
+
+            # Refresh the Jacobian now and then, a chord step in between
+            if iteration % JACOBIAN_REFRESH == 0:
+                jacobian = np.empty((size, size))
+                for column in range(size):
+                    probe = state.copy()
+                    probe[column] += JACOBIAN_STEP_V
+                    charge_probe, current_probe, _, _ = self.balance(probe, time, source)
+                    jacobian[:, column] = (factor * charge_probe + current_probe - target - residual) / JACOBIAN_STEP_V
+            try:
+                change = np.linalg.solve(jacobian, -residual)
+            except np.linalg.LinAlgError:
+                raise StageError(f"{self.stage.name}: the node equations are singular at {time * 1e12:.3f} ps") from None
+            largest = float(np.max(np.abs(change)))
+            if largest > NEWTON_LIMIT_V:
+                change *= NEWTON_LIMIT_V / largest
+            state += change
+            if largest < NEWTON_TOLERANCE_V:
+                return state
+        raise StageError(f"{self.stage.name}: the nodes did not settle within {self.newton_iterations} Newton "
+                         f"iterations at {time * 1e12:.3f} ps")
+
+    def settle(self, guess, source, time=0.0):
+        """DC state with the input held at its value at time, by backward Euler at a long fixed step."""
+        state = np.array(guess, float)
+        charge, _, _, _ = self.balance(state, time, source)
+        for _ in range(SETTLE_STEPS):
+            factor = 1 / SETTLE_STEP_S
+            new = self.newton(state, time, source, factor * charge, factor)
+            moved = float(np.max(np.abs(new - state)))
+            state = new
+            charge, _, _, _ = self.balance(state, time, source)
+            if moved < SETTLE_TOLERANCE_V:
+                return state
+        raise StageError(f"{self.stage.name}: the DC state did not settle within {SETTLE_STEPS} steps")
+
+    def guess(self, source, output_high):
+        state = []
+        for net in self.free:
+            state.append(self.vdd if (net == self.stage.output and output_high) else 0.0)
+        return state
+
+    def run(self, source, start_high, end_high, start_state=None):
+        """Solve from a settled start until the input has ended and the output has settled."""
+        state = self.settle(start_state if start_state is not None else self.guess(source, start_high), source)
+        times, states = [0.0], [state.copy()]
+        charge, current, supply_current, ground_current = self.balance(state, 0.0, source)
+        opposing = self.pulldown if end_high else self.pullup
+        first_charge = charge[0]
+        supply_start = self.rail_charge(state, 0.0, source, SUPPLY)
+        ground_start = self.rail_charge(state, 0.0, source, GROUND)
+        supply = ground = short = 0.0
+        final = self.vdd if end_high else 0.0
+        previous_charge = None
+        last_step = step = FIRST_STEP_S
+        time = 0.0
+        steps = 0
+        while time < source.end or abs(state[0] - final) > SETTLED_FRACTION * self.vdd:
+            if steps == self.max_steps:
+                raise StageError(f"{self.stage.name}: the output is still {state[0]:.4f} V after {self.max_steps} "
+                                 f"steps ({time * 1e12:.2f} ps)")
+            steps += 1
+            if time < source.end:
+                step = min(step, max(source.end - time, MIN_STEP_S))
+            while True:
+                new_time = time + step
+                if previous_charge is None:
+                    factor = 1 / step
+                    target = factor * charge
+                    predicted = state
+                else:
+                    ratio = step / last_step
+                    factor = (1 + 2 * ratio) / (1 + ratio) / step
+                    target = ((1 + ratio) * charge - ratio ** 2 / (1 + ratio) * previous_charge) / step
+                    predicted = state + (state - states[-2]) * ratio
+                try:
+                    new = self.newton(predicted, new_time, source, target, factor)
+                    moved = float(np.max(np.abs(new - state)))
+                except (StageError, stack.OutOfRange) as error:
+                    if step <= MIN_STEP_S:
+                        raise StageError(f"{self.stage.name}: {error}") from None
+                    moved = math.inf
+                if moved <= STEP_VOLTAGE_V or step <= MIN_STEP_S:
+                    break
+                step = max(step / 2, MIN_STEP_S)
+
+            # Book the rail currents by the trapezoid rule
+            new_charge, _, new_supply, new_ground = self.balance(new, new_time, source)
+            supply += (supply_current + new_supply) / 2 * step
+            ground += (ground_current + new_ground) / 2 * step
+            new_opposing = self.pulldown if end_high else self.pullup
+            short += (max(opposing, 0.0) + max(new_opposing, 0.0)) / 2 * step
+            opposing = new_opposing
+            previous_charge, charge = charge, new_charge
+            supply_current, ground_current = new_supply, new_ground
+            last_step = step
+            time = new_time
+            state = new
+            times.append(time)
+            states.append(state.copy())
+            if moved < STEP_VOLTAGE_V / 2:
+                step = min(step * 1.5, MAX_STEP_S)
+
+        supply += self.rail_charge(state, time, source, SUPPLY) - supply_start
+        ground -= self.rail_charge(state, time, source, GROUND) - ground_start
+        nodes = {net: np.array([item[number] for item in states]) for number, net in enumerate(self.free)}
+        return Result(np.array(times), nodes, steps, supply, ground, short, (first_charge, charge[0]))
+
+
+# Load of the next stage
+
+class GateLoad:
+    """The gate charge that a following stage puts on a net, with that stage's own nets as waveforms."""
+
+    def __init__(self, stage, vdd, nets):
+        self.stage = stage
+        self.vdd = vdd
+        self.nets = nets
+        self.fixed = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0, **stage.sides}
+        self.devices = [device for device in stage.devices if device.placement.gate == stage.input]
+
+    def gate_charge(self, voltage, time):
+        values = dict(self.fixed)
+        values[self.stage.input] = voltage
+        for net, waveform in self.nets.items():
+            values[net] = waveform(time)
+        total = 0.0
+        for device in self.devices:
+            _, charges = device.evaluate(values)
+            total += charges[0]
+        return total
+
+
+class Trace:
+    """A solved net as a waveform, held at its first and last values."""
+
+    def __init__(self, times, values):
+        self.times = np.asarray(times, float)
+        self.values = np.asarray(values, float)
+
+    def __call__(self, time):
+        return float(np.interp(time, self.times, self.values))
+
+    @property
+    def end(self):
+        return float(self.times[-1])
+
+
+# Measurement
+
+def crossing(times, values, level, rising, after=0.0):
+    """First time after a given time that a waveform crosses a level in one sense, linear between steps."""
+    times = np.asarray(times, float)
+    values = np.asarray(values, float)
+    for index in range(1, len(times)):
+        if times[index] < after:
+            continue
+        low, high = values[index - 1], values[index]
+        if (rising and low < level <= high) or (not rising and low > level >= high):
+            return float(times[index - 1] + (level - low) / (high - low) * (times[index] - times[index - 1]))
+    raise StageError(f"the waveform never {'rises' if rising else 'falls'} through {level:.4g} V")
+
+
+# Chains of identical stages
+
+MAX_PASSES = 20
+PASS_TOLERANCE_S = 0.01e-12
+CHAIN_LENGTH = 3
+
+
+@dataclasses.dataclass
+class Edge:
+    """Delay and output slew of the first stage of a chain, and what the solve took."""
+
+    input_rising: bool
+    delay: float
+    slew: float
+    supply_charge: float
+    short_circuit_charge: float
+    steps: int
+    passes: int
+    result: Result
+
+
+def measure(times, values, vdd, rising, thresholds):
+    """(50 % time, 20 to 80 % time) of one output edge, at the given threshold fractions."""
+    middle = crossing(times, values, thresholds["output"] * vdd, rising)
+    first, second = (thresholds["slew_lower"], thresholds["slew_upper"]) if rising else \
+        (thresholds["slew_upper"], thresholds["slew_lower"])
+    start = crossing(times, values, first * vdd, rising)
+    end = crossing(times, values, second * vdd, rising, after=start)
+    return middle, end - start
+
+
+DEFAULT_THRESHOLDS = {edge: {"input": 0.5, "output": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
+                      for edge in ("rise", "fall")}
+
+
+def solve_chain(stage, vdd, source, input_rising, length=CHAIN_LENGTH, passes=MAX_PASSES,
+                thresholds=None, progress=None):
+    """Edge of the first of a chain of identical inverting stages, each loading the one before.
+
+    The chain is solved stage by stage, each with the one before as its input and the one
+    after as its load, and passes are repeated until the first stage's delay and slew move by
+    less than PASS_TOLERANCE_S. The last stage drives nothing but its own drains.
+    """
+    thresholds = thresholds or DEFAULT_THRESHOLDS
+    if length < 1:
+        raise StageError(f"a chain needs one stage at least, not {length}")
+    output_edge = "fall" if input_rising else "rise"
+    input_edge = "rise" if input_rising else "fall"
+    start = crossing(source.times, source.values, thresholds[input_edge]["input"] * vdd, input_rising)
+    free = Solver(stage, vdd).free
+    traces = [None] * length
+    results = [None] * length
+    previous = None
+    for number in range(1, passes + 1):
+        driver = source
+        for index in range(length):
+            start_high = (index % 2 == 0) == input_rising
+            load = None
+            if index + 1 < length:
+                nets = traces[index + 1]
+                if nets is None:
+                    after_high = not start_high
+                    nets = {net: Level(vdd if (net == stage.output and after_high) else 0.0) for net in free}
+                load = GateLoad(stage, vdd, nets)
+            results[index] = Solver(stage, vdd, load).run(driver, start_high, not start_high)
+            traces[index] = {net: Trace(results[index].times, values)
+                             for net, values in results[index].nodes.items()}
+            driver = traces[index][stage.output]
+        first = results[0]
+        middle, slew = measure(first.times, first.nodes[stage.output], vdd, not input_rising, thresholds[output_edge])
+        figures = (middle - start, slew)
+        if progress:
+            progress(f"pass {number}: delay {figures[0] * 1e12:.3f} ps, slew {figures[1] * 1e12:.3f} ps, "
+                     f"{first.steps} steps")
+        if previous is not None and max(abs(a - b) for a, b in zip(figures, previous)) < PASS_TOLERANCE_S:
+            return Edge(input_rising, figures[0], figures[1], first.supply_charge, first.short_circuit_charge,
+                        first.steps, number, first)
+        previous = figures
+    raise StageError(f"{stage.name}: the chain did not settle within {passes} passes")
+
+
+class Level:
+    """A net held at one voltage."""
+
+    def __init__(self, value):
+        self.value = float(value)
+
+    def __call__(self, time):
+        return self.value
+
+    end = 0.0
+
+
+# Slews of the bench and the ring
+
+FO1_ITERATIONS = 8
+FO1_TOLERANCE_S = 0.1e-12
+
+
+def solve_edges(cell_stage, slew, vdd, thresholds=None, start=50e-12, log=None):
+    """{output edge: Edge} of a chain's first stage for one input slew, and the seconds per stage solve."""
+    thresholds = thresholds or DEFAULT_THRESHOLDS
+    edges = {}
+    started = time.perf_counter()
+    solves = 0
+    for input_rising in (True, False):
+        source = Waveform(ramp(start, slew, 0.0, vdd, input_rising, thresholds["rise"]["slew_lower"],
+                               thresholds["rise"]["slew_upper"]))
+        found = solve_chain(cell_stage, vdd, source, input_rising, thresholds=thresholds)
+        solves += found.passes * CHAIN_LENGTH
+        edge = "fall" if input_rising else "rise"
+        edges[edge] = found
+        if log:
+            log(f"{cell_stage.name} at {slew * 1e12:.1f} ps, output {edge}: delay {found.delay * 1e12:.3f} ps, slew "
+                f"{found.slew * 1e12:.3f} ps, supply {found.supply_charge * 1e15:.3f} fC, short circuit "
+                f"{found.short_circuit_charge * 1e15:.3f} fC, {found.passes} passes")
+    return edges, (time.perf_counter() - started) / solves
+
+
+def fo1_slew(cell_stage, vdd, first, thresholds=None, log=None):
+    """Input slew that the chain returns as its first stage's mean output slew, and its edges.
+
+    first holds the edges of a first guess; the slew is rounded to 0.1 ps at each solve.
+    """
+    slew = (first["rise"].slew + first["fall"].slew) / 2
+    for _ in range(FO1_ITERATIONS):
+        slew = round(slew * 1e13) / 1e13
+        edges, _ = solve_edges(cell_stage, slew, vdd, thresholds, log=log)
+        found = (edges["rise"].slew + edges["fall"].slew) / 2
+        if abs(found - slew) < FO1_TOLERANCE_S:
+            return slew, edges
+        slew = found
+    raise StageError(f"{cell_stage.name}: the FO1 slew did not settle within {FO1_ITERATIONS} solves")

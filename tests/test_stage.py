@@ -1,0 +1,315 @@
+# Stage solve
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from elkin import prediction, stage
+from elkin.checks import stage_bench
+from elkin.engine import Run
+from elkin.tables import DeviceTables
+from helpers import patched_module, render
+
+VDD = 1.8
+RESISTANCE = 10e3
+CAPACITANCE = 10e-15
+RC_START = 10e-12
+RC_RAMP = 0.1e-12
+NMOS = "sky130_fd_pr__nfet_01v8"
+PMOS = "sky130_fd_pr__pfet_01v8_hvt"
+INVERTER = ("MN0 Y A VGND VNB", "MP0 Y A VPWR VPB")
+
+
+# Ideal elements
+
+class Switch:
+    """A resistor from the output to ground whose conductance follows the input from 0 to VDD."""
+
+    mirrored = False
+
+    def __init__(self, resistance):
+        self.placement = stage.Placement("R0", "ideal", "Y", "A", "VGND", "VNB", 1.0, 1.0)
+        self.resistance = resistance
+
+    def evaluate(self, values):
+        share = min(max(values["A"] / VDD, 0.0), 1.0)
+        return values["Y"] / self.resistance * share, (0.0, 0.0, 0.0, 0.0)
+
+
+class Capacitor:
+    mirrored = False
+
+    def __init__(self, capacitance):
+        self.placement = stage.Placement("C0", "ideal", "Y", "A", "VGND", "VNB", 1.0, 1.0)
+        self.capacitance = capacitance
+
+    def evaluate(self, values):
+        charge = self.capacitance * values["Y"]
+        return 0.0, (0.0, charge, -charge, 0.0)
+
+
+def rc_stage():
+    return stage.Stage("rc", [Switch(RESISTANCE), Capacitor(CAPACITANCE)], "A")
+
+
+def rc_source():
+    return stage.Waveform([(0.0, 0.0), (RC_START, 0.0), (RC_START + RC_RAMP, VDD)])
+
+
+def rc_delay(result):
+    start = stage.crossing([0.0, RC_START, RC_START + RC_RAMP], [0.0, 0.0, VDD], VDD / 2, True)
+    return stage.crossing(result.times, result.nodes["Y"], VDD / 2, False) - start
+
+
+def test_rc_step_against_hand_value():
+    result = stage.Solver(rc_stage(), VDD).run(rc_source(), True, False)
+    delay = rc_delay(result)
+    expected = math.log(2) * RESISTANCE * CAPACITANCE
+    print(f"RC step: solve {delay * 1e12:.3f} ps, ln 2 RC {expected * 1e12:.3f} ps, {result.steps} steps")
+    assert delay == pytest.approx(expected, rel=0.005)
+
+
+def test_rc_step_against_ngspice(device_setup, device_pool):
+    deck = render("rc_step.sp", options=device_setup.options, start=f"{RC_START:g}", end=f"{RC_START + RC_RAMP:g}",
+                  vdd=VDD, half=VDD / 2, resistance=f"{RESISTANCE:g}", capacitance=f"{CAPACITANCE:g}",
+                  step="0.01p", stop="500p")
+    result = device_pool.run_all([Run("rc step", deck, expected=("tin", "tout"), transients=1)], label="rc step")[0]
+    direct = result["values"]["tout"] - result["values"]["tin"]
+    solved = rc_delay(stage.Solver(rc_stage(), VDD).run(rc_source(), True, False))
+    print(f"RC step: solve {solved * 1e12:.3f} ps, ngspice {direct * 1e12:.3f} ps")
+    assert solved == pytest.approx(direct, rel=0.005)
+
+
+# Limits
+
+def test_step_cap_just_past():
+    needed = stage.Solver(rc_stage(), VDD).run(rc_source(), True, False).steps
+    print(f"RC step needs {needed} steps")
+    assert stage.Solver(rc_stage(), VDD, max_steps=needed).run(rc_source(), True, False).steps == needed
+    with pytest.raises(stage.StageError, match=f"after {needed - 1} steps"):
+        stage.Solver(rc_stage(), VDD, max_steps=needed - 1).run(rc_source(), True, False)
+
+
+def test_newton_cap():
+    with pytest.raises(stage.StageError, match="within 1 Newton iterations"):
+        stage.Solver(rc_stage(), VDD, newton_iterations=1).run(rc_source(), True, False)
+
+
+def test_waveform_needs_two_ordered_points():
+    for points in ([(0.0, 0.0)], [(1e-12, 0.0), (0.0, 1.0)], [(0.0, 0.0), (1e-12, math.nan)]):
+        print(f"waveform {points}: must fail")
+        with pytest.raises(stage.StageError):
+            stage.Waveform(points)
+
+
+def test_ramp_needs_positive_slew():
+    with pytest.raises(stage.StageError, match="must be positive"):
+        stage.ramp(0.0, 0.0, 0.0, VDD)
+
+
+# Table stages
+
+@pytest.fixture(scope="module")
+def tables(device_tables):
+    return {model: DeviceTables.load(device_tables, model) for model in (NMOS, PMOS)}
+
+
+def inverter_rows(nmos_width=0.65, pmos_width=2.29):
+    rows = []
+    for line, model, width in zip(INVERTER, (NMOS, PMOS), (nmos_width, pmos_width)):
+        name, drain, gate, source, bulk = line.split()
+        area = round(width * 0.29, 6)
+        rows.append((name, drain, gate, source, bulk, model, {"w": width, "l": 0.15, "ad": area, "as": area}))
+    return rows
+
+
+@pytest.fixture(scope="module")
+def inverter(tables, fit_params, device_setup):
+    return stage.build_stage("inv_x1", inverter_rows(), "A", {}, tables, fit_params, device_setup.settings, VDD)
+
+
+def test_pmos_is_read_in_its_mirrored_frame(inverter, tables):
+    pmos = inverter.devices[1]
+    table = tables[PMOS].at(2.29, 0.15)
+    values = {"Y": 0.4, "A": 0.3, "VPWR": VDD, "VPB": VDD}
+    current, charges = pmos.evaluate(values)
+    print(f"PMOS at V_SG 1.5 V, V_SD 1.4 V: {current:.4e} A into the drain")
+    assert current == pytest.approx(-table.current(1.5, 1.4), rel=1e-9)
+    assert current < 0
+    for index, name in enumerate(("gate_charge", "drain_charge", "source_charge", "bulk_charge")):
+        assert charges[index] == pytest.approx(-table.value(name, 1.5, 1.4), rel=1e-9, abs=1e-22)
+
+
+def test_charge_returns_over_a_rise_and_fall(inverter):
+    pulse = stage.Waveform([(0.0, 0.0), (20e-12, 0.0), (40e-12, VDD), (400e-12, VDD), (420e-12, 0.0)])
+    solver = stage.Solver(inverter, VDD)
+    result = solver.run(pulse, True, True)
+    first, _ = result.output_charge
+
+    # Settle the end state fully, so the check is of the charges and not of the stop rule
+    end = solver.settle([result.nodes["Y"][-1]], pulse, result.times[-1])
+    last, _, _, _ = solver.balance(end, result.times[-1], pulse)
+    low, _, _, _ = solver.balance(np.array([0.0]), 400e-12, pulse)
+    swing = abs(first - low[0])
+    print(f"output charge: start {first * 1e15:.5f} fC, end {last[0] * 1e15:.5f} fC, swing {swing * 1e15:.4f} fC")
+    assert abs(last[0] - first) <= 1e-3 * swing
+
+    # Whatever the supply gave over the cycle has reached ground
+    print(f"over the cycle: supply {result.supply_charge * 1e15:.4f} fC, ground {result.ground_charge * 1e15:.4f} fC")
+    assert result.supply_charge > 0
+    assert abs(result.supply_charge - result.ground_charge) <= 1e-3 * result.supply_charge
+
+
+def test_input_outside_the_tables_fails(inverter):
+    source = stage.Waveform(stage.ramp(20e-12, 10e-12, 0.0, 2.5))
+    with pytest.raises(stage.StageError, match="outside the tables"):
+        stage.Solver(inverter, VDD).run(source, True, False)
+
+
+def test_chain_pass_cap(inverter):
+    source = stage.Waveform(stage.ramp(20e-12, 30e-12, 0.0, VDD))
+    with pytest.raises(stage.StageError, match="within 1 passes"):
+        stage.solve_chain(inverter, VDD, source, True, passes=1)
+
+
+def test_gate_on_an_unknown_net_fails(tables, fit_params, device_setup):
+    rows = inverter_rows()
+    rows[1] = rows[1][:2] + ("Z",) + rows[1][3:]
+    with pytest.raises(stage.StageError, match="neither the input nor a side pin"):
+        stage.build_stage("inv_x1", rows, "A", {}, tables, fit_params, device_setup.settings, VDD)
+
+
+def test_device_of_another_model_fails(tables, fit_params, device_setup):
+    rows = inverter_rows()
+    rows[0] = rows[0][:5] + ("nokit_nfet",) + rows[0][6:]
+    with pytest.raises(stage.StageError, match="nokit_nfet"):
+        stage.build_stage("inv_x1", rows, "A", {}, tables, fit_params, device_setup.settings, VDD)
+
+
+# Measurement
+
+def test_measure_reads_thresholds_of_each_edge():
+    times = [0.0, 10e-12, 20e-12]
+    thresholds = stage.DEFAULT_THRESHOLDS["rise"]
+    middle, slew = stage.measure(times, [0.0, VDD, VDD], VDD, True, thresholds)
+    print(f"rising ramp: 50 % at {middle * 1e12:.2f} ps, slew {slew * 1e12:.2f} ps")
+    assert middle == pytest.approx(5e-12) and slew == pytest.approx(6e-12)
+    middle, slew = stage.measure(times, [VDD, VDD, 0.0], VDD, False, thresholds)
+    assert middle == pytest.approx(15e-12) and slew == pytest.approx(6e-12)
+    with pytest.raises(stage.StageError, match="never falls"):
+        stage.measure(times, [0.0, VDD, VDD], VDD, False, thresholds)
+
+
+# Bench arithmetic
+
+@pytest.mark.parametrize("direct, solve, above", [
+    (50e-12, 52.49e-12, False), (50e-12, 52.51e-12, True),
+    (20e-12, 21.99e-12, False), (20e-12, 22.01e-12, True),
+    (20e-12, 18.01e-12, False), (20e-12, 17.99e-12, True),
+])
+def test_error_ratio_just_past_the_bound(direct, solve, above):
+    ratio = stage_bench.error_ratio(solve, direct)
+    print(f"direct {direct * 1e12:.2f} ps, solve {solve * 1e12:.2f} ps: ratio {ratio:.4f}")
+    assert (ratio > 1) is above
+
+
+def test_worst_case_in_both_orders():
+    small = stage_bench.Case("inv_x1", 10e-12, "10 ps", "fall", "delay", 20e-12, 20.5e-12)
+    large = stage_bench.Case("inv_x1", 10e-12, "10 ps", "rise", "slew", 20e-12, 21.5e-12)
+    assert stage_bench.worst([small, large]) is large
+    assert stage_bench.worst([large, small]) is large
+    with pytest.raises(stage_bench.BenchError):
+        stage_bench.worst([])
+
+
+def test_direct_values_missing_or_unsettled_fail():
+    run = Run("stage test", "", expected=stage_bench.MEASURES)
+    values = {name: 1e-12 for name in stage_bench.MEASURES}
+    values.update(settled_fall=0.001, settled_rise=VDD - 0.001)
+    assert stage_bench.direct_values({"values": values}, run, VDD)["delay_fall"] == 1e-12
+    missing = dict(values)
+    del missing["slew_rise"]
+    with pytest.raises(stage_bench.BenchError, match="slew_rise"):
+        stage_bench.direct_values({"values": missing}, run, VDD)
+    with pytest.raises(stage_bench.BenchError, match="not settled"):
+        stage_bench.direct_values({"values": dict(values, settled_rise=VDD - 0.05)}, run, VDD)
+
+
+# Planted fault
+
+PATCH = Path(__file__).resolve().parent / "faults" / "stage_no_load.patch"
+
+
+@pytest.fixture(scope="module")
+def no_load(tmp_path_factory):
+    """elkin/stage.py with the planted fault, imported from a temporary copy."""
+    root = Path(__file__).resolve().parent.parent
+    return patched_module(tmp_path_factory.mktemp("no_load"), root / "elkin" / "stage.py", PATCH, "stage_no_load")
+
+
+def test_patch_says_it_is_a_test_bug():
+    head = PATCH.read_text().splitlines()[0]
+    print(head)
+    assert "deliberate test bug" in head.lower()
+
+
+def test_unloaded_stage_is_far_too_fast(no_load, tables, fit_params, device_setup):
+    source = ((0.0, 0.0), (20e-12, 0.0), (20e-12 + 10e-12 / 0.6, VDD))
+    delays = {}
+    for label, module in (("product", stage), ("patched", no_load)):
+        built = module.build_stage("inv_x1", inverter_rows(), "A", {}, tables, fit_params, device_setup.settings, VDD)
+        delays[label] = module.solve_chain(built, VDD, module.Waveform(list(source)), True).delay
+        print(f"{label}: inv_x1 output fall at 10 ps, delay {delays[label] * 1e12:.3f} ps")
+    assert stage_bench.error_ratio(delays["patched"], delays["product"]) > 2
+
+
+# Bench command line
+
+@pytest.mark.parametrize("arguments, message", [
+    (["inv_x1"], "SIGNOFF_HEADER"),
+    (["nokit_x1"], "invalid choice: 'nokit_x1'"),
+    ([], "the following arguments are required: cell"),
+])
+def test_bench_refuses_a_missing_input(tmp_path, arguments, message):
+    from test_device_benches import bench_environment, run_bench
+    environment = bench_environment(tmp_path, SIGNOFF_HEADER=None)
+    result = run_bench("elkin.checks.stage_bench", environment, *arguments)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_bench_refuses_a_netlist_without_the_cell(tmp_path):
+    from test_device_benches import bench_environment, run_bench
+    environment = bench_environment(tmp_path)
+    (tmp_path / "cells.spice").write_text(f'.include "{Path(__file__).resolve().parent.parent / "cells" / "inv_x1.spice"}"\n')
+    result = run_bench("elkin.checks.stage_bench", environment, "nand3_x1")
+    assert result.returncode == 1
+    assert "defines no subcircuit nand3_x1" in result.stderr
+
+
+# Closed forms
+
+def test_closed_forms_against_hand_values():
+    case = stage.Edge(True, 20e-12, 15e-12, 0.0, 0.0, 100, 3, None)
+    row = {"vdd": 1.8, "i_eff": 100e-6, "g": 1.5, "p": 1.25}
+    forms = prediction.closed_forms(case, "fall", 5e-15, 4000.0, row, 8e-12)
+    print(f"closed forms {forms}")
+    assert forms["rc"]["ps"] == pytest.approx(20.0)
+    assert forms["rc"]["factor"] == pytest.approx(1.0)
+    assert forms["ieff"]["ps"] == pytest.approx(5e-15 * 1.8 / 200e-6 * 1e12)
+    assert forms["effort"]["ps"] == pytest.approx((1.5 + 1.25) * 8)
+    assert forms["effort"]["factor"] == pytest.approx(22 / 20)
+
+
+def test_on_resistance_of_the_inverter_against_hand_values(tables, fit_params, device_setup):
+    from elkin import effort
+    law = effort.FittedDevices(fit_params, tables, device_setup.settings, VDD)
+    mu = fit_params["mu"]["value"]
+    width = round(mu * 0.65 / 0.01) * 0.01
+    for edge, model, size in (("fall", NMOS, 0.65), ("rise", PMOS, width)):
+        found = prediction.on_resistance(law, device_setup, fit_params, "inv_x1", "A", edge, VDD)
+        hand = 0.75 * VDD / tables[model].at(size, 0.15).current(VDD, VDD)
+        print(f"inv_x1 {edge}: R_eff {found:.1f} ohm, hand value {hand:.1f} ohm")
+        assert found == pytest.approx(hand, rel=1e-9)

@@ -2,7 +2,7 @@
 
 ELKIN (Effort, Leakage and Kinetic-energy INternals) characterises the team's own sky130 cells from their transistors up. It sweeps the kit's `nfet_01v8` and `pfet_01v8_hvt` devices in ngspice into I-V and charge tables, fits their threshold, body effect, alpha-power law, R_eff, I_eff, capacitances and the P/N ratio mu, solves series stacks on the tables, sizes and writes the cell netlists, measures delay, slew, internal energy, pin capacitance and leakage for every arc, and writes Liberty that OpenSTA and Yosys read. Every figure comes from ELKIN's ngspice runs, and the sign-off command `signoff` checks the written library against direct transistor-level runs.
 
-This release builds the device tables, the fits and the stack model, the cells inv_x1 and nand3_x1, their characterisation and the tt Liberty. The parts still to come are listed in `signoff/pending`.
+This release builds the device tables, the fits and the stack model, logical effort and the stage solve, the cells inv_x1 and nand3_x1, their characterisation and the tt Liberty. The parts still to come are listed in `signoff/pending`.
 
 ## What you need
 
@@ -33,12 +33,14 @@ Each stage has its own command, and each takes `--jobs N` (the number of ngspice
 
 | Command | What it does |
 |---|---|
-| `elkin devices` | sweeps `nfet_01v8` and `pfet_01v8_hvt` over seven widths (0.42 to 10 um) and five lengths (0.15 to 1 um), and writes I-V, charge and threshold tables to `build/sky130/tt/tables/` |
+| `elkin devices` | sweeps `nfet_01v8` and `pfet_01v8_hvt` over ten widths (0.42 to 10 um) and fifteen lengths (0.15 to 1 um), and writes I-V, charge and threshold tables to `build/sky130/tt/tables/` |
 | `elkin fit` | fits the device parameters and mu = R_eff(P) / R_eff(N), and writes `build/sky130/tt/fit/params.json` and a short report |
 | `elkin cells` | sizes inv_x1 and nand3_x1 with the fitted mu and writes `cells/CELL.spice` |
+| `elkin effort` | predicts g and p of every input and edge of the cell topologies, measures them on inv_x1 and nand3_x1 with a fanout sweep, and writes `build/sky130/tt/effort/` |
+| `elkin stage` | solves inv_x1 and nand3_x1 as stages on the device tables at three input slews, with the closed forms beside the solve, and writes `build/sky130/tt/stage/` |
 | `elkin characterise` | measures delay, slew, internal energy, pin capacitance and leakage on a 10-slew by 9-load grid, with points added where the pilot arc needs them |
 | `elkin lib` | writes `build/lib/tt/elkin_tt.lib` from the measurements, and `cells/CELL.v` with `specify` delays taken from the middle of its tables |
-| `elkin all` | runs the six stages above in order |
+| `elkin all` | runs the stages above in the order devices, fit, cells, effort, stage, characterise, lib |
 
 A run that fails names its deck and the missing measurement, and nothing from it is cached. Internal energy is taken over a settled window, which ends once the output is within 1 % of its rail and the supply current is within 1 % of its peak excursion. A window that has not settled after four doublings is an error.
 
@@ -46,7 +48,7 @@ A run that fails names its deck and the missing measurement, and nothing from it
 
 Every result goes under `build/`, which is never committed. The cache (`build/cache/`) is keyed by the full text of each rendered deck, its included files and the ngspice version, and it holds only the values that ngspice printed and the data files that the device decks write with `wrdata`. Energies, delays and fits are recomputed from those values on every run, so a change to the Python takes effect without new simulations. To start from an empty cache, remove `build/cache/`.
 
-The generated cell views in `cells/`, the sample library in `doc/samples/` and the fit report `doc/device_fits.md` are committed. After a main job, `make sample` copies the written library and the fit report there, and each names the run that made it. The device tables, fits and stack model are described in `doc/devices.rst`, and the characterisation of the cells in `doc/characterisation.rst`.
+The generated cell views in `cells/`, the sample library in `doc/samples/` and the reports `doc/device_fits.md`, `doc/effort.md` and `doc/stage.md` are committed. After a main job, `make sample` copies the written library and the three reports there, and each names the run that made it. The device tables, fits and stack model are described in `doc/devices.rst`, logical effort and the stage solve in `doc/prediction.rst`, and the characterisation of the cells in `doc/characterisation.rst`.
 
 ## Sign-off
 
