@@ -250,9 +250,11 @@ model-bin edges and a denser length grid, current is blended between sizes on
 a log scale in 1/W and 1/L, and charges are blended linearly in L. One
 reviewer who had no part in that work read the specification and the device
 design and worked cases through it with small ngspice decks at tt and 25 C,
-using the product's own tables and stack solver. None of the findings is
-fixed in the device stage itself, because each meets a part that is not built
-yet, so each stands as a rule in that part's ``brief:`` row.
+using the product's own tables and stack solver. None of the findings was
+fixed in the device stage itself, because each met a part that was not built
+yet. The stage solve has since fixed D1, D4 and D6, and it solves the stack
+nodes that D3 names with their own charges, though only input A has been run.
+D2 stands as a listed miss and D5 as a rule in ``brief:rings_low_vdd``.
 
 .. list-table::
    :header-rows: 1
@@ -326,12 +328,13 @@ yet, so each stands as a rule in that part's ``brief:`` row.
        junction and overlap capacitances off the grid, but not the whole
        terminal charges that a stage solve uses.
      - low
-     - The whole charges are checked against a transient at swept sizes in
-       ``tests/test_charges.py``. A check at a size between swept sizes is
-       not built yet. The stage benches use the blended charges of the
-       off-grid widths 2.29 and 1.95 um, but only through delay and supply
-       charge.
-     - Not built yet (``brief:tables_whole_charges``).
+     - The whole charges are checked against a transient at sizes between
+       swept ones as well as at swept sizes.
+     - ``tests/test_charges.py`` steps the gate and the drain of the NMOS at
+       1.95/0.15 um, the PMOS at 2.29/0.15 um and both at 1/0.2 um, and all
+       four terminal charges agree with the transient within 0.46 % of the
+       step's largest change (PMOS 1/0.2 um bulk on the gate step), where
+       the bound is 2 %.
 
 Cases worked on the device design and found sound: one sweep deck takes 10 s
 and 81 MB, and all 30 decks take about 2.5 minutes on two cores; the tables

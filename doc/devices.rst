@@ -71,7 +71,9 @@ junction charge (capbd integrated along V_DS from 0 V). The source junction
 sits at zero bias everywhere on the grid, so its charge does not move.
 ``tests/test_charges.py`` compares the change of all four whole charges with
 the charge a transient delivers through each terminal, for a gate step and a
-drain step of each model, and they agree within 0.01 % of the largest change.
+drain step of each model, and they agree within 0.01 % of the largest change
+at a swept size. At sizes between swept ones (1.95/0.15, 2.29/0.15 and
+1/0.2 um) the blended charges agree within 0.46 %.
 
 The threshold sweep gives the constant-current threshold, where
 I_D = 100 nA x W/L, read on log current between 5 mV gate steps, at a linear
@@ -224,7 +226,7 @@ Measured figures
 
 These figures come from ``signoff sim signoff/elkin.toml stack`` and
 ``signoff sim signoff/elkin.toml tables`` on 2026-12-20, on the tables and fit
-of commit TABLES_COMMIT.
+of commit 4b14dd4.
 
 ============================  ========  =====================================
 Figure                        Value     Worst case
@@ -253,7 +255,6 @@ findings D1 to D6) found cases that the tables and the stack model do not
 serve yet. The body-effect fit covers V_SB up to 1.0 V, so a stack whose
 lower device is off, with its internal nodes near 1.5 V, is refused by the
 stack model, and ``tests/test_stack.py`` keeps that case as a listed miss.
-The whole terminal charges are compared with a transient at swept sizes only
-(``brief:tables_whole_charges``). The tables bench does not sample below
+The tables bench does not sample below
 V_DS = 0.125 V, and ``tests/test_device_tables.py`` holds the low-drain
 current near threshold to 5 % of direct op points instead.

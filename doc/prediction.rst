@@ -114,7 +114,7 @@ Results
 
 These figures come from ``elkin effort`` and ``elkin stage`` at the commit
 named in ``doc/effort.md`` and ``doc/stage.md``, and from ``signoff sim
-signoff/elkin.toml stage_inv`` and ``stage_nand3`` on the same tables.
+signoff/elkin.toml stage_inv`` and ``stage_nand3`` at the same commit.
 
 The stage benches compare the solve with the direct chain as follows. The
 ratio is the larger of the delay and slew errors over max(5 %, 2 ps).
@@ -140,9 +140,10 @@ nand3_x1   300.0 ps    rise    155.22 / 155.02   88.33 /  87.79  0.123
 The worst ratio is 0.147 for inv_x1 (``worst_error_ratio`` of ``stage_inv``)
 and 0.228 for nand3_x1 (``stage_nand3``). The supply charge per cycle of the
 first stage is within 0.98 % of the direct run for inv_x1 and within 0.45 %
-for nand3_x1, always slightly low. A stage solve takes 0.38 s for inv_x1 and
-0.94 s for nand3_x1 in ``elkin stage`` (one core, the solve alone), so a
-chain of three solved in four passes takes about 5 and 11 s.
+for nand3_x1, always slightly low. A stage solve takes 0.41 s for inv_x1 and
+1.08 s for nand3_x1 in the ``elkin stage`` run of ``doc/stage.md`` (one core,
+the worst of the fast and slow edges), so a chain of three solved in four
+passes takes about 5 and 13 s.
 
 The closed forms miss the solve by the factors in ``doc/stage.md``. At the
 FO1 slew, R_eff C_L comes within 0.93 to 1.10 of the solve, d = g h + p

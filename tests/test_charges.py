@@ -32,15 +32,15 @@ def physical_levels(model, frame):
     return {"gate": sign * vgs, "drain": sign * vds, "source": 0.0, "bulk": 0.0}
 
 
-def step_run(setup, model, step):
+def step_run(setup, model, step, width=WIDTH, length=LENGTH):
     before, after = (physical_levels(model, frame) for frame in STEPS[step])
     terminals = [{"node": node, "before": f"{before[name]:g}", "after": f"{after[name]:g}"}
                  for name, node in NODES.items()]
-    deck = render("charge_step.sp", model=model, width=WIDTH, length=LENGTH, models=setup.models,
+    deck = render("charge_step.sp", model=model, width=width, length=length, models=setup.models,
                   section=setup.corner.section, options=setup.options, temp=setup.corner.temp,
-                  junctions=devices.junctions(WIDTH, setup.settings), terminals=terminals, **TIMING)
+                  junctions=devices.junctions(width, setup.settings), terminals=terminals, **TIMING)
     expected = tuple(f"q{node}" for node in NODES.values()) + tuple(f"i{node}" for node in NODES.values())
-    return Run(f"charge step {devices.short(model)} {step}", deck, expected=expected)
+    return Run(f"charge step {devices.short(model)} {width:g}/{length:g} {step}", deck, expected=expected)
 
 
 @pytest.fixture(scope="module")
@@ -51,9 +51,9 @@ def transients(device_setup, device_pool):
     return {case: result["values"] for case, result in zip(CASES, results)}
 
 
-def table_changes(folder, model, step):
+def table_changes(folder, model, step, width=WIDTH, length=LENGTH):
     """Physical charge delivered into each terminal over the step, from the tables."""
-    table = DeviceTables.load(folder, model).at(WIDTH, LENGTH)
+    table = DeviceTables.load(folder, model).at(width, length)
     sign = -1.0 if model == PMOS else 1.0
     before, after = STEPS[step]
     return {name: sign * (table.value(f"{name}_charge", *after) - table.value(f"{name}_charge", *before))
@@ -138,3 +138,30 @@ def test_tolerance_limits(measured, result):
     # Scale both sides, so the limit is relative to the step and not to one terminal
     scaled = {name: 1e-15 * value for name, value in measured.items()}
     assert passes(scaled, {name: 1e-15 * value for name, value in EXPECTED.items()}) is result
+
+
+# Sizes between swept ones: the cell widths 1.95 and 2.29 um, and a length between 0.18 and 0.25 um
+BETWEEN = [(NMOS, 1.95, 0.15), (PMOS, 2.29, 0.15), (NMOS, 1.0, 0.2), (PMOS, 1.0, 0.2)]
+BETWEEN_CASES = [(model, width, length, step) for model, width, length in BETWEEN for step in STEPS]
+
+
+@pytest.fixture(scope="module")
+def between_transients(device_setup, device_pool):
+    runs = [step_run(device_setup, model, step, width, length) for model, width, length, step in BETWEEN_CASES]
+    print(f"running {len(runs)} charge-step transients between swept sizes")
+    results = device_pool.run_all(runs, label="charge steps between sizes")
+    return {case: result["values"] for case, result in zip(BETWEEN_CASES, results)}
+
+
+@pytest.mark.parametrize("model, width, length, step", BETWEEN_CASES,
+                         ids=[f"{devices.short(model)}-{width:g}-{length:g}-{step}" for model, width, length, step in BETWEEN_CASES])
+def test_step_charge_between_swept_sizes(device_tables, between_transients, model, width, length, step):
+    measured = measured_charges(between_transients[(model, width, length, step)])
+    expected = table_changes(device_tables, model, step, width, length)
+    errors = misses(measured, expected)
+    largest = max(abs(value) for value in expected.values())
+    for name in NODES:
+        print(f"{devices.short(model)} {width:g}/{length:g} um {step} step, {name}: transient {measured[name]:.4e} C, "
+              f"tables {expected[name]:.4e} C, error {100 * errors[name]:+.3f} % of {largest:.3e} C")
+    worst = max(errors, key=lambda name: abs(errors[name]))
+    assert abs(errors[worst]) <= TOLERANCE, f"{worst} misses by {100 * errors[worst]:.2f} %"
