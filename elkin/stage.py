@@ -401,7 +401,7 @@ class Solver:
         return total
 
     def newton(self, guess, time, source, target, factor):
-        """State where factor * charge + current * step = target, by Newton on a numerical Jacobian."""
+        """State where factor * charge + current = target, by Newton on a numerical Jacobian."""
         state = np.array(guess, float)
         size = len(state)
         for iteration in range(self.newton_iterations):

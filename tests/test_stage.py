@@ -280,11 +280,11 @@ def test_bench_refuses_a_missing_input(tmp_path, arguments, message):
     assert message in result.stderr
 
 
-def test_bench_refuses_a_netlist_without_the_cell(tmp_path):
+def test_bench_refuses_a_netlist_without_the_cell(tmp_path, device_setup, fit_params):
     from test_device_benches import bench_environment, run_bench
     environment = bench_environment(tmp_path)
     (tmp_path / "cells.spice").write_text(f'.include "{Path(__file__).resolve().parent.parent / "cells" / "inv_x1.spice"}"\n')
-    result = run_bench("elkin.checks.stage_bench", environment, "nand3_x1")
+    result = run_bench("elkin.checks.stage_bench", environment, "nand3_x1", "--build", str(device_setup.root))
     assert result.returncode == 1
     assert "defines no subcircuit nand3_x1" in result.stderr
 
