@@ -7,7 +7,7 @@ import time
 import numpy as np
 
 from . import stack
-from .tables import TableError
+from .tables import TableError, hermite
 
 # Step control: a step may move no node by more than this, within these bounds
 STEP_VOLTAGE_V = 0.01
@@ -157,10 +157,7 @@ class Transistor:
         if not self.forward[column]:
             return (1 - fraction) * first + fraction * second
         slopes = self.conductance_rows[row]
-        squared = fraction * fraction
-        cubed = squared * fraction
-        return ((2 * cubed - 3 * squared + 1) * first + (cubed - 2 * squared + fraction) * self.step * slopes[column]
-                + (-2 * cubed + 3 * squared) * second + (cubed - squared) * self.step * slopes[column + 1])
+        return hermite(first, second, slopes[column], slopes[column + 1], self.step, fraction)
 
     def junction_charge(self, voltage):
         index, fraction = self.locate(voltage, "V_DB")

@@ -150,6 +150,14 @@ def size_weights(widths, lengths, width, length, what):
     return [(a * b, (size_width, size_length)) for size_width, a in across for size_length, b in along if a * b > 0]
 
 
+def hermite(first, second, first_slope, second_slope, step, fraction):
+    """Cubic Hermite value between two points a step apart, from their values and slopes."""
+    squared = fraction * fraction
+    cubed = squared * fraction
+    return ((2 * cubed - 3 * squared + 1) * first + (cubed - 2 * squared + fraction) * step * first_slope
+            + (-2 * cubed + 3 * squared) * second + (cubed - squared) * step * second_slope)
+
+
 class DeviceTable:
     """One size of one model on the (V_GS, V_DS) grid, in the model's own frame."""
 
@@ -206,11 +214,8 @@ class DeviceTable:
             return linear
         step = self.voltages[column + 1] - self.voltages[column]
         slope = self.data["gds"]
-        squared = fraction * fraction
-        cubed = squared * fraction
-        hermite = ((2 * cubed - 3 * squared + 1) * first + (cubed - 2 * squared + fraction) * step * slope[row, column]
-                   + (-2 * cubed + 3 * squared) * second + (cubed - squared) * step * slope[row, column + 1])
-        return np.where(self.voltages[column] >= -1e-9, hermite, linear)
+        curve = hermite(first, second, slope[row, column], slope[row, column + 1], step, fraction)
+        return np.where(self.voltages[column] >= -1e-9, curve, linear)
 
     def current(self, vgs, vds):
         return self.value("id", vgs, vds)

@@ -313,3 +313,65 @@ def test_on_resistance_of_the_inverter_against_hand_values(tables, fit_params, d
         hand = 0.75 * VDD / tables[model].at(size, 0.15).current(VDD, VDD)
         print(f"inv_x1 {edge}: R_eff {found:.1f} ohm, hand value {hand:.1f} ohm")
         assert found == pytest.approx(hand, rel=1e-9)
+
+
+# Further limits
+
+def test_settle_cap_just_past(monkeypatch):
+    # The switch is already closed at the start, so the DC state is reached from VDD in backward Euler steps
+    closed = stage.Waveform([(0.0, VDD), (1e-12, VDD)])
+    solver = stage.Solver(rc_stage(), VDD)
+    counted = []
+    original = solver.newton
+
+    def counting(*arguments):
+        counted.append(1)
+        return original(*arguments)
+
+    monkeypatch.setattr(solver, "newton", counting)
+    solver.settle([VDD], closed)
+    needed = len(counted)
+    print(f"settling from VDD takes {needed} steps")
+    monkeypatch.setattr(stage, "SETTLE_STEPS", needed)
+    assert abs(stage.Solver(rc_stage(), VDD).settle([VDD], closed)[0]) < 1e-4
+    monkeypatch.setattr(stage, "SETTLE_STEPS", needed - 1)
+    with pytest.raises(stage.StageError, match=f"within {needed - 1} steps"):
+        stage.Solver(rc_stage(), VDD).settle([VDD], closed)
+
+
+def slew_map(monkeypatch):
+    """A stand-in for the chain solve whose output slew is 15 ps plus a quarter of the input slew."""
+    seen = []
+
+    def edges(cell_stage, slew, vdd, thresholds=None, start=50e-12, log=None):
+        seen.append(slew)
+        found = stage.Edge(True, 20e-12, 15e-12 + 0.25 * slew, 0.0, 0.0, 1, 1, None)
+        return {"rise": found, "fall": found}, 0.0
+
+    monkeypatch.setattr(stage, "solve_edges", edges)
+    return seen
+
+
+def test_fo1_cap_just_past(monkeypatch):
+    first = {edge: stage.Edge(True, 20e-12, 60e-12, 0.0, 0.0, 1, 1, None) for edge in ("rise", "fall")}
+    seen = slew_map(monkeypatch)
+    slew, _ = stage.fo1_slew(rc_stage(), VDD, first)
+    needed = len(seen)
+    print(f"FO1 slew {slew * 1e12:.2f} ps after {needed} solves: {[round(item * 1e12, 2) for item in seen]} ps")
+    assert slew == pytest.approx(20e-12, abs=0.2e-12)
+    monkeypatch.setattr(stage, "FO1_ITERATIONS", needed)
+    assert stage.fo1_slew(rc_stage(), VDD, first)[0] == slew
+    monkeypatch.setattr(stage, "FO1_ITERATIONS", needed - 1)
+    with pytest.raises(stage.StageError, match=f"within {needed - 1} solves"):
+        stage.fo1_slew(rc_stage(), VDD, first)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_report_picks_the_worst_supply_in_both_orders(capsys, order):
+    case = stage_bench.Case("inv_x1", 10e-12, "10 ps", "fall", "delay", 20e-12, 20.5e-12)
+    supply = [("10 ps", 10e-12, 11e-15, 10.9e-15, -0.91), ("FO1", 21e-12, 10.7e-15, 10.9e-15, 1.87)]
+    stage_bench.report("inv_x1", [case], [supply[index] for index in order], 21e-12, 0.4)
+    out = capsys.readouterr().out
+    print(out)
+    assert "supply_error_pct = 1.870" in out
+    assert "worst supply charge: FO1" in out
