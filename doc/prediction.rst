@@ -33,7 +33,12 @@ tables, which were swept with a contacted strip on both sides at V_SB = 0:
   L = 0.15 um.
 
 The nets are integrated with variable-step BDF2 and solved at each step by
-Newton's method on a numerical Jacobian. A step may move no net by more than
+Newton's method on a numerical Jacobian, which is refreshed every fourth
+iteration and whenever an iteration fails to halve the residual. The charge
+tables bend at V_DS = 0, and a Jacobian taken on one side of that bend can
+otherwise carry the iteration past the root on the other side without end
+(the fanout-4 inv_x1 ring with C_g 10 % high did so on its first step). A
+step may move no net by more than
 10 mV, and the step runs from 2 fs to 2 ps. The solve starts from a settled
 DC state and ends once the input has finished and the output is within 0.1 %
 of VDD of its rail. Every loop is capped by a count (20,000 steps, 40 Newton
@@ -180,5 +185,6 @@ Known limits
 A stack state with a lower device off puts its internal nodes near 1.5 V,
 above the body fit's 1.0 V of V_SB, and both the stack model and the stage
 solve refuse it (design review D2). The stage bench and the rings drive
-input A with B and C at VPWR, which never reach such a state. Inputs B and C
+input A with B and C at VPWR, which never reach such a state (see
+``doc/rings.rst`` for the rings). Inputs B and C
 of nand3_x1 have not been solved as stages.

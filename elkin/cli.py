@@ -11,6 +11,7 @@ from .config import ConfigError, load
 from .engine import Engine, SimulationError
 from .fit import FitError
 from .prediction import PredictionError
+from .ring import RingError
 from .stage import StageError
 from .tables import TableError
 
@@ -84,6 +85,44 @@ def command_stage(setup, pool, arguments):
     return record
 
 
+def chosen_rings(setup, arguments):
+    """The configured rings, or the one ring that --cell and --stages describe."""
+    from .ring import configured, make_ring
+    if arguments.cell is None:
+        if arguments.stages is not None or arguments.side:
+            raise ConfigError("--stages and --side describe a ring of --cell, which is not given")
+        return configured(setup.settings)
+    from .cells import topology
+    if arguments.stages is None:
+        raise ConfigError("a ring of --cell needs --stages")
+    sides = None
+    if arguments.side:
+        sides = {}
+        for item in arguments.side:
+            pin, _, level = item.partition("=")
+            if level not in ("0", "1"):
+                raise ConfigError(f"--side {item}: give PIN=0 or PIN=1")
+            sides[pin] = int(level)
+    pin = arguments.pin or topology(arguments.cell).inputs[0]
+    name = f"ring_{arguments.cell}_{arguments.stages}"
+    return [make_ring(name, arguments.cell, arguments.stages, pin, sides, arguments.fanout, arguments.start_ns,
+                      arguments.split_fanout)]
+
+
+def command_ring(setup, pool, arguments):
+    from .ring import write_rings
+    started = time.time()
+    record = write_rings(setup, pool, run_note(setup), chosen_rings(setup, arguments), direct=not arguments.no_direct)
+    for entry in record["rings"]:
+        for predicted, errors in zip(entry["predicted"], entry.get("errors", [None] * len(entry["predicted"]))):
+            shown = (f", direct frequency {errors['frequency_pct']:+.2f} %, power {errors['power_pct']:+.2f} %"
+                     if errors else "")
+            print(f"{entry['name']} fanout {predicted['ring']['fanout']}: {predicted['frequency_hz'] / 1e9:.4f} GHz, "
+                  f"{predicted['power_w'] * 1e6:.2f} uW{shown}")
+    print(f"elkin ring: {time.time() - started:.0f} s wall, {pool.simulated} decks simulated, {pool.cached} from the cache")
+    return record
+
+
 def command_all(setup, pool, arguments):
     started = time.time()
     command_devices(setup, pool, arguments)
@@ -91,6 +130,7 @@ def command_all(setup, pool, arguments):
     command_cells(setup, pool, arguments)
     command_effort(setup, pool, arguments)
     command_stage(setup, pool, arguments)
+    command_ring(setup, pool, arguments)
     command_characterise(setup, pool, arguments)
     command_lib(setup, pool, arguments)
     print(f"elkin all: {time.time() - started:.0f} s wall, {pool.simulated} decks simulated "
@@ -98,7 +138,7 @@ def command_all(setup, pool, arguments):
 
 
 COMMANDS = {"devices": command_devices, "fit": command_fit, "cells": command_cells, "characterise": command_characterise, "lib": command_lib,
-            "effort": command_effort, "stage": command_stage, "all": command_all}
+            "effort": command_effort, "stage": command_stage, "ring": command_ring, "all": command_all}
 
 
 def main(argv=None):
@@ -109,12 +149,23 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cells", nargs="+", default=list(BUILT))
     parser.add_argument("--quiet", action="store_true", help="no progress bars")
+    rings = parser.add_argument_group("ring", "one ring for elkin ring, in place of the configured ones")
+    rings.add_argument("--cell", help="cell of the ring")
+    rings.add_argument("--stages", type=int, help="odd number of stages")
+    rings.add_argument("--pin", help="input in the loop (default: the cell's first)")
+    rings.add_argument("--side", action="append", default=[], metavar="PIN=LEVEL",
+                       help="side input tied to 0 or 1 (default: the first state that makes the loop invert)")
+    rings.add_argument("--fanout", type=int, default=1, help="next-stage inputs on each node (default 1)")
+    rings.add_argument("--split-fanout", type=int, default=0,
+                       help="predict and run a second ring at this fanout, to split C_g from C_d")
+    rings.add_argument("--start-ns", type=float, default=20.0, help="first length of the direct run (default 20)")
+    rings.add_argument("--no-direct", action="store_true", help="predict only, with no direct run or attribution")
     arguments = parser.parse_args(argv)
     try:
         setup = load(arguments.kit, arguments.corner)
         pool = Engine(jobs=arguments.jobs, progress=not arguments.quiet)
         COMMANDS[arguments.command](setup, pool, arguments)
-    except (ConfigError, SimulationError, TableError, FitError, StageError, PredictionError) as error:
+    except (ConfigError, SimulationError, TableError, FitError, StageError, PredictionError, RingError) as error:
         print(f"elkin {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

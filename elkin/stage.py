@@ -1,5 +1,6 @@
 # Stage solve on the device tables
 
+import copy
 import dataclasses
 import math
 import time
@@ -118,6 +119,11 @@ class Transistor:
         self.top_vsb = top_vsb
         self.linear_vds = linear_vds
 
+        # Scales on the channel current, the intrinsic charges and the junctions, 1 unless perturbed
+        self.current_scale = 1.0
+        self.intrinsic_scale = 1.0
+        self.junction_scale = 1.0
+
     def shift(self, vsb, vds):
         """Body shift of the fitted law, taken along its tangent below V_SB = 0.
 
@@ -191,13 +197,16 @@ class Transistor:
         q_gate, q_drain, q_source, q_bulk = (w1 * first[index] + w2 * second[index] + w3 * third[index]
                                              + w4 * fourth[index] for index in range(4))
 
-        # Junctions at the device's own strips and V_SB
+        # Junctions at the device's own strips and V_SB, apart from the intrinsic charges
         table_junction = self.junction_charge(vds)
         drain_junction = place.drain_strip * self.junction_charge(vds + vsb)
         source_junction = place.source_strip * self.junction_charge(vsb)
-        q_drain += drain_junction - table_junction
-        q_source += source_junction
-        q_bulk -= drain_junction - table_junction + source_junction
+        intrinsic, junction = self.intrinsic_scale, self.junction_scale
+        q_gate = intrinsic * q_gate
+        q_drain = intrinsic * (q_drain - table_junction) + junction * drain_junction
+        q_source = intrinsic * q_source + junction * source_junction
+        q_bulk = intrinsic * (q_bulk + table_junction) - junction * (drain_junction + source_junction)
+        current *= self.current_scale
         return sign * current, (sign * q_gate, sign * q_drain, sign * q_source, sign * q_bulk)
 
 
@@ -251,6 +260,22 @@ class Stage:
                 raise StageError(f"{self.name}: {device.placement.name} has its gate on {device.placement.gate}, "
                                  f"which is neither the input nor a side pin")
         return nets
+
+
+def perturbed(cell_stage, nmos_current=1.0, pmos_current=1.0, intrinsic=1.0, junction=1.0):
+    """A copy of a stage whose devices carry scales on their current, intrinsic charges and junctions.
+
+    The intrinsic charges are the gate's and their mirror on drain, source and bulk (C_g), and the
+    junctions are the drain and source diodes (C_d), so every device still holds no net charge.
+    """
+    devices = []
+    for device in cell_stage.devices:
+        twin = copy.copy(device)
+        twin.current_scale = device.current_scale * (pmos_current if device.mirrored else nmos_current)
+        twin.intrinsic_scale = device.intrinsic_scale * intrinsic
+        twin.junction_scale = device.junction_scale * junction
+        devices.append(twin)
+    return dataclasses.replace(cell_stage, devices=devices)
 
 
 def build_stage(name, found, pin, sides, tables, params, settings, vdd):
@@ -401,12 +426,16 @@ class Solver:
         """State where factor * charge + current = target, by Newton on a numerical Jacobian."""
         state = np.array(guess, float)
         size = len(state)
+        last = math.inf
         for iteration in range(self.newton_iterations):
             charge, current, _, _ = self.balance(state, time, source)
             residual = factor * charge + current - target
+            norm = float(np.max(np.abs(residual)))
 
-            # Refresh the Jacobian now and then, a chord step in between
-            if iteration % JACOBIAN_REFRESH == 0:
+            # Refresh the Jacobian now and then, a chord step in between. The charge tables bend at
+            # V_DS = 0, so a chord taken on one side can overshoot the root on the other for ever;
+            # a step that does not halve the residual refreshes it.
+            if iteration % JACOBIAN_REFRESH == 0 or norm > last / 2:
                 jacobian = np.empty((size, size))
                 for column in range(size):
                     probe = state.copy()
@@ -417,6 +446,7 @@ class Solver:
                 change = np.linalg.solve(jacobian, -residual)
             except np.linalg.LinAlgError:
                 raise StageError(f"{self.stage.name}: the node equations are singular at {time * 1e12:.3f} ps") from None
+            last = norm
             largest = float(np.max(np.abs(change)))
             if largest > NEWTON_LIMIT_V:
                 change *= NEWTON_LIMIT_V / largest

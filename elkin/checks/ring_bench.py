@@ -1,0 +1,96 @@
+# Ring prediction against a direct ring
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from elkin import engine, liberty, oscillator, ring, stage
+from elkin.checks.tables_bench import BenchError, device_inputs, subcircuit
+from elkin.config import ConfigError
+from elkin.engine import Engine, SimulationError
+from elkin.fit import FitError, load_params
+from elkin.prediction import PredictionError
+from elkin.tables import TableError
+
+
+def log(line):
+    print(line, flush=True)
+
+
+def find_ring(settings, name):
+    rings = {item.name: item for item in ring.configured(settings)}
+    if name not in rings:
+        raise BenchError(f"the configuration holds no ring {name} (rings: {', '.join(rings)})")
+    return rings[name]
+
+
+def error_pct(predicted, direct):
+    if not (direct > 0 and predicted > 0):
+        raise BenchError(f"no relative error between {predicted!r} and {direct!r}")
+    return 100 * (predicted - direct) / direct
+
+
+def bench(build, name):
+    context, setup, tables = device_inputs(build)
+    params = load_params(setup)
+    vdd = context.vdd
+    chosen = find_ring(setup.settings, name)
+    thresholds = liberty.threshold_fractions(liberty.read_header(setup.liberty_header))
+    ports, _ = subcircuit(context.netlist, chosen.cell)
+    circuit = oscillator.RingCircuit(chosen.cell, ports, chosen.pin, dict(chosen.sides), chosen.stages, chosen.fanout)
+    includes = [f'.include "{context.header}"', f'.include "{context.netlist}"']
+    levels = {"input": thresholds["rise"]["input"], "output": thresholds["rise"]["output"]}
+    log(f"{name}: {chosen.title}, direct run from {chosen.start_ns:g} ns")
+
+    # Run the direct ring while the prediction is solved
+    pool = Engine(jobs=1, build=context.folder / "elkin", progress=False)
+    with ThreadPoolExecutor(max_workers=1) as executor:
+        future = executor.submit(oscillator.run_ring, pool, circuit, includes, setup.options, vdd,
+                                 chosen.start_ns * 1e-9, levels, log)
+        predicted = ring.predict(setup, tables, params, chosen, thresholds, log)
+        direct = future.result()
+    report(name, predicted.solved, direct)
+
+
+def report(name, solved, direct):
+    frequency = error_pct(solved.frequency, direct.frequency_hz)
+    power = error_pct(solved.power, direct.power_w)
+    hand = error_pct(direct.hand_frequency_hz, direct.frequency_hz)
+    log(f"{name}: frequency predicted {solved.frequency / 1e9:.4f} GHz, direct {direct.frequency_hz / 1e9:.4f} GHz, "
+        f"error {frequency:+.2f} %")
+    log(f"{name}: power predicted {solved.power * 1e6:.2f} uW, direct {direct.power_w * 1e6:.2f} uW, "
+        f"error {power:+.2f} %")
+    log(f"{name}: t_pHL predicted {solved.t_phl * 1e12:.3f} ps, direct {direct.mean_t_phl_s * 1e12:.3f} ps; t_pLH "
+        f"predicted {solved.t_plh * 1e12:.3f} ps, direct {direct.mean_t_plh_s * 1e12:.3f} ps")
+    log(f"{name}: direct frequency against 1 / (N (t_pHL + t_pLH)) of its own stage delays {hand:+.3f} %")
+    log(f"{name}: prediction {solved.seconds:.1f} s in {solved.passes} passes, direct run {direct.seconds:.1f} s over "
+        f"{direct.stop_s * 1e9:.0f} ns after {direct.doublings} doublings")
+    print(f"freq_error_pct = {abs(frequency):.4f}")
+    print(f"power_error_pct = {abs(power):.4f}")
+    print(f"predicted_ghz = {solved.frequency / 1e9:.5f}")
+    print(f"direct_ghz = {direct.frequency_hz / 1e9:.5f}")
+    print(f"predicted_uw = {solved.power * 1e6:.4f}")
+    print(f"direct_uw = {direct.power_w * 1e6:.4f}")
+    print(f"hand_check_pct = {abs(hand):.4f}")
+    print(f"prediction_seconds = {solved.seconds:.3f}")
+    print(f"direct_seconds = {direct.seconds:.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Compare a ring predicted from its devices with a direct ring.")
+    parser.add_argument("ring", help="a [[ring]] row of the configuration (ring_inv, ring_nand3)")
+    parser.add_argument("--build", type=Path, default=engine.BUILD,
+                        help="build folder holding KIT/CORNER/tables and fit (default %(default)s)")
+    args = parser.parse_args(argv)
+    try:
+        bench(args.build, args.ring)
+    except (BenchError, ConfigError, TableError, SimulationError, FitError, stage.StageError, liberty.HeaderError,
+            ring.RingError, oscillator.RingRunError, PredictionError, OSError) as error:
+        print(f"ring: FAIL, {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

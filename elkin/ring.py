@@ -1,0 +1,796 @@
+# Ring oscillators from their devices
+
+import dataclasses
+import itertools
+import json
+import math
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from . import cells, effort, engine, liberty, stage
+from .config import ConfigError
+from .fit import load_params
+from .prediction import PredictionError, on_resistance
+
+# Fixed point: passes of one falling and one rising edge, until no delay or slew moves this much
+MAX_PASSES = 20
+PASS_TOLERANCE_S = 0.01e-12
+FIRST_SLEW_S = 20e-12
+
+# The driving edge leaves its rail (by this share of VDD) this long after the frame starts
+LEAD_S = 5e-12
+DEPARTURE_FRACTION = 1e-3
+
+# A node counts as switching while it is more than this share of VDD off both its rails
+ACTIVE_FRACTION = 0.01
+
+# Attribution: each candidate is solved once at this relative change
+PROBE = 0.1
+
+
+class RingError(ValueError):
+    """A ring that cannot be predicted."""
+
+
+# Ring rows
+
+@dataclasses.dataclass(frozen=True)
+class Ring:
+    """One ring: a cell, its loop pin, the side levels that make the loop invert, and the fanout."""
+
+    name: str
+    cell: str
+    stages: int
+    pin: str
+    sides: dict
+    fanout: int = 1
+    start_ns: float = 20.0
+    split_fanout: int = 0
+    split_start_ns: float = 0.0
+
+    @property
+    def title(self):
+        sides = ", ".join(f"{pin} = {level}" for pin, level in self.sides.items())
+        return (f"{self.stages} x {self.cell}, {self.pin} in the loop" + (f", {sides}" if sides else "")
+                + f", fanout {self.fanout}")
+
+
+def inverting_sides(topology, pin):
+    """The first side state, in input order, under which the output is the inverse of pin."""
+    others = [name for name in topology.inputs if name != pin]
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        found = dict(zip(others, levels))
+        if topology.logic({**found, pin: 0}) == 1 and topology.logic({**found, pin: 1}) == 0:
+            return found
+    raise RingError(f"{topology.name}: no side state makes {pin} invert")
+
+
+def make_ring(name, cell, stages, pin, sides=None, fanout=1, start_ns=20.0, split_fanout=0, split_start_ns=0.0):
+    """A checked Ring; sides default to the first state under which the loop inverts."""
+    try:
+        topology = cells.topology(cell)
+    except ConfigError as error:
+        raise RingError(f"{name}: {error}") from None
+    if pin not in topology.inputs:
+        raise RingError(f"{name}: {cell} has no input {pin} (inputs {', '.join(topology.inputs)})")
+    if not isinstance(stages, int) or stages < 3 or stages % 2 == 0:
+        raise RingError(f"{name}: a ring of inverting stages needs an odd count of 3 or more, not {stages!r}")
+    if not isinstance(fanout, int) or fanout < 1:
+        raise RingError(f"{name}: the fanout must be a whole number of next-stage inputs, 1 or more, not {fanout!r}")
+    if split_fanout and (not isinstance(split_fanout, int) or split_fanout < 1 or split_fanout == fanout):
+        raise RingError(f"{name}: the second ring's fanout must differ from {fanout}, not {split_fanout!r}")
+    for value in (start_ns, split_start_ns or start_ns):
+        if not (isinstance(value, (int, float)) and value > 0):
+            raise RingError(f"{name}: the direct run's start length must be positive, not {value!r} ns")
+    if sides is None:
+        sides = inverting_sides(topology, pin)
+    sides = dict(sides)
+    expected = [other for other in topology.inputs if other != pin]
+    if sorted(sides) != sorted(expected):
+        raise RingError(f"{name}: {cell} needs levels on {', '.join(expected) or 'no side pin'}, "
+                        f"not {', '.join(sides) or 'none'}")
+    for side, level in sides.items():
+        if level not in (0, 1):
+            raise RingError(f"{name}: side {side} must be 0 or 1, not {level!r}")
+    if not (topology.logic({**sides, pin: 0}) == 1 and topology.logic({**sides, pin: 1}) == 0):
+        raise RingError(f"{name}: with {sides} the output of {cell} does not invert {pin}")
+    return Ring(name, cell, stages, pin, sides, fanout, float(start_ns), split_fanout, float(split_start_ns))
+
+
+def configured(settings):
+    """The rings of the configuration's [[ring]] rows."""
+    rows = settings.get("ring")
+    if not rows:
+        raise RingError("the configuration holds no [[ring]] row")
+    rings = []
+    known = {"name", "cell", "stages", "pin", "sides", "fanout", "start_ns", "split_fanout", "split_start_ns"}
+    for row in rows:
+        unknown = set(row) - known
+        if unknown or "name" not in row or "cell" not in row or "stages" not in row or "pin" not in row:
+            raise RingError(f"[[ring]] row {row.get('name', '?')}: needs name, cell, stages and pin"
+                            + (f", and knows no {', '.join(sorted(unknown))}" if unknown else ""))
+        rings.append(make_ring(row["name"], row["cell"], row["stages"], row["pin"], row.get("sides"),
+                               row.get("fanout", 1), row.get("start_ns", 20.0), row.get("split_fanout", 0),
+                               row.get("split_start_ns", 0.0)))
+    return rings
+
+
+# Stage of the sizing rule
+
+def ring_stage(ring, settings, tables, params, vdd, mu=None):
+    """The ring's cell as a stage, sized by the stack rule at the fitted mu, never read from its netlist."""
+    mu = float(params["mu"]["value"]) if mu is None else mu
+    text = cells.netlist(cells.topology(ring.cell), mu, settings, "elkin ring")
+    found = cells.read_netlist(text)
+    sides = {pin: vdd * level for pin, level in ring.sides.items()}
+    return stage.build_stage(ring.cell, found, ring.pin, sides, tables, params, settings, vdd)
+
+
+# Waveforms in an edge's own frame
+
+class Shifted:
+    """A waveform moved later in time by offset."""
+
+    def __init__(self, waveform, offset):
+        self.waveform = waveform
+        self.offset = offset
+
+    def __call__(self, time):
+        return self.waveform(time - self.offset)
+
+    @property
+    def times(self):
+        return self.waveform.times + self.offset
+
+    @property
+    def values(self):
+        return self.waveform.values
+
+    @property
+    def end(self):
+        return self.waveform.end + self.offset
+
+
+class Loads:
+    """Gate charge of several next-stage inputs on one net, each with a count."""
+
+    def __init__(self, parts):
+        self.parts = parts
+
+    def gate_charge(self, voltage, time):
+        return sum(count * load.gate_charge(voltage, time) for count, load in self.parts)
+
+
+def departure(times, values, vdd, fraction=DEPARTURE_FRACTION):
+    """First time a waveform leaves its starting value by a share of VDD, linear between points."""
+    times = np.asarray(times, float)
+    distance = np.abs(np.asarray(values, float) - values[0])
+    moved = np.nonzero(distance > fraction * vdd)[0]
+    if not len(moved):
+        raise RingError("a stage output never left its rail, so the ring does not switch")
+    index = moved[0]
+    if index == 0:
+        return float(times[0])
+    share = (fraction * vdd - distance[index - 1]) / (distance[index] - distance[index - 1])
+    return float(times[index - 1] + share * (times[index] - times[index - 1]))
+
+
+def arrival(times, values, vdd, fraction=ACTIVE_FRACTION):
+    """First time after which a waveform stays within a share of VDD of its last value."""
+    values = np.asarray(values)
+    off = np.nonzero(np.abs(values - values[-1]) > fraction * vdd)[0]
+    if not len(off):
+        return float(times[0])
+    index = min(off[-1] + 1, len(values) - 1)
+    return float(np.asarray(times)[index])
+
+
+@dataclasses.dataclass
+class RingEdge:
+    """One output edge of a ring stage, in a frame where its input crosses its threshold at start."""
+
+    output_rising: bool
+    start: float
+    delay: float
+    slew: float
+    result: stage.Result
+    copy: object
+    traces: dict
+    copy_traces: dict
+    leakage: float
+    load: object
+    input_leaves: float
+    output_settles: float
+
+    @property
+    def end(self):
+        ends = [float(self.result.times[-1])]
+        if self.copy is not None:
+            ends.append(float(self.copy.times[-1]))
+        return max(ends)
+
+    def supply_charge(self, fanout):
+        total = self.result.supply_charge
+        if self.copy is not None:
+            total += (fanout - 1) * self.copy.supply_charge
+        return total
+
+    def short_circuit_charge(self, fanout):
+        total = self.result.short_circuit_charge
+        if self.copy is not None:
+            total += (fanout - 1) * self.copy.short_circuit_charge
+        return total
+
+
+def settled_supply(cell_stage, vdd, result, source):
+    """Supply current of the settled state an edge starts from (the leakage of that state)."""
+    solver = stage.Solver(cell_stage, vdd)
+    state = np.array([result.nodes[net][0] for net in solver.free])
+    return solver.balance(state, 0.0, source)[2]
+
+
+def solve_edge(cell_stage, vdd, fanout, driver, input_rising, next_edge, expected_delay, thresholds):
+    """One output edge, loaded by the next stage (and fanout - 1 copies) as the other edge left them."""
+    output_rising = not input_rising
+    input_edge = "rise" if input_rising else "fall"
+    output_edge = "rise" if output_rising else "fall"
+    start = stage.crossing(driver.times, driver.values, thresholds[input_edge]["input"] * vdd, input_rising)
+
+    # Next stage and its copies, moved so their input edge lands where this output is expected
+    parts = []
+    free = stage.Solver(cell_stage, vdd).free
+    if next_edge is None:
+        nets = {net: stage.Level(vdd if (net == cell_stage.output and not input_rising) else 0.0) for net in free}
+        parts.append((fanout, stage.GateLoad(cell_stage, vdd, nets)))
+    else:
+        shift = start + expected_delay - next_edge.start
+        parts.append((1, stage.GateLoad(cell_stage, vdd, {net: Shifted(trace, shift)
+                                                           for net, trace in next_edge.traces.items()})))
+        if fanout > 1:
+            parts.append((fanout - 1, stage.GateLoad(cell_stage, vdd, {net: Shifted(trace, shift) for net, trace
+                                                                        in next_edge.copy_traces.items()})))
+    load = Loads(parts)
+
+    result = stage.Solver(cell_stage, vdd, load).run(driver, not output_rising, output_rising)
+    copy = stage.Solver(cell_stage, vdd).run(driver, not output_rising, output_rising) if fanout > 1 else None
+    middle, slew = stage.measure(result.times, result.nodes[cell_stage.output], vdd, output_rising,
+                                 thresholds[output_edge])
+    leakage = settled_supply(cell_stage, vdd, result, driver)
+    if copy is not None:
+        leakage += (fanout - 1) * settled_supply(cell_stage, vdd, copy, driver)
+    traces = {net: stage.Trace(result.times, values) for net, values in result.nodes.items()}
+    copy_traces = {net: stage.Trace(copy.times, values) for net, values in copy.nodes.items()} if copy else {}
+    active = (departure(driver.times, driver.values, vdd, ACTIVE_FRACTION),
+              arrival(result.times, result.nodes[cell_stage.output], vdd))
+    return RingEdge(output_rising, start, middle - start, slew, result, copy, traces, copy_traces, leakage, load,
+                    *active)
+
+
+def follow(edge, vdd, output):
+    """The output of an edge as the next stage's input, leaving its rail LEAD_S into the frame."""
+    trace = edge.traces[output]
+    return Shifted(trace, LEAD_S - departure(trace.times, trace.values, vdd))
+
+
+@dataclasses.dataclass
+class RingSolve:
+    """The periodic fixed point of one ring stage, and what follows from it."""
+
+    stages: int
+    fanout: int
+    vdd: float
+    fall: RingEdge
+    rise: RingEdge
+    passes: int
+    seconds: float
+
+    @property
+    def t_phl(self):
+        return self.fall.delay
+
+    @property
+    def t_plh(self):
+        return self.rise.delay
+
+    @property
+    def period(self):
+        return self.stages * (self.t_phl + self.t_plh)
+
+    @property
+    def frequency(self):
+        return 1 / self.period
+
+    @property
+    def high_time(self):
+        """Time a node spends high: the edge passes (N + 1) / 2 falling and (N - 1) / 2 rising stages."""
+        half = (self.stages + 1) // 2
+        return half * self.t_phl + (half - 1) * self.t_plh
+
+    def gaps(self, ends=None):
+        """Time from the end of the falling and of the rising edge to the start of the next, in one period.
+
+        With no ends given they are the solve windows, whose supply charge is booked. The
+        windows of a short ring may overlap, where both solves see the node settled, so a
+        negative gap takes the leakage of the overlap off again.
+        """
+        if ends is None:
+            ends = ((self.fall.end, 0.0), (self.rise.end, 0.0))
+        (fall_end, fall_begin), (rise_end, rise_begin) = ends
+        after_fall = (self.high_time - self.rise.start + rise_begin) - (-self.fall.start + fall_end)
+        after_rise = (self.period - self.fall.start + fall_begin) - (self.high_time - self.rise.start + rise_end)
+        return after_fall, after_rise
+
+    def settled_gaps(self):
+        """Time from the output's arrival within 1 % of its rail to the input's next departure by 1 %."""
+        return self.gaps(((self.fall.output_settles, self.fall.input_leaves),
+                          (self.rise.output_settles, self.rise.input_leaves)))
+
+    @property
+    def charge_per_cycle(self):
+        """Supply charge of one stage (and its copies) per period, leakage of the settled gaps included."""
+        after_fall, after_rise = self.gaps()
+        return (self.fall.supply_charge(self.fanout) + self.rise.supply_charge(self.fanout)
+                + self.rise.leakage * after_fall + self.fall.leakage * after_rise)
+
+    @property
+    def leakage_charge(self):
+        after_fall, after_rise = self.gaps()
+        return self.rise.leakage * after_fall + self.fall.leakage * after_rise
+
+    @property
+    def energy_per_cycle(self):
+        return self.vdd * self.charge_per_cycle
+
+    @property
+    def power(self):
+        return self.stages * self.energy_per_cycle / self.period
+
+
+def solve_ring(cell_stage, vdd, stages, fanout=1, thresholds=None, passes=MAX_PASSES, first_slew=FIRST_SLEW_S,
+               log=None, initial=None):
+    """The ring's periodic edges: each stage driven by the stage before it and loaded by the one after.
+
+    A pass solves the falling output from the last rising one and then the rising output from
+    that falling one, each loaded by the next stage as the other edge of the pass before left it.
+    Passes repeat until no delay or slew moves by PASS_TOLERANCE_S.
+    """
+    thresholds = thresholds or stage.DEFAULT_THRESHOLDS
+    if stages < 3 or stages % 2 == 0:
+        raise RingError(f"{cell_stage.name}: a ring needs an odd count of 3 or more stages, not {stages}")
+    if fanout < 1:
+        raise RingError(f"{cell_stage.name}: the fanout must be 1 or more, not {fanout}")
+    started = time.perf_counter()
+    fall = rise = None
+    if initial is not None:
+        fall, rise = initial.fall, initial.rise
+    previous = None
+    for number in range(1, passes + 1):
+        try:
+            if rise is None:
+                driver = stage.Waveform(stage.ramp(LEAD_S, first_slew, 0.0, vdd, True,
+                                                   thresholds["rise"]["slew_lower"], thresholds["rise"]["slew_upper"]))
+            else:
+                driver = follow(rise, vdd, cell_stage.output)
+            fall = solve_edge(cell_stage, vdd, fanout, driver, True, rise,
+                              fall.delay if fall is not None else 0.0, thresholds)
+            rise = solve_edge(cell_stage, vdd, fanout, follow(fall, vdd, cell_stage.output), False, fall,
+                              rise.delay if rise is not None else fall.delay, thresholds)
+        except stage.StageError as error:
+            raise RingError(f"{cell_stage.name} ring, pass {number}: {error}") from None
+        figures = (fall.delay, fall.slew, rise.delay, rise.slew)
+        if log:
+            log(f"{cell_stage.name} ring pass {number}: t_pHL {fall.delay * 1e12:.3f} ps, t_pLH "
+                f"{rise.delay * 1e12:.3f} ps, slews {fall.slew * 1e12:.3f} / {rise.slew * 1e12:.3f} ps")
+        if previous is not None and max(abs(a - b) for a, b in zip(figures, previous)) < PASS_TOLERANCE_S:
+            solved = RingSolve(stages, fanout, vdd, fall, rise, number, time.perf_counter() - started)
+            overlap = min(solved.settled_gaps())
+            if overlap < 0:
+                raise RingError(f"{cell_stage.name}: in a ring of {stages} a stage's input leaves its rail "
+                                f"{-overlap * 1e12:.1f} ps before its output has settled within "
+                                f"{ACTIVE_FRACTION:.0%} of VDD, and the solve takes every edge from a settled state")
+            return solved
+        previous = figures
+    raise RingError(f"{cell_stage.name}: the ring did not reach its fixed point within {passes} passes")
+
+
+# Breakdown
+
+def output_charge(cell_stage, vdd, nodes, gate):
+    """Charge on the stage's own terminals at its output, with the loop pin at gate."""
+    solver = stage.Solver(cell_stage, vdd)
+    values = dict(solver.fixed)
+    values[cell_stage.input] = gate
+    values.update(nodes)
+    total = 0.0
+    for device in cell_stage.devices:
+        place = device.placement
+        _, charges = device.evaluate(values)
+        for net, charge in zip((place.gate, place.drain, place.source, place.bulk), charges):
+            if net == cell_stage.output:
+                total += charge
+    return total
+
+
+def node_split(cell_stage, vdd, edge):
+    """Charge moved onto the output over an edge (C): next gate, copies, own drain and Miller.
+
+    The loop pin's share of the own-terminal charge is taken as the mean of its two orders
+    (gate first, then output, and the reverse), and is reported as the Miller charge.
+    """
+    result = edge.result
+    first = {net: float(values[0]) for net, values in result.nodes.items()}
+    last = {net: float(values[-1]) for net, values in result.nodes.items()}
+    gate_first, gate_last = (0.0, vdd) if not edge.output_rising else (vdd, 0.0)
+    whole = output_charge(cell_stage, vdd, last, gate_last) - output_charge(cell_stage, vdd, first, gate_first)
+    miller = ((output_charge(cell_stage, vdd, first, gate_last) - output_charge(cell_stage, vdd, first, gate_first))
+              + (output_charge(cell_stage, vdd, last, gate_last) - output_charge(cell_stage, vdd, last, gate_first))) / 2
+    output = cell_stage.output
+    end = float(result.times[-1])
+    loads = []
+    for count, load in edge.load.parts:
+        loads.append(count * (load.gate_charge(last[output], end) - load.gate_charge(first[output], 0.0)))
+    split = {"next_gate": loads[0], "copies": sum(loads[1:]), "own_drain": whole - miller, "miller": miller}
+    split["total"] = sum(split.values())
+    split["solve_total"] = result.output_charge[1] - result.output_charge[0]
+    return split
+
+
+def fitted_charges(ring, settings, params, tables, vdd):
+    """Next-gate and own-drain charge over a full swing from the fit's C_g and C_d per um."""
+    mu = float(params["mu"]["value"])
+    law = effort.FittedDevices(params, tables, settings, vdd)
+    devices, internal = cells.devices(cells.topology(ring.cell), mu, settings)
+    gates, nets = effort.capacitances(devices, internal, law)
+    return {"next_gate": ring.fanout * gates[ring.pin] * vdd, "own_drain": nets[effort.OUTPUT] * vdd}
+
+
+def breakdown(ring, solved, cell_stage, setup, params, tables, vdd):
+    """Per output edge: delay, the node's charge by part, the drive and the closed forms."""
+    settings = setup.settings
+    mu = float(params["mu"]["value"])
+    law = effort.FittedDevices(params, tables, settings, vdd)
+    inverter = effort.reference(mu, settings, law)
+    rows = {(row["pin"], row["edge"]): row for row in effort.cell_effort(ring.cell, mu, settings, law, inverter)}
+    fitted = fitted_charges(ring, settings, params, tables, vdd)
+    found = []
+    for edge in (solved.fall, solved.rise):
+        name = "rise" if edge.output_rising else "fall"
+        split = {key: abs(value) for key, value in node_split(cell_stage, vdd, edge).items()}
+        load = split["total"] / vdd
+        i_eff = rows[(ring.pin, name)]["i_eff"]
+        try:
+            r_eff = on_resistance(law, setup, params, ring.cell, ring.pin, name, vdd)
+        except PredictionError as error:
+            raise RingError(f"{ring.name}: {error}") from None
+        estimates = {"rc": r_eff * load, "ieff": load * vdd / (2 * i_eff)}
+        found.append({"edge": name, "delay_s": edge.delay, "slew_s": edge.slew, "charge_c": split,
+                      "load_f": load, "fitted_c": fitted, "i_eff_a": i_eff, "r_eff_ohm": r_eff,
+                      "supply_charge_c": edge.supply_charge(ring.fanout),
+                      "short_circuit_charge_c": edge.short_circuit_charge(ring.fanout),
+                      "leakage_a": edge.leakage, "steps": edge.result.steps,
+                      "closed_forms": {key: {"s": value, "factor": value / edge.delay}
+                                       for key, value in estimates.items()}})
+    return found
+
+
+# Attribution
+
+CANDIDATES = {
+    "R_eff(N)": {"nmos_current": -1},
+    "R_eff(P)": {"pmos_current": -1},
+    "common R_eff": {"nmos_current": -1, "pmos_current": -1},
+    "node capacitance": {"intrinsic": 1, "junction": 1},
+    "C_g": {"intrinsic": 1},
+    "C_d": {"junction": 1},
+    "mu": {"mu": 1},
+}
+ONE_RING = ("R_eff(N)", "R_eff(P)", "common R_eff", "node capacitance", "mu")
+TWO_RINGS = ("R_eff(N)", "R_eff(P)", "common R_eff", "C_g", "C_d", "mu")
+FIGURES = ("t_phl", "t_plh", "charge")
+
+
+def candidate_stage(name, change, ring, settings, tables, params, vdd, base=None):
+    """The ring's stage with one candidate's parameter changed by a relative amount."""
+    scales = CANDIDATES[name]
+    if "mu" in scales:
+        mu = float(params["mu"]["value"]) * (1 + change)
+        return ring_stage(ring, settings, tables, params, vdd, mu=mu)
+    base = base or ring_stage(ring, settings, tables, params, vdd)
+    arguments = {}
+    for key, sense in scales.items():
+        arguments[key] = 1 / (1 + change) if sense < 0 else 1 + change
+    return stage.perturbed(base, **arguments)
+
+
+def figures(solved):
+    return {"t_phl": solved.t_phl, "t_plh": solved.t_plh, "charge": solved.charge_per_cycle}
+
+
+def attribute(measured, predicted, probes, names, probe=PROBE):
+    """Each candidate's change that best explains the measured figures, and what is left.
+
+    measured and predicted hold one {figure: value} per ring; probes holds, for each candidate,
+    one such dict per ring solved with the parameter moved by probe. Misses and sensitivities are
+    taken relative to the measured value, the change is a least-squares fit along the
+    candidate's sensitivity, and the residual is the rms of what it leaves, in %.
+    """
+    if len(measured) != len(predicted) or not measured:
+        raise RingError("the attribution needs one measured and one predicted ring each")
+    miss, labels = [], []
+    for number, (found, solved) in enumerate(zip(measured, predicted), start=1):
+        for key in FIGURES:
+            value = found.get(key)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise RingError(f"the measured ring gives no positive {key} ({value!r})")
+            miss.append((value - solved[key]) / value)
+            labels.append(key if len(measured) == 1 else f"{key} of ring {number}")
+    miss = np.array(miss)
+    rows = []
+    for name in names:
+        if name not in probes or len(probes[name]) != len(measured):
+            raise RingError(f"no probe solve of {name} for every ring")
+        slope = np.array([(moved[key] - solved[key]) / found[key] / probe
+                          for found, solved, moved in zip(measured, predicted, probes[name]) for key in FIGURES])
+        weight = float(slope @ slope)
+        if not weight > 0:
+            raise RingError(f"{name} moves no figure of the ring, so it cannot explain a miss")
+        change = float(slope @ miss) / weight
+        left = miss - slope * change
+        rows.append({"candidate": name, "change_pct": 100 * change,
+                     "residual_pct": 100 * float(np.sqrt(np.mean(left ** 2)))})
+    best = min(rows, key=lambda row: row["residual_pct"])
+    return {"miss_pct": {label: 100 * float(value) for label, value in zip(labels, miss)},
+            "unexplained_pct": 100 * float(np.sqrt(np.mean(miss ** 2))), "candidates": rows,
+            "named": best["candidate"], "change_pct": best["change_pct"], "residual_pct": best["residual_pct"]}
+
+
+# Prediction
+
+@dataclasses.dataclass
+class Prediction:
+    ring: Ring
+    stage: stage.Stage
+    solved: RingSolve
+    breakdown: list
+
+    def record(self):
+        solved = self.solved
+        return {"ring": dataclasses.asdict(self.ring), "t_phl_s": solved.t_phl, "t_plh_s": solved.t_plh,
+                "period_s": solved.period, "frequency_hz": solved.frequency,
+                "charge_per_cycle_c": solved.charge_per_cycle, "leakage_charge_c": solved.leakage_charge,
+                "energy_per_cycle_j": solved.energy_per_cycle, "power_w": solved.power, "passes": solved.passes,
+                "seconds": solved.seconds, "edges": self.breakdown}
+
+
+def predict(setup, tables, params, ring, thresholds=None, log=None):
+    """The ring's fixed point on the device tables and fits, with its breakdown."""
+    vdd = setup.corner.vdd
+    try:
+        cell_stage = ring_stage(ring, setup.settings, tables, params, vdd)
+    except stage.StageError as error:
+        raise RingError(f"{ring.name}: {error}") from None
+    solved = solve_ring(cell_stage, vdd, ring.stages, ring.fanout, thresholds, log=log)
+    return Prediction(ring, cell_stage, solved, breakdown(ring, solved, cell_stage, setup, params, tables, vdd))
+
+
+def probe_figures(setup, tables, params, prediction, names, change, thresholds=None, log=None):
+    """Figures of the ring solved again with each named candidate moved by change."""
+    vdd = setup.corner.vdd
+    found = {}
+    for name in names:
+        moved = candidate_stage(name, change, prediction.ring, setup.settings, tables, params, vdd,
+                                base=prediction.stage)
+        solved = solve_ring(moved, vdd, prediction.ring.stages, prediction.ring.fanout, thresholds,
+                            initial=prediction.solved)
+        found[name] = figures(solved)
+        if log:
+            log(f"{prediction.ring.name}: {name} {change:+.1%} gives t_pHL {solved.t_phl * 1e12:.3f} ps, t_pLH "
+                f"{solved.t_plh * 1e12:.3f} ps, {solved.charge_per_cycle * 1e15:.3f} fC per cycle")
+    return found
+
+
+def explain(setup, tables, params, predictions, measured, thresholds=None, log=None):
+    """The attribution of a miss over one ring, or over two rings of one cell at two fanouts.
+
+    The named candidate is then solved at the change found, and its residual given as solved.
+    """
+    names = ONE_RING if len(predictions) == 1 else TWO_RINGS
+    probes = {name: [] for name in names}
+    for prediction in predictions:
+        for name, found in probe_figures(setup, tables, params, prediction, names, PROBE, thresholds, log).items():
+            probes[name].append(found)
+    base = [figures(prediction.solved) for prediction in predictions]
+    result = attribute(measured, base, probes, names)
+    change = result["change_pct"] / 100
+    if change > -0.5:
+        confirmed = [probe_figures(setup, tables, params, prediction, [result["named"]], change, thresholds,
+                                   log)[result["named"]] for prediction in predictions]
+        left = [(found[key] - solved[key]) / found[key] for found, solved in zip(measured, confirmed) for key in FIGURES]
+        result["confirmed_residual_pct"] = 100 * float(np.sqrt(np.mean(np.square(left))))
+    else:
+        result["confirmed_residual_pct"] = None
+    return result
+
+
+def measured_figures(direct):
+    return {"t_phl": direct.mean_t_phl_s, "t_plh": direct.mean_t_plh_s, "charge": direct.charge_per_cycle_c}
+
+
+def direct_record(direct):
+    return {"period_s": direct.period_s, "frequency_hz": direct.frequency_hz, "power_w": direct.power_w,
+            "supply_current_a": direct.supply_current_a, "charge_per_cycle_c": direct.charge_per_cycle_c,
+            "t_phl_s": direct.t_phl_s, "t_plh_s": direct.t_plh_s, "mean_t_phl_s": direct.mean_t_phl_s,
+            "mean_t_plh_s": direct.mean_t_plh_s, "stop_s": direct.stop_s, "doublings": direct.doublings,
+            "rises": direct.rises, "seconds": direct.seconds}
+
+
+def cell_ports(cell):
+    path = cells.CELLS / f"{cell}.spice"
+    if not path.is_file():
+        raise RingError(f"{path} is missing; run elkin cells first")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return path, words[2:]
+    raise RingError(f"{path} defines no subcircuit {cell}")
+
+
+def run_direct(setup, pool, ring, thresholds, log):
+    """The direct transient of the ring on its committed netlist."""
+    from . import oscillator
+    path, ports = cell_ports(ring.cell)
+    includes = oscillator.kit_includes(setup, path)
+    circuit = oscillator.RingCircuit(ring.cell, ports, ring.pin, dict(ring.sides), ring.stages, ring.fanout)
+    levels = {"input": thresholds["rise"]["input"], "output": thresholds["rise"]["output"]}
+    try:
+        return oscillator.run_ring(pool, circuit, includes, setup.options, setup.corner.vdd, ring.start_ns * 1e-9,
+                                   levels, log=log)
+    except oscillator.RingRunError as error:
+        raise RingError(f"{ring.name}: {error}") from None
+
+
+def error_pct(predicted, direct):
+    return 100 * (predicted - direct) / direct
+
+
+def ring_entry(setup, tables, params, ring, group, futures, thresholds, log):
+    """Prediction of one ring (and of its second fanout), with the direct runs and the attribution."""
+    predictions = []
+    for item in group:
+        log(f"{item.name}: predicting {item.title}")
+        predictions.append(predict(setup, tables, params, item, thresholds, log))
+        solved = predictions[-1].solved
+        log(f"{item.name} fanout {item.fanout}: predicted {solved.frequency / 1e9:.4f} GHz, "
+            f"{solved.power * 1e6:.2f} uW, {solved.passes} passes, {solved.seconds:.1f} s")
+    entry = {"name": ring.name, "title": ring.title, "predicted": [item.record() for item in predictions]}
+    if futures is None:
+        return entry
+    runs = [future.result() for future in futures]
+    entry["direct"] = [direct_record(run) for run in runs]
+    entry["errors"] = [{"frequency_pct": error_pct(item.solved.frequency, run.frequency_hz),
+                        "power_pct": error_pct(item.solved.power, run.power_w)} for item, run in zip(predictions, runs)]
+    for item, errors in zip(predictions, entry["errors"]):
+        log(f"{item.ring.name} fanout {item.ring.fanout}: frequency error {errors['frequency_pct']:+.2f} %, "
+            f"power error {errors['power_pct']:+.2f} %")
+    entry["attribution"] = explain(setup, tables, params, predictions, [measured_figures(run) for run in runs],
+                                   thresholds, log)
+    found = entry["attribution"]
+    log(f"{ring.name}: the miss is best explained by {found['named']} {found['change_pct']:+.2f} %, leaving "
+        f"{found['residual_pct']:.3f} % rms of {found['unexplained_pct']:.3f} %")
+    return entry
+
+
+def write_rings(setup, pool, note="", rings=None, direct=True, log=print):
+    """Predict every ring, run it directly, attribute the difference and write ring.json and report.md."""
+    folder = setup.build / "ring"
+    for name in ("ring.json", "report.md"):
+        (folder / name).unlink(missing_ok=True)
+    rings = rings or configured(setup.settings)
+    params = load_params(setup)
+    tables = effort.load_tables(setup)
+    thresholds = liberty.threshold_fractions(liberty.read_header(setup.liberty_header))
+    vdd = setup.corner.vdd
+    record = {"corner": setup.corner.name, "vdd": vdd, "note": note, "mu": float(params["mu"]["value"]),
+              "rings": []}
+    variants = [[ring] + ([dataclasses.replace(ring, fanout=ring.split_fanout, start_ns=ring.split_start_ns or
+                                               ring.start_ns)] if ring.split_fanout else []) for ring in rings]
+
+    # Run the direct rings one after another in the background while the predictions are solved
+    with ThreadPoolExecutor(max_workers=1) as executor:
+        pending = [[executor.submit(run_direct, setup, pool, item, thresholds, log) for item in group]
+                   if direct else None for group in variants]
+        try:
+            for ring, group, futures in zip(rings, variants, pending):
+                record["rings"].append(ring_entry(setup, tables, params, ring, group, futures, thresholds, log))
+        finally:
+            for futures in pending:
+                for future in futures or []:
+                    future.cancel()
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ring.json").write_text(json.dumps(record, indent=1))
+    write_report(record, folder / "report.md")
+    shown = folder / "report.md"
+    log(f"wrote {shown.relative_to(engine.ROOT) if shown.is_relative_to(engine.ROOT) else shown}")
+    return record
+
+
+# Report
+
+def write_report(record, path):
+    note = record["note"] or "without a note"
+    lines = [f"Generated by `elkin ring` for the run {note}, corner {record['corner']} at VDD = {record['vdd']:g} V, "
+             f"mu = {record['mu']:.2f}.", "", "# Rings predicted from their devices", "",
+             "Each ring is the periodic fixed point of one stage solved on the device tables, with its devices sized "
+             "by the stack rule at the fitted mu. The direct run is an ngspice transient of the committed netlists "
+             "over twenty whole periods after five discarded ones.", ""]
+    for entry in record["rings"]:
+        lines += [f"## {entry['name']}: {entry['title']}", ""]
+        lines += ["| Fanout | Figure | Predicted | Direct | Error |", "|---|---|---|---|---|"]
+        for number, predicted in enumerate(entry["predicted"]):
+            fanout = predicted["ring"]["fanout"]
+            direct = entry.get("direct", [None] * len(entry["predicted"]))[number]
+            errors = entry.get("errors", [None] * len(entry["predicted"]))[number]
+            rows = (("frequency (GHz)", predicted["frequency_hz"] / 1e9, direct and direct["frequency_hz"] / 1e9,
+                     errors and errors["frequency_pct"]),
+                    ("average power (uW)", predicted["power_w"] * 1e6, direct and direct["power_w"] * 1e6,
+                     errors and errors["power_pct"]),
+                    ("t_pHL (ps)", predicted["t_phl_s"] * 1e12, direct and direct["mean_t_phl_s"] * 1e12, None),
+                    ("t_pLH (ps)", predicted["t_plh_s"] * 1e12, direct and direct["mean_t_plh_s"] * 1e12, None),
+                    ("supply charge per cycle and stage (fC)", predicted["charge_per_cycle_c"] * 1e15,
+                     direct and direct["charge_per_cycle_c"] * 1e15, None))
+            for label, value, measured, error in rows:
+                shown = f"{measured:.4g}" if measured is not None else "not run"
+                miss = f"{error:+.2f} %" if error is not None else (
+                    f"{error_pct(value, measured):+.2f} %" if measured else "")
+                lines.append(f"| {fanout} | {label} | {value:.4g} | {shown} | {miss} |")
+        lines.append("")
+        for number, predicted in enumerate(entry["predicted"]):
+            direct = entry.get("direct", [None] * len(entry["predicted"]))[number]
+            timing = f"The prediction took {predicted['seconds']:.1f} s in {predicted['passes']} passes"
+            if direct and direct["seconds"] > 0:
+                timing += (f", and the direct run {direct['seconds']:.1f} s of ngspice over "
+                           f"{direct['stop_s'] * 1e9:.0f} ns ({direct['doublings']} doublings).")
+            elif direct:
+                timing += (f". The direct run over {direct['stop_s'] * 1e9:.0f} ns ({direct['doublings']} doublings) "
+                           f"was read from the cache, so its time is not known here.")
+            else:
+                timing += ", and no direct run was made."
+            lines += [f"### Breakdown at fanout {predicted['ring']['fanout']}", "", timing, "",
+                      "| Output | Delay (ps) | Slew (ps) | Next gate (fC) | Copies (fC) | Own drain (fC) | Miller (fC) | "
+                      "C_L (fF) | Drive I_eff (uA) | R_eff (kohm) | R_eff C_L (ps) | factor | C_L VDD / 2 I_eff (ps) | "
+                      "factor |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+            for edge in predicted["edges"]:
+                charge, forms = edge["charge_c"], edge["closed_forms"]
+                lines.append(f"| {edge['edge']} | {edge['delay_s'] * 1e12:.2f} | {edge['slew_s'] * 1e12:.2f} | "
+                             f"{charge['next_gate'] * 1e15:.3f} | {charge['copies'] * 1e15:.3f} | "
+                             f"{charge['own_drain'] * 1e15:.3f} | {charge['miller'] * 1e15:.3f} | "
+                             f"{edge['load_f'] * 1e15:.3f} | {edge['i_eff_a'] * 1e6:.1f} | "
+                             f"{edge['r_eff_ohm'] / 1e3:.2f} | {forms['rc']['s'] * 1e12:.2f} | "
+                             f"{forms['rc']['factor']:.3f} | {forms['ieff']['s'] * 1e12:.2f} | "
+                             f"{forms['ieff']['factor']:.3f} |")
+            fitted = predicted["edges"][0]["fitted_c"]
+            lines += ["", "| Output | Supply charge (fC) | Short circuit (fC) | Leakage of the settled state (pA) |",
+                      "|---|---|---|---|"]
+            for edge in predicted["edges"]:
+                lines.append(f"| {edge['edge']} | {edge['supply_charge_c'] * 1e15:.3f} | "
+                             f"{edge['short_circuit_charge_c'] * 1e15:.3f} | {edge['leakage_a'] * 1e12:.2f} |")
+            lines += ["", f"From the fit over a full swing, the next gates hold {fitted['next_gate'] * 1e15:.3f} fC "
+                      f"(C_g per um times the widths on {predicted['ring']['pin']}) and the own drains "
+                      f"{fitted['own_drain'] * 1e15:.3f} fC (C_d per um). The charges in the table come from the "
+                      f"charge tables along the solved waveforms, I_eff and R_eff from the I-V tables through the "
+                      f"stack model, and the delays from the solve.", ""]
+        found = entry.get("attribution")
+        if found:
+            lines += ["### Attribution", "", "| Candidate | Change (%) | Residual (% rms) |", "|---|---|---|"]
+            for row in found["candidates"]:
+                lines.append(f"| {row['candidate']} | {row['change_pct']:+.2f} | {row['residual_pct']:.3f} |")
+            misses = ", ".join(f"{label} {value:+.2f} %" for label, value in found["miss_pct"].items())
+            confirmed = found["confirmed_residual_pct"]
+            lines += ["", f"Direct against predicted: {misses} ({found['unexplained_pct']:.3f} % rms). The miss is "
+                      f"best explained by {found['named']} {found['change_pct']:+.2f} %, which leaves "
+                      f"{found['residual_pct']:.3f} % rms"
+                      + (f" ({confirmed:.3f} % when solved at that change)." if confirmed is not None else "."), ""]
+    path.write_text("\n".join(lines))

@@ -1,0 +1,238 @@
+# Direct ring oscillator
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from elkin import engine, oscillator
+from elkin.oscillator import RingCircuit, RingRunError
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+CASES = ROOT / "tests" / "cases" / "oscillator"
+PATCH = ROOT / "tests" / "faults" / "nand3_pmos_long.patch"
+
+# Start lengths, the short one holding about 12 periods of the 11-stage ring
+INVERTER_START_S = 20e-9
+SHORT_START_S = 9e-9
+EVEN_START_S = 0.5e-9
+NAND3_START_S = 20e-9
+FANOUT1_START_S = 10e-9
+FANOUT4_START_S = 25e-9
+
+HAND_TOLERANCE = 0.02
+PERIOD_TOLERANCE = 0.005
+
+# The three-stage ring printed in tests/cases/oscillator
+CASE_STOP_S = 8e-9
+CASE_PERIOD_S = 300e-12
+CASE_PHL_S = 40e-12
+CASE_PLH_S = 60e-12
+
+
+def ports_of(cell):
+    """Port order of a committed cell, from its .subckt line."""
+    text = (CELLS / f"{cell}.spice").read_text()
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.+)$", text, re.I | re.M)
+    assert match, f"cells/{cell}.spice has no .subckt {cell} line"
+    return match[1].split()
+
+
+def inverter_ring(stages, fanout=1):
+    return RingCircuit("inv_x1", ports_of("inv_x1"), "A", {}, stages, fanout)
+
+
+def nand3_ring(stages):
+    return RingCircuit("nand3_x1", ports_of("nand3_x1"), "A", {"B": 1, "C": 1}, stages)
+
+
+def run(setup, pool, circuit, start_s, netlist=None):
+    netlist = netlist or CELLS / f"{circuit.cell}.spice"
+    includes = oscillator.kit_includes(setup, netlist)
+    shown = netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist
+    print(f"running the {circuit.describe()} on {shown} from {start_s * 1e9:g} ns")
+    return oscillator.run_ring(pool, circuit, includes, setup.options, setup.corner.vdd, start_s)
+
+
+def describe(label, ring):
+    print(f"{label}: period {ring.period_s * 1e12:.2f} ps, frequency {ring.frequency_hz / 1e9:.4f} GHz, "
+          f"power {ring.power_w * 1e6:.2f} uW, mean t_pHL {ring.mean_t_phl_s * 1e12:.2f} ps, "
+          f"mean t_pLH {ring.mean_t_plh_s * 1e12:.2f} ps, {ring.rises} rises in {ring.stop_s * 1e9:g} ns "
+          f"after {ring.doublings} doubling{'' if ring.doublings == 1 else 's'}, {ring.seconds:.1f} s of ngspice")
+
+
+@pytest.fixture(scope="module")
+def inverter11(device_setup, device_pool):
+    ring = run(device_setup, device_pool, inverter_ring(11), INVERTER_START_S)
+    describe("inv_x1 x 11", ring)
+    return ring
+
+
+# Measured rings
+
+def test_inverter_ring_against_its_stage_delays(inverter11):
+    ring = inverter11
+    assert ring.rises >= oscillator.NEEDED_RISES
+    assert len(ring.t_phl_s) == len(ring.t_plh_s) == 11
+    for index, (fall, rise) in enumerate(zip(ring.t_phl_s, ring.t_plh_s)):
+        print(f"stage {index}: t_pHL {fall * 1e12:.2f} ps, t_pLH {rise * 1e12:.2f} ps")
+
+    # Compare the frequency with the sum of the stage delays of the same waveform
+    error = ring.frequency_hz / ring.hand_frequency_hz - 1
+    print(f"frequency {ring.frequency_hz / 1e9:.4f} GHz, 1 / (N (t_pHL + t_pLH)) "
+          f"{ring.hand_frequency_hz / 1e9:.4f} GHz, error {100 * error:+.3f} %")
+    assert abs(error) <= HAND_TOLERANCE
+
+    # Print the supply charge beside current times period
+    direct = ring.supply_current_a * ring.period_s / ring.circuit.stages
+    print(f"supply current {ring.supply_current_a * 1e6:.2f} uA, charge per cycle per stage "
+          f"{ring.charge_per_cycle_c * 1e15:.3f} fC, I T / N {direct * 1e15:.3f} fC")
+    assert ring.charge_per_cycle_c == pytest.approx(direct, rel=1e-9)
+
+
+def test_even_ring_fails_after_the_last_doubling(device_setup, device_pool):
+    with pytest.raises(RingRunError) as caught:
+        run(device_setup, device_pool, inverter_ring(2), EVEN_START_S)
+    message = str(caught.value)
+    print(message)
+    assert "decks/ring.sp" in message
+    assert "inv_x1 ring of 2 stages at fanout 1" in message
+    assert "0 rising crossings" in message
+    assert f"{EVEN_START_S * 2 ** oscillator.MAX_DOUBLINGS * 1e9:.4g} ns" in message
+
+
+def test_slow_ring_is_measured_after_doubling(device_setup, device_pool, inverter11):
+    ring = run(device_setup, device_pool, inverter_ring(11), SHORT_START_S)
+    describe("inv_x1 x 11 from a short start", ring)
+    error = ring.period_s / inverter11.period_s - 1
+    print(f"period against the {INVERTER_START_S * 1e9:g} ns run: {100 * error:+.3f} %")
+    assert ring.doublings >= 1
+    assert abs(error) <= PERIOD_TOLERANCE
+
+
+# Printed figures
+
+def case_values(name="ring3.txt"):
+    values, _ = engine.parse((CASES / name).read_text())
+    return values
+
+
+def case_ring():
+    return inverter_ring(3)
+
+
+def test_case_log_is_read():
+    ring = oscillator.read_ring(case_values(), case_ring(), 1.8, CASE_STOP_S)
+    print(f"case log: period {ring.period_s * 1e12:.3f} ps, t_pHL {[round(value * 1e12, 3) for value in ring.t_phl_s]} "
+          f"ps, t_pLH {[round(value * 1e12, 3) for value in ring.t_plh_s]} ps")
+    assert ring.period_s == pytest.approx(CASE_PERIOD_S, rel=1e-9)
+    assert ring.t_phl_s == pytest.approx([CASE_PHL_S] * 3, rel=1e-6)
+    assert ring.t_plh_s == pytest.approx([CASE_PLH_S] * 3, rel=1e-6)
+    assert ring.hand_frequency_hz == pytest.approx(ring.frequency_hz, rel=1e-6)
+
+
+def test_missing_stage_crossing_fails():
+    values = case_values()
+    del values["fall_out2"]
+    with pytest.raises(RingRunError, match="fall_out2 is missing") as caught:
+        oscillator.read_ring(values, case_ring(), 1.8, CASE_STOP_S)
+    print(caught.value)
+
+
+@pytest.mark.parametrize("name", ["t_start", "i_supply", "rise_in1"])
+def test_non_finite_figure_fails(name):
+    values = dict(case_values(), **{name: math.nan})
+    with pytest.raises(RingRunError, match=f"{name} is not a finite number") as caught:
+        oscillator.read_ring(values, case_ring(), 1.8, CASE_STOP_S)
+    print(caught.value)
+
+
+def test_garbled_line_fails():
+    values = case_values("ring3_garbled.txt")
+    print(f"parsed {len(values)} figures from the garbled log, t_end {'absent' if 't_end' not in values else 'kept'}")
+    with pytest.raises(RingRunError, match="t_end is missing") as caught:
+        oscillator.read_ring(values, case_ring(), 1.8, CASE_STOP_S)
+    print(caught.value)
+
+
+def test_rise_count_just_past_the_limit():
+    values = case_values()
+    for rises, measured in ((oscillator.NEEDED_RISES - 1, False), (oscillator.NEEDED_RISES, True)):
+        ring = oscillator.read_ring(dict(values, rises=float(rises)), case_ring(), 1.8, CASE_STOP_S)
+        print(f"{rises} rises: {'measured' if ring else 'too few'}")
+        assert (ring is not None) == measured
+
+
+# Input checks
+
+@pytest.mark.parametrize("change, message", [
+    ({"fanout": 0}, "fanout must be"),
+    ({"stages": 0}, "stages must be"),
+    ({"sides": {"D": 1}}, "side pin D is not a port"),
+    ({"sides": {"B": 2}}, "side level is 0 or 1"),
+    ({"pin": "Z"}, "loop pin Z is not a port"),
+    ({"start_s": 0.0}, "start length must be a positive time"),
+    ({"start_s": -1e-9}, "start length must be a positive time"),
+])
+def test_bad_input_fails(device_setup, change, message):
+    fields = {"cell": "nand3_x1", "ports": ports_of("nand3_x1"), "pin": "A", "sides": {"B": 1, "C": 1},
+              "stages": 7, "fanout": 1}
+    start = change.get("start_s", 1e-9)
+    fields.update({key: value for key, value in change.items() if key != "start_s"})
+    includes = oscillator.kit_includes(device_setup, CELLS / "nand3_x1.spice")
+
+    # Pass no pool, because the checks come before any run
+    with pytest.raises(RingRunError, match=message) as caught:
+        oscillator.run_ring(None, RingCircuit(**fields), includes, device_setup.options, 1.8, start)
+    print(f"{change}: {caught.value}")
+
+
+# Planted fault
+
+def test_patch_says_it_is_a_test_bug():
+    head = PATCH.read_text().splitlines()[0]
+    print(head)
+    assert "deliberate test bug" in head.lower()
+
+
+@pytest.fixture(scope="module")
+def long_pmos_netlist(tmp_path_factory):
+    """cells/nand3_x1.spice with the planted fault, in a temporary copy of the cells folder."""
+    folder = tmp_path_factory.mktemp("nand3_pmos_long")
+    copy = folder / "cells" / "nand3_x1.spice"
+    copy.parent.mkdir()
+    shutil.copy(CELLS / "nand3_x1.spice", copy)
+    for option in (["--dry-run"], []):
+        result = subprocess.run(["patch", "-p1", "--forward", *option, "-i", str(PATCH)], cwd=folder,
+                                capture_output=True, text=True)
+        print(f"patch {' '.join(option) or 'applied'}: {result.stdout.strip()} {result.stderr.strip()}")
+        assert result.returncode == 0, result.stdout + result.stderr
+    assert copy.read_text() != (CELLS / "nand3_x1.spice").read_text()
+    return copy
+
+
+def test_long_pmos_ring_is_measured_slower(device_setup, device_pool, long_pmos_netlist):
+    clean = run(device_setup, device_pool, nand3_ring(7), NAND3_START_S)
+    describe("nand3_x1 x 7", clean)
+    patched = run(device_setup, device_pool, nand3_ring(7), NAND3_START_S, long_pmos_netlist)
+    describe("nand3_x1 x 7 with the long PMOS", patched)
+    ratio = patched.period_s / clean.period_s
+    print(f"period ratio {ratio:.3f}")
+    assert clean.doublings == 0
+    assert patched.doublings >= 1
+    assert ratio >= 1.5
+
+
+# Fanout
+
+def test_fanout_slows_the_ring(device_setup, device_pool):
+    single = run(device_setup, device_pool, inverter_ring(5, fanout=1), FANOUT1_START_S)
+    describe("inv_x1 x 5 at fanout 1", single)
+    loaded = run(device_setup, device_pool, inverter_ring(5, fanout=4), FANOUT4_START_S)
+    describe("inv_x1 x 5 at fanout 4", loaded)
+    print(f"period at fanout 1 {single.period_s * 1e12:.2f} ps, at fanout 4 {loaded.period_s * 1e12:.2f} ps")
+    assert loaded.period_s > single.period_s

@@ -1,0 +1,336 @@
+# Ring prediction and attribution
+
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from elkin import cells, ring, stage
+from elkin.tables import DeviceTables
+
+VDD = 1.8
+RESISTANCE = 10e3
+CAPACITANCE = 5e-15
+SWITCH_WIDTH_V = 0.05
+NMOS = "sky130_fd_pr__nfet_01v8"
+PMOS = "sky130_fd_pr__pfet_01v8_hvt"
+
+
+# Ideal stage: a resistor to each rail, switched when the input crosses VDD / 2
+
+class Switch:
+    def __init__(self, name, resistance, pullup):
+        rail, bulk = ("VPWR", "VPB") if pullup else ("VGND", "VNB")
+        self.placement = stage.Placement(name, "ideal", "Y", "A", rail, bulk, 1.0, 1.0)
+        self.resistance = resistance
+        self.mirrored = pullup
+
+    def evaluate(self, values):
+        on = (1 + math.tanh((values["A"] - VDD / 2) / SWITCH_WIDTH_V)) / 2
+        if self.mirrored:
+            return -(VDD - values["Y"]) / self.resistance * (1 - on), (0.0, 0.0, 0.0, 0.0)
+        return values["Y"] / self.resistance * on, (0.0, 0.0, 0.0, 0.0)
+
+
+class Capacitor:
+    mirrored = False
+
+    def __init__(self):
+        self.placement = stage.Placement("C0", "ideal", "Y", "A", "VGND", "VNB", 1.0, 1.0)
+
+    def evaluate(self, values):
+        charge = CAPACITANCE * values["Y"]
+        return 0.0, (0.0, charge, -charge, 0.0)
+
+
+def rc_stage(pullup_factor=2.0):
+    devices = [Switch("RN", RESISTANCE, False), Switch("RP", pullup_factor * RESISTANCE, True), Capacitor()]
+    return stage.Stage("rc", devices, "A", sides={})
+
+
+def test_rc_ring_against_hand_values():
+    stages = 15
+    solved = ring.solve_ring(rc_stage(), VDD, stages, log=print)
+    time_constant = RESISTANCE * CAPACITANCE
+    period = stages * 3 * time_constant * math.log(2)
+    print(f"RC ring: t_pHL {solved.t_phl * 1e12:.3f} ps (ln 2 RC {time_constant * math.log(2) * 1e12:.3f}), t_pLH "
+          f"{solved.t_plh * 1e12:.3f} ps, period {solved.period * 1e12:.2f} ps against {period * 1e12:.2f} ps, "
+          f"charge per cycle {solved.charge_per_cycle * 1e15:.4f} fC against C VDD {CAPACITANCE * VDD * 1e15:.4f} fC")
+    assert solved.t_phl == pytest.approx(time_constant * math.log(2), rel=0.005)
+    assert solved.t_plh == pytest.approx(2 * time_constant * math.log(2), rel=0.005)
+    assert solved.period == pytest.approx(period, rel=0.005)
+    assert solved.charge_per_cycle == pytest.approx(CAPACITANCE * VDD, rel=0.005)
+    assert solved.power == pytest.approx(stages * CAPACITANCE * VDD ** 2 / period, rel=0.01)
+
+
+def test_pass_cap_just_past():
+    solved = ring.solve_ring(rc_stage(), VDD, 15)
+    print(f"RC ring settles in {solved.passes} passes")
+    assert ring.solve_ring(rc_stage(), VDD, 15, passes=solved.passes).passes == solved.passes
+    with pytest.raises(ring.RingError, match=f"within {solved.passes - 1} passes"):
+        ring.solve_ring(rc_stage(), VDD, 15, passes=solved.passes - 1)
+
+
+def test_ring_too_short_for_settled_edges_fails():
+    # A 3-stage ring whose pull-up is ten times weaker rises too slowly to settle before its next edge
+    with pytest.raises(ring.RingError, match="settled"):
+        ring.solve_ring(rc_stage(pullup_factor=10.0), VDD, 3)
+
+
+@pytest.mark.parametrize("stages, fanout", [(4, 1), (1, 1), (5, 0)])
+def test_solve_refuses_a_ring_that_cannot_be_solved(stages, fanout):
+    with pytest.raises(ring.RingError):
+        ring.solve_ring(rc_stage(), VDD, stages, fanout)
+
+
+# Ring rows
+
+def test_inverting_sides_against_listed_states():
+    found = {(name, pin): ring.inverting_sides(cells.topology(name), pin)
+             for name, pin in (("inv_x1", "A"), ("nand3_x1", "A"), ("nand3_x1", "C"), ("nor2_x2", "B"),
+                               ("aoi21_x1", "B1"), ("aoi21_x1", "A2"))}
+    print(found)
+    assert found == {("inv_x1", "A"): {}, ("nand3_x1", "A"): {"B": 1, "C": 1}, ("nand3_x1", "C"): {"A": 1, "B": 1},
+                     ("nor2_x2", "B"): {"A": 0}, ("aoi21_x1", "B1"): {"A1": 0, "A2": 0},
+                     ("aoi21_x1", "A2"): {"A1": 1, "B1": 0}}
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (("r", "inv_x1", 10, "A"), "odd count"),
+    (("r", "inv_x1", 1, "A"), "odd count"),
+    (("r", "inv_x1", 11, "B"), "no input B"),
+    (("r", "nokit_cell", 11, "A"), "unknown cell"),
+    (("r", "nand3_x1", 7, "A", {"B": 1}), "needs levels on B, C"),
+    (("r", "nand3_x1", 7, "A", {"B": 0, "C": 1}), "does not invert"),
+    (("r", "nand3_x1", 7, "A", {"B": 2, "C": 1}), "must be 0 or 1"),
+    (("r", "inv_x1", 11, "A", None, 0), "fanout"),
+    (("r", "inv_x1", 11, "A", None, 1, 0.0), "start length"),
+    (("r", "inv_x1", 11, "A", None, 1, 20.0, 1), "second ring"),
+])
+def test_bad_ring_rows_fail(arguments, message):
+    with pytest.raises(ring.RingError, match=message):
+        ring.make_ring(*arguments)
+
+
+def test_configured_rings_and_bad_rows():
+    settings = {"ring": [{"name": "ring_nand3", "cell": "nand3_x1", "stages": 7, "pin": "A"}]}
+    found = ring.configured(settings)
+    print(found)
+    assert found[0].sides == {"B": 1, "C": 1} and found[0].fanout == 1
+    with pytest.raises(ring.RingError, match="no \\[\\[ring\\]\\] row"):
+        ring.configured({})
+    with pytest.raises(ring.RingError, match="knows no colour"):
+        ring.configured({"ring": [{"name": "r", "cell": "inv_x1", "stages": 3, "pin": "A", "colour": 1}]})
+    with pytest.raises(ring.RingError, match="needs name, cell, stages and pin"):
+        ring.configured({"ring": [{"name": "r", "cell": "inv_x1", "pin": "A"}]})
+
+
+# Attribution on synthetic sensitivities
+
+def synthetic(miss_n, miss_p):
+    """A ring whose t_pHL follows R_eff(N), t_pLH follows R_eff(P), and whose charge follows C."""
+    base = {"t_phl": 30.0, "t_plh": 33.0, "charge": 10.0}
+    probes = {"R_eff(N)": [{"t_phl": 33.0, "t_plh": 33.6, "charge": 10.0}],
+              "R_eff(P)": [{"t_phl": 30.5, "t_plh": 36.3, "charge": 10.0}],
+              "common R_eff": [{"t_phl": 33.5, "t_plh": 36.9, "charge": 10.0}],
+              "node capacitance": [{"t_phl": 33.0, "t_plh": 36.3, "charge": 11.0}],
+              "mu": [{"t_phl": 31.5, "t_plh": 31.0, "charge": 10.8}]}
+    measured = {"t_phl": 30.0 + 30 * miss_n + 0.5 * miss_p * 10, "t_plh": 33.0 + 33 * miss_p + 0.6 * miss_n * 10,
+                "charge": 10.0}
+    return [measured], [base], probes
+
+
+MIXED = "a mix of R_eff(N) and R_eff(P) misses is named common R_eff, not its larger side (listed miss)"
+
+
+@pytest.mark.parametrize("miss_n, miss_p, named", [
+    pytest.param(0.10, 0.04, "R_eff(N)", marks=pytest.mark.xfail(strict=True, reason=MIXED)),
+    pytest.param(0.04, 0.10, "R_eff(P)", marks=pytest.mark.xfail(strict=True, reason=MIXED)),
+])
+def test_attribution_picks_the_smaller_residual_in_both_orders(miss_n, miss_p, named):
+    found = ring.attribute(*synthetic(miss_n, miss_p), ring.ONE_RING)
+    print({row["candidate"]: round(row["residual_pct"], 3) for row in found["candidates"]}, "named", found["named"])
+    assert found["named"] == named
+
+
+@pytest.mark.parametrize("first, second", [("R_eff(N)", "R_eff(P)"), ("R_eff(P)", "R_eff(N)")])
+def test_attribution_names_the_candidate_along_its_own_sensitivity(first, second):
+    _, base, probes = synthetic(0.0, 0.0)
+    measured = [{key: base[0][key] + 0.8 * (probes[first][0][key] - base[0][key])
+                 + 0.1 * (probes[second][0][key] - base[0][key]) for key in ring.FIGURES}]
+    found = ring.attribute(measured, base, probes, ring.ONE_RING)
+    print({row["candidate"]: round(row["residual_pct"], 3) for row in found["candidates"]}, "named", found["named"])
+    assert found["named"] == first
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), 0.0, -1.0])
+def test_attribution_refuses_a_missing_or_garbled_figure(value):
+    measured, base, probes = synthetic(0.1, 0.0)
+    measured[0]["charge"] = value
+    with pytest.raises(ring.RingError, match="no positive charge"):
+        ring.attribute(measured, base, probes, ring.ONE_RING)
+
+
+def test_attribution_refuses_a_missing_probe_or_a_dead_candidate():
+    measured, base, probes = synthetic(0.1, 0.0)
+    del probes["mu"]
+    with pytest.raises(ring.RingError, match="no probe solve of mu"):
+        ring.attribute(measured, base, probes, ring.ONE_RING)
+    probes["mu"] = [dict(base[0])]
+    with pytest.raises(ring.RingError, match="moves no figure"):
+        ring.attribute(measured, base, probes, ring.ONE_RING)
+
+
+# Attribution on the device tables
+
+@pytest.fixture(scope="module")
+def tables(device_tables):
+    return {model: DeviceTables.load(device_tables, model) for model in (NMOS, PMOS)}
+
+
+class Rings:
+    """The inv_x1 ring at fanout 1 and 4 on the session's tables, with every candidate's probe."""
+
+    def __init__(self, setup, tables, params):
+        self.setup, self.tables, self.params = setup, tables, params
+        self.rings = [ring.make_ring("ring_inv", "inv_x1", 11, "A", fanout=fanout) for fanout in (1, 4)]
+        self.base = [ring.predict(setup, tables, params, item, log=print) for item in self.rings]
+        names = tuple(dict.fromkeys(ring.ONE_RING + ring.TWO_RINGS))
+        self.probes = [ring.probe_figures(setup, tables, params, prediction, names if number == 0 else ring.TWO_RINGS,
+                                          ring.PROBE, log=print) for number, prediction in enumerate(self.base)]
+
+    def measure(self, index, **scales):
+        """Figures of ring index with the devices changed: stage.perturbed scales, or mu."""
+        prediction = self.base[index]
+        vdd = self.setup.corner.vdd
+        if "mu" in scales:
+            moved = ring.ring_stage(prediction.ring, self.setup.settings, self.tables, self.params, vdd,
+                                    mu=float(self.params["mu"]["value"]) * scales["mu"])
+        else:
+            moved = stage.perturbed(prediction.stage, **scales)
+        solved = ring.solve_ring(moved, vdd, prediction.ring.stages, prediction.ring.fanout,
+                                 initial=prediction.solved)
+        return ring.figures(solved)
+
+    def explain(self, measured, names):
+        count = len(measured)
+        probes = {name: [self.probes[index][name] for index in range(count)] for name in names}
+        base = [ring.figures(prediction.solved) for prediction in self.base[:count]]
+        found = ring.attribute(measured, base, probes, names)
+        print({row["candidate"]: (round(row["change_pct"], 2), round(row["residual_pct"], 3))
+               for row in found["candidates"]}, "named", found["named"], round(found["change_pct"], 2))
+        return found
+
+
+@pytest.fixture(scope="module")
+def rings(device_setup, tables, fit_params):
+    return Rings(device_setup, tables, fit_params)
+
+
+@pytest.mark.parametrize("scales, named, change", [
+    ({"nmos_current": 0.9}, "R_eff(N)", 11.1),
+    ({"pmos_current": 0.9}, "R_eff(P)", 11.1),
+    ({"nmos_current": 0.9, "pmos_current": 0.9}, "common R_eff", 11.1),
+    ({"intrinsic": 1.1}, "node capacitance", None),
+    ({"mu": 1.1}, "mu", 10.0),
+    ({"mu": 0.9}, "mu", -10.0),
+])
+def test_one_ring_names_the_planted_cause(rings, scales, named, change):
+    found = rings.explain([rings.measure(0, **scales)], ring.ONE_RING)
+    assert found["named"] == named
+    if change is not None:
+        assert found["change_pct"] == pytest.approx(change, abs=1.5)
+
+
+@pytest.mark.parametrize("scales, named", [
+    pytest.param({"nmos_current": 0.9, "pmos_current": 0.95}, "R_eff(N)",
+                 marks=pytest.mark.xfail(strict=True, reason=MIXED)),
+    pytest.param({"nmos_current": 0.95, "pmos_current": 0.9}, "R_eff(P)",
+                 marks=pytest.mark.xfail(strict=True, reason=MIXED)),
+])
+def test_one_ring_names_the_larger_side_in_both_orders(rings, scales, named):
+    found = rings.explain([rings.measure(0, **scales)], ring.ONE_RING)
+    assert found["named"] == named
+
+
+@pytest.mark.parametrize("scales, named", [({"intrinsic": 1.1}, "C_g"), ({"junction": 1.1}, "C_d")])
+def test_two_rings_split_node_capacitance(rings, scales, named):
+    found = rings.explain([rings.measure(0, **scales), rings.measure(1, **scales)], ring.TWO_RINGS)
+    assert found["named"] == named
+    assert found["change_pct"] == pytest.approx(10.0, abs=1.5)
+
+
+def test_perturbed_stage_keeps_every_device_neutral(rings):
+    moved = stage.perturbed(rings.base[0].stage, 0.8, 0.7, 1.2, 1.3)
+    values = {"A": 0.7, "Y": 1.1, "VPWR": VDD, "VPB": VDD, "VGND": 0.0, "VNB": 0.0}
+    for original, device in zip(rings.base[0].stage.devices, moved.devices):
+        current, charges = device.evaluate(values)
+        base_current, _ = original.evaluate(values)
+        print(f"{device.placement.name}: current {current:.4e} A against {base_current:.4e} A, net charge "
+              f"{sum(charges):.2e} C")
+        assert abs(sum(charges)) < 1e-20
+        assert current == pytest.approx(base_current * (0.7 if device.mirrored else 0.8), rel=1e-12)
+
+
+def test_breakdown_adds_up_and_matches_the_fit(rings):
+    prediction = rings.base[0]
+    for edge in prediction.breakdown:
+        charge = edge["charge_c"]
+        fitted = edge["fitted_c"]
+        print(f"output {edge['edge']}: next gate {charge['next_gate'] * 1e15:.3f} fC (fit "
+              f"{fitted['next_gate'] * 1e15:.3f}), own drain {charge['own_drain'] * 1e15:.3f} fC, Miller "
+              f"{charge['miller'] * 1e15:.3f} fC, total {charge['total'] * 1e15:.3f} fC, solve "
+              f"{charge['solve_total'] * 1e15:.3f} fC")
+        assert charge["total"] == pytest.approx(charge["solve_total"], rel=0.005)
+        assert charge["next_gate"] == pytest.approx(fitted["next_gate"], rel=0.25)
+        assert edge["closed_forms"]["rc"]["factor"] == pytest.approx(1.0, abs=0.3)
+
+
+# Bench and command line
+
+def test_ring_bench_refuses_a_run_outside_signoff(tmp_path, monkeypatch, capsys):
+    from elkin.checks import ring_bench
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert ring_bench.main(["ring_inv", "--build", str(tmp_path)]) == 1
+    message = capsys.readouterr().err
+    print(message)
+    assert "not set" in message
+
+
+def test_ring_bench_names_an_unknown_ring():
+    from elkin.checks import ring_bench
+    from elkin.checks.tables_bench import BenchError
+    settings = {"ring": [{"name": "ring_inv", "cell": "inv_x1", "stages": 11, "pin": "A"}]}
+    assert ring_bench.find_ring(settings, "ring_inv").stages == 11
+    with pytest.raises(BenchError, match="no ring nokit_ring"):
+        ring_bench.find_ring(settings, "nokit_ring")
+
+
+@pytest.mark.parametrize("predicted, direct", [(1.0, 0.0), (0.0, 1.0), (1.0, -1.0)])
+def test_ring_bench_error_needs_positive_figures(predicted, direct):
+    from elkin.checks import ring_bench
+    from elkin.checks.tables_bench import BenchError
+    with pytest.raises(BenchError):
+        ring_bench.error_pct(predicted, direct)
+
+
+def test_ring_bench_error_against_hand_values():
+    from elkin.checks import ring_bench
+    assert ring_bench.error_pct(1.1, 1.0) == pytest.approx(10.0)
+    assert ring_bench.error_pct(0.9, 1.0) == pytest.approx(-10.0)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["ring", "--stages", "5"], "not given"),
+    (["ring", "--cell", "inv_x1"], "needs --stages"),
+    (["ring", "--cell", "nand3_x1", "--stages", "7", "--side", "B=2", "--side", "C=1"], "PIN=0 or PIN=1"),
+    (["ring", "--cell", "inv_x1", "--stages", "6", "--no-direct"], "odd count"),
+])
+def test_ring_command_refuses_a_bad_ring(arguments, message, capsys):
+    from elkin import cli
+    assert cli.main(arguments) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert message in error

@@ -2,7 +2,7 @@
 
 ELKIN (Effort, Leakage and Kinetic-energy INternals) characterises the team's own sky130 cells from their transistors up. It sweeps the kit's `nfet_01v8` and `pfet_01v8_hvt` devices in ngspice into I-V and charge tables, fits their threshold, body effect, alpha-power law, R_eff, I_eff, capacitances and the P/N ratio mu, solves series stacks on the tables, sizes and writes the cell netlists, measures delay, slew, internal energy, pin capacitance and leakage for every arc, and writes Liberty that OpenSTA and Yosys read. Every figure comes from ELKIN's ngspice runs, and the sign-off command `signoff` checks the written library against direct transistor-level runs.
 
-This release builds the device tables, the fits and the stack model, logical effort and the stage solve, the cells inv_x1 and nand3_x1, their characterisation and the tt Liberty. The parts still to come are listed in `signoff/pending`.
+This release builds the device tables, the fits and the stack model, logical effort, the stage solve and the rings, the cells inv_x1 and nand3_x1, their characterisation and the tt Liberty. The parts still to come are listed in `signoff/pending`.
 
 ## What you need
 
@@ -38,9 +38,10 @@ Each stage has its own command, and each takes `--jobs N` (the number of ngspice
 | `elkin cells` | sizes inv_x1 and nand3_x1 with the fitted mu and writes `cells/CELL.spice` |
 | `elkin effort` | predicts g and p of every input and edge of the cell topologies, measures them on inv_x1 and nand3_x1 with a fanout sweep, and writes `build/sky130/tt/effort/` |
 | `elkin stage` | solves inv_x1 and nand3_x1 as stages on the device tables at three input slews, with the closed forms beside the solve, and writes `build/sky130/tt/stage/` |
+| `elkin ring` | predicts the configured rings (11 x inv_x1, and 7 x nand3_x1 with A in the loop) from the device tables and fits, runs them directly in ngspice, attributes the difference to R_eff(N), R_eff(P), a common R_eff, node capacitance or mu, and writes `build/sky130/tt/ring/`. `--cell`, `--stages`, `--pin`, `--side PIN=LEVEL` and `--fanout` describe any other ring |
 | `elkin characterise` | measures delay, slew, internal energy, pin capacitance and leakage on a 10-slew by 9-load grid, with points added where the pilot arc needs them |
 | `elkin lib` | writes `build/lib/tt/elkin_tt.lib` from the measurements, and `cells/CELL.v` with `specify` delays taken from the middle of its tables |
-| `elkin all` | runs the stages above in the order devices, fit, cells, effort, stage, characterise, lib |
+| `elkin all` | runs the stages above in the order devices, fit, cells, effort, stage, ring, characterise, lib |
 
 A run that fails names its deck and the missing measurement, and nothing from it is cached. Internal energy is taken over a settled window, which ends once the output is within 1 % of its rail and the supply current is within 1 % of its peak excursion. A window that has not settled after four doublings is an error.
 
@@ -48,7 +49,7 @@ A run that fails names its deck and the missing measurement, and nothing from it
 
 Every result goes under `build/`, which is never committed. The cache (`build/cache/`) is keyed by the full text of each rendered deck, its included files and the ngspice version, and it holds only the values that ngspice printed and the data files that the device decks write with `wrdata`. Energies, delays and fits are recomputed from those values on every run, so a change to the Python takes effect without new simulations. To start from an empty cache, remove `build/cache/`.
 
-The generated cell views in `cells/`, the sample library in `doc/samples/` and the reports `doc/device_fits.md`, `doc/effort.md` and `doc/stage.md` are committed. After a main job, `make sample` copies the written library and the three reports there, and each names the run that made it. The device tables, fits and stack model are described in `doc/devices.rst`, logical effort and the stage solve in `doc/prediction.rst`, and the characterisation of the cells in `doc/characterisation.rst`.
+The generated cell views in `cells/`, the sample library in `doc/samples/` and the reports `doc/device_fits.md`, `doc/effort.md`, `doc/stage.md` and `doc/rings.md` are committed. After a main job, `make sample` copies the written library and the four reports there, and each names the run that made it. The device tables, fits and stack model are described in `doc/devices.rst`, logical effort and the stage solve in `doc/prediction.rst`, the rings in `doc/rings.rst`, and the characterisation of the cells in `doc/characterisation.rst`.
 
 ## Sign-off
 
