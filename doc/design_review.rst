@@ -37,8 +37,16 @@ Findings
        slew to max(5 %, 2 ps) of a direct chain at 10 ps, the FO1 slew and
        300 ps (spec rows ``stage_error_inv`` and ``stage_error_nand3``), and
        record the supply charge per cycle. ``elkin stage`` reports the closed
-       forms with their factors (``doc/stage.md``). The rings are not built
-       yet (``brief:ring_inv``, ``brief:ring_nand3``).
+       forms with their factors (``doc/stage.md``). The rings are the fixed
+       point of that solve (``elkin/ring.py``), and the ``ring_inv`` and
+       ``ring_nand3`` benches hold frequency and power to 10 % of direct
+       rings of the committed netlists. At commit 6731789 the 11-stage inv_x1
+       ring is predicted at 704.3 ps against 708.2 ps direct (+0.55 % in
+       frequency, -0.69 % in power), and the 7-stage nand3_x1 ring at
+       722.3 ps against 724.8 ps (+0.35 %, -0.15 %). The 604.6 ps of the
+       failing case was not reproduced. ``tests/test_oscillator.py`` checks
+       the direct frequency against 1 / (N (t_pHL + t_pLH)) of the same
+       waveform.
    * - R2
      - A stack model with only the saturation law puts 2-high and 3-high
        NMOS stacks at V_G = 1.8 V 63 % and 128 % high.
@@ -201,7 +209,13 @@ built yet, so each stands as a rule in its part's ``brief:`` row.
        supply charge per cycle into the residual, because capacitance
        changes that charge and R_eff hardly does. It is tested with known
        R_eff, C_g and mu perturbations.
-     - Not built yet (``brief:ring_attribution``).
+     - ``tests/test_ring.py`` plants N current 10 % low, P current 10 %
+       low, both, C_g 10 % high and mu 10 % off in the inv_x1 ring, and each
+       is named. Both devices 10 % weak and node capacitance 10 % high give
+       the same delays (33.55 and 36.87 ps) and differ only in the supply
+       charge (10.54 against 11.60 fC), which separates them. A mix of N
+       10 % and P 5 % weak is named common R_eff rather than R_eff(N), a
+       listed miss in ``signoff/pending``.
    * - P2
      - Short-circuit map. Total internal energy also holds the charging of
        the cell's own drain and Miller capacitance. An inv_x1 with a very
@@ -342,3 +356,56 @@ hold 271 MB in 303 files; qg and qd are within 0.52 % of their range at 14
 sizes between swept ones, both cell sizes among them; current from V_DS =
 0.125 V up is within 4.3 % everywhere checked; the 11-stage inv_x1 ring stays
 inside the table's voltage range at tt, ff and ss.
+
+Second round: the rings
+-----------------------
+
+A second review read the architecture of the rings and of the engine batching. Its
+findings on the rings are kept here, and those on the engine (R17 and R18)
+come with the remaining cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - A direct ring bench that stops after a time computed from the
+       prediction errors on the nand3_pmos_long fault, because the prediction
+       reads the sizing rule and stays at 0.725 ns while the patched ring runs
+       at 1.340 ns. A crash is no catch for the faults check, and a clean
+       ring 6 % slower than predicted errors the same way.
+     - high
+     - The run starts from the ring row's length and is doubled, at most
+       three times, while fewer than 25 periods are seen. Only then is it an
+       error, which names the deck.
+     - ``tests/test_oscillator.py`` runs the patched netlist (1340.0 ps
+       against 724.8 ps, measured after one doubling), an inv_x1 ring from a
+       start that holds about 12 periods, and an even ring that fails after
+       its last doubling. The ``[[fault]]`` entry expects
+       ``spec:ring_nand3_freq`` to fail.
+   * - R19
+     - The fanout was defined as extra copies of the next stage's input,
+       which reads as fanout 2 on the specification's rings while the direct
+       bench runs fanout 1, a 30 % frequency error on inv_x1.
+     - medium
+     - The fanout is the number of next-stage inputs on each node, default
+       1, and the prediction and the direct run take the same value.
+     - ``elkin ring`` runs ring_inv at fanout 1 and 4 on both sides. At
+       fanout 4 the prediction is 1953.3 ps against 1953.7 ps direct.
+       ``tests/test_oscillator.py`` checks that fanout 4 slows a direct ring.
+   * - R20
+     - In a one-node stage solve a scale on C_g and one on C_d add charge to
+       the same node, so one ring cannot tell them apart, and a test of
+       C_g 10 % high passes only because the candidate reproduces itself.
+     - medium
+     - One ring names node capacitance as one candidate. With a second ring
+       of the same cell at another fanout, node capacitance is split into
+       C_g and C_d.
+     - ``tests/test_ring.py``: C_g 10 % high on one ring is named node
+       capacitance (+7.6 %), and C_g and C_d 10 % high are each named with
+       the fanout-1 and fanout-4 rings.

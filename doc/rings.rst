@@ -1,0 +1,267 @@
+Rings from their devices
+========================
+
+ELKIN predicts a ring oscillator from the device tables and fits alone. The
+ring's cell is sized by the stack rule at the fitted mu, never read from its
+netlist, so a netlist that departs from its design shows up as a ring miss.
+The prediction is checked against a direct ngspice transient of the committed
+netlists, every stage delay and picojoule is traced to the table or fit that
+gives it, and a difference between the two is attributed to a device
+parameter.
+
+Prediction
+----------
+
+A ring of N identical inverting stages settles into a periodic state in which
+every stage sees the same falling and rising input edges, each produced by
+the stage before it and loaded by the stage after it. ``elkin ring`` finds
+that state as the fixed point of the stage solve (``doc/prediction.rst``).
+One pass solves the falling output edge with the last rising output as its
+input, and then the rising output edge with that falling output as its input.
+Each edge is loaded by the next stage's gate charge, with the next stage's own
+nets taken from the other edge of the pass before and moved in time so that
+its input edge lands where this output is expected. Passes repeat until no
+delay or slew moves by 0.01 ps. Reaching 20 passes is an error.
+
+Each edge is solved in its own time frame, which starts with the input
+settled and the driving edge leaving its rail by 0.1 % of VDD 5 ps in.
+The solve therefore takes every edge from a settled state. A ring so short
+that a stage's input leaves its rail (by 1 % of VDD) before its output has
+settled within 1 % of VDD is refused with an error that gives the overlap.
+
+The figures follow from the two edges:
+
+* Period T = N (t_pHL + t_pLH), frequency 1 / T.
+* Supply charge per cycle of one stage: the supply charge of both edge solves
+  (channel current of every device on VPWR and VPB plus the change of their
+  terminal charges, so the pull-up's source and bulk are booked) plus the
+  leakage of each settled state over the rest of the period.
+* Energy per cycle E = VDD times that charge, and average power N E / T.
+
+A node spends ((N + 1) / 2) t_pHL + ((N - 1) / 2) t_pLH high, because an edge
+that leaves it rising passes (N + 1) / 2 falling and (N - 1) / 2 rising stages
+before it returns falling. That fixes where each edge's frame sits in the
+period, and so the settled time over which leakage is booked.
+
+The fanout is the number of next-stage inputs on each node, default 1, and
+the prediction and the direct run take the same value (design review R19).
+With fanout F each node drives the next ring stage and F - 1 copies of the
+cell on the same pin, whose outputs carry only their own drains. The copies
+are solved beside the stage at every pass, their gate charge loads the node
+and their supply charge is booked with the stage's.
+
+The rings of the specification are rows of ``config/sky130.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Stages
+     - In the loop
+     - Side inputs
+     - Fanout
+     - Second fanout
+   * - ring_inv
+     - 11 x inv_x1
+     - A
+     - none
+     - 1
+     - 4
+   * - ring_nand3
+     - 7 x nand3_x1
+     - A
+     - B and C at VPWR
+     - 1
+     - none
+
+Any other ring is predicted from the command line, for example
+``elkin ring --cell nand3_x1 --stages 9 --pin C --fanout 2``. Side inputs
+default to the first state, in input order, under which the output inverts
+the loop pin, and ``--side B=1`` sets one by hand. ``--no-direct`` predicts
+without the direct run.
+
+Direct ring
+-----------
+
+The direct run (``decks/ring.sp``, ``elkin/oscillator.py``) places N
+instances of the committed netlist in a loop, feeds every cell and well from
+one supply, and starts from ``.ic`` with the nodes alternating 0 and VDD. It
+counts the rising crossings of the first node before it measures anything.
+The first five periods are discarded, and frequency and average supply
+current are taken over the next twenty whole periods. Each stage's t_pHL and
+t_pLH come from the first crossings of every node after the window starts.
+The transient is 1 ps at most per step. A quarter of that step moves the
+11-stage inv_x1 ring's frequency by 0.025 %.
+
+The length of the run does not depend on the prediction (design review R16).
+It starts at the ring row's ``start_ns`` and is doubled, at most three times,
+while fewer than 25 periods are seen. Only then is it an error, which names
+the deck. A ring far from its prediction, such as the planted fault below,
+gives a measured miss rather than an error.
+
+The same deck runs under ``signoff`` in the benches ``ring_inv`` and
+``ring_nand3`` (``elkin/checks/ring_bench.py``), with ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST`` as its include lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spec row
+     - Figure
+     - Limit
+   * - ``ring_inv_freq``, ``ring_nand3_freq``
+     - frequency, predicted against direct
+     - 10 %
+   * - ``ring_inv_power``, ``ring_nand3_power``
+     - average supply power, predicted against direct
+     - 10 %
+
+These rows are accuracy gates. They can never stand on ``signoff/pending``.
+
+Breakdown
+---------
+
+``elkin ring`` writes ``build/sky130/tt/ring/report.md`` (copied to
+``doc/rings.md`` by ``make sample``). For each output edge it gives:
+
+* t_pHL or t_pLH and the output slew, from the solve.
+* The charge moved onto the node, split into the next gate, the copies, the
+  stage's own drain terminals and the Miller charge, from the charge tables
+  along the solved waveforms. The Miller charge is the part of the own
+  terminals' charge that the loop pin moves, as the mean of its two orders
+  (gate first, then output, and the reverse).
+* The same next-gate and own-drain charges from the fit's C_g and C_d per um.
+* The drive, I_eff of the conducting network and R_eff = 0.75 VDD / I_on,
+  from the I-V tables through the stack model.
+* The closed forms R_eff C_L and C_L VDD / (2 I_eff), each with its factor
+  against the solved delay. C_L is the node's charge swing over VDD.
+* The supply, short-circuit and leakage figures of each edge.
+
+Attribution
+-----------
+
+When the direct ring and the prediction differ, ``elkin ring`` names the
+parameter that explains the difference best. Each candidate is solved again
+with its parameter moved by 10 %, and the misses and the sensitivities are
+taken relative to the direct figures: the mean t_pHL, the mean t_pLH and the
+supply charge per cycle of one stage. The change along each candidate's
+sensitivity is a least-squares fit, and the residual is the rms of what it
+leaves. The candidate with the smallest residual is named, with its change,
+and is then solved at that change to give the residual as solved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - What is moved
+   * - R_eff(N), R_eff(P)
+     - the channel current of that device type, divided by 1 + x
+   * - common R_eff
+     - the channel current of both types, divided by 1 + x
+   * - node capacitance
+     - every intrinsic charge (gate and its mirror) and every junction, times
+       1 + x
+   * - C_g, C_d
+     - the intrinsic charges alone, or the junctions alone, times 1 + x
+   * - mu
+     - mu times 1 + x, so the PMOS widths follow the stack rule
+
+A common R_eff error and a node capacitance error move both delays by the
+same factor, so the supply charge per cycle is part of the residual, because
+capacitance changes it and R_eff hardly does (design review P1). On one ring
+a gate and a drain capacitance error look alike, so node capacitance is one
+candidate. When the ring row gives a second fanout, both rings are predicted
+and run, and node capacitance is split into C_g and C_d, because only the
+gate share grows with fanout (design review R20).
+
+``tests/test_ring.py`` plants each cause in the inv_x1 ring on the test
+session's tables and attributes the planted ring against the clean
+prediction. Each of N current 10 % low, P current 10 % low, both 10 % low,
+C_g 10 % high (named node capacitance on one ring) and mu 10 % off either way
+is named correctly, and C_g and C_d 10 % high are told apart with the fanout-1
+and fanout-4 rings. The measured side of these cases comes from the same
+solve, so they test the attribution and not the solve. A mix of causes is
+not always named by its larger part. With the N current 10 % low and the P
+current 5 % low the fit names common R_eff (+8.2 %, 0.73 % rms left) before
+R_eff(N) (1.26 %), and the same holds the other way round. Those cases are
+kept as listed misses in ``signoff/pending``.
+
+Results
+-------
+
+These figures come from ``elkin ring`` at commit 6731789 on the main build
+(tt, 1.8 V, 25 C, mu = 3.53).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Frequency, predicted / direct (GHz)
+     - Error
+     - Power, predicted / direct (uW)
+     - Error
+   * - ring_inv (fanout 1)
+     - 1.4199 / 1.4121
+     - +0.55 %
+     - 296.38 / 298.43
+     - -0.69 %
+   * - ring_inv (fanout 4)
+     - 0.5120 / 0.5119
+     - +0.02 %
+     - 401.77 / 405.06
+     - -0.81 %
+   * - ring_nand3
+     - 1.3845 / 1.3796
+     - +0.35 %
+     - 366.06 / 366.61
+     - -0.15 %
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - t_pHL, predicted / direct (ps)
+     - t_pLH, predicted / direct (ps)
+     - Supply charge per cycle and stage, predicted / direct (fC)
+   * - ring_inv (fanout 1)
+     - 30.50 / 30.70
+     - 33.52 / 33.68
+     - 10.54 / 10.67
+   * - ring_inv (fanout 4)
+     - 77.44 / 77.58
+     - 100.13 / 100.02
+     - 39.63 / 39.97
+   * - ring_nand3
+     - 42.95 / 42.75
+     - 60.23 / 60.80
+     - 20.98 / 21.09
+
+The solve's supply charge comes out 0.5 to 1.2 % low, as it did in the stage
+benches. On ring_inv the attribution over both fanouts names mu +1.5 %
+(0.25 % rms left of 0.69 %), and on ring_nand3 it names R_eff(P) +0.9 %
+(0.56 % rms left of 0.67 %). Both misses are inside the solve's own error, so
+neither names a cause worth acting on.
+
+In the ``signoff sim`` runs of the two benches at commit 6731789 the
+prediction took 4.4 s (ring_inv) and 10.6 s (ring_nand3) on one core, and the
+direct ngspice run, made at the same time on another core, 9.6 s and 15.0 s.
+About 8 s of each direct run is the loading of the model library.
+``elkin ring`` as a whole, with both fanouts of ring_inv, the attribution and
+the direct runs read from the cache, took 274 s of one core.
+
+The planted fault ``tests/faults/nand3_pmos_long.patch`` doubles the length of
+the PMOS on input A of nand3_x1 in its netlist. The prediction reads the
+sizing rule and does not change, while the direct ring slows from 724.8 ps to
+1340.0 ps (``tests/test_oscillator.py``), so the predicted frequency comes out
+about 85 % high and ``ring_nand3_freq`` fails. The direct run needs one
+doubling (20 to 40 ns) to see 25 periods of the slowed ring, so the fault
+gives a measured miss rather than an error.
+
+Known limits
+~~~~~~~~~~~~
+
+Only input A of nand3_x1 has been run in a ring. Rings on B or C push the
+stack nodes below V_SB = 0 and the ring draws 20 to 39 % more energy
+(design review D3), and a stack state with a lower device off is refused
+(design review D2). Rings have been run at tt only. A ring too short for its
+edges to settle is refused rather than solved.
