@@ -328,16 +328,15 @@ class RingSolve:
                           (self.rise.output_settles, self.rise.input_leaves)))
 
     @property
-    def charge_per_cycle(self):
-        """Supply charge of one stage (and its copies) per period, leakage of the settled gaps included."""
-        after_fall, after_rise = self.gaps()
-        return (self.fall.supply_charge(self.fanout) + self.rise.supply_charge(self.fanout)
-                + self.rise.leakage * after_fall + self.fall.leakage * after_rise)
-
-    @property
     def leakage_charge(self):
+        """Leakage of each settled state over the part of the period outside the solve windows."""
         after_fall, after_rise = self.gaps()
         return self.rise.leakage * after_fall + self.fall.leakage * after_rise
+
+    @property
+    def charge_per_cycle(self):
+        """Supply charge of one stage (and its copies) per period, leakage of the settled gaps included."""
+        return self.fall.supply_charge(self.fanout) + self.rise.supply_charge(self.fanout) + self.leakage_charge
 
     @property
     def energy_per_cycle(self):
@@ -346,6 +345,15 @@ class RingSolve:
     @property
     def power(self):
         return self.stages * self.energy_per_cycle / self.period
+
+
+def check_settled(solved, name):
+    """Refuse a ring whose stage input leaves its rail again before the stage output has settled."""
+    overlap = min(solved.settled_gaps())
+    if overlap < 0:
+        raise RingError(f"{name}: in a ring of {solved.stages} a stage's input leaves its rail "
+                        f"{-overlap * 1e12:.1f} ps before its output has settled within "
+                        f"{ACTIVE_FRACTION:.0%} of VDD, and the solve takes every edge from a settled state")
 
 
 def solve_ring(cell_stage, vdd, stages, fanout=1, thresholds=None, passes=MAX_PASSES, first_slew=FIRST_SLEW_S,
@@ -385,11 +393,7 @@ def solve_ring(cell_stage, vdd, stages, fanout=1, thresholds=None, passes=MAX_PA
                 f"{rise.delay * 1e12:.3f} ps, slews {fall.slew * 1e12:.3f} / {rise.slew * 1e12:.3f} ps")
         if previous is not None and max(abs(a - b) for a, b in zip(figures, previous)) < PASS_TOLERANCE_S:
             solved = RingSolve(stages, fanout, vdd, fall, rise, number, time.perf_counter() - started)
-            overlap = min(solved.settled_gaps())
-            if overlap < 0:
-                raise RingError(f"{cell_stage.name}: in a ring of {stages} a stage's input leaves its rail "
-                                f"{-overlap * 1e12:.1f} ps before its output has settled within "
-                                f"{ACTIVE_FRACTION:.0%} of VDD, and the solve takes every edge from a settled state")
+            check_settled(solved, cell_stage.name)
             return solved
         previous = figures
     raise RingError(f"{cell_stage.name}: the ring did not reach its fixed point within {passes} passes")

@@ -78,6 +78,50 @@ def test_ring_too_short_for_settled_edges_fails():
         ring.solve_ring(rc_stage(pullup_factor=10.0), VDD, 3)
 
 
+class Edge:
+    """The parts of a RingEdge that the period arithmetic reads."""
+
+    def __init__(self, start, end, leaves, settles, charge, leakage):
+        self.start, self.end, self.input_leaves, self.output_settles = start, end, leaves, settles
+        self.charge, self.leakage = charge, leakage
+
+    def supply_charge(self, fanout):
+        return self.charge
+
+
+def hand_ring(fall_settles):
+    """A 3-stage ring with t_pHL 10 ps and t_pLH 20 ps, so a node is high 40 ps and low 50 ps."""
+    fall = Edge(start=5e-12, end=30e-12, leaves=1e-12, settles=fall_settles, charge=1e-15, leakage=1e-9)
+    rise = Edge(start=5e-12, end=40e-12, leaves=1e-12, settles=30e-12, charge=2e-15, leakage=2e-9)
+    fall.delay, rise.delay = 10e-12, 20e-12
+    return ring.RingSolve(3, 1, VDD, fall, rise, 1, 0.0)
+
+
+def test_period_arithmetic_against_hand_values():
+    solved = hand_ring(20e-12)
+    after_fall, after_rise = solved.gaps()
+    # The input rises at 0 and falls at 40 ps, the fall window runs -5 to 25 ps and the rise window 35 to 75 ps
+    print(f"high {solved.high_time * 1e12:.1f} ps, gaps {after_fall * 1e12:.1f} and {after_rise * 1e12:.1f} ps, "
+          f"charge per cycle {solved.charge_per_cycle * 1e15:.4f} fC")
+    assert solved.period == pytest.approx(90e-12)
+    assert solved.high_time == pytest.approx(40e-12)
+    assert after_fall == pytest.approx(10e-12) and after_rise == pytest.approx(10e-12)
+    assert solved.charge_per_cycle == pytest.approx(3e-15 + 2e-9 * 10e-12 + 1e-9 * 10e-12)
+
+
+@pytest.mark.parametrize("settles, fails", [(40.9e-12, False), (41.1e-12, True)])
+def test_settled_check_just_past(settles, fails):
+    # The next rise's input leaves its rail 40 - 5 + 1 = 36 ps after this input's crossing, 41 ps into the fall frame
+    solved = hand_ring(settles)
+    print(f"fall output settles {settles * 1e12:.1f} ps into its frame, settled gaps "
+          f"{[round(gap * 1e12, 2) for gap in solved.settled_gaps()]} ps")
+    if fails:
+        with pytest.raises(ring.RingError, match="before its output has settled"):
+            ring.check_settled(solved, "hand")
+    else:
+        ring.check_settled(solved, "hand")
+
+
 @pytest.mark.parametrize("stages, fanout", [(4, 1), (1, 1), (5, 0)])
 def test_solve_refuses_a_ring_that_cannot_be_solved(stages, fanout):
     with pytest.raises(ring.RingError):
