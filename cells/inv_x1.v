@@ -31,7 +31,7 @@ module inv_x1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.151, 0.120);
+        (A => Y) = (0.197, 0.171);
     endspecify
 endmodule
 `endcelldefine

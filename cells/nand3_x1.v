@@ -36,7 +36,7 @@ module nand3_x1 (
 
     specify
         (A => Y) = (0.193, 0.097);
-        (B => Y) = (0.214, 0.104);
+        (B => Y) = (0.214, 0.105);
         (C => Y) = (0.230, 0.100);
     endspecify
 endmodule

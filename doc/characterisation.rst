@@ -3,7 +3,7 @@ Characterisation
 
 ELKIN measures every figure of its Liberty in its own ngspice runs of the
 committed cell netlists, with the kit's tt models loaded from
-``libs.tech/combined/sky130.lib.spice``. This page describes how the two cells
+``libs.tech/combined/sky130.lib.spice``. This page describes how the six cells
 of this release are sized and measured, and gives the figures of the run that
 made the sample library in ``doc/samples/elkin_tt.lib``.
 
@@ -34,12 +34,92 @@ The internal strip is shared by the two devices of the stack, so each takes
 half of it. The cell area in Liberty is the active area, each device's width
 times its gate length and its two strips.
 
-=========  =======  ========================================  ============
-Cell       Devices  Widths (um)                               Area (um^2)
-=========  =======  ========================================  ============
-inv_x1     2        N 0.65, P 2.29                            2.1462
-nand3_x1   6        N 1.95 (three in series), P 2.29 (three)  7.8426
-=========  =======  ========================================  ============
+Inverters and static gates of strength s take s times the widths of the rule,
+so inv_x4 is four inv_x1 in parallel and nor2_x2 is a nor2 of twice the unit
+strength. aoi21_x1 is sized on its longest series paths: the A1, A2 pair is
+two high in the pull-down and B1 in series with the A1 or A2 PMOS is two high
+in the pull-up. The widths below are at the fitted mu = 3.53.
+
+=========  =======  ================================================  ============
+Cell       Devices  Widths (um)                                       Area (um^2)
+=========  =======  ================================================  ============
+inv_x1     2        N 0.65, P 2.29                                    2.1462
+inv_x4     2        N 2.6, P 9.18                                     8.5994
+nand3_x1   6        N 1.95 (three in series), P 2.29 (three)          7.8426
+nor2_x2    4        N 1.3 (two), P 9.18 (two in series)               11.9042
+aoi21_x1   6        N 0.65 (B1), 1.3 (A1, A2 in series), P 4.59       9.3961
+mux2_x1    12       see below                                         14.9533
+=========  =======  ================================================  ============
+
+Sizing of mux2_x1
+-----------------
+
+mux2_x1 (Y = S ? A1 : A0) is built in three stages rather than as one
+static gate. Each data input drives its own inverter (A0 onto a0b, A1 onto
+a1b), a transmission gate passes one of the two inverted nodes onto m, and
+an output inverter restores m onto Y. A select inverter makes sb for the
+gates. TG0 conducts while S is low and TG1 while S is high, which makes A0
+and A1 positive unate and S non-unate. Each gate pairs an NMOS and a PMOS in
+parallel, because a single pass device would deliver a degraded level, and
+the output inverter is there because a transmission gate does not restore
+levels (CMOS logic, Why a single stage must invert).
+
+=======  ===========  ==================
+Port     Direction    Function
+=======  ===========  ==================
+A0       input        data, passed while S = 0
+A1       input        data, passed while S = 1
+S        input        select
+Y        output       (A0 & !S) | (A1 & S)
+VPWR     supply       PMOS sources
+VGND     supply       NMOS sources
+VPB      well         PMOS bulk
+VNB      well         NMOS bulk
+=======  ===========  ==================
+
+You size the cell with the same stack rule as the static gates (CMOS logic,
+Sizing stacks and logical effort). When m is driven, the current flows from a
+rail through an input-inverter device and then through a pass device, which
+makes that path two devices high. Every input-inverter device and every pass
+device therefore gets 2 W_u (NMOS) or 2 mu W_u (PMOS). The select inverter and
+the output inverter drive their nodes through a single device and get W_u and
+mu W_u. The cell drives its output like inv_x1. The widths below are at the
+fitted mu = 3.53 with W_u = 0.65 um, rounded to 0.01 um.
+
+======  ====  =====================  ==========  ==========
+Device  Type  Drain, gate, source    Width       At mu = 3.53 (um)
+======  ====  =====================  ==========  ==========
+MNI0    N     a0b, A0, VGND          2 W_u       1.30
+MPI0    P     a0b, A0, VPWR          2 mu W_u    4.59
+MNI1    N     a1b, A1, VGND          2 W_u       1.30
+MPI1    P     a1b, A1, VPWR          2 mu W_u    4.59
+MNS     N     sb, S, VGND            W_u         0.65
+MPS     P     sb, S, VPWR            mu W_u      2.29
+MNT0    N     m, sb, a0b             2 W_u       1.30
+MPT0    P     m, S, a0b              2 mu W_u    4.59
+MNT1    N     m, S, a1b              2 W_u       1.30
+MPT1    P     m, sb, a1b             2 mu W_u    4.59
+MNO     N     Y, m, VGND             W_u         0.65
+MPO     P     Y, m, VPWR             mu W_u      2.29
+======  ====  =====================  ==========  ==========
+
+The junction rule above applies at every terminal. A terminal on a rail, on a
+cell port, or on an internal net that no second device of the same kind
+touches gets its own contacted strip. Node sb joins only one NMOS drain and
+one PMOS drain, which leaves MNS and MPS contacted on both sides. Nodes a0b and
+a1b join an input-inverter device to the pass device of the same kind, and m
+joins the two pass devices of each kind. Each of these nodes is one shared
+strip per kind, and every device on it takes half. The four pass devices have
+shared strips on both terminals. ``elkin`` computes the cell area with the
+same rule, which gives 14.9533 um^2 at mu = 3.53.
+
+Note that a0b, a1b and m must also reach the diffusion of the other kind
+through metal, and a layout will need a contact on these strips. The netlist
+keeps the narrower shared strip there, which makes its junction area and
+perimeter at these three nodes smaller than a contacted strip would give.
+
+``elkin effort`` predicts g and p for single-stage gates only, so mux2_x1
+has none yet (``brief:effort_mux2_x1`` in ``signoff/pending``).
 
 Arcs and measurement
 --------------------
@@ -52,12 +132,16 @@ share one source, and VGND and VNB share another. The thresholds (50 % for
 delay, 20 and 80 % for slew) and every unit are read from the kit's tt Liberty
 header at run time.
 
-Each point of a deck runs one transient with three edges of the measured
+Each point runs one transient with three edges of the measured
 input: an edge from the operating point, its return, and the same edge again.
 Delay and slew are taken from the slower of the first and the last edge. The
 first starts with the internal nodes of a stack at their static levels, the
 last after a toggle that leaves them lower, and on nand3_x1 input C the two
-differ by up to 10 %. Energy and pin charge are taken from the last edge, so
+differ by up to 10 %. The largest time step is a tenth of the input ramp and
+never more than 3 ps. mux2_x1 restores its output through an inverter, so its
+output edge stays near 16 ps behind a slow input ramp. A 10 ps cap read that
+edge as 18.9 ps (at 180 ps and 0.5 fF), 3 ps reads 16.3 ps and 0.25 ps
+15.9 ps. Energy and pin charge are taken from the last edge, so
 floating nodes start from the state a previous toggle leaves.
 
 The internal energy of an arc is VDD x Q(VPWR) - E_load - E_leak over the
@@ -88,7 +172,11 @@ Grid and refinement
 
 Each cell starts with ten slews (0.01 to 1.5 ns, denser above 0.5 ns) and nine
 loads, log-spaced from 0.5 fF to the kit's ``max_capacitance`` of the same
-function and drive (inv_1: 0.1813 pF, nand3_1: 0.1465 pF). The slowest arc of
+function and drive (inv_1: 0.1813 pF, inv_4: 0.5631 pF, nand3_1: 0.1465 pF,
+nor2_2: 0.1419 pF, a21oi_1: 0.0742 pF, mux2_1: 0.1730 pF). The output pin
+carries ``max_transition`` at the top of the slew axis (1.5 ns), and the
+library header carries the lowest of these as ``default_max_transition``,
+because place-and-route tools repair against it. The slowest arc of
 each output edge at the middle of the grid is the pilot. Every interval
 midpoint of the pilot's delay and slew tables is simulated: along each axis at
 every line of the other, and each cell centre. Where a midpoint differs from
@@ -102,12 +190,16 @@ pilot transients would pass 1,500 in a cell, so a table is never written with
 intervals left unchecked. The cap covers every midpoint of a 16 by 16 table on
 both edges (1,410).
 
-=========  ====  =========  ===========  =================
-Cell       Arcs  Pilot      Final grid   Pilot transients
-=========  ====  =========  ===========  =================
-inv_x1     2     A          13 x 11      882
-nand3_x1   6     A          11 x 9       534
-=========  ====  =========  ===========  =================
+=========  ====  ===========  =================
+Cell       Arcs  Final grid   Pilot transients
+=========  ====  ===========  =================
+inv_x1     2     13 x 10      782
+inv_x4     2     13 x 14      1,218
+nand3_x1   6     11 x 9       534
+nor2_x2    4     12 x 9       602
+aoi21_x1   10    12 x 9       602
+mux2_x1    12    10 x 9       466
+=========  ====  ===========  =================
 
 Results
 -------

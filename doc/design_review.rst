@@ -360,9 +360,9 @@ inside the table's voltage range at tt, ff and ss.
 Second round: the rings
 -----------------------
 
-A second review read the architecture of the rings and of the engine batching. Its
-findings on the rings are kept here, and those on the engine (R17 and R18)
-come with the remaining cells.
+A second review read the architecture of the rings and of the engine batching.
+Its findings on the engine (R17 and R18) were fixed with the remaining four
+cells.
 
 .. list-table::
    :header-rows: 1
@@ -388,6 +388,39 @@ come with the remaining cells.
        start that holds about 12 periods, and an even ring that fails after
        its last doubling. The ``[[fault]]`` entry expects
        ``spec:ring_nand3_freq`` to fail.
+   * - R17
+     - The cache key hashed the deck text with the absolute path of the cell
+       netlist and of every included file. ``signoff`` plants each fault in
+       a copy of the project in another folder, so every key missed there,
+       and a fault whose build rewrites the Liberty from the cache would have
+       simulated the whole job again.
+     - high
+     - The key replaces the project root by a fixed token, and hashes each
+       included file by its content and its root-relative name. A build that
+       must not simulate runs ``elkin --cache-only``, which fails on the
+       first miss and names the deck.
+     - ``tests/test_batch.py`` runs one session in the project, copies the
+       project to another folder and runs the same characterisation there in
+       cache-only mode, which gets one hit and no simulation. A cache-only
+       run on an empty cache fails naming ``inv_x1 grid 1/1``, and a changed
+       netlist in the copy changes the key.
+   * - R18
+     - One deck per cell and pass, with the cells characterised one after
+       another, left one ngspice session running whatever ``--jobs`` was,
+       and 63 model loads took about half of the two-cell job's CPU.
+     - high
+     - A session runs many arcs and points, with the measured pin, the side
+       levels and the edge as parameters. The cells are refined side by side,
+       a pass is split into as many sessions as there are workers while each
+       keeps at least 200 transients, and the static states run at the head
+       of a cell's first grid session. Device sweeps take three lengths a
+       session. The main job's last line gives sessions, transients, model
+       loading and total CPU.
+     - ``tests/test_batch.py`` compares a batched session with separate ones
+       for an inv_x1 arc and a nand3_x1 arc, fails a whole session on one
+       broken point with that point named and nothing cached, and checks the
+       split just past 200 and 400 transients. The main-job figures are in
+       ``doc/characterisation.rst`` (Engine cost).
    * - R19
      - The fanout was defined as extra copies of the next stage's input,
        which reads as fanout 2 on the specification's rings while the direct

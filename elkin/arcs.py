@@ -1,8 +1,12 @@
 # Arc characterisation
 
 import dataclasses
+import itertools
 import json
+import math
 import re
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -10,8 +14,16 @@ from . import cells, engine, liberty, tables
 from .config import ConfigError
 from .engine import SimulationError
 
-CHUNK = 45
+# Least transients in one session when a pass is split over workers, so that loading the models
+# (about 7 s) stays a small share of each session
+MIN_BATCH = 200
+# Characterisation sessions yield the next free worker to any other stage's
+BACKGROUND = 1
 FIRST_EDGE_NS = 0.05
+# mux2_x1's output inverter gives a 16 ps edge behind a slow input ramp. A 10 ps step cap read it
+# 18.9 ps at 180 ps and 0.5 fF, 4 ps 16.7 ps, 3 ps 16.3 ps and 0.25 ps 15.9 ps, while 2 ps took
+# half as long again as 4 ps on nand3_x1.
+MAX_STEP_S = 3e-12
 BEFORE_EDGE_NS = 0.01
 
 
@@ -38,20 +50,37 @@ class Arc:
         return tuple(sorted({**dict(self.side), self.pin: level}.items()))
 
 
+def arc_at(cell, pin, edge, side):
+    """The arc of one input edge at one side state; a state that leaves the output still is refused."""
+    if pin not in cell.inputs:
+        raise ConfigError(f"{cell.name} has no input {pin}")
+    if edge not in ("rise", "fall"):
+        raise ConfigError(f"{cell.name} {pin}: edge {edge!r} is neither rise nor fall")
+    vector = dict(side)
+    others = [other for other in cell.inputs if other != pin]
+    if sorted(vector) != sorted(others) or any(level not in (0, 1) for level in vector.values()):
+        raise ConfigError(f"{cell.name} {pin}: a side state sets each of {', '.join(others) or 'no pin'} to 0 or 1, "
+                          f"not {vector}")
+    low = cell.logic({**vector, pin: 0})
+    high = cell.logic({**vector, pin: 1})
+    if low == high:
+        raise ConfigError(f"{cell.name} {pin}: the side state {cells.when(vector) or 'of no pins'} holds Y at {low}, "
+                          f"so it sensitises no arc")
+    before, after = (low, high) if edge == "rise" else (high, low)
+    return Arc(cell.name, pin, edge, tuple(sorted(vector.items())), "rise" if after > before else "fall")
+
+
 def arcs_of(cell):
     """Every (pin, edge, side state) that moves the output, with the output edge."""
     found = []
     for pin in cell.inputs:
         others = [other for other in cell.inputs if other != pin]
-        for vector in cells.states(cells.Topology("side", tuple(others), ("pin", others[0]))) if others else [{}]:
-            low = cell.logic({**vector, pin: 0})
-            high = cell.logic({**vector, pin: 1})
-            if low == high:
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            vector = dict(zip(others, bits))
+            if cell.logic({**vector, pin: 0}) == cell.logic({**vector, pin: 1}):
                 continue
-            side = tuple(sorted(vector.items()))
             for edge in ("rise", "fall"):
-                before, after = (low, high) if edge == "rise" else (high, low)
-                found.append(Arc(cell.name, pin, edge, side, "rise" if after > before else "fall"))
+                found.append(arc_at(cell, pin, edge, vector.items()))
     return found
 
 
@@ -129,26 +158,29 @@ class Bench:
     def common(self):
         return dict(models=self.setup.models, section=self.setup.corner.section, options=self.setup.options,
                     temp=self.setup.corner.temp, vdd=self.vdd, cell=self.cell.name, netlist=self.netlist,
-                    ports=self.ports)
+                    ports=self.ports, inputs=self.cell.inputs, t1=f"{FIRST_EDGE_NS * 1e-9:.6e}")
+
+    def level(self, bit):
+        return f"{self.vdd if bit else 0.0:g}"
 
     def leakage(self):
         """Static supply current in every input state, at the gmin of the corner's options."""
         if self.static is None:
-            vectors = cells.states(self.cell)
-            states = [[(pin, self.vdd if level else 0.0) for pin, level in vector.items()] for vector in vectors]
-            deck = engine.render("leakage.sp", inputs=self.cell.inputs, states=states, **self.common())
-            run = engine.Run(f"{self.cell.name} leakage", deck, point_expected=("ivpwr", "ivgnd", "vy"),
-                             points=len(states))
-            result = self.pool.run_all([run], label=f"{self.cell.name} leakage")[0]
-            self.static = {}
-            for index, vector in enumerate(vectors):
-                record = result["points"][str(index)]
-                expected = self.vdd * self.cell.logic(vector)
-                if abs(record["vy"] - expected) > self.window["rail_fraction"] * self.vdd:
-                    raise SimulationError(f"{self.cell.name}: output is {record['vy']:.3f} V in state "
-                                          f"{cells.when(vector)}, not {expected:g} V")
-                self.static[tuple(sorted(vector.items()))] = record["ivpwr"]
+            run = self.batch(f"{self.cell.name} leakage", [], states=True)
+            self.read_states(self.pool.run_all([run], label=f"{self.cell.name} leakage")[0])
         return self.static
+
+    def read_states(self, result):
+        """Static currents from the first points of a deck, checking the output in each state."""
+        static = {}
+        for index, vector in enumerate(cells.states(self.cell)):
+            record = result["points"][str(index)]
+            expected = self.vdd * self.cell.logic(vector)
+            if abs(record["vy"] - expected) > self.window["rail_fraction"] * self.vdd:
+                raise SimulationError(f"{self.cell.name}: output is {record['vy']:.3f} V in state "
+                                      f"{cells.when(vector)}, not {expected:g} V")
+            static[tuple(sorted(vector.items()))] = record["ivpwr"]
+        self.static = static
 
     def ramp(self, slew, edge):
         """Full swing of the input ramp whose threshold-to-threshold time is the index value."""
@@ -166,21 +198,37 @@ class Bench:
         return {"tr": f"{ramp:.6e}", "phase": f"{phase:.6e}", "load": f"{load * 1e-12:.6e}",
                 "back": f"{first + phase:.6e}", "edge": f"{measured:.6e}", "before": f"{measured - 1e-12:.6e}",
                 "start": f"{measured - BEFORE_EDGE_NS * 1e-9:.6e}", "stop": f"{measured + window:.6e}",
-                "end": f"{measured + window - 1e-13:.6e}", "step": f"{min(ramp / 10, 10e-12):.4e}"}
+                "end": f"{measured + window - 1e-13:.6e}", "step": f"{min(ramp / 10, MAX_STEP_S):.4e}"}
 
-    def deck(self, arc, points, stretch):
-        static = self.leakage()
-        v0, v1 = (0.0, self.vdd) if arc.edge == "rise" else (self.vdd, 0.0)
+    def point(self, arc, slew, load, stretch):
+        """Template values of one transient: the measured pin's edge, side levels and edge times."""
         levels = self.levels()
-        rows = [self.timing(slew, load, stretch, arc.edge) for slew, load in points]
-        side = ", ".join(f"{pin}={level}" for pin, level in arc.side)
-        return engine.render(
-            "arc.sp", pin=arc.pin, edge=arc.edge, out_edge=arc.out_edge, side=side,
-            sides=[(pin, self.vdd if level else 0.0) for pin, level in arc.side],
-            v0=v0, v1=v1, t1=f"{FIRST_EDGE_NS * 1e-9:.6e}", points=rows,
-            i_after=f"{static[arc.state(1 if arc.edge == 'rise' else 0)]:.6e}",
-            input_level=levels["input"][arc.edge], output_level=levels["output"][arc.out_edge],
-            low_level=levels["low"][arc.out_edge], high_level=levels["high"][arc.out_edge], **self.common())
+        times = self.timing(slew, load, stretch, arc.edge)
+        first, second = (0, 1) if arc.edge == "rise" else (1, 0)
+        side = dict(arc.side)
+        pins = [(pin, self.level(first), self.level(second)) if pin == arc.pin
+                else (pin, self.level(side[pin]), self.level(side[pin])) for pin in self.cell.inputs]
+        return {**times, "edge_time": times["edge"], "pin": arc.pin, "edge": arc.edge, "out_edge": arc.out_edge,
+                "levels": pins, "label": f"{arc.label} slew {slew:g} ns load {load:g} pF x{stretch}",
+                "input_level": levels["input"][arc.edge], "output_level": levels["output"][arc.out_edge],
+                "low_level": levels["low"][arc.out_edge], "high_level": levels["high"][arc.out_edge]}
+
+    def batch(self, name, points, states=False):
+        """One session over many (arc, slew, load, stretch) points, with the static states first if asked."""
+        vectors = cells.states(self.cell) if states else []
+        rows = [self.point(*point) for point in points]
+        levels = [[(pin, self.level(vector[pin])) for pin in self.cell.inputs] for vector in vectors]
+        deck = engine.render("arc.sp", points=rows, states=levels, **self.common())
+        expected = [STATIC] * len(vectors) + [RAW] * len(rows)
+        names = [f"state {cells.when(vector)}" for vector in vectors] + [row["label"] for row in rows]
+        return engine.Run(name, deck, point_expected=expected, points=len(expected), transients=len(rows),
+                          point_names=tuple(names))
+
+    def measured(self, arc, raw):
+        """A point's printed figures with the supply current's excursion from its settled static level."""
+        after = self.leakage()[arc.state(1 if arc.edge == "rise" else 0)]
+        peak = max(raw["imax"] + after, -(raw["imin"] + after))
+        return {**raw, "ipeak": peak, "iend": abs(raw["iendraw"] + after)}
 
     def levels(self):
         fractions = self.thresholds
@@ -199,41 +247,50 @@ class Bench:
                 and record["iend"] <= self.window["current_fraction"] * record["ipeak"])
 
     def ensure(self, wanted, label="grid"):
-        """Simulate every (arc, slew, load) not yet measured, doubling windows that do not settle."""
-        missing = {}
-        for arc, slew, load in wanted:
-            if (arc, slew, load) not in self.results:
-                missing.setdefault(arc, []).append((slew, load))
+        """Simulate every (arc, slew, load) not yet measured, doubling windows that do not settle.
+
+        The missing points of a pass are split into sessions of at least MIN_BATCH transients,
+        as many as there are workers, and the first session of a cell also takes its static states.
+        """
+        missing = list(dict.fromkeys(point for point in wanted if point not in self.results))
         stretch = 1
         for doubling in range(self.window["max_doublings"] + 1):
             if not missing:
                 return
-            batches = []
-            for arc, points in missing.items():
-                for start in range(0, len(points), CHUNK):
-                    chunk = points[start:start + CHUNK]
-                    name = f"{arc.label} x{stretch} {start // CHUNK}"
-                    batches.append((arc, chunk, engine.Run(
-                        name, self.deck(arc, chunk, stretch), point_expected=RAW, points=len(chunk),
-                        transients=len(chunk))))
-            outputs = self.pool.run_all([run for _, _, run in batches], label=f"{self.cell.name} {label}"
-                                        + (f" window x{stretch}" if stretch > 1 else ""))
-            missing = {}
-            for (arc, chunk, _), output in zip(batches, outputs):
-                for index, (slew, load) in enumerate(chunk):
-                    record = output["points"][str(index)]
+            pass_label = f"{self.cell.name} {label}" + (f" window x{stretch}" if stretch > 1 else "")
+            chunks = split(missing, self.pool.jobs)
+            states = self.static is None
+            runs = [self.batch(f"{pass_label} {number + 1}/{len(chunks)}", [(*point, stretch) for point in chunk],
+                               states=states and number == 0)
+                    for number, chunk in enumerate(chunks)]
+            outputs = self.pool.run_all(runs, label=pass_label, priority=BACKGROUND)
+            if states:
+                self.read_states(outputs[0])
+            missing = []
+            for run, chunk, output in zip(runs, chunks, outputs):
+                offset = run.points - len(chunk)
+                for index, (arc, slew, load) in enumerate(chunk):
+                    record = self.measured(arc, output["points"][str(offset + index)])
                     if self.settled(arc, record):
                         self.results[(arc, slew, load)] = {**record, "stretch": stretch}
                     else:
-                        missing.setdefault(arc, []).append((slew, load))
+                        missing.append((arc, slew, load))
             stretch *= 2
         if missing:
-            arc, points = next(iter(missing.items()))
-            raise SimulationError(f"{arc.label}: window never settled at slew {points[0][0]} ns, load "
-                                  f"{points[0][1]} pF after {self.window['max_doublings']} doublings")
+            arc, slew, load = missing[0]
+            raise SimulationError(f"{arc.label}: window never settled at slew {slew} ns, load "
+                                  f"{load} pF after {self.window['max_doublings']} doublings")
 
     def figures(self, arc, slew, load):
         return timing_figures(self.results[(arc, slew, load)], self.derate)
+
+
+def split(points, jobs, least=None):
+    """Consecutive chunks of a pass: one per worker while each keeps at least `least` points."""
+    least = least or MIN_BATCH
+    count = max(1, min(jobs, len(points) // least))
+    size = math.ceil(len(points) / count)
+    return [points[start:start + size] for start in range(0, len(points), size)]
 
 
 def timing_figures(record, derate):
@@ -250,7 +307,8 @@ def timing_figures(record, derate):
 
 
 RAW = ("tinfirst", "toutfirst", "tlowfirst", "thighfirst", "tin", "tout", "tlow", "thigh", "vstart", "vend",
-       "qvpwr", "qload", "qin", "ipeak", "iend", "tstart", "tend", "tback")
+       "qvpwr", "qload", "qin", "imax", "imin", "iendraw", "tstart", "tend", "tback")
+STATIC = ("ivpwr", "ivgnd", "vy")
 
 
 def table(bench, arc, slews, loads, figure):
@@ -373,6 +431,18 @@ def characterise(setup, pool, name, log=print):
     return record
 
 
-def characterise_all(setup, pool, names):
-    for name in names:
-        characterise(setup, pool, name)
+def characterise_all(setup, pool, names, log=print):
+    """Every named cell, refined side by side so that each pass of each cell keeps the workers busy."""
+    guard = threading.Lock()
+
+    def tell(line):
+        with guard:
+            log(line)
+
+    with ThreadPoolExecutor(max_workers=max(1, len(names))) as executor:
+        futures = {name: executor.submit(characterise, setup, pool, name, tell) for name in names}
+    failures = [(name, future.exception()) for name, future in futures.items() if future.exception()]
+    if failures:
+        name, error = failures[0]
+        raise error
+    return {name: future.result() for name, future in futures.items()}

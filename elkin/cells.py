@@ -43,6 +43,65 @@ class Topology:
     def verilog_function(self):
         return "~" + expression(self.pulldown, VERILOG)
 
+    def unsized(self):
+        """Devices at their stack heights, and the internal nets that are shared strips."""
+        placed, nodes = [], set()
+        counter = (f"n{index}" for index in itertools.count(1))
+        place(self.pulldown, "Y", "VGND", "n", 0, counter, placed, nodes)
+        counter = (f"p{index}" for index in itertools.count(1))
+        place(dual(self.pulldown), "Y", "VPWR", "p", 0, counter, placed, nodes)
+        return placed, nodes
+
+
+@dataclasses.dataclass(frozen=True)
+class Mux:
+    """Y = S ? A1 : A0 from input inverters, two transmission gates onto m and an output inverter."""
+
+    name: str
+    inputs: tuple = ("A0", "A1", "S")
+    strength: int = 1
+
+    def logic(self, values):
+        return int(values["A1"] if values["S"] else values["A0"])
+
+    @property
+    def function(self):
+        return "(A0&!S)|(A1&S)"
+
+    @property
+    def verilog_function(self):
+        return "(A0 & ~S) | (A1 & S)"
+
+    def unsized(self):
+        placed = [
+            # Input inverters
+            Device("MNI0", "n", "a0b", "A0", "VGND", 2), Device("MPI0", "p", "a0b", "A0", "VPWR", 2),
+            Device("MNI1", "n", "a1b", "A1", "VGND", 2), Device("MPI1", "p", "a1b", "A1", "VPWR", 2),
+
+            # Select inverter
+            Device("MNS", "n", "sb", "S", "VGND", 1), Device("MPS", "p", "sb", "S", "VPWR", 1),
+
+            # Transmission gates, TG0 on while S = 0. Each input inverter reaches m through one
+            # of them, so both sit on a two-high path and take its width.
+            Device("MNT0", "n", "m", "sb", "a0b", 2), Device("MPT0", "p", "m", "S", "a0b", 2),
+            Device("MNT1", "n", "m", "S", "a1b", 2), Device("MPT1", "p", "m", "sb", "a1b", 2),
+
+            # Output inverter
+            Device("MNO", "n", "Y", "m", "VGND", 1), Device("MPO", "p", "Y", "m", "VPWR", 1),
+        ]
+        return placed, shared_nets(placed, (*self.inputs, "Y", *RAILS["n"], *RAILS["p"]))
+
+
+def shared_nets(placed, ports):
+    """Internal nets where every device kind that touches them has two terminals on them."""
+    terminals = {}
+    for device in placed:
+        for net in (device.drain, device.source):
+            if net not in ports:
+                terminals.setdefault(net, {}).setdefault(device.kind, 0)
+                terminals[net][device.kind] += 1
+    return {net for net, kinds in terminals.items() if all(count >= 2 for count in kinds.values())}
+
 
 def conducts(tree, values):
     kind, *parts = tree
@@ -107,6 +166,7 @@ TOPOLOGIES = {
     # B1 comes first, so its dual puts B1's single PMOS on Y and the A1/A2 pair at VPWR
     "aoi21_x1": Topology("aoi21_x1", ("A1", "A2", "B1"),
                          ("parallel", ("pin", "B1"), ("series", ("pin", "A1"), ("pin", "A2")))),
+    "mux2_x1": Mux("mux2_x1"),
 }
 
 
@@ -120,11 +180,7 @@ def devices(cell, mu, settings):
     """Sized devices of a cell: width k W_u (NMOS) or k mu W_u (PMOS) on a k-high path, times the strength."""
     unit = settings["cells"]["unit_width_um"]
     step = settings["cells"]["width_step_um"]
-    placed, nodes = [], set()
-    counter = (f"n{index}" for index in itertools.count(1))
-    place(cell.pulldown, "Y", "VGND", "n", 0, counter, placed, nodes)
-    counter = (f"p{index}" for index in itertools.count(1))
-    place(dual(cell.pulldown), "Y", "VPWR", "p", 0, counter, placed, nodes)
+    placed, nodes = cell.unsized()
     sized = []
     for device in placed:
         ratio = 1.0 if device.kind == "n" else mu
@@ -182,16 +238,20 @@ def read_netlist(text):
 
 
 def stack_rule_errors(cell, text, mu, settings):
-    """Devices of a netlist whose width breaks the stack rule for this cell's topology."""
+    """Devices of a netlist whose model, wiring or width differ from the stack-rule design, and missing ones."""
     expected = {device.name: device for device in devices(cell, mu, settings)[0]}
     errors = []
     seen = set()
+    kit = settings["kit"]
     for name, drain, gate, source, bulk, model, parameters in read_netlist(text):
         device = expected.get(name)
         if device is None:
             errors.append(f"{cell.name}: device {name} is not in the topology")
             continue
         seen.add(name)
+        wanted = (kit["nmos"] if device.kind == "n" else kit["pmos"], RAILS[device.kind][1])
+        if (model.lower(), bulk) != (wanted[0].lower(), wanted[1]):
+            errors.append(f"{cell.name}: device {name} is a {model} on {bulk}, not a {wanted[0]} on {wanted[1]}")
         if (drain, gate, source) != (device.drain, device.gate, device.source):
             errors.append(f"{cell.name}: device {name} is wired {drain} {gate} {source}, not {device.drain} {device.gate} {device.source}")
         if abs(parameters.get("w", -1) - device.width) > 1e-6:

@@ -5,6 +5,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 from . import engine
 from .config import ConfigError, load
@@ -15,7 +16,7 @@ from .ring import RingError
 from .stage import StageError
 from .tables import TableError
 
-BUILT = ("inv_x1", "nand3_x1")
+BUILT = ("inv_x1", "inv_x4", "nand3_x1", "nor2_x2", "aoi21_x1", "mux2_x1")
 
 
 def run_note(setup):
@@ -56,8 +57,12 @@ def command_cells(setup, pool, arguments):
 
 
 def command_characterise(setup, pool, arguments):
-    from .arcs import characterise_all
+    from .arcs import BACKGROUND, characterise_all
+    started = time.time()
     characterise_all(setup, pool, arguments.cells)
+    sessions, transients = pool.by_priority.get(BACKGROUND, (0, 0))
+    print(f"elkin characterise: {time.time() - started:.0f} s wall, {sessions} sessions ({transients} transients), "
+          f"--jobs {pool.jobs}")
 
 
 def command_lib(setup, pool, arguments):
@@ -124,17 +129,23 @@ def command_ring(setup, pool, arguments):
 
 
 def command_all(setup, pool, arguments):
-    started = time.time()
     command_devices(setup, pool, arguments)
     command_fit(setup, pool, arguments)
     command_cells(setup, pool, arguments)
-    command_effort(setup, pool, arguments)
-    command_stage(setup, pool, arguments)
-    command_ring(setup, pool, arguments)
-    command_characterise(setup, pool, arguments)
+
+    # Characterise in the background, so its sessions fill the workers while the predictions solve
+    with ThreadPoolExecutor(max_workers=1) as executor:
+        characterised = executor.submit(command_characterise, setup, pool, arguments)
+        try:
+            command_effort(setup, pool, arguments)
+            command_stage(setup, pool, arguments)
+            command_ring(setup, pool, arguments)
+        except BaseException:
+            pool.stop()
+            raise
+        characterised.result()
     command_lib(setup, pool, arguments)
-    print(f"elkin all: {time.time() - started:.0f} s wall, {pool.simulated} decks simulated "
-          f"({pool.transients} transients), {pool.cached} from the cache, --jobs {pool.jobs}")
+    print(f"elkin all: {pool.summary()}")
 
 
 COMMANDS = {"devices": command_devices, "fit": command_fit, "cells": command_cells, "characterise": command_characterise, "lib": command_lib,
@@ -148,7 +159,9 @@ def main(argv=None):
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cells", nargs="+", default=list(BUILT))
-    parser.add_argument("--quiet", action="store_true", help="no progress bars")
+    parser.add_argument("--quiet", action="store_true", help="no progress lines")
+    parser.add_argument("--cache-only", action="store_true",
+                        help="take every simulation from the cache, and fail naming the first deck that is not there")
     rings = parser.add_argument_group("ring", "one ring for elkin ring, in place of the configured ones")
     rings.add_argument("--cell", help="cell of the ring")
     rings.add_argument("--stages", type=int, help="odd number of stages")
@@ -163,7 +176,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         setup = load(arguments.kit, arguments.corner)
-        pool = Engine(jobs=arguments.jobs, progress=not arguments.quiet)
+        pool = Engine(jobs=arguments.jobs, progress=not arguments.quiet, cache_only=arguments.cache_only)
         COMMANDS[arguments.command](setup, pool, arguments)
     except (ConfigError, SimulationError, TableError, FitError, StageError, PredictionError, RingError) as error:
         print(f"elkin {arguments.command}: {error}", file=sys.stderr)

@@ -23,6 +23,13 @@ JUNCTION = ("capbd", "capbs")
 CONDUCTANCE = ("gds",)
 QUANTITIES = CHARGES + MATRIX + OVERLAP + JUNCTION + CONDUCTANCE
 
+# Lengths swept in one session, to share the 6.5 s model load. ngspice wrote wrong charge columns
+# for a 50-device deck, whose save line holds 48,405 characters, while decks of 20, 30 and 31
+# devices (up to 33,038 characters) gave every column exactly as the same sizes swept one length
+# a deck. A deck with a longer line is refused.
+LENGTHS_PER_DECK = 3
+LONGEST_LINE = 34000
+
 # Whole terminal charges: the instance's qg, qd, qs and qb leave out the overlap charges, which
 # are integrated here from cgso (along V_GS) and cgdo (along V_GD), and the drain junction charge,
 # integrated from capbd along V_DS. The source junction sits at zero bias everywhere on the grid.
@@ -105,17 +112,19 @@ class Sweep:
         return self.setup.build / "tables"
 
     def decks(self):
-        """One deck per model and length, every width in one netlist and one sweep."""
+        """One deck per model and group of lengths, every size of the group in one netlist and one sweep."""
         idsat_width, idsat_length = self.options["idsat_size_um"]
+        lengths = list(self.options["lengths_um"])
         found = []
         for model, mirrored in self.models.items():
-            for length in self.options["lengths_um"]:
+            for start in range(0, len(lengths), LENGTHS_PER_DECK):
+                group = lengths[start:start + LENGTHS_PER_DECK]
                 devices = [{"model": model, "w": width, "l": length, "junctions": junctions(width, self.settings)}
-                           for width in self.options["widths_um"]]
-                if mirrored and abs(length - idsat_length) < 1e-9:
-                    devices.append({"model": self.reference, "w": idsat_width, "l": length,
+                           for length in group for width in self.options["widths_um"]]
+                if mirrored and any(abs(length - idsat_length) < 1e-9 for length in group):
+                    devices.append({"model": self.reference, "w": idsat_width, "l": idsat_length,
                                     "junctions": junctions(idsat_width, self.settings)})
-                label = f"{short(model)} L = {length:g} um"
+                label = f"{short(model)} L = {group[0]:g}" + (f" to {group[-1]:g}" if len(group) > 1 else "") + " um"
                 drains = [{"vds": value, "file": f"vt_{name}.txt"} for name, value in self.drains.items()]
                 deck = engine.render(
                     "devices.sp", label=label, models=self.setup.models, section=self.setup.corner.section,
@@ -126,6 +135,11 @@ class Sweep:
                     vsb_top=self.body[-1], vsb_step=self.body[1] - self.body[0])
                 files = {"grid.txt": len(self.voltages) ** 2}
                 files.update({drain["file"]: len(self.gate_steps) * len(self.body) for drain in drains})
+                longest = max(len(line) for line in deck.splitlines())
+                if longest > LONGEST_LINE:
+                    raise ConfigError(f"devices {label}: {len(devices)} devices give a deck line of {longest} "
+                                      f"characters, past the {LONGEST_LINE} that ngspice reads correctly; sweep "
+                                      f"fewer widths or lengths a deck")
                 run = engine.Run(f"devices {label}", deck, expected=("sweeps",), files=files)
                 found.append((run, devices, mirrored))
         return found

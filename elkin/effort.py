@@ -18,7 +18,8 @@ EDGES = ("rise", "fall")
 NETWORK = {"rise": "p", "fall": "n"}
 RAIL = {"n": "VGND", "p": "VPWR"}
 OUTPUT = "Y"
-NOT_BUILT = {"mux2_x1": "no topology in elkin/cells.py yet"}
+# Cells whose g and p are not predicted yet, with the reason
+NOT_PREDICTED = {"mux2_x1": "it is a three-stage cell, and g and p are predicted for single-stage gates only"}
 
 # Fanout sweep
 MEASURED = ("inv_x1", "nand3_x1")
@@ -50,8 +51,8 @@ def topology(name):
     """The cell's Topology, by name or as given."""
     if isinstance(name, cells.Topology):
         return name
-    if name in NOT_BUILT:
-        raise EffortError(f"{name} is not built: {NOT_BUILT[name]}")
+    if name in NOT_PREDICTED:
+        raise EffortError(f"{name} has no g and p prediction: {NOT_PREDICTED[name]}")
     try:
         return cells.topology(name)
     except ConfigError as error:
@@ -325,9 +326,10 @@ def cell_effort(name, mu, settings, law, inverter=None):
 
 
 def predict(mu, settings, law, names=None):
-    """{cell: rows} for every topology, or the named ones, against one reference inverter."""
+    """{cell: rows} for every single-stage topology, or the named ones, against one reference inverter."""
     inverter = reference(mu, settings, law)
-    return {name: cell_effort(name, mu, settings, law, inverter) for name in (names or cells.TOPOLOGIES)}
+    names = names or [name for name in cells.TOPOLOGIES if name not in NOT_PREDICTED]
+    return {name: cell_effort(name, mu, settings, law, inverter) for name in names}
 
 
 # Fanout sweep
@@ -478,14 +480,14 @@ def write_effort(setup, pool, note="", log=print):
     mu = positive(params["mu"]["value"], "the fit's mu")
     law = FittedDevices(params, load_tables(setup), setup.settings, setup.corner.vdd)
     predicted = predict(mu, setup.settings, law)
-    for name in NOT_BUILT:
-        log(f"{name}: not built ({NOT_BUILT[name]})")
+    for name, reason in NOT_PREDICTED.items():
+        log(f"{name}: no g and p prediction, because {reason}")
     log(f"predicted g and p of {len(predicted)} cells at mu = {mu:.2f}")
     measured = fanout_sweep(setup, pool, mu=mu)
 
     record = {"corner": setup.corner.name, "vdd": setup.corner.vdd, "note": note, "mu": mu,
               "reference": REFERENCE, "unit_width_um": setup.settings["cells"]["unit_width_um"],
-              "length_um": setup.settings["cells"]["length_um"], "not_built": dict(NOT_BUILT),
+              "length_um": setup.settings["cells"]["length_um"], "not_predicted": dict(NOT_PREDICTED),
               "units": {"c_in": "F", "c_par": "F", "i_eff": "A", "delays_s": "s", "slope": "s", "intercept": "s",
                         "worst_residual": "s", "tau": "s"},
               "cells": predicted, "measured": measured}
@@ -540,8 +542,8 @@ def write_report(record, path):
             found = measured_row(record, name, row["pin"], row["edge"])
             extra = (f"{found['g']:.3f} | {found['p']:.3f} | {found['tau'] * 1e12:.2f}" if found else " | | ")
             lines.append(f"| {name} | {row['pin']} | {row['edge']} | {row['g']:.3f} | {row['p']:.3f} | {extra} |")
-    for name, reason in record["not_built"].items():
-        lines += ["", f"{name} is not built, because there is {reason}."]
+    for name, reason in record["not_predicted"].items():
+        lines += ["", f"{name} has no g and p prediction, because {reason}."]
 
     # Add the line fits of the sweep
     lines += ["", "## Fanout sweep", "",

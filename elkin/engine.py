@@ -4,19 +4,20 @@ import base64
 import dataclasses
 import gzip
 import hashlib
+import heapq
+import itertools
 import json
 import math
 import os
-import queue
 import re
 import shutil
 import subprocess
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import jinja2
-from tqdm import tqdm
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "decks"
@@ -26,6 +27,11 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER}|[-+]?nan|[-+]?inf)\s*$", re.I)
 INCLUDE = re.compile(r"^[ \t]*\.(include|inc|lib)[ \t]+(\S+)([ \t]+\S+)?", re.I | re.M)
 ERROR = re.compile(r"\berror\b|\bignored\b|not a valid", re.I)
+LOAD_TIME = re.compile(r"^Netlist loading time\s*=\s*(" + NUMBER + r")", re.M)
+
+# Cache keys see the project root as this token, so a copy of the project in another folder
+# finds the same entries
+ROOT_TOKEN = "$ELKIN_ROOT"
 
 # Start-up file for every run folder, so an empty HOME behaves like any other
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -42,11 +48,22 @@ class Run:
     name: str
     deck: str
     expected: tuple = ()
+    # Figures every point must print, or one tuple per point
     point_expected: tuple = ()
     points: int = 0
     transients: int = 0
     # Data files the deck writes with wrdata, each with the number of rows it must hold
     files: dict = dataclasses.field(default_factory=dict)
+    # What each point is, for messages about it
+    point_names: tuple = ()
+
+    def expected_at(self, index):
+        if self.point_expected and isinstance(self.point_expected[0], (tuple, list)):
+            return tuple(self.point_expected[index])
+        return tuple(self.point_expected)
+
+    def point_name(self, index):
+        return f"point {index}" + (f" ({self.point_names[index]})" if index < len(self.point_names) else "")
 
     def key(self):
         try:
@@ -95,6 +112,23 @@ _FILE_HASHES = {}
 def included_files(text, folder=None, seen=None):
     """Every file a deck includes, followed down through the model library."""
     seen = [] if seen is None else seen
+    known = set(seen)
+    pending = list(reversed(includes_of(text, folder)))
+    while pending:
+        path, name = pending.pop()
+        if path in known:
+            continue
+        if not path.is_file():
+            raise SimulationError(f"included file {name} does not exist")
+        seen.append(path)
+        known.add(path)
+        pending.extend(reversed(file_includes(path)))
+    return seen
+
+
+def includes_of(text, folder):
+    """Resolved paths and written names of the include and library cards of a text."""
+    found = []
     for card, name, section in INCLUDE.findall(text):
         # A one-word .lib opens a section of the library itself
         if card.lower() == "lib" and not section:
@@ -103,14 +137,20 @@ def included_files(text, folder=None, seen=None):
         path = expand(name)
         if not path.is_absolute():
             path = (folder or ROOT) / path
-        path = path.resolve()
-        if path in seen:
-            continue
-        if not path.is_file():
-            raise SimulationError(f"included file {name} does not exist")
-        seen.append(path)
-        included_files(path.read_text(errors="replace"), path.parent, seen)
-    return seen
+        found.append((path.resolve(), name))
+    return found
+
+
+_FILE_INCLUDES = {}
+
+
+def file_includes(path):
+    """The include cards of a file, read again only when its size or times change."""
+    status = path.stat()
+    stamp = (path, status.st_mtime_ns, status.st_ctime_ns, status.st_size, status.st_ino)
+    if stamp not in _FILE_INCLUDES:
+        _FILE_INCLUDES[stamp] = includes_of(path.read_text(errors="replace"), path.parent)
+    return _FILE_INCLUDES[stamp]
 
 
 def file_hash(path):
@@ -121,11 +161,22 @@ def file_hash(path):
     return _FILE_HASHES[stamp]
 
 
+def portable(text):
+    """Text with the project root replaced by a fixed token."""
+    return text.replace(str(ROOT), ROOT_TOKEN)
+
+
+def portable_name(path):
+    path = Path(path)
+    return f"{ROOT_TOKEN}/{path.relative_to(ROOT)}" if path.is_relative_to(ROOT) else str(path)
+
+
 def deck_key(deck):
+    """Hash of the deck, every included file's name and content, and the ngspice version."""
     digest = hashlib.sha256()
-    digest.update(deck.encode())
+    digest.update(portable(deck).encode())
     for path in included_files(deck):
-        digest.update(str(path).encode())
+        digest.update(portable_name(path).encode())
         digest.update(file_hash(path).encode())
     digest.update(version_line().encode())
     return digest.hexdigest()
@@ -156,7 +207,7 @@ def check(run, log, returncode):
         cause = "\n".join(dict.fromkeys(errors[:4] + tail(log, 8).splitlines()))
         raise SimulationError(f"{run.name}: ngspice exited with status {returncode}\n{cause}")
     if errors:
-        raise SimulationError(f"{run.name}: ngspice reported an error: {errors[0]}")
+        raise SimulationError(f"{run.name}: ngspice reported an error{where(run, log, errors[0])}: {errors[0]}")
     values, points = parse(log)
     for name in run.expected:
         if name not in values:
@@ -165,14 +216,27 @@ def check(run, log, returncode):
             raise SimulationError(f"{run.name}: measurement {name} is not finite ({values[name]})")
     for index in range(run.points):
         if index not in points:
-            raise SimulationError(f"{run.name}: point {index} printed nothing")
-        for name in run.point_expected:
+            raise SimulationError(f"{run.name}: {run.point_name(index)} printed nothing")
+        for name in run.expected_at(index):
             value = points[index].get(name)
             if value is None:
-                raise SimulationError(f"{run.name}: measurement {name} of point {index} is missing")
+                raise SimulationError(f"{run.name}: measurement {name} of {run.point_name(index)} is missing")
             if not math.isfinite(value):
-                raise SimulationError(f"{run.name}: measurement {name} of point {index} is not finite ({value})")
+                raise SimulationError(f"{run.name}: measurement {name} of {run.point_name(index)} is not finite "
+                                      f"({value})")
     return {"values": values, "points": {str(index): points[index] for index in range(run.points)}}
+
+
+def where(run, log, error):
+    """ ' at point N (what it is)' for the point whose output holds the error line, or nothing."""
+    current = None
+    for line in log.splitlines():
+        match = LINE.match(line)
+        if match and match[1].lower() == "point":
+            current = int(float(match[2]))
+        if line.strip() == error:
+            return "" if current is None else f" at {run.point_name(current)}"
+    return ""
 
 
 def read_data(run, folder):
@@ -215,40 +279,81 @@ def tail(text, lines=12):
 
 
 class Engine:
-    """A pool of workers, one run folder and one ngspice each, over a deck-hash cache."""
+    """A pool of workers, one run folder and one ngspice each, over a deck-hash cache.
 
-    def __init__(self, jobs=None, build=BUILD, progress=True):
+    Run lists handed in from several threads at once share the same workers, so no more than
+    jobs sessions run at any time and no two share a folder.
+    """
+
+    def __init__(self, jobs=None, build=BUILD, progress=True, cache_only=False, log=None):
         self.jobs = max(1, int(jobs or os.cpu_count() or 1))
         self.cache = Path(build) / "cache"
         self.runs = Path(build) / "runs"
         self.failed = Path(build) / "failed"
         self.progress = progress
+        self.cache_only = cache_only
+        self.log = log or (lambda line: print(line, flush=True))
         self.simulated = 0
         self.transients = 0
         self.cached = 0
+        self.load_cpu = 0.0
+        self.session_cpu = 0.0
+        # Sessions and transients simulated at each priority
+        self.by_priority = {}
+        self.started = time.time()
+        self.stopped = False
+        self._lock = threading.Lock()
+        self._free = [self.runs / f"w{worker:02d}" for worker in reversed(range(self.jobs))]
+        self._waiting = []
+        self._tickets = itertools.count()
+        self._turn = threading.Condition()
+
+    def acquire(self, priority):
+        """A free run folder, handed to the lowest priority number first and then in order of asking."""
+        with self._turn:
+            ticket = (priority, next(self._tickets))
+            heapq.heappush(self._waiting, ticket)
+            while not (self._free and self._waiting[0] == ticket):
+                self._turn.wait()
+            heapq.heappop(self._waiting)
+            folder = self._free.pop()
+            self._turn.notify_all()
+            return folder
+
+    def release(self, folder):
+        with self._turn:
+            self._free.append(folder)
+            self._turn.notify_all()
 
     def lookup(self, run):
         path = self.cache / f"{run.key()}.json"
-        if path.is_file():
-            found = json.loads(path.read_text())
-            if "files" in found:
-                found["files"] = {name: unpack(blob) for name, blob in found["files"].items()}
-            return found
-        return None
+        if not path.is_file():
+            return None
+        found = json.loads(path.read_text())
+        if "files" in found:
+            found["files"] = {name: unpack(blob) for name, blob in found["files"].items()}
+        return found
 
     def execute(self, run, folder):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / "deck.sp").write_text(run.deck)
+        (folder / "deck.sp").write_text(timed(run.deck))
         for name in run.files:
             (folder / name).unlink(missing_ok=True)
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         with open(folder / "run.log", "w") as log:
-            result = subprocess.run([ngspice(), "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL, env=environment)
+            process = subprocess.Popen([ngspice(), "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                       stdin=subprocess.DEVNULL, env=environment)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
         text = (folder / "run.log").read_text(errors="replace")
+        loaded = LOAD_TIME.search(text)
+        with self._lock:
+            self.session_cpu += usage.ru_utime + usage.ru_stime
+            if loaded:
+                self.load_cpu += float(loaded[1])
         try:
-            found = check(run, text, result.returncode)
+            found = check(run, text, process.returncode)
             if run.files:
                 found["files"] = read_data(run, folder)
             return found
@@ -269,8 +374,12 @@ class Engine:
         temporary.write_text(json.dumps({"name": run.name, **stored}))
         temporary.replace(path)
 
-    def run_all(self, runs, label="ngspice"):
-        """Results in the order of runs; the first failure raises once every worker has stopped."""
+    def run_all(self, runs, label="ngspice", priority=0):
+        """Results in the order of runs; the first failure raises once every worker has stopped.
+
+        Sessions of a lower priority number take the next free worker first, so a short stage
+        is not held behind a long background characterisation.
+        """
         results = [None] * len(runs)
         todo = []
         for index, run in enumerate(runs):
@@ -279,38 +388,68 @@ class Engine:
                 todo.append(index)
             else:
                 results[index] = found
-                self.cached += 1
+                with self._lock:
+                    self.cached += 1
         if not todo:
             return results
-
-        folders = queue.Queue()
-        for worker in range(min(self.jobs, len(todo))):
-            folders.put(self.runs / f"w{worker:02d}")
+        if self.cache_only:
+            missed = runs[todo[0]]
+            raise SimulationError(f"{missed.name}: not in the cache (key {missed.key()[:16]}), and this run may not "
+                                  f"simulate (--cache-only); {len(todo)} of {len(runs)} {label} decks are missing")
 
         def work(index):
-            folder = folders.get()
+            folder = self.acquire(priority)
             try:
+                if self.stopped:
+                    raise SimulationError(f"{runs[index].name}: not run, because another stage failed")
+                began = time.time()
                 result = self.execute(runs[index], folder)
             finally:
-                folders.put(folder)
+                self.release(folder)
             self.store(runs[index], result)
-            return index, result
+            return index, result, time.time() - began
 
         failures = []
-        bar = tqdm(total=len(todo), desc=label, unit="deck", disable=not self.progress, leave=True)
+        total = sum(runs[index].transients for index in todo)
+        if self.progress:
+            self.log(f"{label}: {len(todo)} decks to simulate ({total} transients), {len(runs) - len(todo)} cached")
+        done = 0
         with ThreadPoolExecutor(max_workers=min(self.jobs, len(todo))) as pool:
             futures = [pool.submit(work, index) for index in todo]
             for future in as_completed(futures):
                 try:
-                    index, result = future.result()
+                    index, result, seconds = future.result()
                 except SimulationError as error:
                     failures.append(error)
-                else:
-                    results[index] = result
+                    continue
+                results[index] = result
+                done += 1
+                with self._lock:
                     self.simulated += 1
                     self.transients += runs[index].transients
-                bar.update(1)
-        bar.close()
+                    counts = self.by_priority.setdefault(priority, [0, 0])
+                    counts[0] += 1
+                    counts[1] += runs[index].transients
+                if self.progress:
+                    self.log(f"{label}: {done}/{len(todo)} done, {runs[index].name} in {seconds:.0f} s")
         if failures:
             raise failures[0]
         return results
+
+    def stop(self):
+        """Refuse every session not yet started, so a failed stage ends the job without waiting for the rest."""
+        self.stopped = True
+
+    def summary(self):
+        """Sessions, transients and CPU of this process and its ngspice runs so far."""
+        own = time.process_time()
+        total = own + self.session_cpu
+        share = 100 * self.load_cpu / total if total > 0 else 0.0
+        return (f"{self.simulated} sessions ({self.transients} transients), {self.cached} from the cache, "
+                f"model loading {self.load_cpu:.0f} s of {total:.0f} s CPU ({share:.1f} %), "
+                f"{time.time() - self.started:.0f} s wall, --jobs {self.jobs}")
+
+
+def timed(deck):
+    """The deck as run, with its model load time printed first in the control block."""
+    return re.sub(r"^(\.control[ \t]*)$", r"\1\nrusage netloadtime", deck, count=1, flags=re.M | re.I)

@@ -388,6 +388,7 @@ def check_cell(cell):
         "inputs": pins,
         "output": output,
         "max_capacitance": _positive(f"{where} max_capacitance", _field(where, cell, "max_capacitance")),
+        "max_transition": _positive(f"{where} max_transition", _field(where, cell, "max_transition")),
     }
 
     # Check timing arcs
@@ -600,6 +601,8 @@ def library_text(header, corner, cells, note, library_name=None):
     out.line(f"capacitive_load_unit ({format_number(scale)}, {unit});")
     for key in THRESHOLD_KEYS + ("slew_derate_from_library",):
         out.line(f"{key} : {format_number(header[key])};")
+    # Place-and-route repairs against this, so it is the lowest top of any cell's slew axis
+    out.line(f"default_max_transition : {format_number(min(cell['max_transition'] for cell in checked))};")
     out.line("nom_process : 1;")
     out.line(f"nom_voltage : {format_number(vdd)};")
     out.line(f"nom_temperature : {format_number(corner['temp'])};")
@@ -668,6 +671,7 @@ def library_text(header, corner, cells, note, library_name=None):
         out.line("related_ground_pin : VGND;")
         out.line(f'function : "{cell["function"]}";')
         out.line(f"max_capacitance : {format_number(cell['max_capacitance'])};")
+        out.line(f"max_transition : {format_number(cell['max_transition'])};")
         for arc in cell["timing"]:
             template = delay_templates[(_index_text(arc["index_1"]), _index_text(arc["index_2"]))]
             out.open("timing ()")

@@ -122,7 +122,7 @@ def cell_view(setup, record, header):
         leakage.append({"when": cells.when(dict(state), list(cell.inputs)), "value": current * vdd / factor["leakage"]})
     return {"name": cell.name, "area": round(cells.area(cell, mu, setup.settings), 4), "function": cell.function,
             "verilog_function": cell.verilog_function, "inputs": inputs, "output": "Y",
-            "max_capacitance": loads[-1], "timing": timing, "internal_power": power, "leakage": leakage}
+            "max_capacitance": loads[-1], "max_transition": slews[-1], "timing": timing, "internal_power": power, "leakage": leakage}
 
 
 def library_path(setup):

@@ -331,28 +331,46 @@ def test_sweep_decks_hold_every_width(setup):
     sweep = devices.Sweep(setup)
     options = setup.settings["devices"]
     decks = sweep.decks()
-    print(f"{len(decks)} device decks")
-    assert len(decks) == 2 * len(options["lengths_um"])
+    lengths = options["lengths_um"]
+    groups = -(-len(lengths) // devices.LENGTHS_PER_DECK)
+    print(f"{len(decks)} device decks for {len(lengths)} lengths, {devices.LENGTHS_PER_DECK} a deck")
+    assert len(decks) == 2 * groups
 
     reference = []
+    swept = {False: [], True: []}
     for run, listed, mirrored in decks:
         found = deck_devices(run.deck)
         model = PMOS if mirrored else NMOS
-        lengths = {length for _, _, length in found}
-        assert len(lengths) == 1, run.name
-        length = lengths.pop()
-        widths = [width for name, width, _ in found if name == model]
-        extra = [(name, width) for name, width, _ in found if name != model]
-        print(f"{run.name}: widths {widths}, others {extra}")
-        assert widths == options["widths_um"]
+        own = [(width, length) for name, width, length in found if name == model]
+        extra = [(name, width, length) for name, width, length in found if name != model]
+        group = sorted({length for _, length in own})
+        print(f"{run.name}: lengths {group}, {len(own)} sizes, others {extra}")
+        assert len(group) <= devices.LENGTHS_PER_DECK
+        assert own == [(width, length) for length in group for width in options["widths_um"]]
         assert len(found) == len(listed)
         assert run.deck.count("\ndc vds ") == 1
         points = round((setup.corner.vdd + 2 * options["margin_v"]) / options["step_v"]) + 1
         assert run.files["grid.txt"] == points * points
-        reference.extend((mirrored, length, name, width) for name, width in extra)
+        swept[mirrored].extend(group)
+        reference.extend((mirrored, *item) for item in extra)
 
-    # The standard PMOS appears once, at 7/0.15 um in the PMOS deck
-    assert reference == [(True, 0.15, "sky130_fd_pr__pfet_01v8", 7.0)]
+    # Every length once per model, and the standard PMOS once, at 7/0.15 um in a PMOS deck
+    assert swept[False] == lengths and swept[True] == lengths
+    assert reference == [(True, "sky130_fd_pr__pfet_01v8", 7.0, 0.15)]
+
+
+@pytest.mark.parametrize("extra, refused", [(0, False), (1, True)])
+def test_sweep_refuses_a_deck_line_past_the_checked_length(setup, monkeypatch, extra, refused):
+    longest = max(len(line) for run, _, _ in devices.Sweep(setup).decks() for line in run.deck.splitlines())
+    monkeypatch.setattr(devices, "LONGEST_LINE", longest - extra)
+    print(f"longest deck line {longest} characters against a limit of {longest - extra}")
+    if refused:
+        with pytest.raises(ConfigError, match=f"deck line of {longest} characters") as caught:
+            devices.Sweep(setup).decks()
+        print(caught.value)
+    else:
+        assert devices.Sweep(setup).decks()
+    assert longest <= 34000
 
 
 @pytest.mark.parametrize("width", [0.4199, 0.0])
@@ -368,7 +386,7 @@ def test_sweep_takes_minimum_width(setup):
     lengths = setup.settings["devices"]["lengths_um"]
     print(f"widths 0.42 and 1 um at {len(lengths)} lengths")
     decks = devices.Sweep(setup).decks()
-    assert len(decks) == 2 * len(lengths)
+    assert len(decks) == 2 * -(-len(lengths) // devices.LENGTHS_PER_DECK)
     assert {width for run, _, mirrored in decks for name, width, _ in deck_devices(run.deck)
             if name == (PMOS if mirrored else NMOS)} == {0.42, 1.0}
 

@@ -140,7 +140,7 @@ def test_cell_picks_the_weaker_path_in_both_orders(weak_device, other):
 
 # Bad input
 
-@pytest.mark.parametrize("name, message", [("xor9_x1", "unknown cell 'xor9_x1'"), ("mux2_x1", "mux2_x1 is not built")])
+@pytest.mark.parametrize("name, message", [("xor9_x1", "unknown cell 'xor9_x1'"), ("mux2_x1", "mux2_x1 has no g and p prediction")])
 def test_unknown_or_unbuilt_cell(name, message):
     print(f"cell {name}")
     with pytest.raises(EffortError, match=message):

@@ -48,19 +48,13 @@ def test_doubled_window_moves_energy_less_than_a_tenth_fj(bench):
         for slew, load in POINTS:
             record = bench.results[(arc, slew, load)]
             stretch = record["stretch"]
-            output = bench.pool.run_all([arcs_run(bench, arc, [(slew, load)], stretch * 2)])[0]
-            doubled = output["points"]["0"]
+            run = bench.batch(f"{arc.label} x{stretch * 2}", [(arc, slew, load, stretch * 2)])
+            doubled = bench.measured(arc, bench.pool.run_all([run])[0]["points"]["0"])
             assert bench.settled(arc, doubled)
             change = energy.internal_energy(doubled, bench.vdd, before, after) - energy.internal_energy(
                 record, bench.vdd, before, after)
             print(f"{arc.label} slew {slew} load {load}: doubling moves the energy by {change * 1e15:.4f} fJ")
             assert abs(change) < 0.1e-15
-
-
-def arcs_run(bench, arc, points, stretch):
-    from elkin.engine import Run
-    return Run(f"{arc.label} x{stretch}", bench.deck(arc, points, stretch), point_expected=arcs.RAW,
-               points=len(points), transients=len(points))
 
 
 def test_window_doubling_count_just_past(bench, monkeypatch):

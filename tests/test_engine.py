@@ -227,8 +227,50 @@ def test_pool_keeps_order_and_own_folders(tmp_path, pool):
         assert names(folder) == [".spiceinit", "deck.sp", "run.log"]
     last = {(folders / name / "deck.sp").read_text() for name in ("w00", "w01")}
     assert len(last) == 2
-    assert last <= {run.deck for run in runs}
+    assert last <= {engine.timed(run.deck) for run in runs}
     assert len(names(tmp_path / "cache")) == 4
+
+
+@pytest.mark.parametrize("stage_asks_first", [False, True])
+def test_waiting_stage_goes_ahead_of_background_sessions(tmp_path, monkeypatch, stage_asks_first):
+    import threading
+    import time
+    pool = Engine(jobs=1, build=tmp_path, progress=False)
+    started = []
+    release = threading.Event()
+    original = pool.execute
+
+    # Hold the first session until both others wait for its worker
+    def execute(run, folder):
+        started.append(run.name)
+        if len(started) == 1:
+            assert release.wait(20), "the first session was never released"
+        return original(run, folder)
+
+    monkeypatch.setattr(pool, "execute", execute)
+
+    def waiting(count):
+        for _ in range(2000):
+            if len(pool._waiting) >= count:
+                return
+            time.sleep(0.01)
+        raise AssertionError(f"only {len(pool._waiting)} sessions wait")
+
+    first = threading.Thread(target=pool.run_all, args=([divider(0.4)],), kwargs={"priority": 1})
+    second = threading.Thread(target=pool.run_all, args=([divider(0.8)],), kwargs={"priority": 1})
+    stage = threading.Thread(target=pool.run_all, args=([divider(1.2)],))
+    first.start()
+    waiting(0)
+    while not started:
+        time.sleep(0.01)
+    for thread in ((stage, second) if stage_asks_first else (second, stage)):
+        thread.start()
+        waiting(len(pool._waiting) + 1)
+    release.set()
+    for thread in (first, second, stage):
+        thread.join()
+    print(f"sessions started in the order {started}")
+    assert started == ["divider_0p4v", "divider_1p2v", "divider_0p8v"]
 
 
 # Parsing

@@ -57,6 +57,14 @@ def geometry_errors(text, settings):
     """Every device whose ad, as, pd or ps is missing, zero or off the strip rule."""
     errors = []
     for cell, body in subcircuits(text).items():
+        # Count the terminals of each device kind on each net, which tells a shared strip from a contacted one
+        terminals = {}
+        for line in body["devices"]:
+            found = device(line)
+            kind = found["model"].lower()
+            for net in (found["drain"], found["source"]):
+                terminals.setdefault((net, kind), 0)
+                terminals[(net, kind)] += 1
         for line in body["devices"]:
             found = device(line)
             values = found["values"]
@@ -67,7 +75,9 @@ def geometry_errors(text, settings):
                 continue
             width = values["w"]
             for terminal, area_key, perimeter_key in (("drain", "ad", "pd"), ("source", "as", "ps")):
-                kind = "contacted" if found[terminal] in body["ports"] else "shared"
+                net = found[terminal]
+                shared = net not in body["ports"] and terminals[(net, found["model"].lower())] >= 2
+                kind = "shared" if shared else "contacted"
                 area, perimeter = strip(kind, width, settings)
                 # Netlists carry six significant digits
                 for key, expected in ((area_key, area), (perimeter_key, perimeter)):

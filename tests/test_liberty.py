@@ -331,6 +331,8 @@ def test_library_round_trip(tmp_path):
         assert output["direction"] == "output"
         assert output["function"] == cell["function"]
         assert close(output["max_capacitance"], cell["max_capacitance"])
+        assert close(output["max_transition"], cell["max_transition"])
+        assert close(output["max_transition"], cell["timing"][0]["index_1"][-1])
 
         timings = output.get_groups("timing")
         assert len(timings) == len(cell["timing"])
@@ -355,6 +357,18 @@ def test_library_round_trip(tmp_path):
 
     print("checking the tiny energies kept their digits")
     assert "-3.21987e-07" in text and "1.23456e-06" in text
+
+
+@pytest.mark.parametrize("tops", [(1.5, 1.2), (1.2, 1.5)])
+def test_default_max_transition_is_the_lowest_cell_top(tmp_path, tops):
+    cells = synthetic_cells()
+    for cell, top in zip(cells, tops):
+        cell["max_transition"] = top
+    text = written_library(tmp_path, cells=cells)[1].read_text()
+    print(f"cell tops {tops}: " + next(line.strip() for line in text.splitlines() if "default_max_transition" in line))
+    assert "default_max_transition : 1.2;" in text
+    assert [float(line.split(":")[1].strip(" ;")) for line in text.splitlines()
+            if line.strip().startswith("max_transition")] == list(tops)
 
 
 def test_library_name_and_repeat(tmp_path):
@@ -483,6 +497,7 @@ MALFORMED = [
     ("transition_zero", _set((1, "timing", 0, "fall_transition", 0, 0), 0.0), "not positive"),
     ("capacitance_zero", _set((1, "inputs", "B", "fall_capacitance"), 0.0), "not positive"),
     ("max_capacitance_zero", _set((0, "max_capacitance"), 0.0), "not positive"),
+    ("max_transition_zero", _set((1, "max_transition"), 0.0), "not positive"),
     ("function_unknown_pin", _set((1, "function"), "!(A&B&D)"), "D, not an input"),
     ("supply_as_signal", _set((0, "output"), "VPWR"), "supply name"),
     ("cell_twice", _duplicate_cell, "appears twice"),

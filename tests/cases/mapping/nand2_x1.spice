@@ -1,0 +1,3 @@
+* nand2_x1: test input for the mapping bench tests, its port list only
+.subckt nand2_x1 A B Y VPWR VGND VPB VNB
+.ends

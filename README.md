@@ -2,7 +2,7 @@
 
 ELKIN (Effort, Leakage and Kinetic-energy INternals) characterises the team's own sky130 cells from their transistors up. It sweeps the kit's `nfet_01v8` and `pfet_01v8_hvt` devices in ngspice into I-V and charge tables, fits their threshold, body effect, alpha-power law, R_eff, I_eff, capacitances and the P/N ratio mu, solves series stacks on the tables, sizes and writes the cell netlists, measures delay, slew, internal energy, pin capacitance and leakage for every arc, and writes Liberty that OpenSTA and Yosys read. Every figure comes from ELKIN's ngspice runs, and the sign-off command `signoff` checks the written library against direct transistor-level runs.
 
-This release builds the device tables, the fits and the stack model, logical effort, the stage solve and the rings, the cells inv_x1 and nand3_x1, their characterisation and the tt Liberty. The parts still to come are listed in `signoff/pending`.
+This release builds the device tables, the fits and the stack model, logical effort, the stage solve and the rings, the six team cells (inv_x1, inv_x4, nand3_x1, nor2_x2, aoi21_x1 and the transmission-gate mux2_x1), their characterisation and the tt Liberty. The parts still to come are listed in `signoff/pending`.
 
 ## What you need
 
@@ -16,7 +16,7 @@ This release builds the device tables, the fits and the stack model, logical eff
 | Python 3.10 or later | ELKIN itself |
 | `signoff` | sign-off of what ELKIN writes |
 
-The project needs `signoff` on PATH but does not ship it. The Python packages that ELKIN imports (numpy, scipy, lmfit, Jinja2, liberty-parser, tqdm, and pytest for the tests) are installed by `make`. pandas and matplotlib are added when the report lands. The Liberty reader is liberty-parser (imported as `liberty.parser`), which ELKIN uses to read the units and thresholds from the kit's tt Liberty header.
+The project needs `signoff` on PATH but does not ship it. The Python packages that ELKIN imports (numpy, scipy, lmfit, Jinja2, liberty-parser, and pytest for the tests) are installed by `make`. pandas and matplotlib are added when the report lands. The Liberty reader is liberty-parser (imported as `liberty.parser`), which ELKIN uses to read the units and thresholds from the kit's tt Liberty header.
 
 ## Setting up
 
@@ -29,25 +29,25 @@ make test   # runs the tests
 
 ## Commands
 
-Each stage has its own command, and each takes `--jobs N` (the number of ngspice runs at once, by default the number of cores). Run them from the repository root with the virtual environment active (`. build/venv/bin/activate`).
+Each stage has its own command, and each takes `--jobs N` (the number of ngspice runs at once, by default the number of cores) and `--cache-only`, which takes every simulation from the cache and fails on the first deck that is not there. A session runs many points, so every long stage prints a line as each session ends. Run them from the repository root with the virtual environment active (`. build/venv/bin/activate`).
 
 | Command | What it does |
 |---|---|
 | `elkin devices` | sweeps `nfet_01v8` and `pfet_01v8_hvt` over ten widths (0.42 to 10 um) and fifteen lengths (0.15 to 1 um), and writes I-V, charge and threshold tables to `build/sky130/tt/tables/` |
 | `elkin fit` | fits the device parameters and mu = R_eff(P) / R_eff(N), and writes `build/sky130/tt/fit/params.json` and a short report |
-| `elkin cells` | sizes inv_x1 and nand3_x1 with the fitted mu and writes `cells/CELL.spice` |
+| `elkin cells` | sizes the six cells with the fitted mu and writes `cells/CELL.spice` |
 | `elkin effort` | predicts g and p of every input and edge of the cell topologies, measures them on inv_x1 and nand3_x1 with a fanout sweep, and writes `build/sky130/tt/effort/` |
 | `elkin stage` | solves inv_x1 and nand3_x1 as stages on the device tables at three input slews, with the closed forms beside the solve, and writes `build/sky130/tt/stage/` |
 | `elkin ring` | predicts the configured rings (11 x inv_x1, and 7 x nand3_x1 with A in the loop) from the device tables and fits, runs them directly in ngspice, attributes the difference to R_eff(N), R_eff(P), a common R_eff, node capacitance or mu, and writes `build/sky130/tt/ring/`. `--cell`, `--stages`, `--pin`, `--side PIN=LEVEL` and `--fanout` describe any other ring |
-| `elkin characterise` | measures delay, slew, internal energy, pin capacitance and leakage on a 10-slew by 9-load grid, with points added where the pilot arc needs them |
+| `elkin characterise` | measures delay, slew, internal energy, pin capacitance and leakage of every cell on a 10-slew by 9-load grid, with points added where the pilot arcs need them. The cells are refined side by side |
 | `elkin lib` | writes `build/lib/tt/elkin_tt.lib` from the measurements, and `cells/CELL.v` with `specify` delays taken from the middle of its tables |
-| `elkin all` | runs the stages above in the order devices, fit, cells, effort, stage, ring, characterise, lib |
+| `elkin all` | runs devices, fit and cells, then characterise in the background while effort, stage and ring run, then lib. Its last line gives the ngspice sessions, transients, model-loading CPU and total CPU |
 
 A run that fails names its deck and the missing measurement, and nothing from it is cached. Internal energy is taken over a settled window, which ends once the output is within 1 % of its rail and the supply current is within 1 % of its peak excursion. A window that has not settled after four doublings is an error.
 
 ## Results
 
-Every result goes under `build/`, which is never committed. The cache (`build/cache/`) is keyed by the full text of each rendered deck, its included files and the ngspice version, and it holds only the values that ngspice printed and the data files that the device decks write with `wrdata`. Energies, delays and fits are recomputed from those values on every run, so a change to the Python takes effect without new simulations. To start from an empty cache, remove `build/cache/`.
+Every result goes under `build/`, which is never committed. The cache (`build/cache/`) is keyed by the full text of each rendered deck with the project root replaced by a fixed token, the root-relative name and content of every included file, and the ngspice version, so a copy of the project in another folder finds the same entries. It holds only the values that ngspice printed and the data files that the device decks write with `wrdata`. Energies, delays and fits are recomputed from those values on every run, so a change to the Python takes effect without new simulations. To start from an empty cache, remove `build/cache/`.
 
 The generated cell views in `cells/`, the sample library in `doc/samples/` and the reports `doc/device_fits.md`, `doc/effort.md`, `doc/stage.md` and `doc/rings.md` are committed. After a main job, `make sample` copies the written library and the four reports there, and each names the run that made it. The device tables, fits and stack model are described in `doc/devices.rst`, logical effort and the stage solve in `doc/prediction.rst`, the rings in `doc/rings.rst`, and the characterisation of the cells in `doc/characterisation.rst`.
 
@@ -58,6 +58,8 @@ Run sign-off from the repository root once `make` has built the library:
 ```sh
 signoff run signoff/elkin.toml
 ```
+
+Besides the checks of `signoff` itself, the benches of `signoff/elkin.toml` hold the project's own figures. The mapping bench (`elkin/checks/mapping_bench.py`) maps the designs in `tests/cases/designs/` with Yosys and ABC to the written library, using only its cells, and simulates each mapped netlist against its source with Icarus Verilog on every input vector. Its spec row `mapping_errors` must be 0.
 
 A whole run takes minutes, so you may want to start it in the background. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`. The full report is written to `build/signoff/elkin/report.json`.
 
@@ -75,4 +77,4 @@ which prints every row and fails on an accuracy row, a missing file or a garbled
 
 ## CI
 
-`.ci/run` checks that ngspice, `sta`, `yosys`, `iverilog`, `signoff` and the PDK are present, builds the virtual environment and runs `make test`. It then runs the main job on every cell built so far from an empty cache, fails if the regenerated `cells/` differ from the committed ones, runs `signoff run signoff/elkin.toml` whole and fails unless it ends in `SIGNOFF PASS` or `SIGNOFF OPEN`, and prints the pending list through the rule above. It must end within 60 minutes on two cores.
+`.ci/run` checks that ngspice, `sta`, `yosys`, `iverilog` with `vvp`, `signoff` and the PDK are present, builds the virtual environment and runs `make test`. It then runs the main job on every cell built so far from an empty cache, fails if the regenerated `cells/` differ from the committed ones, runs `signoff run signoff/elkin.toml` whole and fails unless it ends in `SIGNOFF PASS` or `SIGNOFF OPEN`, and prints the pending list through the rule above. It must end within 60 minutes on two cores.
