@@ -205,31 +205,91 @@ Results
 -------
 
 The figures below come from the main job and the ``signoff`` run of commit
-fb13f55 on 2026-12-20 (``make all JOBS=2`` in a clean clone, config/sky130.toml
-0cb6972ff53b), which also wrote the sample library.
-``signoff`` simulated every delay and slew table of both cells again at one
-grid point and at one point between grid points.
+6ac092c on 2026-12-21 (``.ci/run`` in a clean clone on two cores, ``make all
+JOBS=2``, config/sky130.toml afb2499f0e4d), which also wrote the sample
+library and the grids above. ``signoff`` simulated every delay and slew table
+of the six cells again at one grid point and at one point between grid points.
+The error is the table's value less ngspice's, and where ngspice ran several
+side states the nearest of them is taken.
 
-=========  ============  ==============================  ==================
+=========  ============  ==============================  ===================================
 Cell       Items         Worst delay or slew error       Where
-=========  ============  ==============================  ==================
-inv_x1     8 timing      2.20 ps (0.8 %)                 A-Y fall slew, between points
-nand3_x1   24 timing     4.08 ps (2.0 %)                 A-Y fall delay, between points
-=========  ============  ==============================  ==================
+=========  ============  ==============================  ===================================
+inv_x1     8 timing      -0.61 ps (-1.0 %)               A-Y rise slew, between points
+inv_x4     8 timing      +0.45 ps (+0.8 %)               A-Y fall slew, between points
+nand3_x1   24 timing     -4.00 ps (-2.0 %)               A-Y fall delay, between points
+nor2_x2    16 timing     -1.91 ps (-1.7 %)               B-Y fall delay, between points
+aoi21_x1   24 timing     -0.96 ps (-0.8 %)               A1-Y fall slew, between points
+mux2_x1    24 timing     -2.00 ps (-1.3 %)               S-Y fall delay, between points
+=========  ============  ==============================  ===================================
 
-The bound is max(5 %, 2 ps). ``signoff`` compares capacitance, leakage and
-rise-plus-fall energy within a factor of 1.35 only. On those items the written
-values and its own runs agree as follows.
+The bound is max(5 %, 2 ps), and the worst item uses 0.39 of it (nand3_x1).
+``signoff`` compares capacitance, leakage and rise-plus-fall energy within a
+factor of 1.35 only. On those items the written values and its own runs agree
+as follows.
 
-=========  ========================  ========================  ==========================
-Cell       Pin capacitance (fF)      Leakage (pW), per state   Rise plus fall energy (fJ)
-=========  ========================  ========================  ==========================
-inv_x1     A 3.423 (3.417 to 3.422)  0.2082 and 2.119, equal   7.956 against 8.031
-nand3_x1   A 5.395 (3.549 to 5.394)  0.0719 to 6.356, equal    21.21 against 21.26
-=========  ========================  ========================  ==========================
+=========  ================================  ========================  ==========================
+Cell       Pin capacitance (fF)              Leakage (pW), per state   Rise plus fall energy (fJ)
+=========  ================================  ========================  ==========================
+inv_x1     A 3.422 (3.417 to 3.422)          0.2082 and 2.119, equal   7.956 against 8.031
+inv_x4     A 13.67 (13.67)                   1.156 and 2.423, equal    29.91 against 30.27
+nand3_x1   A 5.395 (3.549 to 5.394)          0.0719 to 6.356, equal    21.21 against 21.26
+nor2_x2    A 11.69 (5.944 to 11.7)           0.101 to 1.407, equal     31.82 against 31.87
+aoi21_x1   B1 5.855 (2.984 to 5.86)          0.1724 to 1.711, equal    17.6 against 17.66
+mux2_x1    S 8.128 (5.996 to 8.97)           3.745 to 9.132, equal     64.6 against 64.66
+=========  ================================  ========================  ==========================
 
 The energy figures are at slew 10 ps and load 0.5 fF. A tighter bound on
 energy at points the tables never saw is the energy bench, which is not built
-yet (``brief:bench_energy``). The main job ran 2,198 transients in 63 decks
-and took 422 s of wall time with ``--jobs 2`` on an 8-core machine, from an
-empty cache.
+yet (``brief:bench_energy``).
+
+Engine cost
+-----------
+
+Every ngspice session loads the kit's models once, which takes about 6.6 s of
+CPU, so a session runs many points. A characterisation session holds one cell
+and any mix of its arcs: the measured pin, the levels of the side inputs, the
+edge, the slew and the load are parameters of each point, set with
+``alterparam`` before its transient. The missing points of one pass of one cell
+are split into as many sessions as there are workers while each keeps at
+least 200 transients, and the first grid session of a cell starts with the
+static current of every input state. The six cells are refined side by side,
+and ``elkin all`` characterises them in the background while ``elkin
+effort``, ``stage`` and ``ring`` run, whose sessions take the next free worker
+first. The device sweeps take three lengths a session. Note that the split
+follows ``--jobs``, so a cache filled with one ``--jobs`` value serves a rerun
+with the same value.
+
+The cache key replaces the project root by a fixed token and hashes every
+included file by its content and its root-relative name, so a copy of the
+project in another folder finds the same entries. ``--cache-only`` takes every
+simulation from the cache and stops on the first deck that is not there,
+naming it.
+
+===============================  =========================  =========================
+Main job from an empty cache     ``--jobs 2``               ``--jobs 8``
+===============================  =========================  =========================
+Wall time                        1,158 s                    428 s
+ngspice sessions                 47                         53
+Transients                       7,795                      7,795
+Model loading, of all CPU        311 of 2,249 s (13.8 %)    282 of 2,073 s (13.6 %)
+===============================  =========================  =========================
+
+The ``--jobs 2`` column is the main job of ``.ci/run`` for commit 6ac092c on
+two cores. The ``--jobs 8`` column is a run on all eight cores of the same
+machine, of a copy of the working tree that became commit 6ac092c after two
+edits that do not touch the main job (an unused deck was removed, and ``vvp``
+was added to the tools that ``.ci/run`` checks). Both wrote byte-identical
+libraries. Characterisation took 945 s of the ``--jobs 2`` run, while effort,
+stage and ring took 51 s, 71 s and 222 s beside it.
+
+The main job misses the 15 minutes of wall time set for six cells on two
+cores by about four minutes, and it stands as ``budget:main_job_jobs2`` in
+``signoff/pending``. The two cores are busy for the whole of characterisation,
+so the time must come from fewer or cheaper transients. Of the 7,795,
+4,204 are pilot transients of the refinement.
+
+From a full cache, ``elkin characterise`` took 5.1 s and ``elkin lib``
+2.0 s on two cores in the same clone, 7.1 s together. ``elkin all --cache-only`` from the same
+full cache took 220 s, because it solves the stages and rings again, and the
+cache holds only what ngspice printed.

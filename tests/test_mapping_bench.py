@@ -85,6 +85,21 @@ def test_netlist_ports_off_the_library_fail(tmp_path, text, message):
     print(caught.value)
 
 
+def test_netlist_included_by_a_wrapper_is_read(tmp_path):
+    library = mapping_bench.load_library(LIBRARY, CASES)
+    wrapper = tmp_path / "cells.spice"
+    wrapper.write_text(f'* The cells of a bench\n.include "{CASES / "nor2_x1.spice"}"\n.inc {CASES / "inv_x1.spice"}\n')
+    assert mapping_bench.check_netlists(library, [wrapper]) == ["inv_x1", "nor2_x1"]
+
+
+def test_wrapper_with_a_missing_include_fails(tmp_path):
+    library = mapping_bench.load_library(LIBRARY, CASES)
+    wrapper = tmp_path / "cells.spice"
+    wrapper.write_text(f'.include "{tmp_path / "nokit.spice"}"\n')
+    with pytest.raises(BenchError, match="nokit.spice does not exist"):
+        mapping_bench.check_netlists(library, [wrapper])
+
+
 def test_missing_netlist_fails(tmp_path):
     library = mapping_bench.load_library(LIBRARY, CASES)
     with pytest.raises(BenchError, match="does not exist"):

@@ -159,11 +159,15 @@ def run_tool(command, folder, name, environment=None):
 SUPPLIES = {"VPWR", "VGND", "VPB", "VNB"}
 
 
-def netlist_ports(path):
-    """Ports of every subcircuit of a SPICE netlist, continuation lines joined."""
+def netlist_ports(path, seen=None):
+    """Ports of every subcircuit of a SPICE netlist and of the files it includes, continuation lines joined."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"transistor netlist {shown(path)} does not exist")
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        return {}
+    seen.add(path.resolve())
     lines = []
     for raw in path.read_text(errors="replace").splitlines():
         if raw.startswith("+") and lines:
@@ -175,6 +179,9 @@ def netlist_ports(path):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt":
             found[words[1]] = [word for word in words[2:] if "=" not in word]
+        elif len(words) >= 2 and words[0].lower() in (".include", ".inc"):
+            included = Path(os.path.expandvars(words[1].strip("\"'")))
+            found.update(netlist_ports(included if included.is_absolute() else path.parent / included, seen))
     return found
 
 
