@@ -339,18 +339,20 @@ def refine(bench, arcs, slews, loads, log=print):
     checked = set()
     used = 0
     passes = 0
+    chosen = []
     while True:
         passes += 1
-        bench.ensure([(arc, slew, load) for arc in arcs for slew in slews for load in loads])
-        chosen = pilots(bench, arcs, slews, loads)
         todo = [point for point in tables.midpoints(slews, loads) if point[1:] not in checked]
+        cap_check(bench, settings, used, len(todo) * len(chosen), len(todo))
+
+        # Simulate the last pilots' new midpoints with the new grid lines, to save a session a pass
+        grid = [(arc, slew, load) for arc in arcs for slew in slews for load in loads]
+        bench.ensure(grid + [(arc, slew, load) for arc in chosen for _, slew, load in todo])
+        chosen = pilots(bench, arcs, slews, loads)
         if not todo:
             break
         runs = len(todo) * len(chosen)
-        if used + runs > settings["max_pilot_runs_per_cell"]:
-            raise SimulationError(
-                f"{bench.cell.name}: refinement would pass its cap of {settings['max_pilot_runs_per_cell']} pilot "
-                f"transients ({used} used, {runs} more needed), so {len(todo)} midpoints stay unchecked")
+        cap_check(bench, settings, used, runs, len(todo))
         bench.ensure([(arc, slew, load) for arc in chosen for _, slew, load in todo], label="refinement")
         used += runs
         new_slews, new_loads = set(), set()
@@ -380,6 +382,13 @@ def refine(bench, arcs, slews, loads, log=print):
                 raise SimulationError(f"{bench.cell.name}: the {axis} axis would need {len(values)} points, past "
                                       f"the cap of {settings['max_points_per_axis']}")
     return slews, loads, used
+
+
+def cap_check(bench, settings, used, runs, midpoints):
+    if used + runs > settings["max_pilot_runs_per_cell"]:
+        raise SimulationError(
+            f"{bench.cell.name}: refinement would pass its cap of {settings['max_pilot_runs_per_cell']} pilot "
+            f"transients ({used} used, {runs} more needed), so {midpoints} midpoints stay unchecked")
 
 
 def centre_axis(bench, arc, slews, loads, slew, load, figures, missed):
