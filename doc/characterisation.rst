@@ -205,9 +205,10 @@ Results
 -------
 
 The figures below come from the main job and the ``signoff`` run of commit
-6ac092c on 2026-12-21 (``.ci/run`` in a clean clone on two cores, ``make all
-JOBS=2``, config/sky130.toml afb2499f0e4d), which also wrote the sample
-library and the grids above. ``signoff`` simulated every delay and slew table
+b712297 on 2026-12-21 (``make JOBS=2`` in a clean clone on two cores,
+config/sky130.toml afb2499f0e4d), which also wrote the sample library and the
+grids above. The ``.ci/run`` of commit 6ac092c wrote the same tables and gave
+the same figures. ``signoff`` simulated every delay and slew table
 of the six cells again at one grid point and at one point between grid points.
 The error is the table's value less ngspice's, and where ngspice ran several
 side states the nearest of them is taken.
@@ -269,27 +270,28 @@ naming it.
 ===============================  =========================  =========================
 Main job from an empty cache     ``--jobs 2``               ``--jobs 8``
 ===============================  =========================  =========================
-Wall time                        1,158 s                    428 s
-ngspice sessions                 47                         53
+Wall time                        1,208 s                    458 s
+ngspice sessions                 42                         49
 Transients                       7,795                      7,795
-Model loading, of all CPU        311 of 2,249 s (13.8 %)    282 of 2,073 s (13.6 %)
+Model loading, of all CPU        280 of 2,353 s (11.9 %)    271 of 2,222 s (12.2 %)
 ===============================  =========================  =========================
 
-The ``--jobs 2`` column is the main job of ``.ci/run`` for commit 6ac092c on
-two cores. The ``--jobs 8`` column is a run on all eight cores of the same
-machine, of a copy of the working tree that became commit 6ac092c after two
-edits that do not touch the main job (an unused deck was removed, and ``vvp``
-was added to the tools that ``.ci/run`` checks). Both wrote byte-identical
-libraries. Characterisation took 945 s of the ``--jobs 2`` run, while effort,
-stage and ring took 51 s, 71 s and 222 s beside it.
+Both columns are runs of commit b712297 from an empty cache, the first pinned
+to two cores and the second on all eight cores of the same machine. Both wrote
+the same library. Characterisation took 1,021 s of the ``--jobs 2`` run,
+while effort, stage and ring took 56 s, 97 s and 280 s beside it. The same
+machine is not steady: the main job of ``.ci/run`` took 1,158 s for commit
+6ac092c (47 sessions before the refinement shared its sessions with the grid)
+and 993 s for commit f755560, with the same transients.
 
 The main job misses the 15 minutes of wall time set for six cells on two
-cores by about four minutes, and it stands as ``budget:main_job_jobs2`` in
-``signoff/pending``. The two cores are busy for the whole of characterisation,
-so the time must come from fewer or cheaper transients. Of the 7,795,
-4,204 are pilot transients of the refinement.
+cores, by 1.6 to 5.1 minutes over the three runs, and it stands as
+``budget:main_job_jobs2`` in ``signoff/pending``. The two cores are busy for
+the whole of characterisation, so the time must come from fewer or cheaper
+transients. Of the 7,795, 4,204 are pilot transients of the refinement.
 
-From a full cache, ``elkin characterise`` took 5.1 s and ``elkin lib``
-2.0 s on two cores in the same clone, 7.1 s together. ``elkin all --cache-only`` from the same
-full cache took 220 s, because it solves the stages and rings again, and the
-cache holds only what ngspice printed.
+From a full cache, ``elkin characterise`` took 6.1 to 6.5 s and ``elkin
+lib`` 2.3 to 2.7 s on two cores in the clone of commit b712297, 8.6 to 9.0 s
+together over three reruns. ``elkin all --cache-only`` from a full cache took
+220 s in the clone of commit 6ac092c, because it solves the stages and rings
+again, and the cache holds only what ngspice printed.
