@@ -263,9 +263,11 @@ def test_waiting_stage_goes_ahead_of_background_sessions(tmp_path, monkeypatch, 
     waiting(0)
     while not started:
         time.sleep(0.01)
-    for thread in ((stage, second) if stage_asks_first else (second, stage)):
+    # Count the waiting sessions before each start: a thread that is
+    # quick to queue would otherwise be counted in its own target
+    for count, thread in enumerate((stage, second) if stage_asks_first else (second, stage), start=1):
         thread.start()
-        waiting(len(pool._waiting) + 1)
+        waiting(count)
     release.set()
     for thread in (first, second, stage):
         thread.join()
