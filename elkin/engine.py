@@ -2,6 +2,7 @@
 
 import base64
 import dataclasses
+import fcntl
 import gzip
 import hashlib
 import heapq
@@ -14,6 +15,7 @@ import shutil
 import subprocess
 import threading
 import time
+import zlib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
@@ -28,6 +30,10 @@ LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER}|[-+]?nan|[-+]?inf)\s*
 INCLUDE = re.compile(r"^[ \t]*\.(include|inc|lib)[ \t]+(\S+)([ \t]+\S+)?", re.I | re.M)
 ERROR = re.compile(r"\berror\b|\bignored\b|not a valid", re.I)
 LOAD_TIME = re.compile(r"^Netlist loading time\s*=\s*(" + NUMBER + r")", re.M)
+
+# Every deck echoes this word, its key and its name first, so a log can be matched to its deck
+IDENTITY = "elkin_deck"
+IDENTITY_LINE = re.compile(rf"^\s*{IDENTITY}\s+(\S+)\s+(\S+)\s*$")
 
 # Cache keys see the project root as this token, so a copy of the project in another folder
 # finds the same entries
@@ -200,15 +206,36 @@ def parse(text):
     return values, points
 
 
-def check(run, log, returncode):
-    """Raise unless the run exited cleanly and printed every figure, finite."""
-    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+def check(run, log, returncode, key=None):
+    """Raise unless the run exited cleanly and printed every figure, finite, and nothing its deck lacks.
+
+    With the run's key, the log must also carry the identity its deck echoes.
+    """
+    lines = log.splitlines()
+    identities = [match.groups() for match in map(IDENTITY_LINE.match, lines) if match]
+    own = (key[:16], label(run.name)) if key else None
+
+    # Refuse another deck's output ahead of its errors
+    if own:
+        for found in identities:
+            if found != own:
+                raise SimulationError(f"{run.name}: the log holds the output of deck {found[1]} (key {found[0]}), "
+                                      f"not of this deck {own[1]} (key {own[0]})")
+
+    errors = [line.strip() for line in lines if ERROR.search(line) and not IDENTITY_LINE.match(line)]
     if returncode != 0:
         cause = "\n".join(dict.fromkeys(errors[:4] + tail(log, 8).splitlines()))
         raise SimulationError(f"{run.name}: ngspice exited with status {returncode}\n{cause}")
     if errors:
         raise SimulationError(f"{run.name}: ngspice reported an error{where(run, log, errors[0])}: {errors[0]}")
-    values, points = parse(log)
+    if own and not identities:
+        raise SimulationError(f"{run.name}: ngspice printed no deck identity, so this log cannot be matched to "
+                              f"deck {own[1]} (key {own[0]})")
+    return figures(run, *parse(log))
+
+
+def figures(run, values, points):
+    """The result of printed figures: every expected one finite, no point or name the deck does not have."""
     for name in run.expected:
         if name not in values:
             raise SimulationError(f"{run.name}: measurement {name} is missing")
@@ -224,7 +251,29 @@ def check(run, log, returncode):
             if not math.isfinite(value):
                 raise SimulationError(f"{run.name}: measurement {name} of {run.point_name(index)} is not finite "
                                       f"({value})")
+
+    # Refuse points and names the deck does not have
+    extra = sorted(index for index in points if not 0 <= index < run.points)
+    if extra:
+        raise SimulationError(f"{run.name}: the output holds point {extra[0]}, but the deck has {run.points} points")
+    words = deck_words(run.deck)
+    printed = set(values).union(*points.values())
+    unknown = sorted(name for name in printed if name not in words)
+    if unknown:
+        raise SimulationError(f"{run.name}: the output holds measurements that its deck does not name: "
+                              f"{', '.join(unknown)}")
     return {"values": values, "points": {str(index): points[index] for index in range(run.points)}}
+
+
+def deck_words(deck):
+    """Every word of a deck in lower case, with and without the dots inside it."""
+    text = deck.lower()
+    return set(re.findall(r"\w+", text)) | set(re.findall(r"[\w.]+", text))
+
+
+def label(name):
+    """A run name as one word that ngspice echoes unchanged."""
+    return re.sub(r"[^A-Za-z0-9_.+-]+", "_", name) or "_"
 
 
 def where(run, log, error):
@@ -246,24 +295,73 @@ def read_data(run, folder):
         path = folder / name
         if not path.is_file():
             raise SimulationError(f"{run.name}: data file {name} was not written")
-        text = path.read_text(errors="replace")
-        lines = text.splitlines()
-        if not lines:
-            raise SimulationError(f"{run.name}: data file {name} is empty")
-        columns = len(lines[0].split())
-        body = [line for line in lines[1:] if line.strip()]
-        if len(body) != rows:
-            raise SimulationError(f"{run.name}: data file {name} holds {len(body)} rows, not {rows}")
-        for number, line in enumerate(body, start=2):
-            words = line.split()
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                raise SimulationError(f"{run.name}: data file {name} line {number} is not numeric") from None
-            if len(values) != columns or not all(math.isfinite(value) for value in values):
-                raise SimulationError(f"{run.name}: data file {name} line {number} is short or not finite")
-        found[name] = text
+        found[name] = check_data(run, name, path.read_text(errors="replace"), rows)
     return found
+
+
+def check_data(run, name, text, rows):
+    """The text of a data file, checked for its header, row count and finite values."""
+    lines = text.splitlines()
+    if not lines:
+        raise SimulationError(f"{run.name}: data file {name} is empty")
+    columns = len(lines[0].split())
+    body = [line for line in lines[1:] if line.strip()]
+    if len(body) != rows:
+        raise SimulationError(f"{run.name}: data file {name} holds {len(body)} rows, not {rows}")
+    for number, line in enumerate(body, start=2):
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise SimulationError(f"{run.name}: data file {name} line {number} is not numeric") from None
+        if len(values) != columns or not all(math.isfinite(value) for value in values):
+            raise SimulationError(f"{run.name}: data file {name} line {number} is short or not finite")
+    return text
+
+
+def cached(run, text):
+    """The result held in a cache entry's text, checked as a fresh run's output is."""
+    try:
+        entry = json.loads(text)
+    except ValueError as error:
+        raise SimulationError(f"it is not JSON ({error})") from None
+    if not isinstance(entry, dict):
+        raise SimulationError("it is not a JSON object")
+    values, points = entry.get("values"), entry.get("points")
+    if not isinstance(values, dict):
+        raise SimulationError("it holds no values")
+    if not isinstance(points, dict):
+        raise SimulationError("it holds no points")
+
+    # Turn the stored points back into the form parse gives
+    numbered = {}
+    for index, found in points.items():
+        if not (isinstance(index, str) and index.isdigit() and isinstance(found, dict)):
+            raise SimulationError(f"its point {index!r} is garbled")
+        numbered[int(index)] = found
+    for name, value in itertools.chain(values.items(), *(found.items() for found in numbered.values())):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SimulationError(f"its figure {name} is not a number ({value!r})")
+    result = figures(run, values, numbered)
+
+    # Unpack and check every data file the deck writes
+    files = entry.get("files", {})
+    if not isinstance(files, dict):
+        raise SimulationError("its data files are garbled")
+    extra = sorted(set(files) - set(run.files))
+    if extra:
+        raise SimulationError(f"it holds data files that its deck does not write: {', '.join(extra)}")
+    if run.files:
+        result["files"] = {}
+        for name, rows in run.files.items():
+            if name not in files:
+                raise SimulationError(f"it holds no data file {name}")
+            try:
+                data = unpack(files[name])
+            except (ValueError, TypeError, OSError, EOFError, zlib.error) as error:
+                raise SimulationError(f"its data file {name} does not unpack ({error})") from None
+            result["files"][name] = check_data(run, name, data, rows)
+    return result
 
 
 def pack(text):
@@ -278,11 +376,17 @@ def tail(text, lines=12):
     return "\n".join(text.splitlines()[-lines:])
 
 
+def shown(path):
+    path = Path(path)
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 class Engine:
     """A pool of workers, one run folder and one ngspice each, over a deck-hash cache.
 
     Run lists handed in from several threads at once share the same workers, so no more than
-    jobs sessions run at any time and no two share a folder.
+    jobs sessions run at any time and no two share a folder. The folders are claimed on first use
+    with a lock file beside each, held until the process ends, so other processes skip them.
     """
 
     def __init__(self, jobs=None, build=BUILD, progress=True, cache_only=False, log=None):
@@ -303,14 +407,51 @@ class Engine:
         self.started = time.time()
         self.stopped = False
         self._lock = threading.Lock()
-        self._free = [self.runs / f"w{worker:02d}" for worker in reversed(range(self.jobs))]
+        self.folders = []
+        self._locks = {}
+        self._free = []
         self._waiting = []
         self._tickets = itertools.count()
         self._turn = threading.Condition()
 
+    def claim(self):
+        """Lock the first jobs run folders that no other Engine holds, skipping held ones."""
+        self.runs.mkdir(parents=True, exist_ok=True)
+        held = []
+        number = 0
+        while len(self.folders) < self.jobs:
+            folder = self.runs / f"w{number:02d}"
+            number += 1
+            # Skip a folder whose lock another Engine holds
+            lock = open(folder.with_name(f"{folder.name}.lock"), "a+")
+            try:
+                fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                lock.seek(0)
+                owner = lock.read().strip() or "not yet written"
+                lock.close()
+                mine = ", this process" if owner == str(os.getpid()) else ""
+                held.append(f"{folder.name} (pid {owner}{mine})")
+                continue
+
+            # Name this process as the holder
+            lock.seek(0)
+            lock.truncate()
+            lock.write(f"{os.getpid()}\n")
+            lock.flush()
+            self._locks[folder] = lock
+            self.folders.append(folder)
+
+        if held:
+            self.log(f"{shown(self.runs)}: {', '.join(held)} held by running processes, so this run uses "
+                     f"{', '.join(folder.name for folder in self.folders)}")
+        self._free = list(reversed(self.folders))
+
     def acquire(self, priority):
         """A free run folder, handed to the lowest priority number first and then in order of asking."""
         with self._turn:
+            if not self.folders:
+                self.claim()
             ticket = (priority, next(self._tickets))
             heapq.heappush(self._waiting, ticket)
             while not (self._free and self._waiting[0] == ticket):
@@ -326,24 +467,41 @@ class Engine:
             self._turn.notify_all()
 
     def lookup(self, run):
+        """The cached result of a run, or None; an entry that fails its checks is set aside."""
         path = self.cache / f"{run.key()}.json"
         if not path.is_file():
             return None
-        found = json.loads(path.read_text())
-        if "files" in found:
-            found["files"] = {name: unpack(blob) for name, blob in found["files"].items()}
-        return found
+        try:
+            return cached(run, path.read_text())
+        except (SimulationError, ValueError, OSError) as error:
+            cause = str(error).removeprefix(f"{run.name}: ")
+        if self.cache_only:
+            raise SimulationError(f"{run.name}: cache entry {shown(path)} cannot be used ({cause}), and this run "
+                                  f"may not simulate (--cache-only)")
+
+        # Leave a missing file alone, because another process may have moved it first
+        bad = path.with_name(f"{path.name}.bad")
+        try:
+            path.replace(bad)
+        except FileNotFoundError:
+            pass
+        self.log(f"{run.name}: cache entry {shown(path)} cannot be used ({cause}); moved to {bad.name}, "
+                 f"simulating the deck again")
+        return None
 
     def execute(self, run, folder):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / "deck.sp").write_text(timed(run.deck))
+        (folder / "deck.sp").write_text(timed(run.deck, run))
         for name in run.files:
             (folder / name).unlink(missing_ok=True)
         environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+        # Hand ngspice the folder's lock too, so a session that outlives a killed parent still holds it
         with open(folder / "run.log", "w") as log:
             process = subprocess.Popen([ngspice(), "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                       stdin=subprocess.DEVNULL, env=environment)
+                                       stdin=subprocess.DEVNULL, env=environment,
+                                       pass_fds=(self._locks[folder].fileno(),))
             _, status, usage = os.wait4(process.pid, 0)
             process.returncode = os.waitstatus_to_exitcode(status)
         text = (folder / "run.log").read_text(errors="replace")
@@ -353,7 +511,7 @@ class Engine:
             if loaded:
                 self.load_cpu += float(loaded[1])
         try:
-            found = check(run, text, process.returncode)
+            found = check(run, text, process.returncode, run.key())
             if run.files:
                 found["files"] = read_data(run, folder)
             return found
@@ -362,7 +520,7 @@ class Engine:
             kept.mkdir(parents=True, exist_ok=True)
             shutil.copy(folder / "deck.sp", kept / "deck.sp")
             shutil.copy(folder / "run.log", kept / "run.log")
-            raise SimulationError(f"{error}\n(deck and log kept in {kept.relative_to(ROOT) if kept.is_relative_to(ROOT) else kept})") from None
+            raise SimulationError(f"{error}\n(deck and log kept in {shown(kept)})") from None
 
     def store(self, run, result):
         self.cache.mkdir(parents=True, exist_ok=True)
@@ -450,6 +608,16 @@ class Engine:
                 f"{time.time() - self.started:.0f} s wall, --jobs {self.jobs}")
 
 
-def timed(deck):
-    """The deck as run, with its model load time printed first in the control block."""
-    return re.sub(r"^(\.control[ \t]*)$", r"\1\nrusage netloadtime", deck, count=1, flags=re.M | re.I)
+def timed(deck, run=None):
+    """The deck as run, with its model load time printed first in the control block.
+
+    Given its run, the deck then echoes its identity: the marker, 16 digits of its key and its name.
+    """
+    lines = "rusage netloadtime"
+    if run is not None:
+        lines += f"\necho {IDENTITY} {run.key()[:16]} {label(run.name)}"
+    stamped, count = re.subn(r"^(\.control[ \t]*)$", lambda match: f"{match[1]}\n{lines}", deck, count=1,
+                             flags=re.M | re.I)
+    if run is not None and not count:
+        raise SimulationError(f"{run.name}: the deck has no .control block to echo its identity from")
+    return stamped

@@ -1,7 +1,12 @@
 # ngspice engine
 
+import fcntl
+import json
 import math
+import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -221,13 +226,14 @@ def test_pool_keeps_order_and_own_folders(tmp_path, pool):
     print(f"outputs {outputs}")
     assert outputs == pytest.approx([0.2, 0.4, 0.6, 0.8])
 
+    # Find the lock file that claims each folder beside it
     folders = tmp_path / "runs"
-    assert names(folders) == ["w00", "w01"]
-    for folder in folders.iterdir():
-        assert names(folder) == [".spiceinit", "deck.sp", "run.log"]
+    assert names(folders) == ["w00", "w00.lock", "w01", "w01.lock"]
+    for name in ("w00", "w01"):
+        assert names(folders / name) == [".spiceinit", "deck.sp", "run.log"]
     last = {(folders / name / "deck.sp").read_text() for name in ("w00", "w01")}
     assert len(last) == 2
-    assert last <= {engine.timed(run.deck) for run in runs}
+    assert last <= {engine.timed(run.deck, run) for run in runs}
     assert len(names(tmp_path / "cache")) == 4
 
 
@@ -358,3 +364,367 @@ def test_good_data_file_is_cached_unchanged(tmp_path, pool, monkeypatch):
     assert (pool.simulated, pool.cached) == (1, 1)
     assert second["files"] == first["files"]
     assert second["values"] == first["values"]
+
+
+# Deck identity
+
+def identity(run):
+    return f"{engine.IDENTITY} {run.key()[:16]} {engine.label(run.name)}"
+
+
+def test_every_deck_echoes_its_identity(tmp_path, pool):
+    run = divider(0.4)
+    result = pool.run_all([run])[0]
+    log = (tmp_path / "runs" / "w00" / "run.log").read_text()
+    print(f"{run.name}: log line '{identity(run)}'")
+    assert identity(run) in log.splitlines()
+    assert result["values"]["vout"] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("name, echoed", [("divider (0.4 V), error; $HOME > out", "divider_0.4_V_error_HOME_out"),
+                                          ("error", "error")])
+def test_odd_run_name_is_echoed_as_one_word(tmp_path, pool, name, echoed):
+    run = divider(0.4)
+    run.name = name
+    result = pool.run_all([run])[0]
+    print(f"'{run.name}' echoed as {engine.label(run.name)}")
+    assert engine.label(run.name) == echoed
+    assert result["values"]["vout"] == pytest.approx(0.2)
+    assert not (tmp_path / "runs" / "w00" / "out").exists()
+
+
+def test_log_of_another_deck_is_refused(tmp_path, pool, monkeypatch):
+    own, other = divider(0.4), divider(0.8)
+    original = engine.timed
+
+    # Run the other deck in this run's folder, as a second process sharing the folder would
+    monkeypatch.setattr(engine, "timed", lambda deck, run=None: original(other.deck, other))
+    message = failure(pool, own)
+    assert message.startswith("divider_0p4v:")
+    for run in (own, other):
+        assert f"{run.name} (key {run.key()[:16]})" in message
+    assert names(tmp_path / "cache") == []
+
+
+def test_log_without_identity_is_refused(tmp_path, pool, monkeypatch):
+    original = engine.timed
+    monkeypatch.setattr(engine, "timed", lambda deck, run=None: original(deck))
+    message = failure(pool, divider(0.4))
+    assert "printed no deck identity" in message
+    assert names(tmp_path / "cache") == []
+
+
+KEY = "0123456789abcdef" + "0" * 48
+
+
+@pytest.mark.parametrize("line, refusal", [
+    ("elkin_deck 0123456789abcdef synthetic", None),
+    ("elkin_deck 0123456789abcdee synthetic", "output of deck synthetic (key 0123456789abcdee)"),
+    ("elkin_deck 0123456789abcdef synthetic2", "output of deck synthetic2 (key 0123456789abcdef)"),
+    ("", "printed no deck identity"),
+])
+def test_identity_must_match_key_and_name(line, refusal):
+    run = Run("synthetic", "print vdd", expected=("vdd",))
+    log = f"{line}\nvdd = 1.8\n"
+    print(f"identity '{line}': {refusal or 'accepted'}")
+    if refusal is None:
+        assert engine.check(run, log, 0, KEY)["values"] == {"vdd": 1.8}
+        return
+    with pytest.raises(SimulationError, match="synthetic: ") as caught:
+        engine.check(run, log, 0, KEY)
+    assert refusal in str(caught.value)
+    assert "deck synthetic (key 0123456789abcdef)" in str(caught.value)
+
+
+def test_deck_without_control_block_is_refused():
+    run = Run("synthetic", "* no control\n.end\n")
+    with pytest.raises(SimulationError, match="synthetic: the deck has no .control block"):
+        engine.timed(run.deck, run)
+
+
+# Unexpected measurement names
+
+def ring(stages=5):
+    nodes = [f"y{index}" for index in range(stages)]
+    deck = engine.render("ring.sp", cell="inv_x1", stages=[f"x{index} {node}" for index, node in enumerate(nodes)],
+                         fanout=1, includes=[], options="reltol=1e-4", vdd="1.8", loads=[], start="v(y0)=0",
+                         saved="v(y0)", step="1p", stop="10n", output_level="0.9", input_level="0.9", first=2,
+                         needed=4, nodes=nodes)
+    return Run("inv_x1 ring", deck, expected=("rises",))
+
+
+def ring_log(stages=5, extra=()):
+    lines = ["rises = 6", "t_start = 1e-9", "t_end = 3e-9", "i_supply = -1e-5"]
+    for index in range(stages):
+        lines += [f"{kind}{index} = 2e-9" for kind in ("rise_in", "fall_in", "rise_out", "fall_out")]
+    return "\n".join(lines + list(extra)) + "\n"
+
+
+def test_ring_output_of_its_own_stages_is_read():
+    values = engine.check(ring(), ring_log(extra=["RISE_IN4 = 2.5e-9"]), 0)["values"]
+    print(f"5-stage ring: {len(values)} figures read")
+    assert len(values) == 24 and values["rise_in4"] == 2.5e-9
+
+
+@pytest.mark.parametrize("extra", [["rise_in5 = 2e-9"], ["fall_out9 = 2e-9", "rise_in5 = 2e-9"]])
+def test_ring_output_of_more_stages_is_refused(extra):
+    with pytest.raises(SimulationError) as caught:
+        engine.check(ring(), ring_log(extra=extra), 0)
+    print(caught.value)
+    names = sorted(line.split()[0] for line in extra)
+    assert str(caught.value) == f"inv_x1 ring: the output holds measurements that its deck does not name: " \
+                                f"{', '.join(names)}"
+
+
+def test_unexpected_point_name_is_refused():
+    run = Run("synthetic", "echo point = 0\nlet tdel = 1\nprint tdel\n", point_expected=("tdel",), points=1)
+    assert engine.check(run, "point = 0\ntdel = 1\n", 0)["points"] == {"0": {"tdel": 1.0}}
+    with pytest.raises(SimulationError, match="synthetic: .* does not name: tdelay$"):
+        engine.check(run, "point = 0\ntdel = 1\ntdelay = 2\n", 0)
+
+
+def test_unexpected_point_is_refused():
+    run = Run("synthetic", "echo point = 0\nlet tdel = 1\nprint tdel\n", point_expected=("tdel",), points=1)
+    with pytest.raises(SimulationError, match="synthetic: the output holds point 1, but the deck has 1 points"):
+        engine.check(run, "point = 0\ntdel = 1\npoint = 1\ntdel = 1\n", 0)
+
+
+def test_unexpected_name_is_not_cached(tmp_path, pool, monkeypatch):
+    original = engine.parse
+
+    # Add a figure to what ngspice printed
+    def parse(text):
+        values, points = original(text)
+        return {**values, "rise_in5": 2e-9}, points
+
+    monkeypatch.setattr(engine, "parse", parse)
+    message = failure(pool, divider(0.4))
+    assert "does not name: rise_in5" in message
+    assert names(tmp_path / "cache") == []
+
+
+# Unusable cache entries
+
+def entry(pool, run, text):
+    pool.cache.mkdir(parents=True, exist_ok=True)
+    path = pool.cache / f"{run.key()}.json"
+    path.write_text(text if isinstance(text, str) else json.dumps(text))
+    return path
+
+
+GOOD = {"name": "divider_1p2v", "values": {"vout": 0.6}, "points": {}}
+
+
+@pytest.mark.parametrize("text, cause", [
+    (json.dumps(GOOD)[:30], "it is not JSON"),
+    ("", "it is not JSON"),
+    ("[0.6]", "it is not a JSON object"),
+    ({"values": {"vout": 0.6}}, "it holds no points"),
+    ({"points": {}}, "it holds no values"),
+    ({"values": {}, "points": {}}, "measurement vout is missing"),
+    ({"values": {"vout": math.nan}, "points": {}}, "measurement vout is not finite"),
+    ({"values": {"vout": "0.6"}, "points": {}}, "its figure vout is not a number"),
+    ({"values": {"vout": 0.6, "rise_in5": 1e-9}, "points": {}}, "its deck does not name: rise_in5"),
+    ({"values": {"vout": 0.6}, "points": {"0": {"vout": 0.6}}}, "holds point 0, but the deck has 0 points"),
+    ({**GOOD, "files": {"divider.txt": engine.pack("v(in)\n1\n")}}, "data files that its deck does not write"),
+])
+def test_bad_entry_fails_a_cache_only_run(tmp_path, text, cause):
+    pool = Engine(jobs=1, build=tmp_path, progress=False, cache_only=True)
+    run = divider(1.2)
+    path = entry(pool, run, text)
+    message = failure(pool, run)
+    assert message.startswith(f"divider_1p2v: cache entry {path} cannot be used (")
+    assert cause in message
+    assert path.is_file() and not (tmp_path / "runs").exists()
+
+
+def test_good_entry_is_read_without_run_folders(tmp_path):
+    pool = Engine(jobs=1, build=tmp_path, progress=False, cache_only=True)
+    run = divider(1.2)
+    entry(pool, run, GOOD)
+    result = pool.run_all([run])[0]
+    print(f"cached {run.name}: {result}")
+    assert result == {"values": {"vout": 0.6}, "points": {}}
+    assert not (tmp_path / "runs").exists()
+
+
+def rows(count):
+    return "v(in) v(out)\n" + "".join(f"{index / 10:.1f} {index / 20:.2f}\n" for index in range(count))
+
+
+@pytest.mark.parametrize("files, cause", [
+    ({"divider.txt": engine.pack(rows(11))}, None),
+    ({"divider.txt": engine.pack(rows(10))}, "data file divider.txt holds 10 rows, not 11"),
+    ({"divider.txt": engine.pack(rows(12))}, "data file divider.txt holds 12 rows, not 11"),
+    ({"divider.txt": "H4sIAAAA"}, "its data file divider.txt does not unpack"),
+    ({"divider.txt": "not base64!"}, "its data file divider.txt does not unpack"),
+    ({"divider.txt": 11}, "its data file divider.txt does not unpack"),
+    ({}, "it holds no data file divider.txt"),
+    ("divider.txt", "its data files are garbled"),
+])
+def test_cached_data_file_is_checked(tmp_path, files, cause):
+    pool = Engine(jobs=1, build=tmp_path, progress=False, cache_only=True)
+    run = data_run(file="divider.txt", step=0.1)
+    entry(pool, run, {"values": {"swept": 1}, "points": {}, "files": files})
+    print(f"data file entry: {cause or 'accepted'}")
+    if cause is None:
+        assert pool.run_all([run])[0]["files"] == {"divider.txt": rows(11)}
+        return
+    assert cause in failure(pool, run)
+
+
+@pytest.mark.parametrize("text, cause", [
+    (json.dumps(GOOD)[:30], "it is not JSON"),
+    ({"values": {"vout": 0.6, "rise_in5": 1e-9}, "points": {}}, "its deck does not name: rise_in5"),
+])
+def test_bad_entry_is_set_aside_and_simulated_again(tmp_path, text, cause):
+    lines = []
+    pool = Engine(jobs=1, build=tmp_path, progress=False, log=lines.append)
+    run = divider(1.2)
+    path = entry(pool, run, text)
+    path.with_name(f"{path.name}.bad").write_text("older")
+
+    result = pool.run_all([run])[0]
+    print("\n".join(lines))
+    assert result["values"]["vout"] == pytest.approx(0.6)
+    assert (pool.simulated, pool.cached) == (1, 0)
+    assert len(lines) == 1
+    assert lines[0].startswith(f"divider_1p2v: cache entry {path} cannot be used (")
+    assert cause in lines[0] and lines[0].endswith("simulating the deck again")
+
+    # Replace the older set-aside entry, and cache the new result
+    assert path.with_name(f"{path.name}.bad").read_text() == (text if isinstance(text, str) else json.dumps(text))
+    assert engine.cached(run, path.read_text())["values"]["vout"] == pytest.approx(0.6)
+
+
+# Run folder claims
+
+def child(code, *arguments):
+    """A Python process on the worktree's elkin that prints one line and waits for its stdin to close."""
+    return subprocess.Popen([sys.executable, "-c", code, *map(str, arguments)], cwd=ROOT, text=True,
+                            stdin=subprocess.PIPE, stdout=subprocess.PIPE)
+
+
+def answer(process):
+    line = process.stdout.readline()
+    assert line, f"child {process.pid} printed nothing (status {process.poll()})"
+    return line
+
+
+def finish(process):
+    process.stdin.close()
+    assert process.wait(timeout=120) == 0
+
+
+HOLDER = """
+import os, sys
+from elkin.engine import Engine
+pool = Engine(jobs=1, build=sys.argv[1], progress=False)
+pool.release(pool.acquire(0))
+print(" ".join(folder.name for folder in pool.folders), flush=True)
+sys.stdin.read()
+"""
+
+RUNNER = """
+import json, sys, time
+from pathlib import Path
+from elkin.engine import Engine, Run
+lines = []
+pool = Engine(jobs=2, build=sys.argv[1], progress=False, log=lines.append)
+run = Run(sys.argv[2], Path(sys.argv[3]).read_text(), expected=("vout",))
+began = time.time()
+result = pool.run_all([run])[0]
+folders = [folder.name for folder in pool.folders]
+print(json.dumps({"vout": result["values"]["vout"], "folders": folders, "log": lines, "began": began,
+                  "ended": time.time()}), flush=True)
+sys.stdin.read()
+"""
+
+
+def claimed(pool):
+    pool.release(pool.acquire(0))
+    return [folder.name for folder in pool.folders]
+
+
+def test_second_engine_skips_held_folder(tmp_path):
+    lines = []
+    first = Engine(jobs=1, build=tmp_path, progress=False)
+    second = Engine(jobs=1, build=tmp_path, progress=False, log=lines.append)
+    third = Engine(jobs=2, build=tmp_path, progress=False, log=lines.append)
+    assert claimed(first) == ["w00"]
+    assert claimed(second) == ["w01"]
+    assert claimed(third) == ["w02", "w03"]
+    print("\n".join(lines))
+    assert lines[0] == f"{tmp_path / 'runs'}: w00 (pid {os.getpid()}, this process) held by running processes, " \
+                       f"so this run uses w01"
+    assert "w00 (pid" in lines[1] and "w01 (pid" in lines[1] and lines[1].endswith("uses w02, w03")
+    assert (tmp_path / "runs" / "w00.lock").read_text() == f"{os.getpid()}\n"
+
+
+def test_gap_in_held_folders_is_used_first(tmp_path):
+    (tmp_path / "runs").mkdir()
+    with open(tmp_path / "runs" / "w01.lock", "a+") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        pool = Engine(jobs=2, build=tmp_path, progress=False, log=print)
+        assert claimed(pool) == ["w00", "w02"]
+
+
+def test_folder_of_another_process_is_skipped_until_it_ends(tmp_path):
+    holder = child(HOLDER, tmp_path)
+    assert answer(holder).split() == ["w00"]
+    lines = []
+    second = Engine(jobs=1, build=tmp_path, progress=False, log=lines.append)
+    assert claimed(second) == ["w01"]
+    print("\n".join(lines))
+    assert lines == [f"{tmp_path / 'runs'}: w00 (pid {holder.pid}) held by running processes, so this run uses w01"]
+
+    # Reuse w00 once its holder has exited
+    finish(holder)
+    lines.clear()
+    third = Engine(jobs=1, build=tmp_path, progress=False, log=lines.append)
+    assert claimed(third) == ["w00"] and lines == []
+
+
+def test_ngspice_holds_its_folder_lock(tmp_path, pool, monkeypatch):
+    real = shutil.which("ngspice")
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f'#!/bin/sh\nif [ "$1" = "--version" ]; then exec "{real}" --version; fi\n'
+                      f"sed -n 's/^echo \\(elkin_deck .*\\)/\\1/p' deck.sp\n"
+                      f'for fd in /proc/$$/fd/*; do readlink "$fd"; done\n'
+                      f'echo "vout = 0.5"\n')
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+    # List the files the session holds open
+    assert pool.run_all([divider()])[0]["values"]["vout"] == 0.5
+    held = (tmp_path / "runs" / "w00" / "run.log").read_text().splitlines()
+    print(f"session holds {[line for line in held if line.endswith('.lock')]}")
+    assert str(tmp_path / "runs" / "w00.lock") in held
+
+
+def test_concurrent_processes_keep_own_folders_and_results(tmp_path):
+    runs = [divider(0.4, step="1p"), divider(1.6, step="1p")]
+    processes = []
+    for index, run in enumerate(runs):
+        deck = tmp_path / f"deck{index}.sp"
+        deck.write_text(run.deck)
+        processes.append(child(RUNNER, tmp_path / "build", run.name, deck))
+    found = [json.loads(answer(process)) for process in processes]
+    for process in processes:
+        finish(process)
+    overlap = min(item["ended"] for item in found) - max(item["began"] for item in found)
+    for item in found:
+        print(f"vout {item['vout']:g} V in {', '.join(item['folders'])} {item['log']}")
+    print(f"sessions overlapped by {overlap:.2f} s")
+
+    # Each process read its own output from its own folders
+    assert [item["vout"] for item in found] == pytest.approx([0.2, 0.8])
+    assert not set(found[0]["folders"]) & set(found[1]["folders"])
+    for run, item in zip(runs, found):
+        assert len(item["folders"]) == 2
+        log = (tmp_path / "build" / "runs" / item["folders"][0] / "run.log").read_text()
+        assert identity(run) in log.splitlines()
+        cache = tmp_path / "build" / "cache" / f"{run.key()}.json"
+        assert json.loads(cache.read_text())["values"]["vout"] == pytest.approx(item["vout"])
