@@ -92,7 +92,12 @@ def command_stage(setup, pool, arguments):
 
 def chosen_rings(setup, arguments):
     """The configured rings, or the one ring that --cell and --stages describe."""
-    from .ring import configured, make_ring
+    from .ring import configured, every_input, make_ring
+    if arguments.every_input:
+        if arguments.cell is not None or arguments.stages is not None or arguments.side or arguments.pin:
+            raise ConfigError("--every-input takes its rings from the built cells, so give no --cell, --stages, "
+                              "--pin or --side")
+        return every_input(BUILT)
     if arguments.cell is None:
         if arguments.stages is not None or arguments.side:
             raise ConfigError("--stages and --side describe a ring of --cell, which is not given")
@@ -117,7 +122,9 @@ def chosen_rings(setup, arguments):
 def command_ring(setup, pool, arguments):
     from .ring import write_rings
     started = time.time()
-    record = write_rings(setup, pool, run_note(setup), chosen_rings(setup, arguments), direct=not arguments.no_direct)
+    folder = setup.build / "ring" / "every_input" if arguments.every_input else None
+    record = write_rings(setup, pool, run_note(setup), chosen_rings(setup, arguments), direct=not arguments.no_direct,
+                         folder=folder)
     for entry in record["rings"]:
         for predicted, errors in zip(entry["predicted"], entry.get("errors", [None] * len(entry["predicted"]))):
             shown = (f", direct frequency {errors['frequency_pct']:+.2f} %, power {errors['power_pct']:+.2f} %"
@@ -173,6 +180,8 @@ def main(argv=None):
                        help="predict and run a second ring at this fanout, to split C_g from C_d")
     rings.add_argument("--start-ns", type=float, default=20.0, help="first length of the direct run (default 20)")
     rings.add_argument("--no-direct", action="store_true", help="predict only, with no direct run or attribution")
+    rings.add_argument("--every-input", action="store_true",
+                       help="a ring of every inverting cell on each input, written under ring/every_input")
     arguments = parser.parse_args(argv)
     try:
         setup = load(arguments.kit, arguments.corner)

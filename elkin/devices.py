@@ -30,6 +30,9 @@ QUANTITIES = CHARGES + MATRIX + OVERLAP + JUNCTION + CONDUCTANCE
 LENGTHS_PER_DECK = 3
 LONGEST_LINE = 34000
 
+# The threshold sweep's V_SB stays this far below VDD (design review D5)
+TOP_VSB_BELOW_VDD_V = 0.2
+
 # Whole terminal charges: the instance's qg, qd, qs and qb leave out the overlap charges, which
 # are integrated here from cgso (along V_GS) and cgdo (along V_GD), and the drain junction charge,
 # integrated from capbd along V_DS. The source junction sits at zero bias everywhere on the grid.
@@ -100,6 +103,9 @@ class Sweep:
         steps = np.diff(self.body)
         if self.body[0] != 0 or len(self.body) < 3 or np.any(np.abs(steps - steps[0]) > 1e-9) or steps[0] <= 0:
             raise ConfigError("[devices] body_vsb_v must start at 0 V and rise in equal steps")
+        if self.body[-1] > self.vdd - TOP_VSB_BELOW_VDD_V + 1e-9:
+            raise ConfigError(f"[devices] body_vsb_v reaches {self.body[-1]:g} V, above VDD - "
+                              f"{TOP_VSB_BELOW_VDD_V:g} V = {self.vdd - TOP_VSB_BELOW_VDD_V:g} V")
         self.drains = {"lin": options["linear_vds_v"], "sat": self.vdd}
         for width in options["widths_um"]:
             check_width(width, self.settings)

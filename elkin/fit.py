@@ -38,6 +38,18 @@ def fit_options(settings):
     missing = [key for key in LIMIT_KEYS + RANGE_KEYS if key not in options]
     if missing:
         raise FitError(f"[fit] lacks {', '.join(missing)}")
+
+    # Hold the fit points to the whole swept range, so no model is taken past its last point
+    try:
+        swept = max(float(value) for value in settings["devices"]["body_vsb_v"])
+        fitted = [float(value) for value in options["body_fit_vsb_v"]]
+        checked = [float(value) for value in options["body_check_vsb_v"]]
+    except (KeyError, TypeError, ValueError) as error:
+        raise FitError(f"the V_SB points of [devices] and [fit] are garbled: {error!r}") from None
+    if not fitted or abs(max(fitted) - swept) > 1e-9:
+        raise FitError(f"[fit] body_fit_vsb_v must end at the top swept V_SB, {swept:g} V")
+    if not checked or min(checked) <= 0 or max(checked) >= swept:
+        raise FitError(f"[fit] body_check_vsb_v must lie inside 0 to {swept:g} V, between the fit points")
     return options
 
 
@@ -82,14 +94,19 @@ def pick(curve, points, what):
 def fit_body(curve, options, what="body fit"):
     """Body-effect law through the fit points with V_T0 held at the measured V_T at V_SB = 0.
 
-    Returns the figures and the reasons the fit failed, empty when it met its limits.
+    A law that misses its limits stays in the figures as the explanation, and the model becomes
+    the law plus its measured residual at the fit points, taken linearly between them and judged
+    on the unseen points. Returns the figures and the reasons the fit failed, empty when it met
+    its limits.
     """
     seen_vsb, seen_vt = pick(curve, options["body_fit_vsb_v"], what)
     unseen_vsb, unseen_vt = pick(curve, options["body_check_vsb_v"], what)
-    if abs(seen_vsb[0]) > 1e-9 or len(seen_vsb) < 3:
-        raise FitError("[fit] body_fit_vsb_v must start at 0 V, where V_T0 is measured, and hold 3 points at least")
+    if abs(seen_vsb[0]) > 1e-9 or len(seen_vsb) < 3 or np.any(np.diff(seen_vsb) <= 0):
+        raise FitError("[fit] body_fit_vsb_v must start at 0 V, where V_T0 is measured, rise, and hold 3 points "
+                       "at least")
     vt0 = float(seen_vt[0])
-    figures = {"vt0": vt0, "gamma": None, "phi": None, "residual_mv": None, "unseen_error_mv": None}
+    figures = {"vt0": vt0, "gamma": None, "phi": None, "residual_mv": None, "unseen_error_mv": None,
+               "model": None, "table_vsb": [], "table_residual_v": [], "model_unseen_error_mv": None}
 
     # Start gamma from the end points at a mid-range phi
     phi = 0.7
@@ -107,16 +124,28 @@ def fit_body(curve, options, what="body fit"):
     if not (result.success and math.isfinite(gamma) and math.isfinite(phi)):
         return figures, [f"the fit did not converge: {result.message}"]
 
-    # Judge the fit on the points it saw and on those it never saw
+    # Judge the law on the points it saw and on those it never saw
     figures.update(gamma=float(gamma), phi=float(phi),
                    residual_mv=float(np.max(np.abs(body_law(seen_vsb, vt0, gamma, phi) - seen_vt))) * 1e3,
                    unseen_error_mv=float(np.max(np.abs(body_law(unseen_vsb, vt0, gamma, phi) - unseen_vt))) * 1e3)
-    reasons = over_limits(figures, {"residual_mv": options["body_residual_limit_mv"],
-                                    "unseen_error_mv": options["body_unseen_limit_mv"]})
+    reasons = []
     if pinned(gamma, GAMMA_BOUNDS):
         reasons.append(f"gamma ended on its bound at {gamma:g}")
     if pinned(phi, PHI_BOUNDS):
         reasons.append(f"phi ended on its bound at {phi:g} V")
+    limits = {"residual_mv": options["body_residual_limit_mv"], "unseen_error_mv": options["body_unseen_limit_mv"]}
+    if not over_limits(figures, limits):
+        figures.update(model="law", model_unseen_error_mv=figures["unseen_error_mv"])
+        return figures, reasons
+
+    # Take the measured residual between the fit points where the law misses
+    residual = seen_vt - body_law(seen_vsb, vt0, gamma, phi)
+    modelled = body_law(unseen_vsb, vt0, gamma, phi) + np.interp(unseen_vsb, seen_vsb, residual)
+    figures.update(model="table", table_vsb=[float(value) for value in seen_vsb],
+                   table_residual_v=[float(value) for value in residual],
+                   model_unseen_error_mv=float(np.max(np.abs(modelled - unseen_vt))) * 1e3)
+    reasons += [f"the law misses its limits, and the table's {reason}" for reason in
+                over_limits(figures, {"model_unseen_error_mv": options["body_unseen_limit_mv"]})]
     return figures, reasons
 
 
@@ -405,7 +434,8 @@ def report_row(model, entry, failed):
     for drain in DRAINS:
         fit = body[drain]
         cells.append(f"{number(fit['gamma'])} / {number(fit['phi'])} / {number(fit['residual_mv'], '.2f')} / "
-                     f"{number(fit['unseen_error_mv'], '.2f')}")
+                     f"{number(fit['unseen_error_mv'], '.2f')}"
+                     + (f", table {number(fit['model_unseen_error_mv'], '.2f')}" if fit.get("model") == "table" else ""))
     cells += [number(alpha["alpha"]), number(alpha["k"]), number(alpha["vd0"]), number(alpha["lambda"]),
               number(alpha["vt"]), f"{number(alpha['rms_residual_pct'], '.1f')} / "
               f"{number(alpha['max_residual_pct'], '.1f')}",
@@ -424,7 +454,8 @@ def write_report(params, path):
              "", "# Device fits", "",
              f"Each row is one model at W = {REPORT_WIDTH_UM:g} um and one of the lengths at the kit's model-bin "
              "edges. Body-effect columns give gamma "
-             "(V^0.5), phi (V), the worst error on the fitted V_SB points and on the unseen ones (mV). "
+             "(V^0.5), phi (V), the law's worst error on the fitted V_SB points and on the unseen ones (mV), and, "
+             "where the law misses a limit, the unseen error of the table that then serves as the model (mV). "
              "The alpha-power law serves explanation only, and drive figures are read from the tables.", "",
              "| Model | L (um) | V_T lin / sat (V) | Body lin | Body sat | alpha | K (A/V^alpha) | V_D0 (V) | "
              "lambda (1/V) | V_T alpha (V) | rms / max (%) | I_on (uA) | R_eff (ohm um) | I_eff (uA/um) | "
@@ -442,8 +473,9 @@ def write_report(params, path):
 
     # Add the worst residual of each fit over every swept size
     lines += ["", "## Worst over every swept size", "",
-              "| Model | Sizes | Body fitted (mV) | Body unseen (mV) | Alpha rms (%) | Alpha max (%) |",
-              "|---|---|---|---|---|---|"]
+              "| Model | Sizes | Body law fitted (mV) | Body law unseen (mV) | Tables | Body model unseen (mV) | "
+              "Alpha rms (%) | Alpha max (%) |",
+              "|---|---|---|---|---|---|---|---|"]
     for model, entry in params["models"].items():
         sizes = entry["sizes"]
 
@@ -453,6 +485,9 @@ def write_report(params, path):
         lines.append(f"| {short(model)} | {len(sizes)} | "
                      f"{largest(lambda size: max(size['body'][drain]['residual_mv'] for drain in size['body']))} | "
                      f"{largest(lambda size: max(size['body'][drain]['unseen_error_mv'] for drain in size['body']))} | "
+                     f"{sum(size['body'][drain].get('model') == 'table' for size in sizes for drain in size['body'])} "
+                     f"of {2 * len(sizes)} | "
+                     f"{largest(lambda size: max(size['body'][drain]['model_unseen_error_mv'] for drain in size['body']))} | "
                      f"{largest(lambda size: size['alpha_power']['rms_residual_pct'])} | "
                      f"{largest(lambda size: size['alpha_power']['max_residual_pct'])} |")
 
@@ -476,8 +511,10 @@ def write_report(params, path):
 
     # State the limits and list the misses
     lines += ["", "## Limits", "",
-              f"Body-effect fits must stay within {limits['body_residual_limit_mv']:g} mV on the fitted V_SB points "
-              f"and {limits['body_unseen_limit_mv']:g} mV on the unseen ones. Alpha-power fits must stay within "
+              f"A body-effect law serves as the model where it stays within {limits['body_residual_limit_mv']:g} mV "
+              f"on the fitted V_SB points and {limits['body_unseen_limit_mv']:g} mV on the unseen ones. Elsewhere the "
+              f"model is the law plus its residual at the fitted points, linear between them, and it must stay within "
+              f"{limits['body_unseen_limit_mv']:g} mV on the unseen points. Alpha-power fits must stay within "
               f"{limits['alpha_rms_limit_pct']:g} % rms and {limits['alpha_max_limit_pct']:g} % at the worst point.",
               ""]
     if failed:

@@ -29,6 +29,10 @@ ACTIVE_FRACTION = 0.01
 # Attribution: each candidate is solved once at this relative change
 PROBE = 0.1
 
+# Stages of the rings on every input
+SINGLE_INPUT_STAGES = 11
+MULTI_INPUT_STAGES = 7
+
 
 class RingError(ValueError):
     """A ring that cannot be predicted."""
@@ -114,6 +118,26 @@ def configured(settings):
         rings.append(make_ring(row["name"], row["cell"], row["stages"], row["pin"], row.get("sides"),
                                row.get("fanout", 1), row.get("start_ns", 20.0), row.get("split_fanout", 0),
                                row.get("split_start_ns", 0.0)))
+    return rings
+
+
+def every_input(names):
+    """A ring of each named cell with each input in the loop, for every cell whose inputs all invert.
+
+    Each ring takes the first side state under which its loop inverts. A cell of one input runs
+    SINGLE_INPUT_STAGES stages, and the others MULTI_INPUT_STAGES, as the specification's two rings do.
+    """
+    rings = []
+    for cell in names:
+        topology = cells.topology(cell)
+        try:
+            sides = {pin: inverting_sides(topology, pin) for pin in topology.inputs}
+        except RingError:
+            continue
+        stages = SINGLE_INPUT_STAGES if len(topology.inputs) == 1 else MULTI_INPUT_STAGES
+        rings += [make_ring(f"ring_{cell}_{pin.lower()}", cell, stages, pin, sides[pin]) for pin in topology.inputs]
+    if not rings:
+        raise RingError(f"none of {', '.join(names)} inverts from every input")
     return rings
 
 
@@ -686,9 +710,9 @@ def ring_entry(setup, tables, params, ring, group, futures, thresholds, log):
     return entry
 
 
-def write_rings(setup, pool, note="", rings=None, direct=True, log=print):
+def write_rings(setup, pool, note="", rings=None, direct=True, log=print, folder=None):
     """Predict every ring, run it directly, attribute the difference and write ring.json and report.md."""
-    folder = setup.build / "ring"
+    folder = folder or setup.build / "ring"
     for name in ("ring.json", "report.md"):
         (folder / name).unlink(missing_ok=True)
     rings = rings or configured(setup.settings)

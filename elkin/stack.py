@@ -1,5 +1,6 @@
 # Series stacks
 
+import bisect
 import math
 from collections import namedtuple
 
@@ -17,6 +18,9 @@ MAX_ITERATIONS = 200
 NODE_ITERATIONS = 100
 
 Solution = namedtuple("Solution", "current nodes iterations")
+
+# One drain's body fit: the law, and the law's residual at the fit points where the law missed
+BodyFit = namedtuple("BodyFit", "gamma phi points residuals")
 
 
 class StackError(ValueError):
@@ -51,8 +55,47 @@ def sweep_limit(params, name, given):
     return value
 
 
+def correction(points, residuals, vsb):
+    """The law's measured residual at V_SB, linear between the fit points and held past the ends."""
+    if not points:
+        return 0.0
+    if vsb <= points[0]:
+        return residuals[0]
+    if vsb >= points[-1]:
+        return residuals[-1]
+    index = bisect.bisect_right(points, vsb) - 1
+    fraction = (vsb - points[index]) / (points[index + 1] - points[index])
+    return (1 - fraction) * residuals[index] + fraction * residuals[index + 1]
+
+
+def threshold_shift(fit, vsb):
+    """Threshold rise of one body fit at V_SB from 0 V up."""
+    law = fit.gamma * (math.sqrt(fit.phi + vsb) - math.sqrt(fit.phi))
+    return law + correction(fit.points, fit.residuals, vsb)
+
+
+def read_fit(figures, what):
+    """A BodyFit from one drain's fit figures, with its table where the model is the table."""
+    gamma, phi = float(figures["gamma"]), float(figures["phi"])
+    if not (math.isfinite(gamma) and math.isfinite(phi)) or phi <= 0:
+        raise StackError(f"{what} has gamma = {gamma:g} and phi = {phi:g} V, where both must be finite and phi "
+                         f"positive")
+    model = figures.get("model", "law")
+    if model == "law":
+        return BodyFit(gamma, phi, (), ())
+    if model != "table":
+        raise StackError(f"{what} names the model {model!r}, not law or table")
+    points = tuple(float(value) for value in figures["table_vsb"])
+    residuals = tuple(float(value) for value in figures["table_residual_v"])
+    if (len(points) < 2 or len(points) != len(residuals) or abs(points[0]) > 1e-9
+            or any(second <= first for first, second in zip(points, points[1:]))
+            or not all(math.isfinite(value) for value in points + residuals)):
+        raise StackError(f"{what} holds a garbled table: V_SB {points}, residuals {residuals}")
+    return BodyFit(gamma, phi, points, residuals)
+
+
 def body_fits(params, model):
-    """{(W, L): {"lin": (gamma, phi), "sat": (gamma, phi)}} of one model."""
+    """{(W, L): {"lin": BodyFit, "sat": BodyFit}} of one model."""
     try:
         sizes = params["models"][model]["sizes"]
     except (KeyError, TypeError):
@@ -61,14 +104,13 @@ def body_fits(params, model):
     for entry in sizes:
         try:
             key = (float(entry["w"]), float(entry["l"]))
-            fits = {drain: (float(entry["body"][drain]["gamma"]), float(entry["body"][drain]["phi"]))
+            fits = {drain: read_fit(entry["body"][drain], f"{model} W = {float(entry['w']):g} "
+                                    f"L = {float(entry['l']):g}: the {drain} body fit")
                     for drain in ("lin", "sat")}
+        except StackError:
+            raise
         except (KeyError, TypeError, ValueError):
             raise StackError(f"{model}: a body fit entry is garbled: {entry!r}") from None
-        for drain, (gamma, phi) in fits.items():
-            if not (math.isfinite(gamma) and math.isfinite(phi)) or phi <= 0:
-                raise StackError(f"{model} W = {key[0]:g} L = {key[1]:g}: the {drain} body fit has gamma = {gamma:g} "
-                                 f"and phi = {phi:g} V, where both must be finite and phi positive")
         found[key] = fits
     if not found:
         raise StackError(f"the body fit of {model} holds no sizes")
@@ -90,7 +132,7 @@ def body_neighbours(params, model, width, length):
 
 
 def body_shift(params, model, width, length, vsb, vds, vdd, linear_vds=None, top_vsb=None):
-    """Threshold rise gamma (sqrt(phi + V_SB) - sqrt(phi)) of one size at one drain voltage.
+    """Threshold rise gamma (sqrt(phi + V_SB) - sqrt(phi)), with any measured residual, of one size.
 
     The shift is taken at the swept sizes around (W, L), blended linearly in W and in 1/L, then
     linearly in V_DS between the lin drain and VDD and held beyond them. linear_vds and top_vsb
@@ -115,8 +157,7 @@ def body_shift(params, model, width, length, vsb, vds, vdd, linear_vds=None, top
         for weight, size in neighbours:
             if size not in fits:
                 raise StackError(f"the body fit has no {model} W = {size[0]:g} L = {size[1]:g}")
-            gamma, phi = fits[size][drain]
-            total += weight * gamma * (math.sqrt(phi + vsb) - math.sqrt(phi))
+            total += weight * threshold_shift(fits[size][drain], vsb)
         shifts[drain] = total
 
     # Interpolate between the drains

@@ -23,6 +23,9 @@ NEWTON_TOLERANCE_V = 1e-7
 NEWTON_LIMIT_V = 0.2
 SETTLE_STEPS = 400
 SETTLE_STEP_S = 1e-11
+# The settling step doubles up to this, because a stack node charged through a device near its
+# threshold (nand3_x1 with C low) creeps for microseconds
+SETTLE_MAX_STEP_S = 1e-3
 SETTLE_TOLERANCE_V = 1e-6
 JACOBIAN_STEP_V = 1e-6
 JACOBIAN_REFRESH = 4
@@ -58,14 +61,14 @@ class Placement:
 
 
 def body_law(params, model, width, length):
-    """(gamma, phi) of the lin and sat drains at one size, blended over the swept sizes."""
+    """(weight, BodyFit) of the lin and sat drains at one size, over the swept sizes around it."""
     try:
         fits, neighbours = stack.body_neighbours(params, model, width, length)
     except stack.StackError as error:
         raise StageError(f"{model} {width:g}/{length:g}: {error}") from None
     laws = {}
     for drain in ("lin", "sat"):
-        laws[drain] = [(weight, *fits[size][drain]) for weight, size in neighbours]
+        laws[drain] = [(weight, fits[size][drain]) for weight, size in neighbours]
     return laws
 
 
@@ -125,22 +128,26 @@ class Transistor:
         self.junction_scale = 1.0
 
     def shift(self, vsb, vds):
-        """Body shift of the fitted law, taken along its tangent below V_SB = 0.
+        """Body shift of the fitted law and any measured residual, taken along the law's tangent below V_SB = 0.
 
         The fit saw no forward bias and its phi is as low as 0.18 V at L = 0.15 um, so the law
-        itself would bend steeply for a stack node that dips under its rail.
+        itself would bend steeply for a stack node that dips under its rail. Above the top swept
+        V_SB the law goes on with the last residual held, up to the tables' top, because a node
+        over an off device is lifted there for a few picoseconds by its gate's rising edge (nand3_x1
+        n2 reaches 1.60 V when C rises in a ring on C), while the device it feeds is far below
+        threshold.
         """
-        if vsb > self.top_vsb + 1e-9:
-            raise stack.OutOfRange(f"{self.placement.name}: V_SB = {vsb:.4f} V lies above the body fit's "
-                                   f"{self.top_vsb:g} V")
+        if vsb > self.high + 1e-9:
+            raise stack.OutOfRange(f"{self.placement.name}: V_SB = {vsb:.4f} V lies above the tables' "
+                                   f"{self.high:g} V, past the body fit's {self.top_vsb:g} V")
         shifts = []
         for drain in ("lin", "sat"):
             total = 0.0
-            for weight, gamma, phi in self.laws[drain]:
+            for weight, fit in self.laws[drain]:
                 if vsb >= 0:
-                    total += weight * gamma * (math.sqrt(phi + vsb) - math.sqrt(phi))
+                    total += weight * stack.threshold_shift(fit, vsb)
                 else:
-                    total += weight * gamma * vsb / (2 * math.sqrt(phi))
+                    total += weight * fit.gamma * vsb / (2 * math.sqrt(fit.phi))
             shifts.append(total)
         fraction = min(max((vds - self.linear_vds) / (self.vdd - self.linear_vds), 0.0), 1.0)
         return (1 - fraction) * shifts[0] + fraction * shifts[1]
@@ -457,11 +464,13 @@ class Solver:
                          f"iterations at {time * 1e12:.3f} ps")
 
     def settle(self, guess, source, time=0.0):
-        """DC state with the input held at its value at time, by backward Euler at a long fixed step."""
+        """DC state with the input held at its value at time, by backward Euler at a growing step."""
         state = np.array(guess, float)
         charge, _, _, _ = self.balance(state, time, source)
+        step = SETTLE_STEP_S
         for _ in range(SETTLE_STEPS):
-            factor = 1 / SETTLE_STEP_S
+            factor = 1 / step
+            step = min(2 * step, SETTLE_MAX_STEP_S)
             new = self.newton(state, time, source, factor * charge, factor)
             moved = float(np.max(np.abs(new - state)))
             state = new

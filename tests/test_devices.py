@@ -410,6 +410,18 @@ def test_sweep_refuses_uneven_body_steps(setup, body):
     print(f"{body}: {caught.value}")
 
 
+@pytest.mark.parametrize("top, refused", [(1.6, False), (1.7, True)])
+def test_sweep_keeps_body_below_vdd(setup, top, refused):
+    setup.settings["devices"]["body_vsb_v"] = [round(0.1 * step, 9) for step in range(int(round(top / 0.1)) + 1)]
+    print(f"V_SB up to {top} V at VDD = {setup.corner.vdd} V")
+    if not refused:
+        devices.Sweep(setup)
+        return
+    with pytest.raises(ConfigError, match="reaches 1.7 V, above VDD - 0.2 V = 1.6 V") as caught:
+        devices.Sweep(setup)
+    print(caught.value)
+
+
 def test_unknown_kit():
     with pytest.raises(ConfigError, match="unknown kit 'nokit'") as caught:
         config.load("nokit")

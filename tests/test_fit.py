@@ -332,10 +332,9 @@ def two_points(order):
 
 
 LIMITS = {
-    "body residual": ("body", "residual_mv", "body_residual_limit_mv", body_residual_damage, 2.0),
-    "body unseen, larger first": ("body", "unseen_error_mv", "body_unseen_limit_mv",
+    "body unseen, larger first": ("body", "model_unseen_error_mv", "body_unseen_limit_mv",
                                   unseen_damage("larger first", 1.0), 2.0),
-    "body unseen, larger last, falling": ("body", "unseen_error_mv", "body_unseen_limit_mv",
+    "body unseen, larger last, falling": ("body", "model_unseen_error_mv", "body_unseen_limit_mv",
                                           unseen_damage("larger last", -1.0), 2.0),
     "alpha-power rms": ("alpha_power", "rms_residual_pct", "alpha_rms_limit_pct", checkerboard, 5.0),
     "alpha-power max, larger first": ("alpha_power", "max_residual_pct", "alpha_max_limit_pct",
@@ -379,10 +378,41 @@ def test_limit_edges(setup, options, case, factor):
     assert params["failed"] == [name]
     assert key in params["failure_reasons"][name][0]
     report = (setup.build / "fit" / "report.md").read_text()
-    assert f"- {name}: {key}" in report
+    assert any(line.startswith(f"- {name}: ") and key in line for line in report.splitlines())
     assert "| nfet_01v8 | 0.15 |" in report and report.count("| failed |") == 1
     with pytest.raises(FitError, match="missed their limits"):
         fit.load_params(setup)
+
+
+@pytest.mark.parametrize("factor", [JUST_PAST, JUST_UNDER])
+def test_law_past_its_limit_hands_over_to_the_table(setup, options, factor):
+    limit = options["body_residual_limit_mv"]
+    size, value = calibrate(lambda size: measured("body", "residual_mv", body_residual_damage(size), setup, options),
+                            factor * limit, 2.0)
+    print(f"threshold at V_SB = 0.6 V moved by {size:.4g} mV gives a law residual of {value:.4f} mV against "
+          f"{limit:g} mV")
+    write_synthetic(setup, **body_residual_damage(size))
+    params = fit.fit_devices(setup, note="body residual")
+    assert params["failed"] == []
+    entry = next(entry for entry in params["models"][setup.settings["kit"]["nmos"]]["sizes"]
+                 if entry["w"] == 1 and entry["l"] == 0.15)
+    found = entry["body"]["lin"]
+    print(f"lin drain: model {found['model']}, law residual {found['residual_mv']:.4f} mV, model unseen "
+          f"{found['model_unseen_error_mv']:.4f} mV")
+    assert entry["body"]["sat"]["model"] == "law"
+    if factor < 1:
+        assert found["model"] == "law" and found["table_vsb"] == []
+        return
+
+    # Check the table returns the measured shift at a fit point and the law's residual is kept
+    assert found["model"] == "table"
+    assert found["residual_mv"] == pytest.approx(value)
+    curve = dict(body_curve("lin", body_residual_damage(size)["threshold_shifts"]))
+    shift = stack.threshold_shift(stack.read_fit(found, "lin"), 0.6)
+    print(f"table shift at 0.6 V {shift * 1e3:.4f} mV against the swept {(curve[0.6] - curve[0.0]) * 1e3:.4f} mV")
+    assert shift == pytest.approx(curve[0.6] - curve[0.0], abs=1e-9)
+    report = (setup.build / "fit" / "report.md").read_text()
+    assert "table" in report
 
 
 def test_fit_ending_on_a_bound_fails(setup, options):

@@ -18,6 +18,8 @@ VDD = 1.8
 
 # The stack model must land within this fraction of a direct ngspice op
 AGREEMENT = 0.10
+# and a stack's nodes with a device off within this of the op's
+NODE_AGREEMENT_V = 0.05
 
 
 def resistor(ohms):
@@ -244,6 +246,67 @@ def test_body_shift_just_outside_fails(width, length, vsb, match):
         body_shift(synthetic(), NMOS, width, length, vsb, VDD, VDD)
 
 
+# Measured residual between the fit points
+
+TABLE_POINTS = (0.0, 0.4, 0.8, 1.2, 1.6)
+TABLE_RESIDUALS = (0.0, 0.0021, -0.0013, 0.0034, -0.0026)
+
+
+def tabled(params, width=2.0, length=0.5, drain="sat"):
+    """params with one size's drain fit turned into the law plus a residual table whose points all differ."""
+    entry = next(entry for entry in params["models"][NMOS]["sizes"] if entry["w"] == width and entry["l"] == length)
+    entry["body"][drain].update(model="table", table_vsb=list(TABLE_POINTS), table_residual_v=list(TABLE_RESIDUALS))
+    params["body_vsb_v"] = [0.0, 0.8, 1.6]
+    return params
+
+
+@pytest.mark.parametrize("vsb, expected", [
+    # on the points
+    (0.0, 0.0), (0.8, -0.0013), (1.6, -0.0026),
+
+    # off the points, in the first and the last interval
+    (0.1, 0.25 * 0.0021), (0.7, 0.25 * 0.0021 + 0.75 * -0.0013), (1.5, 0.25 * 0.0034 + 0.75 * -0.0026),
+
+    # held past the ends
+    (-0.1, 0.0), (1.7, -0.0026),
+])
+def test_residual_between_the_points(vsb, expected):
+    value = stack.correction(TABLE_POINTS, TABLE_RESIDUALS, vsb)
+    print(f"V_SB = {vsb} V: residual {value * 1e3:.5f} mV against {expected * 1e3:.5f} mV")
+    assert value == pytest.approx(expected, abs=1e-15)
+
+
+@pytest.mark.parametrize("vsb", [0.3, 1.0, 1.55])
+def test_body_shift_adds_the_table_to_the_law(vsb):
+    params = tabled(synthetic())
+    law = corner_shift(params, 2.0, 0.5, "sat", vsb)
+    value = body_shift(params, NMOS, 2.0, 0.5, vsb, VDD, VDD)
+    lin = body_shift(params, NMOS, 2.0, 0.5, vsb, 0.05, VDD)
+    residual = stack.correction(TABLE_POINTS, TABLE_RESIDUALS, vsb)
+    print(f"V_SB = {vsb} V: sat {value * 1e3:.5f} mV = law {law * 1e3:.5f} + table {residual * 1e3:.5f} mV, "
+          f"lin {lin * 1e3:.5f} mV (law only)")
+    assert residual != 0
+    assert value == pytest.approx(law + residual, rel=1e-12)
+    assert lin == pytest.approx(corner_shift(params, 2.0, 0.5, "lin", vsb), rel=1e-12)
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda fit: fit.update(model="spline"), "names the model 'spline'"),
+    (lambda fit: fit.update(table_vsb=[0.0, 0.8, 0.4, 1.2, 1.6]), "garbled table"),
+    (lambda fit: fit.update(table_vsb=[0.1, 0.4, 0.8, 1.2, 1.6]), "garbled table"),
+    (lambda fit: fit.update(table_residual_v=[0.0, 0.001]), "garbled table"),
+    (lambda fit: fit.update(table_residual_v=[0.0, float("nan"), 0.0, 0.0, 0.0]), "garbled table"),
+    (lambda fit: fit.pop("table_vsb"), "entry is garbled"),
+])
+def test_garbled_table_fails(change, match):
+    params = tabled(synthetic())
+    entry = next(entry for entry in params["models"][NMOS]["sizes"] if entry["w"] == 2.0 and entry["l"] == 0.5)
+    change(entry["body"]["sat"])
+    print(f"expecting: {match}")
+    with pytest.raises(StackError, match=match):
+        body_shift(params, NMOS, 2.0, 0.5, 0.5, VDD, VDD)
+
+
 def garble(params, change):
     change(params)
     return params
@@ -309,6 +372,12 @@ def test_patched_shift_is_zero(no_body):
         print(f"{width}/{length} V_SB = {vsb} V: product {product * 1e3:.3f} mV, patched {patched * 1e3:.3f} mV")
         assert product > 0.01
         assert patched == 0.0
+
+    # Check the measured residual goes too
+    params = tabled(synthetic())
+    patched = no_body.body_shift(params, NMOS, 2.0, 0.5, 1.0, VDD, VDD)
+    print(f"2/0.5 with a table at V_SB = 1 V: patched {patched * 1e3:.3f} mV")
+    assert patched == 0.0
 
 
 # Real device tables
@@ -417,8 +486,8 @@ def test_top_edge_of_the_tables_solves(fitted):
     # both devices nearly off: the node rises until the top gate falls below -0.5 V
     ([-0.5, 0.0], "leaves its data .*V_GS = -0.5[0-9]* V lies outside the table's -0.5 to 2.3 V"),
 
-    # bottom device off: the node rises past the top swept V_SB
-    ([0.0, VDD], "leaves its data .*V_SB = 1\\.0[0-9]* V lies outside the swept 0 to 1 V"),
+    # bottom device off under a gate at the tables' top: the node rises past the top swept V_SB
+    ([0.0, 2.3], "leaves its data .*V_SB = 1\\.6[0-9]* V lies outside the swept 0 to 1.6 V"),
 
     # a gate below the tables
     ([VDD, -0.5 - 1e-6], "the gate -0.500001 V lies outside"),
@@ -451,12 +520,28 @@ def test_stack_without_a_fitted_size_fails(fitted):
         stack_current(tables, params, NMOS, [(1.3, 0.15)] * 2, [VDD, VDD], VDD, VDD)
 
 
-@pytest.mark.xfail(strict=True, raises=StackError, reason="design review D2: with its bottom device off, the "
-                   "3-high nand3_x1 stack settles with its nodes near 1.5 V (n1 1.505 V, n2 1.467 V by direct op), "
-                   "above the body fit's top V_SB of 1.0 V, and the solve stops")
-def test_stack_with_its_bottom_device_off(device_tables, fit_params):
+@pytest.fixture(scope="module")
+def bottom_off(device_setup, device_pool):
+    """Current and internal nodes of nand3_x1's pull-down with C = 0 and A = B = Y = VDD, by direct op."""
+    settings, corner = device_setup.settings, device_setup.corner
+    shapes = ({"drain": "shared"}, {"source": "shared", "drain": "shared"}, {"source": "shared"})
+    sized = [{"w": 1.95, "l": 0.15, "gate": gate, "junctions": devices.junctions(1.95, settings, **shape)}
+             for gate, shape in zip((0.0, corner.vdd, corner.vdd), shapes)]
+    deck = render("stack_op.sp", model=NMOS, devices=sized, models=device_setup.models, section=corner.section,
+                  options=device_setup.options, temp=corner.temp, vdd=corner.vdd)
+    print("running the 3-high stack op with its bottom device off")
+    values = device_pool.run_all([Run("nfet 3-high stack op, bottom off", deck,
+                                      expected=("istack", "vnode1", "vnode2"))], label="stack op")[0]["values"]
+    return values["istack"], (values["vnode1"], values["vnode2"])
+
+
+def test_stack_with_its_bottom_device_off(device_tables, fit_params, bottom_off):
     tables = DeviceTables.load(device_tables, NMOS)
-    print("solving nand3_x1's pull-down with C = 0, B = A = 1.8 V and Y at 1.8 V")
+    print("solving nand3_x1's pull-down with C = 0, B = A = 1.8 V and Y at 1.8 V (design review D2)")
     solution = stack_current(tables, fit_params, NMOS, [(1.95, 0.15)] * 3, [0.0, VDD, VDD], VDD, VDD)
-    print(f"I = {solution.current:.4g} A, nodes {solution.nodes}")
+    current, nodes = bottom_off
+    print(f"model: I = {solution.current:.4g} A, nodes {[round(node, 4) for node in solution.nodes]} V")
+    print(f"direct op: I = {current:.4g} A, nodes {[round(node, 4) for node in nodes]} V")
     assert solution.current >= 0
+    assert min(solution.nodes) > 1.0
+    assert solution.nodes == pytest.approx(nodes, abs=NODE_AGREEMENT_V)

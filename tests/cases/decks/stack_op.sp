@@ -1,4 +1,4 @@
-* Series stack of {{ model }}, every gate and the output at {{ vdd }} V
+* Series stack of {{ model }}, the output and every gate not given at {{ vdd }} V
 
 .lib "{{ models }}" {{ section }}
 .option {{ options }}
@@ -7,9 +7,9 @@
 * Output held at VDD through a 0 V sense source, bulk on the rail
 vout out 0 {{ vdd }}
 vsense out n{{ devices | length }} 0
-vgate g 0 {{ vdd }}
 {% for device in devices %}
-x{{ loop.index0 }} n{{ loop.index }} g {{ 'n%d' % loop.index0 if loop.index0 else 0 }} 0 {{ model }} w={{ device.w }} l={{ device.l }} {{ device.junctions }}
+vg{{ loop.index0 }} g{{ loop.index0 }} 0 {{ device.gate if device.gate is defined else vdd }}
+x{{ loop.index0 }} n{{ loop.index }} g{{ loop.index0 }} {{ 'n%d' % loop.index0 if loop.index0 else 0 }} 0 {{ model }} w={{ device.w }} l={{ device.l }} {{ device.junctions }}
 {% endfor %}
 
 .control
