@@ -27,7 +27,7 @@ sample:
 	cp build/sky130/tt/fit/report.md doc/device_fits.md
 	cp build/sky130/tt/effort/report.md doc/effort.md
 	cp build/sky130/tt/stage/report.md doc/stage.md
-	cp build/sky130/tt/ring/report.md doc/rings.md
+	cat build/sky130/tt/ring/report.md build/sky130/tt/ring/every_input/report.md > doc/rings.md
 
 clean-cache:
 	rm -rf build/cache build/runs build/failed

@@ -23,7 +23,7 @@ W (um)             0.42, 0.55, 0.65, 1, 2, 3, 4, 5, 7, 10
 L (um)             0.15, 0.165, 0.18, 0.195, 0.21, 0.23, 0.25, 0.3, 0.36,
                    0.43, 0.5, 0.6, 0.72, 0.85, 1
 V_GS, V_DS (V)     -0.5 to 2.3 in 50 mV steps, at V_SB = 0
-V_SB (V)           0 to 1.0 in 0.1 V steps, for the threshold only
+V_SB (V)           0 to 1.6 (VDD - 0.2) in 0.1 V steps, for the threshold only
 =================  =====================================================
 
 Every width and length at which the kit's model bins change (0.55, 1, 3, 5 and
@@ -133,7 +133,7 @@ Parameter           Definition
 V_T                 constant-current threshold at V_SB = 0, linear and
                     saturated drain
 gamma, phi          V_T(V_SB) = V_T0 + gamma (sqrt(phi + V_SB) - sqrt(phi)),
-                    fitted on V_SB = 0, 0.2 ... 1.0 V and checked on the odd
+                    fitted on V_SB = 0, 0.2 ... 1.6 V and checked on the odd
                     tenths it never saw (limit 3 mV on each)
 alpha, K, V_D0,     piecewise alpha-power law with its own threshold, fitted
 lambda, V_T         on log current from 0.2 V above threshold to VDD and from
@@ -148,6 +148,14 @@ C_d                 drain charge of an off device over a drain swing, junction
 mu                  mean R_eff per um of the PMOS over that of the NMOS, at
                     L = 0.15 um and W = 0.42, 0.65, 1, 2, 4 and 7 um
 ==================  =========================================================
+
+Over the whole V_SB range the square-root law misses its 3 mV on the short
+NMOS (5.2 mV on the fitted points at 0.42/0.15 um). Where the law of a size and
+drain misses either limit, that size and drain take the law plus its measured
+residual at the fitted points, linear between them, as their body-effect
+model, and that model must stay within 3 mV on the unseen odd tenths. The law
+and its residuals stay in the report as the explanation. The report gives how
+many sizes and drains take the table and the worst unseen error of the model.
 
 The alpha-power law cannot follow DIBL at L = 0.15 um with one threshold, so
 its worst point sits at the low-V_GS and low-V_DS corner of its range (29 %
@@ -181,7 +189,8 @@ Stack model
 ``elkin/stack.py`` solves a k-high series stack, bottom device first, for the
 internal node voltages at which every device carries the same current. Each
 device takes its current from the tables at its own V_DS and at
-V_GS - dV_T, where dV_T = gamma (sqrt(phi + V_SB) - sqrt(phi)) is the fitted
+V_GS - dV_T, where dV_T = gamma (sqrt(phi + V_SB) - sqrt(phi)), with the
+measured residual where the law misses its limit, is the fitted
 shift for its own V_SB, blended between the two drain levels by its V_DS and
 between sizes in W and 1/L. Nothing in the model is fitted to stacks. The
 solve bisects on the current and finds each node with Brent's method, both
@@ -218,8 +227,9 @@ recorded as ``subthreshold_error_pct`` with no bound, because the blend
 between lengths cannot follow an exponential there. The bench also records
 the three I_dsat figures as goals with no bound.
 
-The planted fault ``tests/faults/stack_no_body.patch`` drops gamma from the
-stack model, and ``signoff`` must see ``stack_vt_error`` fail with it.
+The planted fault ``tests/faults/stack_no_body.patch`` multiplies the stack
+model's body shift (law and residual) by zero, and ``signoff`` must see
+``stack_vt_error`` fail with it.
 
 Measured figures
 ~~~~~~~~~~~~~~~~
@@ -252,9 +262,10 @@ Known limits
 
 The second design review of the device tables (``doc/design_review.rst``,
 findings D1 to D6) found cases that the tables and the stack model do not
-serve yet. The body-effect fit covers V_SB up to 1.0 V, so a stack whose
-lower device is off, with its internal nodes near 1.5 V, is refused by the
-stack model, and ``tests/test_stack.py`` keeps that case as a listed miss.
-The tables bench does not sample below
+serve yet. The body-effect fit now covers V_SB up to 1.6 V, so a stack whose
+lower device is off, with its internal nodes near 1.5 V, is solved (D2), and
+``tests/test_stack.py`` holds its nodes to 50 mV of a direct op. A stack whose
+node would rise past 1.6 V (two lower devices off) is still refused by the
+stack model. The tables bench does not sample below
 V_DS = 0.125 V, and ``tests/test_device_tables.py`` holds the low-drain
 current near threshold to 5 % of direct op points instead.

@@ -31,6 +31,11 @@ tables, which were swept with a contacted strip on both sides at V_SB = 0:
 * Below V_SB = 0 the body shift follows the tangent of the fitted law at
   0 V, because the fit saw no forward bias and its phi is as low as 0.18 V at
   L = 0.15 um.
+* Above the top swept V_SB (1.6 V) the law goes on with its last residual
+  held, up to the tables' 2.3 V. Only a node over an off device gets there,
+  lifted for a few picoseconds by its gate's rising edge (n2 of nand3_x1
+  reaches 1.60 V when C rises in the ring on C), while the device above it is
+  far below threshold.
 
 The nets are integrated with variable-step BDF2 and solved at each step by
 Newton's method on a numerical Jacobian, which is refreshed every fourth
@@ -41,7 +46,11 @@ otherwise carry the iteration past the root on the other side without end
 step may move no net by more than
 10 mV, and the step runs from 2 fs to 2 ps. The solve starts from a settled
 DC state and ends once the input has finished and the output is within 0.1 %
-of VDD of its rail. Every loop is capped by a count (20,000 steps, 40 Newton
+of VDD of its rail. The DC state is found by backward Euler with the input
+held, from a 10 ps step doubled at each step up to 1 ms, until no net moves
+by 1 uV. The doubling is needed because a stack node charged through a device
+near its threshold creeps for microseconds (n1 and n2 of nand3_x1 with C low
+reach 1.57 and 1.53 V only after about 0.3 ms). Every loop is capped by a count (20,000 steps, 40 Newton
 iterations, 400 settling steps), and a cap that is reached is an error.
 
 The supply charge is the charge out of VPWR and VPB: the channel current of

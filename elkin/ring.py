@@ -608,14 +608,33 @@ def probe_figures(setup, tables, params, prediction, names, change, thresholds=N
     vdd = setup.corner.vdd
     found = {}
     for name in names:
-        moved = candidate_stage(name, change, prediction.ring, setup.settings, tables, params, vdd,
-                                base=prediction.stage)
+        # Move the other way where the change takes a device past the swept sizes, and mirror the
+        # figures about the prediction, so the sensitivity keeps its sense (inv_x4's PMOS is 9.18 um
+        # and mu +10 % would make it 10.1 um, past the 10 um sweep)
+        sense = 1
+        try:
+            moved = candidate_stage(name, change, prediction.ring, setup.settings, tables, params, vdd,
+                                    base=prediction.stage)
+        except stage.StageError as error:
+            if "lies outside the swept range" not in str(error):
+                raise RingError(f"{prediction.ring.name}: {name} {change:+.1%}: {error}") from None
+            sense = -1
+            try:
+                moved = candidate_stage(name, -change, prediction.ring, setup.settings, tables, params, vdd,
+                                        base=prediction.stage)
+            except stage.StageError as again:
+                raise RingError(f"{prediction.ring.name}: {name} cannot move by {change:+.1%} either way: "
+                                f"{error}; {again}") from None
         solved = solve_ring(moved, vdd, prediction.ring.stages, prediction.ring.fanout, thresholds,
                             initial=prediction.solved)
         found[name] = figures(solved)
+        if sense < 0:
+            base = figures(prediction.solved)
+            found[name] = {key: 2 * base[key] - value for key, value in found[name].items()}
         if log:
-            log(f"{prediction.ring.name}: {name} {change:+.1%} gives t_pHL {solved.t_phl * 1e12:.3f} ps, t_pLH "
-                f"{solved.t_plh * 1e12:.3f} ps, {solved.charge_per_cycle * 1e15:.3f} fC per cycle")
+            log(f"{prediction.ring.name}: {name} {sense * change:+.1%} gives t_pHL {solved.t_phl * 1e12:.3f} ps, "
+                f"t_pLH {solved.t_plh * 1e12:.3f} ps, {solved.charge_per_cycle * 1e15:.3f} fC per cycle"
+                + (f", mirrored about the prediction for {change:+.1%}" if sense < 0 else ""))
     return found
 
 

@@ -79,7 +79,7 @@ def report(name, solved, direct):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Compare a ring predicted from its devices with a direct ring.")
-    parser.add_argument("ring", help="a [[ring]] row of the configuration (ring_inv, ring_nand3)")
+    parser.add_argument("ring", help="a [[ring]] row of the configuration (ring_inv, ring_nand3, ring_nand3_c)")
     parser.add_argument("--build", type=Path, default=engine.BUILD,
                         help="build folder holding KIT/CORNER/tables and fit (default %(default)s)")
     args = parser.parse_args(argv)

@@ -38,16 +38,16 @@ Each stage has its own command, and each takes `--jobs N` (the number of ngspice
 | `elkin cells` | sizes the six cells with the fitted mu and writes `cells/CELL.spice` |
 | `elkin effort` | predicts g and p of every input and edge of the cell topologies, measures them on inv_x1 and nand3_x1 with a fanout sweep, and writes `build/sky130/tt/effort/` |
 | `elkin stage` | solves inv_x1 and nand3_x1 as stages on the device tables at three input slews, with the closed forms beside the solve, and writes `build/sky130/tt/stage/` |
-| `elkin ring` | predicts the configured rings (11 x inv_x1, and 7 x nand3_x1 with A in the loop) from the device tables and fits, runs them directly in ngspice, attributes the difference to R_eff(N), R_eff(P), a common R_eff, node capacitance or mu, and writes `build/sky130/tt/ring/`. `--cell`, `--stages`, `--pin`, `--side PIN=LEVEL` and `--fanout` describe any other ring |
+| `elkin ring` | predicts the configured rings (11 x inv_x1, and 7 x nand3_x1 with A and with C in the loop) from the device tables and fits, runs them directly in ngspice, attributes the difference to R_eff(N), R_eff(P), a common R_eff, node capacitance or mu, and writes `build/sky130/tt/ring/`. `--cell`, `--stages`, `--pin`, `--side PIN=LEVEL` and `--fanout` describe any other ring, and `--every-input` predicts and runs a ring of every inverting cell on each of its inputs into `build/sky130/tt/ring/every_input/` |
 | `elkin characterise` | measures delay, slew, internal energy, pin capacitance and leakage of every cell on a 10-slew by 9-load grid, with points added where the pilot arcs need them. The cells are refined side by side |
 | `elkin lib` | writes `build/lib/tt/elkin_tt.lib` from the measurements, and `cells/CELL.v` with `specify` delays taken from the middle of its tables |
 | `elkin all` | runs devices, fit and cells, then characterise in the background while effort, stage and ring run, then lib. Its last line gives the ngspice sessions, transients, model-loading CPU and total CPU |
 
-A run that fails names its deck and the missing measurement, and nothing from it is cached. Internal energy is taken over a settled window, which ends once the output is within 1 % of its rail and the supply current is within 1 % of its peak excursion. A window that has not settled after four doublings is an error.
+A run that fails names its deck and the missing measurement, and nothing from it is cached. Every deck echoes its identity (16 digits of its cache key and its name) first, and output that lacks it, carries another deck's, or holds a measurement that its deck does not name is refused before anything is cached. Each `elkin` process claims its own run folders (`build/runs/wNN`, held by a lock file `wNN.lock` beside each until the process ends), so two commands started at once in one checkout skip each other's folders and say so. Internal energy is taken over a settled window, which ends once the output is within 1 % of its rail and the supply current is within 1 % of its peak excursion. A window that has not settled after four doublings is an error.
 
 ## Results
 
-Every result goes under `build/`, which is never committed. The cache (`build/cache/`) is keyed by the full text of each rendered deck with the project root replaced by a fixed token, the root-relative name and content of every included file, and the ngspice version, so a copy of the project in another folder finds the same entries. It holds only the values that ngspice printed and the data files that the device decks write with `wrdata`. Energies, delays and fits are recomputed from those values on every run, so a change to the Python takes effect without new simulations. To start from an empty cache, remove `build/cache/`.
+Every result goes under `build/`, which is never committed. The cache (`build/cache/`) is keyed by the full text of each rendered deck with the project root replaced by a fixed token, the root-relative name and content of every included file, and the ngspice version, so a copy of the project in another folder finds the same entries. It holds only the values that ngspice printed and the data files that the device decks write with `wrdata`. Energies, delays and fits are recomputed from those values on every run, so a change to the Python takes effect without new simulations. A cache entry that cannot be read or fails the same checks as a fresh run is moved aside to `HASH.json.bad` with a message naming it and its deck, and the deck is simulated again (with `--cache-only` it is an error). To start from an empty cache, remove `build/cache/`.
 
 The generated cell views in `cells/`, the sample library in `doc/samples/` and the reports `doc/device_fits.md`, `doc/effort.md`, `doc/stage.md` and `doc/rings.md` are committed. After a main job, `make sample` copies the written library and the four reports there, and each names the run that made it. The device tables, fits and stack model are described in `doc/devices.rst`, logical effort and the stage solve in `doc/prediction.rst`, the rings in `doc/rings.rst`, and the characterisation of the cells in `doc/characterisation.rst`.
 
