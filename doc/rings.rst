@@ -75,7 +75,9 @@ The rings of the specification are rows of ``config/sky130.toml``:
      - none
 
 Any other ring is predicted from the command line, for example
-``elkin ring --cell nand3_x1 --stages 9 --pin C --fanout 2``. Side inputs
+``elkin ring --cell nand3_x1 --stages 9 --pin C --fanout 2``, and its report
+is written under its own name (``build/sky130/tt/ring/ring_nand3_x1_9/``), so
+it leaves the configured rings' report alone. Side inputs
 default to the first state, in input order, under which the output inverts
 the loop pin, and ``--side B=1`` sets one by hand. ``--no-direct`` predicts
 without the direct run.

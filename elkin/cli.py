@@ -122,9 +122,15 @@ def chosen_rings(setup, arguments):
 def command_ring(setup, pool, arguments):
     from .ring import write_rings
     started = time.time()
-    folder = setup.build / "ring" / "every_input" if arguments.every_input else None
-    record = write_rings(setup, pool, run_note(setup), chosen_rings(setup, arguments), direct=not arguments.no_direct,
-                         folder=folder)
+    rings = chosen_rings(setup, arguments)
+
+    # Write a ring of the command line under its own name, so it leaves the configured rings' report alone
+    folder = None
+    if arguments.every_input:
+        folder = setup.build / "ring" / "every_input"
+    elif arguments.cell is not None:
+        folder = setup.build / "ring" / rings[0].name
+    record = write_rings(setup, pool, run_note(setup), rings, direct=not arguments.no_direct, folder=folder)
     for entry in record["rings"]:
         for predicted, errors in zip(entry["predicted"], entry.get("errors", [None] * len(entry["predicted"]))):
             shown = (f", direct frequency {errors['frequency_pct']:+.2f} %, power {errors['power_pct']:+.2f} %"
@@ -159,7 +165,7 @@ COMMANDS = {"devices": command_devices, "fit": command_fit, "cells": command_cel
             "effort": command_effort, "stage": command_stage, "ring": command_ring, "all": command_all}
 
 
-def main(argv=None):
+def parser():
     parser = argparse.ArgumentParser(prog="elkin", description="Characterise the team's sky130 cells from their transistors up.")
     parser.add_argument("command", choices=COMMANDS)
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel ngspice runs (default: cores)")
@@ -182,7 +188,11 @@ def main(argv=None):
     rings.add_argument("--no-direct", action="store_true", help="predict only, with no direct run or attribution")
     rings.add_argument("--every-input", action="store_true",
                        help="a ring of every inverting cell on each input, written under ring/every_input")
-    arguments = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
     try:
         setup = load(arguments.kit, arguments.corner)
         pool = Engine(jobs=arguments.jobs, progress=not arguments.quiet, cache_only=arguments.cache_only)

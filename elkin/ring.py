@@ -264,9 +264,10 @@ def solve_edge(cell_stage, vdd, fanout, driver, input_rising, next_edge, expecte
 
     # Next stage and its copies, moved so their input edge lands where this output is expected
     parts = []
-    free = stage.Solver(cell_stage, vdd).free
+    solver = stage.Solver(cell_stage, vdd)
     if next_edge is None:
-        nets = {net: stage.Level(vdd if (net == cell_stage.output and not input_rising) else 0.0) for net in free}
+        levels = solver.guess(driver, not input_rising)
+        nets = {net: stage.Level(level) for net, level in zip(solver.free, levels)}
         parts.append((fanout, stage.GateLoad(cell_stage, vdd, nets)))
     else:
         shift = start + expected_delay - next_edge.start

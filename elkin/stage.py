@@ -466,23 +466,32 @@ class Solver:
     def settle(self, guess, source, time=0.0):
         """DC state with the input held at its value at time, by backward Euler at a growing step."""
         state = np.array(guess, float)
-        charge, _, _, _ = self.balance(state, time, source)
-        step = SETTLE_STEP_S
-        for _ in range(SETTLE_STEPS):
-            factor = 1 / step
-            step = min(2 * step, SETTLE_MAX_STEP_S)
-            new = self.newton(state, time, source, factor * charge, factor)
-            moved = float(np.max(np.abs(new - state)))
-            state = new
+        try:
             charge, _, _, _ = self.balance(state, time, source)
-            if moved < SETTLE_TOLERANCE_V:
-                return state
+            step = SETTLE_STEP_S
+            for _ in range(SETTLE_STEPS):
+                factor = 1 / step
+                step = min(2 * step, SETTLE_MAX_STEP_S)
+                new = self.newton(state, time, source, factor * charge, factor)
+                moved = float(np.max(np.abs(new - state)))
+                state = new
+                charge, _, _, _ = self.balance(state, time, source)
+                if moved < SETTLE_TOLERANCE_V:
+                    return state
+        except stack.OutOfRange as error:
+            raise StageError(f"{self.stage.name}: the DC state leaves the tables: {error}") from None
         raise StageError(f"{self.stage.name}: the DC state did not settle within {SETTLE_STEPS} steps")
 
     def guess(self, source, output_high):
+        """The output at its rail, and each stack node at the rail of the devices it joins."""
         state = []
         for net in self.free:
-            state.append(self.vdd if (net == self.stage.output and output_high) else 0.0)
+            if net == self.stage.output:
+                state.append(self.vdd if output_high else 0.0)
+                continue
+            kinds = {device.mirrored for device in self.stage.devices
+                     if net in (device.placement.drain, device.placement.source)}
+            state.append(self.vdd if kinds == {True} else 0.0)
         return state
 
     def run(self, source, start_high, end_high, start_state=None):

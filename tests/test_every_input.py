@@ -1,0 +1,61 @@
+# Rings on every input
+
+import pytest
+
+from elkin import cells, cli, config, ring
+from elkin.engine import Engine
+
+
+def test_every_inverting_cell_on_each_input():
+    found = ring.every_input(cli.BUILT)
+    names = [item.name for item in found]
+    print(", ".join(f"{item.name} ({item.stages} stages, sides {item.sides})" for item in found))
+    assert names == ["ring_inv_x1_a", "ring_inv_x4_a", "ring_nand3_x1_a", "ring_nand3_x1_b", "ring_nand3_x1_c",
+                     "ring_nor2_x2_a", "ring_nor2_x2_b", "ring_aoi21_x1_a1", "ring_aoi21_x1_a2", "ring_aoi21_x1_b1"]
+
+    # Check each loop inverts under its side state and takes the stage count of its cell
+    for item in found:
+        topology = cells.topology(item.cell)
+        assert topology.logic({**item.sides, item.pin: 0}) == 1 and topology.logic({**item.sides, item.pin: 1}) == 0
+        assert item.stages == (11 if len(topology.inputs) == 1 else 7)
+        assert item.fanout == 1
+    assert found[4].sides == {"A": 1, "B": 1}
+    assert found[9].sides == {"A1": 0, "A2": 0}
+
+
+def test_mux_takes_no_ring():
+    print("mux2_x1 passes A0 and A1 through without inverting")
+    with pytest.raises(ring.RingError, match="none of mux2_x1 inverts from every input"):
+        ring.every_input(["mux2_x1"])
+    assert [item.cell for item in ring.every_input(["mux2_x1", "inv_x1"])] == ["inv_x1"]
+
+
+@pytest.mark.parametrize("extra", [["--cell", "inv_x1"], ["--stages", "5"], ["--pin", "A"], ["--side", "B=1"]])
+def test_every_input_refuses_a_ring_of_the_command_line(extra, capsys):
+    assert cli.main(["ring", "--every-input", "--no-direct", *extra]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "--every-input takes its rings from the built cells" in error
+
+
+def test_ring_of_the_command_line_is_written_under_its_own_name(tmp_path, monkeypatch):
+    written = {}
+
+    def write_rings(setup, pool, note, rings, direct=True, folder=None):
+        written.update(rings=[item.name for item in rings], folder=folder)
+        return {"rings": []}
+
+    monkeypatch.setattr(ring, "write_rings", write_rings)
+    arguments = cli.parser().parse_args(["ring", "--cell", "nand3_x1", "--stages", "7", "--pin", "C", "--no-direct"])
+    setup = config.load(root=tmp_path)
+    pool = Engine(jobs=1, build=tmp_path, progress=False)
+    cli.command_ring(setup, pool, arguments)
+    print(written)
+    assert written["rings"] == ["ring_nand3_x1_7"]
+    assert written["folder"] == setup.build / "ring" / "ring_nand3_x1_7"
+
+    # Check the configured rings and the rings on every input keep their folders
+    cli.command_ring(setup, pool, cli.parser().parse_args(["ring", "--no-direct"]))
+    assert written["folder"] is None and "ring_nand3_c" in written["rings"]
+    cli.command_ring(setup, pool, cli.parser().parse_args(["ring", "--every-input", "--no-direct"]))
+    assert written["folder"] == setup.build / "ring" / "every_input" and len(written["rings"]) == 10
