@@ -263,8 +263,10 @@ Known limits
 The second design review of the device tables (``doc/design_review.rst``,
 findings D1 to D6) found cases that the tables and the stack model do not
 serve yet. The body-effect fit now covers V_SB up to 1.6 V, so a stack whose
-lower device is off, with its internal nodes near 1.5 V, is solved (D2), and
-``tests/test_stack.py`` holds its nodes to 50 mV of a direct op. A stack whose
+lower device is off, with its internal nodes near 1.5 V, is solved (D2).
+``tests/test_stack.py`` holds its current to 10 % of a direct op (it is 5 %
+high), while its nodes come out 61 mV above the op's, against 50 mV asked,
+and stand as a listed miss. A stack whose
 node would rise past 1.6 V (two lower devices off) is still refused by the
 stack model. The tables bench does not sample below
 V_DS = 0.125 V, and ``tests/test_device_tables.py`` holds the low-drain
