@@ -146,8 +146,21 @@ with its parameter moved by 10 %, and the misses and the sensitivities are
 taken relative to the direct figures: the mean t_pHL, the mean t_pLH and the
 supply charge per cycle of one stage. The change along each candidate's
 sensitivity is a least-squares fit, and the residual is the rms of what it
-leaves. The candidate with the smallest residual is named, with its change,
-and is then solved at that change to give the residual as solved.
+leaves.
+
+R_eff(N) and R_eff(P) are also fitted together, as two slopes by least
+squares, which is the same as fitting common R_eff and the P/N ratio. The
+pair is named in place of the best single candidate when its residual is
+below a third of that candidate's and that candidate leaves more than 0.2 %
+rms. A second free parameter never leaves more, so a small gain is not taken
+as a second cause. The floor lies above what a single cause planted 10 % off
+in the inv_x1 ring leaves on the solve, which is 0.18 % at most (mu 10 % low)
+and 0.03 % or less for R_eff(N), R_eff(P) and common R_eff. Otherwise the
+best single candidate is named. The named result is solved again at its
+change, or at both changes of the pair, to give the residual as solved. That
+solve is skipped when a change is -50 % or less. The report's attribution
+table lists every candidate and the pair, and a sentence below it says which
+was named and why.
 
 .. list-table::
    :header-rows: 1
@@ -158,6 +171,8 @@ and is then solved at that change to give the residual as solved.
      - the channel current of that device type, divided by 1 + x
    * - common R_eff
      - the channel current of both types, divided by 1 + x
+   * - R_eff(N) and R_eff(P)
+     - the channel current of each type, divided by its own 1 + x
    * - node capacitance
      - every intrinsic charge (gate and its mirror) and every junction, times
        1 + x
@@ -172,7 +187,8 @@ capacitance changes it and R_eff hardly does (design review P1). On one ring
 a gate and a drain capacitance error look alike, so node capacitance is one
 candidate. When the ring row gives a second fanout, both rings are predicted
 and run, and node capacitance is split into C_g and C_d, because only the
-gate share grows with fanout (design review R20).
+gate share grows with fanout (design review R20). The pair is fitted over
+one ring and over both fanouts alike.
 
 ``tests/test_ring.py`` plants each cause in the inv_x1 ring on the test
 session's tables and attributes the planted ring against the clean
@@ -180,11 +196,29 @@ prediction. Each of N current 10 % low, P current 10 % low, both 10 % low,
 C_g 10 % high (named node capacitance on one ring) and mu 10 % off either way
 is named correctly, and C_g and C_d 10 % high are told apart with the fanout-1
 and fanout-4 rings. The measured side of these cases comes from the same
-solve, so they test the attribution and not the solve. A mix of causes is
-not always named by its larger part. With the N current 10 % low and the P
-current 5 % low the fit names common R_eff (+8.2 %, 0.73 % rms left) before
-R_eff(N) (1.26 %), and the same holds the other way round. Those cases are
-kept as listed misses in ``signoff/pending``.
+solve, so they test the attribution and not the solve. With the N current
+10 % low and the P current 5 % low the pair is named (+11.19 % and +5.31 %,
+0.020 % rms left) where common R_eff, the best single candidate, leaves
+0.73 %. With the two currents the other way round the pair gives +5.38 % and
++11.09 % (0.002 % left), and over both fanouts the results agree within
+0.1 point. A mix is therefore named as the pair and not by its larger side,
+and the test cases that ask for the larger side alone are kept as listed
+misses.
+
+The same test file also runs one direct ring with a planted netlist change.
+The patch ``tests/cases/rings/inv_x1_pmos_narrow.patch`` narrows the PMOS of
+a copy of inv_x1 from 2.29 to 2.06 um, with its diffusion from the strip rule.
+The 11-stage ring of the copy runs at 1.4396 GHz and 282.87 uW, against a
+prediction of the unchanged ring of 1.4199 GHz and 296.38 uW. The attribution
+names mu -8.33 % (0.40 % rms left of the miss, 0.27 % as solved). The
+unpatched ring's own direct run, attributed the same way on the same tables,
+is named mu +1.83 %, which accounts for most of the distance from -10 %.
+
+Note that the floor rests on the solve alone, while a direct run also
+carries the prediction's own error. On the unpatched inv_x1 ring the best
+single candidate (mu) leaves 0.19 % rms on one ring and 0.25 % over both
+fanouts, near the floor, and the pair leaves 0.71 % and 0.65 %, so the single
+is named there.
 
 Results
 -------

@@ -494,6 +494,16 @@ ONE_RING = ("R_eff(N)", "R_eff(P)", "common R_eff", "node capacitance", "mu")
 TWO_RINGS = ("R_eff(N)", "R_eff(P)", "common R_eff", "C_g", "C_d", "mu")
 FIGURES = ("t_phl", "t_plh", "charge")
 
+# Joint fit of both R_eff, beside the single candidates
+PAIR = ("R_eff(N)", "R_eff(P)")
+PAIR_NAME = "R_eff(N) and R_eff(P)"
+
+# A second free parameter never leaves more, so the pair must cut the best single residual to under a third
+PAIR_GAIN = 3.0
+
+# Keep the single below this floor, because a single cause planted 10 % off leaves up to 0.18 % rms (mu 10 % low)
+PAIR_FLOOR_PCT = 0.2
+
 
 def candidate_stage(name, change, ring, settings, tables, params, vdd, base=None):
     """The ring's stage with one candidate's parameter changed by a relative amount."""
@@ -518,7 +528,10 @@ def attribute(measured, predicted, probes, names, probe=PROBE):
     measured and predicted hold one {figure: value} per ring; probes holds, for each candidate,
     one such dict per ring solved with the parameter moved by probe. Misses and sensitivities are
     taken relative to the measured value, the change is a least-squares fit along the
-    candidate's sensitivity, and the residual is the rms of what it leaves, in %.
+    candidate's sensitivity, and the residual is the rms of what it leaves, in %. R_eff(N) and
+    R_eff(P) are also fitted together, and that pair is named in place of the best single
+    candidate when it leaves less than 1 / PAIR_GAIN of its residual and that residual is above
+    PAIR_FLOOR_PCT.
     """
     if len(measured) != len(predicted) or not measured:
         raise RingError("the attribution needs one measured and one predicted ring each")
@@ -531,7 +544,7 @@ def attribute(measured, predicted, probes, names, probe=PROBE):
             miss.append((value - solved[key]) / value)
             labels.append(key if len(measured) == 1 else f"{key} of ring {number}")
     miss = np.array(miss)
-    rows = []
+    rows, slopes = [], {}
     for name in names:
         if name not in probes or len(probes[name]) != len(measured):
             raise RingError(f"no probe solve of {name} for every ring")
@@ -542,12 +555,32 @@ def attribute(measured, predicted, probes, names, probe=PROBE):
             raise RingError(f"{name} moves no figure of the ring, so it cannot explain a miss")
         change = float(slope @ miss) / weight
         left = miss - slope * change
+        slopes[name] = slope
         rows.append({"candidate": name, "change_pct": 100 * change,
                      "residual_pct": 100 * float(np.sqrt(np.mean(left ** 2)))})
     best = min(rows, key=lambda row: row["residual_pct"])
+
+    # Fit both R_eff at once, unless their sensitivities lie along one line
+    pair = None
+    if all(name in slopes for name in PAIR):
+        matrix = np.column_stack([slopes[name] for name in PAIR])
+        changes, _, rank, _ = np.linalg.lstsq(matrix, miss, rcond=None)
+        if rank == len(PAIR):
+            left = miss - matrix @ changes
+            pair = {"candidate": PAIR_NAME,
+                    "changes_pct": {name: 100 * float(value) for name, value in zip(PAIR, changes)},
+                    "residual_pct": 100 * float(np.sqrt(np.mean(left ** 2)))}
+            pair["change_pct"] = max(pair["changes_pct"].values(), key=abs)
+
+    # Name the pair only where it leaves well under the best single and that single leaves more than noise
+    chosen = best
+    if pair and best["residual_pct"] > PAIR_FLOOR_PCT and pair["residual_pct"] < best["residual_pct"] / PAIR_GAIN:
+        chosen = pair
     return {"miss_pct": {label: 100 * float(value) for label, value in zip(labels, miss)},
-            "unexplained_pct": 100 * float(np.sqrt(np.mean(miss ** 2))), "candidates": rows,
-            "named": best["candidate"], "change_pct": best["change_pct"], "residual_pct": best["residual_pct"]}
+            "unexplained_pct": 100 * float(np.sqrt(np.mean(miss ** 2))), "candidates": rows, "pair": pair,
+            "single": best["candidate"], "named": chosen["candidate"], "change_pct": chosen["change_pct"],
+            "changes_pct": chosen.get("changes_pct", {chosen["candidate"]: chosen["change_pct"]}),
+            "residual_pct": chosen["residual_pct"]}
 
 
 # Prediction
@@ -598,7 +631,7 @@ def probe_figures(setup, tables, params, prediction, names, change, thresholds=N
 def explain(setup, tables, params, predictions, measured, thresholds=None, log=None):
     """The attribution of a miss over one ring, or over two rings of one cell at two fanouts.
 
-    The named candidate is then solved at the change found, and its residual given as solved.
+    The named candidate, or the pair, is then solved at the changes found, and its residual given as solved.
     """
     names = ONE_RING if len(predictions) == 1 else TWO_RINGS
     probes = {name: [] for name in names}
@@ -607,14 +640,30 @@ def explain(setup, tables, params, predictions, measured, thresholds=None, log=N
             probes[name].append(found)
     base = [figures(prediction.solved) for prediction in predictions]
     result = attribute(measured, base, probes, names)
-    change = result["change_pct"] / 100
-    if change > -0.5:
+    changes = {name: value / 100 for name, value in result["changes_pct"].items()}
+    if min(changes.values()) <= -0.5:
+        result["confirmed_residual_pct"] = None
+        return result
+
+    # Solve the named result again at the changes found
+    if result["named"] == PAIR_NAME:
+        confirmed = []
+        for prediction in predictions:
+            moved = stage.perturbed(prediction.stage, nmos_current=1 / (1 + changes["R_eff(N)"]),
+                                    pmos_current=1 / (1 + changes["R_eff(P)"]))
+            solved = solve_ring(moved, setup.corner.vdd, prediction.ring.stages, prediction.ring.fanout, thresholds,
+                                initial=prediction.solved)
+            confirmed.append(figures(solved))
+            if log:
+                log(f"{prediction.ring.name}: R_eff(N) {changes['R_eff(N)']:+.1%} and R_eff(P) "
+                    f"{changes['R_eff(P)']:+.1%} give t_pHL {solved.t_phl * 1e12:.3f} ps, t_pLH "
+                    f"{solved.t_plh * 1e12:.3f} ps, {solved.charge_per_cycle * 1e15:.3f} fC per cycle")
+    else:
+        change = result["change_pct"] / 100
         confirmed = [probe_figures(setup, tables, params, prediction, [result["named"]], change, thresholds,
                                    log)[result["named"]] for prediction in predictions]
-        left = [(found[key] - solved[key]) / found[key] for found, solved in zip(measured, confirmed) for key in FIGURES]
-        result["confirmed_residual_pct"] = 100 * float(np.sqrt(np.mean(np.square(left))))
-    else:
-        result["confirmed_residual_pct"] = None
+    left = [(found[key] - solved[key]) / found[key] for found, solved in zip(measured, confirmed) for key in FIGURES]
+    result["confirmed_residual_pct"] = 100 * float(np.sqrt(np.mean(np.square(left))))
     return result
 
 
@@ -681,8 +730,9 @@ def ring_entry(setup, tables, params, ring, group, futures, thresholds, log):
     entry["attribution"] = explain(setup, tables, params, predictions, [measured_figures(run) for run in runs],
                                    thresholds, log)
     found = entry["attribution"]
-    log(f"{ring.name}: the miss is best explained by {found['named']} {found['change_pct']:+.2f} %, leaving "
-        f"{found['residual_pct']:.3f} % rms of {found['unexplained_pct']:.3f} %")
+    changes = " and ".join(f"{name} {value:+.2f} %" for name, value in found["changes_pct"].items())
+    log(f"{ring.name}: the miss is best explained by {changes}, leaving {found['residual_pct']:.3f} % rms of "
+        f"{found['unexplained_pct']:.3f} %")
     return entry
 
 
@@ -791,10 +841,33 @@ def write_report(record, path):
             lines += ["### Attribution", "", "| Candidate | Change (%) | Residual (% rms) |", "|---|---|---|"]
             for row in found["candidates"]:
                 lines.append(f"| {row['candidate']} | {row['change_pct']:+.2f} | {row['residual_pct']:.3f} |")
+            pair = found.get("pair")
+            if pair:
+                shown = " and ".join(f"{value:+.2f}" for value in pair["changes_pct"].values())
+                lines.append(f"| {pair['candidate']} | {shown} | {pair['residual_pct']:.3f} |")
             misses = ", ".join(f"{label} {value:+.2f} %" for label, value in found["miss_pct"].items())
+            changes = " and ".join(f"{name} {value:+.2f} %" for name, value in found["changes_pct"].items())
             confirmed = found["confirmed_residual_pct"]
             lines += ["", f"Direct against predicted: {misses} ({found['unexplained_pct']:.3f} % rms). The miss is "
-                      f"best explained by {found['named']} {found['change_pct']:+.2f} %, which leaves "
-                      f"{found['residual_pct']:.3f} % rms"
-                      + (f" ({confirmed:.3f} % when solved at that change)." if confirmed is not None else "."), ""]
+                      f"best explained by {changes}, which leaves {found['residual_pct']:.3f} % rms"
+                      + (f" ({confirmed:.3f} % when solved as found)." if confirmed is not None else ".")]
+
+            # State the rule that chose between the pair and the best single candidate
+            single = next(row for row in found["candidates"] if row["candidate"] == found["single"])
+            rule = (f"The pair {PAIR_NAME} is named in place of the best single candidate only when it leaves less "
+                    f"than 1/{PAIR_GAIN:g} of that candidate's residual and that residual is above "
+                    f"{PAIR_FLOOR_PCT:g} % rms.")
+            if not pair:
+                outcome = "No pair was fitted, so the best single candidate is named."
+            elif found["named"] == PAIR_NAME:
+                outcome = (f"The pair leaves {pair['residual_pct']:.3f} % against {single['residual_pct']:.3f} % "
+                           f"for {single['candidate']}, so the pair is named.")
+            elif single["residual_pct"] <= PAIR_FLOOR_PCT:
+                outcome = (f"{single['candidate']} leaves {single['residual_pct']:.3f} %, not above the floor, "
+                           f"so it is named.")
+            else:
+                outcome = (f"The pair leaves {pair['residual_pct']:.3f} % against {single['residual_pct']:.3f} % "
+                           f"for {single['candidate']}, not under 1/{PAIR_GAIN:g} of it, so {single['candidate']} "
+                           f"is named.")
+            lines += ["", f"{rule} {outcome}", ""]
     path.write_text("\n".join(lines))

@@ -2,12 +2,16 @@
 
 import dataclasses
 import math
+import re
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
 
-from elkin import cells, ring, stage
+from elkin import cells, liberty, oscillator, ring, stage
 from elkin.tables import DeviceTables
+from helpers import ROOT, device_widths
 
 VDD = 1.8
 RESISTANCE = 10e3
@@ -198,7 +202,14 @@ def test_attribution_picks_the_smaller_residual_in_both_orders(miss_n, miss_p, n
     assert found["named"] == named
 
 
-@pytest.mark.parametrize("first, second", [("R_eff(N)", "R_eff(P)"), ("R_eff(P)", "R_eff(N)")])
+ALONG = ("80 % of one R_eff probe and 10 % of the other is a mix, so the pair (+8.00 % and +1.00 %, 0.000 % rms) is "
+         "named where the larger side alone leaves 0.54 % rms, above the 0.2 % floor (listed miss)")
+
+
+@pytest.mark.parametrize("first, second", [
+    pytest.param("R_eff(N)", "R_eff(P)", marks=pytest.mark.xfail(strict=True, reason=ALONG)),
+    pytest.param("R_eff(P)", "R_eff(N)", marks=pytest.mark.xfail(strict=True, reason=ALONG)),
+])
 def test_attribution_names_the_candidate_along_its_own_sensitivity(first, second):
     _, base, probes = synthetic(0.0, 0.0)
     measured = [{key: base[0][key] + 0.8 * (probes[first][0][key] - base[0][key])
@@ -214,6 +225,95 @@ def test_attribution_refuses_a_missing_or_garbled_figure(value):
     measured[0]["charge"] = value
     with pytest.raises(ring.RingError, match="no positive charge"):
         ring.attribute(measured, base, probes, ring.ONE_RING)
+
+
+# Joint fit of both R_eff
+
+def charged(miss_n, miss_p, charge):
+    """synthetic() with the measured charge per cycle moved by a share that neither R_eff can explain."""
+    measured, base, probes = synthetic(miss_n, miss_p)
+    measured[0]["charge"] = base[0]["charge"] * (1 + charge)
+    return measured, base, probes
+
+
+def show(found):
+    """Print the single candidates and the pair, and return the best single residual."""
+    for row in found["candidates"]:
+        print(f"  {row['candidate']}: {row['change_pct']:+.2f} %, {row['residual_pct']:.4f} % rms")
+    pair = found["pair"]
+    if pair:
+        changes = ", ".join(f"{name} {value:+.2f} %" for name, value in pair["changes_pct"].items())
+        print(f"  {pair['candidate']}: {changes}, {pair['residual_pct']:.4f} % rms")
+    print(f"  best single {found['single']}, named {found['named']}")
+    return min(row["residual_pct"] for row in found["candidates"])
+
+
+@pytest.mark.parametrize("miss_n, miss_p", [(0.10, 0.04), (0.04, 0.10), (-0.10, 0.04), (0.04, -0.10)])
+def test_attribution_names_the_pair_of_a_mix_in_both_orders(miss_n, miss_p):
+    print(f"synthetic ring with R_eff(N) {miss_n:+.0%} and R_eff(P) {miss_p:+.0%}")
+    found = ring.attribute(*synthetic(miss_n, miss_p), ring.ONE_RING)
+    show(found)
+    assert found["named"] == ring.PAIR_NAME
+    assert list(found["changes_pct"]) == ["R_eff(N)", "R_eff(P)"]
+    assert found["changes_pct"]["R_eff(N)"] == pytest.approx(100 * miss_n, abs=0.1)
+    assert found["changes_pct"]["R_eff(P)"] == pytest.approx(100 * miss_p, abs=0.1)
+    assert found["change_pct"] == pytest.approx(100 * max(miss_n, miss_p, key=abs), abs=0.1)
+
+
+@pytest.mark.parametrize("charge, named", [(0.0113, ring.PAIR_NAME), (0.0118, "common R_eff")])
+def test_pair_rule_gain_just_past(charge, named):
+    # A charge miss of about 1.157 % makes the pair leave exactly a third of common R_eff's residual
+    print(f"synthetic mix with the charge {charge:+.2%} off")
+    found = ring.attribute(*charged(0.10, 0.04, charge), ring.ONE_RING)
+    single = show(found)
+    ratio = found["pair"]["residual_pct"] / single
+    print(f"  pair over best single {ratio:.4f}, limit {1 / ring.PAIR_GAIN:.4f}")
+    assert abs(ratio - 1 / ring.PAIR_GAIN) < 0.01
+    assert single > ring.PAIR_FLOOR_PCT
+    assert found["named"] == named
+
+
+@pytest.mark.parametrize("scale, named", [(0.097, "common R_eff"), (0.103, ring.PAIR_NAME)])
+def test_pair_rule_floor_just_past(scale, named):
+    # At about 0.0997 of the mix the best single residual sits on the floor, and the pair leaves nothing
+    print(f"synthetic mix scaled by {scale}")
+    found = ring.attribute(*synthetic(0.10 * scale, 0.04 * scale), ring.ONE_RING)
+    single = show(found)
+    print(f"  best single {single:.4f} % rms against the floor of {ring.PAIR_FLOOR_PCT} %")
+    assert abs(single - ring.PAIR_FLOOR_PCT) < 0.01
+    assert found["pair"]["residual_pct"] < 1e-6
+    assert found["named"] == named
+
+
+def test_pair_needs_two_independent_sensitivities():
+    measured, base, probes = synthetic(0.10, 0.04)
+    probes["R_eff(P)"] = [dict(probes["R_eff(N)"][0])]
+    found = ring.attribute(measured, base, probes, ring.ONE_RING)
+    show(found)
+    assert found["pair"] is None
+    assert found["named"] == found["single"]
+    found = ring.attribute(*synthetic(0.10, 0.04), ("R_eff(N)", "common R_eff", "mu"))
+    show(found)
+    assert found["pair"] is None
+
+
+@pytest.mark.parametrize("case, reason", [
+    (synthetic(0.10, 0.04), "so the pair is named"),
+    (synthetic(0.10, 0.0), "not above the floor, so it is named"),
+    (charged(0.10, 0.04, 0.0118), "not under 1/3 of it, so common R_eff is named"),
+])
+def test_report_gives_the_pair_and_the_rule(tmp_path, case, reason):
+    found = ring.attribute(*case, ring.ONE_RING)
+    found["confirmed_residual_pct"] = None
+    record = {"note": "", "corner": "tt", "vdd": VDD, "mu": 3.5,
+              "rings": [{"name": "ring_synthetic", "title": "synthetic", "predicted": [], "attribution": found}]}
+    path = tmp_path / "report.md"
+    ring.write_report(record, path)
+    text = path.read_text()
+    print(text[text.index("### Attribution"):])
+    changes = " and ".join(f"{value:+.2f}" for value in found["pair"]["changes_pct"].values())
+    assert f"| {ring.PAIR_NAME} | {changes} | {found['pair']['residual_pct']:.3f} |" in text
+    assert f"above {ring.PAIR_FLOOR_PCT:g} % rms" in text and reason in text
 
 
 def test_attribution_refuses_a_missing_probe_or_a_dead_candidate():
@@ -264,6 +364,10 @@ class Rings:
         found = ring.attribute(measured, base, probes, names)
         print({row["candidate"]: (round(row["change_pct"], 2), round(row["residual_pct"], 3))
                for row in found["candidates"]}, "named", found["named"], round(found["change_pct"], 2))
+        pair = found["pair"]
+        if pair:
+            print(pair["candidate"], {name: round(value, 2) for name, value in pair["changes_pct"].items()},
+                  round(pair["residual_pct"], 4))
         return found
 
 
@@ -305,6 +409,38 @@ def test_two_rings_split_node_capacitance(rings, scales, named):
     assert found["change_pct"] == pytest.approx(10.0, abs=1.5)
 
 
+MIXES = [({"nmos_current": 0.9, "pmos_current": 0.95}, (1 / 0.9 - 1, 1 / 0.95 - 1)),
+         ({"nmos_current": 0.95, "pmos_current": 0.9}, (1 / 0.95 - 1, 1 / 0.9 - 1))]
+
+
+@pytest.mark.parametrize("scales, planted", MIXES)
+def test_one_ring_names_the_pair_of_a_mix_in_both_orders(rings, scales, planted):
+    print(f"inv_x1 ring with {scales}, planted R_eff(N) {planted[0]:+.1%} and R_eff(P) {planted[1]:+.1%}")
+    found = rings.explain([rings.measure(0, **scales)], ring.ONE_RING)
+    assert found["named"] == ring.PAIR_NAME
+    assert [found["changes_pct"][name] for name in ring.PAIR] == pytest.approx([100 * value for value in planted],
+                                                                                abs=1.5)
+
+
+@pytest.mark.parametrize("scales, planted", MIXES)
+def test_two_rings_name_the_pair_of_a_mix_in_both_orders(rings, scales, planted):
+    print(f"inv_x1 rings at fanout 1 and 4 with {scales}")
+    found = rings.explain([rings.measure(0, **scales), rings.measure(1, **scales)], ring.TWO_RINGS)
+    assert found["named"] == ring.PAIR_NAME
+    assert [found["changes_pct"][name] for name in ring.PAIR] == pytest.approx([100 * value for value in planted],
+                                                                                abs=1.5)
+
+
+def test_explain_solves_the_pair_again(rings):
+    measured = rings.measure(0, nmos_current=0.9, pmos_current=0.95)
+    found = ring.explain(rings.setup, rings.tables, rings.params, rings.base[:1], [measured], log=print)
+    changes = ", ".join(f"{name} {value:+.2f} %" for name, value in found["changes_pct"].items())
+    print(f"named {found['named']} ({changes}), {found['residual_pct']:.4f} % rms fitted, "
+          f"{found['confirmed_residual_pct']:.4f} % rms solved")
+    assert found["named"] == ring.PAIR_NAME
+    assert found["confirmed_residual_pct"] < ring.PAIR_FLOOR_PCT
+
+
 def test_perturbed_stage_keeps_every_device_neutral(rings):
     moved = stage.perturbed(rings.base[0].stage, 0.8, 0.7, 1.2, 1.3)
     values = {"A": 0.7, "Y": 1.1, "VPWR": VDD, "VPB": VDD, "VGND": 0.0, "VNB": 0.0}
@@ -329,6 +465,56 @@ def test_breakdown_adds_up_and_matches_the_fit(rings):
         assert charge["total"] == pytest.approx(charge["solve_total"], rel=0.005)
         assert charge["next_gate"] == pytest.approx(fitted["next_gate"], rel=0.25)
         assert edge["closed_forms"]["rc"]["factor"] == pytest.approx(1.0, abs=0.3)
+
+
+# Planted narrow PMOS in the direct ring
+
+NARROW_PMOS = ROOT / "tests" / "cases" / "rings" / "inv_x1_pmos_narrow.patch"
+
+
+def test_narrow_pmos_patch_says_it_is_a_test_bug():
+    head = NARROW_PMOS.read_text().splitlines()[0]
+    print(head)
+    assert "deliberate test bug" in head.lower() and "test_narrow_pmos_ring_names_mu" in head
+
+
+def test_narrow_pmos_ring_names_mu(device_setup, device_pool, tables, fit_params, tmp_path):
+    # Patch a copy of the committed netlist
+    copy = tmp_path / "cells" / "inv_x1.spice"
+    copy.parent.mkdir()
+    shutil.copy(ROOT / "cells" / "inv_x1.spice", copy)
+    for option in (["--dry-run"], []):
+        result = subprocess.run(["patch", "-p1", "--forward", *option, "-i", str(NARROW_PMOS)], cwd=tmp_path,
+                                capture_output=True, text=True)
+        print(f"patch {' '.join(option) or 'applied'}: {result.stdout.strip()} {result.stderr.strip()}")
+        assert result.returncode == 0, result.stdout + result.stderr
+    widths = device_widths(copy, device_setup.settings)
+    print(f"patched widths {widths}, committed {device_widths(ROOT / 'cells' / 'inv_x1.spice', device_setup.settings)}")
+    assert widths["p"] == [2.06]
+
+    # Run the ring on the copy
+    item = ring.make_ring("ring_inv", "inv_x1", 11, "A")
+    thresholds = liberty.threshold_fractions(liberty.read_header(device_setup.liberty_header))
+    ports = re.search(r"^\.subckt\s+inv_x1\s+(.+)$", copy.read_text(), re.I | re.M)[1].split()
+    circuit = oscillator.RingCircuit(item.cell, ports, item.pin, dict(item.sides), item.stages, item.fanout)
+    levels = {"input": thresholds["rise"]["input"], "output": thresholds["rise"]["output"]}
+    direct = oscillator.run_ring(device_pool, circuit, oscillator.kit_includes(device_setup, copy),
+                                 device_setup.options, device_setup.corner.vdd, item.start_ns * 1e-9, levels)
+
+    # Predict the unpatched ring and attribute the miss
+    prediction = ring.predict(device_setup, tables, fit_params, item, thresholds)
+    solved = prediction.solved
+    print(f"predicted {solved.frequency / 1e9:.4f} GHz, {solved.power * 1e6:.2f} uW; direct on the narrow PMOS "
+          f"{direct.frequency_hz / 1e9:.4f} GHz, {direct.power_w * 1e6:.2f} uW "
+          f"({ring.error_pct(solved.frequency, direct.frequency_hz):+.2f} % and "
+          f"{ring.error_pct(solved.power, direct.power_w):+.2f} %)")
+    found = ring.explain(device_setup, tables, fit_params, [prediction], [ring.measured_figures(direct)], thresholds)
+    print(", ".join(f"{label} {value:+.2f} %" for label, value in found["miss_pct"].items()))
+    show(found)
+    print(f"named {found['named']} {found['change_pct']:+.2f} %, {found['residual_pct']:.4f} % rms fitted, "
+          f"{found['confirmed_residual_pct']:.4f} % rms solved")
+    assert found["named"] == "mu"
+    assert found["change_pct"] == pytest.approx(-10.0, abs=2.0)
 
 
 # Bench and command line
