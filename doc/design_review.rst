@@ -267,8 +267,9 @@ design and worked cases through it with small ngspice decks at tt and 25 C,
 using the product's own tables and stack solver. None of the findings was
 fixed in the device stage itself, because each met a part that was not built
 yet. The stage solve has since fixed D1, D4 and D6, and it solves the stack
-nodes that D3 names with their own charges, though only input A has been run.
-D2 stands as a listed miss and D5 as a rule in ``brief:rings_low_vdd``.
+nodes that D3 names with their own charges, and the rings on every input now
+run through them. The wider body range has since fixed D2, and D5 stands as a
+rule in ``brief:rings_low_vdd``.
 
 .. list-table::
    :header-rows: 1
@@ -301,15 +302,17 @@ D2 stands as a listed miss and D5 as a rule in ``brief:rings_low_vdd``.
        n2 at 1.467 V, above the body-effect sweep's top V_SB of 1.0 V, so the
        stack solve of any state with a lower device off stops with an error.
      - high
-     - Not fixed here. Sweeping and fitting V_SB to 1.6 V was tried: the
-       square-root law then misses its 3 mV limit by up to 5.2 mV on the
-       short NMOS devices (4.8 mV on unseen points at 0.42/0.15 um), and the
-       limit was kept. The gate sweep runs 0.5 V past VDD, so a wider V_SB
-       range still crosses threshold. The stage solve refuses such states
-       as the stack model does, and the stage benches and the rings drive
-       input A with B and C at VPWR, which never reaches one.
-     - ``tests/test_stack.py`` keeps a 3-high stack with its bottom device
-       off as a listed miss.
+     - Fixed. The threshold sweep runs to V_SB = 1.6 V (VDD - 0.2 V). The
+       square-root law misses its 3 mV limit there on short NMOS devices
+       (5.2 mV fitted and 4.8 mV unseen at 0.42/0.15 um), and the limit was
+       kept. Where a size and drain miss it, the law plus its measured
+       residual at the even tenths, linear between them, is the model, held
+       to 3 mV on the odd tenths. The stage solve takes the law past 1.6 V
+       for a node lifted by its gate's edge.
+     - ``tests/test_stack.py`` solves a 3-high stack with its bottom device
+       off and holds its current to 10 % of a direct op (its nodes, 61 mV
+       high, are a listed miss). The ``ring_nand3_c`` bench runs the ring
+       on C under ``signoff``.
    * - D3
      - Rings driven on B, C or all three nand3_x1 inputs push n1 and n2 to
        -0.47 V and up to +0.42 V, outside the tables and below V_SB = 0,
@@ -319,7 +322,9 @@ D2 stands as a listed miss and D5 as a rule in ``brief:rings_low_vdd``.
        The stage solve keeps n1 and n2 as nodes with their own charges, and
        the tables now run from -0.5 V.
      - The ``stage_nand3`` bench drives input A, where a 10 ps input takes
-       n1 from -0.12 to +0.44 V. No stage or ring on B or C has been run.
+       n1 from -0.12 to +0.44 V. The rings on B and C have been run once
+       (``doc/rings.rst``), and the ring on C is under ``signoff``. No stage
+       bench drives B or C.
    * - D4
      - inv_x1 driven by a 10 ps ramp with a fanout-of-1 load overshoots to
        2.101 V, past the tables' 2.0 V. The inv_x1 ring stays inside, with
@@ -442,3 +447,60 @@ cells.
      - ``tests/test_ring.py``: C_g 10 % high on one ring is named node
        capacitance (+7.6 %), and C_g and C_d 10 % high are each named with
        the fanout-1 and fanout-4 rings.
+
+Third round: the landed project run as a user
+---------------------------------------------
+
+Three faults were found by running the landed project at commit 7bfc1e1 as a
+user would. The first lost data without a message, and the other two left
+rings short that a shuttle team draws besides the two of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Two ``elkin ring`` commands started at once in one checkout used the
+       same run folders. The inv_x1 ring read the nand3_x1 ring's log,
+       reported its period (943.55 ps against 887.92 ps alone) and cached it
+       under its own deck hash, with measurements of nodes its deck does not
+       have. A truncated cache entry gave a bare traceback.
+     - high
+     - Each process claims its run folders with a lock file beside each.
+       Every deck echoes 16 digits of its key and its name, and output that
+       lacks it, carries another deck's, or names a measurement that its deck
+       does not is refused before caching. A cache entry that cannot be read
+       or fails those checks is moved aside and simulated again, or is an
+       error under ``--cache-only``. A ring of the command line writes its
+       report under its own name.
+     - ``tests/test_engine.py``: two processes running different decks in one
+       build folder, another deck's log, a log with no identity, an unknown
+       measurement, a truncated and a foreign cache entry, and the folder
+       claim just past one held folder.
+   * - U2
+     - ``elkin ring --cell nand3_x1 --stages 7 --pin C`` stopped after its
+       direct run, because its stack nodes pass the body fit's 1.0 V of V_SB
+       (D2), and the rings on nor2_x2 and aoi21_x1 had never been solved.
+     - high
+     - D2 is fixed as its row says. The stage settles its DC state at a
+       doubling step and starts each PMOS stack node at VDD, and
+       ``elkin ring --every-input`` runs every inverting cell on each input.
+       The nand3_x1 ring on C is a configured ring and a ``signoff`` bench.
+     - ``ring_nand3_c_freq`` and ``ring_nand3_c_power`` under ``signoff``,
+       and the figures of every input in ``doc/rings.rst``.
+   * - U3
+     - With the inv_x1 ring's N current 10 % low and its P current 5 % low,
+       the attribution named common R_eff, because it fits one candidate at
+       a time.
+     - medium
+     - R_eff(N) and R_eff(P) are fitted together beside the single
+       candidates, and the pair is named when it leaves under a third of the
+       best single residual and that residual is above 0.2 % rms.
+     - ``tests/test_ring.py``: the mix in both orders names the pair, the
+       rule just past both of its limits, and a direct ring of a copy of
+       inv_x1 with its PMOS 10 % narrow names mu -8.33 %.

@@ -33,9 +33,9 @@ tables, which were swept with a contacted strip on both sides at V_SB = 0:
   L = 0.15 um.
 * Above the top swept V_SB (1.6 V) the law goes on with its last residual
   held, up to the tables' 2.3 V. Only a node over an off device gets there,
-  lifted for a few picoseconds by its gate's rising edge (n2 of nand3_x1
-  reaches 1.60 V when C rises in the ring on C), while the device above it is
-  far below threshold.
+  lifted by its gate's rising edge (n2 of nand3_x1 reaches 1.78 V and stays
+  above 1.6 V for 39 ps when C rises in the ring on C), while the device
+  above it is far below threshold.
 
 The nets are integrated with variable-step BDF2 and solved at each step by
 Newton's method on a numerical Jacobian, which is refreshed every fourth
@@ -49,8 +49,9 @@ DC state and ends once the input has finished and the output is within 0.1 %
 of VDD of its rail. The DC state is found by backward Euler with the input
 held, from a 10 ps step doubled at each step up to 1 ms, until no net moves
 by 1 uV. The doubling is needed because a stack node charged through a device
-near its threshold creeps for microseconds (n1 and n2 of nand3_x1 with C low
-reach 1.57 and 1.53 V only after about 0.3 ms). Every loop is capped by a count (20,000 steps, 40 Newton
+below its threshold creeps far longer than an edge lasts (n1 and n2 of
+nand3_x1 with C low still move by 15 mV at a settling step of 0.17 ms, on
+their way to 1.57 and 1.53 V). Every loop is capped by a count (20,000 steps, 40 Newton
 iterations, 400 settling steps), and a cap that is reached is an error.
 
 The supply charge is the charge out of VPWR and VPB: the channel current of
@@ -191,9 +192,9 @@ inv_x1 NMOS where the sweep finds 1.30.
 Known limits
 ~~~~~~~~~~~~
 
-A stack state with a lower device off puts its internal nodes near 1.5 V,
-above the body fit's 1.0 V of V_SB, and both the stack model and the stage
-solve refuse it (design review D2). The stage bench and the rings drive
-input A with B and C at VPWR, which never reach such a state (see
-``doc/rings.rst`` for the rings). Inputs B and C
-of nand3_x1 have not been solved as stages.
+A stack state with a lower device off puts its internal nodes near 1.5 V
+(design review D2). The body fit now covers V_SB to 1.6 V, so the stack model
+and the stage solve take it, and the rings on every input of nand3_x1,
+nor2_x2 and aoi21_x1 are solved (``doc/rings.rst``). The stage benches still
+drive nand3_x1 on input A only, and inputs B and C have been checked only
+through their rings.

@@ -73,6 +73,16 @@ The rings of the specification are rows of ``config/sky130.toml``:
      - B and C at VPWR
      - 1
      - none
+   * - ring_nand3_c
+     - 7 x nand3_x1
+     - C
+     - A and B at VPWR
+     - 1
+     - none
+
+ring_nand3_c drives the input at the bottom of the stack, where n1 and n2 rise
+to about 1.5 V while C is low (design review D2). Its direct run starts at
+40 ns, because at 20 ns it sees 22 periods of the 25 it needs.
 
 Any other ring is predicted from the command line, for example
 ``elkin ring --cell nand3_x1 --stages 9 --pin C --fanout 2``, and its report
@@ -101,9 +111,9 @@ while fewer than 25 periods are seen. Only then is it an error, which names
 the deck. A ring far from its prediction, such as the planted fault below,
 gives a measured miss rather than an error.
 
-The same deck runs under ``signoff`` in the benches ``ring_inv`` and
-``ring_nand3`` (``elkin/checks/ring_bench.py``), with ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST`` as its include lines.
+The same deck runs under ``signoff`` in the benches ``ring_inv``,
+``ring_nand3`` and ``ring_nand3_c`` (``elkin/checks/ring_bench.py``), with
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` as its include lines.
 
 .. list-table::
    :header-rows: 1
@@ -111,10 +121,10 @@ The same deck runs under ``signoff`` in the benches ``ring_inv`` and
    * - Spec row
      - Figure
      - Limit
-   * - ``ring_inv_freq``, ``ring_nand3_freq``
+   * - ``ring_inv_freq``, ``ring_nand3_freq``, ``ring_nand3_c_freq``
      - frequency, predicted against direct
      - 10 %
-   * - ``ring_inv_power``, ``ring_nand3_power``
+   * - ``ring_inv_power``, ``ring_nand3_power``, ``ring_nand3_c_power``
      - average supply power, predicted against direct
      - 10 %
 
@@ -293,11 +303,105 @@ about 85 % high and ``ring_nand3_freq`` fails. The direct run needs one
 doubling (20 to 40 ns) to see 25 periods of the slowed ring, so the fault
 gives a measured miss rather than an error.
 
+Rings on every input
+~~~~~~~~~~~~~~~~~~~~
+
+``elkin ring --every-input`` predicts and runs a ring of every cell whose
+inputs all invert, with each input in the loop, at fanout 1. A cell of one
+input takes 11 stages and the others 7, and the side inputs take the first
+state under which the loop inverts. It writes
+``build/sky130/tt/ring/every_input/``, and ``make sample`` puts its report
+after the configured rings in ``doc/rings.md``. Of these rings only the
+nand3_x1 ring on C is in the main job and under ``signoff``, to keep CI
+within its budget. The others were run once, at commit f2dcbb2 with
+``--jobs 2``, and their figures are below. mux2_x1 takes no ring, because its
+data inputs A0 and A1 pass through without inverting. Its select input S
+inverts with A0 = 1 and A1 = 0, and that ring has not been run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Side inputs
+     - Frequency, predicted / direct (GHz)
+     - Error
+     - Power, predicted / direct (uW)
+     - Error
+   * - 11 x inv_x1, A
+     - none
+     - 1.4199 / 1.4121
+     - +0.55 %
+     - 296.4 / 298.4
+     - -0.69 %
+   * - 11 x inv_x4, A
+     - none
+     - 1.5388 / 1.531
+     - +0.54 %
+     - 1272 / 1281
+     - -0.68 %
+   * - 7 x nand3_x1, A
+     - B = C = 1
+     - 1.3839 / 1.380
+     - +0.31 %
+     - 365.9 / 366.6
+     - -0.20 %
+   * - 7 x nand3_x1, B
+     - A = C = 1
+     - 1.1714 / 1.165
+     - +0.57 %
+     - 368.3 / 373.2
+     - -1.29 %
+   * - 7 x nand3_x1, C
+     - A = B = 1
+     - 1.0676 / 1.060
+     - +0.74 %
+     - 381.4 / 392.2
+     - -2.74 %
+   * - 7 x nor2_x2, A
+     - B = 0
+     - 1.3428 / 1.347
+     - -0.31 %
+     - 638.6 / 647.8
+     - -1.42 %
+   * - 7 x nor2_x2, B
+     - A = 0
+     - 1.0067 / 0.9953
+     - +1.15 %
+     - 692.8 / 677.8
+     - +2.21 %
+   * - 7 x aoi21_x1, A1
+     - A2 = 1, B1 = 0
+     - 0.9596 / 0.9529
+     - +0.70 %
+     - 382.9 / 380.2
+     - +0.70 %
+   * - 7 x aoi21_x1, A2
+     - A1 = 1, B1 = 0
+     - 0.9111 / 0.9056
+     - +0.61 %
+     - 390.7 / 391.2
+     - -0.13 %
+   * - 7 x aoi21_x1, B1
+     - A1 = A2 = 0
+     - 1.3991 / 1.395
+     - +0.32 %
+     - 347.6 / 350.7
+     - -0.88 %
+
+Every ring lands within 1.2 % in frequency and 2.8 % in power. Down the
+nand3_x1 stack the direct period grows (724.8, 858.5 and 943.6 ps on A, B and
+C) and so does the power miss (-0.20, -1.29 and -2.74 %). The solve takes
+every edge from a settled state. In the ring on C the rising output edge ends
+with n1 and n2 at 1.07 and 1.03 V, while the falling edge starts from the
+settled 1.56 and 1.53 V. The levels of n1 and n2 between edges in the direct
+ring have not been read, so how much of the miss this accounts for is not
+known.
+
 Known limits
 ~~~~~~~~~~~~
 
-Only input A of nand3_x1 has been run in a ring. Rings on B or C push the
-stack nodes below V_SB = 0 and the ring draws 20 to 39 % more energy
-(design review D3), and a stack state with a lower device off is refused
-(design review D2). Rings have been run at tt only. A ring too short for its
-edges to settle is refused rather than solved.
+Rings have been run at tt only. A ring too short for its edges to settle is
+refused rather than solved. The nand3_x1 stack nodes dip below V_SB = 0 in
+the rings on B and C (design review D3), where the body shift follows the
+tangent of the law, and n2 rises past the top swept V_SB of 1.6 V for 39 ps
+in the ring on C, where the law is taken on (``doc/prediction.rst``).

@@ -526,7 +526,8 @@ PAIR_NAME = "R_eff(N) and R_eff(P)"
 # A second free parameter never leaves more, so the pair must cut the best single residual to under a third
 PAIR_GAIN = 3.0
 
-# Keep the single below this floor, because a single cause planted 10 % off leaves up to 0.18 % rms (mu 10 % low)
+# Name the single candidate while it leaves no more than this, because a single cause planted 10 % off
+# leaves up to 0.18 % rms (mu 10 % low)
 PAIR_FLOOR_PCT = 0.2
 
 
@@ -656,7 +657,7 @@ def probe_figures(setup, tables, params, prediction, names, change, thresholds=N
             try:
                 moved = candidate_stage(name, -change, prediction.ring, setup.settings, tables, params, vdd,
                                         base=prediction.stage)
-            except stage.StageError as again:
+            except (stage.StageError, ConfigError) as again:
                 raise RingError(f"{prediction.ring.name}: {name} cannot move by {change:+.1%} either way: "
                                 f"{error}; {again}") from None
         solved = solve_ring(moved, vdd, prediction.ring.stages, prediction.ring.fanout, thresholds,

@@ -23,8 +23,8 @@ NEWTON_TOLERANCE_V = 1e-7
 NEWTON_LIMIT_V = 0.2
 SETTLE_STEPS = 400
 SETTLE_STEP_S = 1e-11
-# The settling step doubles up to this, because a stack node charged through a device near its
-# threshold (nand3_x1 with C low) creeps for microseconds
+# The settling step doubles up to this, because a stack node charged through a device below its
+# threshold (nand3_x1 with C low) creeps far longer than an edge lasts
 SETTLE_MAX_STEP_S = 1e-3
 SETTLE_TOLERANCE_V = 1e-6
 JACOBIAN_STEP_V = 1e-6
@@ -133,9 +133,9 @@ class Transistor:
         The fit saw no forward bias and its phi is as low as 0.18 V at L = 0.15 um, so the law
         itself would bend steeply for a stack node that dips under its rail. Above the top swept
         V_SB the law goes on with the last residual held, up to the tables' top, because a node
-        over an off device is lifted there for a few picoseconds by its gate's rising edge (nand3_x1
-        n2 reaches 1.60 V when C rises in a ring on C), while the device it feeds is far below
-        threshold.
+        over an off device is lifted there by its gate's rising edge (nand3_x1 n2 reaches 1.78 V,
+        and stays above 1.6 V for 39 ps, when C rises in the ring on C), while the device above it
+        is far below threshold.
         """
         if vsb > self.high + 1e-9:
             raise stack.OutOfRange(f"{self.placement.name}: V_SB = {vsb:.4f} V lies above the tables' "

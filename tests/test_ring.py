@@ -189,7 +189,8 @@ def synthetic(miss_n, miss_p):
     return [measured], [base], probes
 
 
-MIXED = "a mix of R_eff(N) and R_eff(P) misses is named common R_eff, not its larger side (listed miss)"
+MIXED = ("a mix of R_eff(N) and R_eff(P) misses is named the pair R_eff(N) and R_eff(P), with both changes, "
+         "not its larger side alone (listed miss)")
 
 
 @pytest.mark.parametrize("miss_n, miss_p, named", [
@@ -564,3 +565,30 @@ def test_ring_command_refuses_a_bad_ring(arguments, message, capsys):
     error = capsys.readouterr().err
     print(error)
     assert message in error
+
+
+def test_probe_past_the_sweep_moves_the_other_way(device_setup, tables, fit_params):
+    inverter = ring.predict(device_setup, tables, fit_params, ring.make_ring("ring_inv_x4", "inv_x4", 11, "A"))
+    lines = []
+    found = ring.probe_figures(device_setup, tables, fit_params, inverter, ["mu", "R_eff(N)"], ring.PROBE,
+                               log=lines.append)
+    print("\n".join(lines))
+    assert "mirrored about the prediction for +10.0%" in lines[0] and "mirrored" not in lines[1]
+
+    # Check the mirror against a solve 10 % the other way, and that a wider PMOS still adds charge
+    base = ring.figures(inverter.solved)
+    lower = ring.probe_figures(device_setup, tables, fit_params, inverter, ["mu"], -ring.PROBE)["mu"]
+    print(f"charge per cycle: mirrored {found['mu']['charge'] * 1e15:.3f} fC, prediction {base['charge'] * 1e15:.3f} "
+          f"fC, mu -10 % {lower['charge'] * 1e15:.3f} fC")
+    for key in ring.FIGURES:
+        assert found["mu"][key] == pytest.approx(2 * base[key] - lower[key], rel=1e-12)
+    assert found["mu"]["charge"] > base["charge"] > lower["charge"]
+    assert found["R_eff(N)"]["t_phl"] > base["t_phl"]
+
+
+def test_probe_that_leaves_the_sweep_both_ways_fails(device_setup, tables, fit_params):
+    inverter = ring.predict(device_setup, tables, fit_params, ring.make_ring("ring_inv_x4", "inv_x4", 11, "A"))
+    print("mu moved by 96 % either way takes the 9.18 um PMOS past 10 um or under 0.42 um")
+    with pytest.raises(ring.RingError, match="mu cannot move by \\+96.0% either way") as caught:
+        ring.probe_figures(device_setup, tables, fit_params, inverter, ["mu"], 0.96)
+    print(caught.value)
