@@ -234,17 +234,17 @@ model's body shift (law and residual) by zero, and ``signoff`` must see
 Measured figures
 ~~~~~~~~~~~~~~~~
 
-These figures come from ``signoff sim signoff/elkin.toml stack`` and
-``signoff sim signoff/elkin.toml tables`` on 2026-12-20, on the tables and fit
-of commit 4b14dd4.
+These figures come from the ``signoff run`` of 2026-12-21 on the main build
+of commit ef1e43e, where the threshold sweep runs to V_SB = 1.6 V and the
+stack bench checks the odd tenths up to 1.5 V.
 
 ============================  ========  =====================================
 Figure                        Value     Worst case
 ============================  ========  =====================================
-``vt_error_mv``               1.21 mV   nfet_01v8 1.95/0.15 um, V_DS 1.8 V,
+``vt_error_mv``               2.13 mV   nfet_01v8 1.95/0.15 um, V_DS 0.05 V,
                                         V_SB 0.1 V
-``current_error_pct``         2.42 %    aoi21_x1 2-high NMOS at V_G = 0.9 V
-                                        (22.58 uA direct, 22.04 uA model)
+``current_error_pct``         2.61 %    aoi21_x1 2-high NMOS at V_G = 0.9 V
+                                        (22.58 uA direct, 21.99 uA model)
 ``error_pct``                 1.90 %    nfet_01v8 2.4/0.273 um, V_GS 0.925 V,
                                         V_DS 0.925 V (74.95 uA direct,
                                         73.53 uA table)
@@ -254,8 +254,9 @@ Figure                        Value     Worst case
 
 The body effect of the nand3_x1 NMOS (1.95/0.15 um) raises its threshold by
 122.8 mV at V_SB = 0.9 V with the linear drain (677.8 to 800.6 mV) and by
-105.2 mV with the saturated drain, measured directly in the stack bench. With
-the planted fault the stack bench's worst threshold error is 144.7 mV.
+170.5 mV at 1.5 V (to 848.3 mV), measured directly in the stack bench, where
+the model gives 121.1 and 171.9 mV. With the planted fault the stack bench's
+worst threshold error is 217.2 mV (the nand3_x1 PMOS at V_SB = 1.5 V).
 
 Known limits
 ~~~~~~~~~~~~

@@ -313,7 +313,7 @@ state under which the loop inverts. It writes
 ``build/sky130/tt/ring/every_input/``, and ``make sample`` puts its report
 after the configured rings in ``doc/rings.md``. Of these rings only the
 nand3_x1 ring on C is in the main job and under ``signoff``, to keep CI
-within its budget. The others were run once, at commit f2dcbb2 with
+within its budget. The others were run once, at commit ef1e43e with
 ``--jobs 2``, and their figures are below. mux2_x1 takes no ring, because its
 data inputs A0 and A1 pass through without inverting. Its select input S
 inverts with A0 = 1 and A1 = 0, and that ring has not been run.
@@ -327,68 +327,84 @@ inverts with A0 = 1 and A1 = 0, and that ring has not been run.
      - Error
      - Power, predicted / direct (uW)
      - Error
+     - Attribution
    * - 11 x inv_x1, A
      - none
      - 1.4199 / 1.4121
      - +0.55 %
      - 296.4 / 298.4
      - -0.69 %
+     - mu +1.83 %
    * - 11 x inv_x4, A
      - none
      - 1.5388 / 1.531
      - +0.54 %
      - 1272 / 1281
      - -0.68 %
+     - mu +1.73 %
    * - 7 x nand3_x1, A
      - B = C = 1
      - 1.3839 / 1.380
      - +0.31 %
      - 365.9 / 366.6
      - -0.20 %
+     - R_eff(P) +0.83 %
    * - 7 x nand3_x1, B
      - A = C = 1
      - 1.1714 / 1.165
      - +0.57 %
      - 368.3 / 373.2
      - -1.29 %
+     - R_eff(N) -3.38 % (2.96 % rms left)
    * - 7 x nand3_x1, C
      - A = B = 1
      - 1.0676 / 1.060
      - +0.74 %
      - 381.4 / 392.2
      - -2.74 %
+     - R_eff(N) -5.59 % (4.11 % rms left)
    * - 7 x nor2_x2, A
      - B = 0
      - 1.3428 / 1.347
      - -0.31 %
      - 638.6 / 647.8
      - -1.42 %
+     - mu +1.41 %
    * - 7 x nor2_x2, B
      - A = 0
      - 1.0067 / 0.9953
      - +1.15 %
      - 692.8 / 677.8
      - +2.21 %
+     - R_eff(N) +10.00 % and R_eff(P) -7.98 %
    * - 7 x aoi21_x1, A1
      - A2 = 1, B1 = 0
      - 0.9596 / 0.9529
      - +0.70 %
      - 382.9 / 380.2
      - +0.70 %
+     - R_eff(N) +8.86 % and R_eff(P) -6.73 %
    * - 7 x aoi21_x1, A2
      - A1 = 1, B1 = 0
      - 0.9111 / 0.9056
      - +0.61 %
      - 390.7 / 391.2
      - -0.13 %
+     - R_eff(N) +4.75 % and R_eff(P) -3.05 %
    * - 7 x aoi21_x1, B1
      - A1 = A2 = 0
      - 1.3991 / 1.395
      - +0.32 %
      - 347.6 / 350.7
      - -0.88 %
+     - mu +1.67 %
 
-Every ring lands within 1.2 % in frequency and 2.8 % in power. Down the
+Every ring lands within 1.2 % in frequency and 2.8 % in power. On five
+rings the two edges miss more than the period does, in opposite senses. On
+the nand3_x1 rings on B and C the predicted falling edge is 4.1 and 6.1 %
+slow and the rising edge 3.6 and 4.8 % fast. On the rings of nor2_x2 on B and
+aoi21_x1 on A1 and A2 the falling edge is fast and the rising edge slow, and
+the attribution names R_eff(N) and R_eff(P) moved in opposite senses. Down the
 nand3_x1 stack the direct period grows (724.8, 858.5 and 943.6 ps on A, B and
 C) and so does the power miss (-0.20, -1.29 and -2.74 %). The solve takes
 every edge from a settled state. In the ring on C the rising output edge ends
