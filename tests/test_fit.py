@@ -574,3 +574,29 @@ def test_swept_fits_serve_the_stack_model(fit_params, device_setup):
     assert found == expected
     idsat = [heading for heading in sections if heading.startswith("I_dsat")]
     assert len(idsat) == 1 and len(sections[idsat[0]]) == 3
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"body_fit_vsb_v": [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4]}, "must end at the top swept V_SB, 1.6 V"),
+    ({"body_check_vsb_v": [0.1, 0.3, 1.6]}, "must lie inside 0 to 1.6 V"),
+    ({"body_check_vsb_v": [0.0, 0.3]}, "must lie inside 0 to 1.6 V"),
+    ({"body_fit_vsb_v": ["top"]}, "garbled"),
+])
+def test_fit_points_must_span_the_sweep(change, words):
+    settings = copy.deepcopy(config.load().settings)
+    settings["fit"].update(change)
+    print(f"{change}: expecting {words}")
+    with pytest.raises(FitError, match=words):
+        fit.fit_options(settings)
+
+
+def test_table_model_passes_just_under_and_fails_just_past_the_unseen_limit(options):
+    # Move one unseen point off a law that the even tenths follow, so the table sees none of it
+    limit = options["body_unseen_limit_mv"]
+    for factor, fails in ((JUST_UNDER, False), (JUST_PAST, True)):
+        shifts = {0.6: 4.0, 0.5: factor * limit + 2.0}
+        figures, reasons = fit.fit_body(body_curve("lin", shifts), options)
+        print(f"unseen 0.5 V moved {shifts[0.5]:.3f} mV: model {figures['model']}, law residual "
+              f"{figures['residual_mv']:.3f} mV, table unseen {figures['model_unseen_error_mv']:.3f} mV, {reasons}")
+        assert figures["model"] == "table"
+        assert bool(reasons) == fails

@@ -375,3 +375,58 @@ def test_report_picks_the_worst_supply_in_both_orders(capsys, order):
     print(out)
     assert "supply_error_pct = 1.870" in out
     assert "worst supply charge: FO1" in out
+
+
+# Stack nodes over an off device
+
+def nand3_on(pin, tables, fit_params, device_setup):
+    from elkin import cells
+    text = cells.netlist(cells.topology("nand3_x1"), float(fit_params["mu"]["value"]), device_setup.settings, "test")
+    sides = {name: VDD for name in ("A", "B", "C") if name != pin}
+    return stage.build_stage("nand3_x1", cells.read_netlist(text), pin, sides, tables, fit_params,
+                             device_setup.settings, VDD)
+
+
+def test_settled_stack_nodes_match_the_stack_model(tables, fit_params, device_setup):
+    from elkin import stack
+    cell = nand3_on("C", tables, fit_params, device_setup)
+    solver = stage.Solver(cell, VDD)
+    low = stage.Level(0.0)
+    state = dict(zip(solver.free, solver.settle(solver.guess(low, True), low)))
+    width = cell.devices[0].placement.width
+    solution = stack.stack_current(tables[NMOS], fit_params, NMOS, [(width, 0.15)] * 3, [0.0, VDD, VDD], VDD, VDD)
+    print(f"C low: settled {state}, stack model nodes {solution.nodes} V")
+    assert min(state["n1"], state["n2"]) > 1.0
+    assert state["n2"] == pytest.approx(solution.nodes[0], abs=1e-4)
+    assert state["n1"] == pytest.approx(solution.nodes[1], abs=1e-4)
+
+
+def test_guess_puts_pmos_stack_nodes_at_vdd(tables, fit_params, device_setup):
+    from elkin import cells
+    text = cells.netlist(cells.topology("nor2_x2"), float(fit_params["mu"]["value"]), device_setup.settings, "test")
+    cell = stage.build_stage("nor2_x2", cells.read_netlist(text), "A", {"B": 0.0}, tables, fit_params,
+                             device_setup.settings, VDD)
+    solver = stage.Solver(cell, VDD)
+    for high in (True, False):
+        guess = dict(zip(solver.free, solver.guess(stage.Level(0.0), high)))
+        print(f"output {'high' if high else 'low'}: {guess}")
+        assert guess == {cell.output: VDD if high else 0.0, "p1": VDD}
+    nand = stage.Solver(nand3_on("A", tables, fit_params, device_setup), VDD)
+    assert dict(zip(nand.free, nand.guess(stage.Level(0.0), True)))["n1"] == 0.0
+
+
+def test_shift_past_the_sweep_follows_the_law(tables, fit_params, device_setup):
+    from elkin import stack
+    device = nand3_on("C", tables, fit_params, device_setup).devices[1]
+    top, high = device.top_vsb, device.high
+    inside = device.shift(top, VDD)
+    past = device.shift(top + 0.2, VDD)
+    law = 0.0
+    for weight, fit in device.laws["sat"]:
+        law += weight * stack.threshold_shift(fit, top + 0.2)
+    print(f"{device.placement.name}: shift {inside * 1e3:.2f} mV at {top:g} V, {past * 1e3:.2f} mV at "
+          f"{top + 0.2:g} V (law and last residual {law * 1e3:.2f} mV)")
+    assert past == pytest.approx(law, rel=1e-12) and past > inside
+    device.shift(high, VDD)
+    with pytest.raises(stage.stack.OutOfRange, match=f"V_SB = {high + 1e-6:.4f} V lies above the tables' {high:g} V"):
+        device.shift(high + 1e-6, VDD)
