@@ -140,6 +140,8 @@ class Bench:
         self.vdd = setup.corner.vdd
         self.window = setup.settings["window"]
         self.results = {}
+        # Pilot points read for delay and slew only, simulated with a window that need not settle the supply
+        self.timings = {}
         self.static = None
         from .fit import load_params
         mu = load_params(setup)["mu"]
@@ -187,12 +189,16 @@ class Bench:
         fractions = self.thresholds[edge]
         return slew * 1e-9 * self.derate / (fractions["slew_upper"] - fractions["slew_lower"])
 
-    def timing(self, slew, load, stretch, edge):
-        """Edge times of one point in seconds; stretch doubles with every window doubling."""
+    def timing(self, slew, load, stretch, edge, timing_only=False):
+        """Edge times of one point in seconds; stretch doubles with every window doubling.
+
+        A point read for delay and slew only ends one phase after its measured edge, the time
+        its first edge had to finish in, because the energy window's five ramps are not needed.
+        """
         ramp = self.ramp(slew, edge)
         tau = self.drive_ohm * (load * 1e-12 + self.own_farad)
         phase = (ramp + 8 * tau + 0.2e-9) * stretch
-        window = (max(self.window["min_ramps"] * ramp, ramp + 8 * tau) + 0.2e-9) * stretch
+        window = phase if timing_only else (max(self.window["min_ramps"] * ramp, ramp + 8 * tau) + 0.2e-9) * stretch
         first = FIRST_EDGE_NS * 1e-9
         measured = first + 2 * phase
         return {"tr": f"{ramp:.6e}", "phase": f"{phase:.6e}", "load": f"{load * 1e-12:.6e}",
@@ -200,21 +206,21 @@ class Bench:
                 "start": f"{measured - BEFORE_EDGE_NS * 1e-9:.6e}", "stop": f"{measured + window:.6e}",
                 "end": f"{measured + window - 1e-13:.6e}", "step": f"{min(ramp / 10, MAX_STEP_S):.4e}"}
 
-    def point(self, arc, slew, load, stretch):
+    def point(self, arc, slew, load, stretch, timing_only=False):
         """Template values of one transient: the measured pin's edge, side levels and edge times."""
         levels = self.levels()
-        times = self.timing(slew, load, stretch, arc.edge)
+        times = self.timing(slew, load, stretch, arc.edge, timing_only)
         first, second = (0, 1) if arc.edge == "rise" else (1, 0)
         side = dict(arc.side)
         pins = [(pin, self.level(first), self.level(second)) if pin == arc.pin
                 else (pin, self.level(side[pin]), self.level(side[pin])) for pin in self.cell.inputs]
         return {**times, "edge_time": times["edge"], "pin": arc.pin, "edge": arc.edge, "out_edge": arc.out_edge,
-                "levels": pins, "label": f"{arc.label} slew {slew:g} ns load {load:g} pF x{stretch}",
+                "levels": pins, "label": f"{arc.label} slew {slew:g} ns load {load:g} pF x{stretch}" + (" timing" if timing_only else ""),
                 "input_level": levels["input"][arc.edge], "output_level": levels["output"][arc.out_edge],
                 "low_level": levels["low"][arc.out_edge], "high_level": levels["high"][arc.out_edge]}
 
     def batch(self, name, points, states=False):
-        """One session over many (arc, slew, load, stretch) points, with the static states first if asked."""
+        """One session over many (arc, slew, load, stretch[, timing_only]) points, with the static states first if asked."""
         vectors = cells.states(self.cell) if states else []
         rows = [self.point(*point) for point in points]
         levels = [[(pin, self.level(vector[pin])) for pin in self.cell.inputs] for vector in vectors]
@@ -236,23 +242,31 @@ class Bench:
                 for name, key in (("input", "input"), ("output", "output"), ("low", "slew_lower"),
                                   ("high", "slew_upper"))}
 
-    def settled(self, arc, record):
-        """The first edge done before the input turns back, and the measured edge settled."""
+    def settled(self, arc, record, timing_only=False):
+        """The first edge done before the input turns back, and the measured edge settled.
+
+        A point read for delay and slew only needs its output at the rail, not its supply current settled.
+        """
         fraction = self.window["rail_fraction"]
         start_rail = 0.0 if arc.out_edge == "rise" else self.vdd
         end_rail = self.vdd - start_rail
-        return (max(record["toutfirst"], record["tlowfirst"], record["thighfirst"]) < record["tback"]
+        done = (max(record["toutfirst"], record["tlowfirst"], record["thighfirst"]) < record["tback"]
                 and abs(record["vstart"] - start_rail) <= fraction * self.vdd
-                and abs(record["vend"] - end_rail) <= fraction * self.vdd
-                and record["iend"] <= self.window["current_fraction"] * record["ipeak"])
+                and abs(record["vend"] - end_rail) <= fraction * self.vdd)
+        return done and (timing_only or record["iend"] <= self.window["current_fraction"] * record["ipeak"])
 
-    def ensure(self, wanted, label="grid"):
+    def ensure(self, wanted=(), label="grid", timing=()):
         """Simulate every (arc, slew, load) not yet measured, doubling windows that do not settle.
 
-        The missing points of a pass are split into sessions of at least MIN_BATCH transients,
-        as many as there are workers, and the first session of a cell also takes its static states.
+        Points in timing are read for delay and slew only, and take the shorter window. The
+        missing points of a pass are split into sessions of at least MIN_BATCH transients, as
+        many as there are workers, and the first session of a cell also takes its static states.
         """
-        missing = list(dict.fromkeys(point for point in wanted if point not in self.results))
+        full = [(point, False) for point in wanted if point not in self.results]
+        asked = {point for point, _ in full}
+        brief = [(point, True) for point in timing
+                 if point not in self.results and point not in self.timings and point not in asked]
+        missing = list(dict.fromkeys(full + brief))
         stretch = 1
         for doubling in range(self.window["max_doublings"] + 1):
             if not missing:
@@ -260,7 +274,8 @@ class Bench:
             pass_label = f"{self.cell.name} {label}" + (f" window x{stretch}" if stretch > 1 else "")
             chunks = split(missing, self.pool.jobs)
             states = self.static is None
-            runs = [self.batch(f"{pass_label} {number + 1}/{len(chunks)}", [(*point, stretch) for point in chunk],
+            runs = [self.batch(f"{pass_label} {number + 1}/{len(chunks)}",
+                               [(*point, stretch, timing_only) for point, timing_only in chunk],
                                states=states and number == 0)
                     for number, chunk in enumerate(chunks)]
             outputs = self.pool.run_all(runs, label=pass_label, priority=BACKGROUND)
@@ -269,20 +284,22 @@ class Bench:
             missing = []
             for run, chunk, output in zip(runs, chunks, outputs):
                 offset = run.points - len(chunk)
-                for index, (arc, slew, load) in enumerate(chunk):
-                    record = self.measured(arc, output["points"][str(offset + index)])
-                    if self.settled(arc, record):
-                        self.results[(arc, slew, load)] = {**record, "stretch": stretch}
+                for index, (point, timing_only) in enumerate(chunk):
+                    record = self.measured(point[0], output["points"][str(offset + index)])
+                    if self.settled(point[0], record, timing_only):
+                        store = self.timings if timing_only else self.results
+                        store[point] = {**record, "stretch": stretch}
                     else:
-                        missing.append((arc, slew, load))
+                        missing.append((point, timing_only))
             stretch *= 2
         if missing:
-            arc, slew, load = missing[0]
+            (arc, slew, load), _ = missing[0]
             raise SimulationError(f"{arc.label}: window never settled at slew {slew} ns, load "
                                   f"{load} pF after {self.window['max_doublings']} doublings")
 
     def figures(self, arc, slew, load):
-        return timing_figures(self.results[(arc, slew, load)], self.derate)
+        point = (arc, slew, load)
+        return timing_figures(self.results[point] if point in self.results else self.timings[point], self.derate)
 
 
 def split(points, jobs, least=None):
@@ -347,13 +364,13 @@ def refine(bench, arcs, slews, loads, log=print):
 
         # Simulate the last pilots' new midpoints with the new grid lines, to save a session a pass
         grid = [(arc, slew, load) for arc in arcs for slew in slews for load in loads]
-        bench.ensure(grid + [(arc, slew, load) for arc in chosen for _, slew, load in todo])
+        bench.ensure(grid, timing=[(arc, slew, load) for arc in chosen for _, slew, load in todo])
         chosen = pilots(bench, arcs, slews, loads)
         if not todo:
             break
         runs = len(todo) * len(chosen)
         cap_check(bench, settings, used, runs, len(todo))
-        bench.ensure([(arc, slew, load) for arc in chosen for _, slew, load in todo], label="refinement")
+        bench.ensure(label="refinement", timing=[(arc, slew, load) for arc in chosen for _, slew, load in todo])
         used += runs
         new_slews, new_loads = set(), set()
         for arc in chosen:

@@ -26,9 +26,14 @@ class Bench:
         self.cell = Cell()
         self.delay = delay
         self.asked = set()
+        self.full = set()
+        self.brief = set()
 
-    def ensure(self, wanted, label="grid"):
+    def ensure(self, wanted=(), label="grid", timing=()):
         self.asked.update(wanted)
+        self.asked.update(timing)
+        self.full.update(wanted)
+        self.brief.update(timing)
 
     def figures(self, arc, slew, load):
         assert (arc, slew, load) in self.asked, "figure read before it was simulated"
@@ -125,3 +130,16 @@ def test_miss_threshold_just_past_half_bound():
     assert arcs.misses(100e-12, 100e-12 + 2.5e-12 * 1.001, settings)
     assert not arcs.misses(10e-12, 10e-12 + 1e-12 * 0.999, settings)
     assert arcs.misses(10e-12, 10e-12 + 1e-12 * 1.001, settings)
+
+
+def test_midpoints_are_timing_only_and_new_grid_lines_full():
+    print("pilot midpoints take the timing-only window, and every point of the final grid the full one")
+    bench = Bench(Setup(), bent_in_slew)
+    slews, loads, _ = arcs.refine(bench, ARCS, SLEWS, LOADS, quiet)
+    grid = {(arc, slew, load) for arc in ARCS for slew in slews for load in loads}
+    inserted = [slew for slew in slews if slew not in SLEWS]
+    assert inserted
+    assert grid <= bench.full
+    assert all(any(math.isclose(slew, point[1], rel_tol=1e-9) for point in bench.brief) for slew in inserted)
+    assert bench.brief - grid
+    assert not (bench.full - grid)

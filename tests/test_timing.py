@@ -72,3 +72,44 @@ def test_settling_missing_figure_fails():
     del record["tback"]
     with pytest.raises(KeyError):
         settled_bench().settled(Arc("synthetic", "A", "fall", (), "rise"), record)
+
+
+@pytest.mark.parametrize("changes, expected", [
+    ({}, True),
+    ({"iend": 1e-6 * 1.001}, True),
+    ({"thighfirst": 2.0e-9 * 1.001}, False),
+    ({"vend": 1.8 - 0.018 * 0.999}, True),
+    ({"vend": 1.8 - 0.018 * 1.001}, False),
+    ({"vstart": 0.018 * 1.001}, False),
+])
+def test_timing_only_settling_limits(changes, expected):
+    print(f"a point read for delay and slew only, with {changes or 'every margin met'}: expect {expected}")
+    rising = Arc("synthetic", "A", "fall", (), "rise")
+    assert settled_bench().settled(rising, settled_record(**changes), timing_only=True) is expected
+
+
+def window_bench():
+    bench = settled_bench()
+    bench.drive_ohm = 5000.0
+    bench.own_farad = 10e-15
+    bench.thresholds = {edge: {"slew_lower": 0.2, "slew_upper": 0.8} for edge in ("rise", "fall")}
+    bench.derate = 1.0
+    return bench
+
+
+@pytest.mark.parametrize("slew, load, stretch", [(1.5, 0.0005, 1), (1.5, 0.0005, 2), (0.01, 0.2, 1), (0.35, 0.05, 1)])
+def test_timing_only_window_is_one_phase(slew, load, stretch):
+    print(f"slew {slew} ns, load {load} pF, x{stretch}: the timing-only point ends one phase after its edge")
+    bench = window_bench()
+    full = {key: float(value) for key, value in bench.timing(slew, load, stretch, "rise").items()}
+    brief = {key: float(value) for key, value in bench.timing(slew, load, stretch, "rise", timing_only=True).items()}
+    assert brief["stop"] == pytest.approx(brief["edge"] + brief["phase"])
+    assert {key: brief[key] for key in ("tr", "phase", "edge", "back", "step")} == \
+        {key: full[key] for key in ("tr", "phase", "edge", "back", "step")}
+
+    # Five ramps of 2.5 ns outlast a phase of one ramp, 8 tau and 0.2 ns
+    ramp = slew * 1e-9 / 0.6
+    tau = 5000.0 * (load * 1e-12 + 10e-15)
+    window = (max(5 * ramp, ramp + 8 * tau) + 0.2e-9) * stretch
+    assert full["stop"] == pytest.approx(full["edge"] + window)
+    assert brief["stop"] <= full["stop"] * (1 + 1e-9)
