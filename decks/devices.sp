@@ -37,7 +37,7 @@ save v(g) v(b){% for device in devices %} i(vs{{ loop.index0 }}){% endfor %}
 
 {% for drain in drains %}
 alter vds dc={{ drain.vds }}
-dc vgs 0 {{ gate_top }} {{ threshold_step }} vsb 0 {{ vsb_top }} {{ vsb_step }}
+dc vgs {{ gate_low }} {{ gate_top }} {{ threshold_step }} vsb 0 {{ vsb_top }} {{ vsb_step }}
 wrdata {{ drain.file }} v(g) v(b){% for device in devices %} i(vs{{ loop.index0 }}){% endfor %}
 
 destroy all

@@ -97,8 +97,11 @@ class Sweep:
         self.vdd = setup.corner.vdd
         margin = options["margin_v"]
         self.voltages = axis(-margin, self.vdd + margin, options["step_v"])
-        # Sweep the gate past VDD, so a long PMOS at the top V_SB still reaches its threshold
-        self.gate_steps = axis(0.0, self.vdd + margin, options["threshold_step_v"])
+        low, high = (float(value) for value in options["threshold_gate_v"])
+        if not 0.0 <= low < high <= self.vdd + margin:
+            raise ConfigError(f"[devices] threshold_gate_v {low:g} to {high:g} V must rise from 0 V or above to "
+                              f"at most the grid's {self.vdd + margin:g} V")
+        self.gate_steps = axis(low, high, options["threshold_step_v"])
         self.body = [float(value) for value in options["body_vsb_v"]]
         steps = np.diff(self.body)
         if self.body[0] != 0 or len(self.body) < 3 or np.any(np.abs(steps - steps[0]) > 1e-9) or steps[0] <= 0:
@@ -136,7 +139,7 @@ class Sweep:
                     "devices.sp", label=label, models=self.setup.models, section=self.setup.corner.section,
                     options=self.setup.options, temp=self.setup.corner.temp, vdd=self.vdd, mirrored=mirrored,
                     devices=devices, quantities=QUANTITIES, low=self.voltages[0], high=self.voltages[-1],
-                    step=self.options["step_v"], drains=drains, gate_top=self.gate_steps[-1],
+                    step=self.options["step_v"], drains=drains, gate_low=self.gate_steps[0], gate_top=self.gate_steps[-1],
                     threshold_step=self.options["threshold_step_v"],
                     vsb_top=self.body[-1], vsb_step=self.body[1] - self.body[0])
                 files = {"grid.txt": len(self.voltages) ** 2}

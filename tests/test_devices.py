@@ -426,3 +426,19 @@ def test_unknown_kit():
     with pytest.raises(ConfigError, match="unknown kit 'nokit'") as caught:
         config.load("nokit")
     print(caught.value)
+
+
+@pytest.mark.parametrize("span, refused", [([0.2, 1.8], False), ([0.0, 2.3], False), ([-0.005, 1.8], True),
+                                           ([0.2, 2.305], True), ([1.0, 1.0], True), ([0.2, 1.8025], True)])
+def test_sweep_threshold_gate_span(setup, span, refused):
+    setup.settings["devices"]["threshold_gate_v"] = span
+    print(f"threshold sweep gate span {span} V, grid top {setup.corner.vdd + setup.settings['devices']['margin_v']:g} V")
+    if not refused:
+        sweep = devices.Sweep(setup)
+        assert sweep.gate_steps[0] == pytest.approx(span[0]) and sweep.gate_steps[-1] == pytest.approx(span[1])
+        swept = re.findall(r"^dc vgs (\S+) (\S+) (\S+) vsb", sweep.decks()[0][0].deck, re.M)
+        assert swept and all([float(value) for value in line] == pytest.approx([*span, 0.005]) for line in swept)
+        return
+    with pytest.raises(ConfigError) as caught:
+        devices.Sweep(setup)
+    print(caught.value)
