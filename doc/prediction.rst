@@ -42,7 +42,10 @@ Newton's method on a numerical Jacobian, which is refreshed every fourth
 iteration and whenever an iteration fails to halve the residual. The charge
 tables bend at V_DS = 0, and a Jacobian taken on one side of that bend can
 otherwise carry the iteration past the root on the other side without end
-(the fanout-4 inv_x1 ring with C_g 10 % high did so on its first step). A
+(the fanout-4 inv_x1 ring with C_g 10 % high did so on its first step). Each
+column of the Jacobian evaluates again only the devices on the moved net, and
+the next stage's gate when the output moves, so it is the column that a full
+evaluation gives at a fraction of the cost. A
 step may move no net by more than
 10 mV, and the step runs from 2 fs to 2 ps. The solve starts from a settled
 DC state and ends once the input has finished and the output is within 0.1 %

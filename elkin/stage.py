@@ -8,7 +8,7 @@ import time
 import numpy as np
 
 from . import stack
-from .tables import TableError, hermite
+from .tables import TableError
 
 # Step control: a step may move no node by more than this, within these bounds
 STEP_VOLTAGE_V = 0.01
@@ -122,6 +122,18 @@ class Transistor:
         self.top_vsb = top_vsb
         self.linear_vds = linear_vds
 
+        # Take the look-up bounds and the body law's terms once
+        self.lowest = self.origin - 1e-9
+        self.highest = self.high + 1e-9
+        self.drain_span = vdd - linear_vds
+        self.terms = {drain: [(weight, fit.gamma, fit.phi, math.sqrt(fit.phi), weight * fit.gamma,
+                               2 * math.sqrt(fit.phi), fit.points, fit.residuals) for weight, fit in self.laws[drain]]
+                      for drain in ("lin", "sat")}
+
+        # Hold the shifts and the junction at V_SB = 0, where every device on a rail sits
+        self.rest_shifts = self.body_shifts(0.0)
+        self.rest_junction = self.junction_charge(0.0)
+
         # Scales on the channel current, the intrinsic charges and the junctions, 1 unless perturbed
         self.current_scale = 1.0
         self.intrinsic_scale = 1.0
@@ -137,43 +149,42 @@ class Transistor:
         and stays above 1.6 V for 39 ps, when C rises in the ring on C), while the device above it
         is far below threshold.
         """
-        if vsb > self.high + 1e-9:
+        if vsb > self.highest:
             raise stack.OutOfRange(f"{self.placement.name}: V_SB = {vsb:.4f} V lies above the tables' "
                                    f"{self.high:g} V, past the body fit's {self.top_vsb:g} V")
+        lin, sat = self.rest_shifts if vsb == 0 else self.body_shifts(vsb)
+        fraction = min(max((vds - self.linear_vds) / self.drain_span, 0.0), 1.0)
+        return (1 - fraction) * lin + fraction * sat
+
+    def body_shifts(self, vsb):
+        """(lin, sat) shifts at V_SB, each blended over the neighbouring swept sizes."""
         shifts = []
         for drain in ("lin", "sat"):
             total = 0.0
-            for weight, fit in self.laws[drain]:
+            for weight, gamma, phi, root, tangent, twice_root, points, residuals in self.terms[drain]:
                 if vsb >= 0:
-                    total += weight * stack.threshold_shift(fit, vsb)
+                    total += weight * (gamma * (math.sqrt(phi + vsb) - root)
+                                       + stack.correction(points, residuals, vsb))
                 else:
-                    total += weight * fit.gamma * vsb / (2 * math.sqrt(fit.phi))
+                    total += tangent * vsb / twice_root
             shifts.append(total)
-        fraction = min(max((vds - self.linear_vds) / (self.vdd - self.linear_vds), 0.0), 1.0)
-        return (1 - fraction) * shifts[0] + fraction * shifts[1]
+        return tuple(shifts)
 
-    def locate(self, value, what):
-        if not (self.origin - 1e-9 <= value <= self.high + 1e-9):
-            raise stack.OutOfRange(f"{self.placement.name}: {what} = {value:.4f} V lies outside the tables' "
-                                   f"{self.origin:g} to {self.high:g} V")
-        position = (value - self.origin) / self.step
-        index = int(position)
-        if index < 0:
-            return 0, 0.0
-        if index > self.count - 2:
-            return self.count - 2, 1.0
-        return index, position - index
-
-    def along_drain(self, row, column, fraction):
-        """Current along V_DS as DeviceTable.along_drain takes it, cubic Hermite on gds where V_DS >= 0."""
-        first, second = self.current_rows[row][column], self.current_rows[row][column + 1]
-        if not self.forward[column]:
-            return (1 - fraction) * first + fraction * second
-        slopes = self.conductance_rows[row]
-        return hermite(first, second, slopes[column], slopes[column + 1], self.step, fraction)
+    def outside(self, value, what):
+        return stack.OutOfRange(f"{self.placement.name}: {what} = {value:.4f} V lies outside the tables' "
+                                f"{self.origin:g} to {self.high:g} V")
 
     def junction_charge(self, voltage):
-        index, fraction = self.locate(voltage, "V_DB")
+        if not (self.lowest <= voltage <= self.highest):
+            raise self.outside(voltage, "V_DB")
+        position = (voltage - self.origin) / self.step
+        index = int(position)
+        if index < 0:
+            index, fraction = 0, 0.0
+        elif index > self.count - 2:
+            index, fraction = self.count - 2, 1.0
+        else:
+            fraction = position - index
         points = self.junction_points
         return (1 - fraction) * points[index] + fraction * points[index + 1]
 
@@ -184,30 +195,76 @@ class Transistor:
                                      voltages[place.bulk])
         sign = -1.0 if self.mirrored else 1.0
         vgs, vds, vsb = sign * (gate - source), sign * (drain - source), sign * (source - bulk)
+        origin, step, lowest, highest, last = self.origin, self.step, self.lowest, self.highest, self.count - 2
 
-        # Current at V_GS less the body shift, linear along V_DS and on asinh across V_GS
+        # Current at V_GS less the body shift, along V_DS as DeviceTable.along_drain takes it (cubic
+        # Hermite on gds where V_DS >= 0) and on asinh across V_GS. The table look-ups are written out
+        # in line, each after its range check, because they run millions of times in a solve.
         shifted = vgs - self.shift(vsb, vds)
-        row, u = self.locate(shifted, "V_GS less the body shift")
-        column, v = self.locate(vds, "V_DS")
-        lower = self.along_drain(row, column, v)
-        upper = self.along_drain(row + 1, column, v)
+        if not (lowest <= shifted <= highest):
+            raise self.outside(shifted, "V_GS less the body shift")
+        position = (shifted - origin) / step
+        row = int(position)
+        if row < 0:
+            row, u = 0, 0.0
+        elif row > last:
+            row, u = last, 1.0
+        else:
+            u = position - row
+        if not (lowest <= vds <= highest):
+            raise self.outside(vds, "V_DS")
+        position = (vds - origin) / step
+        column = int(position)
+        if column < 0:
+            column, v = 0, 0.0
+        elif column > last:
+            column, v = last, 1.0
+        else:
+            v = position - column
+        lower_row, upper_row = self.current_rows[row], self.current_rows[row + 1]
+        if self.forward[column]:
+            squared = v * v
+            cubed = squared * v
+            first_weight, second_weight = 2 * cubed - 3 * squared + 1, -2 * cubed + 3 * squared
+            first_gain, second_gain = (cubed - 2 * squared + v) * step, (cubed - squared) * step
+            lower_slopes, upper_slopes = self.conductance_rows[row], self.conductance_rows[row + 1]
+            lower = (first_weight * lower_row[column] + first_gain * lower_slopes[column]
+                     + second_weight * lower_row[column + 1] + second_gain * lower_slopes[column + 1])
+            upper = (first_weight * upper_row[column] + first_gain * upper_slopes[column]
+                     + second_weight * upper_row[column + 1] + second_gain * upper_slopes[column + 1])
+        else:
+            lower = (1 - v) * lower_row[column] + v * lower_row[column + 1]
+            upper = (1 - v) * upper_row[column] + v * upper_row[column + 1]
         floor = self.floor
         current = floor * math.sinh((1 - u) * math.asinh(lower / floor) + u * math.asinh(upper / floor))
 
         # Charges at the unshifted V_GS
-        row, u = self.locate(vgs, "V_GS")
-        rows = self.charge_rows
-        corners = (rows[row][column], rows[row][column + 1], rows[row + 1][column], rows[row + 1][column + 1])
-        weights = ((1 - u) * (1 - v), (1 - u) * v, u * (1 - v), u * v)
-        first, second, third, fourth = corners
-        w1, w2, w3, w4 = weights
-        q_gate, q_drain, q_source, q_bulk = (w1 * first[index] + w2 * second[index] + w3 * third[index]
-                                             + w4 * fourth[index] for index in range(4))
+        if not (lowest <= vgs <= highest):
+            raise self.outside(vgs, "V_GS")
+        position = (vgs - origin) / step
+        row = int(position)
+        if row < 0:
+            row, u = 0, 0.0
+        elif row > last:
+            row, u = last, 1.0
+        else:
+            u = position - row
+        lower_row, upper_row = self.charge_rows[row], self.charge_rows[row + 1]
+        first, second, third, fourth = lower_row[column], lower_row[column + 1], upper_row[column], upper_row[column + 1]
+        w1, w2, w3, w4 = (1 - u) * (1 - v), (1 - u) * v, u * (1 - v), u * v
+        q_gate = w1 * first[0] + w2 * second[0] + w3 * third[0] + w4 * fourth[0]
+        q_drain = w1 * first[1] + w2 * second[1] + w3 * third[1] + w4 * fourth[1]
+        q_source = w1 * first[2] + w2 * second[2] + w3 * third[2] + w4 * fourth[2]
+        q_bulk = w1 * first[3] + w2 * second[3] + w3 * third[3] + w4 * fourth[3]
 
         # Junctions at the device's own strips and V_SB, apart from the intrinsic charges
         table_junction = self.junction_charge(vds)
-        drain_junction = place.drain_strip * self.junction_charge(vds + vsb)
-        source_junction = place.source_strip * self.junction_charge(vsb)
+        if vsb == 0:
+            drain_junction = place.drain_strip * table_junction
+            source_junction = place.source_strip * self.rest_junction
+        else:
+            drain_junction = place.drain_strip * self.junction_charge(vds + vsb)
+            source_junction = place.source_strip * self.junction_charge(vsb)
         intrinsic, junction = self.intrinsic_scale, self.junction_scale
         q_gate = intrinsic * q_gate
         q_drain = intrinsic * (q_drain - table_junction) + junction * drain_junction
@@ -371,12 +428,48 @@ class Solver:
             self.fixed[pin] = value
         self.index = {net: number for number, net in enumerate(self.free)}
 
-    def voltages(self, state, time, source):
+        # Free-net slots of each device's terminal charges and channel current
+        self.slots = []
+        for device in stage.devices:
+            place = device.placement
+            charges = [(terminal, self.index[net]) for terminal, net in
+                       enumerate((place.gate, place.drain, place.source, place.bulk)) if net in self.index]
+            currents = [(self.index[net], negated) for net, negated in ((place.drain, False), (place.source, True))
+                        if net in self.index]
+            self.slots.append((charges, currents))
+
+        # Devices with a terminal on each free net, the only ones a Jacobian column moves
+        self.touching = []
+        for net in self.free:
+            self.touching.append([number for number, device in enumerate(stage.devices) if net in
+                                  (device.placement.gate, device.placement.drain, device.placement.source,
+                                   device.placement.bulk)])
+
+    def voltages(self, state, time, source, driven=None):
         values = dict(self.fixed)
-        values[self.stage.input] = source(time)
-        for net, value in zip(self.free, state):
+        values[self.stage.input] = source(time) if driven is None else driven
+        for net, value in zip(self.free, np.asarray(state, float).tolist()):
             values[net] = value
         return values
+
+    def load_charge(self, values, time):
+        """Gate charge of the next stage at the output's voltage, None without a next stage."""
+        if self.load is None:
+            return None
+        return self.load.gate_charge(values[self.stage.output], time)
+
+    def sums(self, results, load):
+        """Lists of the charge on each free net and the DC current out of it, from each device's evaluation."""
+        charge = [0.0] * len(self.free)
+        current = [0.0] * len(self.free)
+        for (drain_current, charges), (charge_slots, current_slots) in zip(results, self.slots):
+            for terminal, number in charge_slots:
+                charge[number] += charges[terminal]
+            for number, negated in current_slots:
+                current[number] += -drain_current if negated else drain_current
+        if load is not None:
+            charge[0] += load
+        return charge, current
 
     def balance(self, state, time, source):
         """(charge on each free net, DC current out of each free net, supply current, ground current).
@@ -384,15 +477,13 @@ class Solver:
         It also leaves the pull-up's channel current into the output and the pull-down's out of it
         in pullup and pulldown.
         """
-        charge = np.zeros(len(self.free))
-        current = np.zeros(len(self.free))
         supply = ground = 0.0
         self.pullup = self.pulldown = 0.0
         values = self.voltages(state, time, source)
         output = self.stage.output
-        for device in self.stage.devices:
+        results = [device.evaluate(values) for device in self.stage.devices]
+        for device, (drain_current, _) in zip(self.stage.devices, results):
             place = device.placement
-            drain_current, charges = device.evaluate(values)
 
             # Channel currents at the output, for the short-circuit charge
             for net, terminal_current in ((place.drain, drain_current), (place.source, -drain_current)):
@@ -401,21 +492,15 @@ class Solver:
                         self.pullup -= terminal_current
                     else:
                         self.pulldown += terminal_current
-            for net, terminal_charge in zip((place.gate, place.drain, place.source, place.bulk), charges):
-                number = self.index.get(net)
-                if number is not None:
-                    charge[number] += terminal_charge
             for net, terminal_current in ((place.drain, drain_current), (place.source, -drain_current)):
-                number = self.index.get(net)
-                if number is not None:
-                    current[number] += terminal_current
-                elif net in SUPPLY:
+                if net in self.index:
+                    continue
+                if net in SUPPLY:
                     supply += terminal_current
                 elif net in GROUND:
                     ground -= terminal_current
-        if self.load is not None:
-            charge[0] += self.load.gate_charge(values[self.stage.output], time)
-        return charge, current, supply, ground
+        charge, current = self.sums(results, self.load_charge(values, time))
+        return np.array(charge), np.array(current), supply, ground
 
     def rail_charge(self, state, time, source, rails):
         """Charge held on the terminals that sit on the given rails."""
@@ -430,27 +515,32 @@ class Solver:
         return total
 
     def newton(self, guess, time, source, target, factor):
-        """State where factor * charge + current = target, by Newton on a numerical Jacobian."""
+        """State where factor * charge + current = target, by Newton on a numerical Jacobian.
+
+        The residual and the Jacobian are formed on plain floats, element by element in the order
+        the array expressions took them, because arrays of one to three nodes cost more to set up
+        than to compute.
+        """
         state = np.array(guess, float)
-        size = len(state)
+        goal = np.asarray(target, float).tolist()
+        devices = self.stage.devices
+        driven = source(time)
         last = math.inf
         for iteration in range(self.newton_iterations):
-            charge, current, _, _ = self.balance(state, time, source)
-            residual = factor * charge + current - target
-            norm = float(np.max(np.abs(residual)))
+            values = self.voltages(state, time, source, driven)
+            results = [device.evaluate(values) for device in devices]
+            load = self.load_charge(values, time)
+            charge, current = self.sums(results, load)
+            residual = [factor * q + i - t for q, i, t in zip(charge, current, goal)]
+            norm = max(map(abs, residual))
 
             # Refresh the Jacobian now and then, a chord step in between. The charge tables bend at
             # V_DS = 0, so a chord taken on one side can overshoot the root on the other for ever;
             # a step that does not halve the residual refreshes it.
             if iteration % JACOBIAN_REFRESH == 0 or norm > last / 2:
-                jacobian = np.empty((size, size))
-                for column in range(size):
-                    probe = state.copy()
-                    probe[column] += JACOBIAN_STEP_V
-                    charge_probe, current_probe, _, _ = self.balance(probe, time, source)
-                    jacobian[:, column] = (factor * charge_probe + current_probe - target - residual) / JACOBIAN_STEP_V
+                jacobian = self.jacobian(values, results, load, time, goal, factor, residual)
             try:
-                change = np.linalg.solve(jacobian, -residual)
+                change = np.linalg.solve(jacobian, np.array([-r for r in residual]))
             except np.linalg.LinAlgError:
                 raise StageError(f"{self.stage.name}: the node equations are singular at {time * 1e12:.3f} ps") from None
             last = norm
@@ -462,6 +552,26 @@ class Solver:
                 return state
         raise StageError(f"{self.stage.name}: the nodes did not settle within {self.newton_iterations} Newton "
                          f"iterations at {time * 1e12:.3f} ps")
+
+    def jacobian(self, values, results, load, time, goal, factor, residual):
+        """Numerical Jacobian of the residual, each free net moved by JACOBIAN_STEP_V in turn.
+
+        Only the devices on the moved net, and the next stage's gate on the output, are evaluated
+        again. The sums still run over every device in balance's order, so each column equals that
+        of a full evaluation.
+        """
+        size = len(self.free)
+        jacobian = np.empty((size, size))
+        for column, net in enumerate(self.free):
+            moved = dict(values)
+            moved[net] = values[net] + JACOBIAN_STEP_V
+            found = list(results)
+            for number in self.touching[column]:
+                found[number] = self.stage.devices[number].evaluate(moved)
+            charge, current = self.sums(found, self.load_charge(moved, time) if net == self.stage.output else load)
+            jacobian[:, column] = [(factor * q + i - t - r) / JACOBIAN_STEP_V for q, i, t, r in
+                                   zip(charge, current, goal, residual)]
+        return jacobian
 
     def settle(self, guess, source, time=0.0):
         """DC state with the input held at its value at time, by backward Euler at a growing step."""

@@ -430,3 +430,67 @@ def test_shift_past_the_sweep_follows_the_law(tables, fit_params, device_setup):
     device.shift(high, VDD)
     with pytest.raises(stage.stack.OutOfRange, match=f"V_SB = {high + 1e-6:.4f} V lies above the tables' {high:g} V"):
         device.shift(high + 1e-6, VDD)
+
+
+# Jacobian columns and devices at V_SB = 0
+
+def test_jacobian_equals_a_full_evaluation_of_every_column(tables, fit_params, device_setup):
+    cell = nand3_on("A", tables, fit_params, device_setup)
+    after = {"Y": stage.Level(VDD), "n1": stage.Level(0.3), "n2": stage.Level(0.1)}
+    solver = stage.Solver(cell, VDD, stage.GateLoad(cell, VDD, after))
+    source, time, factor = stage.Level(0.9), 30e-12, 1 / 1e-13
+    levels = {"Y": 1.1, "n1": 0.55, "n2": 0.2}
+    state = np.array([levels[net] for net in solver.free])
+    target = factor * solver.balance(np.array(solver.guess(source, True)), time, source)[0]
+
+    # Move each net in turn and evaluate every device and the next stage again
+    charge, current, _, _ = solver.balance(state, time, source)
+    residual = factor * charge + current - target
+    full = np.empty((len(state), len(state)))
+    for column in range(len(state)):
+        probe = state.copy()
+        probe[column] += stage.JACOBIAN_STEP_V
+        moved_charge, moved_current, _, _ = solver.balance(probe, time, source)
+        full[:, column] = (factor * moved_charge + moved_current - target - residual) / stage.JACOBIAN_STEP_V
+
+    # Take the Jacobian as the Newton solve does, from one evaluation at the state
+    values = solver.voltages(state, time, source)
+    results = [device.evaluate(values) for device in cell.devices]
+    load = solver.load_charge(values, time)
+    partial = solver.jacobian(values, results, load, time, target.tolist(), factor, residual.tolist())
+    for column, net in enumerate(solver.free):
+        print(f"column {net}: {len(solver.touching[column])} of {len(cell.devices)} devices evaluated again, "
+              f"{partial[:, column]}")
+    assert load is not None and solver.free[0] == cell.output
+    assert [len(devices) for devices in solver.touching] == [4, 2, 2]
+    assert np.array_equal(partial, full)
+
+
+def test_rest_values_equal_the_general_path_at_zero(tables, fit_params, device_setup):
+    cell = nand3_on("A", tables, fit_params, device_setup)
+    for device in cell.devices:
+        print(f"{device.placement.name}: shifts {device.rest_shifts} V, junction {device.rest_junction:.4e} C at V_SB = 0")
+        for zero in (0.0, -0.0):
+            assert device.body_shifts(zero) == device.rest_shifts
+            assert device.junction_charge(zero) == device.rest_junction
+
+
+@pytest.mark.parametrize("vsb, general", [(0.0, False), (-0.0, False), (1e-12, True), (-1e-12, True)])
+def test_only_zero_vsb_takes_the_rest_values(tables, fit_params, device_setup, monkeypatch, vsb, general):
+    device = nand3_on("A", tables, fit_params, device_setup).devices[1]
+    calls = {"body_shifts": 0, "junction_charge": 0}
+    for name in calls:
+        def counted(*arguments, name=name, original=getattr(device, name)):
+            calls[name] += 1
+            return original(*arguments)
+        monkeypatch.setattr(device, name, counted)
+
+    # The middle NMOS has its source on n2 and its bulk on VNB, so n2 sets V_SB
+    values = {"n1": 0.6, "B": 1.2, "n2": vsb, "VNB": 0.0}
+    current, charges = device.evaluate(values)
+    print(f"V_SB = {vsb!r} V: {current:.6e} A, body_shifts called {calls['body_shifts']} times, "
+          f"junction_charge {calls['junction_charge']} times")
+    assert calls == ({"body_shifts": 1, "junction_charge": 3} if general else {"body_shifts": 0, "junction_charge": 1})
+    rest_current, rest_charges = device.evaluate(dict(values, n2=0.0))
+    assert current == pytest.approx(rest_current, rel=1e-6)
+    assert charges == pytest.approx(rest_charges, rel=1e-6, abs=1e-21)
