@@ -11,6 +11,7 @@ from . import engine
 from .config import ConfigError, load
 from .engine import Engine, SimulationError
 from .fit import FitError
+from .memo import Memo, MemoError
 from .prediction import PredictionError
 from .ring import RingError
 from .stage import StageError
@@ -32,14 +33,48 @@ def run_note(setup):
             f"config/{setup.kit}.toml {setup.digest()}")
 
 
+def kept(memo, command):
+    """True, with a line saying so, when a step's outputs are those of the same inputs and code."""
+    if memo.fresh():
+        print(f"elkin {command}: inputs and code unchanged since {memo.shown_stamp()} was written, so its outputs stand")
+        return True
+    memo.forget()
+    return False
+
+
+def fit_inputs(setup):
+    return [setup.build / "tables" / "index.json", setup.build / "tables" / "thresholds.csv"]
+
+
+def prediction_inputs(setup, names):
+    from .cells import CELLS
+    return [setup.build / "fit" / "params.json", *fit_inputs(setup), setup.liberty_header,
+            *[CELLS / f"{name}.spice" for name in names]]
+
+
 def command_devices(setup, pool, arguments):
-    from .devices import devices_stage
+    from .devices import Sweep, devices_stage
+    sweep = Sweep(setup)
+    keys = " ".join(run.key() for run, _, _ in sweep.decks())
+    memo = Memo(sweep.folder, "devices", setup, [], keys)
+    if kept(memo, "devices"):
+        return
     devices_stage(setup, pool)
+    index = memo.record("index.json")
+    memo.keep(fit_inputs(setup), present=[sweep.folder / size["file"] for entry in index["models"].values()
+                                          for size in entry["sizes"]])
 
 
 def command_fit(setup, pool, arguments):
     from .fit import fit_devices
-    params = fit_devices(setup, run_note(setup))
+    folder = setup.build / "fit"
+    memo = Memo(folder, "fit", setup, fit_inputs(setup))
+    fresh = kept(memo, "fit")
+    if fresh:
+        params = memo.record("params.json")
+    else:
+        params = fit_devices(setup, run_note(setup))
+        memo.keep([folder / "params.json", folder / "report.md"])
     mu = params["mu"]
     print(f"mu = {mu['value']:.2f} (R_eff P {mu['reff_p_ohm_um']:.0f} / N {mu['reff_n_ohm_um']:.0f} ohm um "
           f"at L = {mu['length_um']:g} um)")
@@ -47,7 +82,8 @@ def command_fit(setup, pool, arguments):
         documented = params["documented_idsat_ma"].get(model)
         beside = f", documented {documented:.3f} mA" if documented is not None else ""
         print(f"I_dsat {model} = {value:.3f} mA{beside}")
-    print(f"wrote {(setup.build / 'fit' / 'report.md').relative_to(engine.ROOT)}")
+    if not fresh:
+        print(f"wrote {(setup.build / 'fit' / 'report.md').relative_to(engine.ROOT)}")
     return params
 
 
@@ -59,30 +95,54 @@ def command_cells(setup, pool, arguments):
 def command_characterise(setup, pool, arguments):
     from .arcs import BACKGROUND, characterise_all
     started = time.time()
-    characterise_all(setup, pool, arguments.cells)
+    folder = setup.build / "char"
+    memos = {name: Memo(folder, f"characterise {name}", setup, prediction_inputs(setup, [name]), name,
+                        stamp=f"{name}.inputs.json") for name in arguments.cells}
+    memos = {name: memo for name, memo in memos.items() if not kept(memo, f"characterise {name}")}
+    if memos:
+        characterise_all(setup, pool, list(memos))
+    for name, memo in memos.items():
+        memo.keep([folder / f"{name}.json"])
     sessions, transients = pool.by_priority.get(BACKGROUND, (0, 0))
     print(f"elkin characterise: {time.time() - started:.0f} s wall, {sessions} sessions ({transients} transients), "
           f"--jobs {pool.jobs}")
 
 
 def command_lib(setup, pool, arguments):
-    from .views import write_views
+    from .cells import CELLS
+    from .views import library_path, write_views
+    target = library_path(setup)
+    inputs = [*prediction_inputs(setup, arguments.cells), *[setup.build / "char" / f"{name}.json" for name in arguments.cells]]
+    memo = Memo(target.parent, "lib", setup, inputs, " ".join(arguments.cells))
+    if kept(memo, "lib"):
+        return
     write_views(setup, pool, arguments.cells, run_note(setup))
+    memo.keep([target, *[CELLS / f"{name}.v" for name in arguments.cells]])
 
 
 def command_effort(setup, pool, arguments):
     from .effort import write_effort
     started = time.time()
+    folder = setup.build / "effort"
+    memo = Memo(folder, "effort", setup, prediction_inputs(setup, BUILT))
+    if kept(memo, "effort"):
+        return memo.record("effort.json")
     record = write_effort(setup, pool, run_note(setup))
+    memo.keep([folder / "effort.json", folder / "report.md"])
     print(f"elkin effort: {time.time() - started:.0f} s wall, {pool.simulated} decks simulated, "
           f"{pool.cached} from the cache, --jobs {pool.jobs}")
     return record
 
 
 def command_stage(setup, pool, arguments):
-    from .prediction import write_stage
+    from .prediction import CASES, write_stage
     started = time.time()
+    folder = setup.build / "stage"
+    memo = Memo(folder, "stage", setup, prediction_inputs(setup, CASES))
+    if kept(memo, "stage"):
+        return memo.record("stage.json")
     record = write_stage(setup, run_note(setup))
+    memo.keep([folder / "stage.json", folder / "report.md"])
     for name, cell in record["cells"].items():
         print(f"{name}: FO1 slew {cell['fo1_slew_s'] * 1e12:.1f} ps, energy per cycle at FO1 "
               f"{cell['energy_per_cycle_j']['FO1'] * 1e15:.2f} fJ, {cell['seconds_per_stage']:.2f} s per stage solve")
@@ -125,12 +185,17 @@ def command_ring(setup, pool, arguments):
     rings = chosen_rings(setup, arguments)
 
     # Write a ring of the command line under its own name, so it leaves the configured rings' report alone
-    folder = None
+    folder = setup.build / "ring"
     if arguments.every_input:
         folder = setup.build / "ring" / "every_input"
     elif arguments.cell is not None:
         folder = setup.build / "ring" / rings[0].name
+    memo = Memo(folder, "ring", setup, prediction_inputs(setup, sorted({ring.cell for ring in rings})),
+                f"{rings!r} direct={not arguments.no_direct}")
+    if kept(memo, "ring"):
+        return memo.record("ring.json")
     record = write_rings(setup, pool, run_note(setup), rings, direct=not arguments.no_direct, folder=folder)
+    memo.keep([folder / "ring.json", folder / "report.md"])
     for entry in record["rings"]:
         for predicted, errors in zip(entry["predicted"], entry.get("errors", [None] * len(entry["predicted"]))):
             shown = (f", direct frequency {errors['frequency_pct']:+.2f} %, power {errors['power_pct']:+.2f} %"
@@ -197,7 +262,8 @@ def main(argv=None):
         setup = load(arguments.kit, arguments.corner)
         pool = Engine(jobs=arguments.jobs, progress=not arguments.quiet, cache_only=arguments.cache_only)
         COMMANDS[arguments.command](setup, pool, arguments)
-    except (ConfigError, SimulationError, TableError, FitError, StageError, PredictionError, RingError) as error:
+    except (ConfigError, SimulationError, TableError, FitError, StageError, PredictionError, RingError,
+            MemoError) as error:
         print(f"elkin {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0
