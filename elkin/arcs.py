@@ -25,6 +25,12 @@ FIRST_EDGE_NS = 0.05
 # half as long again as 4 ps on nand3_x1.
 MAX_STEP_S = 3e-12
 BEFORE_EDGE_NS = 0.01
+# Settling time of a phase in units of the drive guess's tau, which is 1.4 to 2.9 times the
+# output's own. A point read for delay and slew only takes half as many: over 480 such points of
+# nand3_x1, aoi21_x1, mux2_x1 and inv_x4 at 4 tau every output settled, and no delay or slew
+# moved by more than 0.005 ps from 8 tau.
+SETTLE_TAUS = 8
+TIMING_TAUS = 4
 
 
 @dataclasses.dataclass(frozen=True)
@@ -192,13 +198,14 @@ class Bench:
     def timing(self, slew, load, stretch, edge, timing_only=False):
         """Edge times of one point in seconds; stretch doubles with every window doubling.
 
-        A point read for delay and slew only ends one phase after its measured edge, the time
-        its first edge had to finish in, because the energy window's five ramps are not needed.
+        A point read for delay and slew only takes shorter phases and ends one phase after its
+        measured edge, the time its first edge had to finish in, because the energy window's five
+        ramps are not needed.
         """
         ramp = self.ramp(slew, edge)
         tau = self.drive_ohm * (load * 1e-12 + self.own_farad)
-        phase = (ramp + 8 * tau + 0.2e-9) * stretch
-        window = phase if timing_only else (max(self.window["min_ramps"] * ramp, ramp + 8 * tau) + 0.2e-9) * stretch
+        phase = (ramp + (TIMING_TAUS if timing_only else SETTLE_TAUS) * tau + 0.2e-9) * stretch
+        window = phase if timing_only else (max(self.window["min_ramps"] * ramp, ramp + SETTLE_TAUS * tau) + 0.2e-9) * stretch
         first = FIRST_EDGE_NS * 1e-9
         measured = first + 2 * phase
         return {"tr": f"{ramp:.6e}", "phase": f"{phase:.6e}", "load": f"{load * 1e-12:.6e}",

@@ -103,13 +103,20 @@ def test_timing_only_window_is_one_phase(slew, load, stretch):
     bench = window_bench()
     full = {key: float(value) for key, value in bench.timing(slew, load, stretch, "rise").items()}
     brief = {key: float(value) for key, value in bench.timing(slew, load, stretch, "rise", timing_only=True).items()}
-    assert brief["stop"] == pytest.approx(brief["edge"] + brief["phase"])
-    assert {key: brief[key] for key in ("tr", "phase", "edge", "back", "step")} == \
-        {key: full[key] for key in ("tr", "phase", "edge", "back", "step")}
-
-    # Five ramps of 2.5 ns outlast a phase of one ramp, 8 tau and 0.2 ns
     ramp = slew * 1e-9 / 0.6
     tau = 5000.0 * (load * 1e-12 + 10e-15)
+    first = 0.05e-9
+    assert brief["tr"] == full["tr"] == pytest.approx(ramp) and brief["step"] == full["step"]
+
+    # Phases of one ramp, 8 or 4 tau and 0.2 ns, the second toggle after two of them
+    for found, taus in ((full, 8), (brief, 4)):
+        phase = (ramp + taus * tau + 0.2e-9) * stretch
+        assert found["phase"] == pytest.approx(phase)
+        assert found["back"] == pytest.approx(first + phase)
+        assert found["edge"] == pytest.approx(first + 2 * phase)
+
+    # The full window holds five ramps or 8 tau, the timing-only one a phase
     window = (max(5 * ramp, ramp + 8 * tau) + 0.2e-9) * stretch
     assert full["stop"] == pytest.approx(full["edge"] + window)
-    assert brief["stop"] <= full["stop"] * (1 + 1e-9)
+    assert brief["stop"] == pytest.approx(brief["edge"] + brief["phase"])
+    assert brief["stop"] < full["stop"]
