@@ -185,6 +185,18 @@ inserted for the whole cell. A missed centre is split along the axis whose own
 midpoints explain it best. Passes repeat over the new intervals until none
 misses.
 
+A midpoint is read for its delay and slew only, so its transient is shorter
+than a grid point's. Its two toggles each settle for 4 tau of the drive guess
+in place of 8, and its run ends one such phase after the measured edge, once
+the output is within 1 % of its rail, without waiting for the supply current
+or for five input ramps. Over 480 midpoint transients of nand3_x1, aoi21_x1,
+mux2_x1 and inv_x4 at 4 tau, every output settled and no delay or slew moved
+by more than 0.005 ps from the 8 tau phases. A midpoint that an inserted line
+passes through is simulated again with the full window, because the table
+also carries its energy. With these shorter pilots the characterisation chose
+the same lines and wrote the same tables, point for point, as with full
+pilots (code of commit 44fc0fa against the main job of ef1e43e).
+
 The refinement stops the run when an axis would pass 16 points or when the
 pilot transients would pass 1,500 in a cell, so a table is never written with
 intervals left unchecked. The cap covers every midpoint of a 16 by 16 table on

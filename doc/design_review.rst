@@ -338,7 +338,9 @@ rule in ``brief:rings_low_vdd``.
        the threshold of a 10/1 um pfet_01v8_hvt at high V_SB, and a VDD
        that is not a whole number of 50 mV steps is refused.
      - medium
-     - The gate sweep now runs to VDD + 0.2 V. The V_SB range and the grid
+     - The gate span of the threshold sweep is set in the configuration
+       (``[devices] threshold_gate_v``, 0.2 to 1.8 V at tt), and a threshold
+       outside it stops the devices stage. The V_SB range and the grid
        step for lower-VDD corners stand as a rule in
        ``brief:rings_low_vdd``.
      - Not built yet (``brief:rings_low_vdd``).

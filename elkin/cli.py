@@ -185,17 +185,18 @@ def command_ring(setup, pool, arguments):
     rings = chosen_rings(setup, arguments)
 
     # Write a ring of the command line under its own name, so it leaves the configured rings' report alone
-    folder = setup.build / "ring"
+    folder = None
     if arguments.every_input:
         folder = setup.build / "ring" / "every_input"
     elif arguments.cell is not None:
         folder = setup.build / "ring" / rings[0].name
-    memo = Memo(folder, "ring", setup, prediction_inputs(setup, sorted({ring.cell for ring in rings})),
+    written = folder or setup.build / "ring"
+    memo = Memo(written, "ring", setup, prediction_inputs(setup, sorted({ring.cell for ring in rings})),
                 f"{rings!r} direct={not arguments.no_direct}")
     if kept(memo, "ring"):
         return memo.record("ring.json")
     record = write_rings(setup, pool, run_note(setup), rings, direct=not arguments.no_direct, folder=folder)
-    memo.keep([folder / "ring.json", folder / "report.md"])
+    memo.keep([written / "ring.json", written / "report.md"])
     for entry in record["rings"]:
         for predicted, errors in zip(entry["predicted"], entry.get("errors", [None] * len(entry["predicted"]))):
             shown = (f", direct frequency {errors['frequency_pct']:+.2f} %, power {errors['power_pct']:+.2f} %"

@@ -98,9 +98,8 @@ class Sweep:
         margin = options["margin_v"]
         self.voltages = axis(-margin, self.vdd + margin, options["step_v"])
         low, high = (float(value) for value in options["threshold_gate_v"])
-        if not 0.0 <= low < high <= self.vdd + margin:
-            raise ConfigError(f"[devices] threshold_gate_v {low:g} to {high:g} V must rise from 0 V or above to "
-                              f"at most the grid's {self.vdd + margin:g} V")
+        if not 0.0 <= low < high:
+            raise ConfigError(f"[devices] threshold_gate_v {low:g} to {high:g} V must rise from 0 V or above")
         self.gate_steps = axis(low, high, options["threshold_step_v"])
         self.body = [float(value) for value in options["body_vsb_v"]]
         steps = np.diff(self.body)

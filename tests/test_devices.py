@@ -428,11 +428,11 @@ def test_unknown_kit():
     print(caught.value)
 
 
-@pytest.mark.parametrize("span, refused", [([0.2, 1.8], False), ([0.0, 2.3], False), ([-0.005, 1.8], True),
-                                           ([0.2, 2.305], True), ([1.0, 1.0], True), ([0.2, 1.8025], True)])
+@pytest.mark.parametrize("span, refused", [([0.2, 1.8], False), ([0.0, 2.5], False), ([-0.005, 1.8], True),
+                                           ([1.0, 1.0], True), ([1.8, 0.2], True), ([0.2, 1.8025], True)])
 def test_sweep_threshold_gate_span(setup, span, refused):
     setup.settings["devices"]["threshold_gate_v"] = span
-    print(f"threshold sweep gate span {span} V, grid top {setup.corner.vdd + setup.settings['devices']['margin_v']:g} V")
+    print(f"threshold sweep gate span {span} V")
     if not refused:
         sweep = devices.Sweep(setup)
         assert sweep.gate_steps[0] == pytest.approx(span[0]) and sweep.gate_steps[-1] == pytest.approx(span[1])

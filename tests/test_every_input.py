@@ -43,11 +43,19 @@ def test_ring_of_the_command_line_is_written_under_its_own_name(tmp_path, monkey
 
     def write_rings(setup, pool, note, rings, direct=True, folder=None):
         written.update(rings=[item.name for item in rings], folder=folder)
+        folder = folder or setup.build / "ring"
+        folder.mkdir(parents=True, exist_ok=True)
+        for name in ("ring.json", "report.md"):
+            (folder / name).write_text("{}")
         return {"rings": []}
 
     monkeypatch.setattr(ring, "write_rings", write_rings)
     arguments = cli.parser().parse_args(["ring", "--cell", "nand3_x1", "--stages", "7", "--pin", "C", "--no-direct"])
     setup = config.load(root=tmp_path)
+    for path in cli.prediction_inputs(setup, []):
+        if not path.exists():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text("{}")
     pool = Engine(jobs=1, build=tmp_path, progress=False)
     cli.command_ring(setup, pool, arguments)
     print(written)

@@ -47,7 +47,7 @@ A run that fails names its deck and the missing measurement, and nothing from it
 
 ## Results
 
-Every result goes under `build/`, which is never committed. The cache (`build/cache/`) is keyed by the full text of each rendered deck with the project root replaced by a fixed token, the root-relative name and content of every included file, and the ngspice version, so a copy of the project in another folder finds the same entries. It holds only the values that ngspice printed and the data files that the device decks write with `wrdata`. Energies, delays and fits are recomputed from those values on every run, so a change to the Python takes effect without new simulations. A cache entry that cannot be read or fails the same checks as a fresh run is moved aside to `HASH.json.bad` with a message naming it and its deck, and the deck is simulated again (with `--cache-only` it is an error). To start from an empty cache, remove `build/cache/`.
+Every result goes under `build/`, which is never committed. The cache (`build/cache/`) is keyed by the full text of each rendered deck with the project root replaced by a fixed token, the root-relative name and content of every included file, and the ngspice version, so a copy of the project in another folder finds the same entries. It holds only the values that ngspice printed and the data files that the device decks write with `wrdata`. Energies, delays and fits are computed from those values. Each step of `elkin all` stamps its outputs (`inputs.json` beside them) with a digest of the files it reads, the configuration, the package's code and deck templates, and of each output, and a rerun whose stamp still matches keeps them. A change to the Python therefore runs the steps again without new simulations, and an output that changed after its run is written again. A cache entry that cannot be read or fails the same checks as a fresh run is moved aside to `HASH.json.bad` with a message naming it and its deck, and the deck is simulated again (with `--cache-only` it is an error). To start from an empty cache, remove `build/cache/`.
 
 The generated cell views in `cells/`, the sample library in `doc/samples/` and the reports `doc/device_fits.md`, `doc/effort.md`, `doc/stage.md` and `doc/rings.md` are committed. After a main job, `make sample` copies the written library and the four reports there, and each names the run that made it. The device tables, fits and stack model are described in `doc/devices.rst`, logical effort and the stage solve in `doc/prediction.rst`, the rings in `doc/rings.rst`, and the characterisation of the cells in `doc/characterisation.rst`.
 
