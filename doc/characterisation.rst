@@ -282,28 +282,37 @@ naming it.
 ===============================  =========================  =========================
 Main job from an empty cache     ``--jobs 2``               ``--jobs 8``
 ===============================  =========================  =========================
-Wall time                        1,208 s                    458 s
-ngspice sessions                 42                         49
-Transients                       7,795                      7,795
-Model loading, of all CPU        280 of 2,353 s (11.9 %)    271 of 2,222 s (12.2 %)
+Wall time                        794 s                      397 s
+ngspice sessions                 43                         50
+Transients                       8,020                      8,020
+Model loading, of all CPU        218 of 1,513 s (14.4 %)    293 of 2,186 s (13.4 %)
 ===============================  =========================  =========================
 
-Both columns are runs of commit b712297 from an empty cache, the first pinned
-to two cores and the second on all eight cores of the same machine. Both wrote
-the same library. Characterisation took 1,021 s of the ``--jobs 2`` run,
-while effort, stage and ring took 56 s, 97 s and 280 s beside it. The same
-machine is not steady: the main job of ``.ci/run`` took 1,158 s for commit
-6ac092c (47 sessions before the refinement shared its sessions with the grid)
-and 993 s for commit f755560, with the same transients.
+The first column is a run of commit 44fc0fa from an empty cache in a clean
+clone, pinned to two cores, and the second a run of commit be14589 (the same
+code) on all eight cores. Both wrote the same library as the main job of
+ef1e43e, apart from its header. Characterisation took 645 s of the
+``--jobs 2`` run, while effort, stage and ring took 29 s, 36 s and 340 s
+beside it. The machine is not steady, so the ``.ci/run`` figure, with its
+commit, is given in the closing note of each change.
 
-The main job misses the 15 minutes of wall time set for six cells on two
-cores, by 1.6 to 5.1 minutes over the three runs, and it stands as
-``budget:main_job_jobs2`` in ``signoff/pending``. The two cores are busy for
-the whole of characterisation, so the time must come from fewer or cheaper
-transients. Of the 7,795, 4,204 are pilot transients of the refinement.
+Three changes brought the main job under its 15 minutes at ``--jobs 2``
+(1,208 s at commit b712297). Pilot midpoints take the shorter transient
+described under `Grid and refinement`_, which is about half of the
+characterisation's transients. The stage solve re-evaluates only the devices
+on the net that a Jacobian column moves, and takes V_SB = 0 and the table
+look-ups on a fast path, with every figure unchanged to the bit. Run side by
+side with the former code on one core each, ``elkin stage`` took 2.0 (inv_x1)
+and 2.6 (nand3_x1) times less CPU, and the ring_nand3 prediction with its
+probes 2.6 times less.
+The threshold sweeps run over 0.2 to 1.8 V of gate in place of 0 to 2.3 V.
+The 224 transients above the 7,796 of ef1e43e are midpoints that an inserted
+line passes through, simulated again with the full window.
 
-From a full cache, ``elkin characterise`` took 6.1 to 6.5 s and ``elkin
-lib`` 2.3 to 2.7 s on two cores in the clone of commit b712297, 8.6 to 9.0 s
-together over three reruns. ``elkin all --cache-only`` from a full cache took
-220 s in the clone of commit 6ac092c, because it solves the stages and rings
-again, and the cache holds only what ngspice printed.
+Each step of ``elkin all`` stamps its outputs with a digest of its inputs, the
+configuration, the package's code and deck templates (``inputs.json`` beside
+them, ``CELL.inputs.json`` for a characterised cell). A rerun whose stamp still
+matches, and whose outputs are as that run left them, keeps the step, and any
+change runs it again, from the simulation cache. From a full cache, ``elkin
+all --jobs 2`` took 2.3 to 2.5 s on two cores over three reruns in the clone
+of commit 44fc0fa.
