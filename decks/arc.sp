@@ -53,6 +53,13 @@ alterparam load={{ point.load }}
 reset
 tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
 meas tran tinfirst when v({{ point.pin }})={{ point.input_level }} {{ point.edge }}=1
+{% if point.hidden %}
+meas tran tin when v({{ point.pin }})={{ point.input_level }} {{ point.edge }}=1 td={{ point.before }}
+meas tran vstart find v(y) at={{ point.edge_time }}
+meas tran vend find v(y) at={{ point.end }}
+meas tran vlow min v(y) from={{ point.start }} to={{ point.end }}
+meas tran vhigh max v(y) from={{ point.start }} to={{ point.end }}
+{% else %}
 meas tran toutfirst when v(y)={{ point.output_level }} {{ point.out_edge }}=1
 meas tran tlowfirst when v(y)={{ point.low_level }} {{ point.out_edge }}=1
 meas tran thighfirst when v(y)={{ point.high_level }} {{ point.out_edge }}=1
@@ -62,6 +69,7 @@ meas tran tlow when v(y)={{ point.low_level }} {{ point.out_edge }}=1 td={{ poin
 meas tran thigh when v(y)={{ point.high_level }} {{ point.out_edge }}=1 td={{ point.edge_time }}
 meas tran vstart find v(y) at={{ point.edge_time }}
 meas tran vend find v(y) at={{ point.end }}
+{% endif %}
 meas tran qvpwr integ i(vpwr) from={{ point.start }} to={{ point.end }}
 meas tran qload integ i(vload) from={{ point.start }} to={{ point.end }}
 meas tran qin integ i(v{{ point.pin }}) from={{ point.start }} to={{ point.end }}
@@ -71,7 +79,11 @@ meas tran iendraw find i(vpwr) at={{ point.end }}
 let tstart = {{ point.start }}
 let tend = {{ point.end }}
 let tback = {{ point.back }}
+{% if point.hidden %}
+print tinfirst tin vstart vend vlow vhigh qvpwr qload qin imax imin iendraw tstart tend tback
+{% else %}
 print tinfirst toutfirst tlowfirst thighfirst tin tout tlow thigh vstart vend qvpwr qload qin imax imin iendraw tstart tend tback
+{% endif %}
 destroy all
 {% endfor %}
 quit

@@ -56,6 +56,62 @@ class Arc:
         return tuple(sorted({**dict(self.side), self.pin: level}.items()))
 
 
+@dataclasses.dataclass(frozen=True)
+class Hidden:
+    """One input edge at a side-input state that leaves the output still."""
+
+    cell: str
+    pin: str
+    edge: str
+    side: tuple
+    level: int
+    out_edge = None
+
+    @property
+    def label(self):
+        side = ",".join(f"{pin}={level}" for pin, level in self.side)
+        return f"{self.cell}:{self.pin}:{self.edge}:{side} hidden"
+
+    @property
+    def when(self):
+        return cells.when(dict(self.side))
+
+    def state(self, level):
+        return tuple(sorted({**dict(self.side), self.pin: level}.items()))
+
+
+def hidden_at(cell, pin, edge, side):
+    """The hidden-power vector of one input edge at one side state; a state that moves the output is refused."""
+    if pin not in cell.inputs:
+        raise ConfigError(f"{cell.name} has no input {pin}")
+    if edge not in ("rise", "fall"):
+        raise ConfigError(f"{cell.name} {pin}: edge {edge!r} is neither rise nor fall")
+    vector = dict(side)
+    others = [other for other in cell.inputs if other != pin]
+    if sorted(vector) != sorted(others) or any(level not in (0, 1) for level in vector.values()):
+        raise ConfigError(f"{cell.name} {pin}: a side state sets each of {', '.join(others) or 'no pin'} to 0 or 1, "
+                          f"not {vector}")
+    low = cell.logic({**vector, pin: 0})
+    if cell.logic({**vector, pin: 1}) != low:
+        raise ConfigError(f"{cell.name} {pin}: the side state {cells.when(vector)} moves Y, so {pin} has an arc "
+                          f"there and no hidden power")
+    return Hidden(cell.name, pin, edge, tuple(sorted(vector.items())), low)
+
+
+def hidden_of(cell):
+    """Every (pin, edge, side state) that leaves the output still."""
+    found = []
+    for pin in cell.inputs:
+        others = [other for other in cell.inputs if other != pin]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            vector = dict(zip(others, bits))
+            if cell.logic({**vector, pin: 0}) != cell.logic({**vector, pin: 1}):
+                continue
+            for edge in ("rise", "fall"):
+                found.append(hidden_at(cell, pin, edge, vector.items()))
+    return found
+
+
 def arc_at(cell, pin, edge, side):
     """The arc of one input edge at one side state; a state that leaves the output still is refused."""
     if pin not in cell.inputs:
@@ -221,8 +277,12 @@ class Bench:
         side = dict(arc.side)
         pins = [(pin, self.level(first), self.level(second)) if pin == arc.pin
                 else (pin, self.level(side[pin]), self.level(side[pin])) for pin in self.cell.inputs]
+        if isinstance(arc, Hidden):
+            return {**times, "edge_time": times["edge"], "pin": arc.pin, "edge": arc.edge, "hidden": True,
+                    "levels": pins, "label": f"{arc.label} slew {slew:g} ns load {load:g} pF x{stretch}",
+                    "input_level": levels["input"][arc.edge]}
         return {**times, "edge_time": times["edge"], "pin": arc.pin, "edge": arc.edge, "out_edge": arc.out_edge,
-                "levels": pins, "label": f"{arc.label} slew {slew:g} ns load {load:g} pF x{stretch}" + (" timing" if timing_only else ""),
+                "hidden": False, "levels": pins, "label": f"{arc.label} slew {slew:g} ns load {load:g} pF x{stretch}" + (" timing" if timing_only else ""),
                 "input_level": levels["input"][arc.edge], "output_level": levels["output"][arc.out_edge],
                 "low_level": levels["low"][arc.out_edge], "high_level": levels["high"][arc.out_edge]}
 
@@ -232,7 +292,7 @@ class Bench:
         rows = [self.point(*point) for point in points]
         levels = [[(pin, self.level(vector[pin])) for pin in self.cell.inputs] for vector in vectors]
         deck = engine.render("arc.sp", points=rows, states=levels, **self.common())
-        expected = [STATIC] * len(vectors) + [RAW] * len(rows)
+        expected = [STATIC] * len(vectors) + [HIDDEN_RAW if row.get("hidden") else RAW for row in rows]
         names = [f"state {cells.when(vector)}" for vector in vectors] + [row["label"] for row in rows]
         return engine.Run(name, deck, point_expected=expected, points=len(expected), transients=len(rows),
                           point_names=tuple(names))
@@ -255,6 +315,10 @@ class Bench:
         A point read for delay and slew only needs its output at the rail, not its supply current settled.
         """
         fraction = self.window["rail_fraction"]
+        if isinstance(arc, Hidden):
+            rail = self.vdd * arc.level
+            return (all(abs(record[name] - rail) <= fraction * self.vdd for name in ("vstart", "vend"))
+                    and record["iend"] <= self.window["current_fraction"] * record["ipeak"])
         start_rail = 0.0 if arc.out_edge == "rise" else self.vdd
         end_rail = self.vdd - start_rail
         done = (max(record["toutfirst"], record["tlowfirst"], record["thighfirst"]) < record["tback"]
@@ -333,6 +397,8 @@ def timing_figures(record, derate):
 RAW = ("tinfirst", "toutfirst", "tlowfirst", "thighfirst", "tin", "tout", "tlow", "thigh", "vstart", "vend",
        "qvpwr", "qload", "qin", "imax", "imin", "iendraw", "tstart", "tend", "tback")
 STATIC = ("ivpwr", "ivgnd", "vy")
+HIDDEN_RAW = ("tinfirst", "tin", "vstart", "vend", "vlow", "vhigh", "qvpwr", "qload", "qin", "imax", "imin",
+              "iendraw", "tstart", "tend", "tback")
 
 
 def table(bench, arc, slews, loads, figure):
@@ -448,8 +514,13 @@ def characterise(setup, pool, name, log=print):
     slews, loads = initial_grid(setup, name)
     log(f"{name}: {len(arcs)} arcs, starting grid {len(slews)} slews by {len(loads)} loads")
     slews, loads, used = refine(bench, arcs, slews, loads, log)
-    bench.ensure([(arc, slew, load) for arc in arcs for slew in slews for load in loads])
-    log(f"{name}: final grid {len(slews)} by {len(loads)}, {used} pilot transients")
+
+    # Simulate the hidden vectors over the final slews at the least load, beside the last grid points
+    hidden = hidden_of(cell)
+    quiet = [(vector, slew, loads[0]) for vector in hidden for slew in slews]
+    bench.ensure([(arc, slew, load) for arc in arcs for slew in slews for load in loads] + quiet)
+    log(f"{name}: final grid {len(slews)} by {len(loads)}, {used} pilot transients, {len(hidden)} hidden vectors "
+        f"over {len(slews)} slews")
     record = {
         "cell": name, "vdd": setup.corner.vdd, "corner": setup.corner.name, "slews_ns": slews, "loads_pf": loads,
         "pilot_transients": used,
@@ -457,6 +528,9 @@ def characterise(setup, pool, name, log=print):
         "arcs": [{"pin": arc.pin, "edge": arc.edge, "side": dict(arc.side), "out_edge": arc.out_edge,
                   "points": [[bench.results[(arc, slew, load)] for load in loads] for slew in slews]}
                  for arc in arcs],
+        "hidden": [{"pin": vector.pin, "edge": vector.edge, "side": dict(vector.side), "level": vector.level,
+                    "load_pf": loads[0], "points": [bench.results[(vector, slew, loads[0])] for slew in slews]}
+                   for vector in hidden],
     }
     folder = setup.build / "char"
     folder.mkdir(parents=True, exist_ok=True)

@@ -23,3 +23,9 @@ def internal_energy(record, vdd, i_before, i_after):
 def pin_capacitance(record, vdd):
     """Charge the input source moved over its swing, divided by the swing."""
     return abs(record["qin"]) / vdd
+
+
+def hidden_energy(record, vdd, i_before, i_after):
+    """Internal energy of an input change that leaves the output still, its baseline split at the input's 50 % crossing."""
+    leakage = vdd * (i_before * (record["tin"] - record["tstart"]) + i_after * (record["tend"] - record["tin"]))
+    return supply_energy(record, vdd) - load_energy(record, vdd) - leakage

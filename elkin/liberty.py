@@ -452,6 +452,34 @@ def check_cell(cell):
             normal[table] = check_table(f"{entry_where} {table}", _field(entry_where, entry, table), index_1, index_2)
         checked["internal_power"].append(normal)
 
+    # Check hidden power, one table pair per input pin and side state, each state held by one when
+    hidden = cell.get("hidden_power", [])
+    if not isinstance(hidden, list):
+        raise ValueError(f"{where} hidden_power is not a list")
+    checked["hidden_power"] = []
+    held = []
+    for entry in hidden:
+        pin = _field(f"{where} hidden_power", entry, "related_pin")
+        when = _field(f"{where} hidden_power", entry, "when")
+        entry_where = f"{where} hidden power of {pin} when {when}"
+        if pin not in inputs:
+            raise ValueError(f"{entry_where}: {pin!r} is not an input of the cell")
+        condition = _check_when(entry_where, when, inputs)
+        for other_pin, other_when, other_condition in held:
+            if other_pin != pin:
+                continue
+            for state in input_states(list(inputs)):
+                if evaluate(condition, state) and evaluate(other_condition, state):
+                    raise ValueError(f"{entry_where}: duplicates the table when {other_when} "
+                                     f"(both hold at {_state_text(state)})")
+        held.append((pin, when, condition))
+        index_1 = check_index(f"{entry_where} index_1", _field(entry_where, entry, "index_1"), 0.0)
+        normal = {"related_pin": pin, "when": when, "index_1": index_1}
+        for table in POWER_TABLES:
+            normal[table] = check_table(f"{entry_where} {table}", [_field(entry_where, entry, table)], [0.0],
+                                        index_1)[0]
+        checked["hidden_power"].append(normal)
+
     # Check leakage covers every input state exactly once
     states = _field(where, cell, "leakage")
     if not isinstance(states, list) or not states:
@@ -542,6 +570,12 @@ class _Writer:
         self.depth -= 1
         self.line("}")
 
+    def vector(self, kind, template, index_1, values):
+        self.open(f"{kind} ({template})")
+        self.line(f'index_1 ("{_index_text(index_1)}");')
+        self.line(f'values ("{_index_text(values)}");')
+        self.close()
+
     def table(self, kind, template, index_1, index_2, values):
         self.open(f"{kind} ({template})")
         self.line(f'index_1 ("{_index_text(index_1)}");')
@@ -584,6 +618,12 @@ def library_text(header, corner, cells, note, library_name=None):
     conditions = operating_conditions_name(corner)
     delay_templates = _templates(checked, "timing", "delay")
     power_templates = _templates(checked, "internal_power", "energy")
+    hidden_templates = {}
+    for cell in checked:
+        for entry in cell["hidden_power"]:
+            key = _index_text(entry["index_1"])
+            if key not in hidden_templates:
+                hidden_templates[key] = f"hidden_energy_{len(entry['index_1'])}_{len(hidden_templates) + 1}"
     out = _Writer()
 
     # Write the library attributes
@@ -631,6 +671,11 @@ def library_text(header, corner, cells, note, library_name=None):
         out.line(f'index_1 ("{index_1}");')
         out.line(f'index_2 ("{index_2}");')
         out.close()
+    for index_1, template in hidden_templates.items():
+        out.open(f"power_lut_template ({template})")
+        out.line("variable_1 : input_transition_time;")
+        out.line(f'index_1 ("{index_1}");')
+        out.close()
 
     for cell in checked:
         out.open(f"cell ({cell['name']})")
@@ -662,6 +707,16 @@ def library_text(header, corner, cells, note, library_name=None):
             out.line(f"capacitance : {format_number((rise + fall) / 2)};")
             out.line(f"rise_capacitance : {format_number(rise)};")
             out.line(f"fall_capacitance : {format_number(fall)};")
+            for entry in cell["hidden_power"]:
+                if entry["related_pin"] != pin:
+                    continue
+                template = hidden_templates[_index_text(entry["index_1"])]
+                out.open("internal_power ()")
+                out.line("related_pg_pin : VPWR;")
+                out.line(f'when : "{entry["when"]}";')
+                for table in POWER_TABLES:
+                    out.vector(table, template, entry["index_1"], entry[table])
+                out.close()
             out.close()
 
         # Write the output pin with its arcs

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cells, energy, liberty, verilog
-from .arcs import Arc, sense, timing_figures
+from .arcs import Arc, Hidden, sense, timing_figures
 from .config import ConfigError
 from .engine import ROOT
 
@@ -114,6 +114,20 @@ def cell_view(setup, record, header):
 
     inputs = {pin: {name: float(np.mean(capacitance[name][pin])) for name in ("rise_capacitance", "fall_capacitance")}
               for pin in cell.inputs}
+
+    # Hidden power per input pin and side state, on the slew axis alone
+    hidden = []
+    for entry in record.get("hidden", []):
+        vector = Hidden(cell.name, entry["pin"], entry["edge"], tuple(sorted(entry["side"].items())), entry["level"])
+        before = static[vector.state(0 if vector.edge == "rise" else 1)]
+        after = static[vector.state(1 if vector.edge == "rise" else 0)]
+        key = (vector.pin, vector.when)
+        found = next((item for item in hidden if (item["related_pin"], item["when"]) == key), None)
+        if found is None:
+            found = {"related_pin": vector.pin, "when": vector.when, "index_1": slews}
+            hidden.append(found)
+        found[f"{vector.edge}_power"] = [energy.hidden_energy(point, vdd, before, after) / factor["energy"]
+                                         for point in entry["points"]]
     leakage = []
     for state, current in sorted(static.items()):
         if current < 0:
@@ -122,7 +136,8 @@ def cell_view(setup, record, header):
         leakage.append({"when": cells.when(dict(state), list(cell.inputs)), "value": current * vdd / factor["leakage"]})
     return {"name": cell.name, "area": round(cells.area(cell, mu, setup.settings), 4), "function": cell.function,
             "verilog_function": cell.verilog_function, "inputs": inputs, "output": "Y",
-            "max_capacitance": loads[-1], "max_transition": slews[-1], "timing": timing, "internal_power": power, "leakage": leakage}
+            "max_capacitance": loads[-1], "max_transition": slews[-1], "timing": timing, "internal_power": power,
+            "hidden_power": hidden, "leakage": leakage}
 
 
 def library_path(setup):
