@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import cells, engine, liberty, tables
+from . import cells, energy, engine, liberty, tables
 from .config import ConfigError
 from .engine import SimulationError
 
@@ -25,6 +25,8 @@ FIRST_EDGE_NS = 0.05
 # half as long again as 4 ps on nand3_x1.
 MAX_STEP_S = 3e-12
 BEFORE_EDGE_NS = 0.01
+# Slow tails are measured to this time after the measured edge
+TAIL_S = 100e-9
 # Settling time of a phase in units of the drive guess's tau, which is 1.4 to 2.9 times the
 # output's own. A point read for delay and slew only takes half as many: over 480 such points of
 # nand3_x1, aoi21_x1, mux2_x1 and inv_x4 at 4 tau every output settled, and no delay or slew
@@ -251,7 +253,7 @@ class Bench:
         fractions = self.thresholds[edge]
         return slew * 1e-9 * self.derate / (fractions["slew_upper"] - fractions["slew_lower"])
 
-    def timing(self, slew, load, stretch, edge, timing_only=False):
+    def timing(self, slew, load, stretch, edge, timing_only=False, until=None):
         """Edge times of one point in seconds; stretch doubles with every window doubling.
 
         A point read for delay and slew only takes shorter phases and ends one phase after its
@@ -262,6 +264,8 @@ class Bench:
         tau = self.drive_ohm * (load * 1e-12 + self.own_farad)
         phase = (ramp + (TIMING_TAUS if timing_only else SETTLE_TAUS) * tau + 0.2e-9) * stretch
         window = phase if timing_only else (max(self.window["min_ramps"] * ramp, ramp + SETTLE_TAUS * tau) + 0.2e-9) * stretch
+        if until is not None:
+            window = until
         first = FIRST_EDGE_NS * 1e-9
         measured = first + 2 * phase
         return {"tr": f"{ramp:.6e}", "phase": f"{phase:.6e}", "load": f"{load * 1e-12:.6e}",
@@ -269,10 +273,10 @@ class Bench:
                 "start": f"{measured - BEFORE_EDGE_NS * 1e-9:.6e}", "stop": f"{measured + window:.6e}",
                 "end": f"{measured + window - 1e-13:.6e}", "step": f"{min(ramp / 10, MAX_STEP_S):.4e}"}
 
-    def point(self, arc, slew, load, stretch, timing_only=False):
+    def point(self, arc, slew, load, stretch, timing_only=False, until=None):
         """Template values of one transient: the measured pin's edge, side levels and edge times."""
         levels = self.levels()
-        times = self.timing(slew, load, stretch, arc.edge, timing_only)
+        times = self.timing(slew, load, stretch, arc.edge, timing_only, until)
         first, second = (0, 1) if arc.edge == "rise" else (1, 0)
         side = dict(arc.side)
         pins = [(pin, self.level(first), self.level(second)) if pin == arc.pin
@@ -367,6 +371,30 @@ class Bench:
             (arc, slew, load), _ = missing[0]
             raise SimulationError(f"{arc.label}: window never settled at slew {slew} ns, load "
                                   f"{load} pF after {self.window['max_doublings']} doublings")
+
+    def tails(self, vectors, slew, load, until=TAIL_S):
+        """Energy from each settled window's end to `until` after its edge, for vectors that settle slowly.
+
+        The window keeps its start, so the tail is the energy of the long window less that of the
+        settled one, each with its leakage baseline.
+        """
+        for vector in vectors:
+            if (vector, slew, load) not in self.results:
+                raise SimulationError(f"{vector.label}: no settled window at slew {slew} ns to take a tail after")
+        points = [(vector, slew, load, self.results[(vector, slew, load)]["stretch"], False, until)
+                  for vector in vectors]
+        run = self.batch(f"{self.cell.name} tails to {until * 1e9:g} ns", points)
+        output = self.pool.run_all([run], label=run.name)[0]
+        offset = run.points - len(points)
+        found = {}
+        for index, vector in enumerate(vectors):
+            settled = self.results[(vector, slew, load)]
+            long = self.measured(vector, output["points"][str(offset + index)])
+            before = self.leakage()[vector.state(0 if vector.edge == "rise" else 1)]
+            after = self.leakage()[vector.state(1 if vector.edge == "rise" else 0)]
+            measure = energy.hidden_energy if isinstance(vector, Hidden) else energy.internal_energy
+            found[vector] = measure(long, self.vdd, before, after) - measure(settled, self.vdd, before, after)
+        return found
 
     def figures(self, arc, slew, load):
         point = (arc, slew, load)
@@ -513,14 +541,16 @@ def characterise(setup, pool, name, log=print):
     arcs = arcs_of(cell)
     slews, loads = initial_grid(setup, name)
     log(f"{name}: {len(arcs)} arcs, starting grid {len(slews)} slews by {len(loads)} loads")
+    hidden_slews = list(slews)
     slews, loads, used = refine(bench, arcs, slews, loads, log)
 
-    # Simulate the hidden vectors over the final slews at the least load, beside the last grid points
+    # Simulate the hidden vectors over the starting slews at the least load, beside the last grid points.
+    # The slews that refinement inserts serve the delay tables, and hidden energy bends little with slew.
     hidden = hidden_of(cell)
-    quiet = [(vector, slew, loads[0]) for vector in hidden for slew in slews]
+    quiet = [(vector, slew, loads[0]) for vector in hidden for slew in hidden_slews]
     bench.ensure([(arc, slew, load) for arc in arcs for slew in slews for load in loads] + quiet)
     log(f"{name}: final grid {len(slews)} by {len(loads)}, {used} pilot transients, {len(hidden)} hidden vectors "
-        f"over {len(slews)} slews")
+        f"over {len(hidden_slews)} slews")
     record = {
         "cell": name, "vdd": setup.corner.vdd, "corner": setup.corner.name, "slews_ns": slews, "loads_pf": loads,
         "pilot_transients": used,
@@ -528,8 +558,9 @@ def characterise(setup, pool, name, log=print):
         "arcs": [{"pin": arc.pin, "edge": arc.edge, "side": dict(arc.side), "out_edge": arc.out_edge,
                   "points": [[bench.results[(arc, slew, load)] for load in loads] for slew in slews]}
                  for arc in arcs],
+        "hidden_slews_ns": hidden_slews,
         "hidden": [{"pin": vector.pin, "edge": vector.edge, "side": dict(vector.side), "level": vector.level,
-                    "load_pf": loads[0], "points": [bench.results[(vector, slew, loads[0])] for slew in slews]}
+                    "load_pf": loads[0], "points": [bench.results[(vector, slew, loads[0])] for slew in hidden_slews]}
                    for vector in hidden],
     }
     folder = setup.build / "char"

@@ -124,7 +124,7 @@ def cell_view(setup, record, header):
         key = (vector.pin, vector.when)
         found = next((item for item in hidden if (item["related_pin"], item["when"]) == key), None)
         if found is None:
-            found = {"related_pin": vector.pin, "when": vector.when, "index_1": slews}
+            found = {"related_pin": vector.pin, "when": vector.when, "index_1": record["hidden_slews_ns"]}
             hidden.append(found)
         found[f"{vector.edge}_power"] = [energy.hidden_energy(point, vdd, before, after) / factor["energy"]
                                          for point in entry["points"]]

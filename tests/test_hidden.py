@@ -1,0 +1,192 @@
+# Hidden power: vectors, energy, Liberty groups and slow tails
+
+import copy
+import math
+import shutil
+import subprocess
+
+import pytest
+from liberty.parser import parse_liberty
+
+from elkin import arcs, cells, energy, liberty
+from elkin.config import ConfigError
+from elkin.engine import Engine
+from helpers import fitted_setup
+from test_liberty import CORNER, NOTE, kit_liberty, synthetic_cells
+
+
+def listed(cell):
+    return sorted((vector.pin, vector.edge, vector.side) for vector in arcs.hidden_of(cell))
+
+
+def hand(pin, sides):
+    return sorted((pin, edge, tuple(sorted(side.items()))) for side in sides for edge in ("rise", "fall"))
+
+
+def test_hidden_vectors_of_nand3_x1_and_aoi21_x1():
+    print("hidden vectors against lists written from each cell's function")
+    nand3 = (hand("A", [{"B": 0, "C": 0}, {"B": 0, "C": 1}, {"B": 1, "C": 0}])
+             + hand("B", [{"A": 0, "C": 0}, {"A": 0, "C": 1}, {"A": 1, "C": 0}])
+             + hand("C", [{"A": 0, "B": 0}, {"A": 0, "B": 1}, {"A": 1, "B": 0}]))
+    assert listed(cells.topology("nand3_x1")) == sorted(nand3)
+
+    # Y = !((A1 & A2) | B1)
+    aoi21 = (hand("A1", [{"A2": 0, "B1": 0}, {"A2": 0, "B1": 1}, {"A2": 1, "B1": 1}])
+             + hand("A2", [{"A1": 0, "B1": 0}, {"A1": 0, "B1": 1}, {"A1": 1, "B1": 1}])
+             + hand("B1", [{"A1": 1, "A2": 1}]))
+    assert listed(cells.topology("aoi21_x1")) == sorted(aoi21)
+    assert listed(cells.topology("inv_x1")) == []
+
+
+def test_state_that_moves_the_output_is_refused():
+    cell = cells.topology("nand3_x1")
+    with pytest.raises(ConfigError, match="moves Y") as caught:
+        arcs.hidden_at(cell, "A", "rise", {"B": 1, "C": 1}.items())
+    print(caught.value)
+    with pytest.raises(ConfigError, match="sets each of B, C"):
+        arcs.hidden_at(cell, "A", "rise", {"B": 0}.items())
+    vector = arcs.hidden_at(cell, "A", "fall", {"B": 0, "C": 1}.items())
+    assert (vector.level, vector.when, vector.state(1)) == (1, "!B&C", (("A", 1), ("B", 0), ("C", 1)))
+
+
+@pytest.mark.parametrize("edge, before, after", [("rise", 2e-12, 3e-12), ("fall", 3e-12, 2e-12)])
+def test_hidden_energy_arithmetic(edge, before, after):
+    print(f"input {edge}: supply less load less leakage split at the input's 50 % crossing")
+    record = {"qvpwr": 4.0e-15, "qload": -1e-17, "tin": 3.0e-9, "tstart": 2.99e-9, "tend": 8.0e-9}
+    vdd = 1.8
+
+    # The source delivers when its current is negative, so this vector hands 4 fC back to VPWR
+    expected = -vdd * 4.0e-15 - 0.0 - vdd * (before * 0.01e-9 + after * 5.0e-9)
+    found = energy.hidden_energy(record, vdd, before, after)
+    print(f"{found * 1e15:.6f} fJ against {expected * 1e15:.6f} fJ")
+    assert found == pytest.approx(expected, rel=1e-12)
+    assert found < 0
+
+
+# Liberty
+
+def with_hidden(cell):
+    cell = copy.deepcopy(cell)
+    cell["hidden_power"] = [
+        {"related_pin": "A", "when": "!B&!C", "index_1": [0.01, 0.5, 1.5],
+         "rise_power": [-0.0089, -0.0087, -0.0086], "fall_power": [0.0089, 0.00892, 0.00893]},
+        {"related_pin": "A", "when": "B&!C", "index_1": [0.01, 0.5, 1.5],
+         "rise_power": [-0.0088, -0.0083, -0.0081], "fall_power": [0.0089, 0.0089, 0.0089]},
+    ]
+    return cell
+
+
+def nand3_with_hidden():
+    found = synthetic_cells()
+    found[1] = with_hidden(found[1])
+    assert set(found[1]["inputs"]) == {"A", "B", "C"}
+    return found
+
+
+def test_hidden_power_is_written_in_the_input_pin(tmp_path):
+    print("two side states of A each get an internal_power group with its own when and 1-D tables")
+    path = tmp_path / "elkin_tt.lib"
+    liberty.write_library(path, liberty.read_header(kit_liberty()), CORNER, nand3_with_hidden(), NOTE)
+    library = parse_liberty(path.read_text())
+    templates = {str(group.args[0]): group for group in library.get_groups("power_lut_template")}
+    cell = next(group for group in library.get_groups("cell") if str(group.args[0]) == "nand3_x1")
+    pin = next(group for group in cell.get_groups("pin") if str(group.args[0]) == "A")
+    groups = pin.get_groups("internal_power")
+    assert [str(group["when"]).strip("\"") for group in groups] == ["!B&!C", "B&!C"]
+    for group, expected in zip(groups, with_hidden(synthetic_cells()[1])["hidden_power"]):
+        assert str(group["related_pg_pin"]) == "VPWR"
+        for table in ("rise_power", "fall_power"):
+            found = group.get_groups(table)[0]
+            template = templates[str(found.args[0])]
+            assert str(template["variable_1"]) == "input_transition_time" and template["variable_2"] is None
+            assert list(found.get_array("index_1")[0]) == pytest.approx(expected["index_1"])
+            assert list(found.get_array("values")[0]) == pytest.approx(expected[table])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda entry: entry.update(when="!C"), "duplicates the table when !B&!C"),
+    (lambda entry: entry.update(related_pin="D"), "not an input"),
+    (lambda entry: entry.update(rise_power=[-0.0088, -0.0083]), "shape"),
+    (lambda entry: entry.update(fall_power=[0.0089, math.nan, 0.0089]), "non-finite"),
+    (lambda entry: entry.update(index_1=[0.01, 0.5, 0.5]), "strictly increasing"),
+    (lambda entry: entry.pop("rise_power"), "rise_power"),
+])
+def test_garbled_hidden_power_is_refused(tmp_path, change, message):
+    found = nand3_with_hidden()
+    change(found[1]["hidden_power"][1])
+    with pytest.raises(ValueError, match=message) as caught:
+        liberty.write_library(tmp_path / "bad.lib", liberty.read_header(kit_liberty()), CORNER, found, NOTE)
+    print(caught.value)
+
+
+def test_opensta_and_yosys_read_hidden_power(tmp_path):
+    path = tmp_path / "elkin_tt.lib"
+    liberty.write_library(path, liberty.read_header(kit_liberty()), CORNER, nand3_with_hidden(), NOTE)
+    assert shutil.which("sta") and shutil.which("yosys")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {{{path}}}\nputs \"cells [llength [get_lib_cells elkin_tt/*]]\"\n")
+    for command in (["sta", "-no_init", "-exit", str(script)], ["yosys", "-p", f"read_liberty -lib {path}"]):
+        result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+        output = result.stdout + result.stderr
+        print(" ".join(command[:1]), "read it:", result.returncode)
+        assert result.returncode == 0
+        assert not [line for line in output.splitlines() if "warning" in line.lower() or "error" in line.lower()]
+
+
+# Window doubling and slow tails, measured at the middle slew of each cell's starting grid
+
+# Found by measurement: doubling the settled window moves these by 0.1 fJ or more, because a node
+# keeps charging through a device that has just turned off
+SLOW = {
+    "nand3_x1:A:rise:B=1,C=0 hidden",
+    "nand3_x1:B:fall:A=0,C=0 hidden",
+    "nor2_x2:A:fall:B=1 hidden",
+    "aoi21_x1:B1:fall:A1=1,A2=1 hidden",
+}
+DOUBLING_LIMIT_J = 0.1e-15
+
+
+@pytest.fixture(scope="module")
+def hidden_benches(tmp_path_factory, fit_params):
+    setup = fitted_setup(tmp_path_factory.mktemp("hidden"), fit_params)
+    pool = Engine(jobs=2, build=setup.root, progress=False)
+    found = {}
+    for name in ("nand3_x1", "nor2_x2", "aoi21_x1", "mux2_x1"):
+        bench = arcs.Bench(setup, pool, cells.topology(name))
+        slews, loads = arcs.initial_grid(setup, name)
+        slew, load = slews[len(slews) // 2], loads[0]
+        vectors = arcs.hidden_of(bench.cell)
+        print(f"{name}: {len(vectors)} hidden vectors at slew {slew} ns, load {load} pF")
+        bench.ensure([(vector, slew, load) for vector in vectors])
+        found[name] = (bench, vectors, slew, load)
+    return found
+
+
+def test_doubled_window_moves_hidden_energy_under_a_tenth_fj_but_on_slow_vectors(hidden_benches):
+    slow = set()
+    for name, (bench, vectors, slew, load) in hidden_benches.items():
+        points = [(vector, slew, load, bench.results[(vector, slew, load)]["stretch"] * 2) for vector in vectors]
+        run = bench.batch(f"{name} hidden doubled", points)
+        output = bench.pool.run_all([run])[0]
+        for index, vector in enumerate(vectors):
+            doubled = bench.measured(vector, output["points"][str(index)])
+            assert bench.settled(vector, doubled)
+            before = bench.leakage()[vector.state(0 if vector.edge == "rise" else 1)]
+            after = bench.leakage()[vector.state(1 if vector.edge == "rise" else 0)]
+            change = (energy.hidden_energy(doubled, bench.vdd, before, after)
+                      - energy.hidden_energy(bench.results[(vector, slew, load)], bench.vdd, before, after))
+            print(f"{vector.label}: doubling moves the energy by {change * 1e15:+.4f} fJ")
+            if abs(change) >= DOUBLING_LIMIT_J:
+                slow.add(vector.label)
+    assert slow == SLOW
+
+
+def test_slow_tails_to_100_ns(hidden_benches):
+    print("tails of the slow vectors from the settled window's end to 100 ns after the edge")
+    for name, (bench, vectors, slew, load) in hidden_benches.items():
+        chosen = [vector for vector in vectors if vector.label in SLOW]
+        if not chosen:
+            continue
+        for vector, tail in bench.tails(chosen, slew, load).items():
+            print(f"{vector.label} at slew {slew} ns: tail to 100 ns {tail * 1e15:+.4f} fJ")
+            assert abs(tail) >= DOUBLING_LIMIT_J
