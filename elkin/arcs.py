@@ -24,6 +24,11 @@ FIRST_EDGE_NS = 0.05
 # 18.9 ps at 180 ps and 0.5 fF, 4 ps 16.7 ps, 3 ps 16.3 ps and 0.25 ps 15.9 ps, while 2 ps took
 # half as long again as 4 ps on nand3_x1.
 MAX_STEP_S = 3e-12
+# A pilot's output edge at load C is no faster than about the drive guess's R C, so the step of a
+# point read for delay and slew only may grow with the load, never past a tenth of the input ramp.
+# At 5 % of R C, over 528 points of inv_x1, nand3_x1, mux2_x1 and inv_x4 at 18 to 563 fF, no delay
+# or slew moved by more than 0.08 of max(5 %, 2 ps) from the 3 ps cap (2.0 ps at 463 ps).
+TIMING_STEP_RC = 0.05
 BEFORE_EDGE_NS = 0.01
 # Slow tails are measured to this time after the measured edge
 TAIL_S = 100e-9
@@ -266,12 +271,13 @@ class Bench:
         window = phase if timing_only else (max(self.window["min_ramps"] * ramp, ramp + SETTLE_TAUS * tau) + 0.2e-9) * stretch
         if until is not None:
             window = until
+        cap = max(MAX_STEP_S, TIMING_STEP_RC * self.drive_ohm * load * 1e-12) if timing_only else MAX_STEP_S
         first = FIRST_EDGE_NS * 1e-9
         measured = first + 2 * phase
         return {"tr": f"{ramp:.6e}", "phase": f"{phase:.6e}", "load": f"{load * 1e-12:.6e}",
                 "back": f"{first + phase:.6e}", "edge": f"{measured:.6e}", "before": f"{measured - 1e-12:.6e}",
                 "start": f"{measured - BEFORE_EDGE_NS * 1e-9:.6e}", "stop": f"{measured + window:.6e}",
-                "end": f"{measured + window - 1e-13:.6e}", "step": f"{min(ramp / 10, MAX_STEP_S):.4e}"}
+                "end": f"{measured + window - 1e-13:.6e}", "step": f"{min(ramp / 10, cap):.4e}"}
 
     def point(self, arc, slew, load, stretch, timing_only=False, until=None):
         """Template values of one transient: the measured pin's edge, side levels and edge times."""

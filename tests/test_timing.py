@@ -97,7 +97,8 @@ def window_bench():
     return bench
 
 
-@pytest.mark.parametrize("slew, load, stretch", [(1.5, 0.0005, 1), (1.5, 0.0005, 2), (0.01, 0.2, 1), (0.35, 0.05, 1)])
+@pytest.mark.parametrize("slew, load, stretch", [(1.5, 0.0005, 1), (1.5, 0.0005, 2), (0.01, 0.2, 1), (0.35, 0.05, 1),
+                                                 (1.5, 0.2, 1)])
 def test_timing_only_window_is_one_phase(slew, load, stretch):
     print(f"slew {slew} ns, load {load} pF, x{stretch}: the timing-only point ends one phase after its edge")
     bench = window_bench()
@@ -106,7 +107,11 @@ def test_timing_only_window_is_one_phase(slew, load, stretch):
     ramp = slew * 1e-9 / 0.6
     tau = 5000.0 * (load * 1e-12 + 10e-15)
     first = 0.05e-9
-    assert brief["tr"] == full["tr"] == pytest.approx(ramp) and brief["step"] == full["step"]
+    assert brief["tr"] == full["tr"] == pytest.approx(ramp)
+
+    # Steps of a tenth of the ramp, at most 3 ps, or 5 % of R C for a timing-only point
+    assert full["step"] == pytest.approx(min(ramp / 10, 3e-12), rel=1e-3)
+    assert brief["step"] == pytest.approx(min(ramp / 10, max(3e-12, 0.05 * 5000.0 * load * 1e-12)), rel=1e-3)
 
     # Phases of one ramp, 8 or 4 tau and 0.2 ns, the second toggle after two of them
     for found, taus in ((full, 8), (brief, 4)):
