@@ -167,6 +167,43 @@ cells' leakage.
 Timing groups hold, at each grid point, the slowest side state. Internal power
 is written once per side state, each with its own ``when``.
 
+Hidden power
+------------
+
+An input change that leaves the output still also draws energy. It is
+characterised at every side-input state where the output stays still
+(nand3_x1 input A has three: (B, C) = (0, 0), (0, 1) and (1, 0)), for the
+rising and the falling input, over the cell's ten starting slews and at the
+least load of its grid (0.5 fF). The energy is defined as for an arc, with
+the leakage baseline split at the input's 50 % crossing, and each measured
+edge follows one full toggle of the same input. The window is settled when the
+output is within 1 % of its rail at the measured edge and at the window's end,
+the supply current is within 1 % of its peak excursion, and five input ramps
+have passed. Each side state is written in the input pin's group as its own
+``internal_power`` with its ``when``, and with ``rise_power`` (input rising)
+and ``fall_power`` (input falling) on a template over input transition alone.
+The slews that refinement inserts serve the delay tables and are left out of
+these tables. The six cells have 24 such states, 48 vectors with both edges
+and 480 transients.
+
+Doubling a settled window moves the hidden energy of four vectors by 0.1 fJ
+or more, because a node keeps charging through a device that has just turned
+off. A table value cannot carry that tail, so it is measured from the settled
+window's end to 100 ns after the edge, at the middle starting slew (550 ps)
+and 0.5 fF. The doubled run also doubles the toggle's phases, so its change
+and the tail are different figures. Every other hidden vector moves by less
+than 0.06 fJ. The figures were printed by ``tests/test_hidden.py`` on the code
+of commit 6c87a00, with the test session's device fit.
+
+=========================================  ===============  =================
+Vector                                     Doubled window   Tail to 100 ns
+=========================================  ===============  =================
+nand3_x1 A rising, (B, C) = (1, 0)         -0.169 fJ        +0.804 fJ
+nand3_x1 B falling, (A, C) = (0, 0)        -0.107 fJ        +0.754 fJ
+nor2_x2 A falling, B = 1                   -0.315 fJ        +0.885 fJ
+aoi21_x1 B1 falling, (A1, A2) = (1, 1)     -0.212 fJ        +0.687 fJ
+=========================================  ===============  =================
+
 Grid and refinement
 -------------------
 

@@ -70,10 +70,13 @@ Findings
        window that never settles is an error. Slow-charging vectors are kept
        out of the doubling test and get their tail to 100 ns reported by
        vector.
-     - Partly built. The window rule is in ``elkin/arcs.py``, and
-       ``tests/test_energy.py`` checks that doubling a settled inv_x1 window
-       moves its energy by less than 0.1 fJ. The slow-charging hidden vectors
-       belong to hidden power (``brief:hidden_power``).
+     - The window rule is in ``elkin/arcs.py``. ``tests/test_energy.py``
+       checks that doubling a settled inv_x1 window moves its energy by less
+       than 0.1 fJ, and ``tests/test_hidden.py`` doubles the window of every
+       hidden vector of the six cells at the middle slew. Four vectors move
+       by 0.1 fJ or more (nand3_x1 A rising at (B, C) = (1, 0) is one), the
+       test holds that set to the four found by measurement, and their tails
+       to 100 ns are in ``doc/characterisation.rst``.
    * - R4
      - Converting ELKIN's energies into the kit's 1/2 C V^2 convention makes
        large-load entries agree whatever ELKIN measured, and a halved internal
@@ -449,6 +452,20 @@ cells.
      - ``tests/test_ring.py``: C_g 10 % high on one ring is named node
        capacitance (+7.6 %), and C_g and C_d 10 % high are each named with
        the fanout-1 and fanout-4 rings.
+   * - R21
+     - The hidden_wrong_state fault was aimed at nand3_x1 A with (B, C) =
+       (1, 0) against (0, 1). After the full toggle that every measured edge
+       follows, the two differ by under 0.5 fJ, inside the bound, and a patch
+       that left one ``when`` without a table could look caught through a
+       bench that refuses the library.
+     - high
+     - The fault swaps the tables of mux2_x1 S at (A0, A1) = (0, 0) and
+       (1, 1), so every ``when`` keeps exactly one table. Measured after the
+       toggle at 550 ps and 0.5 fF, S falling gives 28.04 fJ against
+       22.78 fJ, and rising -2.60 against -2.58 fJ.
+     - ``tests/test_hidden.py`` measures the pair at the slews the energy
+       bench checks and writes the patched library through the Liberty
+       checks, and ``signoff`` catches the fault with ``hidden_mux2_x1``.
 
 Third round: the landed project run as a user
 ---------------------------------------------

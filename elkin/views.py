@@ -115,7 +115,21 @@ def cell_view(setup, record, header):
     inputs = {pin: {name: float(np.mean(capacitance[name][pin])) for name in ("rise_capacitance", "fall_capacitance")}
               for pin in cell.inputs}
 
-    # Hidden power per input pin and side state, on the slew axis alone
+    hidden = hidden_power(cell, record, static, vdd, factor)
+    leakage = []
+    for state, current in sorted(static.items()):
+        if current < 0:
+            raise ConfigError(f"{cell.name}: static supply current {current:g} A in state {cells.when(dict(state))} "
+                              f"is negative")
+        leakage.append({"when": cells.when(dict(state), list(cell.inputs)), "value": current * vdd / factor["leakage"]})
+    return {"name": cell.name, "area": round(cells.area(cell, mu, setup.settings), 4), "function": cell.function,
+            "verilog_function": cell.verilog_function, "inputs": inputs, "output": "Y",
+            "max_capacitance": loads[-1], "max_transition": slews[-1], "timing": timing, "internal_power": power,
+            "hidden_power": hidden, "leakage": leakage}
+
+
+def hidden_power(cell, record, static, vdd, factor):
+    """Hidden-power tables of a characterised cell, one per input pin and side state, on the slew axis alone."""
     hidden = []
     for entry in record.get("hidden", []):
         vector = Hidden(cell.name, entry["pin"], entry["edge"], tuple(sorted(entry["side"].items())), entry["level"])
@@ -128,16 +142,7 @@ def cell_view(setup, record, header):
             hidden.append(found)
         found[f"{vector.edge}_power"] = [energy.hidden_energy(point, vdd, before, after) / factor["energy"]
                                          for point in entry["points"]]
-    leakage = []
-    for state, current in sorted(static.items()):
-        if current < 0:
-            raise ConfigError(f"{cell.name}: static supply current {current:g} A in state {cells.when(dict(state))} "
-                              f"is negative")
-        leakage.append({"when": cells.when(dict(state), list(cell.inputs)), "value": current * vdd / factor["leakage"]})
-    return {"name": cell.name, "area": round(cells.area(cell, mu, setup.settings), 4), "function": cell.function,
-            "verilog_function": cell.verilog_function, "inputs": inputs, "output": "Y",
-            "max_capacitance": loads[-1], "max_transition": slews[-1], "timing": timing, "internal_power": power,
-            "hidden_power": hidden, "leakage": leakage}
+    return hidden
 
 
 def library_path(setup):

@@ -6,7 +6,7 @@ import pytest
 
 from elkin import arcs, cells, energy, liberty, views
 from elkin.engine import Engine, SimulationError
-from helpers import fitted_setup
+from helpers import ROOT, fitted_setup, patched_module
 
 POINTS = [(0.08, 0.00455765), (1.2, 0.0867832)]
 
@@ -107,3 +107,71 @@ def test_liberty_energy_follows_energy_py_with_no_new_simulation(bench, monkeypa
     print("rise_power before and after the change (pJ):", first, second)
     assert bench.pool.simulated == simulated
     assert all(abs(a - b) > 1e-4 for row_a, row_b in zip(first, second) for a, b in zip(row_a, row_b))
+
+
+# Planted fault: the load energy subtracted twice
+
+LOAD_TWICE = ROOT / "tests" / "faults" / "load_energy_twice.patch"
+
+
+def test_load_energy_twice_moves_every_charging_point_past_the_bound(bench, tmp_path):
+    head = LOAD_TWICE.read_text().splitlines()[0]
+    print(head)
+    assert "deliberate test bug" in head.lower()
+    patched = patched_module(tmp_path, ROOT / "elkin" / "energy.py", LOAD_TWICE, "energy_load_twice")
+    rising = next(arc for arc in arcs.arcs_of(bench.cell) if arc.out_edge == "rise")
+    before, after = statics(bench, rising)
+    for slew, load in POINTS:
+        record = bench.results[(rising, slew, load)]
+        product = energy.internal_energy(record, bench.vdd, before, after)
+        faulty = patched.internal_energy(record, bench.vdd, before, after)
+        bound = max(0.05 * abs(product), 0.5e-15)
+        print(f"inv_x1 rising output, slew {slew} ns, load {load} pF: {product * 1e15:.3f} fJ, with the fault "
+              f"{faulty * 1e15:.3f} fJ, bound {bound * 1e15:.3f} fJ")
+        assert abs(faulty - product) > bound
+
+
+# Planted fault: rise and fall energy of nand3_x1 input C swapped
+
+SWAPPED = ROOT / "tests" / "faults" / "rise_fall_swapped.patch"
+SAMPLE = ROOT / "doc" / "samples" / "elkin_tt.lib"
+
+
+def bench_points(slews, loads):
+    """The energy bench's points on a table: the centres of the middle cell, the last cell and one off the diagonal."""
+    def centre(axis, interval):
+        return (axis[interval] + axis[interval + 1]) / 2
+    return [(centre(slews, len(slews) // 2 - 1), centre(loads, len(loads) // 2 - 1)),
+            (centre(slews, len(slews) - 2), centre(loads, len(loads) - 2)),
+            (centre(slews, 1), centre(loads, len(loads) - 3))]
+
+
+def test_swapped_input_rise_and_fall_differ_past_the_bound(tmp_path_factory, fit_params):
+    from liberty.parser import parse_liberty
+    head = SWAPPED.read_text().splitlines()[0]
+    print(head)
+    assert "deliberate test bug" in head.lower()
+
+    # Read nand3_x1's grid from the committed sample library
+    library = parse_liberty(SAMPLE.read_text())
+    cell = next(group for group in library.get_groups("cell") if str(group.args[0]) == "nand3_x1")
+    output = next(group for group in cell.get_groups("pin") if str(group.args[0]) == "Y")
+    power = next(group for group in output.get_groups("internal_power") if str(group["related_pin"]).strip('"') == "C")
+    table = power.get_groups("rise_power")[0]
+    slews, loads = list(table.get_array("index_1")[0]), list(table.get_array("index_2")[0])
+    points = bench_points(slews, loads)
+    print(f"nand3_x1 grid {len(slews)} by {len(loads)}, points {points}")
+
+    setup = fitted_setup(tmp_path_factory.mktemp("swapped"), fit_params)
+    bench = arcs.Bench(setup, Engine(jobs=2, build=setup.root, progress=False), cells.topology("nand3_x1"))
+    chosen = [arc for arc in arcs.arcs_of(bench.cell) if arc.pin == "C"]
+    bench.ensure([(arc, slew, load) for arc in chosen for slew, load in points])
+    for slew, load in points:
+        found = {}
+        for arc in chosen:
+            before, after = statics(bench, arc)
+            found[arc.out_edge] = energy.internal_energy(bench.results[(arc, slew, load)], bench.vdd, before, after)
+        bound = max(0.05 * min(abs(value) for value in found.values()), 0.5e-15)
+        print(f"nand3_x1 C at slew {slew:.4g} ns, load {load:.4g} pF: rise_power {found['rise'] * 1e15:.3f} fJ, "
+              f"fall_power {found['fall'] * 1e15:.3f} fJ, bound {bound * 1e15:.3f} fJ")
+        assert abs(found["rise"] - found["fall"]) > bound

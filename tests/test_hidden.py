@@ -8,10 +8,10 @@ import subprocess
 import pytest
 from liberty.parser import parse_liberty
 
-from elkin import arcs, cells, energy, liberty
+from elkin import arcs, cells, energy, liberty, views
 from elkin.config import ConfigError
 from elkin.engine import Engine
-from helpers import fitted_setup
+from helpers import ROOT, fitted_setup, patched_module
 from test_liberty import CORNER, NOTE, kit_liberty, synthetic_cells
 
 
@@ -190,3 +190,62 @@ def test_slow_tails_to_100_ns(hidden_benches):
         for vector, tail in bench.tails(chosen, slew, load).items():
             print(f"{vector.label} at slew {slew} ns: tail to 100 ns {tail * 1e15:+.4f} fJ")
             assert abs(tail) >= DOUBLING_LIMIT_J
+
+
+# Planted fault: two side states of mux2_x1 S trade hidden tables
+
+WRONG_STATE = ROOT / "tests" / "faults" / "hidden_wrong_state.patch"
+STARTING_SLEWS = [0.01, 0.03, 0.08, 0.18, 0.35, 0.55, 0.75, 0.95, 1.2, 1.5]
+
+
+def checked_slews(axis):
+    """The energy bench's points on a hidden table: the centre of the middle interval and of the last."""
+    middle = len(axis) // 2
+    return [(axis[middle - 1] + axis[middle]) / 2, (axis[-2] + axis[-1]) / 2]
+
+
+def test_swapped_mux2_x1_s_states_differ_past_the_bound(tmp_path_factory, fit_params):
+    setup = fitted_setup(tmp_path_factory.mktemp("wrong_state"), fit_params)
+    assert arcs.initial_grid(setup, "mux2_x1")[0] == STARTING_SLEWS
+    bench = arcs.Bench(setup, Engine(jobs=2, build=setup.root, progress=False), cells.topology("mux2_x1"))
+    load = arcs.initial_grid(setup, "mux2_x1")[1][0]
+    pair = {level: arcs.hidden_at(bench.cell, "S", "fall", {"A0": level, "A1": level}.items()) for level in (0, 1)}
+    slews = checked_slews(STARTING_SLEWS)
+    bench.ensure([(vector, slew, load) for vector in pair.values() for slew in slews])
+    for slew in slews:
+        found = {}
+        for level, vector in pair.items():
+            before = bench.leakage()[vector.state(1)]
+            after = bench.leakage()[vector.state(0)]
+            found[level] = energy.hidden_energy(bench.results[(vector, slew, load)], bench.vdd, before, after)
+        bound = max(0.05 * min(abs(value) for value in found.values()), 0.5e-15)
+        print(f"mux2_x1 S falling at slew {slew:g} ns: (A0, A1) = (0, 0) {found[0] * 1e15:.3f} fJ, (1, 1) "
+              f"{found[1] * 1e15:.3f} fJ, bound {bound * 1e15:.3f} fJ")
+        assert abs(found[0] - found[1]) > bound
+
+
+def test_wrong_state_patch_keeps_one_table_per_when(tmp_path):
+    head = WRONG_STATE.read_text().splitlines()[0]
+    print(head)
+    assert "deliberate test bug" in head.lower()
+    patched = patched_module(tmp_path, ROOT / "elkin" / "views.py", WRONG_STATE, "views_wrong_state")
+    cell = cells.topology("mux2_x1")
+    vectors = arcs.hidden_of(cell)
+    static = {state: 1e-12 for state in (tuple(sorted(vector.items())) for vector in cells.states(cell))}
+
+    # Give every vector its own energy, so a table shows which vector it came from
+    record = {"hidden_slews_ns": [0.01, 1.5],
+              "hidden": [{"pin": vector.pin, "edge": vector.edge, "side": dict(vector.side), "level": vector.level,
+                          "points": [{"qvpwr": -(index + 1) * 1e-15 / 1.8, "qload": 0.0, "tin": 1e-9, "tstart": 1e-9,
+                                      "tend": 1e-9}] * 2} for index, vector in enumerate(vectors)]}
+    factor = {"energy": 1e-12}
+    product = views.hidden_power(cell, record, static, 1.8, factor)
+    faulty = patched.hidden_power(cell, record, static, 1.8, factor)
+    keys = sorted((entry["related_pin"], entry["when"]) for entry in product)
+    assert sorted((entry["related_pin"], entry["when"]) for entry in faulty) == keys
+    moved = [entry["when"] for entry, other in zip(faulty, product) if entry != other]
+    print("tables that moved:", moved)
+    swapped = {entry["when"]: entry for entry in faulty if entry["related_pin"] == "S"}
+    original = {entry["when"]: entry for entry in product if entry["related_pin"] == "S"}
+    assert swapped["!A0&!A1"]["fall_power"] == original["A0&A1"]["fall_power"] != original["!A0&!A1"]["fall_power"]
+    assert all(entry in product for entry in faulty if entry["related_pin"] != "S")
