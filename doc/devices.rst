@@ -76,14 +76,16 @@ at a swept size. At sizes between swept ones (1.95/0.15, 2.29/0.15 and
 1/0.2 um) the blended charges agree within 0.46 %.
 
 The threshold sweep gives the constant-current threshold, where
-I_D = 100 nA x W/L, read on log current between 5 mV gate steps, at a linear
+I_D = 100 nA x W/L, read on log current between 10 mV gate steps, at a linear
 drain (V_DS = 0.05 V) and a saturated one (V_DS = VDD), for every V_SB step.
 It goes to ``thresholds.csv``. The gate runs from 0.2 to 1.8 V
 (``[devices] threshold_gate_v``), which holds every threshold of the tt sweep
 (0.53 V for nfet_01v8 up to 1.43 V for pfet_01v8_hvt at L = 1 um and
 V_SB = 1.6 V, in the main job of commit ef1e43e). A threshold outside the span
 stops the devices stage. The sweeps of commit ff7bd2d gave the same
-``thresholds.csv``, byte for byte, as the 0 to 2.3 V span before it.
+``thresholds.csv``, byte for byte, as the 0 to 2.3 V span before it. Taking
+every other point of the 5 mV sweeps of commit dd9ce7d moved no threshold by
+more than 0.057 mV, so the sweeps now step 10 mV.
 
 Interpolation
 -------------

@@ -437,7 +437,8 @@ def test_sweep_threshold_gate_span(setup, span, refused):
         sweep = devices.Sweep(setup)
         assert sweep.gate_steps[0] == pytest.approx(span[0]) and sweep.gate_steps[-1] == pytest.approx(span[1])
         swept = re.findall(r"^dc vgs (\S+) (\S+) (\S+) vsb", sweep.decks()[0][0].deck, re.M)
-        assert swept and all([float(value) for value in line] == pytest.approx([*span, 0.005]) for line in swept)
+        step = setup.settings["devices"]["threshold_step_v"]
+        assert swept and all([float(value) for value in line] == pytest.approx([*span, step]) for line in swept)
         return
     with pytest.raises(ConfigError) as caught:
         devices.Sweep(setup)

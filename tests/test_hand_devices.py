@@ -20,7 +20,7 @@ CURRENT_WINDOW = (0.999, 1.001)
 # The transient and the table charges agreed within 0.03 % at tt, and 1 % leaves room for the ramp
 CHARGE_WINDOW = (0.99, 1.01)
 
-# The fine sweep steps V_GS by 1 mV and the table sweep by 5 mV with log interpolation. The body fit
+# The fine sweep steps V_GS by 1 mV and the table sweep by 10 mV with log interpolation. The body fit
 # at V_SB = 0.9 V, a point it never saw, is held to the fit's own unseen-error limit.
 THRESHOLD_STEP_V = 0.001
 MEASURED_VT_WINDOW_MV = 1.0
