@@ -84,7 +84,7 @@ It goes to ``thresholds.csv``. The gate runs from 0.2 to 1.8 V
 V_SB = 1.6 V, in the main job of commit ef1e43e). A threshold outside the span
 stops the devices stage. The sweeps of commit ff7bd2d gave the same
 ``thresholds.csv``, byte for byte, as the 0 to 2.3 V span before it. Taking
-every other point of the 5 mV sweeps of commit dd9ce7d moved no threshold by
+every other point of the 5 mV sweeps of commit ff7bd2d moved no threshold by
 more than 0.057 mV, so the sweeps now step 10 mV.
 
 Interpolation
