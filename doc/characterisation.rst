@@ -303,7 +303,9 @@ edge, the slew and the load are parameters of each point, set with
 ``alterparam`` before its transient. The missing points of one pass of one cell
 are split into as many sessions as there are workers while each keeps at
 least 200 transients, and the first grid session of a cell starts with the
-static current of every input state. The six cells are refined side by side,
+static current of every input state. A pilot midpoint counts as a third of a
+transient in that split, because its shorter run takes about a third of the
+time steps. The six cells are refined side by side,
 and ``elkin all`` characterises them in the background while ``elkin
 effort``, ``stage`` and ``ring`` run, whose sessions take the next free worker
 first. The device sweeps take three lengths a session. Note that the split

@@ -38,6 +38,10 @@ TAIL_S = 100e-9
 # moved by more than 0.005 ps from 8 tau.
 SETTLE_TAUS = 8
 TIMING_TAUS = 4
+# Such a point takes about a third of a full point's time steps (1,200 against 3,500 on the six
+# cells' starting grids, at their phases, windows and step caps), so it counts as a third when a
+# pass is split into sessions, to keep the model load a small share of each
+TIMING_WEIGHT = 1 / 3
 
 
 @dataclasses.dataclass(frozen=True)
@@ -353,7 +357,7 @@ class Bench:
             if not missing:
                 return
             pass_label = f"{self.cell.name} {label}" + (f" window x{stretch}" if stretch > 1 else "")
-            chunks = split(missing, self.pool.jobs)
+            chunks = split(missing, self.pool.jobs, weight=lambda item: TIMING_WEIGHT if item[1] else 1.0)
             states = self.static is None
             runs = [self.batch(f"{pass_label} {number + 1}/{len(chunks)}",
                                [(*point, stretch, timing_only) for point, timing_only in chunk],
@@ -407,10 +411,14 @@ class Bench:
         return timing_figures(self.results[point] if point in self.results else self.timings[point], self.derate)
 
 
-def split(points, jobs, least=None):
-    """Consecutive chunks of a pass: one per worker while each keeps at least `least` points."""
+def split(points, jobs, least=None, weight=None):
+    """Consecutive chunks of a pass: one per worker while each keeps at least `least` points' worth of work.
+
+    A point counts as its weight, 1 unless given, so sessions of cheaper points hold more of them.
+    """
     least = least or MIN_BATCH
-    count = max(1, min(jobs, len(points) // least))
+    total = sum(weight(point) for point in points) if weight else len(points)
+    count = max(1, min(jobs, int(round(total, 6) // least)))
     size = math.ceil(len(points) / count)
     return [points[start:start + size] for start in range(0, len(points), size)]
 

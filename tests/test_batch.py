@@ -109,6 +109,18 @@ def test_pass_split_keeps_sessions_full_and_workers_busy(count, jobs, sizes):
     assert [item for chunk in chunks for item in chunk] == list(range(count))
 
 
+@pytest.mark.parametrize("count, jobs, sizes", [
+    (599, 2, [599]),
+    (600, 2, [600]),
+    (1199, 2, [1199]),
+    (1200, 2, [600, 600]),
+])
+def test_timing_only_points_count_a_third(count, jobs, sizes):
+    chunks = arcs.split([(index, True) for index in range(count)], jobs, weight=lambda item: arcs.TIMING_WEIGHT)
+    print(f"{count} timing-only transients on {jobs} workers: sessions of {[len(chunk) for chunk in chunks]}")
+    assert [len(chunk) for chunk in chunks] == sizes
+
+
 # Side states
 
 def listed(cell):
