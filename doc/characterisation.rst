@@ -228,7 +228,11 @@ in place of 8, and its run ends one such phase after the measured edge, once
 the output is within 1 % of its rail, without waiting for the supply current
 or for five input ramps. Over 480 midpoint transients of nand3_x1, aoi21_x1,
 mux2_x1 and inv_x4 at 4 tau, every output settled and no delay or slew moved
-by more than 0.005 ps from the 8 tau phases. A midpoint that an inserted line
+by more than 0.005 ps from the 8 tau phases. Its time step may also grow to
+5 % of the drive guess's R C at the load, never past a tenth of the input
+ramp, because the output edge cannot be much faster than R C. Over 528
+points of inv_x1, nand3_x1, mux2_x1 and inv_x4 at 18 to 563 fF, that moved
+no delay or slew by more than 0.08 of max(5 %, 2 ps) from the 3 ps cap. A midpoint that an inserted line
 passes through is simulated again with the full window, because the table
 also carries its energy. With these shorter pilots the characterisation chose
 the same lines and wrote the same tables, point for point, as with full
