@@ -73,8 +73,8 @@ def test_failed_point_fails_the_session_and_caches_nothing(setup, tmp_path, monk
     original = bench.timing
 
     # End one point's transient before its measured edge, so its output crossing is never found
-    def short(slew, load, stretch, edge, timing_only=False):
-        times = original(slew, load, stretch, edge, timing_only)
+    def short(slew, load, stretch, edge, timing_only=False, until=None):
+        times = original(slew, load, stretch, edge, timing_only, until)
         if (slew, load) == (0.08, 0.0173) and edge == broken.edge:
             stop = float(times["edge"]) - 0.05e-9
             times = {**times, "stop": f"{stop:.6e}", "end": f"{stop - 1e-13:.6e}"}

@@ -64,8 +64,8 @@ def test_window_doubling_count_just_past(bench, monkeypatch):
     original = bench.timing
 
     # Shorten the first window so that the output is still moving at its end
-    def short(slew, load, stretch, edge, timing_only=False):
-        times = original(slew, load, stretch, edge, timing_only)
+    def short(slew, load, stretch, edge, timing_only=False, until=None):
+        times = original(slew, load, stretch, edge, timing_only, until)
         if stretch == 1:
             edge_time = float(times["edge"])
             stop = edge_time + bench.ramp(slew, edge) * 1.05
