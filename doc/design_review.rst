@@ -461,8 +461,10 @@ cells.
      - high
      - The fault swaps the tables of mux2_x1 S at (A0, A1) = (0, 0) and
        (1, 1), so every ``when`` keeps exactly one table. Measured after the
-       toggle at 550 ps and 0.5 fF, S falling gives 28.04 fJ against
-       22.78 fJ, and rising -2.60 against -2.58 fJ.
+       toggle at 0.5 fF, S falling gives 27.88 against 22.58 fJ at 450 ps
+       and 29.67 against 24.70 fJ at 1.35 ns, the two slews the bench
+       checks (``tests/test_hidden.py`` on the code of commit 89614be with the
+       test session's device fit).
      - ``tests/test_hidden.py`` measures the pair at the slews the energy
        bench checks and writes the patched library through the Liberty
        checks, and ``signoff`` catches the fault with ``hidden_mux2_x1``.
