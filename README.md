@@ -59,7 +59,7 @@ Run sign-off from the repository root once `make` has built the library:
 signoff run signoff/elkin.toml
 ```
 
-Besides the checks of `signoff` itself, the benches of `signoff/elkin.toml` hold the project's own figures. The mapping bench (`elkin/checks/mapping_bench.py`) maps the designs in `tests/cases/designs/` with Yosys and ABC to the written library, using only its cells, and simulates each mapped netlist against its source with Icarus Verilog on every input vector. Its spec row `mapping_errors` must be 0.
+Besides the checks of `signoff` itself, the benches of `signoff/elkin.toml` hold the project's own figures. The mapping bench (`elkin/checks/mapping_bench.py`) maps the designs in `tests/cases/designs/` with Yosys and ABC to the written library, using only its cells, and simulates each mapped netlist against its source with Icarus Verilog on every input vector. Its spec row `mapping_errors` must be 0. The energy benches (`elkin/checks/energy_bench.py`, one for each cell) read the internal-power tables of the written library and simulate them again between grid points with their own deck, `decks/energy_check.sp`. Their spec rows `energy_CELL` (arc energy) and `hidden_CELL` (hidden power) hold the worst error over max(5 %, 0.5 fJ), which must be at most 1.
 
 A whole run takes minutes, so you may want to start it in the background. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`. The full report is written to `build/signoff/elkin/report.json`.
 
