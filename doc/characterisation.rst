@@ -252,9 +252,60 @@ aoi21_x1   B1 5.855 (2.984 to 5.86)          0.1724 to 1.711, equal    17.6 agai
 mux2_x1    S 8.128 (5.996 to 8.97)           3.745 to 9.132, equal     64.6 against 64.66
 =========  ================================  ========================  ==========================
 
-The energy figures are at slew 10 ps and load 0.5 fF. A tighter bound on
-energy at points the tables never saw is the energy bench, which is not built
-yet (``brief:bench_energy``).
+The energy figures are at slew 10 ps and load 0.5 fF. Energy at points the
+tables never saw is held to a tighter bound by the energy bench below.
+
+Energy bench
+------------
+
+The ``energy_CELL`` benches read the internal-power tables of the written
+library with liberty-parser and simulate them again in ngspice between grid
+points. Each bench has its own deck (``decks/energy_check.sp``) and its own
+arithmetic, and neither shares code with ``elkin/energy.py``, the measurement
+code of ``elkin/arcs.py`` or ``decks/arc.sp``, so a fault planted in the
+characterisation cannot hide itself. You can run one cell alone with
+``signoff sim signoff/elkin.toml energy_nand3_x1``.
+
+Every arc table (each ``rise_power`` and ``fall_power`` of each
+``internal_power`` group of Y) is simulated at three points: the centre of its
+middle cell, the centre of its last cell on both axes, and the centre of one
+cell off the diagonal, at the second slew interval and the second-last load
+interval. On a grid too small to keep that cell apart from the other two, the
+first slew interval and the last load interval are taken instead. Every hidden
+table is simulated at the centre of the middle and of the last slew interval,
+at the least load of the cell's grid. The table's value at a point is
+interpolated bilinearly in the table's own index values, as OpenSTA does, and
+linearly for hidden power.
+
+The deck holds the side inputs at the levels of the group's ``when`` and drives
+the measured input through one full toggle before the measured edge. For each
+point it runs ``op`` in the states before and after the edge for the static
+currents, and one transient whose window follows the rule of the
+characterisation. A window that has not settled is doubled together with the
+toggle's phases, at most four times, and a window that never settles stops the
+bench with the point named. The figure is the worst
+\|table - ngspice\| / max(5 % of \|ngspice\|, 0.5 fJ) over every table of the
+cell, and its spec row allows at most 1. The bench fails, and prints no figure,
+when the library cannot be read, a table or a side state of hidden power is
+missing, a point lies outside a table's index, or a measurement is missing or
+not finite.
+
+The figures below come from ``signoff sim`` of each bench on the library that
+the main job wrote at commit b016b4c. No window needed a doubling.
+
+=========  ===========  ==================  ==================
+Cell       Transients   worst_energy_ratio  worst_hidden_ratio
+=========  ===========  ==================  ==================
+inv_x1     6            0.0666              none
+inv_x4     6            0.0861              none
+nand3_x1   54           0.1080              0.0457
+nor2_x2    20           0.3215              0.0535
+aoi21_x1   58           0.1968              0.0473
+mux2_x1    60           0.6080              0.0543
+=========  ===========  ==================  ==================
+
+The worst arc point is mux2_x1 S rising at A0 = 0 and A1 = 1, at slew 0.055 ns
+and load 0.0617 pF, where the table holds 10.61 fJ and ngspice gives 10.30 fJ.
 
 Engine cost
 -----------

@@ -241,8 +241,9 @@ def test_input_edge_of_an_arc_table_follows_the_logic(name, pin, side, table, ed
 def test_input_edge_of_a_hidden_table_is_its_own():
     cell = cells.topology("nand3_x1")
     for table, edge in (("rise_power", "rise"), ("fall_power", "fall")):
-        assert energy_bench.input_edge(cell, Table("nand3_x1", "A", "!B&!C", (("B", 0), ("C", 0)), table, SLEWS,
-                                                   ())) == edge
+        found = energy_bench.input_edge(cell, Table("nand3_x1", "A", "!B&!C", (("B", 0), ("C", 0)), table, SLEWS, ()))
+        print(f"nand3_x1 hidden A at !B&!C {table}: input {found}")
+        assert found == edge
 
 
 # Ratio and worst pick
@@ -277,13 +278,14 @@ def test_worst_pick_in_both_orders(order, capsys):
     output = capsys.readouterr().out
     print(output)
     assert chosen.table.pin == "B"
-    assert "worst_energy_ratio = 1.4000" in output
+    assert "worst_energy_ratio = 1.400000" in output
     assert "worst energy: nand3_x1 arc B when B&C rise_power" in output
 
 
 def test_worst_of_nothing_fails():
-    with pytest.raises(BenchError):
+    with pytest.raises(BenchError) as caught:
         energy_bench.worst([])
+    print(caught.value)
 
 
 # Liberty reading
@@ -419,9 +421,9 @@ def test_bench_figures_of_a_cell_with_hidden_power(tmp_path, monkeypatch, capsys
     monkeypatch.setattr(energy_bench, "measure", stand_in(energies))
     code, output, _ = run_main(capsys, "nand3_x1", "--liberty", path)
     assert code == 0
-    assert "worst_energy_ratio = 0.0000" in output
+    assert "worst_energy_ratio = 0.000000" in output
     # The table holds -8.5 fJ at 0.25 ns, and 8.5 - 8.5 / 1.07 fJ is past the 0.5 fJ floor
-    assert f"worst_hidden_ratio = {(8.5 - 8.5 / 1.07) / 0.5:.4f}" in output
+    assert f"worst_hidden_ratio = {(8.5 - 8.5 / 1.07) / 0.5:.6f}" in output
     assert "worst hidden: nand3_x1 hidden A when !B&!C rise_power at slew 0.25 ns" in output
     assert "needs 54 transients" in output
 

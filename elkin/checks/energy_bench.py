@@ -32,8 +32,8 @@ MAX_DOUBLINGS = 4
 MAX_STEP_S = 3e-12
 
 # First window guess, from a drive and an own output capacitance per unit of strength. It only
-# sets the cost, because a window that falls short of the rule is doubled, and on the arc
-# library of the main job none of the six cells' 204 points needed a doubling.
+# sets the cost, because a window that falls short of the rule is doubled. On the library of
+# the main job at commit b016b4c none of the six cells' 204 points needed a doubling.
 DRIVE_OHM = 5000.0
 OWN_FARAD = 10e-15
 SETTLE_TAUS = 8
@@ -526,7 +526,7 @@ def record_of(result, index, name):
     return found
 
 
-def settled(point, record, vdd):
+def settled(record, vdd):
     """The output at its rails at both ends of the window and the supply current back at its static level."""
     excursion = max(record["ihigh"] - record["iafter"], record["iafter"] - record["ilow"])
     return (abs(record["vbefore"] - record["rail_before"]) <= RAIL_FRACTION * vdd
@@ -556,7 +556,7 @@ def measure(pool, context, options, library, cell, ports, points, log=print):
             record = record_of(result, index, f"{run.name} {run.point_name(index)}")
             record["rail_before"], record["rail_after"] = rails(cell, point, library.vdd)
             record["stretch"] = stretch
-            if settled(point, record, library.vdd):
+            if settled(record, library.vdd):
                 records[point] = record
                 log(describe_record(cell.name, point, record, library.vdd))
             else:
@@ -614,7 +614,7 @@ def report(comparisons, figure, log=print):
         log(f"  {worst(members).describe()}")
     chosen = worst(comparisons)
     log(f"worst {figure.removeprefix('worst_').removesuffix('_ratio')}: {chosen.describe()}")
-    print(f"{figure} = {chosen.ratio:.4f}", flush=True)
+    print(f"{figure} = {chosen.ratio:.6f}", flush=True)
     return chosen
 
 
