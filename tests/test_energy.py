@@ -1,6 +1,7 @@
 # Arc energy, window rule and recomputation from cached charges
 
 import copy
+import types
 
 import pytest
 
@@ -138,12 +139,9 @@ SAMPLE = ROOT / "doc" / "samples" / "elkin_tt.lib"
 
 
 def bench_points(slews, loads):
-    """The energy bench's points on a table: the centres of the middle cell, the last cell and one off the diagonal."""
-    def centre(axis, interval):
-        return (axis[interval] + axis[interval + 1]) / 2
-    return [(centre(slews, len(slews) // 2 - 1), centre(loads, len(loads) // 2 - 1)),
-            (centre(slews, len(slews) - 2), centre(loads, len(loads) - 2)),
-            (centre(slews, 1), centre(loads, len(loads) - 3))]
+    """The energy bench's own points on an arc energy table of this grid."""
+    from elkin.checks import energy_bench
+    return energy_bench.table_points(types.SimpleNamespace(slews=slews, loads=loads, hidden=False))
 
 
 def test_swapped_input_rise_and_fall_differ_past_the_bound(tmp_path_factory, fit_params):

@@ -1,6 +1,7 @@
 # Hidden power: vectors, energy, Liberty groups and slow tails
 
 import copy
+import types
 import math
 import shutil
 import subprocess
@@ -199,9 +200,9 @@ STARTING_SLEWS = [0.01, 0.03, 0.08, 0.18, 0.35, 0.55, 0.75, 0.95, 1.2, 1.5]
 
 
 def checked_slews(axis):
-    """The energy bench's points on a hidden table: the centre of the middle interval and of the last."""
-    middle = len(axis) // 2
-    return [(axis[middle - 1] + axis[middle]) / 2, (axis[-2] + axis[-1]) / 2]
+    """The energy bench's own points on a hidden table of this slew axis."""
+    from elkin.checks import energy_bench
+    return [slew for slew, _ in energy_bench.table_points(types.SimpleNamespace(slews=axis, loads=None, hidden=True))]
 
 
 def test_swapped_mux2_x1_s_states_differ_past_the_bound(tmp_path_factory, fit_params):
