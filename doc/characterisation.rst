@@ -186,6 +186,14 @@ The slews that refinement inserts serve the delay tables and are left out of
 these tables. The six cells have 24 such states, 48 vectors with both edges
 and 480 transients.
 
+A rising input couples its edge onto the held output, which the conducting
+network returns to VPWR, so on a single-stage cell its hidden energy is
+negative. In the sample library (commit 75da589), nand3_x1 input A at
+(B, C) = (0, 0) holds -8.874 fJ at 10 ps and -8.605 fJ at 1.5 ns rising, and
++8.886 to +8.918 fJ falling. Each input of mux2_x1 drives an inverter of its
+own, and its falling inputs hold 20 to 30 fJ. Its rising ones climb with slew,
+from -3.281 fJ at 10 ps to +1.334 fJ at 1.5 ns on A0 at (A1, S) = (0, 1).
+
 Doubling a settled window moves the hidden energy of four vectors by 0.1 fJ
 or more, because a node keeps charging through a device that has just turned
 off. A table value cannot carry that tail, so it is measured from the settled
