@@ -194,6 +194,18 @@ negative. In the sample library (commit 75da589), nand3_x1 input A at
 own, and its falling inputs hold 20 to 30 fJ. Its rising ones climb with slew,
 from -3.281 fJ at 10 ps to +1.334 fJ at 1.5 ns on A0 at (A1, S) = (0, 1).
 
+``signoff`` compares each pin's rise plus fall energy with its own ngspice run
+within a factor of 1.35, and it starts each edge from the DC operating point
+with no toggle before it. On most vectors the two starts agree, but where an
+internal node floats between the edges they do not. In the ``signoff`` run of
+commit 75da589, nand3_x1 A at (B, C) = (1, 0) gave 9.503 fJ from the DC start
+against the library's 0.0886 fJ after the toggle, nor2_x2 A at B = 1 gave
+6.217 against 0.63 fJ, and aoi21_x1 B1 at (A1, A2) = (1, 1) gave 5.141 against
+0.3995 fJ. The DC start charges the floating node on the first rising edge, and
+the toggle has charged it already. These three items stand in
+``signoff/pending`` as tool rows, and the energy bench holds the same tables on
+the design's own definition.
+
 Doubling a settled window moves the hidden energy of four vectors by 0.1 fJ
 or more, because a node keeps charging through a device that has just turned
 off. A table value cannot carry that tail, so it is measured from the settled
@@ -340,7 +352,8 @@ missing, a point lies outside a table's index, or a measurement is missing or
 not finite.
 
 The figures below come from ``signoff sim`` of each bench on the library that
-the main job wrote at commit b016b4c. No window needed a doubling.
+``elkin characterise`` and ``elkin lib`` wrote at commit b016b4c. No window
+needed a doubling.
 
 =========  ===========  ==================  ==================
 Cell       Transients   worst_energy_ratio  worst_hidden_ratio

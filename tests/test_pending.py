@@ -144,3 +144,19 @@ def test_command_line_prints_rows_and_count():
     lines = result.stdout.splitlines()
     assert lines[0].startswith("brief:cell_inv_x4")
     assert lines[-1].startswith("pending: 4 rows")
+
+
+@pytest.mark.parametrize("key, reason, accuracy", [
+    ("elkin:arcs:nand3_x1/tt/energy/A", "tool: signoff starts hidden power from the DC operating point", False),
+    ("elkin:arcs:nand3_x1/tt/energy/A", "signoff starts hidden power from the DC operating point", True),
+    ("elkin:arcs:nand3_x1/tt/delay/A-Y/fall", "tool: signoff misreads this figure", True),
+    ("elkin:arcs:nand3_x1/tt/energy/*", "tool: signoff misreads this figure", True),
+    ("elkin:arcs:*/tt/energy/A", "tool: signoff misreads this figure", True),
+    ("elkin:arcs:nand3_x1/tt/leakage/A", "tool: signoff misreads this figure", True),
+    ("elkin:arcs", "tool: signoff misreads this figure", True),
+])
+def test_only_a_named_energy_item_may_stand_as_a_tool_row(key, reason, accuracy):
+    print(f"{key} with reason {reason!r}: accuracy row {accuracy}")
+    assert pending.is_accuracy(key, reason=reason) is accuracy
+    rows, problems = pending.parse(BRIEF_ONLY + f"{key}  {reason.strip()}\n")
+    assert not problems

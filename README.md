@@ -67,7 +67,7 @@ A whole run takes minutes, so you may want to start it in the background. Its la
 
 `signoff/pending` is the one list of what is not met yet. Each row is a key, two or more spaces and a reason. A `brief:NAME` row stands for a part of the specification that is not built yet, and `signoff` ignores it. Rows of the form `elkin:CHECK` or `elkin:CHECK:ITEM` are open items that `signoff` reads. When you build a part, remove its `brief:` row and add its bench, spec rows and planted faults to `signoff/elkin.toml` in the same change. Read the part's `brief:` row before you start, because it may carry a rule the part must follow.
 
-An accuracy row can never stand on the list. These are `elkin:arcs`, `elkin:reference`, and any `elkin:spec` row of the rings, stage, stack, energy, hidden, sta_power, paths, tables or kit_power benches (a key with `*` that could cover one counts too). A cell, arc or corner that misses its bound is left out of the written library and listed by name with its measured error. A `tool:` reason does not exempt an accuracy row. The rule is checked by
+An accuracy row can never stand on the list. These are `elkin:arcs`, `elkin:reference`, and any `elkin:spec` row of the rings, stage, stack, energy, hidden, sta_power, paths, tables or kit_power benches (a key with `*` that could cover one counts too). A cell, arc or corner that misses its bound is left out of the written library and listed by name with its measured error. A `tool:` reason does not exempt an accuracy row, with one exception: `signoff` compares a pin's rise plus fall energy only within a factor and from the DC operating point, so a named item `elkin:arcs:CELL/CORNER/energy/PIN` whose reason starts with `tool:` may stand where that start cannot serve the design's energy after a full toggle. Its timing items and any key with `*` remain accuracy rows. The rule is checked by
 
 ```sh
 python -m elkin.checks.pending signoff/pending
