@@ -525,3 +525,33 @@ rings short that a shuttle team draws besides the two of the specification.
      - ``tests/test_ring.py``: the mix in both orders names the pair, the
        rule just past both of its limits, and a direct ring of a copy of
        inv_x1 with its PMOS 10 % narrow names mu -8.33 %.
+
+Fourth round: hidden power under signoff
+----------------------------------------
+
+One disagreement was found when the library with hidden power was first signed
+off, at commit 75da589.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - ``signoff`` failed the energy items of nand3_x1 A, nor2_x2 A and
+       aoi21_x1 B1. It starts each edge from the DC operating point, where a
+       floating internal node is not yet charged, and gave 9.503, 6.217 and
+       5.141 fJ for rise plus fall, against 0.0886, 0.63 and 0.3995 fJ in the
+       library, which measures after a full toggle of the same input.
+     - medium
+     - The design's definition stands (architecture, Characterisation, and
+       R21). The three items stand in ``signoff/pending`` as tool rows, and
+       the pending rule admits a ``tool:`` row for a named energy item only,
+       never for a timing item or a key with ``*``.
+     - The energy bench's ``hidden_CELL`` rows judge the same tables against
+       the bench's own deck after a toggle, and ``tests/test_pending.py``
+       holds the pending rule.
