@@ -91,8 +91,8 @@ class Hidden:
         return tuple(sorted({**dict(self.side), self.pin: level}.items()))
 
 
-def hidden_at(cell, pin, edge, side):
-    """The hidden-power vector of one input edge at one side state; a state that moves the output is refused."""
+def side_state(cell, pin, edge, side):
+    """The side state of one input edge as a dict, refused unless it sets every other input to 0 or 1."""
     if pin not in cell.inputs:
         raise ConfigError(f"{cell.name} has no input {pin}")
     if edge not in ("rise", "fall"):
@@ -102,6 +102,12 @@ def hidden_at(cell, pin, edge, side):
     if sorted(vector) != sorted(others) or any(level not in (0, 1) for level in vector.values()):
         raise ConfigError(f"{cell.name} {pin}: a side state sets each of {', '.join(others) or 'no pin'} to 0 or 1, "
                           f"not {vector}")
+    return vector
+
+
+def hidden_at(cell, pin, edge, side):
+    """The hidden-power vector of one input edge at one side state; a state that moves the output is refused."""
+    vector = side_state(cell, pin, edge, side)
     low = cell.logic({**vector, pin: 0})
     if cell.logic({**vector, pin: 1}) != low:
         raise ConfigError(f"{cell.name} {pin}: the side state {cells.when(vector)} moves Y, so {pin} has an arc "
@@ -125,15 +131,7 @@ def hidden_of(cell):
 
 def arc_at(cell, pin, edge, side):
     """The arc of one input edge at one side state; a state that leaves the output still is refused."""
-    if pin not in cell.inputs:
-        raise ConfigError(f"{cell.name} has no input {pin}")
-    if edge not in ("rise", "fall"):
-        raise ConfigError(f"{cell.name} {pin}: edge {edge!r} is neither rise nor fall")
-    vector = dict(side)
-    others = [other for other in cell.inputs if other != pin]
-    if sorted(vector) != sorted(others) or any(level not in (0, 1) for level in vector.values()):
-        raise ConfigError(f"{cell.name} {pin}: a side state sets each of {', '.join(others) or 'no pin'} to 0 or 1, "
-                          f"not {vector}")
+    vector = side_state(cell, pin, edge, side)
     low = cell.logic({**vector, pin: 0})
     high = cell.logic({**vector, pin: 1})
     if low == high:

@@ -330,6 +330,18 @@ def check_table(where, values, index_1, index_2, positive=False):
     return [[float(value) for value in row] for row in array]
 
 
+def _check_disjoint(message, held, pin, condition, inputs):
+    """Refuse a condition that holds in a state where an earlier one of the same pin holds; None holds always."""
+    for other_pin, other_when, other_condition in held:
+        if other_pin != pin:
+            continue
+        for state in input_states(list(inputs)):
+            if (condition is None or evaluate(condition, state)) and (
+                other_condition is None or evaluate(other_condition, state)
+            ):
+                raise ValueError(f"{message} when {other_when} (both hold at {_state_text(state)})")
+
+
 def _check_when(where, text, inputs):
     if not isinstance(text, str) or not text.strip():
         raise ValueError(f"{where} when is {text!r}, not a condition")
@@ -431,17 +443,7 @@ def check_cell(cell):
         if related not in inputs:
             raise ValueError(f"{entry_where}: related_pin {related!r} is not an input of the cell")
         condition = None if when is None else _check_when(entry_where, when, inputs)
-        for other_related, other_when, other_condition in held:
-            if other_related != related:
-                continue
-            for state in input_states(list(inputs)):
-                if (condition is None or evaluate(condition, state)) and (
-                    other_condition is None or evaluate(other_condition, state)
-                ):
-                    raise ValueError(
-                        f"{entry_where}: duplicates the entry from {related} when {other_when} "
-                        f"(both hold at {_state_text(state)})"
-                    )
+        _check_disjoint(f"{entry_where}: duplicates the entry from {related}", held, related, condition, inputs)
         held.append((related, when, condition))
         index_1 = check_index(f"{entry_where} index_1", _field(entry_where, entry, "index_1"), 0.0)
         index_2 = check_index(f"{entry_where} index_2", _field(entry_where, entry, "index_2"), None)
@@ -465,13 +467,7 @@ def check_cell(cell):
         if pin not in inputs:
             raise ValueError(f"{entry_where}: {pin!r} is not an input of the cell")
         condition = _check_when(entry_where, when, inputs)
-        for other_pin, other_when, other_condition in held:
-            if other_pin != pin:
-                continue
-            for state in input_states(list(inputs)):
-                if evaluate(condition, state) and evaluate(other_condition, state):
-                    raise ValueError(f"{entry_where}: duplicates the table when {other_when} "
-                                     f"(both hold at {_state_text(state)})")
+        _check_disjoint(f"{entry_where}: duplicates the table", held, pin, condition, inputs)
         held.append((pin, when, condition))
         index_1 = check_index(f"{entry_where} index_1", _field(entry_where, entry, "index_1"), 0.0)
         normal = {"related_pin": pin, "when": when, "index_1": index_1}
