@@ -16,7 +16,7 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 test: $(VENV)/.installed
-	$(VENV)/bin/pytest -v
+	$(VENV)/bin/pytest -v -n $(JOBS) --dist loadfile
 
 signoff:
 	signoff run signoff/elkin.toml

@@ -152,16 +152,34 @@ class Sweep:
                 found.append((run, devices, mirrored))
         return found
 
-    def run(self, pool):
-        decks = self.decks()
+    def sizes(self):
+        """Model, width and length of every device this sweep's own decks hold."""
+        return {(device["model"], device["w"], device["l"]) for _, devices, _ in self.decks() for device in devices}
+
+    def run(self, pool, decks=None):
+        """Simulate the decks and write the tables.
+
+        The decks of a wider sweep of the same kit and corner may be given in place of this sweep's
+        own, so a sweep of fewer sizes can read a main job's sessions from the cache. The tables then
+        hold this sweep's sizes only.
+        """
+        wanted = self.sizes()
+        decks = self.decks() if decks is None else decks
+        missing = wanted - {(device["model"], device["w"], device["l"]) for _, devices, _ in decks
+                            for device in devices}
+        if missing:
+            model, width, length = sorted(missing)[0]
+            raise ConfigError(f"the given device decks hold no {model} W = {width:g} L = {length:g} um")
         results = pool.run_all([run for run, _, _ in decks], label="device sweeps")
         self.folder.mkdir(parents=True, exist_ok=True)
         index = {"corner": self.setup.corner.name, "vdd": self.vdd, "columns": list(COLUMNS),
                  "voltages": self.voltages.tolist(), "models": {}}
         thresholds = []
         for (run, devices, mirrored), result in zip(decks, results):
+            numbered = [(number, device) for number, device in enumerate(devices)
+                        if (device["model"], device["w"], device["l"]) in wanted]
             grid = columns_of(result["files"]["grid.txt"], run.name)
-            for number, device in enumerate(devices):
+            for number, device in numbered:
                 name = size_name(device["model"], device["w"], device["l"])
                 table = grid_table(grid, number, device, mirrored, self.voltages, run.name)
                 write_csv(self.folder / f"{name}.csv", table)
@@ -170,7 +188,7 @@ class Sweep:
                                        "sha256": file_digest(self.folder / f"{name}.csv")})
             for drain, vds in self.drains.items():
                 sweep = columns_of(result["files"][f"vt_{drain}.txt"], run.name)
-                for number, device in enumerate(devices):
+                for number, device in numbered:
                     for vsb, vt in threshold_curve(sweep, number, device, mirrored, self.body, self.gate_steps,
                                                    self.options["threshold_current_a_per_square"], run.name):
                         thresholds.append({"model": device["model"], "w": device["w"], "l": device["l"],

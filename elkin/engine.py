@@ -387,11 +387,12 @@ class Engine:
     Run lists handed in from several threads at once share the same workers, so no more than
     jobs sessions run at any time and no two share a folder. The folders are claimed on first use
     with a lock file beside each, held until the process ends, so other processes skip them.
+    The cache is BUILD/cache unless another folder is given, which several builds may share.
     """
 
-    def __init__(self, jobs=None, build=BUILD, progress=True, cache_only=False, log=None):
+    def __init__(self, jobs=None, build=BUILD, progress=True, cache_only=False, log=None, cache=None):
         self.jobs = max(1, int(jobs or os.cpu_count() or 1))
-        self.cache = Path(build) / "cache"
+        self.cache = Path(cache) if cache else Path(build) / "cache"
         self.runs = Path(build) / "runs"
         self.failed = Path(build) / "failed"
         self.progress = progress
@@ -465,6 +466,10 @@ class Engine:
         with self._turn:
             self._free.append(folder)
             self._turn.notify_all()
+
+    def holds(self, runs):
+        """True when the cache has an entry for every run, read or checked only once it is used."""
+        return all((self.cache / f"{run.key()}.json").is_file() for run in runs)
 
     def lookup(self, run):
         """The cached result of a run, or None; an entry that fails its checks is set aside."""

@@ -1,14 +1,33 @@
 # Shared fixtures
 
+import contextlib
+import fcntl
+import os
+
 import pytest
 
-from elkin import config, devices
+from elkin import config, devices, engine
 from elkin.engine import Engine
 
 
 # The session sweeps the bin edges and the mu widths only, a third of the main job's sizes
 TEST_WIDTHS_UM = [0.42, 0.55, 0.65, 1, 2, 3, 4, 5, 7, 10]
 TEST_LENGTHS_UM = [0.15, 0.18, 0.25, 0.5, 1]
+
+# Session simulations go to the project's own cache, so a deck the main job ran is read back
+CACHE = engine.BUILD / "cache"
+
+
+@contextlib.contextmanager
+def one_worker_at_a_time(tmp_path_factory, name):
+    """Hold a lock that every xdist worker of this run shares, and nothing when pytest runs alone."""
+    if not os.environ.get("PYTEST_XDIST_WORKER"):
+        yield
+        return
+    path = tmp_path_factory.getbasetemp().parent / f"{name}.lock"
+    with open(path, "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        yield
 
 
 @pytest.fixture(scope="session")
@@ -22,14 +41,22 @@ def device_setup(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def device_pool(device_setup):
-    return Engine(jobs=2, build=device_setup.root, progress=False)
+    return Engine(jobs=2, build=device_setup.root, cache=CACHE, progress=False)
 
 
 @pytest.fixture(scope="session")
-def device_tables(device_setup, device_pool):
+def device_tables(tmp_path_factory, device_setup, device_pool):
     """The folder of the swept device tables."""
-    print("running the device sweeps")
-    return devices.Sweep(device_setup).run(device_pool)
+    sweep = devices.Sweep(device_setup)
+    main = devices.Sweep(config.load(root=device_setup.root)).decks()
+
+    # Let one worker sweep while the others wait, so they read its sessions from the cache
+    with one_worker_at_a_time(tmp_path_factory, "device_sweeps"):
+        if device_pool.holds([run for run, _, _ in main]):
+            print(f"the main job's {len(main)} device sweeps are in {CACHE}, so the session takes its sizes from them")
+            return sweep.run(device_pool, decks=main)
+        print("running the device sweeps")
+        return sweep.run(device_pool)
 
 
 @pytest.fixture(scope="session")

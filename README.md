@@ -16,7 +16,7 @@ This release builds the device tables, the fits and the stack model, logical eff
 | Python 3.10 or later | ELKIN itself |
 | `signoff` | sign-off of what ELKIN writes |
 
-The project needs `signoff` on PATH but does not ship it. The Python packages that ELKIN imports (numpy, scipy, lmfit, Jinja2, liberty-parser, and pytest for the tests) are installed by `make`. pandas and matplotlib are added when the report lands. The Liberty reader is liberty-parser (imported as `liberty.parser`), which ELKIN uses to read the units and thresholds from the kit's tt Liberty header.
+The project needs `signoff` on PATH but does not ship it. The Python packages that ELKIN imports (numpy, scipy, lmfit, Jinja2, liberty-parser, and pytest with pytest-xdist for the tests) are installed by `make`. pandas and matplotlib are added when the report lands. The Liberty reader is liberty-parser (imported as `liberty.parser`), which ELKIN uses to read the units and thresholds from the kit's tt Liberty header.
 
 ## Setting up
 
@@ -24,8 +24,10 @@ Run these from the repository root:
 
 ```sh
 make        # builds the virtual environment in build/venv, then runs elkin all
-make test   # runs the tests
+make test   # runs the tests, one pytest-xdist worker for each core
 ```
+
+`make test` spreads the test files over `JOBS` workers, by default one for each core, and keeps every file on one worker so that its fixtures run once. Each worker sweeps the test session's own third of the device sizes into a temporary folder and fits them, but every simulation of the session goes through the project's cache in `build/cache/`. A deck that the main job has already run is therefore read back, and when the main job's device sweeps are all in the cache, the session takes its sizes from those decks instead of sweeping its own. Run `make` first for the shorter test run. `make test` on its own simulates whatever is not in the cache and passes in the same way.
 
 ## Commands
 
@@ -77,4 +79,4 @@ which prints every row and fails on an accuracy row, a missing file or a garbled
 
 ## CI
 
-`.ci/run` checks that ngspice, `sta`, `yosys`, `iverilog` with `vvp`, `signoff` and the PDK are present, builds the virtual environment and runs `make test`. It then runs the main job on every cell built so far from an empty cache, fails if the regenerated `cells/` differ from the committed ones, runs `signoff run signoff/elkin.toml` whole and fails unless it ends in `SIGNOFF PASS` or `SIGNOFF OPEN`, and prints the pending list through the rule above. It must end within 60 minutes on two cores.
+`.ci/run` checks that ngspice, `sta`, `yosys`, `iverilog` with `vvp`, `signoff` and the PDK are present, builds the virtual environment and runs the main job on every cell built so far from an empty cache. It fails if the regenerated `cells/` differ from the committed ones. It then runs `make test` on every core, which reads the main job's simulations from the cache as described under Setting up, runs `signoff run signoff/elkin.toml` whole and fails unless it ends in `SIGNOFF PASS` or `SIGNOFF OPEN`, and prints the pending list through the rule above. Each step prints its start time in seconds from the start of the run. The whole run must end within 60 minutes on two cores.
