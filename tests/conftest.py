@@ -48,13 +48,17 @@ def device_pool(device_setup):
 def device_tables(tmp_path_factory, device_setup, device_pool):
     """The folder of the swept device tables."""
     sweep = devices.Sweep(device_setup)
-    main = devices.Sweep(config.load(root=device_setup.root)).decks()
+    wanted = sweep.sizes()
+
+    # Take the session's sizes from the main job's decks that hold them, when the cache has them all
+    main = [deck for deck in devices.Sweep(config.load(root=device_setup.root)).decks()
+            if any((device["model"], device["w"], device["l"]) in wanted for device in deck[1])]
+    if device_pool.holds([run for run, _, _ in main]):
+        print(f"reading the session's sizes from {len(main)} device sweeps of the main job in {CACHE}")
+        return sweep.run(device_pool, decks=main)
 
     # Let one worker sweep while the others wait, so they read its sessions from the cache
     with one_worker_at_a_time(tmp_path_factory, "device_sweeps"):
-        if device_pool.holds([run for run, _, _ in main]):
-            print(f"the main job's {len(main)} device sweeps are in {CACHE}, so the session takes its sizes from them")
-            return sweep.run(device_pool, decks=main)
         print("running the device sweeps")
         return sweep.run(device_pool)
 
