@@ -27,7 +27,7 @@ make        # builds the virtual environment in build/venv, then runs elkin all
 make test   # runs the tests, one pytest-xdist worker for each core
 ```
 
-`make test` spreads the test files over `JOBS` workers, by default one for each core, and keeps every file on one worker so that its fixtures run once. Each worker sweeps the test session's own third of the device sizes into a temporary folder and fits them, but every simulation of the session goes through the project's cache in `build/cache/`. A deck that the main job has already run is therefore read back, and when the main job's device sweeps are all in the cache, the session takes its sizes from those decks instead of sweeping its own. Run `make` first for the shorter test run. `make test` on its own simulates whatever is not in the cache and passes in the same way.
+`make test` spreads the test files over `JOBS` workers, by default one for each core, and keeps every file on one worker so that its fixtures run once. Each worker sweeps the test session's own third of the device sizes into a temporary folder and fits them, but every simulation of the session goes through the project's cache in `build/cache/`. A deck that the main job has already run is therefore read back. When the main job's device sweeps that hold the session's sizes are all in the cache, each worker takes its tables from those decks. Otherwise one worker sweeps the session's own decks while the others wait, and they then read its sweeps from the cache. Run `make` first for the shorter test run. `make test` on its own simulates whatever is not in the cache and passes in the same way.
 
 ## Commands
 
