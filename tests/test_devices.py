@@ -359,6 +359,22 @@ def test_sweep_decks_hold_every_width(setup):
     assert reference == [(True, "sky130_fd_pr__pfet_01v8", 7.0, 0.15)]
 
 
+def test_sweep_of_fewer_sizes_takes_the_wider_decks(setup):
+    fewer = config.load(root=setup.root)
+    fewer.settings["devices"]["lengths_um"] = [0.15, 0.5]
+    wider = devices.Sweep(setup).sizes()
+    sizes = devices.Sweep(fewer).sizes()
+    print(f"{len(sizes)} sizes inside the {len(wider)} of the configured sweep")
+    assert sizes < wider
+    assert {length for _, _, length in sizes} == {0.15, 0.5}
+
+    # Refuse decks that lack one of the sizes, before anything is simulated
+    fewer.settings["devices"]["lengths_um"] = [0.15, 0.2]
+    with pytest.raises(ConfigError, match="hold no sky130_fd_pr__nfet_01v8 W = 0.42 L = 0.2 um") as caught:
+        devices.Sweep(fewer).run(None, decks=devices.Sweep(setup).decks())
+    print(caught.value)
+
+
 @pytest.mark.parametrize("extra, refused", [(0, False), (1, True)])
 def test_sweep_refuses_a_deck_line_past_the_checked_length(setup, monkeypatch, extra, refused):
     longest = max(len(line) for run, _, _ in devices.Sweep(setup).decks() for line in run.deck.splitlines())

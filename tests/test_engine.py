@@ -177,6 +177,25 @@ def test_cache_written_only_on_success(tmp_path, pool, monkeypatch):
     assert names(cache) == [f"{good.key()}.json"]
 
 
+def test_builds_share_a_cache_folder(tmp_path):
+    shared = tmp_path / "shared"
+    first = Engine(jobs=1, build=tmp_path / "first", cache=shared, progress=False)
+    second = Engine(jobs=1, build=tmp_path / "second", cache=shared, progress=False)
+    good = divider(1.2)
+    assert not first.holds([good])
+    first.run_all([good], label="divider")
+    assert names(shared) == [f"{good.key()}.json"]
+    assert names(tmp_path / "first") == ["runs"]
+
+    # Read the first build's session back in the second, which simulates nothing
+    assert second.holds([good]) and not second.holds([good, divider(1.4)])
+    found = second.run_all([good], label="divider")
+    print(f"second build: {second.cached} cached, {second.simulated} simulated")
+    assert found[0]["values"]["vout"] == pytest.approx(0.6)
+    assert (second.simulated, second.cached) == (0, 1)
+    assert not (tmp_path / "second").exists()
+
+
 def test_key_follows_header_lines():
     base = divider().key()
     assert divider().key() == base
