@@ -411,8 +411,10 @@ ef1e43e, apart from its header. Characterisation took 645 s of the
 beside it. The machine is not steady, so the ``.ci/run`` figure, with its
 commit, is given in the closing note of each change.
 
-Three changes brought the main job under its 15 minutes at ``--jobs 2``
-(1,208 s at commit b712297). Pilot midpoints take the shorter transient
+Three changes brought the main job from 1,208 s (commit b712297) to 794 s at
+``--jobs 2`` in that run. With hidden power added (8,500 transients), the
+``.ci/run`` of commit 12c9285 took 950 s with model loading at 15.7 % of the
+CPU, so the budget stands as ``budget:main_job_jobs2`` in ``signoff/pending``. Pilot midpoints take the shorter transient
 described under `Grid and refinement`_, which is about half of the
 characterisation's transients. The stage solve re-evaluates only the devices
 on the net that a Jacobian column moves, and takes V_SB = 0 and the table
