@@ -405,7 +405,19 @@ Model loading, of all CPU        218 of 1,513 s (14.4 %)    293 of 2,186 s (13.4
 
 The first column is a run of commit 44fc0fa from an empty cache in a clean
 clone, pinned to two cores, and the second a run of commit be14589 (the same
-code) on all eight cores. Both wrote the same library as the main job of
+code) on all eight cores. Their model loading is ngspice's own "Netlist
+loading time", which these runs summed. That figure is wall time, not CPU:
+a load-only session sharing its core with a busy process printed 29.3 s
+against 9.8 s of CPU (a probe of 2026-12-21), and a ``make test`` over eight
+workers reported more loading than CPU for one session. Each session now
+prints its CPU at the start of its control block, read from
+``/proc/PID/stat`` by the short script that the engine writes into the run
+folder (``elkin_load_cpu.sh``). A load-only session alone on its core
+printed 8.05 s of loading against 8.08 s of CPU for the whole session, so on
+a quiet machine the two figures are close; where ``elkin``'s own solves share
+the two cores with two ngspice sessions, as in ``elkin all --jobs 2``, the
+wall figure is the larger, and the shares in the table and the 15.7 % below
+are upper bounds of the CPU share. Both wrote the same library as the main job of
 ef1e43e, apart from its header. Characterisation took 645 s of the
 ``--jobs 2`` run, while effort, stage and ring took 29 s, 36 s and 340 s
 beside it. The machine is not steady, so the ``.ci/run`` figure, with its

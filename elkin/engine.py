@@ -29,7 +29,24 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER}|[-+]?nan|[-+]?inf)\s*$", re.I)
 INCLUDE = re.compile(r"^[ \t]*\.(include|inc|lib)[ \t]+(\S+)([ \t]+\S+)?", re.I | re.M)
 ERROR = re.compile(r"\berror\b|\bignored\b|not a valid", re.I)
-LOAD_TIME = re.compile(r"^Netlist loading time\s*=\s*(" + NUMBER + r")", re.M)
+
+# Each session's CPU before its control block, which is the loading of the kit's models and the deck.
+# ngspice's own "Netlist loading time" is wall time (its rusage prints elapsed seconds), so under
+# load it can exceed the session's whole CPU; the script reads the CPU from /proc instead.
+LOAD_CPU = "elkin_load_cpu"
+LOAD_CPU_LINE = re.compile(rf"^{LOAD_CPU} (\S+) (\d+) (\d+) (\d+)$")
+LOAD_CPU_SCRIPT = """\
+# Written by ELKIN's engine: prints the CPU ticks (user, system) that the calling ngspice has used so far
+pid=$PPID
+name=$(cat /proc/$pid/comm) || exit 1
+while [ "$name" = sh ] || [ "$name" = dash ] || [ "$name" = bash ]; do
+    pid=$(cut -d' ' -f4 /proc/$pid/stat) || exit 1
+    name=$(cat /proc/$pid/comm) || exit 1
+done
+set -- $(cut -d' ' -f14,15 /proc/$pid/stat)
+echo "%s $name $1 $2 $(getconf CLK_TCK)"
+""" % LOAD_CPU
+LOAD_CPU_FILE = "elkin_load_cpu.sh"
 
 # Every deck echoes this word, its key and its name first, so a log can be matched to its deck
 IDENTITY = "elkin_deck"
@@ -497,6 +514,7 @@ class Engine:
     def execute(self, run, folder):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / LOAD_CPU_FILE).write_text(LOAD_CPU_SCRIPT)
         (folder / "deck.sp").write_text(timed(run.deck, run))
         for name in run.files:
             (folder / name).unlink(missing_ok=True)
@@ -510,13 +528,13 @@ class Engine:
             _, status, usage = os.wait4(process.pid, 0)
             process.returncode = os.waitstatus_to_exitcode(status)
         text = (folder / "run.log").read_text(errors="replace")
-        loaded = LOAD_TIME.search(text)
         with self._lock:
             self.session_cpu += usage.ru_utime + usage.ru_stime
-            if loaded:
-                self.load_cpu += float(loaded[1])
         try:
             found = check(run, text, process.returncode, run.key())
+            loaded = load_cpu(run, text)
+            with self._lock:
+                self.load_cpu += loaded
             if run.files:
                 found["files"] = read_data(run, folder)
             return found
@@ -613,12 +631,28 @@ class Engine:
                 f"{time.time() - self.started:.0f} s wall, --jobs {self.jobs}")
 
 
+def load_cpu(run, log):
+    """The CPU seconds that the session spent before its control block, from the line the load script printed."""
+    printed = [line.strip() for line in log.splitlines() if line.startswith(LOAD_CPU)]
+    if len(printed) != 1:
+        raise SimulationError(f"{run.name}: ngspice printed {len(printed)} '{LOAD_CPU}' lines where one was expected")
+    found = LOAD_CPU_LINE.match(printed[0])
+    if not found:
+        raise SimulationError(f"{run.name}: garbled '{LOAD_CPU}' line: {printed[0]}")
+    name, user, system, ticks = found.groups()
+    if "ngspice" not in name:
+        raise SimulationError(f"{run.name}: the load script read the CPU of '{name}', not of ngspice")
+    if int(ticks) <= 0:
+        raise SimulationError(f"{run.name}: the load script printed {ticks} clock ticks a second")
+    return (int(user) + int(system)) / int(ticks)
+
+
 def timed(deck, run=None):
-    """The deck as run, with its model load time printed first in the control block.
+    """The deck as run, with its model load CPU printed first in the control block.
 
     Given its run, the deck then echoes its identity: the marker, 16 digits of its key and its name.
     """
-    lines = "rusage netloadtime"
+    lines = f"shell sh {LOAD_CPU_FILE}"
     if run is not None:
         lines += f"\necho {IDENTITY} {run.key()[:16]} {label(run.name)}"
     stamped, count = re.subn(r"^(\.control[ \t]*)$", lambda match: f"{match[1]}\n{lines}", deck, count=1,

@@ -5,6 +5,7 @@ import os
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -235,8 +236,54 @@ def test_key_holds_no_project_root(monkeypatch, tmp_path):
     assert engine.deck_key(moved) != before
 
 
-def test_model_load_time_is_read_from_each_session():
+def test_model_load_cpu_is_read_from_each_session():
     text = engine.timed("* title\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
-    assert text.splitlines()[3] == "rusage netloadtime"
+    assert text.splitlines()[3] == f"shell sh {engine.LOAD_CPU_FILE}"
     assert engine.timed("* no control\n.end\n") == "* no control\n.end\n"
-    assert engine.LOAD_TIME.search("Netlist loading time= 6.84359\n")[1] == "6.84359"
+    run = engine.Run("synthetic", "")
+    # 684 user and 12 system ticks at 100 a second
+    assert engine.load_cpu(run, "x\nelkin_load_cpu ngspice 684 12 100\ny\n") == pytest.approx(6.96)
+    assert engine.load_cpu(run, "elkin_load_cpu ngspice 12 684 1000\n") == pytest.approx(0.696)
+
+
+@pytest.mark.parametrize("log, cause", [
+    ("vdd = 1.8\n", "printed 0 'elkin_load_cpu' lines"),
+    ("elkin_load_cpu ngspice 684 100\n", "garbled 'elkin_load_cpu' line: elkin_load_cpu ngspice 684 100"),
+    ("elkin_load_cpu ngspice 6.84 0 100\n", "garbled 'elkin_load_cpu' line: elkin_load_cpu ngspice 6.84 0 100"),
+    ("elkin_load_cpu ngspice 1 2 100\nelkin_load_cpu ngspice 1 2 100\n", "printed 2"),
+    ("elkin_load_cpu python3 684 12 100\n", "not of ngspice"),
+    ("elkin_load_cpu ngspice 684 12 0\n", "0 clock ticks"),
+])
+def test_missing_or_garbled_load_cpu_fails(log, cause):
+    with pytest.raises(SimulationError, match="synthetic: ") as caught:
+        engine.load_cpu(engine.Run("synthetic", ""), log)
+    print(f"{log.strip()!r}: {caught.value}")
+    assert cause in str(caught.value)
+
+
+def test_load_cpu_against_the_session_rusage(tmp_path):
+    # A second measurement of the same figure: a session that only loads the kit's models and solves one
+    # operating point spends nearly all its CPU on loading, which the parent reads from the kernel's rusage.
+    # ngspice's own "Netlist loading time" is wall time, which a busy machine makes larger than the CPU.
+    deck = ("* load only\n.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+            "v1 a 0 1.8\nxm1 a a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+            ".control\nop\nlet va = v(a)\nprint va\n.endc\n.end\n").replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    # The session shares its core with a busy process, as on a loaded machine, where the wall time is
+    # about twice the CPU
+    pool = Engine(jobs=1, build=tmp_path, progress=False)
+    kept = os.sched_getaffinity(0)
+    core = min(kept)
+    busy = subprocess.Popen([sys.executable, "-c", "while True: pass"])
+    try:
+        os.sched_setaffinity(busy.pid, {core})
+        os.sched_setaffinity(0, {core})
+        started = time.time()
+        pool.run_all([engine.Run("load_only", deck, expected=("va",))])
+        wall = time.time() - started
+    finally:
+        os.sched_setaffinity(0, kept)
+        busy.kill()
+        busy.wait()
+    print(f"model loading {pool.load_cpu:.2f} s of {pool.session_cpu:.2f} s session CPU, {wall:.1f} s wall")
+    assert 1.0 < pool.load_cpu <= pool.session_cpu
+    assert pool.load_cpu > 0.9 * pool.session_cpu

@@ -249,7 +249,7 @@ def test_pool_keeps_order_and_own_folders(tmp_path, pool):
     folders = tmp_path / "runs"
     assert names(folders) == ["w00", "w00.lock", "w01", "w01.lock"]
     for name in ("w00", "w01"):
-        assert names(folders / name) == [".spiceinit", "deck.sp", "run.log"]
+        assert names(folders / name) == [".spiceinit", "deck.sp", engine.LOAD_CPU_FILE, "run.log"]
     last = {(folders / name / "deck.sp").read_text() for name in ("w00", "w01")}
     assert len(last) == 2
     assert last <= {engine.timed(run.deck, run) for run in runs}
@@ -712,6 +712,7 @@ def test_ngspice_holds_its_folder_lock(tmp_path, pool, monkeypatch):
     script.write_text(f'#!/bin/sh\nif [ "$1" = "--version" ]; then exec "{real}" --version; fi\n'
                       f"sed -n 's/^echo \\(elkin_deck .*\\)/\\1/p' deck.sp\n"
                       f'for fd in /proc/$$/fd/*; do readlink "$fd"; done\n'
+                      f'echo "elkin_load_cpu ngspice 1 0 100"\n'
                       f'echo "vout = 0.5"\n')
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
