@@ -439,7 +439,8 @@ The 224 transients above the 7,796 of ef1e43e are midpoints that an inserted
 line passes through, simulated again with the full window.
 
 Each step of ``elkin all`` stamps its outputs with a digest of its inputs, the
-configuration, the package's code and deck templates (``inputs.json`` beside
+configuration, the package's code and deck templates and ngspice's version
+line (``inputs.json`` beside
 them, ``CELL.inputs.json`` for a characterised cell). A rerun whose stamp still
 matches, and whose outputs are as that run left them, keeps the step, and any
 change runs it again, from the simulation cache. From a full cache, ``elkin

@@ -29,8 +29,8 @@ def file_digest(path):
 class Memo:
     """The outputs of one Python step, taken again while its inputs and the code are unchanged.
 
-    The key covers the step's name and arguments, the configuration, the code and every
-    input file by content. The stamp also records each output's digest, so an output that was
+    The key covers the step's name and arguments, the configuration, the code, ngspice's version
+    line and every input file by content. The stamp also records each output's digest, so an output that was
     edited or removed since runs the step again. Outputs too large to read on every run (the
     device tables, whose digests the index holds and the table reader checks) are held to their size.
     """
@@ -50,6 +50,8 @@ class Memo:
         digest.update(f"{self.step}\0{self.arguments}\0{setup.kit}\0{setup.corner.name}\0".encode())
         digest.update(setup.path.read_bytes())
         digest.update(source_digest().encode())
+        # A step's figures come from the cache, whose entries another ngspice may have written
+        digest.update(f"\0{engine.version_line()}\0".encode())
         for path in self.inputs:
             if not path.is_file():
                 return None

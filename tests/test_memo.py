@@ -5,7 +5,7 @@ import types
 
 import pytest
 
-from elkin import memo
+from elkin import engine, memo
 from elkin.memo import Memo, MemoError
 
 
@@ -44,7 +44,7 @@ def test_unchanged_step_is_kept(step):
 
 
 @pytest.mark.parametrize("change", ["input", "config", "output", "present size", "present removed", "arguments",
-                                    "code", "stamp removed"])
+                                    "code", "ngspice", "stamp removed"])
 def test_any_change_runs_the_step_again(step, change, monkeypatch):
     print(f"after a change of {change} the step runs again")
     kept(step)
@@ -64,6 +64,9 @@ def test_any_change_runs_the_step_again(step, change, monkeypatch):
     elif change == "code":
         digest = memo.source_digest()
         monkeypatch.setattr(memo, "source_digest", lambda: digest[:-1] + ("0" if digest[-1] != "0" else "1"))
+    elif change == "ngspice":
+        line = engine.version_line()
+        monkeypatch.setattr(engine, "version_line", lambda: line + ".1")
     else:
         step.make().forget()
     assert not step.make(arguments).fresh()
