@@ -426,7 +426,12 @@ commit, is given in the closing note of each change.
 Three changes brought the main job from 1,208 s (commit b712297) to 794 s at
 ``--jobs 2`` in that run. With hidden power added (8,500 transients), the
 ``.ci/run`` of commit 12c9285 took 950 s with model loading at 15.7 % of the
-CPU, so the budget stands as ``budget:main_job_jobs2`` in ``signoff/pending``. Pilot midpoints take the shorter transient
+CPU, so the budget stands as ``budget:main_job_jobs2`` in ``signoff/pending``.
+The main job of the ``.ci/run`` of commit 081a2af, the first to read model
+loading as CPU, took 1,570 s with model loading at 365 of 2,997 s of CPU
+(12.2 %). The same 8,500 transients took 1,854 s of CPU in the ``.ci/run``
+of commit 228a17b, so the machine ran about 60 % slower that day. The run
+was stopped after its main job for the next commit. Pilot midpoints take the shorter transient
 described under `Grid and refinement`_, which is about half of the
 characterisation's transients. The stage solve re-evaluates only the devices
 on the net that a Jacobian column moves, and takes V_SB = 0 and the table
