@@ -50,7 +50,7 @@ class Memo:
         digest.update(f"{self.step}\0{self.arguments}\0{setup.kit}\0{setup.corner.name}\0".encode())
         digest.update(setup.path.read_bytes())
         digest.update(source_digest().encode())
-        # A step's figures come from the cache, whose entries another ngspice may have written
+        # A step's outputs come from ngspice's runs, so another ngspice runs the step again
         digest.update(f"\0{engine.version_line()}\0".encode())
         for path in self.inputs:
             if not path.is_file():
