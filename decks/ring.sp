@@ -43,10 +43,15 @@ if rises ge {{ needed }}
   meas tran fall_in{{ loop.index0 }} when v({{ node }})={{ input_level }} fall=1 td=$&t_start
   meas tran rise_out{{ loop.index0 }} when v({{ node }})={{ output_level }} rise=1 td=$&t_start
   meas tran fall_out{{ loop.index0 }} when v({{ node }})={{ output_level }} fall=1 td=$&t_start
+  meas tran rise_low{{ loop.index0 }} when v({{ node }})={{ slew_low }} rise=1 td=$&t_start
+  meas tran rise_high{{ loop.index0 }} when v({{ node }})={{ slew_high }} rise=1 td=$&rise_low{{ loop.index0 }}
+  meas tran fall_high{{ loop.index0 }} when v({{ node }})={{ slew_high }} fall=1 td=$&t_start
+  meas tran fall_low{{ loop.index0 }} when v({{ node }})={{ slew_low }} fall=1 td=$&fall_high{{ loop.index0 }}
 {% endfor %}
   print t_start t_end i_supply
 {% for node in nodes %}
   print rise_in{{ loop.index0 }} fall_in{{ loop.index0 }} rise_out{{ loop.index0 }} fall_out{{ loop.index0 }}
+  print rise_low{{ loop.index0 }} rise_high{{ loop.index0 }} fall_high{{ loop.index0 }} fall_low{{ loop.index0 }}
 {% endfor %}
 end
 quit

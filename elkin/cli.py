@@ -196,7 +196,7 @@ def command_ring(setup, pool, arguments):
     if kept(memo, "ring"):
         return memo.record("ring.json")
     record = write_rings(setup, pool, run_note(setup), rings, direct=not arguments.no_direct, folder=folder)
-    memo.keep([written / "ring.json", written / "report.md"])
+    memo.keep([written / "ring.json", written / "report.md", *[written / name for name in record["netlists"]]])
     for entry in record["rings"]:
         for predicted, errors in zip(entry["predicted"], entry.get("errors", [None] * len(entry["predicted"]))):
             shown = (f", direct frequency {errors['frequency_pct']:+.2f} %, power {errors['power_pct']:+.2f} %"

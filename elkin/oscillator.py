@@ -23,7 +23,7 @@ MAX_DOUBLINGS = 3
 # On the 11-stage inv_x1 ring a quarter of this step moves the frequency by 0.025 %, and a 5 ps step reads it 0.6 % low
 MAX_STEP_S = 1e-12
 
-DEFAULT_THRESHOLDS = {"input": 0.5, "output": 0.5}
+DEFAULT_THRESHOLDS = {"input": 0.5, "output": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
 
 
 class RingRunError(ValueError):
@@ -55,6 +55,8 @@ class DirectRing:
     t_phl_s: list
     t_plh_s: list
     seconds: float
+    slew_rise_s: list = dataclasses.field(default_factory=list)
+    slew_fall_s: list = dataclasses.field(default_factory=list)
 
     @property
     def frequency_hz(self):
@@ -75,6 +77,14 @@ class DirectRing:
     @property
     def mean_t_plh_s(self):
         return sum(self.t_plh_s) / len(self.t_plh_s)
+
+    @property
+    def mean_slew_rise_s(self):
+        return sum(self.slew_rise_s) / len(self.slew_rise_s)
+
+    @property
+    def mean_slew_fall_s(self):
+        return sum(self.slew_fall_s) / len(self.slew_fall_s)
 
     @property
     def hand_frequency_hz(self):
@@ -118,7 +128,15 @@ def check_thresholds(thresholds):
         value = found.get(key)
         if not isinstance(value, (int, float)) or not 0 < value < 1:
             raise RingRunError(f"ring threshold {key} must be a fraction of VDD between 0 and 1, not {value!r}")
+    if found["slew_lower"] >= found["slew_upper"]:
+        raise RingRunError(f"ring slew thresholds {found['slew_lower']:g} and {found['slew_upper']:g} must rise "
+                           f"from lower to upper")
     return found
+
+
+def rising_levels(fractions):
+    """The ring's crossing levels from a library's threshold fractions, whose rising ones it takes."""
+    return {key: fractions["rise"][key] for key in DEFAULT_THRESHOLDS}
 
 
 def check_vdd(vdd):
@@ -164,7 +182,8 @@ def ring_deck(circuit, includes, options, vdd, stop_s, thresholds=None):
                          fanout=circuit.fanout, stages=stages, loads=loads, start=start, nodes=nodes,
                          saved=" ".join(f"v({node})" for node in nodes), step=f"{MAX_STEP_S:g}",
                          stop=f"{stop_s:.12g}", input_level=f"{fractions['input'] * vdd:.6g}",
-                         output_level=f"{fractions['output'] * vdd:.6g}", first=FIRST_RISE, needed=NEEDED_RISES)
+                         output_level=f"{fractions['output'] * vdd:.6g}", slew_low=f"{fractions['slew_lower'] * vdd:.6g}",
+                         slew_high=f"{fractions['slew_upper'] * vdd:.6g}", first=FIRST_RISE, needed=NEEDED_RISES)
 
 
 # Measurement
@@ -211,7 +230,21 @@ def read_ring(values, circuit, vdd, stop_s):
     for index in range(circuit.stages):
         t_phl.append((crossings["fall_out"][index] - crossings["rise_in"][index - 1]) % period)
         t_plh.append((crossings["rise_out"][index] - crossings["fall_in"][index - 1]) % period)
-    return DirectRing(circuit, vdd, stop_s, 0, rises, period, current, t_phl, t_plh, 0.0)
+
+    # Threshold-to-threshold times of each node, each from its own edge
+    slews = {}
+    for kind, first, second in (("rise", "rise_low", "rise_high"), ("fall", "fall_high", "fall_low")):
+        slews[kind] = []
+        for index in range(circuit.stages):
+            begin = figure(values, f"{first}{index}", circuit)
+            end = figure(values, f"{second}{index}", circuit)
+            if begin < start:
+                raise RingRunError(f"{circuit.describe()}: figure {first}{index} lies before the window start")
+            if not 0 < end - begin < period / 2:
+                raise RingRunError(f"{circuit.describe()}: the {kind} of node y{index} takes {end - begin:.6g} s "
+                                   f"from {first}{index} to {second}{index}, not a slew within half a period")
+            slews[kind].append(end - begin)
+    return DirectRing(circuit, vdd, stop_s, 0, rises, period, current, t_phl, t_plh, 0.0, slews["rise"], slews["fall"])
 
 
 def run_ring(pool, circuit, includes, options, vdd, start_s, thresholds=None, log=print, max_doublings=MAX_DOUBLINGS):

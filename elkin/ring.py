@@ -741,7 +741,7 @@ def run_direct(setup, pool, ring, thresholds, log):
     path, ports = cell_ports(ring.cell)
     includes = oscillator.kit_includes(setup, path)
     circuit = oscillator.RingCircuit(ring.cell, ports, ring.pin, dict(ring.sides), ring.stages, ring.fanout)
-    levels = {"input": thresholds["rise"]["input"], "output": thresholds["rise"]["output"]}
+    levels = oscillator.rising_levels(thresholds)
     try:
         return oscillator.run_ring(pool, circuit, includes, setup.options, setup.corner.vdd, ring.start_ns * 1e-9,
                                    levels, log=log)
@@ -781,11 +781,33 @@ def ring_entry(setup, tables, params, ring, group, futures, thresholds, log):
     return entry
 
 
+def netlist_rings(variants):
+    """Each ring to write as a netlist, a second fanout under its own name."""
+    found = []
+    for group in variants:
+        found.append(group[0])
+        found += [dataclasses.replace(item, name=f"{item.name}_fanout{item.fanout}") for item in group[1:]]
+    return found
+
+
+def write_netlists(variants, folder):
+    """Each ring as a structural Verilog netlist of its cell, with the direct deck's stages and fanout copies."""
+    from .verilog import ring_text
+    written = []
+    for item in netlist_rings(variants):
+        path = folder / f"{item.name}.v"
+        path.write_text(ring_text(item, f"elkin ring, {item.title}"))
+        written.append(path.name)
+    return written
+
+
 def write_rings(setup, pool, note="", rings=None, direct=True, log=print, folder=None):
     """Predict every ring, run it directly, attribute the difference and write ring.json and report.md."""
     folder = folder or setup.build / "ring"
     for name in ("ring.json", "report.md"):
         (folder / name).unlink(missing_ok=True)
+    for path in folder.glob("*.v"):
+        path.unlink()
     rings = rings or configured(setup.settings)
     params = load_params(setup)
     tables = effort.load_tables(setup)
@@ -809,6 +831,7 @@ def write_rings(setup, pool, note="", rings=None, direct=True, log=print, folder
                     future.cancel()
 
     folder.mkdir(parents=True, exist_ok=True)
+    record["netlists"] = write_netlists(variants, folder)
     (folder / "ring.json").write_text(json.dumps(record, indent=1))
     write_report(record, folder / "report.md")
     shown = folder / "report.md"

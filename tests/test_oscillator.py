@@ -32,6 +32,8 @@ CASE_STOP_S = 8e-9
 CASE_PERIOD_S = 300e-12
 CASE_PHL_S = 40e-12
 CASE_PLH_S = 60e-12
+CASE_SLEW_RISE_S = 20e-12
+CASE_SLEW_FALL_S = 15e-12
 
 
 def ports_of(cell):
@@ -133,6 +135,49 @@ def test_case_log_is_read():
     assert ring.t_phl_s == pytest.approx([CASE_PHL_S] * 3, rel=1e-6)
     assert ring.t_plh_s == pytest.approx([CASE_PLH_S] * 3, rel=1e-6)
     assert ring.hand_frequency_hz == pytest.approx(ring.frequency_hz, rel=1e-6)
+    print(f"case log: slews {[round(value * 1e12, 3) for value in ring.slew_rise_s]} ps rising, "
+          f"{[round(value * 1e12, 3) for value in ring.slew_fall_s]} ps falling")
+    assert ring.slew_rise_s == pytest.approx([CASE_SLEW_RISE_S] * 3, rel=1e-6)
+    assert ring.slew_fall_s == pytest.approx([CASE_SLEW_FALL_S] * 3, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second, message", [
+    ("rise_low1", "rise_high1", "takes -"),
+    ("fall_high2", "fall_low2", "takes -"),
+])
+def test_slew_crossings_out_of_order_fail(first, second, message):
+    values = case_values()
+    values[first], values[second] = values[second], values[first]
+    with pytest.raises(RingRunError, match=message) as caught:
+        oscillator.read_ring(values, case_ring(), 1.8, CASE_STOP_S)
+    print(caught.value)
+
+
+def test_slew_just_past_half_a_period_fails():
+    values = case_values()
+    for width, kept in ((CASE_PERIOD_S / 2 * (1 - 1e-6), True), (CASE_PERIOD_S / 2 * (1 + 1e-6), False)):
+        changed = dict(values, rise_high0=values["rise_low0"] + width)
+        if kept:
+            ring = oscillator.read_ring(changed, case_ring(), 1.8, CASE_STOP_S)
+            print(f"rising slew of {width * 1e12:.4f} ps read as {ring.slew_rise_s[0] * 1e12:.4f} ps")
+            continue
+        with pytest.raises(RingRunError, match="not a slew within half a period") as caught:
+            oscillator.read_ring(changed, case_ring(), 1.8, CASE_STOP_S)
+        print(caught.value)
+
+
+def test_missing_slew_crossing_fails():
+    values = case_values()
+    del values["fall_low1"]
+    with pytest.raises(RingRunError, match="fall_low1 is missing") as caught:
+        oscillator.read_ring(values, case_ring(), 1.8, CASE_STOP_S)
+    print(caught.value)
+
+
+def test_slew_levels_must_rise():
+    with pytest.raises(RingRunError, match="must rise from lower to upper") as caught:
+        oscillator.check_thresholds({"input": 0.5, "output": 0.5, "slew_lower": 0.8, "slew_upper": 0.2})
+    print(caught.value)
 
 
 def test_missing_stage_crossing_fails():

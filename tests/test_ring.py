@@ -498,7 +498,7 @@ def test_narrow_pmos_ring_names_mu(device_setup, device_pool, tables, fit_params
     thresholds = liberty.threshold_fractions(liberty.read_header(device_setup.liberty_header))
     ports = re.search(r"^\.subckt\s+inv_x1\s+(.+)$", copy.read_text(), re.I | re.M)[1].split()
     circuit = oscillator.RingCircuit(item.cell, ports, item.pin, dict(item.sides), item.stages, item.fanout)
-    levels = {"input": thresholds["rise"]["input"], "output": thresholds["rise"]["output"]}
+    levels = oscillator.rising_levels(thresholds)
     direct = oscillator.run_ring(device_pool, circuit, oscillator.kit_includes(device_setup, copy),
                                  device_setup.options, device_setup.corner.vdd, item.start_ns * 1e-9, levels)
 

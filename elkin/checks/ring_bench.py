@@ -6,6 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from elkin import engine, liberty, oscillator, ring, stage
+from elkin.checks import sta_power
 from elkin.checks.tables_bench import BenchError, device_inputs, subcircuit
 from elkin.config import ConfigError
 from elkin.engine import Engine, SimulationError
@@ -31,8 +32,15 @@ def error_pct(predicted, direct):
     return 100 * (predicted - direct) / direct
 
 
-def bench(build, name):
+def default_library(corner):
+    return engine.ROOT / "build" / "lib" / corner / f"elkin_{corner}.lib"
+
+
+def bench(build, name, library_path=None):
     context, setup, tables = device_inputs(build)
+    library_path = Path(library_path or default_library(context.corner))
+    if not library_path.is_file():
+        raise BenchError(f"{library_path} does not exist; write the library first (elkin lib)")
     params = load_params(setup)
     vdd = context.vdd
     chosen = find_ring(setup.settings, name)
@@ -40,7 +48,7 @@ def bench(build, name):
     ports, _ = subcircuit(context.netlist, chosen.cell)
     circuit = oscillator.RingCircuit(chosen.cell, ports, chosen.pin, dict(chosen.sides), chosen.stages, chosen.fanout)
     includes = [f'.include "{context.header}"', f'.include "{context.netlist}"']
-    levels = {"input": thresholds["rise"]["input"], "output": thresholds["rise"]["output"]}
+    levels = oscillator.rising_levels(thresholds)
     log(f"{name}: {chosen.title}, direct run from {chosen.start_ns:g} ns")
 
     # Run the direct ring while the prediction is solved
@@ -51,6 +59,12 @@ def bench(build, name):
         predicted = ring.predict(setup, tables, params, chosen, thresholds, log)
         direct = future.result()
     report(name, predicted.solved, direct)
+
+    # Run OpenSTA on the ring at the direct frequency
+    derate = liberty.read_header(library_path)["slew_derate_from_library"]
+    runs, worst = sta_power.sta_power(chosen, direct, library_path, context.folder / "sta", derate,
+                                      f"elkin.checks.ring_bench from [[ring]] {name} of config/sky130.toml", log)
+    report_sta(name, runs, worst, direct)
 
 
 def report(name, solved, direct):
@@ -77,14 +91,33 @@ def report(name, solved, direct):
     print(f"direct_seconds = {direct.seconds:.3f}")
 
 
+def report_sta(name, runs, worst, direct):
+    power = {label: run.power_w for label, run in runs.items()}
+    error = error_pct(power["direct"], direct.power_w)
+    shift = error_pct(power["twice"], power["direct"])
+    parts = runs["direct"].power
+    log(f"{name}: OpenSTA power {power['direct'] * 1e6:.3f} uW (internal {parts['internal'] * 1e6:.3f}, switching "
+        f"{parts['switching'] * 1e6:.3f}, leakage {parts['leakage'] * 1e6:.6f}), direct {direct.power_w * 1e6:.3f} uW, "
+        f"error {error:+.2f} %")
+    log(f"{name}: break pin at twice the direct slew moves OpenSTA's power by {shift:+.3f} %, and at OpenSTA's own "
+        f"slew by {error_pct(power['own'], power['direct']):+.3f} %")
+    print(f"sta_power_error_pct = {abs(error):.4f}")
+    print(f"sta_power_uw = {power['direct'] * 1e6:.4f}")
+    print(f"sta_power_twice_uw = {power['twice'] * 1e6:.4f}")
+    print(f"sta_power_own_uw = {power['own'] * 1e6:.4f}")
+    print(f"sta_break_shift_pct = {abs(shift):.4f}")
+    print(f"sta_loop_slew_error_pct = {abs(worst.error_pct):.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Compare a ring predicted from its devices with a direct ring.")
     parser.add_argument("ring", help="a [[ring]] row of the configuration (ring_inv, ring_nand3, ring_nand3_c)")
     parser.add_argument("--build", type=Path, default=engine.BUILD,
                         help="build folder holding KIT/CORNER/tables and fit (default %(default)s)")
+    parser.add_argument("--liberty", type=Path, help="written library (default build/lib/CORNER/elkin_CORNER.lib)")
     args = parser.parse_args(argv)
     try:
-        bench(args.build, args.ring)
+        bench(args.build, args.ring, args.liberty)
     except (BenchError, ConfigError, TableError, SimulationError, FitError, stage.StageError, liberty.HeaderError,
             ring.RingError, oscillator.RingRunError, PredictionError, OSError) as error:
         print(f"ring: FAIL, {error}", file=sys.stderr)
