@@ -555,3 +555,48 @@ off, at commit 75da589.
      - The energy bench's ``hidden_CELL`` rows judge the same tables against
        the bench's own deck after a toggle, and ``tests/test_pending.py``
        holds the pending rule.
+
+Fifth round: OpenSTA on the rings
+---------------------------------
+
+Two findings came from reading the rings with OpenSTA, the first in the
+design review before the part was built and the second while it was built,
+on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The 7-stage nand3_x1 ring written with ``1'b1`` side ties. OpenSTA
+       disables the B and C arcs and breaks the loop, so every A pin reads
+       slew 0 and the tie pins keep the default input activity.
+       ``report_power`` gave 399.1 uW against 366.6 uW direct.
+     - high
+     - Side inputs are ports held by ``set_case_analysis`` with zero
+       activity, activity is set on the ring's outputs only, and the bench
+       fails if any loop pin's slew is zero or more than 25 % from the
+       direct ring's.
+     - ``tests/test_sta_power.py``: the ring with constant ties fails at a
+       zero-slew pin (398.8 uW), and the slew check just past 25 % in both
+       senses.
+   * - S1
+     - With the side ports held by case analysis, OpenSTA still computes a
+       slew through each held side arc and keeps the largest at each pin.
+       Every loop pin of the nand3_x1 ring on A read 66.29 ps rising, the
+       slew of the C arc, against 47.33 ps direct (+40.1 %), and
+       ``report_power`` looked up every stage's energy at that slew.
+     - medium
+     - ``tcl/ring_power.tcl`` disables the side arcs of every cell except the
+       one whose loop arc OpenSTA broke, whose output slew is given by
+       ``set_assigned_transition``. The loop slews then land within 3.5 % of
+       direct in all three rings.
+     - ``tests/test_sta_power.py``: no loop pin of the nand3_x1 ring reads
+       55 ps or more, and the loop slew check of the three ring benches
+       under ``signoff``.
+

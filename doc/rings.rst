@@ -130,6 +130,111 @@ The same deck runs under ``signoff`` in the benches ``ring_inv``,
 
 These rows are accuracy gates. They can never stand on ``signoff/pending``.
 
+Ring power in OpenSTA
+---------------------
+
+``elkin ring`` also writes each ring as a structural Verilog netlist of its
+cell, ``build/sky130/tt/ring/RING.v``, and a second fanout as
+``RING_fanout4.v``. The netlist holds the direct deck's stages, fanout copies
+and node names (stage ``xK`` drives ``yK``, copy ``xloadK_C`` hangs its output
+on ``openK_C``), and every side input is a port of the module, never a
+``1'b1`` constant.
+
+Each ring bench runs ``tcl/ring_power.tcl`` on its own copy of that netlist
+with the written library. The script holds the side ports by
+``set_case_analysis`` with zero activity, sets two transitions per direct
+period on every stage and copy output (``set_power_activity -density`` in
+transitions per ns) and reads ``report_power``'s total. The figure
+``sta_power_error_pct`` compares that total with the direct ring's average
+supply power.
+
+A ring is a combinational loop, so OpenSTA's levelizer disables one arc of it
+and reports it as ``loop`` in ``report_disabled_edges``. In all three rings
+it is the loop arc of ``x0``, so no arrival reaches ``x0/Y``. That pin takes
+0 ps in the inv_x1 ring, where ``x0`` has no other arc, and in the nand3_x1
+rings the slew of the side arcs that case analysis holds (66.29 ps rising on
+A, 55.95 ps on C). The bench gives ``x0/Y`` the direct ring's slews of node
+``y0`` with ``set_assigned_transition``, and this is the run that is judged.
+It runs again with twice those slews, and once with OpenSTA's own choice, to
+show that the total does not rest on it.
+
+OpenSTA still computes a slew through an arc that case analysis holds, and
+keeps the largest slew at each pin. With the side arcs in place, the
+nand3_x1 C arc (61 to 66 ps at any input slew) set the rising slew of every
+loop pin of the ring on A to 66.29 ps, against 47.33 ps direct (+40.1 %).
+``report_power`` reads the largest slew, so every stage's internal energy was
+looked up at the wrong slew. The script therefore disables the side arcs of
+every cell except ``x0`` with ``set_disable_timing``. Note that ``x0`` must
+keep them. In a probe on 2026-12-21 with every arc of ``x0`` disabled,
+OpenSTA reported no internal or switching power for the ring at all. The script stops with an error if the
+loop is not broken at exactly one arc or moves when the side arcs go.
+
+The bench then fails, naming the pin, if any loop pin's largest rising or
+falling slew is zero or differs by more than 25 % from the direct slew of the
+node that drives it. Ties written as constants fail this check, as design
+review R23 found. With ``1'b1`` on B and C the nand3_x1 ring is broken at
+``x6``, every A pin reads 0 ps, and the total comes to 398.8 uW
+(``tests/test_sta_power.py``).
+
+The figures below come from ``signoff sim`` runs of the three benches on
+2026-12-21 at commit 2ab632d, with the library of the main job.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Direct (uW)
+     - OpenSTA (uW)
+     - Error
+     - Break at twice
+     - Break at OpenSTA's own
+     - Worst loop slew
+   * - 11 x inv_x1
+     - 298.43
+     - 299.56
+     - +0.38 %
+     - -0.36 %
+     - +0.53 %
+     - x8/A rising, -3.44 %
+   * - 7 x nand3_x1, A
+     - 366.61
+     - 367.39
+     - +0.21 %
+     - -0.49 %
+     - -0.09 %
+     - x4/A falling, -1.02 %
+   * - 7 x nand3_x1, C
+     - 392.18
+     - 395.16
+     - +0.76 %
+     - -0.21 %
+     - +0.04 %
+     - x2/C rising, -3.16 %
+
+The two break columns give how far the total moves from the judged run.
+The script without its ``set_disable_timing`` step, run by hand on the same
+netlist and library, gave the ring on A 365.12 uW (-0.41 %). The wrong slew
+moved the total by only 0.6 % there, because the written internal energy of
+nand3_x1 changes little between 47 and 66 ps, and the loop slew check is what
+catches it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spec row
+     - Figure
+     - Limit
+   * - ``sta_power_inv``, ``sta_power_nand3``, ``sta_power_nand3_c``
+     - OpenSTA's ring power at the direct frequency, against direct
+     - 10 %
+
+These rows are accuracy gates as well. OpenSTA's power arithmetic is checked
+once by hand in ``tests/test_sta_power.py``. For inv_x1 driving inv_x1 at 0.8
+transitions per ns, the written pin capacitance and tables give internal
+power f (E_rise + E_fall) at the slews and loads that OpenSTA reports, and
+switching power C V^2 f on both nets. Both agree with ``report_power`` to
+0.01 %, where a factor of 2 would show as 100 %.
+
 Breakdown
 ---------
 

@@ -9,7 +9,7 @@ This release builds the device tables, the fits and the stack model, logical eff
 | Tool | Used for |
 |---|---|
 | ngspice | every simulation, in batch mode |
-| OpenSTA (`sta`) | reading the written Liberty |
+| OpenSTA (`sta`) | reading the written Liberty, the rings' power and the paths' timing and SDF |
 | Yosys | mapping a design with the written Liberty |
 | iverilog | the cells' Verilog models |
 | sky130A PDK under `$PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`) and the tt Liberty header of `sky130_fd_sc_hd` |
@@ -40,7 +40,7 @@ Each stage has its own command, and each takes `--jobs N` (the number of ngspice
 | `elkin cells` | sizes the six cells with the fitted mu and writes `cells/CELL.spice` |
 | `elkin effort` | predicts g and p of every input and edge of the cell topologies, measures them on inv_x1 and nand3_x1 with a fanout sweep, and writes `build/sky130/tt/effort/` |
 | `elkin stage` | solves inv_x1 and nand3_x1 as stages on the device tables at three input slews, with the closed forms beside the solve, and writes `build/sky130/tt/stage/` |
-| `elkin ring` | predicts the configured rings (11 x inv_x1, and 7 x nand3_x1 with A and with C in the loop) from the device tables and fits, runs them directly in ngspice, attributes the difference to R_eff(N), R_eff(P), a common R_eff, both R_eff fitted together, node capacitance or mu, and writes `build/sky130/tt/ring/`. `--cell`, `--stages`, `--pin`, `--side PIN=LEVEL` and `--fanout` describe any other ring, and `--every-input` predicts and runs a ring of every inverting cell on each of its inputs into `build/sky130/tt/ring/every_input/` |
+| `elkin ring` | predicts the configured rings (11 x inv_x1, and 7 x nand3_x1 with A and with C in the loop) from the device tables and fits, runs them directly in ngspice, attributes the difference to R_eff(N), R_eff(P), a common R_eff, both R_eff fitted together, node capacitance or mu, and writes `build/sky130/tt/ring/` with each ring as a Verilog netlist of its cell (`RING.v`) for OpenSTA. `--cell`, `--stages`, `--pin`, `--side PIN=LEVEL` and `--fanout` describe any other ring, and `--every-input` predicts and runs a ring of every inverting cell on each of its inputs into `build/sky130/tt/ring/every_input/` |
 | `elkin characterise` | measures delay, slew, internal energy, pin capacitance and leakage of every cell on a 10-slew by 9-load grid, with points added where the pilot arcs need them, and the hidden power of every input change that leaves the output still, per side-input state, over the ten starting slews. The cells are refined side by side |
 | `elkin lib` | writes `build/lib/tt/elkin_tt.lib` from the measurements, and `cells/CELL.v` with `specify` delays taken from the middle of its tables |
 | `elkin all` | runs devices, fit and cells, then characterise in the background while effort, stage and ring run, then lib. Its last line gives the ngspice sessions, transients, model-loading CPU and total CPU |
