@@ -92,6 +92,15 @@ def command_cells(setup, pool, arguments):
     write_netlists(setup, pool, arguments.cells)
 
 
+def command_paths(setup, pool, arguments):
+    from .paths import committed_ports, read_paths, write_twins
+    timed = read_paths(engine.ROOT / setup.settings["paths"]["folder"])
+    ports = committed_ports(sorted({name for path in timed for name in path.cells}))
+    written = write_twins(timed, setup.build / "paths", ports, "elkin paths")
+    for path, target in zip(timed, written):
+        print(f"wrote {engine.shown(target)}: {path.name}, {len(path.instances)} cells, {path.describe()}")
+
+
 def command_characterise(setup, pool, arguments):
     from .arcs import BACKGROUND, characterise_all
     started = time.time()
@@ -211,6 +220,7 @@ def command_all(setup, pool, arguments):
     command_devices(setup, pool, arguments)
     command_fit(setup, pool, arguments)
     command_cells(setup, pool, arguments)
+    command_paths(setup, pool, arguments)
 
     # Characterise in the background, so its sessions fill the workers while the predictions solve
     with ThreadPoolExecutor(max_workers=1) as executor:
@@ -227,7 +237,8 @@ def command_all(setup, pool, arguments):
     print(f"elkin all: {pool.summary()}")
 
 
-COMMANDS = {"devices": command_devices, "fit": command_fit, "cells": command_cells, "characterise": command_characterise, "lib": command_lib,
+COMMANDS = {"devices": command_devices, "fit": command_fit, "cells": command_cells, "paths": command_paths,
+            "characterise": command_characterise, "lib": command_lib,
             "effort": command_effort, "stage": command_stage, "ring": command_ring, "all": command_all}
 
 
