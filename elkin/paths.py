@@ -191,8 +191,8 @@ def read_path(source):
                 if net == INPUT:
                     refuse(instance.line, f"{instance.name} drives the input {INPUT}")
                 if net in drivers:
-                    first = f"line {drivers[net]}" if drivers[net] else f"input {INPUT}"
-                    refuse(instance.line, f"net {net} has two drivers, {instance.name} and the one of {first}")
+                    first = f"the instance on line {drivers[net]}" if drivers[net] else f"the input {INPUT}"
+                    refuse(instance.line, f"net {net} is driven twice, by {instance.name} and by {first}")
                 drivers[net] = instance.line
             else:
                 users.setdefault(net, instance.line)
