@@ -36,7 +36,7 @@ def run_sta(script, folder, name, variables):
     return text
 
 
-def read_values(text, names, where):
+def read_values(text, names, where, source="the OpenSTA output"):
     """The named 'name = value' lines of a run, each exactly once and finite."""
     found = {}
     for line in text.splitlines():
@@ -54,5 +54,5 @@ def read_values(text, names, where):
         found[match[1]] = value
     missing = [name for name in names if name not in found]
     if missing:
-        raise BenchError(f"{where}: no {', '.join(missing)} in the OpenSTA output")
+        raise BenchError(f"{where}: no {', '.join(missing)} in {source}")
     return found
