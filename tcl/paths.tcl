@@ -26,7 +26,7 @@ foreach slew $::env(ELKIN_SLEWS) {
       error "$top: [llength $ends] paths from din $edge to dout at slew $slew"
     }
     set arrival [[lindex $ends 0] data_arrival_time]
-    puts [format "%s_slew%d_%s_ps = %.4f" $top $index $edge [expr {$arrival * 1e12}]]
+    puts [format "%s_slew%d_%s_ps = %.6f" $top $index $edge [expr {$arrival * 1e12}]]
   }
 
   write_sdf -digits $sdf_digits -no_timestamp [file join $folder "${top}_slew${index}.sdf"]

@@ -20,7 +20,7 @@ foreach sdf $::env(ELKIN_SDF_FILES) {
       error "$top: [llength $ends] annotated paths from din $edge to dout"
     }
     set arrival [[lindex $ends 0] data_arrival_time]
-    puts [format "%s_slew%d_%s_annotated_ps = %.4f" $top $index $edge [expr {$arrival * 1e12}]]
+    puts [format "%s_slew%d_%s_annotated_ps = %.6f" $top $index $edge [expr {$arrival * 1e12}]]
   }
   incr index
 }

@@ -489,7 +489,8 @@ def simulate_sdf(tools, path, sdf, folder):
                              "path_testbench", "-o", image, bench.name, str(path.source.resolve()), *sources],
                             folder, f"iverilog_slew{index}")
         check_log(compiled, where, "iverilog")
-        output = run_tool([tools["vvp"], "-n", image], folder, f"vvp_slew{index}")
+        # Ask vvp for its SDF warnings, because it drops a COND entry or a pulse limit silently without them
+        output = run_tool([tools["vvp"], "-n", image, "-sdf-warn"], folder, f"vvp_slew{index}")
         check_log(output, where, "vvp")
         found[index] = read_simulation(output, path, where)
     return found
