@@ -37,7 +37,7 @@ SDF_DIGITS = 6
 # delay is rounded again in the simulator
 SIMULATION_PRECISION_PS = 1e-3
 TESTBENCH_SETTLE_NS = 10
-COUNT_TOLERANCE = 1e-9
+FLOAT_SLACK_PS = 1e-9
 
 MARKER = re.compile(r"^elkin_report (\S+) (\d+) (rise|fall) (max|min)$")
 ROW = re.compile(r"^\s*((?:-?\d+\.\d+\s+){2,4})([v^])\s+(.+?)\s*$")
@@ -64,7 +64,7 @@ class Point:
 @dataclasses.dataclass(frozen=True)
 class Report:
     path: str
-    slew: int
+    index: int
     edge: str
     kind: str
     points: tuple
@@ -158,6 +158,8 @@ def ramp_s(library, slew_ns, edge):
 
 
 def deck_points(library, slews):
+    if any(ramp_s(library, slew, "rise") != ramp_s(library, slew, "fall") for slew in slews):
+        raise BenchError("the library's rise and fall slew thresholds differ, and the deck has one ramp for both")
     points = []
     for slew in slews:
         ramps = {edge: ramp_s(library, slew, edge) for edge in EDGES}
@@ -166,14 +168,12 @@ def deck_points(library, slews):
         points.append({"slew": f"{slew:g}", "ramp": f"{ramps['rise']:.6e}", "phase": f"{phase:.6e}",
                        "first": f"{LEAD_S:.6e}", "second": f"{LEAD_S + phase:.6e}", "stop": f"{stop:.6e}",
                        "end": f"{stop - 1e-12:.6e}", "step": f"{min(min(ramps.values()) / 10, MAX_STEP_S):.4e}"})
-    if any(ramp_s(library, slew, "rise") != ramp_s(library, slew, "fall") for slew in slews):
-        raise BenchError("the library's rise and fall slew thresholds differ, and the deck has one ramp for both")
     return points
 
 
 def deck_nets(path, library, vdd):
     nets = []
-    for index, net in enumerate(path.nets):
+    for net in path.nets:
         node = net if net in (paths.INPUT, paths.OUTPUT) else f"xpath.{net}"
         kind = "input" if net == paths.INPUT else "output"
         found = {"node": node}
@@ -298,7 +298,7 @@ def read_reports(text, path, slews):
             figure = figures[figure_name(path, index, edge)]
             for kind in KINDS:
                 arrival = reports[(index, edge, kind)].arrival_ns * 1e3
-                if abs(arrival - figure) > 0.5 * 10 ** -REPORT_DIGITS * 1e3 + COUNT_TOLERANCE:
+                if abs(arrival - figure) > 0.5 * 10 ** -REPORT_DIGITS * 1e3 + FLOAT_SLACK_PS:
                     raise BenchError(f"{where}, slew {slew:g} ns, din {edge}: the {kind} report gives "
                                      f"{arrival:.4f} ps and the figure {figure:.6f} ps")
     return reports, figures
