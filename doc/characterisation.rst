@@ -369,6 +369,89 @@ mux2_x1    60           0.6080              0.0543
 The worst arc point is mux2_x1 S rising at A0 = 0 and A1 = 1, at slew 0.055 ns
 and load 0.0617 pF, where the table holds 10.61 fJ and ngspice gives 10.30 fJ.
 
+Path bench
+----------
+
+The ``paths`` bench times four short paths of the team's cells with OpenSTA on
+the written library and compares each delay with a direct ngspice transient
+of the same path built from the committed transistor netlists. The paths are
+the structural netlists in ``tests/cases/paths``, each with one input ``din``
+and one output ``dout`` and its side inputs tied to ``1'b0`` or ``1'b1``, so
+that every path passes both edges. Between them they use every input of every
+cell, and in ``path_fanout`` the net n1 drives two more inputs whose outputs
+are left open. You can write the transistor twins alone with ``elkin paths``,
+which places them in ``build/sky130/tt/paths`` and simulates nothing, and run
+the bench with ``signoff sim signoff/elkin.toml paths``.
+
+Each path is timed at two input slews, the smallest of the grid (0.01 ns) and
+its middle value (0.35 ns), on both edges of din, with a fixed 10 fF load on
+dout (``[paths]`` in ``config/sky130.toml``). The slew is the Liberty's 20 to
+80 % time, so the direct run drives din with a linear ramp of slew / 0.6 from
+rail to rail. OpenSTA reports the max and the min path from each din edge to
+dout, which must run through the same pins with the edges of the path's logic
+and agree, and its delay is compared with the direct delay from the 50 %
+crossing of din to the 50 % crossing of dout. The direct deck
+(``decks/path.sp``) also measures the 50 % crossing of every net on the route,
+so the bench prints the stage delays of both sides, and it fails when a net
+has not settled within 1 % of its rail before the next edge. One ngspice
+session runs both slews of a path, eight transients in all.
+
+signoff hands the bench the netlist of one cell, so the bench names nand3_x1
+and includes the committed netlists of the other five cells from ``cells/``
+itself, never nand3_x1 a second time. ELKIN writes no SPEF, so the SDF's
+INTERCONNECT delays are zero and no wire parasitics enter either side. The
+only load on a net is the input capacitance of the pins on it, and on dout the
+fixed load.
+
+OpenSTA writes an SDF of each path at each slew with six digits (1 fs). A
+fresh OpenSTA session reads it back and must annotate every arc without a
+warning. Icarus Verilog then simulates the path's netlist with the cells'
+Verilog models annotated from that SDF, compiled with ``-gspecify
+-ginterconnect -Tmax``, and ``vvp`` runs with ``-sdf-warn``. Any line of the
+compiler's or the simulator's log that holds an error or a warning fails the
+bench, because ``vvp`` exits 0 even when it annotated nothing. The models are
+copied with their timescale precision set to 1 fs, because ``vvp`` rounds
+every annotated delay to its module's precision (1 ps in ``cells/``). The
+simulated delay must then equal OpenSTA's within the SDF's rounding, which is
+half of 1 fs on each arc of the path plus the 1 fs of the simulation.
+
+===================  ======================================  ========================================
+Spec row             Figure                                  Limit
+===================  ======================================  ========================================
+``paths``            worst \|OpenSTA - direct\| / direct     10 %
+``paths_sdf``        worst \|SDF simulation - OpenSTA\|      1, in units of the SDF's rounding
+===================  ======================================  ========================================
+
+The bench fails, and prints no figure, when a tool is missing or exits with an
+error, a report section, a figure or a measurement is missing or cannot be
+read, or a simulated output does not switch exactly once to the level of the
+path's logic.
+
+The figures below come from ``signoff sim signoff/elkin.toml paths`` at commit
+5f7f8fe on 2026-12-21, on the library that ``elkin lib`` wrote at commit
+228a17b. The error is OpenSTA's delay less the direct one, over the direct.
+
+=============  ================================  ==============================  ==========================
+Path           Worst error                       Where                           SDF simulation, worst gap
+=============  ================================  ==============================  ==========================
+path_fanout    +37.09 % (234.50 / 171.05 ps)     0.01 ns, din rising             2.048 ps
+path_inv_nor   +4.32 % (311.52 / 298.62 ps)      0.35 ns, din falling            0.0007 ps
+path_nand_b    -1.55 % (354.70 / 360.28 ps)      0.01 ns, din falling            0.0007 ps
+path_nand_c    -3.62 % (280.13 / 290.65 ps)      0.01 ns, din rising             0.0009 ps
+=============  ================================  ==============================  ==========================
+
+Both spec rows miss on ``path_fanout`` alone (``worst_error_pct`` 37.0937,
+``sdf_worst_ratio`` 819.3116). Its last stage is mux2_x1 S at (A0, A1) =
+(0, 1), which OpenSTA times at 148.2 ps and the direct run gives 100.7 ps,
+because the library holds one table for each pin of a cell, the slowest side
+state at each grid point, and for S that is (A0, A1) = (1, 0). The SDF gap
+comes from the same arc. OpenSTA writes a non_unate arc as one IOPATH whose
+rise delay is taken from the falling input and whose fall delay from the
+rising one, while the ties of ``path_fanout`` make S positive, so the
+annotated delay follows the other input edge's slew. Design review rows T1
+and T2 give both findings. On the other three paths the worst error is 4.3 %
+and the SDF simulation agrees with OpenSTA to within 0.29 of its rounding.
+
 Engine cost
 -----------
 

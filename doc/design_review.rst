@@ -555,3 +555,74 @@ off, at commit 75da589.
      - The energy bench's ``hidden_CELL`` rows judge the same tables against
        the bench's own deck after a toggle, and ``tests/test_pending.py``
        holds the pending rule.
+
+Fifth round: timed paths
+------------------------
+
+The SDF check of the path bench was settled in review before the bench was
+built (R24). The first run of the bench, ``signoff sim signoff/elkin.toml
+paths`` at commit 5f7f8fe on 2026-12-21 on the library of commit 228a17b,
+found two more faults, both on ``path_fanout``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - OpenSTA's ``write_sdf`` writes ``(min::max)`` triples with no typical
+       value, and Icarus Verilog annotates nothing from them unless it is told
+       which value to take. ``vvp`` prints ``SDF ERROR ... Chosen value not
+       defined`` and exits 0, and the path runs on the models' own specify
+       delays. Compiled without ``-Tmax``, path_nand_c at 0.01 ns gave 676 and
+       854 ps against 280.128 and 312.026 ps annotated (Icarus 13.0, code of
+       commit 5f7f8fe). INTERCONNECT entries fail the same way without
+       ``-ginterconnect``, and ``vvp`` drops a COND entry without a word
+       unless it runs with ``-sdf-warn``.
+     - high
+     - The bench compiles with ``-gspecify -ginterconnect -Tmax``, runs
+       ``vvp`` with ``-sdf-warn`` and fails on any line of either log that
+       holds an error or a warning. The cells' models are copied at 1 fs
+       precision, because ``vvp`` rounds each annotated delay to its module's
+       precision (1 ps), which on four arcs can reach 2 ps.
+     - ``tests/test_path_bench.py`` reads captured ``vvp`` logs with an
+       ``SDF ERROR`` (compiled without ``-Tmax``) and an ``SDF WARNING`` (a
+       COND entry), each of which would read as a clean log with delays, and
+       fails both. Three paths match OpenSTA within the SDF's rounding.
+   * - T1
+     - The SDF simulation of path_fanout misses OpenSTA by 1.07 to 2.05 ps
+       (232.454 against 234.502 ps at 0.01 ns, din rising), where the SDF's
+       rounding allows 0.0025 ps. OpenSTA writes the non_unate arc of mux2_x1
+       S as one IOPATH, its rise delay from S falling and its fall delay from
+       S rising. The ties (A0, A1) = (0, 1) make S positive, so the annotated
+       delays are those at the other edge's input slew. OpenSTA reading its
+       own SDF gives the same 232.454 ps.
+     - medium
+     - Open. It needs an arc for each sense of S in the library and the
+       models, and Icarus 13 does not take COND entries (it prints ``COND not
+       supported`` under ``-sdf-warn``).
+     - Spec row ``paths_sdf`` misses (819.3) and stays failing until this is
+       fixed. ``tests/test_path_bench.py`` holds path_fanout as a strict
+       xfail of the SDF match.
+   * - T2
+     - OpenSTA times path_fanout 37.1 % slower than its direct run at
+       0.01 ns, din rising (234.50 against 171.05 ps), and 30.8 % at 0.35 ns.
+       Its mux2_x1 S stage takes 148.2 ps in OpenSTA and 100.7 ps direct. The
+       library holds one delay table for each pin, the slowest side state at
+       each grid point. At 0.08 ns and 9.3 fF the characterisation of commit
+       228a17b gives S to Y 103.6 ps (S rising) and 122.9 ps (S falling) at
+       (A0, A1) = (0, 1), the state of the path, and 148.3 and 153.4 ps at
+       (1, 0), which the table holds. aoi21_x1 B1 at (A1, A2) = (0, 0) is
+       slower in its table too (96.9 against 76.5 ps for Y rising, at 0.08 ns
+       and 11.4 fF).
+     - high
+     - Open. The library needs a timing group for each side state with its
+       ``when``, in place of the slowest state alone, which is a change to
+       the Liberty writer and is not made here.
+     - Spec row ``paths`` misses (37.09 %) and stays failing until this is
+       fixed. The other three paths are within 4.32 %, and the bench prints
+       the stage delays of both sides.
