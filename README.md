@@ -2,7 +2,7 @@
 
 ELKIN (Effort, Leakage and Kinetic-energy INternals) characterises the team's own sky130 cells from their transistors up. It sweeps the kit's `nfet_01v8` and `pfet_01v8_hvt` devices in ngspice into I-V and charge tables, fits their threshold, body effect, alpha-power law, R_eff, I_eff, capacitances and the P/N ratio mu, solves series stacks on the tables, sizes and writes the cell netlists, measures delay, slew, internal energy, pin capacitance and leakage for every arc, and writes Liberty that OpenSTA and Yosys read. Every figure comes from ELKIN's ngspice runs, and the sign-off command `signoff` checks the written library against direct transistor-level runs.
 
-This release builds the device tables, the fits and the stack model, logical effort, the stage solve and the rings, the six team cells (inv_x1, inv_x4, nand3_x1, nor2_x2, aoi21_x1 and the transmission-gate mux2_x1), their characterisation with hidden power, the tt Liberty, and the energy and hidden-power bench under `signoff`. The parts still to come are listed in `signoff/pending`.
+This release builds the device tables, the fits and the stack model, logical effort, the stage solve and the rings, the six team cells (inv_x1, inv_x4, nand3_x1, nor2_x2, aoi21_x1 and the transmission-gate mux2_x1), their characterisation with hidden power, the tt Liberty, and the energy and hidden-power bench and the timed-path bench under `signoff`. The parts still to come are listed in `signoff/pending`.
 
 ## What you need
 
@@ -38,12 +38,13 @@ Each stage has its own command, and each takes `--jobs N` (the number of ngspice
 | `elkin devices` | sweeps `nfet_01v8` and `pfet_01v8_hvt` over ten widths (0.42 to 10 um) and fifteen lengths (0.15 to 1 um), and writes I-V, charge and threshold tables to `build/sky130/tt/tables/` |
 | `elkin fit` | fits the device parameters and mu = R_eff(P) / R_eff(N), and writes `build/sky130/tt/fit/params.json` and a short report |
 | `elkin cells` | sizes the six cells with the fitted mu and writes `cells/CELL.spice` |
+| `elkin paths` | reads the timed path netlists of `tests/cases/paths/` and writes their transistor twins to `build/sky130/tt/paths/PATH.spice`. It simulates nothing |
 | `elkin effort` | predicts g and p of every input and edge of the cell topologies, measures them on inv_x1 and nand3_x1 with a fanout sweep, and writes `build/sky130/tt/effort/` |
 | `elkin stage` | solves inv_x1 and nand3_x1 as stages on the device tables at three input slews, with the closed forms beside the solve, and writes `build/sky130/tt/stage/` |
 | `elkin ring` | predicts the configured rings (11 x inv_x1, and 7 x nand3_x1 with A and with C in the loop) from the device tables and fits, runs them directly in ngspice, attributes the difference to R_eff(N), R_eff(P), a common R_eff, both R_eff fitted together, node capacitance or mu, and writes `build/sky130/tt/ring/`. `--cell`, `--stages`, `--pin`, `--side PIN=LEVEL` and `--fanout` describe any other ring, and `--every-input` predicts and runs a ring of every inverting cell on each of its inputs into `build/sky130/tt/ring/every_input/` |
 | `elkin characterise` | measures delay, slew, internal energy, pin capacitance and leakage of every cell on a 10-slew by 9-load grid, with points added where the pilot arcs need them, and the hidden power of every input change that leaves the output still, per side-input state, over the ten starting slews. The cells are refined side by side |
 | `elkin lib` | writes `build/lib/tt/elkin_tt.lib` from the measurements, and `cells/CELL.v` with `specify` delays taken from the middle of its tables |
-| `elkin all` | runs devices, fit and cells, then characterise in the background while effort, stage and ring run, then lib. Its last line gives the ngspice sessions, transients, model-loading CPU and total CPU |
+| `elkin all` | runs devices, fit, cells and paths, then characterise in the background while effort, stage and ring run, then lib. Its last line gives the ngspice sessions, transients, model-loading CPU and total CPU |
 
 A run that fails names its deck and the missing measurement, and nothing from it is cached. Every deck echoes its identity (16 digits of its cache key and its name) first, and output that lacks it, carries another deck's, or holds a measurement that its deck does not name is refused before anything is cached. Each `elkin` process claims its own run folders (`build/runs/wNN`, held by a lock file `wNN.lock` beside each until the process ends), so two commands started at once in one checkout skip each other's folders and say so. Internal energy is taken over a settled window, which ends once the output is within 1 % of its rail and the supply current is within 1 % of its peak excursion. A window that has not settled after four doublings is an error.
 
@@ -61,7 +62,7 @@ Run sign-off from the repository root once `make` has built the library:
 signoff run signoff/elkin.toml
 ```
 
-Besides the checks of `signoff` itself, the benches of `signoff/elkin.toml` hold the project's own figures. The mapping bench (`elkin/checks/mapping_bench.py`) maps the designs in `tests/cases/designs/` with Yosys and ABC to the written library, using only its cells, and simulates each mapped netlist against its source with Icarus Verilog on every input vector. Its spec row `mapping_errors` must be 0. The energy benches (`elkin/checks/energy_bench.py`, one for each cell) read the internal-power tables of the written library and simulate them again between grid points with their own deck, `decks/energy_check.sp`. Their spec rows `energy_CELL` (arc energy) and `hidden_CELL` (hidden power) hold the worst error over max(5 %, 0.5 fJ), which must be at most 1.
+Besides the checks of `signoff` itself, the benches of `signoff/elkin.toml` hold the project's own figures. The mapping bench (`elkin/checks/mapping_bench.py`) maps the designs in `tests/cases/designs/` with Yosys and ABC to the written library, using only its cells, and simulates each mapped netlist against its source with Icarus Verilog on every input vector. Its spec row `mapping_errors` must be 0. The energy benches (`elkin/checks/energy_bench.py`, one for each cell) read the internal-power tables of the written library and simulate them again between grid points with their own deck, `decks/energy_check.sp`. Their spec rows `energy_CELL` (arc energy) and `hidden_CELL` (hidden power) hold the worst error over max(5 %, 0.5 fJ), which must be at most 1. The path bench (`elkin/checks/path_bench.py`) times the four paths of `tests/cases/paths/` with OpenSTA on the written library and compares each delay with a direct ngspice transient of the path's twin, and it simulates the SDF that OpenSTA writes with Icarus Verilog. Its spec rows are `paths` (worst error at most 10 %) and `paths_sdf` (the SDF simulation against OpenSTA, at most 1 in units of the SDF's rounding), described in `doc/characterisation.rst`.
 
 A whole run takes minutes, so you may want to start it in the background. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`. The full report is written to `build/signoff/elkin/report.json`.
 
