@@ -134,7 +134,7 @@ def read_path(source):
     def refuse(line, message):
         raise PathError(f"{where}:{line}: {message}")
 
-    # Module header
+    # Read the module header
     if not found:
         raise PathError(f"{where}: the file holds no module")
     line, text = found[0]
@@ -150,7 +150,7 @@ def read_path(source):
     if found[-1][1] != "endmodule":
         refuse(found[-1][0], f"cannot read {found[-1][1][:60]!r}, where endmodule should close the module")
 
-    # Declarations and instances
+    # Read declarations and instances
     declared, inputs, outputs, wires = {}, [], [], []
     instances = []
     for line, text in found[1:-1]:
@@ -171,14 +171,14 @@ def read_path(source):
             refuse(line, f"cannot read {text[:60]!r}; an instance connects its pins by name, .PIN(net)")
         instances.append(check_instance(instance[1], instance[2], pins, line, refuse))
 
-    # Ports
+    # Check the ports and names
     if inputs != [INPUT] or outputs != [OUTPUT]:
         refuse(found[0][0], f"module {module} must have exactly the input {INPUT} and the output {OUTPUT}")
     if sorted(ports) != sorted([INPUT, OUTPUT]):
         refuse(found[0][0], f"module {module} lists the ports {', '.join(ports)}, not {INPUT} and {OUTPUT}")
     check_names(declared, instances, refuse)
 
-    # Drivers and loads
+    # Check drivers and loads
     drivers = {INPUT: 0}
     users = {OUTPUT: found[0][0]}
     for instance in instances:
@@ -200,6 +200,7 @@ def read_path(source):
         if net not in drivers:
             refuse(line, f"net {net} is used but has no driver")
 
+    # Evaluate both levels of din and follow the route
     low = evaluate(module, instances, 0)
     high = evaluate(module, instances, 1)
     if low[OUTPUT] == high[OUTPUT]:

@@ -550,7 +550,7 @@ def bench(library_path=None):
     for path in timed:
         log(f"paths: {path.name} runs {path.describe()}")
 
-    # Twins
+    # Write the twins
     work = context.folder
     written = paths.write_twins(timed, work / "twins", ports, "elkin.checks.path_bench")
     twins = {path.name: file for path, file in zip(timed, written)}
@@ -578,6 +578,7 @@ def bench(library_path=None):
             raise
         direct = future.result()
 
+    # Compare each path, slew and edge
     rows = []
     for path in timed:
         reports, figures, _ = timings[path.name]
