@@ -113,7 +113,7 @@ def inv_nor():
 
 
 def test_a_captured_opensta_log_reads():
-    reports, figures = path_bench.read_reports(case_text("path_inv_nor_sta.log"), inv_nor(), SLEWS)
+    reports, figures = path_bench.read_reports(case_text("path_inv_nor_sta.txt"), inv_nor(), SLEWS)
     print(figures)
     assert len(reports) == 8
     assert figures["path_inv_nor_slew1_rise_ps"] == pytest.approx(305.863695)
@@ -132,14 +132,14 @@ def drop_section(text, marker):
 
 
 def test_a_missing_report_section_fails():
-    text = drop_section(case_text("path_inv_nor_sta.log"), "elkin_report path_inv_nor 1 fall min")
+    text = drop_section(case_text("path_inv_nor_sta.txt"), "elkin_report path_inv_nor 1 fall min")
     with pytest.raises(BenchError, match="slew 0.35 ns, din fall, min path: the report is missing") as caught:
         path_bench.read_reports(text, inv_nor(), SLEWS)
     print(caught.value)
 
 
 def test_a_missing_figure_line_fails():
-    text = re.sub(r"^path_inv_nor_slew0_fall_ps = .*\n", "", case_text("path_inv_nor_sta.log"), flags=re.M)
+    text = re.sub(r"^path_inv_nor_slew0_fall_ps = .*\n", "", case_text("path_inv_nor_sta.txt"), flags=re.M)
     with pytest.raises(BenchError, match="no path_inv_nor_slew0_fall_ps in the OpenSTA output") as caught:
         path_bench.read_reports(text, inv_nor(), SLEWS)
     print(caught.value)
@@ -154,7 +154,7 @@ def test_a_missing_figure_line_fails():
     ("u2/A (nand3_x1)", "u2/B (nand3_x1)", "the report runs through"),
 ])
 def test_a_garbled_line_fails(old, new, message):
-    text = case_text("path_inv_nor_sta.log")
+    text = case_text("path_inv_nor_sta.txt")
     assert old in text
     with pytest.raises(BenchError, match=message) as caught:
         path_bench.read_reports(text.replace(old, new, 1), inv_nor(), SLEWS)
@@ -162,7 +162,7 @@ def test_a_garbled_line_fails(old, new, message):
 
 
 def test_a_line_outside_the_reports_fails():
-    text = re.sub(r"^(path_inv_nor_slew0_rise_ps = .*)$", r"\1\nstray line", case_text("path_inv_nor_sta.log"),
+    text = re.sub(r"^(path_inv_nor_slew0_rise_ps = .*)$", r"\1\nstray line", case_text("path_inv_nor_sta.txt"),
                   flags=re.M)
     with pytest.raises(BenchError, match="cannot read the line 'stray line'"):
         path_bench.read_reports(text, inv_nor(), SLEWS)
@@ -175,7 +175,7 @@ def nand_c():
 
 
 def test_a_clean_simulation_log_reads():
-    text = case_text("vvp_clean.log")
+    text = case_text("vvp_clean.txt")
     path_bench.check_log(text, "path_nand_c", "vvp")
     found = path_bench.read_simulation(text, nand_c(), "path_nand_c")
     print(found)
@@ -183,8 +183,8 @@ def test_a_clean_simulation_log_reads():
 
 
 @pytest.mark.parametrize("name, line", [
-    ("vvp_sdf_error.log", "SDF ERROR: path_nand_c_slew0.sdf:8: Chosen value not defined."),
-    ("vvp_warning.log", "SDF WARNING: cond.sdf:42: COND not supported."),
+    ("vvp_sdf_error.txt", "SDF ERROR: path_nand_c_slew0.sdf:8: Chosen value not defined."),
+    ("vvp_warning.txt", "SDF WARNING: cond.sdf:42: COND not supported."),
 ])
 def test_an_sdf_error_or_warning_in_the_vvp_log_fails(name, line):
     text = case_text(name)
@@ -203,7 +203,7 @@ def test_an_sdf_error_or_warning_in_the_vvp_log_fails(name, line):
 ])
 def test_a_wrong_or_missing_simulation_figure_fails(old, new, message):
     with pytest.raises(BenchError, match=message) as caught:
-        path_bench.read_simulation(case_text("vvp_clean.log").replace(old, new), nand_c(), "path_nand_c")
+        path_bench.read_simulation(case_text("vvp_clean.txt").replace(old, new), nand_c(), "path_nand_c")
     print(caught.value)
 
 
