@@ -164,7 +164,33 @@ gmin = 1e-15 S, the value that ``signoff/elkin.toml`` gives ``signoff``. At the
 default gmin of 1e-12 S the gmin currents alone are of the order of the
 cells' leakage.
 
-Timing groups hold, at each grid point, the slowest side state. Internal power
+A timing group holds, at each grid point, the slowest side state of its pin.
+Where one table cannot serve every state, because a state's delay lies below
+the slowest state's by more than the arc bound, max(5 %, 2 ps), at any grid
+point, the pin gets one timing group per side state instead, each with its
+``when``, an ``sdf_cond`` of the same state and the timing sense that the
+state gives. OpenSTA then times a design whose side inputs are tied at the
+arc of that state, and writes each state's IOPATH under its ``COND`` in SDF.
+Two pins need it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Side states
+     - Largest gap to the slowest state
+   * - aoi21_x1 B1
+     - (A1, A2) = (0, 0), (0, 1), (1, 0)
+     - 91.2 ps at (0, 0), 9.9 times the bound, Y rising
+   * - mux2_x1 S
+     - (A0, A1) = (0, 1), (1, 0)
+     - 355.7 ps at (0, 1), 64 times the bound, Y rising
+
+The two data inputs of mux2_x1 come out the same in both states of the other
+data input, and every other input of the six cells has one sensitising state.
+The gaps are the largest in the characterisation of commit 228a17b. The
+``specify`` path of such a pin in ``cells/CELL.v`` takes the slowest state's
+middle entry, because one module path stands for every state. Internal power
 is written once per side state, each with its own ``when``.
 
 Hidden power

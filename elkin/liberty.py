@@ -408,13 +408,26 @@ def check_cell(cell):
     if not isinstance(arcs, list) or not arcs:
         raise ValueError(f"{where} has no timing arcs")
     checked["timing"] = []
+    timed = []
     for arc in arcs:
         related = _field(f"{where} timing", arc, "related_pin")
         arc_where = f"{where} timing from {related}"
         if related not in inputs:
             raise ValueError(f"{arc_where}: related_pin {related!r} is not an input of the cell")
-        if any(done["related_pin"] == related for done in checked["timing"]):
-            raise ValueError(f"{arc_where}: a second timing group for the same related_pin")
+
+        # Check that groups of one pin are told apart by disjoint whens
+        when = arc.get("when")
+        same = [done for done in checked["timing"] if done["related_pin"] == related]
+        if same and (when is None or any(done.get("when") is None for done in same)):
+            raise ValueError(f"{arc_where}: a second timing group for the same related_pin, where each needs a when")
+        condition = None
+        if when is not None:
+            arc_where = f"{arc_where} when {when}"
+            condition = _check_when(arc_where, when, inputs)
+            if related in expression_names(condition):
+                raise ValueError(f"{arc_where}: the when names its own related_pin")
+            _check_disjoint(f"{arc_where} overlaps the group", timed, related, condition, inputs)
+            timed.append((related, when, condition))
         sense = _field(arc_where, arc, "timing_sense")
         if sense not in TIMING_SENSES:
             raise ValueError(f"{arc_where}: timing_sense {sense!r} is not one of {', '.join(TIMING_SENSES)}")
@@ -423,6 +436,12 @@ def check_cell(cell):
         if index_2[0] < 0:
             raise ValueError(f"{arc_where} index_2 starts at {index_2[0]}, a negative load")
         entry = {"related_pin": related, "timing_sense": sense, "index_1": index_1, "index_2": index_2}
+        if when is not None:
+            entry["when"] = when
+            sdf_cond = _field(arc_where, arc, "sdf_cond")
+            if not isinstance(sdf_cond, str) or not sdf_cond.strip() or '"' in sdf_cond:
+                raise ValueError(f"{arc_where}: sdf_cond {sdf_cond!r} is not an SDF condition")
+            entry["sdf_cond"] = sdf_cond
         for table in TIMING_TABLES:
             entry[table] = check_table(
                 f"{arc_where} {table}", _field(arc_where, arc, table), index_1, index_2,
@@ -729,6 +748,9 @@ def library_text(header, corner, cells, note, library_name=None):
             out.line(f"related_pin : {arc['related_pin']};")
             out.line("timing_type : combinational;")
             out.line(f"timing_sense : {arc['timing_sense']};")
+            if "when" in arc:
+                out.line(f'when : "{arc["when"]}";')
+                out.line(f'sdf_cond : "{arc["sdf_cond"]}";')
             for table in TIMING_TABLES:
                 out.table(table, template, arc["index_1"], arc["index_2"], arc[table])
             out.close()

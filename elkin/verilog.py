@@ -117,8 +117,12 @@ def _middle(table):
 
 
 def specify_delays(cell):
-    """Return (related_pin, rise, fall) per arc, in ns, from the middle entry of each delay table."""
-    paths = []
+    """Return (related_pin, rise, fall) per input, in ns, from the middle entry of each delay table.
+
+    A pin with a timing group per side state takes the slowest state's entry, because one module path
+    stands for every state.
+    """
+    paths = {}
     for arc in cell["timing"]:
         related = arc["related_pin"]
         where = f"cell {cell['name']} timing from {related}"
@@ -134,8 +138,9 @@ def specify_delays(cell):
             if round(value, 3) < 0:
                 raise ValueError(f"{where} {table} middle entry is {value} ns, a negative path delay")
             delays.append(value)
-        paths.append((related, delays[0], delays[1]))
-    return paths
+        rise, fall = paths.get(related, (delays[0], delays[1]))
+        paths[related] = (max(rise, delays[0]), max(fall, delays[1]))
+    return [(related, rise, fall) for related, (rise, fall) in paths.items()]
 
 
 def _delay_text(value):

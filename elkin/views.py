@@ -67,6 +67,45 @@ def worst_state(delays, slews):
     return delays[choice, rows, columns], slews[choice, rows, columns]
 
 
+def sdf_condition(side):
+    return " && ".join(f"{pin} == 1'b{level}" for pin, level in side)
+
+
+def state_groups(cell, group, by_state, bound):
+    """The pin's timing group of its slowest side state, or one group per side state where one table cannot serve.
+
+    A state whose delay lies further below the slowest state's than the arc bound, max(bound_pct, bound_ps),
+    at any grid point gets its own group with its when, because a design that ties the side inputs to that
+    state would otherwise be timed at the slowest one.
+    """
+    if len(by_state) < 2:
+        return [group]
+    fraction, floor = bound["bound_pct"] / 100.0, bound["bound_ps"] * 1e-3
+    apart = False
+    for edges in by_state.values():
+        for edge, (delay, _, _) in edges.items():
+            own = np.asarray(delay, float)
+            slowest = np.asarray(group[f"cell_{edge}"], float)
+            apart = apart or bool(np.any(slowest - own > np.maximum(fraction * own, floor)))
+    if not apart:
+        return [group]
+    groups = []
+    for side, edges in sorted(by_state.items()):
+        if set(edges) != {"rise", "fall"}:
+            raise ConfigError(f"{cell.name}: pin {group['related_pin']} at {dict(side)} has arcs to "
+                              f"{' and '.join(sorted(edges))} only")
+        positive = edges["rise"][2] == "rise"
+        state = {key: value for key, value in group.items() if not key.startswith(("cell_", "rise_", "fall_"))}
+        state.update({"timing_sense": "positive_unate" if positive else "negative_unate",
+                      "when": cells.when(dict(side)), "sdf_cond": sdf_condition(side)})
+        for edge in ("rise", "fall"):
+            delay, slew, _ = edges[edge]
+            state[f"cell_{edge}"] = np.asarray(delay, float).tolist()
+            state[f"{edge}_transition"] = np.asarray(slew, float).tolist()
+        groups.append(state)
+    return groups
+
+
 def cell_view(setup, record, header):
     """One characterised cell as the Liberty and Verilog writers take it."""
     factor = units(header)
@@ -81,6 +120,7 @@ def cell_view(setup, record, header):
     timing, power, capacitance = [], [], {}
     for pin in cell.inputs:
         by_edge = {"rise": ([], []), "fall": ([], [])}
+        by_state = {}
         for entry in record["arcs"]:
             if entry["pin"] != pin:
                 continue
@@ -91,6 +131,7 @@ def cell_view(setup, record, header):
             slew = [[figure["slew"] / factor["time"] for figure in row] for row in figures]
             by_edge[arc.out_edge][0].append(delay)
             by_edge[arc.out_edge][1].append(slew)
+            by_state.setdefault(arc.side, {})[arc.out_edge] = (delay, slew, arc.edge)
             before = static[arc.state(0 if arc.edge == "rise" else 1)]
             after = static[arc.state(1 if arc.edge == "rise" else 0)]
             table = [[energy.internal_energy(point, vdd, before, after) / factor["energy"] for point in row]
@@ -110,7 +151,7 @@ def cell_view(setup, record, header):
             delay, slew = worst_state(*by_edge[edge])
             group[f"cell_{edge}"] = delay.tolist()
             group[f"{edge}_transition"] = slew.tolist()
-        timing.append(group)
+        timing += state_groups(cell, group, by_state, setup.settings["refine"])
 
     inputs = {pin: {name: float(np.mean(capacitance[name][pin])) for name in ("rise_capacitance", "fall_capacitance")}
               for pin in cell.inputs}

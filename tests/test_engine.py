@@ -467,22 +467,23 @@ def ring(stages=5):
     nodes = [f"y{index}" for index in range(stages)]
     deck = engine.render("ring.sp", cell="inv_x1", stages=[f"x{index} {node}" for index, node in enumerate(nodes)],
                          fanout=1, includes=[], options="reltol=1e-4", vdd="1.8", loads=[], start="v(y0)=0",
-                         saved="v(y0)", step="1p", stop="10n", output_level="0.9", input_level="0.9", first=2,
-                         needed=4, nodes=nodes)
+                         saved="v(y0)", step="1p", stop="10n", output_level="0.9", input_level="0.9", slew_low="0.36",
+                         slew_high="1.44", first=2, needed=4, nodes=nodes)
     return Run("inv_x1 ring", deck, expected=("rises",))
 
 
 def ring_log(stages=5, extra=()):
     lines = ["rises = 6", "t_start = 1e-9", "t_end = 3e-9", "i_supply = -1e-5"]
     for index in range(stages):
-        lines += [f"{kind}{index} = 2e-9" for kind in ("rise_in", "fall_in", "rise_out", "fall_out")]
+        lines += [f"{kind}{index} = 2e-9" for kind in ("rise_in", "fall_in", "rise_out", "fall_out", "rise_low",
+                                                      "rise_high", "fall_high", "fall_low")]
     return "\n".join(lines + list(extra)) + "\n"
 
 
 def test_ring_output_of_its_own_stages_is_read():
     values = engine.check(ring(), ring_log(extra=["RISE_IN4 = 2.5e-9"]), 0)["values"]
     print(f"5-stage ring: {len(values)} figures read")
-    assert len(values) == 24 and values["rise_in4"] == 2.5e-9
+    assert len(values) == 44 and values["rise_in4"] == 2.5e-9
 
 
 @pytest.mark.parametrize("extra", [["rise_in5 = 2e-9"], ["fall_out9 = 2e-9", "rise_in5 = 2e-9"]])

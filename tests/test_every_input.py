@@ -47,7 +47,7 @@ def test_ring_of_the_command_line_is_written_under_its_own_name(tmp_path, monkey
         folder.mkdir(parents=True, exist_ok=True)
         for name in ("ring.json", "report.md"):
             (folder / name).write_text("{}")
-        return {"rings": []}
+        return {"rings": [], "netlists": []}
 
     monkeypatch.setattr(ring, "write_rings", write_rings)
     arguments = cli.parser().parse_args(["ring", "--cell", "nand3_x1", "--stages", "7", "--pin", "C", "--no-direct"])

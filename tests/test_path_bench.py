@@ -13,6 +13,7 @@ from elkin import config, paths, views
 from elkin.checks import path_bench
 from elkin.checks.path_bench import BenchError, Row
 from elkin.checks.energy_bench import read_library
+from elkin.liberty import evaluate, parse_expression
 
 ROOT = Path(__file__).resolve().parent.parent
 PATHS = ROOT / "tests" / "cases" / "paths"
@@ -93,8 +94,8 @@ def test_sdf_gap_just_past_and_just_inside_the_rounding(gap, passes, capsys):
     # Four arcs at half of 1 fs each, and 1 fs of simulation precision
     path_bench.report([row(300.0, 300.0, 300.0 + gap)])
     figure = printed(capsys.readouterr().out, "sdf_worst_ratio")
-    print(f"SDF {gap * 1e3:+.2f} fs off: sdf_worst_ratio {figure}, spec max {spec_max('paths_sdf')}")
-    assert (figure <= spec_max("paths_sdf")) is passes
+    print(f"SDF {gap * 1e3:+.2f} fs off: sdf_worst_ratio {figure}, spec max {spec_max('sdf_annotation')}")
+    assert (figure <= spec_max("sdf_annotation")) is passes
 
 
 def test_no_row_or_no_direct_delay_fails():
@@ -296,11 +297,23 @@ def test_the_model_copy_changes_only_its_precision(tmp_path):
 
 # Hand checks
 
-def table_delay(group, templates, cell, pin, edge, slew, load):
-    """The cell_rise or cell_fall of a cell's arc at one slew and load, bilinear in its own index."""
+def tied_levels(path, name):
+    """The side levels of one instance of a path, from its ties."""
+    instance = next(item for item in path.instances if item.name == name)
+    return {pin: 1 if net == paths.ONE else 0 for pin, net in instance.pins if net in (paths.ZERO, paths.ONE)}
+
+
+def table_delay(group, templates, cell, pin, edge, slew, load, levels):
+    """The cell_rise or cell_fall of a cell's arc at one slew and load, bilinear in its own index.
+
+    A pin with a timing group per side state takes the group whose when holds at the instance's ties.
+    """
     output = group.get_groups("cell", cell)[0].get_groups("pin", "Y")[0]
     timings = [item for item in output.get_groups("timing") if str(item["related_pin"]).strip('"') == pin]
-    assert len(timings) == 1, f"{cell} has {len(timings)} timing groups of {pin}"
+    if len(timings) > 1:
+        timings = [item for item in timings
+                   if evaluate(parse_expression(str(item["when"]).strip('"')), {**levels, pin: False})]
+    assert len(timings) == 1, f"{cell} has {len(timings)} timing groups of {pin} at {levels}"
     table = timings[0].get_groups(f"cell_{edge}")[0]
     template = templates[str(table.args[0])]
     axes = [np.array([float(value) for value in str((table.get(key) or template[key])[0]).strip('"').split(",")])
@@ -329,20 +342,22 @@ def test_opensta_against_the_sum_of_the_library_tables(name, tmp_path, tools, li
             for before, after in zip(points, points[1:]):
                 if after.pin.endswith("/Y"):
                     pin = before.pin.split("/")[1]
-                    total += table_delay(group, templates, after.cell, pin, after.edge, before.slew, after.cap)
+                    levels = tied_levels(path, after.pin.split("/")[0])
+                    total += table_delay(group, templates, after.cell, pin, after.edge, before.slew, after.cap,
+                                         levels)
             figure = figures[path_bench.figure_name(path, index, edge)]
             print(f"{name} slew {slew} ns din {edge}: OpenSTA {figure:.4f} ps, sum of table delays "
                   f"{total * 1e3:.4f} ps")
             assert abs(total * 1e3 - figure) <= 1.0
 
 
-NON_UNATE = ("OpenSTA's write_sdf gives a non_unate arc one IOPATH, its rise from the falling input and its fall "
-             "from the rising one, so mux2_x1 S, which the ties of path_fanout make positive, is annotated at the "
-             "other input edge's slew (232.454 against 234.502 ps at 0.01 ns)")
+NO_COND = ("Icarus Verilog 13 takes no COND entry of an SDF, so the arcs that the library writes for the side "
+           "states of aoi21_x1 B1 and mux2_x1 S keep their models' specify delays on path_fanout (510.166 against "
+           "168.262 ps at 0.01 ns, din rising)")
 
 
 @pytest.mark.parametrize("name", [
-    pytest.param("path_fanout", marks=pytest.mark.xfail(strict=True, reason=NON_UNATE)),
+    pytest.param("path_fanout", marks=pytest.mark.xfail(strict=True, reason=NO_COND)),
     "path_inv_nor", "path_nand_b", "path_nand_c",
 ])
 def test_the_sdf_simulation_matches_opensta(name, tmp_path, tools, library):

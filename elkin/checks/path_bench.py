@@ -46,6 +46,7 @@ ARRIVAL = re.compile(r"^\s*(-?\d+\.\d+)\s+data arrival time\s*$")
 QUIET_LINES = re.compile(r"^\s*$|^-+$|^\s*Cap\s+Slew\s+Delay\s+Time\s+Description\s*$|^\(Path is unconstrained\)$")
 TIMESCALE = re.compile(r"^`timescale\s+(\d+\s*[munpf]?s)\s*/\s*\d+\s*[munpf]?s\s*$", re.M)
 TOOL_COMPLAINT = re.compile(r"\b(error|warning)\b", re.I)
+COND_SKIPPED = re.compile(r"^SDF WARNING: .*: COND not supported\.$")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -80,6 +81,7 @@ class Row:
     sdf_ps: float
     direct_ps: float
     arcs: int
+    read_back_ps: float = None
 
     @property
     def error_pct(self):
@@ -97,6 +99,13 @@ class Row:
         if not (math.isfinite(self.sta_ps) and math.isfinite(self.sdf_ps)):
             raise BenchError(f"{self.where}: no SDF agreement of {self.sdf_ps!r} ps against {self.sta_ps!r} ps")
         return abs(self.sdf_ps - self.sta_ps) / self.allowed_ps
+
+    @property
+    def read_back_ratio(self):
+        if self.read_back_ps is None or not (math.isfinite(self.sta_ps) and math.isfinite(self.read_back_ps)):
+            raise BenchError(f"{self.where}: no read-back agreement of {self.read_back_ps!r} ps against "
+                             f"{self.sta_ps!r} ps")
+        return abs(self.read_back_ps - self.sta_ps) / self.allowed_ps
 
     @property
     def where(self):
@@ -293,14 +302,20 @@ def read_reports(text, path, slews):
 
     names = [figure_name(path, index, edge) for index in range(len(slews)) for edge in EDGES]
     figures = read_values(text, names, where)
+    # The min path may come out faster, because OpenSTA keeps the least and the largest slew of
+    # every arc into a pin, those its constants or whens disable included
+    rounding = 0.5 * 10 ** -REPORT_DIGITS * 1e3 + FLOAT_SLACK_PS
     for index, slew in enumerate(slews):
         for edge in EDGES:
             figure = figures[figure_name(path, index, edge)]
-            for kind in KINDS:
-                arrival = reports[(index, edge, kind)].arrival_ns * 1e3
-                if abs(arrival - figure) > 0.5 * 10 ** -REPORT_DIGITS * 1e3 + FLOAT_SLACK_PS:
-                    raise BenchError(f"{where}, slew {slew:g} ns, din {edge}: the {kind} report gives "
-                                     f"{arrival:.4f} ps and the figure {figure:.6f} ps")
+            longest = reports[(index, edge, "max")].arrival_ns * 1e3
+            shortest = reports[(index, edge, "min")].arrival_ns * 1e3
+            if abs(longest - figure) > rounding:
+                raise BenchError(f"{where}, slew {slew:g} ns, din {edge}: the max report gives "
+                                 f"{longest:.4f} ps and the figure {figure:.6f} ps")
+            if shortest > figure + rounding:
+                raise BenchError(f"{where}, slew {slew:g} ns, din {edge}: the min report gives "
+                                 f"{shortest:.4f} ps, later than the max path's {figure:.6f} ps")
     return reports, figures
 
 
@@ -471,7 +486,23 @@ def read_simulation(text, path, where):
     return found
 
 
-def simulate_sdf(tools, path, sdf, folder):
+def skipped_conditions(text):
+    """The log without the COND entries that vvp skipped, and their count.
+
+    Icarus Verilog 13 takes no COND entry, so an arc that the library writes for one side state keeps
+    its model's specify delay. The simulation still runs, and the skipped entries show as a miss of
+    the SDF agreement rather than stopping the bench.
+    """
+    kept, skipped = [], 0
+    for line in text.splitlines():
+        if COND_SKIPPED.match(line.strip()):
+            skipped += 1
+        else:
+            kept.append(line)
+    return "\n".join(kept), skipped
+
+
+def simulate_sdf(tools, path, sdf, folder, skips=None):
     """The din to dout delay of each edge with the cells' models annotated from each SDF, in ps."""
     folder.mkdir(parents=True, exist_ok=True)
     models = folder / "models"
@@ -491,7 +522,10 @@ def simulate_sdf(tools, path, sdf, folder):
         check_log(compiled, where, "iverilog")
         # Ask vvp for its SDF warnings, because it drops a COND entry or a pulse limit silently without them
         output = run_tool([tools["vvp"], "-n", image, "-sdf-warn"], folder, f"vvp_slew{index}")
+        output, skipped = skipped_conditions(output)
         check_log(output, where, "vvp")
+        if skips is not None:
+            skips[(path.name, index)] = skipped
         found[index] = read_simulation(output, path, where)
     return found
 
@@ -521,6 +555,11 @@ def report(rows):
         f"rounding allows {agreement.allowed_ps:.6f} ps")
     print(f"worst_error_pct = {abs(chosen.error_pct):.4f}")
     print(f"sdf_worst_ratio = {agreement.sdf_ratio:.4f}", flush=True)
+    if all(row.read_back_ps is not None for row in rows):
+        read_back = worst(rows, lambda row: row.read_back_ratio)
+        log(f"paths: worst SDF read back by OpenSTA at {read_back.where}: {read_back.read_back_ps:.6f} ps against "
+            f"{read_back.sta_ps:.6f} ps where the SDF's rounding allows {read_back.allowed_ps:.6f} ps")
+        print(f"sdf_read_back_ratio = {read_back.read_back_ratio:.4f}", flush=True)
     return chosen, agreement
 
 
@@ -564,12 +603,13 @@ def bench(library_path=None):
                                  load_ff, slews)
         sta_folder = work / "sta"
         try:
-            timings, simulated = {}, {}
+            timings, simulated, skips, read_backs = {}, {}, {}, {}
             for path in timed:
                 timings[path.name] = timing(path, library_path, library, slews, load_ff, sta_folder)
                 sdf = timings[path.name][2]
                 annotated = read_back(path, library_path, library, load_ff, sdf, sta_folder)
-                simulated[path.name] = simulate_sdf(tools, path, sdf, work / "sim" / path.name)
+                read_backs[path.name] = annotated
+                simulated[path.name] = simulate_sdf(tools, path, sdf, work / "sim" / path.name, skips)
                 for index, slew in enumerate(slews):
                     log(f"paths: {path.name} at {slew:g} ns, OpenSTA on its own SDF "
                         + ", ".join(f"{edge} {annotated[index][edge]:.4f} ps" for edge in EDGES))
@@ -587,10 +627,15 @@ def bench(library_path=None):
                 crossings = direct[path.name][(index, edge)]
                 rows.append(Row(path.name, slew, edge, figures[figure_name(path, index, edge)],
                                 simulated[path.name][index][edge], (crossings[-1] - crossings[0]) * 1e12,
-                                len(path.stages)))
+                                len(path.stages), read_backs[path.name][index][edge]))
                 log(f"paths: {path.name} {slew:g} ns din {edge}, stage delays OpenSTA/direct ps: "
                     f"{stage_line(path, reports[(index, edge, 'max')], crossings)}")
+    for (name, index), skipped in skips.items():
+        if skipped:
+            log(f"paths: {name} at {slews[index]:g} ns, vvp took none of the {skipped} COND entries of its SDF, "
+                f"so those arcs ran on the models' specify delays")
     report(rows)
+    print(f"sdf_cond_skipped = {sum(skips.values())}", flush=True)
 
 
 def main(argv=None):
