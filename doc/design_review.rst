@@ -622,35 +622,40 @@ run of the path bench, ``signoff sim signoff/elkin.toml paths`` at commit
        COND entry), each of which would read as a clean log with delays, and
        fails both. Three paths match OpenSTA within the SDF's rounding.
    * - T1
-     - The SDF simulation of path_fanout misses OpenSTA by 1.07 to 2.05 ps
+     - The SDF simulation of path_fanout missed OpenSTA by 1.07 to 2.05 ps
        (232.454 against 234.502 ps at 0.01 ns, din rising), where the SDF's
        rounding allows 0.0025 ps. OpenSTA writes the non_unate arc of mux2_x1
        S as one IOPATH, its rise delay from S falling and its fall delay from
-       S rising. The ties (A0, A1) = (0, 1) make S positive, so the annotated
-       delays are those at the other edge's input slew. OpenSTA reading its
-       own SDF gives the same 232.454 ps.
+       S rising, while the ties (A0, A1) = (0, 1) make S positive.
      - medium
-     - Open. It needs an arc for each sense of S in the library and the
-       models, and Icarus 13 does not take COND entries (it prints ``COND not
-       supported`` under ``-sdf-warn``).
-     - Spec row ``paths_sdf`` misses (819.3) and stays failing until this is
-       fixed. ``tests/test_path_bench.py`` holds path_fanout as a strict
-       xfail of the SDF match.
+     - With T2's fix, S has a positive arc at (0, 1) and a negative one at
+       (1, 0), each written under its ``COND``, and OpenSTA reading the SDF
+       back gives its own arrival to within 0.30 of the rounding. Icarus
+       Verilog 13 takes no ``COND`` entry, so its simulation of path_fanout
+       runs those arcs on the models' ``specify`` delays (510.166 against
+       168.262 ps at commit 720fa99). That part stays open as a ``tool:`` row.
+     - Spec row ``sdf_read_back`` under ``signoff``, and
+       ``elkin:spec:sdf_annotation`` on ``signoff/pending``.
+       ``tests/test_path_bench.py`` holds path_fanout as a strict xfail of the
+       SDF simulation.
    * - T2
-     - OpenSTA times path_fanout 37.1 % slower than its direct run at
+     - OpenSTA timed path_fanout 37.1 % slower than its direct run at
        0.01 ns, din rising (234.50 against 171.05 ps), and 30.8 % at 0.35 ns.
-       Its mux2_x1 S stage takes 148.2 ps in OpenSTA and 100.7 ps direct. The
-       library holds one delay table for each pin, the slowest side state at
+       Its mux2_x1 S stage took 148.2 ps in OpenSTA and 100.7 ps direct. The
+       library held one delay table for each pin, the slowest side state at
        each grid point. At 0.08 ns and 9.3 fF the characterisation of commit
        228a17b gives S to Y 103.6 ps (S rising) and 122.9 ps (S falling) at
        (A0, A1) = (0, 1), the state of the path, and 148.3 and 153.4 ps at
-       (1, 0), which the table holds. aoi21_x1 B1 at (A1, A2) = (0, 0) is
+       (1, 0), which the table held. aoi21_x1 B1 at (A1, A2) = (0, 0) was
        slower in its table too (96.9 against 76.5 ps for Y rising, at 0.08 ns
        and 11.4 fF).
      - high
-     - Open. The library needs a timing group for each side state with its
-       ``when``, in place of the slowest state alone, which is a change to
-       the Liberty writer and is not made here.
-     - Spec row ``paths`` misses (37.09 %) and stays failing until this is
-       fixed. The other three paths are within 4.32 %, and the bench prints
-       the stage delays of both sides.
+     - A pin gets a timing group per side state, with its ``when`` and
+       ``sdf_cond``, where a state lies below the slowest by more than the
+       arc bound at any grid point. That is aoi21_x1 B1 and mux2_x1 S.
+       path_fanout then comes within 2.8 % of direct, and the worst path
+       error is 4.32 % (commit 720fa99).
+     - Spec row ``paths`` under ``signoff``, the ``arcs`` check of each state
+       group, and ``tests/test_state_timing.py``: states just past and just
+       inside the bound and the 2 ps floor, in both orders, and groups whose
+       whens clash or that lack an ``sdf_cond``.

@@ -62,7 +62,7 @@ Run sign-off from the repository root once `make` has built the library:
 signoff run signoff/elkin.toml
 ```
 
-Besides the checks of `signoff` itself, the benches of `signoff/elkin.toml` hold the project's own figures. The mapping bench (`elkin/checks/mapping_bench.py`) maps the designs in `tests/cases/designs/` with Yosys and ABC to the written library, using only its cells, and simulates each mapped netlist against its source with Icarus Verilog on every input vector. Its spec row `mapping_errors` must be 0. The energy benches (`elkin/checks/energy_bench.py`, one for each cell) read the internal-power tables of the written library and simulate them again between grid points with their own deck, `decks/energy_check.sp`. Their spec rows `energy_CELL` (arc energy) and `hidden_CELL` (hidden power) hold the worst error over max(5 %, 0.5 fJ), which must be at most 1. The path bench (`elkin/checks/path_bench.py`) times the four paths of `tests/cases/paths/` with OpenSTA on the written library and compares each delay with a direct ngspice transient of the path's twin, and it simulates the SDF that OpenSTA writes with Icarus Verilog. Its spec rows are `paths` (worst error at most 10 %) and `paths_sdf` (the SDF simulation against OpenSTA, at most 1 in units of the SDF's rounding), described in `doc/characterisation.rst`.
+Besides the checks of `signoff` itself, the benches of `signoff/elkin.toml` hold the project's own figures. The mapping bench (`elkin/checks/mapping_bench.py`) maps the designs in `tests/cases/designs/` with Yosys and ABC to the written library, using only its cells, and simulates each mapped netlist against its source with Icarus Verilog on every input vector. Its spec row `mapping_errors` must be 0. The energy benches (`elkin/checks/energy_bench.py`, one for each cell) read the internal-power tables of the written library and simulate them again between grid points with their own deck, `decks/energy_check.sp`. Their spec rows `energy_CELL` (arc energy) and `hidden_CELL` (hidden power) hold the worst error over max(5 %, 0.5 fJ), which must be at most 1. The path bench (`elkin/checks/path_bench.py`) times the four paths of `tests/cases/paths/` with OpenSTA on the written library and compares each delay with a direct ngspice transient of the path's twin, and it simulates the SDF that OpenSTA writes with Icarus Verilog. Its spec rows are `paths` (worst error at most 10 %), `sdf_annotation` (the SDF simulation against OpenSTA) and `sdf_read_back` (OpenSTA's own reading of the SDF against OpenSTA), the last two at most 1 in units of the SDF's rounding, described in `doc/characterisation.rst`. The ring benches also run OpenSTA's `report_power` on each ring at the direct ring's frequency (`tcl/ring_power.tcl`, spec rows `sta_power_inv`, `sta_power_nand3` and `sta_power_nand3_c`, at most 10 %), described in `doc/rings.rst`.
 
 A whole run takes minutes, so you may want to start it in the background. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`. The full report is written to `build/signoff/elkin/report.json`.
 
