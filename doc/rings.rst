@@ -212,8 +212,9 @@ The figures below come from ``signoff sim`` runs of the three benches on
      - x2/C rising, -3.16 %
 
 The two break columns give how far the total moves from the judged run.
-The script without its ``set_disable_timing`` step, run by hand on the same
-netlist and library, gave the ring on A 365.12 uW (-0.41 %). The wrong slew
+The script without its ``set_disable_timing`` step gave the ring on A
+365.12 uW (-0.41 %) in a probe on 2026-12-21 with the same netlist and
+library. The wrong slew
 moved the total by only 0.6 % there, because the written internal energy of
 nand3_x1 changes little between 47 and 66 ps, and the loop slew check is what
 catches it.
@@ -228,8 +229,8 @@ catches it.
      - OpenSTA's ring power at the direct frequency, against direct
      - 10 %
 
-These rows are accuracy gates as well. OpenSTA's power arithmetic is checked
-once by hand in ``tests/test_sta_power.py``. For inv_x1 driving inv_x1 at 0.8
+These rows are accuracy gates as well. OpenSTA's power arithmetic is compared
+once with a hand calculation in ``tests/test_sta_power.py``. For inv_x1 driving inv_x1 at 0.8
 transitions per ns, the written pin capacitance and tables give internal
 power f (E_rise + E_fall) at the slews and loads that OpenSTA reports, and
 switching power C V^2 f on both nets. Both agree with ``report_power`` to

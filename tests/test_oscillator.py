@@ -166,24 +166,17 @@ def test_slew_just_past_half_a_period_fails():
         print(caught.value)
 
 
-def test_missing_slew_crossing_fails():
-    values = case_values()
-    del values["fall_low1"]
-    with pytest.raises(RingRunError, match="fall_low1 is missing") as caught:
-        oscillator.read_ring(values, case_ring(), 1.8, CASE_STOP_S)
-    print(caught.value)
-
-
 def test_slew_levels_must_rise():
     with pytest.raises(RingRunError, match="must rise from lower to upper") as caught:
         oscillator.check_thresholds({"input": 0.5, "output": 0.5, "slew_lower": 0.8, "slew_upper": 0.2})
     print(caught.value)
 
 
-def test_missing_stage_crossing_fails():
+@pytest.mark.parametrize("name", ["fall_out2", "fall_low1"])
+def test_missing_stage_crossing_fails(name):
     values = case_values()
-    del values["fall_out2"]
-    with pytest.raises(RingRunError, match="fall_out2 is missing") as caught:
+    del values[name]
+    with pytest.raises(RingRunError, match=f"{name} is missing") as caught:
         oscillator.read_ring(values, case_ring(), 1.8, CASE_STOP_S)
     print(caught.value)
 

@@ -12,7 +12,7 @@ from liberty.parser import parse_liberty
 from elkin import config, paths, views
 from elkin.checks import path_bench
 from elkin.checks.path_bench import BenchError, Row
-from elkin.checks.energy_bench import read_library
+from elkin.checks.energy_bench import bilinear, read_library
 from elkin.liberty import evaluate, parse_expression
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -319,13 +319,7 @@ def table_delay(group, templates, cell, pin, edge, slew, load, levels):
     axes = [np.array([float(value) for value in str((table.get(key) or template[key])[0]).strip('"').split(",")])
             for key in ("index_1", "index_2")]
     values = table.get_array("values")
-    row = int(np.clip(np.searchsorted(axes[0], slew) - 1, 0, len(axes[0]) - 2))
-    column = int(np.clip(np.searchsorted(axes[1], load) - 1, 0, len(axes[1]) - 2))
-    across = (slew - axes[0][row]) / (axes[0][row + 1] - axes[0][row])
-    down = (load - axes[1][column]) / (axes[1][column + 1] - axes[1][column])
-    low = values[row][column] + down * (values[row][column + 1] - values[row][column])
-    high = values[row + 1][column] + down * (values[row + 1][column + 1] - values[row + 1][column])
-    return low + across * (high - low)
+    return bilinear(list(axes[0]), list(axes[1]), values, slew, load, f"{cell} {pin} cell_{edge}")
 
 
 @pytest.mark.parametrize("name", ["path_fanout", "path_inv_nor", "path_nand_b", "path_nand_c"])

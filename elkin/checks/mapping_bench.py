@@ -15,6 +15,7 @@ from pathlib import Path
 from liberty.parser import LibertyParserError, parse_liberty
 
 from elkin import cells, config, views
+from elkin import paths as timed_paths
 from elkin.checks.tables_bench import BenchError
 from elkin.config import ConfigError
 from elkin.engine import ROOT
@@ -81,11 +82,11 @@ def shown(path):
 
 # Inputs
 
-def find_tools():
-    found = {tool: shutil.which(tool) for tool in TOOLS}
+def find_tools(tools=TOOLS, bench="mapping"):
+    found = {tool: shutil.which(tool) for tool in tools}
     missing = [tool for tool, path in found.items() if path is None]
     if missing:
-        raise BenchError(f"{', '.join(missing)} not found on PATH; the mapping bench needs {', '.join(TOOLS)}")
+        raise BenchError(f"{', '.join(missing)} not found on PATH; the {bench} bench needs {', '.join(tools)}")
     return found
 
 
@@ -159,30 +160,12 @@ def run_tool(command, folder, name, environment=None):
 SUPPLIES = {"VPWR", "VGND", "VPB", "VNB"}
 
 
-def netlist_ports(path, seen=None):
-    """Ports of every subcircuit of a SPICE netlist and of the files it includes, continuation lines joined."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"transistor netlist {shown(path)} does not exist")
-    seen = set() if seen is None else seen
-    if path.resolve() in seen:
-        return {}
-    seen.add(path.resolve())
-    lines = []
-    for raw in path.read_text(errors="replace").splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    found = {}
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt":
-            found[words[1]] = [word for word in words[2:] if "=" not in word]
-        elif len(words) >= 2 and words[0].lower() in (".include", ".inc"):
-            included = Path(os.path.expandvars(words[1].strip("\"'")))
-            found.update(netlist_ports(included if included.is_absolute() else path.parent / included, seen))
-    return found
+def netlist_ports(path):
+    """Ports of every subcircuit of a SPICE netlist and of the files it includes."""
+    try:
+        return timed_paths.netlist_ports(path)
+    except timed_paths.PathError as error:
+        raise BenchError(str(error)) from None
 
 
 def check_netlists(library, paths):

@@ -4,13 +4,13 @@ import argparse
 import dataclasses
 import math
 import re
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from elkin import cells, config, engine, paths, views
 from elkin.checks.energy_bench import read_library
+from elkin.checks import mapping_bench
 from elkin.checks.mapping_bench import run_tool, shown
 from elkin.checks.sta_run import TCL, VALUE, read_values, run_sta
 from elkin.checks.tables_bench import BenchError, signoff_environment
@@ -119,11 +119,7 @@ def log(line):
 # Inputs
 
 def find_tools():
-    found = {tool: shutil.which(tool) for tool in TOOLS}
-    missing = [tool for tool, path in found.items() if path is None]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not found on PATH; the path bench needs {', '.join(TOOLS)}")
-    return found
+    return mapping_bench.find_tools(TOOLS, "path")
 
 
 def chosen_slews(settings):
