@@ -668,7 +668,9 @@ CPU, so the budget stands as ``budget:main_job_jobs2`` in ``signoff/pending``.
 The main job of the ``.ci/run`` of commit 081a2af, the first to read model
 loading as CPU, took 1,570 s with model loading at 365 of 2,997 s of CPU
 (12.2 %). The same 8,500 transients took 1,854 s of CPU in the ``.ci/run``
-of commit 228a17b, so the machine ran about 60 % slower that day. The run
+of commit 228a17b, so the machine ran about 60 % slower that day. The
+``.ci/run`` of commit 05b418d took 1,639 s, with model loading at 355 of
+3,155 s of CPU (11.3 %). The run
 was stopped after its main job for the next commit. Pilot midpoints take the shorter transient
 described under `Grid and refinement`_, which is about half of the
 characterisation's transients. The stage solve re-evaluates only the devices

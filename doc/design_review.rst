@@ -581,12 +581,13 @@ run of the path bench, ``signoff sim signoff/elkin.toml paths`` at commit
        ``report_power`` gave 399.1 uW against 366.6 uW direct.
      - high
      - Side inputs are ports held by ``set_case_analysis`` with zero
-       activity, activity is set on the ring's outputs only, and the bench
-       fails if any loop pin's slew is zero or more than 25 % from the
-       direct ring's.
-     - ``tests/test_sta_power.py``: the ring with constant ties fails at a
-       zero-slew pin (398.8 uW), and the slew check just past 25 % in both
-       senses.
+       activity, activity is set on the ring's outputs only, and the spec
+       rows ``sta_power_slew_*`` fail if any loop pin's slew is zero or more
+       than 25 % from the direct ring's, with a zero-slew pin named in the
+       bench's log.
+     - ``tests/test_sta_power.py``: the ring with constant ties names every
+       zero-slew pin and misses (398.8 uW), and the slew figure just inside
+       and just past 25 % in both senses.
    * - S1
      - With the side ports held by case analysis, OpenSTA still computes a
        slew through each held side arc and keeps the largest at each pin.
@@ -599,8 +600,8 @@ run of the path bench, ``signoff sim signoff/elkin.toml paths`` at commit
        ``set_assigned_transition``. The loop slews then land within 3.5 % of
        direct in all three rings.
      - ``tests/test_sta_power.py``: no loop pin of the nand3_x1 ring reads
-       55 ps or more, and the loop slew check of the three ring benches
-       under ``signoff``.
+       55 ps or more, and the rows ``sta_power_slew_*`` of the three ring
+       benches under ``signoff``.
    * - R24
      - OpenSTA's ``write_sdf`` writes ``(min::max)`` triples with no typical
        value, and Icarus Verilog annotates nothing from them unless it is told

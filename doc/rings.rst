@@ -169,10 +169,13 @@ keep them. In a probe on 2026-12-21 with every arc of ``x0`` disabled,
 OpenSTA reported no internal or switching power for the ring at all. The script stops with an error if the
 loop is not broken at exactly one arc or moves when the side arcs go.
 
-The bench then fails, naming the pin, if any loop pin's largest rising or
-falling slew is zero or differs by more than 25 % from the direct slew of the
-node that drives it. Ties written as constants fail this check, as design
-review R23 found. With ``1'b1`` on B and C the nand3_x1 ring is broken at
+The bench compares each loop pin's largest rising and falling slew with the
+direct slew of the node that drives it, and prints the worst error as
+``sta_power_slew_error_pct``. A pin that reads no slew counts as 100 % short
+and is named in the bench's log. The figure is printed rather than raised, so
+that a ring with a planted fault (``nand3_pmos_long`` slows the direct ring's
+slews to 101.4 ps) still reports every figure. Ties written as constants miss
+this check, as design review R23 found. With ``1'b1`` on B and C the nand3_x1 ring is broken at
 ``x6``, every A pin reads 0 ps, and the total comes to 398.8 uW
 (``tests/test_sta_power.py``).
 
@@ -228,6 +231,10 @@ catches it.
    * - ``sta_power_inv``, ``sta_power_nand3``, ``sta_power_nand3_c``
      - OpenSTA's ring power at the direct frequency, against direct
      - 10 %
+   * - ``sta_power_slew_inv``, ``sta_power_slew_nand3``,
+       ``sta_power_slew_nand3_c``
+     - worst loop pin slew in OpenSTA, against direct
+     - 25 %
 
 These rows are accuracy gates as well. OpenSTA's power arithmetic is compared
 once with a hand calculation in ``tests/test_sta_power.py``. For inv_x1 driving inv_x1 at 0.8

@@ -4,6 +4,7 @@ import dataclasses
 import json
 import re
 import shutil
+import tomllib
 
 import pytest
 from liberty.parser import parse_liberty
@@ -15,6 +16,7 @@ from elkin.checks.tables_bench import BenchError
 from elkin.engine import ROOT
 
 SAMPLE = ROOT / "doc" / "samples" / "elkin_tt.lib"
+CONFIG = ROOT / "signoff" / "elkin.toml"
 GENERATOR = "tests/test_sta_power.py"
 
 # A 7-stage nand3_x1 ring near the direct one: 725 ps period, slews of about 47 ps rising and 36 ps falling
@@ -141,33 +143,43 @@ def compared(errors):
             for index, error in enumerate(errors)]
 
 
+def slew_limit():
+    rows = tomllib.loads(CONFIG.read_text())["spec"]
+    limits = {row["max"] for row in rows if row["name"].startswith("sta_power_slew_")}
+    assert len(limits) == 1, f"the loop slew rows of {CONFIG.name} give the limits {limits}"
+    return limits.pop()
+
+
 @pytest.mark.parametrize("errors, pin", [([3.0, -12.0], "x1/A"), ([-12.0, 3.0], "x0/A")])
 def test_worst_loop_slew_in_both_orders(errors, pin):
-    worst = sta_power.check_loop_slews(compared(errors))
+    worst = sta_power.worst_loop_slew(compared(errors))
     print(worst.describe())
     assert worst.pin == pin
     assert worst.error_pct == pytest.approx(-12.0)
 
 
-@pytest.mark.parametrize("error", [24.99, -24.99])
-def test_loop_slew_just_inside_the_limit_passes(error):
-    worst = sta_power.check_loop_slews(compared([1.0, error]))
-    print(worst.describe())
+@pytest.mark.parametrize("error, passes", [(24.99, True), (-24.99, True), (25.01, False), (-25.01, False)])
+def test_loop_slew_at_the_limit_of_its_spec_rows(error, passes):
+    worst = sta_power.worst_loop_slew(compared([1.0, error]))
+    figure = abs(worst.error_pct)
+    print(f"{worst.describe()}: figure {figure:.2f} against {slew_limit():g}")
+    assert worst.pin == "x1/A"
+    assert (figure <= slew_limit()) is passes
 
 
-@pytest.mark.parametrize("error", [25.01, -25.01])
-def test_loop_slew_just_past_the_limit_fails(error):
-    with pytest.raises(BenchError, match="past the 25 %") as caught:
-        sta_power.check_loop_slews(compared([1.0, error]))
-    print(caught.value)
-    assert "x1/A" in str(caught.value)
-
-
-def test_zero_loop_slew_fails_with_its_pin():
+def test_zero_loop_slew_is_named_and_misses():
     items = compared([1.0, 2.0]) + [sta_power.LoopSlew("x2/A", "fall", 0.0, 40e-12)]
-    with pytest.raises(BenchError, match="x2/A reads a fall slew of 0") as caught:
-        sta_power.check_loop_slews(items)
-    print(caught.value)
+    lines = []
+    worst = sta_power.worst_loop_slew(items, lines.append)
+    print("\n".join(lines))
+    assert lines == ["x2/A reads a fall slew of 0 s in OpenSTA, so no slew propagates round the loop to it"]
+    assert worst.pin == "x2/A" and abs(worst.error_pct) == pytest.approx(100.0)
+    assert abs(worst.error_pct) > slew_limit()
+
+
+def test_a_direct_slew_that_is_not_positive_fails():
+    with pytest.raises(BenchError, match="the direct rise slew is 0.0 s"):
+        sta_power.worst_loop_slew([sta_power.LoopSlew("x0/A", "rise", 40e-12, 0.0)])
 
 
 def test_node_slews_refuse_a_bad_derate_or_count():
@@ -200,7 +212,7 @@ def test_ring_power_study_on_the_sample(tmp_path):
     assert abs(runs["twice"].power_w / runs["direct"].power_w - 1) < 0.02
 
 
-def test_ring_with_constant_side_ties_fails_at_a_zero_slew_pin(tmp_path):
+def test_ring_with_constant_side_ties_misses_at_its_zero_slew_pins(tmp_path):
     needs_sta()
     chosen = nand3_ring()
     text = verilog.ring_text(chosen, GENERATOR)
@@ -216,9 +228,12 @@ def test_ring_with_constant_side_ties_fails_at_a_zero_slew_pin(tmp_path):
                             tmp_path, "tied")
     print(f"constant ties: break at {found.break_pin}, {found.power_w * 1e6:.3f} uW")
     nodes = sta_power.node_slews(made_direct(chosen), 1.0)
-    with pytest.raises(BenchError, match=r"x\d/A reads a (rise|fall) slew of 0") as caught:
-        sta_power.check_loop_slews(sta_power.loop_slews(chosen, found, nodes))
-    print(caught.value)
+    lines = []
+    worst = sta_power.worst_loop_slew(sta_power.loop_slews(chosen, found, nodes), lines.append)
+    print("\n".join(lines))
+    assert len(lines) == 2 * chosen.stages
+    assert all(re.match(r"x\d/A reads a (rise|fall) slew of 0 s", line) for line in lines)
+    assert abs(worst.error_pct) == pytest.approx(100.0) and abs(worst.error_pct) > slew_limit()
 
 
 # Hand check of OpenSTA's power

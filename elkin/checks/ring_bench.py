@@ -106,7 +106,7 @@ def report_sta(name, runs, worst, direct):
     print(f"sta_power_twice_uw = {power['twice'] * 1e6:.4f}")
     print(f"sta_power_own_uw = {power['own'] * 1e6:.4f}")
     print(f"sta_break_shift_pct = {abs(shift):.4f}")
-    print(f"sta_loop_slew_error_pct = {abs(worst.error_pct):.4f}")
+    print(f"sta_power_slew_error_pct = {abs(worst.error_pct):.4f}")
 
 
 def main(argv=None):

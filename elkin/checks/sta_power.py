@@ -12,7 +12,6 @@ from elkin.checks.tables_bench import BenchError
 
 SCRIPT = TCL / "ring_power.tcl"
 OUTPUT = "Y"
-LOOP_SLEW_LIMIT_PCT = 25.0
 BREAK = re.compile(r"^loop_break_pin: (\S+)\s*$")
 POWER_KEYS = ("internal", "switching", "leakage", "total")
 EDGES = ("rise", "fall")
@@ -157,20 +156,21 @@ def loop_slews(ring, found, nodes):
             for index, pin in enumerate(pins) for edge in EDGES]
 
 
-def check_loop_slews(compared, limit_pct=LOOP_SLEW_LIMIT_PCT):
-    """The loop slew of largest error; a zero slew or one past the limit fails, named."""
+def worst_loop_slew(compared, log=print):
+    """The loop slew of largest error, where a pin that reads no slew counts as 100 % short and is named.
+
+    The bench prints the error as a figure, so a ring whose figures are all measured, a planted
+    fault among them, still reports every one of them.
+    """
     if not compared:
         raise BenchError("no loop pin to judge")
     for item in compared:
         if not item.direct > 0:
             raise BenchError(f"{item.pin}: the direct {item.edge} slew is {item.direct!r} s")
         if not item.sta > 0:
-            raise BenchError(f"{item.pin} reads a {item.edge} slew of {item.sta:g} s in OpenSTA, so no slew "
-                             f"propagates round the loop to it")
-    worst = max(compared, key=lambda item: abs(item.error_pct))
-    if abs(worst.error_pct) > limit_pct:
-        raise BenchError(f"{worst.describe()}, past the {limit_pct:g} % that the loop slews may differ")
-    return worst
+            log(f"{item.pin} reads a {item.edge} slew of {item.sta:g} s in OpenSTA, so no slew propagates round "
+                f"the loop to it")
+    return max(compared, key=lambda item: abs(item.error_pct))
 
 
 def sta_power(ring, direct, liberty, folder, derate, generator_line, log=print):
@@ -192,6 +192,6 @@ def sta_power(ring, direct, liberty, folder, derate, generator_line, log=print):
                              f"{own.break_pin} in run own")
         log(f"{ring.name}: break pin at {slews['rise'] * 1e12:.2f} / {slews['fall'] * 1e12:.2f} ps, "
             f"OpenSTA power {runs[label].power_w * 1e6:.3f} uW")
-    worst = check_loop_slews(loop_slews(ring, runs["direct"], nodes))
+    worst = worst_loop_slew(loop_slews(ring, runs["direct"], nodes), log)
     log(f"{ring.name}: worst loop slew {worst.describe()}")
     return runs, worst

@@ -2,7 +2,7 @@
 
 ELKIN (Effort, Leakage and Kinetic-energy INternals) characterises the team's own sky130 cells from their transistors up. It sweeps the kit's `nfet_01v8` and `pfet_01v8_hvt` devices in ngspice into I-V and charge tables, fits their threshold, body effect, alpha-power law, R_eff, I_eff, capacitances and the P/N ratio mu, solves series stacks on the tables, sizes and writes the cell netlists, measures delay, slew, internal energy, pin capacitance and leakage for every arc, and writes Liberty that OpenSTA and Yosys read. Every figure comes from ELKIN's ngspice runs, and the sign-off command `signoff` checks the written library against direct transistor-level runs.
 
-This release builds the device tables, the fits and the stack model, logical effort, the stage solve and the rings, the six team cells (inv_x1, inv_x4, nand3_x1, nor2_x2, aoi21_x1 and the transmission-gate mux2_x1), their characterisation with hidden power, the tt Liberty, and the energy and hidden-power bench and the timed-path bench under `signoff`. The parts still to come are listed in `signoff/pending`.
+This release builds the device tables, the fits and the stack model, logical effort, the stage solve and the rings, the six team cells (inv_x1, inv_x4, nand3_x1, nor2_x2, aoi21_x1 and the transmission-gate mux2_x1), their characterisation with hidden power, the tt Liberty, and under `signoff` the energy and hidden-power bench, OpenSTA's power of the rings and the timed-path bench with its SDF. The parts still to come are listed in `signoff/pending`.
 
 ## What you need
 
@@ -43,7 +43,7 @@ Each stage has its own command, and each takes `--jobs N` (the number of ngspice
 | `elkin stage` | solves inv_x1 and nand3_x1 as stages on the device tables at three input slews, with the closed forms beside the solve, and writes `build/sky130/tt/stage/` |
 | `elkin ring` | predicts the configured rings (11 x inv_x1, and 7 x nand3_x1 with A and with C in the loop) from the device tables and fits, runs them directly in ngspice, attributes the difference to R_eff(N), R_eff(P), a common R_eff, both R_eff fitted together, node capacitance or mu, and writes `build/sky130/tt/ring/` with each ring as a Verilog netlist of its cell (`RING.v`) for OpenSTA. `--cell`, `--stages`, `--pin`, `--side PIN=LEVEL` and `--fanout` describe any other ring, and `--every-input` predicts and runs a ring of every inverting cell on each of its inputs into `build/sky130/tt/ring/every_input/` |
 | `elkin characterise` | measures delay, slew, internal energy, pin capacitance and leakage of every cell on a 10-slew by 9-load grid, with points added where the pilot arcs need them, and the hidden power of every input change that leaves the output still, per side-input state, over the ten starting slews. The cells are refined side by side |
-| `elkin lib` | writes `build/lib/tt/elkin_tt.lib` from the measurements, and `cells/CELL.v` with `specify` delays taken from the middle of its tables |
+| `elkin lib` | writes `build/lib/tt/elkin_tt.lib` from the measurements, and `cells/CELL.v` with `specify` delays taken from the middle of its tables. Each pin's timing group holds its slowest side state, and a pin whose states lie further apart than the arc bound (aoi21_x1 B1 and mux2_x1 S) gets a group per state with its `when` and `sdf_cond` |
 | `elkin all` | runs devices, fit, cells and paths, then characterise in the background while effort, stage and ring run, then lib. Its last line gives the ngspice sessions, transients, model-loading CPU and total CPU |
 
 A run that fails names its deck and the missing measurement, and nothing from it is cached. Every deck echoes its identity (16 digits of its cache key and its name) first, and output that lacks it, carries another deck's, or holds a measurement that its deck does not name is refused before anything is cached. Each `elkin` process claims its own run folders (`build/runs/wNN`, held by a lock file `wNN.lock` beside each until the process ends), so two commands started at once in one checkout skip each other's folders and say so. Internal energy is taken over a settled window, which ends once the output is within 1 % of its rail and the supply current is within 1 % of its peak excursion. A window that has not settled after four doublings is an error.
