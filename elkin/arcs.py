@@ -291,23 +291,30 @@ class Bench:
                 else (pin, self.level(side[pin]), self.level(side[pin])) for pin in self.cell.inputs]
         if isinstance(arc, Hidden):
             return {**times, "edge_time": times["edge"], "pin": arc.pin, "edge": arc.edge, "hidden": True,
+                    "timing_only": timing_only,
                     "levels": pins, "label": f"{arc.label} slew {slew:g} ns load {load:g} pF x{stretch}",
                     "input_level": levels["input"][arc.edge]}
         return {**times, "edge_time": times["edge"], "pin": arc.pin, "edge": arc.edge, "out_edge": arc.out_edge,
-                "hidden": False, "levels": pins, "label": f"{arc.label} slew {slew:g} ns load {load:g} pF x{stretch}" + (" timing" if timing_only else ""),
+                "hidden": False, "timing_only": timing_only, "levels": pins, "label": f"{arc.label} slew {slew:g} ns load {load:g} pF x{stretch}" + (" timing" if timing_only else ""),
                 "input_level": levels["input"][arc.edge], "output_level": levels["output"][arc.out_edge],
                 "low_level": levels["low"][arc.out_edge], "high_level": levels["high"][arc.out_edge]}
 
-    def batch(self, name, points, states=False):
-        """One session over many (arc, slew, load, stretch[, timing_only]) points, with the static states first if asked."""
+    def batch(self, name, points, states=False, kind=None):
+        """One session over many (arc, slew, load, stretch[, timing_only]) points, with the static states first if asked.
+
+        Each point's counts are booked as leakage, hidden vector, pilot or grid, or all as the kind given.
+        """
         vectors = cells.states(self.cell) if states else []
         rows = [self.point(*point) for point in points]
         levels = [[(pin, self.level(vector[pin])) for pin in self.cell.inputs] for vector in vectors]
         deck = engine.render("arc.sp", points=rows, states=levels, **self.common())
         expected = [STATIC] * len(vectors) + [HIDDEN_RAW if row.get("hidden") else RAW for row in rows]
         names = [f"state {cells.when(vector)}" for vector in vectors] + [row["label"] for row in rows]
+        kinds = ["leakage"] * len(vectors) + [kind or ("hidden" if row["hidden"] else "pilot" if row["timing_only"]
+                                                       else "grid") for row in rows]
         return engine.Run(name, deck, point_expected=expected, points=len(expected), transients=len(rows),
-                          point_names=tuple(names))
+                          point_names=tuple(names), kind="leakage" if vectors else kind or "grid",
+                          point_kinds=tuple(kinds))
 
     def measured(self, arc, raw):
         """A point's printed figures with the supply current's excursion from its settled static level."""
@@ -391,7 +398,7 @@ class Bench:
                 raise SimulationError(f"{vector.label}: no settled window at slew {slew} ns to take a tail after")
         points = [(vector, slew, load, self.results[(vector, slew, load)]["stretch"], False, until)
                   for vector in vectors]
-        run = self.batch(f"{self.cell.name} tails to {until * 1e9:g} ns", points)
+        run = self.batch(f"{self.cell.name} tails to {until * 1e9:g} ns", points, kind="tail")
         output = self.pool.run_all([run], label=run.name)[0]
         offset = run.points - len(points)
         found = {}

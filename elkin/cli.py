@@ -1,6 +1,7 @@
 # elkin command line
 
 import argparse
+import json
 import os
 import subprocess
 import sys
@@ -8,6 +9,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 from . import engine
+from .counts import totals
 from .config import ConfigError, load
 from .engine import Engine, SimulationError
 from .fit import FitError
@@ -234,7 +236,23 @@ def command_all(setup, pool, arguments):
             raise
         characterised.result()
     command_lib(setup, pool, arguments)
+    write_counts(setup, pool)
     print(f"elkin all: {pool.summary()}")
+
+
+def write_counts(setup, pool):
+    """Print the simulated sessions' counts by kind of work, and keep them beside the build."""
+    rows = sorted(pool.counts.items())
+    if rows:
+        print(f"{'kind':10} {'points':>8} {'iterations':>12} {'tran iter':>12} {'accepted':>10} {'rejected':>9}")
+    for kind, values in rows:
+        print(f"{kind:10} {values['points']:8d} {values['iterations']:12d} {values['transient_iterations']:12d} "
+              f"{values['accepted']:10d} {values['rejected']:9d}")
+    record = {"sessions": pool.simulated, "transients": pool.transients, "cached": pool.cached,
+              "load_cpu_s": pool.load_cpu, "session_cpu_s": pool.session_cpu, "wall_s": time.time() - pool.started,
+              "jobs": pool.jobs, "by_kind": pool.counts, "totals": totals(pool.counts)}
+    setup.build.mkdir(parents=True, exist_ok=True)
+    (setup.build / "counts.json").write_text(json.dumps(record, indent=1))
 
 
 COMMANDS = {"devices": command_devices, "fit": command_fit, "cells": command_cells, "paths": command_paths,

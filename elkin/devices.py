@@ -148,7 +148,7 @@ class Sweep:
                     raise ConfigError(f"devices {label}: {len(devices)} devices give a deck line of {longest} "
                                       f"characters, past the {LONGEST_LINE} that ngspice reads correctly; sweep "
                                       f"fewer widths or lengths a deck")
-                run = engine.Run(f"devices {label}", deck, expected=("sweeps",), files=files)
+                run = engine.Run(f"devices {label}", deck, expected=("sweeps",), files=files, kind="device")
                 found.append((run, devices, mirrored))
         return found
 

@@ -372,7 +372,8 @@ def fanout_names(counts):
 
 
 def fanout_run(setup, name, counts=FANOUTS):
-    return Run(f"{name} fanout", fanout_deck(setup, name, counts), expected=fanout_names(counts), transients=1)
+    return Run(f"{name} fanout", fanout_deck(setup, name, counts), expected=fanout_names(counts), transients=1,
+               kind="fanout")
 
 
 def fanout_delays(values, counts, vdd, rail_fraction, name):

@@ -21,6 +21,8 @@ from pathlib import Path
 
 import jinja2
 
+from . import counts as ngcounts
+
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "decks"
 BUILD = ROOT / "build"
@@ -79,6 +81,9 @@ class Run:
     files: dict = dataclasses.field(default_factory=dict)
     # What each point is, for messages about it
     point_names: tuple = ()
+    # Kind of work the session's counts are booked under, and of each point where they differ
+    kind: str = "other"
+    point_kinds: tuple = ()
 
     def expected_at(self, index):
         if self.point_expected and isinstance(self.point_expected[0], (tuple, list)):
@@ -202,6 +207,9 @@ def deck_key(deck):
         digest.update(portable_name(path).encode())
         digest.update(file_hash(path).encode())
     digest.update(version_line().encode())
+
+    # The lines the engine adds to every deck as run
+    digest.update(ngcounts.stamp(".control\nreset\nquit\n.endc\n").encode())
     return digest.hexdigest()
 
 
@@ -360,6 +368,10 @@ def cached(run, text):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise SimulationError(f"its figure {name} is not a number ({value!r})")
     result = figures(run, values, numbered)
+    try:
+        result["counts"] = ngcounts.checked(entry.get("counts"), run.points)
+    except ngcounts.CountError as error:
+        raise SimulationError(str(error)) from None
 
     # Unpack and check every data file the deck writes
     files = entry.get("files", {})
@@ -420,6 +432,8 @@ class Engine:
         self.cached = 0
         self.load_cpu = 0.0
         self.session_cpu = 0.0
+        # ngspice's counts of the simulated sessions, by kind of work
+        self.counts = {}
         # Sessions and transients simulated at each priority
         self.by_priority = {}
         self.started = time.time()
@@ -528,16 +542,18 @@ class Engine:
             _, status, usage = os.wait4(process.pid, 0)
             process.returncode = os.waitstatus_to_exitcode(status)
         text = (folder / "run.log").read_text(errors="replace")
+        cpu = usage.ru_utime + usage.ru_stime
         with self._lock:
-            self.session_cpu += usage.ru_utime + usage.ru_stime
+            self.session_cpu += cpu
         try:
             found = check(run, text, process.returncode, run.key())
+            found["counts"] = booked(run, text)
             loaded = load_cpu(run, text)
             with self._lock:
                 self.load_cpu += loaded
             if run.files:
                 found["files"] = read_data(run, folder)
-            return found
+            return found, cpu, loaded
         except SimulationError as error:
             kept = self.failed / run.key()[:16]
             kept.mkdir(parents=True, exist_ok=True)
@@ -584,11 +600,11 @@ class Engine:
                 if self.stopped:
                     raise SimulationError(f"{runs[index].name}: not run, because another stage failed")
                 began = time.time()
-                result = self.execute(runs[index], folder)
+                result, cpu, loaded = self.execute(runs[index], folder)
             finally:
                 self.release(folder)
             self.store(runs[index], result)
-            return index, result, time.time() - began
+            return index, result, time.time() - began, cpu, loaded
 
         failures = []
         total = sum(runs[index].transients for index in todo)
@@ -599,13 +615,16 @@ class Engine:
             futures = [pool.submit(work, index) for index in todo]
             for future in as_completed(futures):
                 try:
-                    index, result, seconds = future.result()
+                    index, result, seconds, cpu, loaded = future.result()
                 except SimulationError as error:
                     failures.append(error)
                     continue
                 results[index] = result
                 done += 1
+                by = ngcounts.by_kind(result["counts"], runs[index].kind, runs[index].point_kinds)
+                ngcounts.record(by, cpu, loaded)
                 with self._lock:
+                    ngcounts.merge(self.counts, by)
                     self.simulated += 1
                     self.transients += runs[index].transients
                     counts = self.by_priority.setdefault(priority, [0, 0])
@@ -626,9 +645,19 @@ class Engine:
         own = time.process_time()
         total = own + self.session_cpu
         share = 100 * self.load_cpu / total if total > 0 else 0.0
+        summed = ngcounts.totals(self.counts)
         return (f"{self.simulated} sessions ({self.transients} transients), {self.cached} from the cache, "
-                f"model loading {self.load_cpu:.0f} s of {total:.0f} s CPU ({share:.1f} %), "
+                f"{summed.get('iterations', 0)} Newton iterations, {summed.get('accepted', 0)} accepted and "
+                f"{summed.get('rejected', 0)} rejected time points, model loading {self.load_cpu:.0f} s of {total:.0f} s CPU ({share:.1f} %), "
                 f"{time.time() - self.started:.0f} s wall, --jobs {self.jobs}")
+
+
+def booked(run, log):
+    """The session's counts booked to it and its points, or an error that names the deck."""
+    try:
+        return ngcounts.book(log, run.points)
+    except ngcounts.CountError as error:
+        raise SimulationError(f"{run.name}: {error}") from None
 
 
 def load_cpu(run, log):
@@ -659,4 +688,4 @@ def timed(deck, run=None):
                              flags=re.M | re.I)
     if run is not None and not count:
         raise SimulationError(f"{run.name}: the deck has no .control block to echo its identity from")
-    return stamped
+    return ngcounts.stamp(stamped)

@@ -261,7 +261,7 @@ def run_ring(pool, circuit, includes, options, vdd, start_s, thresholds=None, lo
         if doubling:
             stop *= 2
         deck = ring_deck(circuit, includes, options, vdd, stop, thresholds)
-        run = Run(f"{circuit.describe()}, {stop * 1e9:.4g} ns", deck, expected=("rises",), transients=1)
+        run = Run(f"{circuit.describe()}, {stop * 1e9:.4g} ns", deck, expected=("rises",), transients=1, kind="ring")
 
         # Time only the runs that were simulated, not those read from the cache
         simulated = pool.simulated

@@ -532,7 +532,8 @@ def entry(pool, run, text):
     return path
 
 
-GOOD = {"name": "divider_1p2v", "values": {"vout": 0.6}, "points": {}}
+COUNTS = {"session": [5, 0, 0, 0], "points": {}}
+GOOD = {"name": "divider_1p2v", "values": {"vout": 0.6}, "points": {}, "counts": COUNTS}
 
 
 @pytest.mark.parametrize("text, cause", [
@@ -546,6 +547,11 @@ GOOD = {"name": "divider_1p2v", "values": {"vout": 0.6}, "points": {}}
     ({"values": {"vout": "0.6"}, "points": {}}, "its figure vout is not a number"),
     ({"values": {"vout": 0.6, "rise_in5": 1e-9}, "points": {}}, "its deck does not name: rise_in5"),
     ({"values": {"vout": 0.6}, "points": {"0": {"vout": 0.6}}}, "holds point 0, but the deck has 0 points"),
+    ({"values": {"vout": 0.6}, "points": {}}, "its counts are missing or garbled"),
+    ({**GOOD, "counts": {"session": [5, 0, 0], "points": {}}}, "its counts of session are garbled"),
+    ({**GOOD, "counts": {"session": [5, 0, -1, 0], "points": {}}}, "its counts of session are garbled"),
+    ({**GOOD, "counts": {"session": [5, 0, 0.5, 0], "points": {}}}, "its counts of session are garbled"),
+    ({**GOOD, "counts": {"session": [5, 0, 0, 0], "points": {"0": [1, 0, 0, 0]}}}, "name point '0'"),
     ({**GOOD, "files": {"divider.txt": engine.pack("v(in)\n1\n")}}, "data files that its deck does not write"),
 ])
 def test_bad_entry_fails_a_cache_only_run(tmp_path, text, cause):
@@ -564,7 +570,7 @@ def test_good_entry_is_read_without_run_folders(tmp_path):
     entry(pool, run, GOOD)
     result = pool.run_all([run])[0]
     print(f"cached {run.name}: {result}")
-    assert result == {"values": {"vout": 0.6}, "points": {}}
+    assert result == {"values": {"vout": 0.6}, "points": {}, "counts": COUNTS}
     assert not (tmp_path / "runs").exists()
 
 
@@ -585,7 +591,7 @@ def rows(count):
 def test_cached_data_file_is_checked(tmp_path, files, cause):
     pool = Engine(jobs=1, build=tmp_path, progress=False, cache_only=True)
     run = data_run(file="divider.txt", step=0.1)
-    entry(pool, run, {"values": {"swept": 1}, "points": {}, "files": files})
+    entry(pool, run, {"values": {"swept": 1}, "points": {}, "files": files, "counts": COUNTS})
     print(f"data file entry: {cause or 'accepted'}")
     if cause is None:
         assert pool.run_all([run])[0]["files"] == {"divider.txt": rows(11)}
@@ -714,7 +720,9 @@ def test_ngspice_holds_its_folder_lock(tmp_path, pool, monkeypatch):
                       f"sed -n 's/^echo \\(elkin_deck .*\\)/\\1/p' deck.sp\n"
                       f'for fd in /proc/$$/fd/*; do readlink "$fd"; done\n'
                       f'echo "elkin_load_cpu ngspice 1 0 100"\n'
-                      f'echo "vout = 0.5"\n')
+                      f'echo "vout = 0.5"\n'
+                      f'printf "elkin_counts\\nTotal iterations = 3\\nTransient iterations = 0\\n'
+                      f'Accepted timepoints = 0\\nRejected timepoints = 0\\n"\n')
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
 

@@ -11,7 +11,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-from elkin import cells, config, engine
+from elkin import cells, config, counts, engine
 from elkin.checks.tables_bench import BenchError, instance, signoff_environment, simulate, subcircuit
 from elkin.config import ConfigError
 from elkin.engine import Engine, Run, SimulationError
@@ -510,7 +510,8 @@ def session(context, options, library, cell, ports, points, stretch):
                          options=options, vdd=f"{library.vdd:g}", lead=f"{LEAD_S:.6e}", inputs=cell.inputs,
                          instance=instance(cell.name, ports, nodes), points=rows)
     return Run(f"energy {cell.name}" + (f" window x{stretch}" if stretch > 1 else ""), deck, point_expected=MEASURES,
-               points=len(rows), transients=len(rows), point_names=tuple(row["label"] for row in rows))
+               points=len(rows), transients=len(rows), point_names=tuple(row["label"] for row in rows),
+               kind="bench")
 
 
 def record_of(result, index, name):
@@ -660,6 +661,7 @@ def main(argv=None):
     except (BenchError, ConfigError, SimulationError, OSError) as error:
         print(f"energy: FAIL, {error}", file=sys.stderr)
         return 1
+    print("\n".join(counts.figures()))
     return 0
 
 

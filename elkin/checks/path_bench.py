@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from elkin import cells, config, engine, paths, views
+from elkin import cells, config, counts, engine, paths, views
 from elkin.checks.energy_bench import read_library
 from elkin.checks import mapping_bench
 from elkin.checks.mapping_bench import run_tool, shown
@@ -197,7 +197,7 @@ def direct_run(path, twin, includes, options, library, vdd, load_ff, slews):
                          nets=deck_nets(path, library, vdd), points=points)
     names = tuple(f"{kind}{index}" for index in range(len(path.nets)) for kind in ("trise", "tfall", "vrise", "vfall"))
     return Run(f"paths {path.name}", deck, point_expected=names, points=len(slews), transients=len(slews),
-               point_names=tuple(f"slew {slew:g} ns" for slew in slews))
+               point_names=tuple(f"slew {slew:g} ns" for slew in slews), kind="bench")
 
 
 def read_direct(path, result, slews, vdd):
@@ -644,6 +644,7 @@ def main(argv=None):
     except (BenchError, ConfigError, SimulationError, OSError) as error:
         print(f"paths: FAIL, {error}", file=sys.stderr)
         return 1
+    print("\n".join(counts.figures()))
     return 0
 
 

@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from elkin import engine, liberty, oscillator, ring, stage
+from elkin import counts, engine, liberty, oscillator, ring, stage
 from elkin.checks import sta_power
 from elkin.checks.tables_bench import BenchError, device_inputs, subcircuit
 from elkin.config import ConfigError
@@ -122,6 +122,7 @@ def main(argv=None):
             ring.RingError, oscillator.RingRunError, PredictionError, OSError) as error:
         print(f"ring: FAIL, {error}", file=sys.stderr)
         return 1
+    print("\n".join(counts.figures()))
     return 0
 
 

@@ -188,7 +188,8 @@ def threshold_run(context, setup, device, index):
     gates = int(round(context.vdd / GATE_STEP_V)) + 1
     blocks = int(round(max(unseen_vsb(setup.settings)) / SWEEP_VSB_STEP_V)) + 1
     files = {drain["file"]: gates * blocks for drain in drains}
-    return Run(f"stack thresholds {index} {short(model)}", deck, expected=("sweeps",), files=files), drains
+    run = Run(f"stack thresholds {index} {short(model)}", deck, expected=("sweeps",), files=files, kind="bench")
+    return run, drains
 
 
 def current_run(context, setup, stacks):
@@ -201,7 +202,7 @@ def current_run(context, setup, stacks):
                          header=context.header, netlist=context.netlist, options=setup.options, stacks=stacks,
                          points=points, probes=probes)
     names = tuple(probe["name"] for probe in probes)
-    return Run("stack currents", deck, point_expected=names, points=len(points))
+    return Run("stack currents", deck, point_expected=names, points=len(points), kind="bench")
 
 
 def cell_devices(found, settings):

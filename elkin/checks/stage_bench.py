@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from elkin import engine, liberty, stage
+from elkin import counts, engine, liberty, stage
 from elkin.checks.tables_bench import BenchError, device_inputs, instance, simulate, subcircuit
 from elkin.config import ConfigError
 from elkin.engine import Engine, Run, SimulationError
@@ -97,7 +97,7 @@ def direct_run(context, setup, cell, ports, pin, sides, slew, thresholds, vdd):
                          input_level=f"{rise['input'] * vdd:.6g}", output_level=f"{rise['output'] * vdd:.6g}",
                          lower=f"{rise['slew_lower'] * vdd:.6g}", upper=f"{rise['slew_upper'] * vdd:.6g}",
                          **{key: f"{value:.6g}" for key, value in times.items()})
-    return Run(f"{cell} stage at {slew * 1e12:.1f} ps", deck, expected=MEASURES, transients=1)
+    return Run(f"{cell} stage at {slew * 1e12:.1f} ps", deck, expected=MEASURES, transients=1, kind="bench")
 
 
 def direct_values(result, run, vdd):
@@ -195,6 +195,7 @@ def main(argv=None):
             OSError) as error:
         print(f"stage: FAIL, {error}", file=sys.stderr)
         return 1
+    print("\n".join(counts.figures()))
     return 0
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from elkin import config, engine
+from elkin import config, counts, engine
 from elkin.cells import read_netlist
 from elkin.config import ConfigError
 from elkin.devices import junctions, short
@@ -297,7 +297,8 @@ def model_run(context, setup, model, mirrored, cell, ports, device):
                          mirrored=mirrored, cell_line=instance(cell, ports, nodes), devices=kit, probes=probes,
                          points=points(), quantities=CHARGES)
     names = tuple(f"{probe['name']}_{quantity}" for probe in probes for quantity in QUANTITIES)
-    return Run(f"tables {short(model)}", deck, point_expected=names, points=len(points())), probes
+    run = Run(f"tables {short(model)}", deck, point_expected=names, points=len(points()), kind="bench")
+    return run, probes
 
 
 def idsat_run(context, setup, models):
@@ -306,7 +307,8 @@ def idsat_run(context, setup, models):
                "junctions": junctions(width, setup.settings)} for model, mirrored in models]
     deck = engine.render("tables_bench.sp", title="tables bench: I_dsat at VDD", header=context.header,
                          netlist=context.netlist, options=setup.options, idsat=True, devices=listed)
-    return Run("tables idsat", deck, expected=tuple(f"idsat_{device['name']}" for device in listed)), listed
+    run = Run("tables idsat", deck, expected=tuple(f"idsat_{device['name']}" for device in listed), kind="bench")
+    return run, listed
 
 
 # Bench
@@ -425,6 +427,7 @@ def command(run, label, description, argv=None, errors=()):
     except (BenchError, ConfigError, TableError, SimulationError, OSError, *errors) as error:
         print(f"{label}: FAIL, {error}", file=sys.stderr)
         return 1
+    print("\n".join(counts.figures()))
     return 0
 
 
