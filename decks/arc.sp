@@ -24,8 +24,23 @@ xdut {{ ports }} {{ cell }}
 vload y yl 0
 cload yl 0 {load}
 
+* Charge integrators, 1 V a femtocoulomb and idle at the operating point. Each is stepped with the
+* circuit's own integration method, so it holds the charge of the solution as stepped, where a
+* trapezoid through the time points misreads a fast edge taken in a few long steps.
+bqvpwr 0 qvpwr i={time > 0 ? i(vpwr) : 0}
+cqvpwr qvpwr 0 1e-15
+rqvpwr qvpwr 0 1e12
+bqvload 0 qvload i={time > 0 ? i(vload) : 0}
+cqvload qvload 0 1e-15
+rqvload qvload 0 1e12
+{% for name in inputs %}
+bqv{{ name }} 0 qv{{ name }} i={time > 0 ? i(v{{ name }}) : 0}
+cqv{{ name }} qv{{ name }} 0 1e-15
+rqv{{ name }} qv{{ name }} 0 1e12
+{% endfor %}
+
 .control
-save v(y) i(vpwr) i(vgnd) i(vload){% for name in inputs %} v({{ name }}) i(v{{ name }}){% endfor %}
+save v(y) i(vpwr) i(vgnd) i(vload) v(qvpwr) v(qvload){% for name in inputs %} v({{ name }}) i(v{{ name }}) v(qv{{ name }}){% endfor %}
 
 {% for state in states %}
 echo point = {{ loop.index0 }}
@@ -51,7 +66,8 @@ alterparam tr={{ point.tr }}
 alterparam ph={{ point.phase }}
 alterparam load={{ point.load }}
 reset
-tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
+option trtol={{ point.trtol }}
+tran {{ point.step }} {{ point.stop }} 0 {{ point.max_step }}
 meas tran tinfirst when v({{ point.pin }})={{ point.input_level }} {{ point.edge }}=1
 {% if point.hidden %}
 meas tran tin when v({{ point.pin }})={{ point.input_level }} {{ point.edge }}=1 td={{ point.before }}
@@ -70,9 +86,15 @@ meas tran thigh when v(y)={{ point.high_level }} {{ point.out_edge }}=1 td={{ po
 meas tran vstart find v(y) at={{ point.edge_time }}
 meas tran vend find v(y) at={{ point.end }}
 {% endif %}
-meas tran qvpwr integ i(vpwr) from={{ point.start }} to={{ point.end }}
-meas tran qload integ i(vload) from={{ point.start }} to={{ point.end }}
-meas tran qin integ i(v{{ point.pin }}) from={{ point.start }} to={{ point.end }}
+meas tran qvpwr0 find v(qvpwr) at={{ point.start }}
+meas tran qvpwr1 find v(qvpwr) at={{ point.end }}
+meas tran qload0 find v(qvload) at={{ point.start }}
+meas tran qload1 find v(qvload) at={{ point.end }}
+meas tran qin0 find v(qv{{ point.pin }}) at={{ point.start }}
+meas tran qin1 find v(qv{{ point.pin }}) at={{ point.end }}
+let qvpwr = (qvpwr1 - qvpwr0) * 1e-15
+let qload = (qload1 - qload0) * 1e-15
+let qin = (qin1 - qin0) * 1e-15
 meas tran imax max i(vpwr) from={{ point.start }} to={{ point.end }}
 meas tran imin min i(vpwr) from={{ point.start }} to={{ point.end }}
 meas tran iendraw find i(vpwr) at={{ point.end }}

@@ -20,15 +20,6 @@ MIN_BATCH = 200
 # Characterisation sessions yield the next free worker to any other stage's
 BACKGROUND = 1
 FIRST_EDGE_NS = 0.05
-# mux2_x1's output inverter gives a 16 ps edge behind a slow input ramp. A 10 ps step cap read it
-# 18.9 ps at 180 ps and 0.5 fF, 4 ps 16.7 ps, 3 ps 16.3 ps and 0.25 ps 15.9 ps, while 2 ps took
-# half as long again as 4 ps on nand3_x1.
-MAX_STEP_S = 3e-12
-# A pilot's output edge at load C is no faster than about the drive guess's R C, so the step of a
-# point read for delay and slew only may grow with the load, never past a tenth of the input ramp.
-# At 5 % of R C, over 528 points of inv_x1, nand3_x1, mux2_x1 and inv_x4 at 18 to 563 fF, no delay
-# or slew moved by more than 0.08 of max(5 %, 2 ps) from the 3 ps cap (2.0 ps at 463 ps).
-TIMING_STEP_RC = 0.05
 BEFORE_EDGE_NS = 0.01
 # Slow tails are measured to this time after the measured edge
 TAIL_S = 100e-9
@@ -42,6 +33,56 @@ TIMING_TAUS = 4
 # cells' starting grids, at their phases, windows and step caps), so it counts as a third when a
 # pass is split into sessions, to keep the model load a small share of each
 TIMING_WEIGHT = 1 / 3
+
+
+@dataclasses.dataclass(frozen=True)
+class Step:
+    """Time-step control of one kind of transient point.
+
+    The cap is the larger of max_step_s and rc_fraction of the drive guess's R C, and never more than
+    ramp_fraction of the input ramp; a part left as None plays no part, and with none the step is
+    held by ngspice's truncation-error control (trtol) alone.
+    """
+
+    trtol: float = 7.0
+    max_step_s: float = None
+    rc_fraction: float = None
+    ramp_fraction: float = None
+
+    def cap(self, ramp, rc):
+        parts = [value for value in (self.max_step_s, self.rc_fraction and self.rc_fraction * rc) if value]
+        cap = max(parts) if parts else None
+        if self.ramp_fraction:
+            cap = min(cap, self.ramp_fraction * ramp) if cap else self.ramp_fraction * ramp
+        return cap
+
+    @property
+    def label(self):
+        parts = [f"trtol {self.trtol:g}"]
+        if self.max_step_s:
+            parts.append(f"cap {self.max_step_s * 1e12:g} ps")
+        if self.rc_fraction:
+            parts.append(f"{self.rc_fraction:g} RC")
+        if self.ramp_fraction:
+            parts.append(f"{self.ramp_fraction:g} ramp")
+        return ", ".join(parts) if len(parts) > 1 else f"{parts[0]}, no cap"
+
+
+def step_of(settings, kind):
+    """The [step] row of one kind of point (full or timing), refused unless every value is a positive number."""
+    row = settings.get("step", {}).get(kind)
+    if not isinstance(row, dict):
+        raise ConfigError(f"[step] has no {kind} row")
+    unknown = sorted(set(row) - {"trtol", "max_step_ps", "rc_fraction", "ramp_fraction"})
+    if unknown:
+        raise ConfigError(f"[step] {kind}: unknown key {unknown[0]}")
+    for key, value in row.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ConfigError(f"[step] {kind}: {key} must be a positive number, not {value!r}")
+    if "trtol" not in row:
+        raise ConfigError(f"[step] {kind}: trtol is missing")
+    return Step(float(row["trtol"]), row.get("max_step_ps") and row["max_step_ps"] * 1e-12, row.get("rc_fraction"),
+                row.get("ramp_fraction"))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -210,6 +251,7 @@ class Bench:
             raise ConfigError(f"{self.netlist.relative_to(engine.ROOT)} is missing; run elkin cells first")
         self.vdd = setup.corner.vdd
         self.window = setup.settings["window"]
+        self.steps = {"full": step_of(setup.settings, "full"), "timing": step_of(setup.settings, "timing")}
         self.results = {}
         # Pilot points read for delay and slew only, simulated with a window that need not settle the supply
         self.timings = {}
@@ -273,13 +315,15 @@ class Bench:
         window = phase if timing_only else (max(self.window["min_ramps"] * ramp, ramp + SETTLE_TAUS * tau) + 0.2e-9) * stretch
         if until is not None:
             window = until
-        cap = max(MAX_STEP_S, TIMING_STEP_RC * self.drive_ohm * load * 1e-12) if timing_only else MAX_STEP_S
         first = FIRST_EDGE_NS * 1e-9
         measured = first + 2 * phase
+        step = self.steps["timing" if timing_only else "full"]
+        cap = step.cap(ramp, self.drive_ohm * load * 1e-12)
         return {"tr": f"{ramp:.6e}", "phase": f"{phase:.6e}", "load": f"{load * 1e-12:.6e}",
                 "back": f"{first + phase:.6e}", "edge": f"{measured:.6e}", "before": f"{measured - 1e-12:.6e}",
                 "start": f"{measured - BEFORE_EDGE_NS * 1e-9:.6e}", "stop": f"{measured + window:.6e}",
-                "end": f"{measured + window - 1e-13:.6e}", "step": f"{min(ramp / 10, cap):.4e}"}
+                "end": f"{measured + window - 1e-13:.6e}", "step": f"{min(cap or ramp / 10, ramp / 10):.4e}",
+                "max_step": f"{cap or measured + window:.4e}", "trtol": f"{step.trtol:g}"}
 
     def point(self, arc, slew, load, stretch, timing_only=False, until=None):
         """Template values of one transient: the measured pin's edge, side levels and edge times."""
