@@ -137,12 +137,19 @@ input: an edge from the operating point, its return, and the same edge again.
 Delay and slew are taken from the slower of the first and the last edge. The
 first starts with the internal nodes of a stack at their static levels, the
 last after a toggle that leaves them lower, and on nand3_x1 input C the two
-differ by up to 10 %. The largest time step is a tenth of the input ramp and
-never more than 3 ps. mux2_x1 restores its output through an inverter, so its
-output edge stays near 16 ps behind a slow input ramp. A 10 ps cap read that
-edge as 18.9 ps (at 180 ps and 0.5 fF), 3 ps reads 16.3 ps and 0.25 ps
-15.9 ps. Energy and pin charge are taken from the last edge, so
+differ by up to 10 %. The time step is held by ngspice's truncation-error
+control alone, at ``trtol`` = 0.02 with no cap, the setting that the step study
+under `Engine cost`_ chose. Energy and pin charge are taken from the last edge, so
 floating nodes start from the state a previous toggle leaves.
+
+The charges through VPWR, the load and the measured input are read from
+integrators in the deck. Each is a behavioural current source that copies its
+branch current into a 1 fF capacitor, so the capacitor's voltage holds the
+charge in femtocoulombs. It is stepped by the circuit's own integration
+method, so it holds the charge of the solution as stepped. ngspice's
+``meas ... integ`` draws a trapezoid through the time points instead, and on a
+fast edge taken in a few long steps it misread the pin capacitance by 0.42 %
+and the energy by 0.25 fJ even at a 3 ps cap, against a run at 0.25 ps.
 
 The internal energy of an arc is VDD x Q(VPWR) - E_load - E_leak over the
 window. E_load is VDD times the net charge into the load capacitor where that
@@ -274,11 +281,8 @@ in place of 8, and its run ends one such phase after the measured edge, once
 the output is within 1 % of its rail, without waiting for the supply current
 or for five input ramps. Over 480 midpoint transients of nand3_x1, aoi21_x1,
 mux2_x1 and inv_x4 at 4 tau, every output settled and no delay or slew moved
-by more than 0.005 ps from the 8 tau phases. Its time step may also grow to
-5 % of the drive guess's R C at the load, never past a tenth of the input
-ramp, because the output edge cannot be much faster than R C. Over 528
-points of inv_x1, nand3_x1, mux2_x1 and inv_x4 at 18 to 563 fF, that moved
-no delay or slew by more than 0.08 of max(5 %, 2 ps) from the 3 ps cap. A midpoint that an inserted line
+by more than 0.005 ps from the 8 tau phases. Its time step is held as a grid
+point's is, by the row that the step study chose for it. A midpoint that an inserted line
 passes through is simulated again with the full window, because the table
 also carries its energy. With these shorter pilots the characterisation chose
 the same lines and wrote the same tables, point for point, as with full

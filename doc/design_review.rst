@@ -660,3 +660,74 @@ run of the path bench, ``signoff sim signoff/elkin.toml paths`` at commit
        group, and ``tests/test_state_timing.py``: states just past and just
        inside the bound and the 2 ps floor, in both orders, and groups whose
        whens clash or that lack an ``sdf_cond``.
+
+Sixth round: engine counts and time steps
+-----------------------------------------
+
+R26, R27 and R30 were settled in the design review before this part was
+built. E1 was found by the step study of 2026-12-21 (``python -m
+elkin.stepstudy`` at the code of commit 304ede7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - A budget test on inv_x1's pilot arc alone passes with a 3 ps cap put
+       back on full points (grid, hidden, energy windows), because pilots take
+       their own step.
+     - high
+     - The budget sample holds full points of inv_x1 and mux2_x1 at the
+       slowest slew with the least and greatest load, one hidden vector of
+       mux2_x1 and the first-pass midpoints of inv_x1's pilot arc. Its Newton
+       iterations under the configured rows are the study's figure, 390,118.
+     - ``tests/test_step.py``: the sample within its figure, and a 3 ps cap
+       on its full points alone past it (544,066).
+   * - R27
+     - ngspice's counts add up over every analysis until ``reset``, and an
+       ``op`` or ``dc`` gives iterations with no time points.
+       ``decks/devices.sp`` runs several ``dc`` between resets and
+       ``decks/energy_check.sp`` an ``op`` then a ``tran``, so a reading after
+       each analysis counts them two or three times.
+     - high
+     - The engine prints a reading before each ``reset`` and at the end of
+       the control block, echoes a marker at each reset, and books each
+       reading less the previous one of the same circuit to the point that
+       was current when the circuit began.
+     - ``tests/test_counts.py``: a ``dc`` then a ``tran``, and an ``op`` then
+       a ``tran``, in one circuit against the same analyses in two decks
+       (a reading after each analysis would give 4,155 and 4,035 Newton
+       iterations where 4,092 and 4,032 are right), the engine's booking of
+       a deck against ngspice's own reading of it, and missing, repeated,
+       fractional and negative counts, each of which fails the session.
+   * - R30
+     - The 1f1a5db ``.ci/run`` took 2,485 s on two cores. A count target on
+       the team cells' accepted points leaves out rejected points,
+       iterations, the tests' and benches' runs and the stage bench, so CI
+       could reach 53 to 61 minutes while every count target passed.
+     - high
+     - Every process under ``.ci/run`` leaves its counts in a ledger, and
+       ``python -m elkin.checks.projection`` projects the run's minutes on
+       two cores from all of them with the constants of the slowest run on
+       record, failing past 55 minutes or on a missing part.
+     - ``tests/test_projection.py``: a worked three-part ledger, projections
+       of 54.99, 55.00 and 55.01 minutes, each missing part and garbled
+       counts, and the projection step of ``.ci/run``.
+   * - E1
+     - Against a 0.25 ps reference, the arc transients of commit 1f1a5db
+       (3 ps cap, ngspice's default trtol of 7) read pin capacitance 0.42 %
+       off (0.42 of its 1 % bound) and energy up to 0.50 of max(5 %,
+       0.5 fJ), at fast input ramps taken in 1.7 ps steps. The error was in
+       ``meas ... integ``, which draws a trapezoid through the time points,
+       not in the solution.
+     - medium
+     - The deck reads each charge from an integrator stepped by the
+       circuit's own method. The same 3 ps steps then read capacitance
+       within 0.001 of its bound and energy within 0.19.
+     - The step study's table in ``doc/characterisation.rst`` (Engine cost),
+       and ``tests/test_step.py`` on five of its points.

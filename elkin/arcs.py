@@ -29,10 +29,6 @@ TAIL_S = 100e-9
 # moved by more than 0.005 ps from 8 tau.
 SETTLE_TAUS = 8
 TIMING_TAUS = 4
-# Such a point takes about a third of a full point's time steps (1,200 against 3,500 on the six
-# cells' starting grids, at their phases, windows and step caps), so it counts as a third when a
-# pass is split into sessions, to keep the model load a small share of each
-TIMING_WEIGHT = 1 / 3
 
 
 @dataclasses.dataclass(frozen=True)
@@ -406,7 +402,7 @@ class Bench:
             if not missing:
                 return
             pass_label = f"{self.cell.name} {label}" + (f" window x{stretch}" if stretch > 1 else "")
-            chunks = split(missing, self.pool.jobs, weight=lambda item: TIMING_WEIGHT if item[1] else 1.0)
+            chunks = split(missing, self.pool.jobs)
             states = self.static is None
             runs = [self.batch(f"{pass_label} {number + 1}/{len(chunks)}",
                                [(*point, stretch, timing_only) for point, timing_only in chunk],

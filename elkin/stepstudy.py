@@ -36,6 +36,8 @@ CANDIDATES = {
         arcs.Step(0.01, None, None, 0.1),
         arcs.Step(0.02, None, None, None),
         arcs.Step(0.01, None, None, None),
+        arcs.Step(0.03, None, None, None),
+        arcs.Step(0.04, None, None, None),
         arcs.Step(0.05, None, None, None),
         arcs.Step(1.0, None, None, None),
     ],
@@ -48,6 +50,9 @@ CANDIDATES = {
         arcs.Step(0.01, None, None, 0.1),
         arcs.Step(0.02, None, None, None),
         arcs.Step(0.01, None, None, None),
+        arcs.Step(0.03, None, None, None),
+        arcs.Step(0.04, None, None, None),
+        arcs.Step(0.05, None, None, None),
     ],
 }
 
@@ -323,9 +328,10 @@ def report(study):
              "|---|---|---|---|---|---|---|---|"]
     for entry in study["rows"]:
         worst_of = max(entry["worst"].items(), key=lambda item: item[1]["ratio"])
+        cpu = f"{entry['cpu_s']:.0f}" if entry["cpu_s"] else "cached"
         lines.append(f"| {entry['kind']} | {entry['setting']} | {entry['accepted']} | {entry['iterations']} | "
                      f"{entry['rejected']} | {worst_of[1]['ratio']:.3f} ({worst_of[0]}) | "
-                     f"{'yes' if entry['passes'] else 'no'} | {entry['cpu_s']:.0f} |")
+                     f"{'yes' if entry['passes'] else 'no'} | {cpu} |")
     lines.append("")
     lines += [f"Chosen {kind}: {setting}" for kind, setting in study["chosen"].items()]
     lines.append(f"Budget sample: {study['budget']['total']['iterations']} Newton iterations, "

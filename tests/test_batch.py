@@ -116,8 +116,8 @@ def test_pass_split_keeps_sessions_full_and_workers_busy(count, jobs, sizes):
     (1199, 2, [1199]),
     (1200, 2, [600, 600]),
 ])
-def test_timing_only_points_count_a_third(count, jobs, sizes):
-    chunks = arcs.split([(index, True) for index in range(count)], jobs, weight=lambda item: arcs.TIMING_WEIGHT)
+def test_points_weighted_a_third_fill_sessions_three_times_larger(count, jobs, sizes):
+    chunks = arcs.split([(index, True) for index in range(count)], jobs, weight=lambda item: 1 / 3)
     print(f"{count} timing-only transients on {jobs} workers: sessions of {[len(chunk) for chunk in chunks]}")
     assert [len(chunk) for chunk in chunks] == sizes
 

@@ -21,13 +21,13 @@ def point(cell, pin, edge, side, slew, load, timing_only=False, hidden=False):
 
 def five(setup):
     """One point of each kind, each the study's worst of its figure under the configured rows: a full point at
-    the fastest slew, mux2_x1's output-inverter edge behind the slowest ramp (slew), inv_x4 behind the slowest
-    ramp (energy), a hidden vector and a pilot."""
+    the fastest slew, inv_x1 behind the slowest ramp (slew), inv_x4 behind it (energy), a hidden vector of
+    mux2_x1 and a pilot."""
     return [point("nor2_x2", "A", "fall", {"B": 0}, FASTEST, LEAST),
-            point("mux2_x1", "A0", "fall", {"A1": 0, "S": 0}, SLOWEST, LEAST),
+            point("inv_x1", "A", "fall", {}, SLOWEST, LEAST),
             point("inv_x4", "A", "rise", {}, SLOWEST, LEAST),
             point("mux2_x1", "A0", "rise", {"A1": 0, "S": 1}, SLOWEST, LEAST, hidden=True),
-            point("mux2_x1", "A0", "fall", {"A1": 0, "S": 0}, SLOWEST, LEAST, timing_only=True)]
+            point("inv_x1", "A", "fall", {}, SLOWEST, LEAST, timing_only=True)]
 
 
 @pytest.fixture(scope="module")
@@ -70,8 +70,8 @@ def test_configured_step_stays_within_a_tenth_of_the_bound(setup, pool, referenc
 
 
 def test_looser_truncation_control_misses_on_the_same_points(setup, pool, reference):
-    # trtol 0.05 with no cap, the next looser row of the study, is past its tenth of the bound
-    loose = arcs.Step(trtol=0.05)
+    # trtol 0.04 with no cap, the next looser row of the study, is past its tenth of the bound
+    loose = arcs.Step(trtol=0.04)
     print(f"planted full {loose.label}")
     worst = worst_under(setup, pool, reference, loose, arcs.step_of(setup.settings, "timing"))
     assert not stepstudy.passes(worst)
@@ -139,3 +139,82 @@ def test_no_cap_runs_the_whole_window_as_one_step(setup):
     print(f"no cap: step {times['step']}, largest step {times['max_step']}, stop {times['stop']}")
     assert float(times["max_step"]) == pytest.approx(float(times["stop"]), rel=1e-3)
     assert times["trtol"] == "0.01"
+
+
+# Study arithmetic
+
+def synthetic(name):
+    return stepstudy.Sample("inv_x1", arcs.Arc("inv_x1", "A", "rise", (), "fall"), 0.01, float(name))
+
+
+@pytest.mark.parametrize("figure, reference, moved, share", [
+    ("delay", 100e-12, 100e-12 + 0.1 * 5e-12 * 0.999, True),
+    ("delay", 100e-12, 100e-12 + 0.1 * 5e-12 * 1.001, False),
+    ("delay", 10e-12, 10e-12 - 0.1 * 2e-12 * 1.001, False),
+    ("slew", 10e-12, 10e-12 + 0.1 * 2e-12 * 0.999, True),
+    ("energy", 100e-15, 100e-15 + 0.1 * 5e-15 * 1.001, False),
+    ("energy", 2e-15, 2e-15 + 0.1 * 0.5e-15 * 0.999, True),
+    ("hidden", 2e-15, 2e-15 - 0.1 * 0.5e-15 * 1.001, False),
+    ("capacitance", 3e-15, 3e-15 * (1 + 0.001 * 0.999), True),
+    ("static", 1e-12, 1e-12 * (1 - 0.001 * 1.001), False),
+])
+def test_tenth_of_the_bound_just_inside_and_just_past(figure, reference, moved, share):
+    point = synthetic(1)
+    worst = stepstudy.worst({point: {figure: moved}}, {point: {figure: reference}})
+    print(f"{figure} {reference:.4g} moved to {moved:.6g}: {worst[figure][0]:.4f} of the bound")
+    assert stepstudy.passes(worst) is share
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.08), (0.08, 0.05)])
+def test_worst_point_is_the_larger_in_either_order(first, second):
+    points = [synthetic(1), synthetic(2)]
+    reference = {point: {"delay": 100e-12} for point in points}
+    found = {points[0]: {"delay": 100e-12 + first * 5e-12}, points[1]: {"delay": 100e-12 + second * 5e-12}}
+    ratio, where = stepstudy.worst(found, reference)["delay"]
+    print(f"{first} then {second}: worst {ratio:.3f} at load {where.load:g}")
+    assert ratio == pytest.approx(max(first, second))
+    assert where == points[0 if first > second else 1]
+
+
+@pytest.mark.parametrize("found, cause", [
+    ({}, "no figures under this setting"),
+    ({"delay": 1e-10}, "figure energy is missing"),
+])
+def test_missing_figures_under_a_setting_fail(found, cause):
+    point = synthetic(1)
+    with pytest.raises(stepstudy.SimulationError) as caught:
+        stepstudy.worst({point: found} if found else {}, {point: {"delay": 1e-10, "energy": 1e-14}})
+    print(f"{found}: {caught.value}")
+    assert cause in str(caught.value)
+
+
+def test_zero_reference_gives_no_bound():
+    point = synthetic(1)
+    with pytest.raises(stepstudy.SimulationError, match="gives no bound"):
+        stepstudy.worst({point: {"capacitance": 1e-15}}, {point: {"capacitance": 0.0}})
+    with pytest.raises(ValueError, match="no bound for figure"):
+        stepstudy.bound("power", 1.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_chosen_setting_has_the_fewest_accepted_points_in_either_order(order):
+    rows = [{"kind": "full", "setting": "cheap", "passes": True, "accepted": 100, "iterations": 900},
+            {"kind": "full", "setting": "dear", "passes": True, "accepted": 200, "iterations": 300},
+            {"kind": "full", "setting": "cheapest but misses", "passes": False, "accepted": 50, "iterations": 100},
+            {"kind": "timing", "setting": "other kind", "passes": True, "accepted": 10, "iterations": 10}]
+    picked = stepstudy.choose([rows[index] for index in order] + rows[2:], "full")
+    print(f"order {order}: {picked['setting']}")
+    assert picked["setting"] == "cheap"
+
+
+def test_equal_accepted_points_go_to_fewer_iterations():
+    rows = [{"kind": "full", "setting": name, "passes": True, "accepted": 100, "iterations": iterations}
+            for name, iterations in (("more", 500), ("fewer", 400))]
+    assert stepstudy.choose(rows, "full")["setting"] == "fewer"
+    assert stepstudy.choose(rows[::-1], "full")["setting"] == "fewer"
+
+
+def test_no_passing_setting_fails():
+    rows = [{"kind": "full", "setting": "misses", "passes": False, "accepted": 1, "iterations": 1}]
+    with pytest.raises(stepstudy.SimulationError, match="no full setting stays within 0.1"):
+        stepstudy.choose(rows, "full")

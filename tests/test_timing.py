@@ -2,7 +2,8 @@
 
 import pytest
 
-from elkin.arcs import Arc, Bench, timing_figures
+from elkin.arcs import Arc, Bench, step_of, timing_figures
+from elkin.config import load
 
 
 def record(first, last):
@@ -94,6 +95,8 @@ def window_bench():
     bench.own_farad = 10e-15
     bench.thresholds = {edge: {"slew_lower": 0.2, "slew_upper": 0.8} for edge in ("rise", "fall")}
     bench.derate = 1.0
+    settings = load().settings
+    bench.steps = {kind: step_of(settings, kind) for kind in ("full", "timing")}
     return bench
 
 
@@ -109,9 +112,11 @@ def test_timing_only_window_is_one_phase(slew, load, stretch):
     first = 0.05e-9
     assert brief["tr"] == full["tr"] == pytest.approx(ramp)
 
-    # Steps of a tenth of the ramp, at most 3 ps, or 5 % of R C for a timing-only point
-    assert full["step"] == pytest.approx(min(ramp / 10, 3e-12), rel=1e-3)
-    assert brief["step"] == pytest.approx(min(ramp / 10, max(3e-12, 0.05 * 5000.0 * load * 1e-12)), rel=1e-3)
+    # The configured rows leave the step to trtol: a first step of a tenth of the ramp and no cap short of the run
+    for found in (full, brief):
+        assert found["step"] == pytest.approx(ramp / 10, rel=1e-3)
+        assert found["max_step"] == pytest.approx(found["stop"], rel=1e-3)
+        assert found["trtol"] == 0.03
 
     # Phases of one ramp, 8 or 4 tau and 0.2 ns, the second toggle after two of them
     for found, taus in ((full, 8), (brief, 4)):
