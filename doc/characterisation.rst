@@ -614,21 +614,19 @@ state, (A0, A1) = (1, 0), at 148.2 ps (design review T2).
 Engine cost
 -----------
 
-Every ngspice session loads the kit's models once, which takes about 6.6 s of
-CPU, so a session runs many points. A characterisation session holds one cell
-and any mix of its arcs: the measured pin, the levels of the side inputs, the
-edge, the slew and the load are parameters of each point, set with
-``alterparam`` before its transient. The missing points of one pass of one cell
-are split into as many sessions as there are workers while each keeps at
-least 200 transients, and the first grid session of a cell starts with the
-static current of every input state. A pilot midpoint counts as a third of a
-transient in that split, because its shorter run takes about a third of the
-time steps. The six cells are refined side by side,
-and ``elkin all`` characterises them in the background while ``elkin
-effort``, ``stage`` and ``ring`` run, whose sessions take the next free worker
-first. The device sweeps take three lengths a session. Note that the split
-follows ``--jobs``, so a cache filled with one ``--jobs`` value serves a rerun
-with the same value.
+Every ngspice session loads the kit's models once, which takes 3 to 8 s of
+CPU depending on the day, so a session runs many points. A characterisation
+session holds one cell and any mix of its arcs: the measured pin, the levels
+of the side inputs, the edge, the slew and the load are parameters of each
+point, set with ``alterparam`` before its transient. The missing points of one
+pass of one cell are split into as many sessions as there are workers while
+each keeps at least 200 transients, and the first grid session of a cell
+starts with the static current of every input state. The six cells are
+refined side by side, and ``elkin all`` characterises them in the background
+while ``elkin effort``, ``stage`` and ``ring`` run, whose sessions take the
+next free worker first. The device sweeps take three lengths a session. Note
+that the split follows ``--jobs``, so a cache filled with one ``--jobs`` value
+serves a rerun with the same value.
 
 The cache key replaces the project root by a fixed token and hashes every
 included file by its content and its root-relative name, so a copy of the
@@ -636,56 +634,162 @@ project in another folder finds the same entries. ``--cache-only`` takes every
 simulation from the cache and stops on the first deck that is not there,
 naming it.
 
-===============================  =========================  =========================
-Main job from an empty cache     ``--jobs 2``               ``--jobs 8``
-===============================  =========================  =========================
-Wall time                        794 s                      397 s
-ngspice sessions                 43                         50
-Transients                       8,020                      8,020
-Model loading, of all CPU        218 of 1,513 s (14.4 %)    293 of 2,186 s (13.4 %)
-===============================  =========================  =========================
+Counts
+~~~~~~
 
-The first column is a run of commit 44fc0fa from an empty cache in a clean
-clone, pinned to two cores, and the second a run of commit be14589 (the same
-code) on all eight cores. Their model loading is ngspice's own "Netlist
-loading time", which these runs summed. That figure is wall time, not CPU:
-a load-only session sharing its core with a busy process printed 29.3 s
-against 9.8 s of CPU (a probe of 2026-12-21), and a ``make test`` over eight
-workers reported more loading than CPU for one session. Each session now
-prints its CPU at the start of its control block, read from
-``/proc/PID/stat`` by the short script that the engine writes into the run
-folder (``elkin_load_cpu.sh``). A load-only session alone on its core
-printed 8.05 s of loading against 8.08 s of CPU for the whole session, so on
-a quiet machine the two figures are close; where ``elkin``'s own solves share
-the two cores with two ngspice sessions, as in ``elkin all --jobs 2``, the
-wall figure is the larger, and the shares in the table and the 15.7 % below
-are upper bounds of the CPU share. Both wrote the same library as the main job of
-ef1e43e, apart from its header. Characterisation took 645 s of the
-``--jobs 2`` run, while effort, stage and ring took 29 s, 36 s and 340 s
-beside it. The machine is not steady, so the ``.ci/run`` figure, with its
-commit, is given in the closing note of each change.
+Seconds on these machines vary by more than half from day to day. The same
+8,500 transients took 1,854 s of CPU in the ``.ci/run`` of commit 228a17b,
+3,053 s in that of commit 1f1a5db and 1,247 s in that of commit 5824311, which
+runs the same decks. The cost of a run is therefore given in ngspice's own
+counts, which do not change with the machine: Newton iterations and accepted
+and rejected time points. The engine adds a reading (``rusage totiter
+traniter accept rejected``) before every ``reset`` and at the end of each
+control block, and books each reading, less the previous one of the same
+circuit, to the point that was current when the circuit began. A ``reset``
+zeroes ngspice's counts, and an ``op`` or ``dc`` gives iterations with no time
+points. The cache keeps the counts with the figures, and ``elkin all`` sums the
+sessions it simulated by kind of work and writes them to
+``build/sky130/tt/counts.json``.
 
-Three changes brought the main job from 1,208 s (commit b712297) to 794 s at
-``--jobs 2`` in that run. With hidden power added (8,500 transients), the
-``.ci/run`` of commit 12c9285 took 950 s with model loading at 15.7 % of the
-CPU, so the budget stands as ``budget:main_job_jobs2`` in ``signoff/pending``.
-The main job of the ``.ci/run`` of commit 081a2af, the first to read model
-loading as CPU, took 1,570 s with model loading at 365 of 2,997 s of CPU
-(12.2 %). The same 8,500 transients took 1,854 s of CPU in the ``.ci/run``
-of commit 228a17b, so the machine ran about 60 % slower that day. The
-``.ci/run`` of commit 05b418d took 1,639 s, with model loading at 355 of
-3,155 s of CPU (11.3 %). The run
-was stopped after its main job for the next commit. Pilot midpoints take the shorter transient
-described under `Grid and refinement`_, which is about half of the
-characterisation's transients. The stage solve re-evaluates only the devices
-on the net that a Jacobian column moves, and takes V_SB = 0 and the table
-look-ups on a fast path, with every figure unchanged to the bit. Run side by
-side with the former code on one core each, ``elkin stage`` took 2.0 (inv_x1)
-and 2.6 (nand3_x1) times less CPU, and the ring_nand3 prediction with its
-probes 2.6 times less.
-The threshold sweeps run over 0.2 to 1.8 V of gate in place of 0 to 2.3 V.
-The 224 transients above the 7,796 of ef1e43e are midpoints that an inserted
-line passes through, simulated again with the full window.
+The table gives the main job by kind before and after the step study, each
+from an empty cache in a clean clone pinned to two cores at ``--jobs 2``:
+before in the ``.ci/run`` of commit 5824311, which steps as commit 1f1a5db
+did, and after in the ``.ci/run`` of commit 22a56ad, both on 2026-12-21. The
+device sweeps, fanout sweeps and rings did not change.
+
+=======  ======  =================  ===================  ===============  ==================
+Kind     Points  Iterations before  after                Accepted before  after
+=======  ======  =================  ===================  ===============  ==================
+device   0       414,346            414,346              0                0
+grid     3,810   30,712,444         8,218,242            12,773,841       2,275,007
+pilot    4,204   12,669,891         8,742,565            4,604,804        2,457,819
+hidden   480     3,161,460          535,783              1,309,155        150,860
+leakage  32      387                387                  0                0
+fanout   0       26,226             26,226               12,240           12,240
+ring     0       420,350            420,350              140,032          140,032
+all      8,526   47,405,104         18,357,899 (38.7 %)  18,840,072       5,035,958 (26.7 %)
+=======  ======  =================  ===================  ===============  ==================
+
+Beside the counts, the main job took 662 s of wall and 1,247 s of CPU before
+(ngspice 1,000 s, of it model loading 141 s, in 41 sessions) and 485 s of wall
+and 905 s of CPU after (ngspice 651 s, model loading 166 s, in 47 sessions).
+Rejected time points rose from 5,691 to 1,069,404, because a small ``trtol``
+rejects steps where a cap would have kept them short; their Newton iterations
+are in the table. Model loading is now 18.3 % of the CPU, above the 15 % that
+sessions of at least 200 transients kept before, because each transient
+costs less.
+
+Step study
+~~~~~~~~~~
+
+Each arc transient is stepped by ngspice's truncation-error control alone, at
+``trtol`` = 0.03 with no cap on the step. ``python -m elkin.stepstudy`` chose
+that setting. It runs a fixed sample of 94 full points and 78 points read for
+delay and slew only, over the six cells: for each output edge one arc at the
+four corners and the middle of the starting grid, every pin at the middle,
+the first rising and falling hidden vectors at the fastest and slowest slew,
+and mux2_x1's data edges at 180 ps and 0.5 fF, where the output inverter
+gives a 16 ps edge behind a slow ramp. The reference steps at 0.25 ps or less.
+A setting passes when no figure moves from the reference by more than 0.1 of
+its bound: max(5 %, 2 ps) for delay and slew, max(5 %, 0.5 fJ) for internal
+and hidden energy and 1 % for pin capacitance and static current. Of the
+passing settings, the one with the fewest accepted time points is chosen, for
+full points and for timing points alike. The study of 2026-12-21, at the code
+of commit 22a56ad, gave these figures. It read every deck from the cache of
+the day's earlier study runs of the same decks, so it gives no seconds.
+Accepted and rejected points and iterations are summed over the sample, and
+the worst share is the largest over every figure. The first row of each kind
+is the setting of commit 1f1a5db, measured with the charge integrators.
+
+=========  =======================================  =========  ==========  ========  ====================  ======
+Kind       Setting                                  Accepted   Iterations  Rejected  Worst share of bound  Passes
+=========  =======================================  =========  ==========  ========  ====================  ======
+full       trtol 7, cap 3 ps, ramp/10               449,119    1,063,260   125       0.198 (slew)          no
+full       trtol 1, cap 10 ps, ramp/10              231,111    549,419     1,446     0.583 (slew)          no
+full       trtol 0.1, cap 10 ps, ramp/10            239,120    581,880     4,728     0.180 (slew)          no
+full       trtol 0.05, ramp/10                      171,113    442,154     9,901     0.127 (energy)        no
+full       trtol 0.02, ramp/10                      183,011    476,554     10,432    0.075 (energy)        yes
+full       trtol 0.02, cap 30 ps, ramp/10           199,689    510,089     9,254     0.072 (energy)        yes
+full       trtol 0.01, ramp/10                      194,627    507,274     9,794     0.048 (energy)        yes
+full       trtol 0.02, no cap                       58,101     201,328     10,994    0.076 (energy)        yes
+full       trtol 0.01, no cap                       71,348     236,476     10,413    0.049 (energy)        yes
+full       trtol 0.03, no cap                       51,526     182,531     10,820    0.095 (energy)        yes
+full       trtol 0.04, no cap                       47,444     171,192     10,766    0.115 (energy)        no
+full       trtol 0.05, no cap                       44,453     162,307     10,514    0.131 (energy)        no
+full       trtol 1, no cap                          19,137     79,565      5,660     0.774 (energy)        no
+timing     trtol 7, cap 3 ps, 0.05 R C, ramp/10     151,195    401,619     124       0.198 (slew)          no
+timing     trtol 1, cap 10 ps, 0.05 R C, ramp/10    100,401    265,483     1,381     0.583 (slew)          no
+timing     trtol 0.05, ramp/10                      99,427     288,486     9,109     0.128 (slew)          no
+timing     trtol 0.02, ramp/10                      110,135    319,593     9,617     0.068 (slew)          yes
+timing     trtol 0.02, cap 3 ps, 0.05 R C, ramp/10  166,673    459,265     4,937     0.063 (slew)          yes
+timing     trtol 0.01, ramp/10                      120,601    346,944     8,907     0.046 (slew)          yes
+timing     trtol 0.02, no cap                       51,444     179,884     10,143    0.068 (slew)          yes
+timing     trtol 0.01, no cap                       63,302     211,142     9,499     0.046 (slew)          yes
+timing     trtol 0.03, no cap                       45,613     163,493     10,074    0.078 (slew)          yes
+timing     trtol 0.04, no cap                       41,873     153,033     10,012    0.101 (slew)          no
+timing     trtol 0.05, no cap                       39,230     144,897     9,701     0.128 (slew)          no
+reference  trtol 7, cap 0.25 ps                     4,653,494  10,447,628  0
+=========  =======================================  =========  ==========  ========  ====================  ======
+
+A small ``trtol`` keeps the step short on the edges, where the measured
+crossings and charges are, and lets it grow over a settled window, where a cap
+spends most of its points. A cap with the default ``trtol`` of 7 reads the
+crossings of a fast output edge off a few long steps, so a 10 ps cap misread
+mux2_x1's output edge behind a slow ramp by 0.58 of the slew bound. The step
+of a timing point is held by the same rule, so a pilot midpoint now costs
+about as many Newton iterations as a grid point (see the table above), and it
+counts as one transient when a pass is split into sessions. The refinement
+still simulates every midpoint, because a midpoint left out would have to be
+bounded by one that is simulated, and no such bound holds between the
+interpolation errors of neighbouring midpoints without a model of the table's
+curvature.
+
+Budget
+~~~~~~
+
+The main job on the six team cells must take at most 40 % of the Newton
+iterations and of the accepted time points of commit 1f1a5db's main job,
+counted at commit 5824311 (47,405,104 iterations and 18,840,072 accepted
+points). The main job of the ``.ci/run`` of commit 22a56ad took 18,357,899
+iterations (38.7 %) and 5,035,958 accepted points (26.7 %), so the budget is
+met.
+
+A budget sample holds the step rows to that figure in ``tests/test_step.py``:
+inv_x1 and mux2_x1 at the slowest slew with the least and the greatest load,
+one hidden vector of mux2_x1, and the 233 first-pass midpoints of inv_x1's
+pilot arc for the rising output. Under the configured rows it takes 390,118
+Newton iterations, the figure in ``[step]`` of ``config/sky130.toml``, and with
+a 3 ps cap put back on its full points alone it takes 544,066, which fails
+the test.
+
+CI projection
+~~~~~~~~~~~~~
+
+Every process that ``.ci/run`` starts and that simulates leaves its counts,
+its sessions and its CPU in ``build/counts/``, named by the step it ran in
+(main, tests, signoff). ``python -m elkin.checks.projection`` then projects
+the run's minutes on two cores as (iterations x 57.19 us + sessions x
+8.341 s) / 2 + 2.77 min, and fails past 55 minutes or when any step left no
+ledger. The constants come from the slowest ``.ci/run`` on record, that of
+commit 1f1a5db (2,485 s on two cores, whose main job took 3,053 s of CPU with
+342 s of model loading over 41 sessions), whose iterations were counted
+again in the ``.ci/run`` of commit 5824311 on 2026-12-21 (47,405,104 in the
+main job, 2,724,920 in the tests and 5,590,290 in the benches under
+``signoff``, over 174 sessions). The CPU of ``elkin``'s own Python in the main
+job is folded into the iteration constant, and the overhead is the rest of
+that run's time. ``signoff``'s own simulations of the arcs and logic checks
+are not counted, so they sit in the overhead.
+
+=====================  ==========  ========  =========  =============  =========
+``.ci/run`` of commit  Iterations  Sessions  Projected  Measured       Date
+=====================  ==========  ========  =========  =============  =========
+5824311                55,720,314  174       41.4 min   1,036 s        2026-12-21
+22a56ad                26,844,561  197       29.3 min   905 s          2026-12-21
+=====================  ==========  ========  =========  =============  =========
+
+The projection of commit 5824311 is the slow run's own time, because its
+counts set the constants. Both runs were measured on a fast day, in clean
+clones pinned to two cores with an empty HOME.
 
 Each step of ``elkin all`` stamps its outputs with a digest of its inputs, the
 configuration, the package's code and deck templates and ngspice's version

@@ -36,7 +36,7 @@ def setup():
 
 
 @pytest.fixture(scope="module")
-def pool(tmp_path_factory):
+def pool():
     return Engine(jobs=2, progress=False)
 
 
