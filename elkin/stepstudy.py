@@ -68,12 +68,6 @@ class Sample:
     timing_only: bool = False
 
     @property
-    def kind(self):
-        if self.timing_only:
-            return "pilot"
-        return "hidden" if isinstance(self.vector, arcs.Hidden) else "grid"
-
-    @property
     def label(self):
         return f"{self.vector.label} at {self.slew:g} ns, {self.load * 1e3:g} fF" + (" timing" if self.timing_only else "")
 
