@@ -40,7 +40,7 @@ rqv{{ name }} qv{{ name }} 0 1e12
 {% endfor %}
 
 .control
-save v(y) i(vpwr) i(vgnd) i(vload) v(qvpwr) v(qvload){% for name in inputs %} v({{ name }}) i(v{{ name }}) v(qv{{ name }}){% endfor %}
+save v(y) i(vpwr) i(vgnd) i(vload) v(qvpwr) v(qvload){% for name in inputs %} v({{ name }}) i(v{{ name }}) v(qv{{ name }}){% endfor %}{% for node in probes %} v(xdut.{{ node }}){% endfor %}
 
 {% for state in states %}
 echo point = {{ loop.index0 }}
@@ -92,9 +92,25 @@ meas tran qload0 find v(qvload) at={{ point.start }}
 meas tran qload1 find v(qvload) at={{ point.end }}
 meas tran qin0 find v(qv{{ point.pin }}) at={{ point.start }}
 meas tran qin1 find v(qv{{ point.pin }}) at={{ point.end }}
+{% for node in point.nodes %}
+meas tran v_{{ node }} find v(xdut.{{ node }}) at={{ point.end }}
+{% endfor %}
+{% for read in point.reads %}
+meas tran qvpwr1_{{ read.tag }} find v(qvpwr) at={{ read.end }}
+meas tran qload1_{{ read.tag }} find v(qvload) at={{ read.end }}
+meas tran ivpwr_{{ read.tag }} find i(vpwr) at={{ read.end }}
+{% for node in point.nodes %}
+meas tran v_{{ node }}_{{ read.tag }} find v(xdut.{{ node }}) at={{ read.end }}
+{% endfor %}
+{% endfor %}
 let qvpwr = (qvpwr1 - qvpwr0) * 1e-15
 let qload = (qload1 - qload0) * 1e-15
 let qin = (qin1 - qin0) * 1e-15
+{% for read in point.reads %}
+let qvpwr_{{ read.tag }} = (qvpwr1_{{ read.tag }} - qvpwr0) * 1e-15
+let qload_{{ read.tag }} = (qload1_{{ read.tag }} - qload0) * 1e-15
+let tend_{{ read.tag }} = {{ read.end }}
+{% endfor %}
 meas tran imax max i(vpwr) from={{ point.start }} to={{ point.end }}
 meas tran imin min i(vpwr) from={{ point.start }} to={{ point.end }}
 meas tran iendraw find i(vpwr) at={{ point.end }}
@@ -105,6 +121,10 @@ let tback = {{ point.back }}
 print tinfirst tin vstart vend vlow vhigh qvpwr qload qin imax imin iendraw tstart tend tback
 {% else %}
 print tinfirst toutfirst tlowfirst thighfirst tin tout tlow thigh vstart vend qvpwr qload qin imax imin iendraw tstart tend tback
+{% endif %}
+{% if point.reads or point.nodes %}
+print{% for node in point.nodes %} v_{{ node }}{% endfor %}{% for read in point.reads %} qvpwr_{{ read.tag }} qload_{{ read.tag }} ivpwr_{{ read.tag }} tend_{{ read.tag }}{% for node in point.nodes %} v_{{ node }}_{{ read.tag }}{% endfor %}{% endfor %}
+
 {% endif %}
 destroy all
 {% endfor %}

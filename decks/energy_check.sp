@@ -68,7 +68,12 @@ meas tran ihigh max i(vpwr) from={{ point.start }} to={{ point.end }}
 meas tran ilow min i(vpwr) from={{ point.start }} to={{ point.end }}
 let tstart = {{ point.start }}
 let tend = {{ point.end }}
-print qsupply qload tcross vbefore vend iend ihigh ilow tstart tend
+
+* Charges again over twice the settled window, from the same transient
+meas tran qsupply2 integ i(vpwr) from={{ point.start }} to={{ point.end2 }}
+meas tran qload2 integ i(vload) from={{ point.start }} to={{ point.end2 }}
+let tend2 = {{ point.end2 }}
+print qsupply qload tcross vbefore vend iend ihigh ilow tstart tend qsupply2 qload2 tend2
 destroy all
 {% endfor %}
 quit

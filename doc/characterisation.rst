@@ -239,23 +239,90 @@ the toggle has charged it already. These three items stand in
 ``signoff/pending`` as tool rows, and the energy bench holds the same tables on
 the design's own definition.
 
-Doubling a settled window moves the hidden energy of four vectors by 0.1 fJ
-or more, because a node keeps charging through a device that has just turned
-off. A table value cannot carry that tail, so it is measured from the settled
-window's end to 100 ns after the edge, at the middle starting slew (550 ps)
-and 0.5 fF. The doubled run also doubles the toggle's phases, so its change
-and the tail are different figures. Every other hidden vector moves by less
-than 0.06 fJ. The figures were printed by ``tests/test_hidden.py`` on the code
-of commit 6c87a00, with the test session's device fit.
+Slow tails
+----------
 
-=========================================  ===============  =================
-Vector                                     Doubled window   Tail to 100 ns
-=========================================  ===============  =================
-nand3_x1 A rising, (B, C) = (1, 0)         -0.169 fJ        +0.804 fJ
-nand3_x1 B falling, (A, C) = (0, 0)        -0.107 fJ        +0.754 fJ
-nor2_x2 A falling, B = 1                   -0.315 fJ        +0.885 fJ
-aoi21_x1 B1 falling, (A1, A2) = (1, 1)     -0.212 fJ        +0.687 fJ
-=========================================  ===============  =================
+Some input changes leave a node charging slowly through a device that has
+just turned off, so their energy keeps growing long after the output and the
+supply current have settled. The settle rule cannot see a creep of tens of nA
+against a peak of hundreds of uA. Every arc and hidden vector of every cell is
+therefore read again at twice its settled window, in the same transient that
+measures it for the tables, so the check adds no session. An arc is read at
+five fixed points, the four corners and the middle of the cell's starting
+grid (refinement keeps the corners, and the middle stays a grid point). A
+hidden vector is read at the first, middle and last starting slew at the
+least load. A vector whose energy moves by 0.1 fJ or more at any of its points
+has a slow tail. The report point of every vector (the middle starting slew,
+550 ps, and the least load, 0.5 fF) also runs on to 100 ns after the edge, and
+the growth per decade is taken over that span. ``elkin characterise`` prints
+the slow-tail vectors and writes the table below to
+``build/sky130/tt/char/tails.rst``. You can write it again from the
+characterisation records with ``python -m elkin.tails report``.
+
+The Liberty keeps the settled-window value, as the window rule defines it. The
+energy of these vectors depends on the time to the next event. Up to 100 ns
+after the edge it grows by 0.37 to 0.92 fJ at the report point, more than the
+0.5 fJ bound on eight of them, and by 0.28 to 0.70 fJ for each decade of time.
+If your design holds such an input for long after the edge, add the Tail
+column to the table's value. nor2_x2 B rising with A = 1 (hidden) moves only
+at the fastest slew, and its tail at the report point is 0.006 fJ.
+
+=============================================  ============  ===============  =======  =======  =========  ======  ========  ==========
+Vector                                         Worst change  At               Settled  Doubled  To 100 ns  Tail    Window    Per decade
+=============================================  ============  ===============  =======  =======  =========  ======  ========  ==========
+nand3_x1 B falling, (A, C) = (1, 1)            +0.117        0.01 ns, 0.5 fF  24.300   24.400   24.674     +0.373  4.783 ns  +0.283
+nand3_x1 C falling, (A, B) = (1, 1)            +0.293        0.01 ns, 0.5 fF  32.362   32.587   33.188     +0.826  4.783 ns  +0.626
+nand3_x1 A rising, (B, C) = (1, 0) hidden      +0.208        0.55 ns, 0.5 fF  -8.331   -8.123   -7.527     +0.803  4.783 ns  +0.609
+nand3_x1 B falling, (A, C) = (0, 0) hidden     +0.188        0.55 ns, 0.5 fF  7.922    8.110    8.675      +0.753  4.783 ns  +0.570
+nor2_x2 B rising, A = 0                        +0.351        0.01 ns, 0.5 fF  2.788    3.057    3.708      +0.920  4.783 ns  +0.697
+nor2_x2 A falling, B = 1 hidden                +0.244        0.55 ns, 0.5 fF  12.771   13.014   13.654     +0.883  4.783 ns  +0.669
+nor2_x2 B rising, A = 1 hidden                 +0.182        0.01 ns, 0.5 fF  -28.774  -28.773  -28.768    +0.006  4.783 ns  +0.005
+aoi21_x1 A1 rising, (A2, B1) = (1, 0)          +0.258        0.01 ns, 0.5 fF  3.867    4.073    4.579      +0.712  4.783 ns  +0.539
+aoi21_x1 A2 rising, (A1, B1) = (1, 0)          +0.259        0.01 ns, 0.5 fF  3.636    3.842    4.347      +0.711  4.783 ns  +0.539
+aoi21_x1 B1 falling, (A1, A2) = (1, 1) hidden  +0.189        0.55 ns, 0.5 fF  6.601    6.789    7.286      +0.685  4.783 ns  +0.519
+=============================================  ============  ===============  =======  =======  =========  ======  ========  ==========
+
+Energies are in fJ. Worst change is the largest move at the fixed points, and
+At is where it was read. Settled, Doubled and To 100 ns are read at the report
+point, and Tail is To 100 ns less Settled. The other 74 vectors move by at most
+0.091 fJ (nand3_x1 A rising with (B, C) = (0, 0), hidden), and a few of those
+still grow by up to 0.36 fJ to 100 ns. The check reads only its fixed points,
+so a vector that passes 0.1 fJ between them is not listed. The figures come
+from the main job of TAILS_RUN.
+
+The cause was read on nor2_x2 B rising with A = 0, whose output falls. Before
+the edge both PMOS devices conduct and their shared node p1 sits at VDD. B
+turns off the top device (MP1), and p1 then discharges through MP0 into the
+falling output. Once p1 nears MP0's threshold, the current falls to nA, and
+the junctions of p1 to the n-well on VPWR keep drawing charge as its voltage
+drops. ``python -m elkin.tails cause`` reads the node and the supply current
+at the report point.
+
+=====================  ===========  ==============  ===============
+Time after the edge    V(p1)        VPWR current    Energy
+=====================  ===========  ==============  ===============
+4.783 ns (settled)     0.7532 V     49.85 nA        2.788 fJ
+9.567 ns (doubled)     0.7186 V     20.06 nA        3.057 fJ
+30 ns                  0.6721 V     5.033 nA        3.408 fJ
+100 ns                 0.6311 V     1.291 nA        3.708 fJ
+=====================  ===========  ==============  ===============
+
+The junction charge comes from a sweep of p1's own junctions
+(``decks/junction.sp``). It places MP0 and MP1 with their netlist geometry,
+every terminal but the bulk on the swept node, and integrates the node-side
+``capbd`` and ``capbs`` of the devices whose bulk is on VPB. The two shared
+strips hold 6.005 fF with p1 at VDD. As p1 falls from 0.7532 V at the
+window's end to 0.6311 V at 100 ns, their junctions draw 0.4963 fC from the
+n-well, and VPWR delivers 0.5110 fC over the same span (a ratio of 1.030).
+``tests/test_tails.py`` holds that ratio within 20 %.
+
+The device tables hold the junction of a contacted strip only. Scaled to p1's
+strips by area, as the stage solve does, they give 0.3202 fC, 0.645 of the
+sweep. The gate-edge sidewall (``cjswg``, 0.25 fF/um in the kit's PMOS card)
+is as long on a shared strip as on a contacted one, so an area share
+undercounts it. The stage solve therefore gives stack nodes too little
+junction charge. That test is a listed miss in ``signoff/pending`` until the
+tables carry the sidewall apart.
 
 Grid and refinement
 -------------------
@@ -380,6 +447,14 @@ cell, and its spec row allows at most 1. The bench fails, and prints no figure,
 when the library cannot be read, a table or a side state of hidden power is
 missing, a point lies outside a table's index, or a measurement is missing or
 not finite.
+
+Each transient also runs on to twice its settled window, and the bench reads
+its charges again there by its own arithmetic. It prints every point whose
+energy moves by 0.1 fJ or more, with both energies, and then how many of its
+transients had such a slow tail. These are log lines, not figures, and they
+show you the size of the window convention on the points the bench checks. A
+point without the second reading fails the bench like any other missing
+measurement.
 
 The figures below come from ``signoff sim`` of each bench on the library that
 ``elkin characterise`` and ``elkin lib`` wrote at commit b016b4c. No window

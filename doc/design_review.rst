@@ -731,3 +731,52 @@ elkin.stepstudy`` at the code of commit 304ede7).
        within 0.001 of its bound and energy within 0.19.
      - The step study's table in ``doc/characterisation.rst`` (Engine cost),
        and ``tests/test_step.py`` on five of its points.
+
+Seventh round: slow supply tails
+--------------------------------
+
+R31 was settled in the design review before this part was built. E2 was found
+by the cause reading of R31 (``python -m elkin.tails cause`` on the code of
+this round).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - nor2_x2 B rising with A = 0 at 30 ps and 8.42 fF gives 5.02, 5.67,
+       6.15, 6.57 and 6.89 fJ over windows of 0.3, 1, 3, 10 and 30 ns after
+       the edge, and the library holds 5.45 fJ. The window doubling check
+       ran on hidden vectors only, and the settle rule (supply current
+       within 1 % of its peak excursion) cannot see a creep of tens of nA.
+       So arcs whose energy depends on the window by more than the 0.5 fJ
+       bound went unreported.
+     - high
+     - Every arc-edge-state is read at twice its settled window at the four
+       corners and the middle of its starting grid, and every hidden vector
+       at three slews, in the transients of the main job. Every slow-tail
+       vector is reported with its energy at the settled window, at twice it
+       and to 100 ns (``doc/characterisation.rst``, Slow tails). The cause
+       was read on nor2_x2 B, where the n-well junctions of p1 account for
+       the tail, and the energy bench prints the slow tails it meets.
+     - ``tests/test_tails.py``: changes of 0.0999 and 0.1001 fJ in both
+       orders of the two windows, a missing or garbled second integral,
+       the check finding nor2_x2 B (A = 0) and not inv_x1 A on simulated
+       points, and the hand check of the tail to 100 ns against the junction
+       charge of p1 within 20 %. ``tests/test_energy_bench.py``: the bench's
+       own slow-tail reading on either side of 0.1 fJ and in both orders.
+   * - E2
+     - The stage solve scales a contacted strip's junction by the area of a
+       device's own strip. On a shared strip the gate-edge sidewall keeps
+       its full length, so p1 of nor2_x2 gets 0.645 of the junction charge
+       that a sweep of its own geometry gives between 0.75 and 0.63 V.
+     - medium
+     - Not fixed in this round. The device tables would have to carry the
+       gate-edge sidewall apart from the area and the isolation edge.
+     - ``tests/test_tails.py::test_stage_junction_of_p1_matches_its_own_sweep``,
+       a strict xfail listed in ``signoff/pending``.

@@ -21,8 +21,8 @@ MIN_BATCH = 200
 BACKGROUND = 1
 FIRST_EDGE_NS = 0.05
 BEFORE_EDGE_NS = 0.01
-# Slow tails are measured to this time after the measured edge
-TAIL_S = 100e-9
+# A reading of a point past its settled window, in the same transient, as (tag, windows, seconds after the edge)
+DOUBLED = ("double", 2, 0.0)
 # Settling time of a phase in units of the drive guess's tau, which is 1.4 to 2.9 times the
 # output's own. A point read for delay and slew only takes half as many: over 480 such points of
 # nand3_x1, aoi21_x1, mux2_x1 and inv_x4 at 4 tau every output settled, and no delay or slew
@@ -249,6 +249,9 @@ class Bench:
         self.window = setup.settings["window"]
         self.steps = {"full": step_of(setup.settings, "full"), "timing": step_of(setup.settings, "timing")}
         self.results = {}
+        # Readings past the settled window and internal nodes to read, by (vector, slew, load)
+        self.reads = {}
+        self.nodes = {}
         # Pilot points read for delay and slew only, simulated with a window that need not settle the supply
         self.timings = {}
         self.static = None
@@ -298,33 +301,45 @@ class Bench:
         fractions = self.thresholds[edge]
         return slew * 1e-9 * self.derate / (fractions["slew_upper"] - fractions["slew_lower"])
 
-    def timing(self, slew, load, stretch, edge, timing_only=False, until=None):
+    def timing(self, slew, load, stretch, edge, timing_only=False, reads=()):
         """Edge times of one point in seconds; stretch doubles with every window doubling.
 
         A point read for delay and slew only takes shorter phases and ends one phase after its
         measured edge, the time its first edge had to finish in, because the energy window's five
-        ramps are not needed.
+        ramps are not needed. A point with later readings runs on to the last of them, with the
+        step cap of its settled window.
         """
         ramp = self.ramp(slew, edge)
         tau = self.drive_ohm * (load * 1e-12 + self.own_farad)
         phase = (ramp + (TIMING_TAUS if timing_only else SETTLE_TAUS) * tau + 0.2e-9) * stretch
         window = phase if timing_only else (max(self.window["min_ramps"] * ramp, ramp + SETTLE_TAUS * tau) + 0.2e-9) * stretch
-        if until is not None:
-            window = until
         first = FIRST_EDGE_NS * 1e-9
         measured = first + 2 * phase
         step = self.steps["timing" if timing_only else "full"]
         cap = step.cap(ramp, self.drive_ohm * load * 1e-12)
+
+        # Place the later readings in time order, each past the settled window
+        later, last = [], measured + window
+        for tag, at in sorted(((tag, measured + windows * window + seconds) for tag, windows, seconds in reads),
+                              key=lambda read: read[1]):
+            if at <= last:
+                raise SimulationError(f"the {tag} reading at {(at - measured) * 1e9:.4g} ns after the edge does not "
+                                      f"lie past the settled window or the reading before it, which ends "
+                                      f"{(last - measured) * 1e9:.4g} ns after it")
+            later.append({"tag": tag, "end": f"{at - 1e-13:.6e}"})
+            last = at
         return {"tr": f"{ramp:.6e}", "phase": f"{phase:.6e}", "load": f"{load * 1e-12:.6e}",
                 "back": f"{first + phase:.6e}", "edge": f"{measured:.6e}", "before": f"{measured - 1e-12:.6e}",
-                "start": f"{measured - BEFORE_EDGE_NS * 1e-9:.6e}", "stop": f"{measured + window:.6e}",
+                "start": f"{measured - BEFORE_EDGE_NS * 1e-9:.6e}", "stop": f"{last:.6e}",
                 "end": f"{measured + window - 1e-13:.6e}", "step": f"{min(cap or ramp / 10, ramp / 10):.4e}",
-                "max_step": f"{cap or measured + window:.4e}", "trtol": f"{step.trtol:g}"}
+                "max_step": f"{cap or measured + window:.4e}", "trtol": f"{step.trtol:g}", "reads": later}
 
-    def point(self, arc, slew, load, stretch, timing_only=False, until=None):
-        """Template values of one transient: the measured pin's edge, side levels and edge times."""
+    def point(self, arc, slew, load, stretch, timing_only=False):
+        """Template values of one transient: the measured pin's edge, side levels, edge times and later readings."""
         levels = self.levels()
-        times = self.timing(slew, load, stretch, arc.edge, timing_only, until)
+        reads = () if timing_only else self.reads.get((arc, slew, load), ())
+        times = self.timing(slew, load, stretch, arc.edge, timing_only, reads)
+        times["nodes"] = [] if timing_only else list(self.nodes.get((arc, slew, load), ()))
         first, second = (0, 1) if arc.edge == "rise" else (1, 0)
         side = dict(arc.side)
         pins = [(pin, self.level(first), self.level(second)) if pin == arc.pin
@@ -347,8 +362,9 @@ class Bench:
         vectors = cells.states(self.cell) if states else []
         rows = [self.point(*point) for point in points]
         levels = [[(pin, self.level(vector[pin])) for pin in self.cell.inputs] for vector in vectors]
-        deck = engine.render("arc.sp", points=rows, states=levels, **self.common())
-        expected = [STATIC] * len(vectors) + [HIDDEN_RAW if row.get("hidden") else RAW for row in rows]
+        probes = sorted({node for row in rows for node in row["nodes"]})
+        deck = engine.render("arc.sp", points=rows, states=levels, probes=probes, **self.common())
+        expected = [STATIC] * len(vectors) + [(HIDDEN_RAW if row.get("hidden") else RAW) + later(row) for row in rows]
         names = [f"state {cells.when(vector)}" for vector in vectors] + [row["label"] for row in rows]
         kinds = ["leakage"] * len(vectors) + [kind or ("hidden" if row["hidden"] else "pilot" if row["timing_only"]
                                                        else "grid") for row in rows]
@@ -427,29 +443,11 @@ class Bench:
             raise SimulationError(f"{arc.label}: window never settled at slew {slew} ns, load "
                                   f"{load} pF after {self.window['max_doublings']} doublings")
 
-    def tails(self, vectors, slew, load, until=TAIL_S):
-        """Energy from each settled window's end to `until` after its edge, for vectors that settle slowly.
-
-        The window keeps its start, so the tail is the energy of the long window less that of the
-        settled one, each with its leakage baseline.
-        """
-        for vector in vectors:
-            if (vector, slew, load) not in self.results:
-                raise SimulationError(f"{vector.label}: no settled window at slew {slew} ns to take a tail after")
-        points = [(vector, slew, load, self.results[(vector, slew, load)]["stretch"], False, until)
-                  for vector in vectors]
-        run = self.batch(f"{self.cell.name} tails to {until * 1e9:g} ns", points, kind="tail")
-        output = self.pool.run_all([run], label=run.name)[0]
-        offset = run.points - len(points)
-        found = {}
-        for index, vector in enumerate(vectors):
-            settled = self.results[(vector, slew, load)]
-            long = self.measured(vector, output["points"][str(offset + index)])
-            before = self.leakage()[vector.state(0 if vector.edge == "rise" else 1)]
-            after = self.leakage()[vector.state(1 if vector.edge == "rise" else 0)]
-            measure = energy.hidden_energy if isinstance(vector, Hidden) else energy.internal_energy
-            found[vector] = measure(long, self.vdd, before, after) - measure(settled, self.vdd, before, after)
-        return found
+    def read(self, points, *reads):
+        """Have each (vector, slew, load) also read at the given later times, in the same transient."""
+        for point in points:
+            known = self.reads.get(point, ())
+            self.reads[point] = tuple(dict.fromkeys((*known, *reads)))
 
     def figures(self, arc, slew, load):
         point = (arc, slew, load)
@@ -486,6 +484,15 @@ RAW = ("tinfirst", "toutfirst", "tlowfirst", "thighfirst", "tin", "tout", "tlow"
 STATIC = ("ivpwr", "ivgnd", "vy")
 HIDDEN_RAW = ("tinfirst", "tin", "vstart", "vend", "vlow", "vhigh", "qvpwr", "qload", "qin", "imax", "imin",
               "iendraw", "tstart", "tend", "tback")
+
+
+def later(row):
+    """Names a point prints for its later readings and internal nodes."""
+    names = [f"v_{node}" for node in row["nodes"]]
+    for read in row["reads"]:
+        names += [f"{name}_{read['tag']}" for name in ("qvpwr", "qload", "ivpwr", "tend")]
+        names += [f"v_{node}_{read['tag']}" for node in row["nodes"]]
+    return tuple(names)
 
 
 def table(bench, arc, slews, loads, figure):
@@ -595,21 +602,30 @@ def round_value(value):
 
 
 def characterise(setup, pool, name, log=print):
+    from . import tails
     cell = cells.topology(name)
     bench = Bench(setup, pool, cell)
     arcs = arcs_of(cell)
+    hidden = hidden_of(cell)
     slews, loads = initial_grid(setup, name)
     log(f"{name}: {len(arcs)} arcs, starting grid {len(slews)} slews by {len(loads)} loads")
-    hidden_slews = list(slews)
+    start_slews, start_loads = list(slews), list(loads)
+    tails.mark(bench, arcs, hidden, start_slews, start_loads)
     slews, loads, used = refine(bench, arcs, slews, loads, log)
 
     # Simulate the hidden vectors over the starting slews at the least load, beside the last grid points.
     # The slews that refinement inserts serve the delay tables, and hidden energy bends little with slew.
-    hidden = hidden_of(cell)
-    quiet = [(vector, slew, loads[0]) for vector in hidden for slew in hidden_slews]
+    quiet = [(vector, slew, loads[0]) for vector in hidden for slew in start_slews]
     bench.ensure([(arc, slew, load) for arc in arcs for slew in slews for load in loads] + quiet)
     log(f"{name}: final grid {len(slews)} by {len(loads)}, {used} pilot transients, {len(hidden)} hidden vectors "
-        f"over {len(hidden_slews)} slews")
+        f"over {len(start_slews)} slews")
+    try:
+        doubling = tails.survey(bench, arcs, hidden, start_slews, start_loads)
+    except tails.TailError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    slow = [row["vector"] for row in doubling if row["slow"]]
+    log(f"{name}: doubling check of {len(doubling)} vectors, {len(slow)} with a slow tail" +
+        (f" ({', '.join(slow)})" if slow else ""))
     record = {
         "cell": name, "vdd": setup.corner.vdd, "corner": setup.corner.name, "slews_ns": slews, "loads_pf": loads,
         "pilot_transients": used,
@@ -617,10 +633,11 @@ def characterise(setup, pool, name, log=print):
         "arcs": [{"pin": arc.pin, "edge": arc.edge, "side": dict(arc.side), "out_edge": arc.out_edge,
                   "points": [[bench.results[(arc, slew, load)] for load in loads] for slew in slews]}
                  for arc in arcs],
-        "hidden_slews_ns": hidden_slews,
+        "hidden_slews_ns": start_slews,
         "hidden": [{"pin": vector.pin, "edge": vector.edge, "side": dict(vector.side), "level": vector.level,
-                    "load_pf": loads[0], "points": [bench.results[(vector, slew, loads[0])] for slew in hidden_slews]}
+                    "load_pf": loads[0], "points": [bench.results[(vector, slew, loads[0])] for slew in start_slews]}
                    for vector in hidden],
+        "tails": doubling,
     }
     folder = setup.build / "char"
     folder.mkdir(parents=True, exist_ok=True)

@@ -105,6 +105,7 @@ def command_paths(setup, pool, arguments):
 
 def command_characterise(setup, pool, arguments):
     from .arcs import BACKGROUND, characterise_all
+    from .tails import TailError, write_report
     started = time.time()
     folder = setup.build / "char"
     memos = {name: Memo(folder, f"characterise {name}", setup, prediction_inputs(setup, [name]), name,
@@ -114,6 +115,12 @@ def command_characterise(setup, pool, arguments):
         characterise_all(setup, pool, list(memos))
     for name, memo in memos.items():
         memo.keep([folder / f"{name}.json"])
+
+    # Report every slow-tail vector of the named cells
+    try:
+        write_report(setup, arguments.cells, run_note(setup))
+    except TailError as error:
+        raise SimulationError(str(error)) from None
     sessions, transients = pool.by_priority.get(BACKGROUND, (0, 0))
     print(f"elkin characterise: {time.time() - started:.0f} s wall, {sessions} sessions ({transients} transients), "
           f"--jobs {pool.jobs}")

@@ -1,5 +1,8 @@
 # Arc energy from measured charges
 
+import math
+
+
 def supply_energy(record, vdd):
     """Energy drawn from VPWR over the window; the source current is negative while it delivers."""
     return -vdd * record["qvpwr"]
@@ -29,3 +32,18 @@ def hidden_energy(record, vdd, i_before, i_after):
     """Internal energy of an input change that leaves the output still, its baseline split at the input's 50 % crossing."""
     leakage = vdd * (i_before * (record["tin"] - record["tstart"]) + i_after * (record["tend"] - record["tin"]))
     return supply_energy(record, vdd) - load_energy(record, vdd) - leakage
+
+
+class ReadingError(ValueError):
+    """A later reading that a point did not print."""
+
+
+def reading(record, tag):
+    """A point's record as read at one of its later window ends, refused where that reading is missing or not finite."""
+    found = {}
+    for name in ("qvpwr", "qload", "tend"):
+        value = record.get(f"{name}_{tag}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ReadingError(f"the point has no finite {name}_{tag} ({value!r}), so its {tag} reading is missing")
+        found[name] = float(value)
+    return {**record, **found}

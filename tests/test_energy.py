@@ -44,18 +44,22 @@ def test_load_energy_is_the_load_charge(bench):
 
 
 def test_doubled_window_moves_energy_less_than_a_tenth_fj(bench):
-    for arc in arcs.arcs_of(bench.cell):
+    print("inv_x1 read again at twice its settled window, in the same transient")
+    trial = arcs.Bench.__new__(arcs.Bench)
+    trial.__dict__.update(copy.copy(bench.__dict__))
+    trial.results, trial.reads = {}, {}
+    points = [(arc, slew, load) for arc in arcs.arcs_of(bench.cell) for slew, load in POINTS]
+    trial.read(points, arcs.DOUBLED)
+    trial.ensure(points)
+    for arc, slew, load in points:
         before, after = statics(bench, arc)
-        for slew, load in POINTS:
-            record = bench.results[(arc, slew, load)]
-            stretch = record["stretch"]
-            run = bench.batch(f"{arc.label} x{stretch * 2}", [(arc, slew, load, stretch * 2)])
-            doubled = bench.measured(arc, bench.pool.run_all([run])[0]["points"]["0"])
-            assert bench.settled(arc, doubled)
-            change = energy.internal_energy(doubled, bench.vdd, before, after) - energy.internal_energy(
-                record, bench.vdd, before, after)
-            print(f"{arc.label} slew {slew} load {load}: doubling moves the energy by {change * 1e15:.4f} fJ")
-            assert abs(change) < 0.1e-15
+        record = trial.results[(arc, slew, load)]
+        settled = energy.internal_energy(record, bench.vdd, before, after)
+        change = energy.internal_energy(energy.reading(record, "double"), bench.vdd, before, after) - settled
+        alone = energy.internal_energy(bench.results[(arc, slew, load)], bench.vdd, before, after)
+        print(f"{arc.label} slew {slew} load {load}: doubling moves the energy by {change * 1e15:+.4f} fJ; the longer "
+              f"transient moves the settled reading by {(settled - alone) * 1e15:+.4f} fJ")
+        assert abs(change) < 0.1e-15
 
 
 def test_window_doubling_count_just_past(bench, monkeypatch):
@@ -65,8 +69,8 @@ def test_window_doubling_count_just_past(bench, monkeypatch):
     original = bench.timing
 
     # Shorten the first window so that the output is still moving at its end
-    def short(slew, load, stretch, edge, timing_only=False, until=None):
-        times = original(slew, load, stretch, edge, timing_only, until)
+    def short(slew, load, stretch, edge, timing_only=False, reads=()):
+        times = original(slew, load, stretch, edge, timing_only, reads)
         if stretch == 1:
             edge_time = float(times["edge"])
             stop = edge_time + bench.ramp(slew, edge) * 1.05

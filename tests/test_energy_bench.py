@@ -365,18 +365,23 @@ def bench_environment(monkeypatch, folder):
         monkeypatch.setenv(key, str(value))
 
 
-def stand_in(energies):
-    """A measure that returns records whose energy is the table's value times a factor."""
+def stand_in(energies, tails=lambda point: 0.0):
+    """A measure that returns records of the given energies, the doubled window adding tails(point)."""
 
     def measure(pool, context, options, library, cell, ports, points, log=print):
         records = {}
         for point in points:
             energy = energies(point)
             records[point] = {"iafter": 0.0, "ibefore": 0.0, "qsupply": -energy / VDD, "qload": 0.0,
-                              "tcross": 2e-9, "tstart": 1e-9, "tend": 3e-9, "stretch": 1}
+                              "tcross": 2e-9, "tstart": 1e-9, "tend": 3e-9, "stretch": 1,
+                              "qsupply2": -(energy + tails(point)) / VDD, "qload2": 0.0, "tend2": 5e-9}
         return records
 
     return measure
+
+
+def slow_tail_lines(output):
+    return [line for line in output.splitlines() if " slow tail: " in line]
 
 
 def run_main(capsys, *arguments):
@@ -418,7 +423,15 @@ def test_bench_figures_of_a_cell_with_hidden_power(tmp_path, monkeypatch, capsys
         off = point.hidden and point.pin == "A" and point.edge == "rise" and point.side == (("B", 0), ("C", 0))
         return values[point] / (1.07 if off else 1.0)
 
-    monkeypatch.setattr(energy_bench, "measure", stand_in(energies))
+    # Give hidden C falling at A = 1, B = 0 and the arc of B at A = 1, C = 1 a slow tail of either sign
+    def tails(point):
+        if point.hidden and point.pin == "C" and point.edge == "fall" and point.side == (("A", 1), ("B", 0)):
+            return -0.4e-15
+        if not point.hidden and point.pin == "B" and point.side == (("A", 1), ("C", 1)):
+            return 0.3e-15
+        return 0.05e-15
+
+    monkeypatch.setattr(energy_bench, "measure", stand_in(energies, tails))
     code, output, _ = run_main(capsys, "nand3_x1", "--liberty", path)
     assert code == 0
     assert "worst_energy_ratio = 0.000000" in output
@@ -426,6 +439,51 @@ def test_bench_figures_of_a_cell_with_hidden_power(tmp_path, monkeypatch, capsys
     assert f"worst_hidden_ratio = {(8.5 - 8.5 / 1.07) / 0.5:.6f}" in output
     assert "worst hidden: nand3_x1 hidden A when !B&!C rise_power at slew 0.25 ns" in output
     assert "needs 54 transients" in output
+
+    # Slow tails follow the comparisons, two of C falling and six of the arc of B
+    lines = slow_tail_lines(output)
+    print(f"{len(lines)} slow-tail lines")
+    assert len(lines) == 8
+    assert output.index(lines[0]) > output.index("worst hidden:")
+    assert sum("C fall at A=1,B=0 (hidden)" in line and line.endswith("(-0.400 fJ)") for line in lines) == 2
+    assert sum(line.startswith("nand3_x1 slow tail: B ") and line.endswith("(+0.300 fJ)") for line in lines) == 6
+    assert "nand3_x1: 8 of 54 transients have a slow tail" in output
+
+
+@pytest.mark.parametrize("tail, slow", [(0.101e-15, True), (0.099e-15, False), (-0.101e-15, True),
+                                        (-0.099e-15, False)])
+def test_bench_prints_a_slow_tail_past_the_limit_only(tmp_path, monkeypatch, capsys, tail, slow):
+    bench_environment(monkeypatch, tmp_path)
+    path = write_case(tmp_path, "inv_x1.lib", liberty_text("inv_x1"))
+    library = energy_bench.read_library(path, VDD)
+    energy, _ = energy_bench.cell_tables(library, "inv_x1")
+    cell = cells.topology("inv_x1")
+    values = {energy_bench.point_of(cell, table, slew, load, LOADS[0]): energy_bench.listed(table, slew, load) * 1e-12
+              for table in energy for slew, load in energy_bench.table_points(table)}
+
+    # Take the rising output at the largest slew and load
+    chosen = max((point for point in values if point.out_edge == "rise"), key=lambda point: point.slew)
+    assert (chosen.slew, chosen.load) == (pytest.approx(0.7), pytest.approx(0.03))
+    print(f"inv_x1 {chosen.label()} doubled window {tail * 1e15:+.3f} fJ off, every other point exact")
+    monkeypatch.setattr(energy_bench, "measure", stand_in(values.get, lambda point: tail if point == chosen else 0.0))
+    code, output, _ = run_main(capsys, "inv_x1", "--liberty", path)
+    assert code == 0
+    assert "worst_energy_ratio = 0.000000" in output
+    lines = slow_tail_lines(output)
+    if slow:
+        settled = values[chosen] * 1e15
+        assert lines == [f"inv_x1 slow tail: {chosen.label()}: {settled:.3f} fJ at the settled window, "
+                         f"{settled + tail * 1e15:.3f} fJ at twice it ({tail * 1e15:+.3f} fJ)"]
+        assert "inv_x1: 1 of 6 transients have a slow tail" in output
+    else:
+        assert lines == []
+        assert "inv_x1: none of 6 transients has a slow tail" in output
+
+    # Only the bench's figures are name = value lines
+    figures = [line for line in output.splitlines() if re.match(r"^\s*\w+\s*=\s*\S+\s*$", line)]
+    print(f"figure lines: {figures}")
+    assert [line.split()[0] for line in figures if line.startswith("worst_")] == ["worst_energy_ratio"]
+    assert not any("slow tail" in line for line in figures)
 
 
 @pytest.mark.parametrize("changes", [{"hidden": False}, {"skip": [("C", "A&!B")]}])
@@ -460,6 +518,17 @@ def test_a_missing_or_garbled_measurement_fails():
         energy_bench.record_of({"points": {}}, 0, "case")
 
 
+@pytest.mark.parametrize("spoil", [{"qsupply2": None}, {"qsupply2": math.nan}, {"qsupply2": -math.inf},
+                                   {"qload2": None}, {"tend2": "5e-9"}])
+def test_a_missing_or_garbled_doubled_reading_fails(spoil):
+    values = {name: 1e-12 for name in energy_bench.MEASURES}
+    broken = {name: value for name, value in {**values, **spoil}.items() if value is not None}
+    with pytest.raises(BenchError) as caught:
+        energy_bench.record_of({"points": {"0": broken}}, 0, "case")
+    print(f"{spoil}: {caught.value}")
+    assert next(iter(spoil)) in str(caught.value)
+
+
 def test_a_garbled_ngspice_line_fails(tmp_path):
     library = library_of(tmp_path, "inv_x1")
     cell = cells.topology("inv_x1")
@@ -491,7 +560,8 @@ def settling_results(settle_at):
             still = settle_at is not None and stretch >= settle_at
             points[str(index)] = {"iafter": -1e-12, "ibefore": -1e-12, "qsupply": -1e-14, "qload": 1e-14,
                                   "tcross": 2e-9, "vbefore": 0.0, "vend": VDD if still else 0.9 * VDD,
-                                  "iend": -1e-12, "ihigh": 0.0, "ilow": -1e-4, "tstart": 1e-9, "tend": 3e-9}
+                                  "iend": -1e-12, "ihigh": 0.0, "ilow": -1e-4, "tstart": 1e-9, "tend": 3e-9,
+                                  "qsupply2": -1e-14, "qload2": 1e-14, "tend2": 5e-9}
         return [{"values": {}, "points": points}]
 
     return simulate, calls
@@ -533,6 +603,74 @@ def test_window_lasts_five_ramps_at_least():
         assert times["edge_time"] - times["start"] == pytest.approx(10e-12)
 
 
+def test_transient_runs_on_to_twice_the_window():
+    library = energy_bench.Library(None, None, 1e-9, 1e-12, 1.0, VDD,
+                                   {edge: {"input": 0.5, "output": 0.5, "lower": 0.2, "upper": 0.8}
+                                    for edge in ("rise", "fall")}, 1.0)
+    cell = cells.topology("nand3_x1")
+    for slew, load, stretch in ((0.01, 0.0005, 1), (0.7, 0.03, 1), (0.35, 0.05, 4)):
+        times = energy_bench.timing(library, cell, Point("A", "rise", (("B", 1), ("C", 1)), slew, load, "fall"),
+                                    stretch)
+        window = times["end"] - times["edge_time"]
+        print(f"slew {slew} ns, load {load} pF, x{stretch}: window from the edge {window * 1e9:.4f} ns, doubled "
+              f"{(times['end2'] - times['edge_time']) * 1e9:.4f} ns, stop {times['stop'] * 1e9:.4f} ns")
+        assert times["end2"] - times["edge_time"] == pytest.approx(2 * window, rel=1e-12)
+        assert times["stop"] > times["end2"] > times["end"]
+
+
+# Slow tails
+
+def tail_record(energy, doubled, iafter=0.0):
+    """A record of the given settled and doubled energies, its static current after the edge drawn to tend2."""
+    record = {"ibefore": 0.0, "iafter": iafter, "qload": 0.0, "qload2": 0.0, "tstart": 1e-9, "tcross": 1.2e-9,
+              "tend": 3e-9, "tend2": 5e-9}
+    record["qsupply"] = -energy / VDD + iafter * (record["tend"] - record["tcross"])
+    record["qsupply2"] = -doubled / VDD + iafter * (record["tend2"] - record["tcross"])
+    return record
+
+
+@pytest.mark.parametrize("iafter", [0.0, -2e-6])
+def test_doubled_energy_draws_its_leakage_to_the_doubled_end(iafter):
+    record = tail_record(5e-15, 5.3e-15, iafter)
+    energy, doubled = energy_bench.internal_energy(record, VDD), energy_bench.doubled_energy(record, VDD)
+    print(f"static {abs(iafter) * 1e6:g} uA after the edge: settled {energy * 1e15:.4f} fJ, doubled "
+          f"{doubled * 1e15:.4f} fJ")
+    assert energy == pytest.approx(5e-15, abs=1e-21)
+    assert doubled == pytest.approx(5.3e-15, abs=1e-21)
+
+    # A load charge is taken off, a negative one is not
+    charged = {**record, "qload2": 1e-16}
+    assert energy_bench.doubled_energy(charged, VDD) == pytest.approx(doubled - VDD * 1e-16, abs=1e-21)
+    drained = {**record, "qload2": -1e-16}
+    assert energy_bench.doubled_energy(drained, VDD) == pytest.approx(doubled, abs=1e-21)
+
+
+@pytest.mark.parametrize("tail, slow", [(0.101e-15, True), (0.099e-15, False), (-0.101e-15, True),
+                                        (-0.099e-15, False)])
+def test_slow_tail_on_either_side_of_the_limit(tail, slow):
+    point = Point("B", "rise", (("A", 0),), 0.055, 0.0005)
+    for iafter in (0.0, -2e-6):
+        found = energy_bench.slow_tails({point: tail_record(5e-15, 5e-15 + tail, iafter)}, VDD)
+        print(f"doubled window {tail * 1e15:+.3f} fJ off, static {abs(iafter) * 1e6:g} uA: {found}")
+        assert [entry[0] for entry in found] == ([point] if slow else [])
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_slow_tails_keep_the_order_of_the_records(order):
+    tails = (0.101e-15, -0.099e-15, -0.101e-15, 0.099e-15)
+    points = [Point("A", "rise", (("B", 0),), 0.05 + 0.1 * index, 0.0005) for index in range(4)]
+    records = {points[index]: tail_record(3e-15 + 1e-15 * index, 3e-15 + 1e-15 * index + tails[index])
+               for index in order}
+    found = energy_bench.slow_tails(records, VDD)
+    for point, energy, doubled in found:
+        print(f"{point.label()}: settled {energy * 1e15:.4f} fJ, doubled {doubled * 1e15:.4f} fJ")
+    assert [point for point, _, _ in found] == [points[index] for index in order if index in (0, 2)]
+    for point, energy, doubled in found:
+        index = points.index(point)
+        assert energy == pytest.approx(3e-15 + 1e-15 * index, abs=1e-21)
+        assert doubled - energy == pytest.approx(tails[index], abs=1e-21)
+
+
 # Hand checks against ngspice
 
 def kit_max_capacitance(cell):
@@ -571,7 +709,7 @@ def test_hand_energy_of_the_inverter_rising_at_its_largest_load(tmp_path, simula
     rising = Point("A", "fall", (), 0.35, load, "rise")
     falling = Point("A", "rise", (), 0.35, load, "fall")
     print(f"inv_x1 at slew 0.35 ns and the top load {load:g} pF, both edges")
-    energy_bench.measure(pool, context, setup.options, library, cell, ports, [rising, falling])
+    records = energy_bench.measure(pool, context, setup.options, library, cell, ports, [rising, falling])
     output = capsys.readouterr().out
     print(output)
     found = printed_points(output)
@@ -593,6 +731,18 @@ def test_hand_energy_of_the_inverter_rising_at_its_largest_load(tmp_path, simula
           f"energy {down['energy']:.3f} fJ")
     assert abs(VDD * down["qsupply"]) < 0.05 * stored
     assert down["qload"] < 0 and abs(down["energy"]) < 0.05 * stored * 1e15
+
+    # The same transient read over twice the window moves neither energy by 0.1 fJ
+    for point in (rising, falling):
+        record = records[point]
+        energy = energy_bench.internal_energy(record, VDD)
+        doubled = energy_bench.doubled_energy(record, VDD)
+        edge = record["tstart"] + 10e-12
+        print(f"{point.label()}: window to {record['tend'] * 1e9:.4f} ns {energy * 1e15:.5f} fJ, to "
+              f"{record['tend2'] * 1e9:.4f} ns {doubled * 1e15:.5f} fJ, {(doubled - energy) * 1e15:+.5f} fJ")
+        assert record["tend2"] - edge == pytest.approx(2 * (record["tend"] - edge), rel=1e-5)
+        assert abs(doubled - energy) < energy_bench.SLOW_TAIL_J
+    assert energy_bench.slow_tails(records, VDD) == []
 
 
 def test_hand_hidden_energy_of_nand3_a_rising_with_b_and_c_low(tmp_path, simulation, capsys):

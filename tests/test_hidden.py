@@ -9,7 +9,7 @@ import subprocess
 import pytest
 from liberty.parser import parse_liberty
 
-from elkin import arcs, cells, energy, liberty, views
+from elkin import arcs, cells, energy, liberty, tails, views
 from elkin.config import ConfigError
 from elkin.engine import Engine
 from helpers import ROOT, fitted_setup, patched_module
@@ -134,7 +134,7 @@ def test_opensta_and_yosys_read_hidden_power(tmp_path):
         assert not [line for line in output.splitlines() if "warning" in line.lower() or "error" in line.lower()]
 
 
-# Window doubling and slow tails, measured at the middle slew of each cell's starting grid
+# Window doubling and slow tails, read at the middle slew of each cell's starting grid in one transient
 
 # Found by measurement: doubling the settled window moves these by 0.1 fJ or more, because a node
 # keeps charging through a device that has just turned off
@@ -151,14 +151,18 @@ DOUBLING_LIMIT_J = 0.1e-15
 def hidden_benches(tmp_path_factory, fit_params):
     setup = fitted_setup(tmp_path_factory.mktemp("hidden"), fit_params)
     pool = Engine(jobs=2, build=setup.root, progress=False)
+    _, tail = tails.settings_of(setup)
     found = {}
     for name in ("nand3_x1", "nor2_x2", "aoi21_x1", "mux2_x1"):
         bench = arcs.Bench(setup, pool, cells.topology(name))
         slews, loads = arcs.initial_grid(setup, name)
         slew, load = slews[len(slews) // 2], loads[0]
         vectors = arcs.hidden_of(bench.cell)
-        print(f"{name}: {len(vectors)} hidden vectors at slew {slew} ns, load {load} pF")
-        bench.ensure([(vector, slew, load) for vector in vectors])
+        print(f"{name}: {len(vectors)} hidden vectors at slew {slew} ns, load {load} pF, read at twice the window "
+              f"and at {tail[2] * 1e9:g} ns")
+        points = [(vector, slew, load) for vector in vectors]
+        bench.read(points, arcs.DOUBLED, tail)
+        bench.ensure(points)
         found[name] = (bench, vectors, slew, load)
     return found
 
@@ -166,16 +170,8 @@ def hidden_benches(tmp_path_factory, fit_params):
 def test_doubled_window_moves_hidden_energy_under_a_tenth_fj_but_on_slow_vectors(hidden_benches):
     slow = set()
     for name, (bench, vectors, slew, load) in hidden_benches.items():
-        points = [(vector, slew, load, bench.results[(vector, slew, load)]["stretch"] * 2) for vector in vectors]
-        run = bench.batch(f"{name} hidden doubled", points)
-        output = bench.pool.run_all([run])[0]
-        for index, vector in enumerate(vectors):
-            doubled = bench.measured(vector, output["points"][str(index)])
-            assert bench.settled(vector, doubled)
-            before = bench.leakage()[vector.state(0 if vector.edge == "rise" else 1)]
-            after = bench.leakage()[vector.state(1 if vector.edge == "rise" else 0)]
-            change = (energy.hidden_energy(doubled, bench.vdd, before, after)
-                      - energy.hidden_energy(bench.results[(vector, slew, load)], bench.vdd, before, after))
+        for vector in vectors:
+            change = tails.change(vector, bench.results[(vector, slew, load)], bench.vdd, bench.leakage())
             print(f"{vector.label}: doubling moves the energy by {change * 1e15:+.4f} fJ")
             if abs(change) >= DOUBLING_LIMIT_J:
                 slow.add(vector.label)
@@ -185,10 +181,12 @@ def test_doubled_window_moves_hidden_energy_under_a_tenth_fj_but_on_slow_vectors
 def test_slow_tails_to_100_ns(hidden_benches):
     print("tails of the slow vectors from the settled window's end to 100 ns after the edge")
     for name, (bench, vectors, slew, load) in hidden_benches.items():
-        chosen = [vector for vector in vectors if vector.label in SLOW]
-        if not chosen:
-            continue
-        for vector, tail in bench.tails(chosen, slew, load).items():
+        for vector in vectors:
+            if vector.label not in SLOW:
+                continue
+            record = bench.results[(vector, slew, load)]
+            tail = (tails.energy_of(vector, record, bench.vdd, bench.leakage(), "tail")
+                    - tails.energy_of(vector, record, bench.vdd, bench.leakage()))
             print(f"{vector.label} at slew {slew} ns: tail to 100 ns {tail * 1e15:+.4f} fJ")
             assert abs(tail) >= DOUBLING_LIMIT_J
 

@@ -105,8 +105,9 @@ def window_bench():
 def test_timing_only_window_is_one_phase(slew, load, stretch):
     print(f"slew {slew} ns, load {load} pF, x{stretch}: the timing-only point ends one phase after its edge")
     bench = window_bench()
-    full = {key: float(value) for key, value in bench.timing(slew, load, stretch, "rise").items()}
-    brief = {key: float(value) for key, value in bench.timing(slew, load, stretch, "rise", timing_only=True).items()}
+    full = {key: float(value) for key, value in bench.timing(slew, load, stretch, "rise").items() if key != "reads"}
+    brief = {key: float(value) for key, value in bench.timing(slew, load, stretch, "rise", timing_only=True).items()
+             if key != "reads"}
     ramp = slew * 1e-9 / 0.6
     tau = 5000.0 * (load * 1e-12 + 10e-15)
     first = 0.05e-9

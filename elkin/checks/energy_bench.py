@@ -30,6 +30,8 @@ RAIL_FRACTION = 0.01
 CURRENT_FRACTION = 0.01
 MAX_DOUBLINGS = 4
 MAX_STEP_S = 3e-12
+# Doubling a settled window moves an energy by less than this, slow-tail vectors aside
+SLOW_TAIL_J = 0.1e-15
 
 # First window guess, from a drive and an own output capacitance per unit of strength. It only
 # sets the cost, because a window that falls short of the rule is doubled. On the library of
@@ -40,7 +42,7 @@ SETTLE_TAUS = 8
 MARGIN_S = 0.2e-9
 
 MEASURES = ("iafter", "ibefore", "qsupply", "qload", "tcross", "vbefore", "vend", "iend", "ihigh", "ilow", "tstart",
-            "tend")
+            "tend", "qsupply2", "qload2", "tend2")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?\Z")
 
@@ -474,7 +476,10 @@ def ramp_seconds(library, slew, edge):
 
 
 def timing(library, cell, point, stretch):
-    """Edge and window times of a point in seconds; stretch doubles the hold and the window together."""
+    """Edge and window times of a point in seconds; stretch doubles the hold and the window together.
+
+    The transient runs on to end2, twice the window after the edge, for the slow-tail reading.
+    """
     ramp = ramp_seconds(library, point.slew, point.edge)
     load = point.load * library.capacitance
     tau = DRIVE_OHM / cell.strength * (load + OWN_FARAD * cell.strength)
@@ -483,8 +488,9 @@ def timing(library, cell, point, stretch):
     window = (max(MIN_RAMPS * ramp, settle) + MARGIN_S) * stretch
     edge_time = LEAD_S + 2 * hold
     end = edge_time + window
+    end2 = edge_time + 2 * (end - edge_time)
     return {"ramp": ramp, "hold": hold, "load": load, "edge_time": edge_time, "start": edge_time - BEFORE_EDGE_S,
-            "end": end, "stop": end + 1e-12, "step": min(ramp / 10, MAX_STEP_S)}
+            "end": end, "end2": end2, "stop": end2 + 1e-12, "step": min(ramp / 10, MAX_STEP_S)}
 
 
 def deck_point(library, cell, point, stretch):
@@ -574,16 +580,36 @@ def measure(pool, context, options, library, cell, ports, points, log=print):
 # Energy
 
 def internal_energy(record, vdd):
-    """Internal energy in joules from the printed charges, times and static currents.
+    """Internal energy in joules over the settled window."""
+    return window_energy(record, vdd, record["qsupply"], record["qload"], record["tend"])
+
+
+def doubled_energy(record, vdd):
+    """Internal energy in joules over twice the settled window, read from the same transient."""
+    return window_energy(record, vdd, record["qsupply2"], record["qload2"], record["tend2"])
+
+
+def window_energy(record, vdd, qsupply, qload, tend):
+    """Internal energy in joules from the charges of a window ending at tend and the static currents.
 
     ngspice gives a source's current flowing into its positive node, so the supply delivers
     charge and static current with a negative sign.
     """
-    supply = -vdd * record["qsupply"]
-    load = vdd * max(record["qload"], 0.0)
+    supply = -vdd * qsupply
+    load = vdd * max(qload, 0.0)
     before, after = -record["ibefore"], -record["iafter"]
-    leakage = vdd * (before * (record["tcross"] - record["tstart"]) + after * (record["tend"] - record["tcross"]))
+    leakage = vdd * (before * (record["tcross"] - record["tstart"]) + after * (tend - record["tcross"]))
     return supply - load - leakage
+
+
+def slow_tails(records, vdd):
+    """(point, settled energy, doubled energy) of every record whose energy moves by SLOW_TAIL_J or more."""
+    found = []
+    for point, record in records.items():
+        energy, doubled = internal_energy(record, vdd), doubled_energy(record, vdd)
+        if abs(doubled - energy) >= SLOW_TAIL_J:
+            found.append((point, energy, doubled))
+    return found
 
 
 def describe_record(name, point, record, vdd):
@@ -649,6 +675,19 @@ def bench(name, library_path=None):
     if has_hidden:
         print(f"{name} hidden power, worst point of each table:", flush=True)
         report(compare(library, cell, hidden, records, least_load), "worst_hidden_ratio")
+
+    # List the slow tails as log lines, because signoff takes every name = value line for a figure
+    tails = slow_tails(records, library.vdd)
+    for point, energy, doubled in tails:
+        print(f"{name} slow tail: {point.label(records[point]['stretch'])}: {energy * 1e15:.3f} fJ at the settled "
+              f"window, {doubled * 1e15:.3f} fJ at twice it ({(doubled - energy) * 1e15:+.3f} fJ)", flush=True)
+    limit = f"{SLOW_TAIL_J * 1e15:g} fJ"
+    if tails:
+        print(f"{name}: {len(tails)} of {len(records)} transients have a slow tail, an energy that moves by {limit} "
+              f"or more over twice the settled window", flush=True)
+    else:
+        print(f"{name}: none of {len(records)} transients has a slow tail, every energy moves by less than {limit} "
+              f"over twice the settled window", flush=True)
 
 
 def main(argv=None):

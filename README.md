@@ -42,11 +42,11 @@ Each stage has its own command, and each takes `--jobs N` (the number of ngspice
 | `elkin effort` | predicts g and p of every input and edge of the cell topologies, measures them on inv_x1 and nand3_x1 with a fanout sweep, and writes `build/sky130/tt/effort/` |
 | `elkin stage` | solves inv_x1 and nand3_x1 as stages on the device tables at three input slews, with the closed forms beside the solve, and writes `build/sky130/tt/stage/` |
 | `elkin ring` | predicts the configured rings (11 x inv_x1, and 7 x nand3_x1 with A and with C in the loop) from the device tables and fits, runs them directly in ngspice, attributes the difference to R_eff(N), R_eff(P), a common R_eff, both R_eff fitted together, node capacitance or mu, and writes `build/sky130/tt/ring/` with each ring as a Verilog netlist of its cell (`RING.v`) for OpenSTA. `--cell`, `--stages`, `--pin`, `--side PIN=LEVEL` and `--fanout` describe any other ring, and `--every-input` predicts and runs a ring of every inverting cell on each of its inputs into `build/sky130/tt/ring/every_input/` |
-| `elkin characterise` | measures delay, slew, internal energy, pin capacitance and leakage of every cell on a 10-slew by 9-load grid, with points added where the pilot arcs need them, and the hidden power of every input change that leaves the output still, per side-input state, over the ten starting slews. The cells are refined side by side |
+| `elkin characterise` | measures delay, slew, internal energy, pin capacitance and leakage of every cell on a 10-slew by 9-load grid, with points added where the pilot arcs need them, and the hidden power of every input change that leaves the output still, per side-input state, over the ten starting slews. The cells are refined side by side. Every arc and hidden vector is also read at twice its settled window at fixed points of its grid, and the vectors whose energy moves by 0.1 fJ or more (slow tails) are printed and tabled in `build/sky130/tt/char/tails.rst` with their energy to 100 ns |
 | `elkin lib` | writes `build/lib/tt/elkin_tt.lib` from the measurements, and `cells/CELL.v` with `specify` delays taken from the middle of its tables. Each pin's timing group holds its slowest side state, and a pin whose states lie further apart than the arc bound (aoi21_x1 B1 and mux2_x1 S) gets a group per state with its `when` and `sdf_cond` |
 | `elkin all` | runs devices, fit, cells and paths, then characterise in the background while effort, stage and ring run, then lib. It prints ngspice's counts by kind of work, keeps them in `build/sky130/tt/counts.json`, and its last line gives the sessions, transients, Newton iterations, accepted and rejected time points, model-loading CPU and total CPU |
 
-Two more commands serve a change to the engine rather than the build. `python -m elkin.stepstudy` runs the time-step study of the arc transients (a fixed sample of about 170 points of every cell against a 0.25 ps reference) and writes `build/sky130/tt/step_study/`. `python -m elkin.libdiff OLD.lib NEW.lib` compares every table of two written libraries and gives the worst difference of each kind of table as a share of its bound.
+Two more commands serve a change to the engine rather than the build. `python -m elkin.stepstudy` runs the time-step study of the arc transients (a fixed sample of about 170 points of every cell against a 0.25 ps reference) and writes `build/sky130/tt/step_study/`. `python -m elkin.libdiff OLD.lib NEW.lib` compares every table of two written libraries and gives the worst difference of each kind of table as a share of its bound. `python -m elkin.tails report` writes the slow-tail table again from the characterisation records, and `python -m elkin.tails cause` reads a slow arc's internal node and supply current through its tail, with the node's junction charge from its own sweep (by default nor2_x2 B rising with A = 0, node p1).
 
 A run that fails names its deck and the missing measurement, and nothing from it is cached. Every deck echoes its identity (16 digits of its cache key and its name) first, and output that lacks it, carries another deck's, or holds a measurement that its deck does not name is refused before anything is cached. Each `elkin` process claims its own run folders (`build/runs/wNN`, held by a lock file `wNN.lock` beside each until the process ends), so two commands started at once in one checkout skip each other's folders and say so. Every session prints ngspice's own counts (`rusage totiter traniter accept rejected`) before each `reset` and at the end of its control block, and the engine books each reading, less the previous one of the same circuit, to the point it belongs to. A missing or garbled count fails the session like a missing measurement. Internal energy is taken over a settled window, which ends once the output is within 1 % of its rail and the supply current is within 1 % of its peak excursion. A window that has not settled after four doublings is an error.
 
