@@ -288,7 +288,7 @@ point, and Tail is To 100 ns less Settled. The other 74 vectors move by at most
 0.091 fJ (nand3_x1 A rising with (B, C) = (0, 0), hidden), and a few of those
 still grow by up to 0.36 fJ to 100 ns. The check reads only its fixed points,
 so a vector that passes 0.1 fJ between them is not listed. The figures come
-from the main job of TAILS_RUN.
+from the main job of the ``.ci/run`` of commit f781c67 on two cores.
 
 The cause was read on nor2_x2 B rising with A = 0, whose output falls. Before
 the edge both PMOS devices conduct and their shared node p1 sits at VDD. B
@@ -296,7 +296,7 @@ turns off the top device (MP1), and p1 then discharges through MP0 into the
 falling output. Once p1 nears MP0's threshold, the current falls to nA, and
 the junctions of p1 to the n-well on VPWR keep drawing charge as its voltage
 drops. ``python -m elkin.tails cause`` reads the node and the supply current
-at the report point.
+at the report point (run at commit f781c67).
 
 =====================  ===========  ==============  ===============
 Time after the edge    V(p1)        VPWR current    Energy
@@ -455,6 +455,10 @@ transients had such a slow tail. These are log lines, not figures, and they
 show you the size of the window convention on the points the bench checks. A
 point without the second reading fails the bench like any other missing
 measurement.
+In the ``signoff`` run of the ``.ci/run`` of commit f781c67 the bench met 22
+such points, 9 of 54 on nand3_x1, 5 of 20 on nor2_x2 and 8 of 58 on aoi21_x1,
+moving by 0.102 to 0.306 fJ. They belong to the vectors in the table of Slow
+tails. inv_x1, inv_x4 and mux2_x1 had none.
 
 The figures below come from ``signoff sim`` of each bench on the library that
 ``elkin characterise`` and ``elkin lib`` wrote at commit b016b4c. No window
@@ -754,6 +758,15 @@ are in the table. Model loading is now 18.3 % of the CPU, above the 15 % that
 sessions of at least 200 transients kept before, because each transient
 costs less.
 
+The slow-tail readings (Slow tails) run 216 arc points (six for each of the
+36 arcs) and 144 hidden points on to twice their window, and the report point
+of each of the 84 vectors on to 100 ns, in the transients that measure them.
+In the ``.ci/run`` of commit f781c67 the main job took 18,362,265 Newton
+iterations and 5,037,804 accepted time points in 47 sessions, 4,366
+iterations and 1,846 accepted points more than the after column of the table.
+Once the circuit is quiet the steps grow quickly, up to their cap at the
+settled window's end time.
+
 Step study
 ~~~~~~~~~~
 
@@ -860,11 +873,12 @@ are not counted, so they sit in the overhead.
 =====================  ==========  ========  =========  =============  =========
 5824311                55,720,314  174       41.4 min   1,036 s        2026-12-21
 22a56ad                26,844,561  197       29.3 min   905 s          2026-12-21
+f781c67                28,337,885  192       29.6 min   964 s          2026-12-21
 =====================  ==========  ========  =========  =============  =========
 
 The projection of commit 5824311 is the slow run's own time, because its
-counts set the constants. Both runs were measured on a fast day, in clean
-clones pinned to two cores with an empty HOME.
+counts set the constants. Every run was measured in a clean clone pinned to
+two cores with an empty HOME, the first two on a fast day.
 
 Each step of ``elkin all`` stamps its outputs with a digest of its inputs, the
 configuration, the package's code and deck templates and ngspice's version
