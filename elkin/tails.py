@@ -93,6 +93,13 @@ def is_slow(changes, limit):
     return max(abs(value) for value in changes) >= limit
 
 
+def worst_check(checks):
+    """The check point whose change is largest in either sense."""
+    if not checks:
+        raise TailError("no check point to pick from")
+    return max(checks, key=lambda check: abs(check["change_j"]))
+
+
 def per_decade(settled, tail, window_s, tail_s):
     """The tail's growth per decade of time after the edge, from the window's end to the tail's end."""
     if not 0 < window_s < tail_s:
@@ -131,11 +138,10 @@ def survey(bench, arc_list, hidden, slews, loads):
         settled = energy_of(vector, record, bench.vdd, static)
         tail = energy_of(vector, record, bench.vdd, static, "tail")
         window_s, tail_s = since_edge(record), since_edge(record, "tail")
-        worst = max(checks, key=lambda check: abs(check["change_j"]))
         rows.append({
             "vector": vector.label, "kind": "hidden" if isinstance(vector, arcs.Hidden) else "arc",
             "pin": vector.pin, "edge": vector.edge, "side": dict(vector.side), "out_edge": vector.out_edge,
-            "checks": checks, "worst_change_j": worst["change_j"],
+            "checks": checks, "worst": worst_check(checks),
             "slow": is_slow([check["change_j"] for check in checks], limit),
             "report": {"slew_ns": report[0], "load_pf": report[1], "window_s": window_s, "tail_s": tail_s,
                        "settled_j": settled, "doubled_j": energy_of(vector, record, bench.vdd, static, "double"),
@@ -160,6 +166,9 @@ def describe(cell, row):
     return f"{cell} {row['pin']} {edge}{state}{kind}"
 
 
+ROW_KEYS = {"vector", "kind", "pin", "edge", "side", "checks", "worst", "slow", "report"}
+
+
 def load_surveys(setup, names):
     """Each named cell's doubling check from its characterisation record."""
     found = {}
@@ -169,9 +178,11 @@ def load_surveys(setup, names):
             record = json.loads(path.read_text())
         except (OSError, ValueError) as error:
             raise TailError(f"{engine.shown(path)} cannot be read ({error}); run elkin characterise first") from None
-        if "tails" not in record:
-            raise TailError(f"{engine.shown(path)} holds no doubling check; run elkin characterise again")
-        found[name] = record["tails"]
+        rows = record.get("tails")
+        if not isinstance(rows, list) or not all(isinstance(row, dict) and ROW_KEYS <= set(row) for row in rows):
+            raise TailError(f"{engine.shown(path)} holds no doubling check of this version; run elkin characterise "
+                            f"again")
+        found[name] = rows
     return found
 
 
@@ -185,7 +196,7 @@ def table(surveys, tail_s):
             if not row["slow"]:
                 continue
             report = row["report"]
-            worst = max(row["checks"], key=lambda check: abs(check["change_j"]))
+            worst = row["worst"]
             rows.append((describe(name, row), f"{worst['change_j'] * 1e15:+.3f}",
                          f"{worst['slew_ns']:g} ns, {worst['load_pf'] * 1e3:.3g} fF",
                          f"{report['settled_j'] * 1e15:.3f}", f"{report['doubled_j'] * 1e15:.3f}",
@@ -204,7 +215,7 @@ def summary(surveys, limit):
     """Counts and the largest change among the vectors that stay under the limit."""
     checked = sum(len(rows) for rows in surveys.values())
     slow = sum(row["slow"] for rows in surveys.values() for row in rows)
-    quiet = [abs(row["worst_change_j"]) for rows in surveys.values() for row in rows if not row["slow"]]
+    quiet = [abs(row["worst"]["change_j"]) for rows in surveys.values() for row in rows if not row["slow"]]
     largest = max(quiet) if quiet else 0.0
     return (f"{checked} vectors checked at their fixed points, {slow} with a slow tail (a doubled window moves "
             f"the energy by {limit * 1e15:g} fJ or more); the others move by at most {largest * 1e15:.3f} fJ")

@@ -103,12 +103,25 @@ def test_readings_lie_past_the_window_in_time_order(tmp_path, fit_params):
 
 # Report
 
+def check(change, slew=0.01):
+    return {"slew_ns": slew, "load_pf": 0.0005, "settled_j": 1e-15, "doubled_j": 1e-15 + change, "change_j": change}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_check_is_the_largest_change_in_either_order(order):
+    checks = [check(0.12e-15, 0.01), check(-0.2e-15, 1.5), check(0.05e-15, 0.55)][::order]
+    worst = tails.worst_check(checks)
+    print(f"order {order}: worst {worst['change_j'] * 1e15:+.3f} fJ at {worst['slew_ns']} ns")
+    assert worst["slew_ns"] == 1.5
+    with pytest.raises(tails.TailError):
+        tails.worst_check([])
+
+
 def test_table_lists_only_the_slow_vectors():
     def row(pin, slow, change):
-        check = {"slew_ns": 0.01, "load_pf": 0.0005, "settled_j": 1e-15, "doubled_j": 1e-15 + change,
-                 "change_j": change}
+        checks = [check(change)]
         return {"vector": pin, "kind": "arc", "pin": pin, "edge": "rise", "side": {"A": 0}, "out_edge": "fall",
-                "checks": [check], "worst_change_j": change, "slow": slow,
+                "checks": checks, "worst": tails.worst_check(checks), "slow": slow,
                 "report": {"slew_ns": 0.55, "load_pf": 0.0005, "window_s": 4.783e-9, "tail_s": 100e-9,
                            "settled_j": 2.788e-15, "doubled_j": 3.057e-15, "tail_j": 3.708e-15,
                            "per_decade_j": 0.697e-15}}
@@ -122,13 +135,22 @@ def test_table_lists_only_the_slow_vectors():
     print(line)
     assert "2 vectors checked" in line and "1 with a slow tail" in line and "at most 0.007 fJ" in line
 
+    # The largest quiet change, with the two quiet vectors in either order
+    for order in (1, -1):
+        quiet = [row("C", False, -0.004e-15), row("A", False, 0.007e-15)][::order]
+        line = tails.summary({"nor2_x2": [surveys["nor2_x2"][0], *quiet]}, LIMIT_J)
+        print(line)
+        assert "at most 0.007 fJ" in line
+
 
 def test_report_fails_without_a_doubling_check(tmp_path):
     setup = config.load(root=tmp_path)
     folder = setup.build / "char"
     folder.mkdir(parents=True)
     (folder / "inv_x1.json").write_text('{"cell": "inv_x1"}')
-    for names in (["inv_x1"], ["nor2_x2"]):
+    (folder / "inv_x4.json").write_text('{"cell": "inv_x4", "tails": [{"vector": "inv_x4:A:rise", "slow": false}]}')
+    (folder / "mux2_x1.json").write_text('{"cell": "mux2_x1", "tails": ')
+    for names in (["inv_x1"], ["inv_x4"], ["mux2_x1"], ["nor2_x2"]):
         with pytest.raises(tails.TailError) as caught:
             tails.load_surveys(setup, names)
         print(caught.value)
