@@ -48,11 +48,26 @@ if rises ge {{ needed }}
   meas tran fall_high{{ loop.index0 }} when v({{ node }})={{ slew_high }} fall=1 td=$&t_start
   meas tran fall_low{{ loop.index0 }} when v({{ node }})={{ slew_low }} fall=1 td=$&fall_high{{ loop.index0 }}
 {% endfor %}
+{% if probes %}
+* Internal nets of the stage driven by {{ probed_input }}, where {{ probed_input }} leaves each rail
+  meas tran leaves_rise when v({{ probed_input }})={{ leave_low }} rise=1 td=$&t_start
+  meas tran leaves_fall when v({{ probed_input }})={{ leave_high }} fall=1 td=$&t_start
+{% for probe in probes %}
+  meas tran node_rise_{{ probe.net }} find {{ probe.vector }} at=$&leaves_rise
+  meas tran node_fall_{{ probe.net }} find {{ probe.vector }} at=$&leaves_fall
+{% endfor %}
+{% endif %}
   print t_start t_end i_supply
 {% for node in nodes %}
   print rise_in{{ loop.index0 }} fall_in{{ loop.index0 }} rise_out{{ loop.index0 }} fall_out{{ loop.index0 }}
   print rise_low{{ loop.index0 }} rise_high{{ loop.index0 }} fall_high{{ loop.index0 }} fall_low{{ loop.index0 }}
 {% endfor %}
+{% if probes %}
+  print leaves_rise leaves_fall
+{% for probe in probes %}
+  print node_rise_{{ probe.net }} node_fall_{{ probe.net }}
+{% endfor %}
+{% endif %}
 end
 quit
 .endc

@@ -317,12 +317,12 @@ n-well, and VPWR delivers 0.5110 fC over the same span (a ratio of 1.030).
 ``tests/test_tails.py`` holds that ratio within 20 %.
 
 The device tables hold the junction of a contacted strip only. Scaled to p1's
-strips by area, as the stage solve does, they give 0.3202 fC, 0.645 of the
-sweep. The gate-edge sidewall (``cjswg``, 0.25 fF/um in the kit's PMOS card)
-is as long on a shared strip as on a contacted one, so an area share
-undercounts it. The stage solve therefore gives stack nodes too little
-junction charge. That test is a listed miss in ``signoff/pending`` until the
-tables carry the sidewall apart.
+strips by area, as the stage solve did until the ring-edge change, they gave
+0.3202 fC, 0.645 of the sweep. The gate-edge sidewall (``cjswg``, 0.25 fF/um
+in the kit's PMOS card) is as long on a shared strip as on a contacted one, so
+an area share undercounts it. The stage solve now builds each junction from
+the tables' strip sweep (see Device tables, fits and stacks, Junction strips),
+and gives 0.4961 fC, 1.000 of the sweep.
 
 Grid and refinement
 -------------------

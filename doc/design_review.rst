@@ -777,6 +777,124 @@ this round).
        that a sweep of its own geometry gives between 0.75 and 0.63 V.
      - medium
      - Not fixed in this round. The device tables would have to carry the
-       gate-edge sidewall apart from the area and the isolation edge.
+       gate-edge sidewall apart from the area and the isolation edge. Fixed
+       in the eighth round.
      - ``tests/test_tails.py::test_stage_junction_of_p1_matches_its_own_sweep``,
+       a strict xfail in this round, which passes since the eighth.
+
+Eighth round: ring edges and mux2_x1
+------------------------------------
+
+R28 and R29 were settled in the design review before this part was built.
+E3 to E6 were found while it was built, by reading the stage solve against
+the direct rings and ``signoff sim`` runs of the ring benches on the working
+tree of this round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - In the 7-stage nand3_x1 C ring, node n2 of a stage reads 1.045 V
+       when C has left its rail by 1 % of VDD, 1.227 V after gate coupling,
+       and 1.064 V at C's 50 % crossing, falling 30 mV a picosecond there.
+       Reading at the 50 % crossing leaves 1 mV of a 20 mV test.
+       ``Solver.run`` also handed a start state to ``settle()``, whose steps
+       grow to 1 ms, so it returned the DC state.
+     - high
+     - Nodes are compared where the input has left its rail by 1 % of VDD,
+       in the direct ring, the ring prediction, the stage bench and the
+       tests. A solved edge takes a given start state as it is.
+     - ``tests/test_carry.py``: a start state returned unchanged at time
+       zero, and C of nand3_x1 falling and then rising, whose carried n1
+       and n2 come within 2.2 mV of a direct transient at that instant while
+       a DC start is 430 mV off. ``tests/test_stage_bench.py`` holds the
+       stage bench's solve to the same test. The ring benches print
+       ``node_error_mv``.
+   * - R29
+     - mux2_x1's g was defined against the output inverter's effort with
+       C_in from the input inverter, so the prediction would be off by 2 to
+       3 from the fanout sweep. ``Stage.internal`` refused any device gated
+       by an internal net, so no mux2_x1 ring or stage row could run.
+     - high
+     - mux2_x1 is one stage whose free nets include sb, m, a0b and a1b. Its
+       g and p are defined as for any cell, with C_in the whole gate width
+       on the pin, and predicted from that stage against the fanout sweep.
+     - ``tests/test_effort.py``: predicted against measured g and p of A0
+       and S within 30 %, which both wrong definitions miss by 2 to 3.6
+       times. Spec rows ``ring_mux2_s_freq``, ``ring_mux2_s_power``,
+       ``ring_mux2_s_edges`` and ``stage_error_mux2_x1``.
+   * - E3
+     - Every edge of a ring started from a DC settle. nand3_x1's stack
+       nodes then sat at 1.56 and 1.53 V before the C ring's falling edge,
+       where the rising edge had left them at 1.07 and 1.03 V, and the
+       per-edge delays of the every-input rings came out 3 to 6 % off in
+       opposite senses that cancel in the period (run of commit ef1e43e).
+       With the nodes carried, the edges still came out 2 to 5 % fast on
+       every ring with a shared strip, because of E2, and up to 2.2 % off
+       with E2 fixed, because of E5.
+     - high
+     - Each edge starts from the nets the opposite edge left, held over the
+       time between on the same tables, and E2 and E5 are fixed (see
+       below). Each frame is placed by its driving edge's 10 % crossing,
+       because placed by its first departure each frame began earlier than
+       the last once the Miller dips grew. Each configured ring holds both
+       edges to max(5 %, 2 ps).
+     - Spec rows ``ring_*_edges`` for all six configured rings, and the
+       every-input table in ``doc/rings.rst``.
+   * - E2
+     - (Seventh round.) The stage solve scaled a contacted strip's junction
+       by area, which gave node p1 of nor2_x2 0.645 of its own junction
+       charge.
+     - medium
+     - Fixed. One more session of the devices stage splits the drain
+       junction into area, side and gate-edge parts, and the stage builds
+       each side's junction from the netlist's ``ad`` and ``pd``.
+     - ``tests/test_tails.py::test_stage_junction_of_p1_matches_its_own_sweep``
+       (ratio 1.000), ``tests/test_carry.py`` (the split against hand values).
+   * - E4
+     - With carried starts the supply charge between two edges was booked
+       as the leakage of the start state times the gap. That state is no
+       DC state: n1 and n2 of nand3_x1 still creep, and the "leakage" came
+       out at 1.29 uA, so ring_nand3_c's power moved with the end of the
+       solve windows and read 5.6 % low. The windows also ran on to the end
+       of the driving trace, so each pass lengthened them.
+     - medium
+     - The supply charge between two edges is that of the hold itself, or
+       minus what a solve booked after the next frame began. A solve ends
+       once its input has settled within 0.01 % of VDD, not at the end of
+       the driving trace. ring_nand3_c's power now comes within 0.2 %.
+     - ``tests/test_carry.py``: the overlap and the gap against hand values,
+       and the cycle charge within 0.1 % for windows ending at 0.1 % and at
+       0.01 % of VDD.
+   * - E5
+     - The charge tables hold V_SB = 0 only, and charges were read at the
+       unshifted V_GS. A transmission-gate PMOS of mux2_x1 with both ends at
+       0 V and its well at VDD took 6.683 fC of gate charge for a 0 to
+       1.8 V gate swing, where ngspice gives 4.012 fC. mux2_x1's stage bench
+       missed by 3.04 times the bound (S, output rise), the predicted g of S
+       rising came out 21 % above the fanout sweep, and ring_mux2_s's power
+       8.3 % low.
+     - high
+     - The devices stage sweeps the intrinsic charges over V_GS and V_SB,
+       and the stage solve moves each device's charges to its own V_SB and
+       past the grid's lowest V_GS. The PMOS now takes 4.022 fC, and
+       ring_mux2_s's edges come within 0.1 %.
+     - ``tests/test_carry.py::test_transmission_gate_pmos_gate_charge_against_ngspice``
+       (within 10 % of ngspice), spec row ``stage_error_mux2_x1``.
+   * - E6
+     - OpenSTA weights every ``internal_power`` group of an output by the
+       Boolean difference of its function with respect to the related pin,
+       not by the group's ``when``. With A0 = 1 and A1 = 0 held by case
+       analysis it takes the mean of mux2_x1's two S groups, so
+       ring_mux2_s reads 10.40 % below its direct ring in OpenSTA.
+     - medium
+     - Not fixed; it is OpenSTA's. ring_mux2_s carries no ``sta_power`` row,
+       and its loop-slew row stands.
+     - ``tests/test_sta_power.py::test_opensta_takes_the_mux_select_tables_of_the_held_state``,
        a strict xfail listed in ``signoff/pending``.

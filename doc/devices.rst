@@ -87,6 +87,45 @@ stops the devices stage. The sweeps of commit ff7bd2d gave the same
 every other point of the 5 mV sweeps of commit ff7bd2d moved no threshold by
 more than 0.057 mV, so the sweeps now step 10 mV.
 
+Junction strips and body charges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tables hold the junction of a contacted strip only, and a stack's shared
+strip is not that strip scaled by its area. The kit's model counts the drain
+junction as area x ``ad`` plus side x (``pd`` - W) plus gate edge x W
+(``permod = 1``), and a shared strip keeps its whole gate edge. One more
+session of the devices stage (``decks/strips.sp``) therefore sweeps the drain
+of each model at 2/0.15 um over the table's voltage axis, with gate, source
+and bulk at 0 V, for three drains: the contacted strip, twice its area, and
+its perimeter 2 um longer. The three ``capbd`` curves give the three parts
+along the axis, which go into ``index.json`` under ``strips``, and the stage
+solve builds each device side's own junction from them. The junction
+parameters of both models are the same in every bin of the kit, so one size
+serves every size.
+
+=====================  =============================  ==========================  ===============================
+Model                  Area (fF/um^2), 0 / 0.9 V     Side (fF/um), 0 / 0.9 V     Gate edge (fF/um), 0 / 0.9 V
+=====================  =============================  ==========================  ===============================
+nfet_01v8              1.345 / 0.946                  0.0367 / 0.0367             0.238 / 0.140
+pfet_01v8_hvt          0.742 / 0.552                  0.0928 / 0.0750             0.248 / 0.175
+=====================  =============================  ==========================  ===============================
+
+The figures are from a strip session run on the working tree of this change
+over commit 537dddb, the same deck as the main job's. The parts at 0 V agree
+with the kit's own ``cjs``, ``cjsws`` and ``cjswgs`` of pfet_01v8_hvt to
+0.3 %.
+``tests/test_carry.py`` checks the split against hand values, and
+``tests/test_tails.py`` checks the junction charge that the stage gives node
+p1 of nor2_x2 against a DC sweep of p1's own devices (``decks/junction.sp``).
+
+The grid holds V_SB = 0 and V_GS from -0.5 V only, while a stack node lifts
+the source of the device above it and a transmission gate holds a device
+with both ends at one rail and its gate at the other. The same session
+therefore sweeps the intrinsic charges (``qg``, ``qd``, ``qs`` and ``qb``)
+of each model at 2/0.15 um with drain and source together, over V_GS from
+-2.3 to 2.3 V and V_SB from 0 to 2.3 V in 0.05 V steps, into ``index.json``
+under ``body``. The stage solve scales them by gate area.
+
 Interpolation
 -------------
 

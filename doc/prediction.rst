@@ -13,8 +13,13 @@ Stage solve
 -----------
 
 A stage is one cell instance read from its committed netlist. Its input pin
-follows a given waveform, its side pins sit at VPWR, and its free nets are the
-output and the internal nodes of its stacks. Each free net obeys one charge
+follows a given waveform, its side pins sit at their levels, and its free nets
+are the output, the internal nodes of its stacks and any net inside the cell
+that drives a gate. mux2_x1 is therefore one stage whose free nets are Y,
+``sb``, ``m``, ``a0b`` and ``a1b``, and the gate charge of each device goes on
+the net that drives it. A single stage is needed there because S drives the
+transmission gates directly as well as through its inverter, so the cell is no
+chain of simple stages. Each free net obeys one charge
 balance: the time derivative of the whole charge on every device terminal
 that touches it equals minus the DC current into those terminals. The charge
 comes from the whole terminal charges of the device tables (channel, overlap
@@ -22,12 +27,32 @@ and drain junction), and the current from the I-V tables at V_GS less the
 fitted body shift, as in the stack model. The output net also carries the
 gate charge of the next stage, whose own nets are given as waveforms.
 
-Each transistor is read at its blended size. Three corrections apply to the
+Each transistor is read at its blended size. These corrections apply to the
 tables, which were swept with a contacted strip on both sides at V_SB = 0:
 
-* The drain junction charge is scaled to the device's own strip (its ``ad``
-  over W times the contacted strip width) and taken at V_DB rather than V_DS.
-* A source junction is added from the same junction curve at V_SB.
+* The tables' drain junction is taken out, and each side's own junction is put
+  in at V_DB and V_SB. It is built from the junction strip sweep (see Device
+  tables, fits and stacks, Junction strips) as area x ``ad`` plus side x
+  (``pd`` - W) plus gate edge x W, for the diffusion that the netlist draws. A
+  shared strip inside a stack keeps the whole gate edge while its area shrinks
+  to a third, so scaling the contacted junction by area gave node p1 of
+  nor2_x2 0.645 of the junction charge that a sweep of its own geometry gives.
+  The parts give 1.000 of it (``tests/test_tails.py``).
+* Where the drain of a device sits more than 0.5 V below its source (the
+  tables' lowest V_DS), as in a transmission gate, the device is read with
+  drain and source exchanged, blended with the tables' own reverse region over
+  the 0.2 V above that, so the Newton steps see no jump.
+* The intrinsic charges are moved from V_SB = 0 to the device's own V_SB by
+  the body sweep of the devices stage (see Device tables, fits and stacks,
+  Junction strips and body charges), as the sweep's charge at (V_GS, V_SB)
+  less its charge at (V_GS, 0), scaled by gate area. The sweep runs V_GS down
+  to -2.3 V, so a device driven below the tables' lowest V_GS (a
+  transmission gate's PMOS with its gate at VDD and both ends low) takes its
+  charges from it, with its overlap charges carried on straight. Its current
+  is taken at the lowest row, far below threshold. Without the body sweep that
+  PMOS took 6.683 fC of gate charge for a 0 to 1.8 V gate swing where ngspice
+  gives 4.012 fC, and mux2_x1 S missed its stage bench by 3.04 times the
+  bound. It now takes 4.022 fC (``tests/test_carry.py``).
 * Below V_SB = 0 the body shift follows the tangent of the fitted law at
   0 V, because the fit saw no forward bias and its phi is as low as 0.18 V at
   L = 0.15 um.
@@ -47,15 +72,34 @@ column of the Jacobian evaluates again only the devices on the moved net, and
 the next stage's gate when the output moves, so it is the column that a full
 evaluation gives at a fraction of the cost. A
 step may move no net by more than
-10 mV, and the step runs from 2 fs to 2 ps. The solve starts from a settled
-DC state and ends once the input has finished and the output is within 0.1 %
-of VDD of its rail. The DC state is found by backward Euler with the input
-held, from a 10 ps step doubled at each step up to 1 ms, until no net moves
-by 1 uV. The doubling is needed because a stack node charged through a device
-below its threshold creeps far longer than an edge lasts (n1 and n2 of
-nand3_x1 with C low still move by 15 mV at a settling step of 0.17 ms, on
-their way to 1.57 and 1.53 V). Every loop is capped by a count (20,000 steps, 40 Newton
-iterations, 400 settling steps), and a cap that is reached is an error.
+10 mV, and the step runs from 2 fs to 2 ps. A solve handed a start state
+takes it as it is at time zero. Otherwise it starts from the DC state, and it
+ends once the input has finished and the output is within 0.01 % of VDD of
+its rail. The tighter end is needed for mux2_x1, whose output comes within
+0.1 % long before its internal nets have settled, and whose ring moved by
+1.2 % with the end of its edges' traces at 0.1 %. The DC state is found by
+backward Euler with the input held, from a 10 ps step doubled at each step up
+to 1 ms, until no net moves by 1 uV.
+
+An edge that follows another starts from the nets that the edge before left,
+held over the time between by backward Euler on the same tables, from a 1 ps
+step that doubles while no net moves by 5 mV, and ends exactly at the next
+edge. It never starts from the DC state, because a stack node charged through
+a device below its threshold creeps far longer than an edge lasts. With C of
+nand3_x1 falling, n1 and n2 are left at about 1.07 and 1.03 V by the rising
+output, and only creep towards the DC state's 1.57 and 1.53 V, which they
+would reach after milliseconds. Every loop is capped by a count (20,000 steps,
+40 Newton iterations, 400 settling steps, 20,000 hold steps), and a cap that
+is reached is an error.
+
+The nets of a carried start are compared with a direct run where the input
+has left its rail by 1 % of VDD, not at its 50 % crossing, because gate
+coupling moves them by about 180 mV during the input ramp and by about 30 mV a
+picosecond near its middle. ``tests/test_carry.py`` solves C of nand3_x1
+falling and then rising 1.55 ns later, at 30 ps into 5 fF, and compares n1 and
+n2 with a direct transient at that instant. The carried nets came out at
+1.1369 and 1.1089 V against 1.1367 and 1.1067 V direct, and a DC start at
+1.5654 and 1.5341 V.
 
 The supply charge is the charge out of VPWR and VPB: the channel current of
 every device on them plus the change of their terminal charges, so the
@@ -66,7 +110,11 @@ from the supply towards ground.
 A stage is compared and reported in a chain of three identical stages. Each
 stage is solved with the one before as its input and the one after as its
 load, and the chain is solved again until the first stage's delay and slew
-move by less than 0.01 ps (at most 20 passes). Delay is taken from the 50 %
+move by less than 0.01 ps (at most 20 passes). The chain's input rises, falls,
+rises and falls, one edge every ramp plus 1.5 ns, and the last two edges are
+measured, so each measured edge follows a full toggle of the same input, as
+in the arc decks. The chain starts from its DC state before the first edge,
+and each stage carries its nets from edge to edge as above. Delay is taken from the 50 %
 input crossing to the 50 % output crossing, and slew from 20 % to 80 % of the
 output, the thresholds of the kit's tt Liberty. The FO1 slew is the input slew
 that the chain returns as its first stage's mean output slew, found by
@@ -79,18 +127,89 @@ nand3_x1 rises to 0.44 V above a gate at 0 V.
 Stage bench
 ~~~~~~~~~~~
 
-The ``stage_inv`` and ``stage_nand3`` benches under ``signoff`` solve inv_x1
-and nand3_x1 (input A, B and C at VPWR) at input slews of 10 ps, the FO1 slew
-and 300 ps, both edges, and run the same chain of three in ngspice with the
-netlists that ``signoff`` hands over. Each delay and slew error is divided by
-max(5 %, 2 ps) of the direct value, and the worst is ``worst_error_ratio``
-with a bound of 1.0 (spec rows ``stage_error_inv`` and
-``stage_error_nand3``). The supply charge per cycle of the first stage is
-compared as ``supply_error_pct`` with no bound.
+Each team cell has a ``stage_CELL`` bench under ``signoff`` (for example
+``stage_nand3_x1``). It solves every input of the cell at 10 ps, at that
+input's own FO1 slew and at 300 ps, and runs the same chain of three in
+ngspice with the netlists that ``signoff`` hands over. An inverting input is
+driven with its side pins at the side state of its ring, the first state under
+which the output inverts it. The data inputs of mux2_x1 never invert, so each
+is driven through its open transmission gate and its chain is three
+non-inverting stages.
 
-The planted fault ``tests/faults/stage_no_load.patch`` leaves the next
-stage's gate charge off the output, and ``signoff`` must see
-``stage_error_inv`` fail with it.
+=========  ==========  ==========================  ==============
+Cell       Input       Side pins                   Output
+=========  ==========  ==========================  ==============
+inv_x1     A           none                        inverts
+inv_x4     A           none                        inverts
+nand3_x1   A, B, C     the other two high          inverts
+nor2_x2    A, B        the other low               inverts
+aoi21_x1   A1, A2      the other A high, B1 low    inverts
+aoi21_x1   B1          A1 and A2 low               inverts
+mux2_x1    S           A0 high, A1 low             inverts
+mux2_x1    A0          S and A1 low                follows
+mux2_x1    A1          S high, A0 low              follows
+=========  ==========  ==========================  ==============
+
+The direct run toggles its input exactly as the solve does. The first ramp
+starts at 50 ps, the input rises, falls, rises and falls, one edge every full
+ramp plus 1.5 ns, and the third and fourth edges are measured. All inputs and
+slews of a cell run in one ngspice session that holds a chain for each input,
+with one transient for each input and slew, reset between them. The first
+stage of each chain has its own supply source. The output must be within 1 %
+of VDD of its rail at the end of each measured edge, or the bench fails. The
+internal nets of the first stage are read where its input has left its rail
+by 1 % of VDD, and that instant must agree with the solve's to 0.01 ps.
+
+========================  ==================================================  ======================
+Figure                    Meaning                                             Spec row
+========================  ==================================================  ======================
+``worst_error_ratio``     Worst delay or slew error over max(5 %, 2 ps) of    ``stage_error_CELL``,
+                          the direct value, over every input, slew and edge   at most 1.0
+``supply_error_pct``      Worst error of the first stage's supply charge      ``stage_supply_CELL``,
+                          per cycle                                           no bound
+``node_error_mv``         Worst error of an internal net of the first stage   none
+                          where its input leaves its rail (not printed for
+                          inv_x1 and inv_x4, which have no internal net)
+``solve_seconds``         Seconds of the slowest stage solve                  none
+``ngspice_*``             Sessions, Newton iterations and time points of the  none
+                          direct run
+========================  ==================================================  ======================
+
+The planted fault ``stage_no_load`` leaves the next stage's gate charge off
+the output, and ``signoff`` must see ``stage_error_inv_x1`` fail with it.
+
+The direct runs use ngspice's trtol at 0.1 with no step cap. This setting
+comes from the step study, which you run with ``python -m
+elkin.checks.stage_bench --study`` followed by the cells. It runs each cell's
+deck once with every step at 0.25 ps or less (trtol 7, 0.25 ps cap) and once
+under each candidate, and it accepts a candidate that moves no delay or slew of any
+point by more than 0.1 of max(5 %, 2 ps) from the reference. Of the accepted
+candidates, the one with the fewest Newton iterations is chosen. The study
+writes its table and a JSON record under ``build/sky130/tt/stage_study``.
+
+The study below was run on 2026-12-22 at commit 537dddb, with uncommitted
+changes in the working tree, over the 39 points of all six cells. The counts
+are those of the whole direct runs, and the supply and net shifts are the
+largest of any point. The chosen setting's worst point is the output rise slew
+of inv_x1 at 300 ps.
+
+====================  ====================  =================  ===============  ================  ==============  =========
+Setting               Worst share of bound  Newton iterations  Accepted points  Supply shift (%)  Net shift (mV)  Passes
+====================  ====================  =================  ===============  ================  ==============  =========
+trtol 7, cap 0.25 ps  reference             2,334,533          1,058,548        reference         reference       reference
+trtol 7, cap 1 ps     0.019                 619,101            265,608          0.46              0.41            yes
+trtol 7, cap 3 ps     0.149                 226,601            89,620           2.25              0.99            no
+trtol 3, no cap       0.734                 50,440             10,995           13.38             4.41            no
+trtol 1, no cap       0.505                 68,590             15,554           6.08              2.95            no
+trtol 0.5, no cap     0.263                 82,715             19,396           2.99              2.00            no
+trtol 0.2, no cap     0.180                 106,249            26,131           2.04              1.25            no
+trtol 0.1, no cap     0.093                 128,324            32,690           1.26              0.90            yes
+trtol 0.05, no cap    0.062                 156,384            41,125           0.90              0.64            yes
+====================  ====================  =================  ===============  ================  ==============  =========
+
+Note that the study judges delay and slew only. The chosen setting moves the
+supply charge per cycle by up to 1.26 % from the reference, so
+``supply_error_pct`` can hold that much of step error.
 
 Logical effort
 --------------
@@ -125,43 +244,43 @@ the values of CMOS logic: NAND3 5/3 and 3, NOR2 5/3 and 2, AOI21 2 (A1, A2),
 than that, which is why the test needs ideal series resistance (design review
 R5).
 
-The mux2_x1 topology is not built yet, so it has no g and p.
+mux2_x1 has no single conducting path from an input to its output, so it
+has no closed form. Its g and p follow the same definition as any cell's,
+with C_in the whole gate width on the pin (5.89 um on A0 and A1, 8.83 um on
+S, where the inverter of S and two transmission-gate devices sit). They are
+predicted from the stage solve of the whole cell in the fanout sweep's own
+bench (an inv_x1 driver behind a 20 ps ramp, the cell, and h copies of the
+same pin), as the slope and intercept of its delay against h over tau, where
+tau is the slope of inv_x1 solved in the same bench. The fanout sweep
+measures A0, A1 and S with their sides at the states of the stage bench.
 
 Results
 -------
 
 These figures come from ``elkin effort`` and ``elkin stage`` at the commit
 named in ``doc/effort.md`` and ``doc/stage.md``, and from ``signoff sim
-signoff/elkin.toml stage_inv`` and ``stage_nand3`` at the same commit.
+signoff/elkin.toml stage_CELL`` for each cell, run on the working tree of the
+ring-edge change over commit 537dddb.
 
-The stage benches compare the solve with the direct chain as follows. The
-ratio is the larger of the delay and slew errors over max(5 %, 2 ps).
+The stage benches compare the solve with the direct chain over every input,
+at 10 ps, the input's FO1 slew and 300 ps, both edges. The ratio is the
+larger of the delay and slew errors over max(5 %, 2 ps), and the nets are
+compared where the input has left its rail by 1 % of VDD.
 
-=========  ==========  ======  ==============  ==============  =====
-Cell       Input slew  Output  Delay (ps)      Slew (ps)       Ratio
-                              direct / solve  direct / solve
-=========  ==========  ======  ==============  ==============  =====
-inv_x1     10.0 ps     fall     23.45 /  23.18   19.55 /  19.59  0.132
-inv_x1     10.0 ps     rise     24.95 /  24.73   22.41 /  22.63  0.110
-inv_x1     21.1 ps     fall     26.97 /  26.68   19.54 /  19.59  0.147
-inv_x1     21.1 ps     rise     29.89 /  29.66   22.36 /  22.57  0.119
-inv_x1     300.0 ps    fall     70.17 /  70.18   69.00 /  69.19  0.053
-inv_x1     300.0 ps    rise    118.90 / 118.89   68.27 /  68.40  0.039
-nand3_x1   10.0 ps     fall     29.17 /  29.63   31.67 /  31.52  0.228
-nand3_x1   10.0 ps     rise     43.55 /  43.35   42.82 /  42.51  0.148
-nand3_x1   37.2 ps     fall     37.27 /  37.68   32.09 /  32.01  0.202
-nand3_x1   37.2 ps     rise     54.52 /  54.17   42.79 /  42.47  0.149
-nand3_x1   300.0 ps    fall     71.71 /  72.45   75.68 /  75.96  0.207
-nand3_x1   300.0 ps    rise    155.22 / 155.02   88.33 /  87.79  0.123
-=========  ==========  ======  ==============  ==============  =====
+=========  ===========  ==========================================  =================  ==================  ==============================
+Cell       Worst ratio  Worst case                                  Worst net (mV)     Supply charge (%)   Direct run: Newton iterations
+=========  ===========  ==========================================  =================  ==================  ==============================
+inv_x1     0.140        A at FO1 (21.1 ps), output fall delay       none               -0.95               6,426
+inv_x4     0.115        A at FO1 (19.6 ps), output fall delay       none               -0.87               9,342
+nand3_x1   0.170        A at 300 ps, output fall delay              7.7                -0.43               24,369
+nor2_x2    0.591        A at 10 ps, output rise slew                5.2                -0.85               20,264
+aoi21_x1   0.393        A2 at 10 ps, output rise slew               7.2                -0.87               27,052
+mux2_x1    0.199        A0 at 300 ps, output fall slew              4.6                -0.66               40,900
+=========  ===========  ==========================================  =================  ==================  ==============================
 
-The worst ratio is 0.147 for inv_x1 (``worst_error_ratio`` of ``stage_inv``)
-and 0.228 for nand3_x1 (``stage_nand3``). The supply charge per cycle of the
-first stage is within 0.98 % of the direct run for inv_x1 and within 0.45 %
-for nand3_x1, always slightly low. A stage solve takes 0.41 s for inv_x1 and
-1.08 s for nand3_x1 in the ``elkin stage`` run of ``doc/stage.md`` (one core,
-the worst of the fast and slow edges), so a chain of three solved in four
-passes takes about 5 and 13 s.
+Every cell is one ngspice session. The supply charge per cycle of the first
+stage is slightly low on every cell, by up to 0.95 %, which lies inside the
+1.26 % that the chosen step itself moves it.
 
 The closed forms miss the solve by the factors in ``doc/stage.md``. At the
 FO1 slew, R_eff C_L comes within 0.93 to 1.10 of the solve, d = g h + p
@@ -182,7 +301,18 @@ inv_x1     A      rise    1 / 1                      0.54 / 1.74
 inv_x1     A      fall    1 / 1                      0.54 / 2.76
 nand3_x1   A      rise    1.54 / 1.39                1.61 / 3.28
 nand3_x1   A      fall    0.98 / 1.19                1.15 / 3.38
+mux2_x1    A0     rise    1.97 / 1.99                7.22 / 7.27
+mux2_x1    A0     fall    2.04 / 2.04                11.24 / 11.29
+mux2_x1    A1     rise    1.98 / 1.99                7.02 / 7.08
+mux2_x1    A1     fall    2.05 / 2.05                11.68 / 11.70
+mux2_x1    S      rise    1.86 / 1.87                9.20 / 9.27
+mux2_x1    S      fall    2.61 / 2.61                12.94 / 12.98
 =========  =====  ======  =========================  =========================
+
+mux2_x1's predicted figures come from the stage solve in the sweep's own
+bench, so they carry the driver's edge in p as the measured ones do, and they
+land within 0.5 % (g) and 0.8 % (p) of the sweep. Before the body charges
+(design review E5) the predicted g of S rising came out 21 % high.
 
 The measured p holds the part of the delay that the driver's input edge sets
 (about 20 ps of slew at every h), while the predicted p counts drain
@@ -196,8 +326,6 @@ Known limits
 ~~~~~~~~~~~~
 
 A stack state with a lower device off puts its internal nodes near 1.5 V
-(design review D2). The body fit now covers V_SB to 1.6 V, so the stack model
-and the stage solve take it, and the rings on every input of nand3_x1,
-nor2_x2 and aoi21_x1 are solved (``doc/rings.rst``). The stage benches still
-drive nand3_x1 on input A only, and inputs B and C have been checked only
-through their rings.
+(design review D2). The body fit covers V_SB to 1.6 V, so the stack model and
+the stage solve take it. The stage benches drive every input of every cell,
+but each at one side state only, that of its ring.

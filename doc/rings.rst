@@ -23,11 +23,22 @@ nets taken from the other edge of the pass before and moved in time so that
 its input edge lands where this output is expected. Passes repeat until no
 delay or slew moves by 0.01 ps. Reaching 20 passes is an error.
 
-Each edge is solved in its own time frame, which starts with the input
-settled and the driving edge leaving its rail by 0.1 % of VDD 5 ps in.
-The solve therefore takes every edge from a settled state. A ring so short
-that a stage's input leaves its rail (by 1 % of VDD) before its output has
-settled within 1 % of VDD is refused with an error that gives the overlap.
+Each edge is solved in its own time frame, in which the driving edge passes
+10 % of its swing 40 ps in (the first pass's ramp leaves its rail 5 ps in). A
+level well into the swing places the frame, because a driving edge first
+leaves its rail in a Miller dip that begins as soon as its own input moves. The fixed
+point holds the stage's internal nets as well as its input waveform. Each
+edge starts from the nets that the opposite edge left, held over the time
+between with the input at its level (see Logical effort and the stage
+solve, Stage solve), and never from a DC settle. The first edge of the first
+pass alone starts from the DC state. A ring so short that a stage's input
+leaves its rail (by 1 % of VDD) before its output has settled within 1 % of
+VDD is refused with an error that gives the overlap.
+
+A node spends ((N + 1) / 2) t_pHL + ((N - 1) / 2) t_pLH high, because an edge
+that leaves it rising passes (N + 1) / 2 falling and (N - 1) / 2 rising stages
+before it returns falling. That fixes where each edge's frame sits in the
+period, and so how long the nets are held between the edges.
 
 The figures follow from the two edges:
 
@@ -35,13 +46,16 @@ The figures follow from the two edges:
 * Supply charge per cycle of one stage: the supply charge of both edge solves
   (channel current of every device on VPWR and VPB plus the change of their
   terminal charges, so the pull-up's source and bulk are booked) plus the
-  leakage of each settled state over the rest of the period.
+  supply charge of each hold up to the next edge. Where a solve runs past
+  the start of the next edge's frame, the charge it booked after that start
+  is taken off again, because the next solve books it.
 * Energy per cycle E = VDD times that charge, and average power N E / T.
 
-A node spends ((N + 1) / 2) t_pHL + ((N - 1) / 2) t_pLH high, because an edge
-that leaves it rising passes (N + 1) / 2 falling and (N - 1) / 2 rising stages
-before it returns falling. That fixes where each edge's frame sits in the
-period, and so the settled time over which leakage is booked.
+The stack nodes of the prediction are compared with the direct ring where
+the stage's input has left its rail by 1 % of VDD, on both edges, because
+gate coupling moves them by about 180 mV during the input ramp. The direct
+ring reads every internal net of stage x1 at that instant, and the ring
+bench prints the worst difference as ``node_error_mv``.
 
 The fanout is the number of next-stage inputs on each node, default 1, and
 the prediction and the direct run take the same value (design review R19).
@@ -79,10 +93,37 @@ The rings of the specification are rows of ``config/sky130.toml``:
      - A and B at VPWR
      - 1
      - none
+   * - ring_nor2_b
+     - 7 x nor2_x2
+     - B
+     - A at VGND
+     - 1
+     - none
+   * - ring_aoi21_a1
+     - 7 x aoi21_x1
+     - A1
+     - A2 at VPWR, B1 at VGND
+     - 1
+     - none
+   * - ring_mux2_s
+     - 7 x mux2_x1
+     - S
+     - A0 at VPWR, A1 at VGND
+     - 1
+     - none
 
-ring_nand3_c drives the input at the bottom of the stack, where n1 and n2 rise
-to about 1.5 V while C is low (design review D2). Its direct run starts at
-40 ns, because at 20 ns it sees 22 periods of the 25 it needs.
+ring_nand3_c drives the input at the bottom of the stack, where n1 and n2 are
+left at about 1.07 and 1.04 V by the rising output while C is low (design
+review D2). ring_nor2_b and ring_aoi21_a1 are the worst edges of the
+every-input rings before the nodes were carried, and ring_mux2_s is the one
+cell with stages inside it. The direct runs start at 40 ns (ring_nand3_c,
+ring_nor2_b and ring_aoi21_a1) and 60 ns (ring_mux2_s), so each sees 25
+periods without a doubling.
+
+Each configured ring holds its frequency and power to 10 % of the direct
+ring, and both edges, t_pHL and t_pLH, to max(5 %, 2 ps) of the direct mean
+over the stages. The ring bench prints the worse edge as
+``edge_error_ratio`` (spec rows ``ring_*_edges``, at most 1.0).
 
 Any other ring is predicted from the command line, for example
 ``elkin ring --cell nand3_x1 --stages 9 --pin C --fanout 2``, and its report
@@ -228,13 +269,25 @@ catches it.
    * - Spec row
      - Figure
      - Limit
-   * - ``sta_power_inv``, ``sta_power_nand3``, ``sta_power_nand3_c``
+   * - ``sta_power_inv``, ``sta_power_nand3``, ``sta_power_nand3_c``,
+       ``sta_power_nor2_b``, ``sta_power_aoi21_a1``
      - OpenSTA's ring power at the direct frequency, against direct
      - 10 %
    * - ``sta_power_slew_inv``, ``sta_power_slew_nand3``,
-       ``sta_power_slew_nand3_c``
+       ``sta_power_slew_nand3_c``, ``sta_power_slew_nor2_b``,
+       ``sta_power_slew_aoi21_a1``, ``sta_power_slew_mux2_s``
      - worst loop pin slew in OpenSTA, against direct
      - 25 %
+
+ring_mux2_s has no ``sta_power`` row. OpenSTA weights every
+``internal_power`` group of an output by the Boolean difference of its
+function with respect to the related pin, and not by the group's ``when``, so
+with A0 = 1 and A1 = 0 held by case analysis it takes the mean of mux2_x1's
+two S groups (A0&!A1 and !A0&A1), 69.9 fJ a cycle where the held state's
+tables give 87.7 fJ. The ring then reads 10.40 % below its direct run in
+OpenSTA (``signoff sim`` of ring_mux2_s on the working tree of the ring-edge
+change, 370.31 against 413.29 uW). The case stands in
+``tests/test_sta_power.py`` as a listed miss (design review E6).
 
 These rows are accuracy gates as well. OpenSTA's power arithmetic is compared
 once with a hand calculation in ``tests/test_sta_power.py``. For inv_x1 driving inv_x1 at 0.8
@@ -348,8 +401,8 @@ is named there.
 Results
 -------
 
-These figures come from ``elkin ring`` at commit 6731789 on the main build
-(tt, 1.8 V, 25 C, mu = 3.53).
+These figures come from the main job's ``elkin ring`` of the ring-edge change
+(tt, 1.8 V, 25 C, mu = 3.53); ``doc/rings.md`` names the run.
 
 .. list-table::
    :header-rows: 1
@@ -360,20 +413,40 @@ These figures come from ``elkin ring`` at commit 6731789 on the main build
      - Power, predicted / direct (uW)
      - Error
    * - ring_inv (fanout 1)
-     - 1.4199 / 1.4121
+     - 1.4198 / 1.4121
      - +0.55 %
-     - 296.38 / 298.43
-     - -0.69 %
+     - 296.92 / 298.43
+     - -0.51 %
    * - ring_inv (fanout 4)
-     - 0.5120 / 0.5119
-     - +0.02 %
+     - 0.5119 / 0.5119
+     - +0.01 %
      - 401.77 / 405.06
      - -0.81 %
    * - ring_nand3
-     - 1.3845 / 1.3796
-     - +0.35 %
-     - 366.06 / 366.61
-     - -0.15 %
+     - 1.3811 / 1.3796
+     - +0.11 %
+     - 362.48 / 366.61
+     - -1.13 %
+   * - ring_nand3_c
+     - 1.0591 / 1.0598
+     - -0.07 %
+     - 391.75 / 392.18
+     - -0.11 %
+   * - ring_nor2_b
+     - 0.9850 / 0.9953
+     - -1.04 %
+     - 672.80 / 677.76
+     - -0.73 %
+   * - ring_aoi21_a1
+     - 0.9422 / 0.9529
+     - -1.13 %
+     - 374.46 / 380.19
+     - -1.51 %
+   * - ring_mux2_s
+     - 0.5494 / 0.5497
+     - -0.04 %
+     - 411.55 / 413.29
+     - -0.42 %
 
 .. list-table::
    :header-rows: 1
@@ -384,29 +457,50 @@ These figures come from ``elkin ring`` at commit 6731789 on the main build
      - Supply charge per cycle and stage, predicted / direct (fC)
    * - ring_inv (fanout 1)
      - 30.50 / 30.70
-     - 33.52 / 33.68
-     - 10.54 / 10.67
+     - 33.53 / 33.68
+     - 10.56 / 10.67
    * - ring_inv (fanout 4)
      - 77.44 / 77.58
-     - 100.13 / 100.02
-     - 39.63 / 39.97
+     - 100.15 / 100.02
+     - 39.64 / 39.97
    * - ring_nand3
-     - 42.95 / 42.75
-     - 60.23 / 60.80
-     - 20.98 / 21.09
+     - 42.72 / 42.75
+     - 60.72 / 60.80
+     - 20.83 / 21.09
+   * - ring_nand3_c
+     - 50.51 / 50.37
+     - 84.38 / 84.42
+     - 29.36 / 29.37
+   * - ring_nor2_b
+     - 74.95 / 74.51
+     - 70.09 / 69.02
+     - 54.21 / 54.04
+   * - ring_aoi21_a1
+     - 72.34 / 71.64
+     - 79.28 / 78.28
+     - 31.54 / 31.66
+   * - ring_mux2_s
+     - 127.02 / 126.95
+     - 132.98 / 132.95
+     - 59.45 / 59.67
 
-The solve's supply charge comes out 0.5 to 1.2 % low, as it did in the stage
-benches. On ring_inv the attribution over both fanouts names mu +1.5 %
-(0.25 % rms left of 0.69 %), and on ring_nand3 it names R_eff(P) +0.9 %
-(0.56 % rms left of 0.67 %). Both misses are inside the solve's own error, so
-neither names a cause worth acting on.
+Every edge lands within 1.6 % of the direct mean, the worst being the t_pLH
+of ring_nor2_b (+1.55 %, 0.31 of max(5 %, 2 ps)). The solve's supply charge
+comes out within 1.3 % of the direct run. The attribution names C_d +3.0 % on
+ring_inv over both fanouts (0.22 % rms left of 0.64 %), mu +1.7 % on
+ring_nand3, R_eff(N) -0.3 % on ring_nand3_c, R_eff(P) -2.1 % on ring_nor2_b,
+common R_eff -1.1 % on ring_aoi21_a1 and mu +0.4 % on ring_mux2_s. Each
+leaves 0.34 % rms or less, so none names a cause worth acting on.
 
-In the ``signoff sim`` runs of the two benches at commit 6731789 the
-prediction took 4.4 s (ring_inv) and 10.6 s (ring_nand3) on one core, and the
-direct ngspice run, made at the same time on another core, 9.6 s and 15.0 s.
-About 8 s of each direct run is the loading of the model library.
-``elkin ring`` as a whole, with both fanouts of ring_inv, the attribution and
-the direct runs read from the cache, took 274 s of one core.
+In the ``signoff sim`` runs of the ring benches on the working tree of the
+ring-edge change, the prediction took 5.2 s (ring_nand3_c), 4.1 s
+(ring_nor2_b), 5.9 s (ring_aoi21_a1) and 9.6 s (ring_mux2_s) on one core, and
+the direct ngspice run, made at the same time on another core, 13.2, 12.8,
+12.5 and 30.3 s. About 8 s of each direct run is the loading of the model
+library. The direct runs took 120,182, 120,041, 120,040 and 180,048 Newton
+iterations over 40,008 accepted time points (60,008 for ring_mux2_s). In the
+main job, ``elkin ring`` with its six rings, both fanouts of ring_inv and
+the attribution took 215 s wall at ``--jobs 4``.
 
 The planted fault ``tests/faults/nand3_pmos_long.patch`` doubles the length of
 the PMOS on input A of nand3_x1 in its netlist. The prediction reads the
@@ -419,112 +513,159 @@ gives a measured miss rather than an error.
 Rings on every input
 ~~~~~~~~~~~~~~~~~~~~
 
-``elkin ring --every-input`` predicts and runs a ring of every cell whose
-inputs all invert, with each input in the loop, at fanout 1. A cell of one
-input takes 11 stages and the others 7, and the side inputs take the first
-state under which the loop inverts. It writes
+``elkin ring --every-input`` predicts and runs a ring on every inverting
+input of every cell, at fanout 1. A cell of one input takes 11 stages and the
+others 7, and the side inputs take the first state under which the loop
+inverts. mux2_x1 takes S alone, with A0 = 1 and A1 = 0, because its data
+inputs pass through without inverting. It writes
 ``build/sky130/tt/ring/every_input/``, and ``make sample`` puts its report
-after the configured rings in ``doc/rings.md``. Of these rings only the
-nand3_x1 ring on C is in the main job and under ``signoff``, to keep CI
-within its budget. The others were run once, at commit ef1e43e with
-``--jobs 2``, and their figures are below. mux2_x1 takes no ring, because its
-data inputs A0 and A1 pass through without inverting. Its select input S
-inverts with A0 = 1 and A1 = 0, and that ring has not been run.
+after the configured rings in ``doc/rings.md``. Of these rings the ones named
+in the table of configured rings run in the main job and under ``signoff``;
+the others run only through this command.
+
+The table gives each ring's per-edge errors (predicted against the direct
+mean over the stages) and the attribution before the nodes were carried, in
+the run of commit 75da589 that the committed ``doc/rings.md`` held, and
+after, in the ``elkin ring --every-input`` run of the ring-edge change
+(``doc/rings.md`` names it).
 
 .. list-table::
    :header-rows: 1
 
    * - Ring
      - Side inputs
-     - Frequency, predicted / direct (GHz)
-     - Error
-     - Power, predicted / direct (uW)
-     - Error
-     - Attribution
+     - t_pHL / t_pLH error before (%)
+     - after (%)
+     - Worse edge over max(5 %, 2 ps)
+     - Attribution before
+     - after
    * - 11 x inv_x1, A
      - none
-     - 1.4199 / 1.4121
-     - +0.55 %
-     - 296.4 / 298.4
-     - -0.69 %
+     - -0.64 / -0.47
+     - -0.64 / -0.46
+     - 0.098
      - mu +1.83 %
+     - mu +1.61 %
    * - 11 x inv_x4, A
      - none
-     - 1.5388 / 1.531
-     - +0.54 %
-     - 1272 / 1281
-     - -0.68 %
+     - -0.59 / -0.49
+     - -0.62 / -0.47
+     - 0.086
      - mu +1.73 %
+     - mu +1.55 %
    * - 7 x nand3_x1, A
      - B = C = 1
-     - 1.3839 / 1.380
-     - +0.31 %
-     - 365.9 / 366.6
-     - -0.20 %
+     - +0.54 / -0.91
+     - -0.07 / -0.14
+     - 0.028
      - R_eff(P) +0.83 %
+     - mu +1.75 %
    * - 7 x nand3_x1, B
      - A = C = 1
-     - 1.1714 / 1.165
-     - +0.57 %
-     - 368.3 / 373.2
-     - -1.29 %
-     - R_eff(N) -3.38 % (2.96 % rms left)
+     - +4.12 / -3.61
+     - +0.66 / -0.15
+     - 0.131
+     - R_eff(N) -3.38 %
+     - R_eff(N) -0.73 %
    * - 7 x nand3_x1, C
      - A = B = 1
-     - 1.0676 / 1.060
-     - +0.74 %
-     - 381.4 / 392.2
-     - -2.74 %
-     - R_eff(N) -5.59 % (4.11 % rms left)
+     - +6.12 / -4.82
+     - +0.28 / -0.05
+     - 0.057
+     - R_eff(N) -5.59 %
+     - R_eff(N) -0.33 %
    * - 7 x nor2_x2, A
      - B = 0
-     - 1.3428 / 1.347
-     - -0.31 %
-     - 638.6 / 647.8
-     - -1.42 %
-     - mu +1.41 %
+     - -0.80 / +1.42
+     - +0.12 / +0.42
+     - 0.084
+     - mu +1.40 %
+     - node capacitance -0.34 %
    * - 7 x nor2_x2, B
      - A = 0
-     - 1.0067 / 0.9953
-     - +1.15 %
-     - 692.8 / 677.8
-     - +2.21 %
+     - -5.24 / +3.30
+     - +0.59 / +1.55
+     - 0.309
      - R_eff(N) +10.00 % and R_eff(P) -7.98 %
+     - R_eff(P) -2.11 %
    * - 7 x aoi21_x1, A1
      - A2 = 1, B1 = 0
-     - 0.9596 / 0.9529
-     - +0.70 %
-     - 382.9 / 380.2
-     - +0.70 %
-     - R_eff(N) +8.86 % and R_eff(P) -6.73 %
+     - -4.78 / +3.04
+     - +0.98 / +1.28
+     - 0.257
+     - R_eff(N) +8.86 % and R_eff(P) -6.72 %
+     - common R_eff -1.12 %
    * - 7 x aoi21_x1, A2
      - A1 = 1, B1 = 0
-     - 0.9111 / 0.9056
-     - +0.61 %
-     - 390.7 / 391.2
-     - -0.13 %
+     - -3.01 / +1.37
+     - +1.10 / +1.37
+     - 0.275
      - R_eff(N) +4.75 % and R_eff(P) -3.05 %
+     - common R_eff -1.22 %
    * - 7 x aoi21_x1, B1
      - A1 = A2 = 0
-     - 1.3991 / 1.395
-     - +0.32 %
-     - 347.6 / 350.7
-     - -0.88 %
+     - -0.92 / +0.32
+     - -0.42 / +0.04
+     - 0.084
      - mu +1.67 %
+     - R_eff(N) +0.44 %
+   * - 7 x mux2_x1, S
+     - A0 = 1, A1 = 0
+     - not run
+     - +0.05 / +0.02
+     - 0.011
+     - not run
+     - mu +0.42 %
 
-Every ring lands within 1.2 % in frequency and 2.8 % in power. On five
-rings the two edges miss more than the period does, in opposite senses. On
-the nand3_x1 rings on B and C the predicted falling edge is 4.1 and 6.1 %
-slow and the rising edge 3.6 and 4.8 % fast. On the rings of nor2_x2 on B and
-aoi21_x1 on A1 and A2 the falling edge is fast and the rising edge slow, and
-the attribution names R_eff(N) and R_eff(P) moved in opposite senses. Down the
-nand3_x1 stack the direct period grows (724.8, 858.5 and 943.6 ps on A, B and
-C) and so does the power miss (-0.20, -1.29 and -2.74 %). The solve takes
-every edge from a settled state. In the ring on C the rising output edge ends
-with n1 and n2 at 1.07 and 1.03 V, while the falling edge starts from the
-settled 1.56 and 1.53 V. The levels of n1 and n2 between edges in the direct
-ring have not been read, so how much of the miss this accounts for is not
-known.
+Before, the edges of the rings with a stack node in the switching path
+missed by 3 to 6 % in opposite senses that cancel in the period. Every edge
+now lands within 1.6 %, and the worst stands at 0.31 of the bound (nor2_x2
+on B, t_pLH). The periods moved little, from within 1.2 % to within 1.3 %,
+and the power from within 2.8 % to within 1.6 %. Three changes did it, each
+measured on its own in the design review's eighth round: the nodes carried
+from edge to edge (E3), each shared strip's junction from its own geometry
+(E2), and the intrinsic charges moved to each device's V_SB (E5). The nodes
+alone moved the falling edge of the nand3_x1 ring on C from 6.1 % slow to
+2.6 % fast and left the others fast by 2 to 5 %, because the stack nodes
+then held too little junction charge.
+
+The attribution changed with the misses. On nor2_x2 B and aoi21_x1 A1 and A2
+it named R_eff(N) and R_eff(P) moved by 5 to 10 % in opposite senses, which
+is how an edge-by-edge miss that cancels in the period shows when the stack
+node is not a candidate. It now names a single candidate of 1.1 to 2.1 %
+(R_eff(P) on nor2_x2 B, common R_eff on aoi21_x1 A1 and A2). On nand3_x1 B
+and C, R_eff(N) fell from -3.4 and -5.6 % to -0.7 and -0.3 %, and the
+residual it leaves from 3.0 and 4.1 % rms to 0.36 and 0.08 %. On the rings
+without a stack node in the switching path (inv_x1, inv_x4, nand3_x1 A,
+nor2_x2 A, aoi21_x1 B1) the candidates changed by less than a point, and
+every residual is below 0.36 % rms.
+
+The stack nodes where the input has left its rail by 1 % of VDD, predicted
+against direct, from the main job's ring report:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Net
+     - Input rising, predicted / direct (V)
+     - Input falling, predicted / direct (V)
+   * - nand3_x1 on C
+     - n1
+     - 1.076 / 1.074
+     - -0.005 / -0.004
+   * - nand3_x1 on C
+     - n2
+     - 1.051 / 1.044
+     - -0.007 / -0.007
+   * - nand3_x1 on B
+     - n1
+     - 1.127 / 1.113
+     - -0.014 / -0.013
+   * - nor2_x2 on B
+     - p1
+     - 1.817 / 1.814
+     - 0.873 / 0.880
 
 Known limits
 ~~~~~~~~~~~~

@@ -9,7 +9,7 @@ import numpy as np
 from . import engine
 from .config import ConfigError
 from .engine import SimulationError
-from .tables import file_digest
+from .tables import BODY_CHARGES, STRIP_PARTS, file_digest
 
 PREFIX = "sky130_fd_pr__"
 
@@ -60,6 +60,34 @@ def junctions(width, settings, source="contacted", drain="contacted"):
     drain_area, drain_perimeter = strip(drain)
     source_area, source_perimeter = strip(source)
     return (f"ad={drain_area:.6g} as={source_area:.6g} pd={drain_perimeter:.6g} ps={source_perimeter:.6g}")
+
+
+# Junction strips: the drain junction of three drain geometries at one size splits it into an area,
+# a side and a gate-edge part, because a shared strip keeps the whole gate edge of its device.
+# The same session sweeps the intrinsic charges over V_GS and V_SB with drain and source together,
+# because the grid holds V_SB = 0 only and a transmission gate sits far from it
+STRIP_SIZE_UM = (2.0, 0.15)
+STRIP_EXTRA_SIDE_UM = 2.0
+
+
+def strip_geometries(width, contacted):
+    """(ad, pd) of the contacted strip, of twice its area, and of its perimeter STRIP_EXTRA_SIDE_UM longer."""
+    area, perimeter = width * contacted, 2 * (width + contacted)
+    return [(area, perimeter), (2 * area, perimeter), (area, perimeter + STRIP_EXTRA_SIDE_UM)]
+
+
+def strip_parts(capacitances, width, geometries):
+    """Capacitance per um^2 of area, per um of side and per um of gate edge, from the three geometries.
+
+    The kit's model counts the perimeter with its gate edge (permod 1), so a drain holds
+    area x ad + side x (pd - w) + gate x w.
+    """
+    (area, perimeter), (double, _), (_, longer) = geometries
+    first, second, third = (np.asarray(values, float) for values in capacitances)
+    per_area = (second - first) / (double - area)
+    per_side = (third - first) / (longer - perimeter)
+    per_gate = (first - per_area * area - per_side * (perimeter - width)) / width
+    return dict(zip(STRIP_PARTS, (per_area, per_side, per_gate)))
 
 
 def check_width(width, settings, what="device"):
@@ -152,6 +180,76 @@ class Sweep:
                 found.append((run, devices, mirrored))
         return found
 
+    def strip_run(self):
+        """One session of the drain junction of each model at three strip geometries."""
+        width, length = STRIP_SIZE_UM
+        devices = []
+        for model, mirrored in self.models.items():
+            for area, perimeter in strip_geometries(width, self.settings["kit"]["contacted_diffusion_um"]):
+                devices.append({"model": model, "mirrored": mirrored, "w": width, "l": length,
+                                "ad": f"{area:.6g}", "pd": f"{perimeter:.6g}"})
+        body = [{"model": model, "mirrored": mirrored, "w": width, "l": length} for model, mirrored in self.models.items()]
+        deck = engine.render("strips.sp", models=list(self.models), models_path=self.setup.models,
+                             section=self.setup.corner.section, options=self.setup.options,
+                             temp=self.setup.corner.temp, devices=devices, body=body, charges=BODY_CHARGES,
+                             low=self.voltages[0], high=self.voltages[-1], gate_low=-self.voltages[-1],
+                             step=self.options["step_v"])
+        files = {"strips.txt": len(self.voltages), "body.txt": len(self.body_gates()) * len(self.body_sources())}
+        return engine.Run("device strips", deck, expected=("sweeps",), files=files, kind="device"), devices
+
+    def body_gates(self):
+        """V_GS of the body sweep: the grid's axis mirrored below 0 V, so a transmission gate's far side is held."""
+        return axis(-self.voltages[-1], self.voltages[-1], self.options["step_v"])
+
+    def body_sources(self):
+        return axis(0.0, self.voltages[-1], self.options["step_v"])
+
+    def body_charges(self, result):
+        """{model: {charge: rows by V_SB of values by V_GS}} of a strip run's body sweep, in each model's frame."""
+        name = "device strips"
+        columns = columns_of(result["files"]["body.txt"], name)
+        gates, sources = self.body_gates(), self.body_sources()
+        # The bulk source sits from ground to the bulk, so v(b) is -V_SB
+        gate, vsb = vector(columns, "v(g)", name), -vector(columns, "v(b)", name)
+        order = np.lexsort((gate, vsb))
+        found = {}
+        for number, model in enumerate(self.models):
+            entry = {"w": STRIP_SIZE_UM[0], "l": STRIP_SIZE_UM[1], "vgs": gates.tolist(), "vsb": sources.tolist()}
+            expected_gate = np.tile(gates, len(sources))
+            expected_source = np.repeat(sources, len(gates))
+            if (len(gate) != len(expected_gate) or np.max(np.abs(gate[order] - expected_gate)) > 1e-6
+                    or np.max(np.abs(vsb[order] - expected_source)) > 1e-6):
+                raise SimulationError(f"{name}: the body sweep does not cover V_GS by V_SB")
+            for charge in BODY_CHARGES:
+                values = vector(columns, f"@m.xb{number}.m{model.lower()}[{charge}]", name)[order]
+                if not np.all(np.isfinite(values)):
+                    raise SimulationError(f"{name}: {charge} of {model} is not finite across the body sweep")
+                entry[charge] = values.reshape(len(sources), len(gates)).tolist()
+            found[model] = entry
+        return found
+
+    def strips(self, result, devices):
+        """{model: {part: capacitance along the voltage axis}} of a strip run's data file."""
+        name = "device strips"
+        columns = columns_of(result["files"]["strips.txt"], name)
+        drain = vector(columns, "v(d)", name)
+        if len(drain) != len(self.voltages) or np.max(np.abs(drain - self.voltages)) > 1e-6:
+            raise SimulationError(f"{name}: the sweep does not cover the voltage axis")
+        width = STRIP_SIZE_UM[0]
+        geometries = strip_geometries(width, self.settings["kit"]["contacted_diffusion_um"])
+        found = {}
+        for model in self.models:
+            numbers = [number for number, device in enumerate(devices) if device["model"] == model]
+            curves = [vector(columns, f"@m.x{number}.m{model.lower()}[capbd]", name) for number in numbers]
+            parts = strip_parts(curves, width, geometries)
+            for part, values in parts.items():
+                if not np.all(np.isfinite(values)) or np.any(values <= 0):
+                    raise SimulationError(f"{name}: the {part} part of the {model} junction is not positive "
+                                          f"everywhere on the axis")
+            found[model] = {"w": width, "l": STRIP_SIZE_UM[1],
+                            **{f"{part}_f": values.tolist() for part, values in parts.items()}}
+        return found
+
     def sizes(self):
         """Model, width and length of every device this sweep's own decks hold."""
         return {(device["model"], device["w"], device["l"]) for _, devices, _ in self.decks() for device in devices}
@@ -170,10 +268,13 @@ class Sweep:
         if missing:
             model, width, length = sorted(missing)[0]
             raise ConfigError(f"the given device decks hold no {model} W = {width:g} L = {length:g} um")
-        results = pool.run_all([run for run, _, _ in decks], label="device sweeps")
+        strip_run, strip_devices = self.strip_run()
+        results = pool.run_all([run for run, _, _ in decks] + [strip_run], label="device sweeps")
+        strip_result = results.pop()
+        strips, body = self.strips(strip_result, strip_devices), self.body_charges(strip_result)
         self.folder.mkdir(parents=True, exist_ok=True)
         index = {"corner": self.setup.corner.name, "vdd": self.vdd, "columns": list(COLUMNS),
-                 "voltages": self.voltages.tolist(), "models": {}}
+                 "voltages": self.voltages.tolist(), "models": {}, "strips": strips, "body": body}
         thresholds = []
         for (run, devices, mirrored), result in zip(decks, results):
             numbered = [(number, device) for number, device in enumerate(devices)

@@ -2,11 +2,13 @@
 
 import dataclasses
 import math
+import re
 import time
 from pathlib import Path
 
 from . import engine
 from .engine import Run
+from .stage import LEAVES_FRACTION
 
 DECK = "ring.sp"
 OUTPUT = "Y"
@@ -25,6 +27,12 @@ MAX_STEP_S = 1e-12
 
 DEFAULT_THRESHOLDS = {"input": 0.5, "output": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
 
+# Internal nets are read in the stage after y0, at each edge of y0, and refused past a rail by more than NODE_MARGIN VDD
+PROBED_INPUT = "y0"
+NODE_EDGES = {"rise_in": "rise", "fall_in": "fall"}
+NODE_MARGIN = 0.5
+NET_NAME = re.compile(r"^[A-Za-z_]\w*$")
+
 
 class RingRunError(ValueError):
     """A ring that cannot be built, did not run long enough or printed a figure that cannot be read."""
@@ -38,6 +46,12 @@ class RingCircuit:
     sides: dict
     stages: int
     fanout: int = 1
+    internal: tuple = ()
+
+    @property
+    def probed(self):
+        """The stage whose internal nets are read, the one driven by y0."""
+        return f"x{1 % self.stages}"
 
     def describe(self):
         return f"{self.cell} ring of {self.stages} stages at fanout {self.fanout}"
@@ -57,6 +71,8 @@ class DirectRing:
     seconds: float
     slew_rise_s: list = dataclasses.field(default_factory=list)
     slew_fall_s: list = dataclasses.field(default_factory=list)
+    nodes: dict = dataclasses.field(default_factory=dict)
+    node_times_s: dict = dataclasses.field(default_factory=dict)
 
     @property
     def frequency_hz(self):
@@ -120,6 +136,30 @@ def check_circuit(circuit):
     loose = [port for port in ports if port not in tied]
     if loose:
         raise RingRunError(f"{name} ring: input {' '.join(loose)} is neither the loop pin nor a side pin")
+    known = {port.lower() for port in ports}
+    seen = set()
+    for net in circuit.internal:
+        if not isinstance(net, str) or not NET_NAME.match(net):
+            raise RingRunError(f"{name} ring: internal net {net!r} is not a net name that ngspice can probe")
+        if net.lower() in known:
+            raise RingRunError(f"{name} ring: internal net {net} is a port of the cell")
+        if net.lower() in seen:
+            raise RingRunError(f"{name} ring: internal net {net} is listed twice")
+        seen.add(net.lower())
+
+
+def internal_nets(ports, rows):
+    """Nets of a subcircuit's device rows that are not its ports, in the order they first appear.
+
+    rows are (name, drain, gate, source, bulk, model, parameters) as cells.read_netlist gives them.
+    """
+    known = {port.lower() for port in ports}
+    found = []
+    for row in rows:
+        for net in row[1:5]:
+            if net.lower() not in known and net.lower() not in {item.lower() for item in found}:
+                found.append(net)
+    return tuple(found)
 
 
 def check_thresholds(thresholds):
@@ -178,10 +218,15 @@ def ring_deck(circuit, includes, options, vdd, stop_s, thresholds=None):
     loads = [cell_line(circuit, f"xload{index}_{copy}", nodes[index], f"open{index}_{copy}")
              for index in range(count) for copy in range(1, circuit.fanout)]
     start = " ".join(f"v({node})={0 if index % 2 == 0 else vdd:g}" for index, node in enumerate(nodes))
+
+    # Probe the internal nets of the stage after y0
+    probes = [{"net": net.lower(), "vector": f"v({circuit.probed}.{net.lower()})"} for net in circuit.internal]
+    saved = [f"v({node})" for node in nodes] + [probe["vector"] for probe in probes]
     return engine.render(DECK, cell=circuit.cell, includes=list(includes), options=options, vdd=f"{vdd:g}",
                          fanout=circuit.fanout, stages=stages, loads=loads, start=start, nodes=nodes,
-                         saved=" ".join(f"v({node})" for node in nodes), step=f"{MAX_STEP_S:g}",
-                         stop=f"{stop_s:.12g}", input_level=f"{fractions['input'] * vdd:.6g}",
+                         saved=" ".join(saved), probes=probes, probed_input=PROBED_INPUT,
+                         leave_low=f"{LEAVES_FRACTION * vdd:.6g}", leave_high=f"{(1 - LEAVES_FRACTION) * vdd:.6g}",
+                         step=f"{MAX_STEP_S:g}", stop=f"{stop_s:.12g}", input_level=f"{fractions['input'] * vdd:.6g}",
                          output_level=f"{fractions['output'] * vdd:.6g}", slew_low=f"{fractions['slew_lower'] * vdd:.6g}",
                          slew_high=f"{fractions['slew_upper'] * vdd:.6g}", first=FIRST_RISE, needed=NEEDED_RISES)
 
@@ -231,6 +276,9 @@ def read_ring(values, circuit, vdd, stop_s):
         t_phl.append((crossings["fall_out"][index] - crossings["rise_in"][index - 1]) % period)
         t_plh.append((crossings["rise_out"][index] - crossings["fall_in"][index - 1]) % period)
 
+    # Read the internal nets where y0 leaves its rail
+    nodes, times = read_nodes(values, circuit, vdd, start, end, period, crossings)
+
     # Threshold-to-threshold times of each node, each from its own edge
     slews = {}
     for kind, first, second in (("rise", "rise_low", "rise_high"), ("fall", "fall_high", "fall_low")):
@@ -244,7 +292,39 @@ def read_ring(values, circuit, vdd, stop_s):
                 raise RingRunError(f"{circuit.describe()}: the {kind} of node y{index} takes {end - begin:.6g} s "
                                    f"from {first}{index} to {second}{index}, not a slew within half a period")
             slews[kind].append(end - begin)
-    return DirectRing(circuit, vdd, stop_s, 0, rises, period, current, t_phl, t_plh, 0.0, slews["rise"], slews["fall"])
+    return DirectRing(circuit, vdd, stop_s, 0, rises, period, current, t_phl, t_plh, 0.0, slews["rise"], slews["fall"],
+                      nodes, times)
+
+
+def read_nodes(values, circuit, vdd, start, end, period, crossings):
+    """Internal nets of the probed stage where y0 leaves its rail, by input edge, with the two instants.
+
+    Each instant must lie in the window and lead y0's own crossing of the same edge by less than
+    half a period, so a ripple across the 1 % level long before the edge is refused.
+    """
+    if not circuit.internal:
+        return {}, {}
+    nodes, times = {}, {}
+    for key, edge in NODE_EDGES.items():
+        instant = figure(values, f"leaves_{edge}", circuit)
+        if not start <= instant <= end:
+            raise RingRunError(f"{circuit.describe()}: figure leaves_{edge} at {instant:.6g} s lies outside the "
+                               f"window {start:.6g} s to {end:.6g} s")
+        lead = (crossings[key][0] - instant) % period
+        if not lead < period / 2:
+            raise RingRunError(f"{circuit.describe()}: {PROBED_INPUT} leaves its rail at {instant:.6g} s (figure "
+                               f"leaves_{edge}), {lead:.6g} s before its {edge} crossing {key}0, not within half "
+                               f"a period")
+        times[key] = instant
+        nodes[key] = {}
+        for net in circuit.internal:
+            name = f"node_{edge}_{net.lower()}"
+            value = figure(values, name, circuit)
+            if not -NODE_MARGIN * vdd <= value <= (1 + NODE_MARGIN) * vdd:
+                raise RingRunError(f"{circuit.describe()}: figure {name} is {value:.6g} V, more than "
+                                   f"{NODE_MARGIN:g} VDD outside the rails")
+            nodes[key][net] = value
+    return nodes, times
 
 
 def run_ring(pool, circuit, includes, options, vdd, start_s, thresholds=None, log=print, max_doublings=MAX_DOUBLINGS):

@@ -19,9 +19,13 @@ MAX_PASSES = 20
 PASS_TOLERANCE_S = 0.01e-12
 FIRST_SLEW_S = 20e-12
 
-# The driving edge leaves its rail (by this share of VDD) this long after the frame starts
+# The first driving edge leaves its rail (by this share of VDD) this long after the frame starts
 LEAD_S = 5e-12
 DEPARTURE_FRACTION = 1e-3
+
+# Every later driving edge passes this share of its swing this long after the frame starts
+ALIGN_FRACTION = 0.1
+ALIGN_S = 40e-12
 
 # A node counts as switching while it is more than this share of VDD off both its rails
 ACTIVE_FRACTION = 0.01
@@ -122,22 +126,25 @@ def configured(settings):
 
 
 def every_input(names):
-    """A ring of each named cell with each input in the loop, for every cell whose inputs all invert.
+    """A ring of each named cell on each of its inputs that inverts, under the first side state that makes it invert.
 
-    Each ring takes the first side state under which its loop inverts. A cell of one input runs
-    SINGLE_INPUT_STAGES stages, and the others MULTI_INPUT_STAGES, as the specification's two rings do.
+    A mux2_x1 passes A0 and A1 through, so only its S takes a ring, and a cell none of whose inputs
+    inverts takes none. A cell of one input runs SINGLE_INPUT_STAGES stages, and the others
+    MULTI_INPUT_STAGES, as the specification's two rings do.
     """
     rings = []
     for cell in names:
         topology = cells.topology(cell)
-        try:
-            sides = {pin: inverting_sides(topology, pin) for pin in topology.inputs}
-        except RingError:
-            continue
+        sides = {}
+        for pin in topology.inputs:
+            try:
+                sides[pin] = inverting_sides(topology, pin)
+            except RingError:
+                continue
         stages = SINGLE_INPUT_STAGES if len(topology.inputs) == 1 else MULTI_INPUT_STAGES
-        rings += [make_ring(f"ring_{cell}_{pin.lower()}", cell, stages, pin, sides[pin]) for pin in topology.inputs]
+        rings += [make_ring(f"ring_{cell}_{pin.lower()}", cell, stages, pin, found) for pin, found in sides.items()]
     if not rings:
-        raise RingError(f"none of {', '.join(names)} inverts from every input")
+        raise RingError(f"no input of {', '.join(names)} inverts")
     return rings
 
 
@@ -227,6 +234,7 @@ class RingEdge:
     load: object
     input_leaves: float
     output_settles: float
+    leaves_rail: float = None
 
     @property
     def end(self):
@@ -248,15 +256,75 @@ class RingEdge:
         return total
 
 
-def settled_supply(cell_stage, vdd, result, source):
-    """Supply current of the settled state an edge starts from (the leakage of that state)."""
+def settled_supply(cell_stage, vdd, result, level):
+    """Supply current of the DC state that an edge ends in, its input held at level (the leakage of that state)."""
     solver = stage.Solver(cell_stage, vdd)
-    state = np.array([result.nodes[net][0] for net in solver.free])
-    return solver.balance(state, 0.0, source)[2]
+    held = stage.Level(level)
+    state = solver.settle(result.final(solver.free), held)
+    return solver.balance(state, 0.0, held)[2]
 
 
-def solve_edge(cell_stage, vdd, fanout, driver, input_rising, next_edge, expected_delay, thresholds):
-    """One output edge, loaded by the next stage (and fanout - 1 copies) as the other edge left them."""
+def carried(cell_stage, vdd, result, level, offset):
+    """The free nets that an edge leaves, held at its input's final level up to the next edge's frame.
+
+    offset is the next frame's start in the edge's own frame. Where it comes before the end of
+    the solve, the nets are read back from the solve at that time.
+    """
+    solver = stage.Solver(cell_stage, vdd)
+    end = float(result.times[-1])
+    if offset < end:
+        return result.state_at(max(offset, 0.0), solver.free)
+    return solver.hold(result.final(solver.free), level, offset - end)
+
+
+def between_charge(cell_stage, vdd, result, level, offset):
+    """Supply charge from the end of an edge's solve to the next edge's frame start, its input held at level.
+
+    Where the next frame starts before the solve ends, it is minus the charge the solve booked
+    after that start, which the next edge's solve books again.
+    """
+    end = float(result.times[-1])
+    if offset < end:
+        return result.supply_until(max(offset, 0.0)) - result.supply_charge
+    solver = stage.Solver(cell_stage, vdd)
+    solver.hold(result.final(solver.free), level, offset - end)
+    return solver.held_supply
+
+
+def between_charges(cell_stage, vdd, solved):
+    """(after the falling edge, after the rising edge) supply charge to the next edge, copies included."""
+    found = []
+    for edge, following in ((solved.fall, solved.rise), (solved.rise, solved.fall)):
+        offset = frame_offset(solved.stages, solved.t_phl, solved.t_plh, edge, following.start)
+        level = 0.0 if edge.output_rising else vdd
+        charge = between_charge(cell_stage, vdd, edge.result, level, offset)
+        if edge.copy is not None:
+            charge += (solved.fanout - 1) * between_charge(cell_stage, vdd, edge.copy, level, offset)
+        found.append(charge)
+    return tuple(found)
+
+
+def frame_offset(stages, t_phl, t_plh, previous, start):
+    """Start of the next edge's frame in the previous (opposite) edge's frame.
+
+    The input of a stage is high for high_time and low for the rest of the period, and start is
+    the next frame's input crossing.
+    """
+    half = (stages + 1) // 2
+    high = half * t_phl + (half - 1) * t_plh
+    period = stages * (t_phl + t_plh)
+    between = (period - high) if previous.output_rising else high
+    return previous.start + between - start
+
+
+def solve_edge(cell_stage, vdd, fanout, driver, input_rising, next_edge, expected_delay, thresholds,
+               previous=None, timing=None):
+    """One output edge, loaded by the next stage (and fanout - 1 copies) as the other edge left them.
+
+    With a previous edge (the opposite one) and timing (stages, t_pHL, t_pLH) as last solved, the stage
+    and each copy start from the nets that edge left, carried over the time between; without one
+    they start from the DC state.
+    """
     output_rising = not input_rising
     input_edge = "rise" if input_rising else "fall"
     output_edge = "rise" if output_rising else "fall"
@@ -278,25 +346,59 @@ def solve_edge(cell_stage, vdd, fanout, driver, input_rising, next_edge, expecte
                                                                         in next_edge.copy_traces.items()})))
     load = Loads(parts)
 
-    result = stage.Solver(cell_stage, vdd, load).run(driver, not output_rising, output_rising)
-    copy = stage.Solver(cell_stage, vdd).run(driver, not output_rising, output_rising) if fanout > 1 else None
-    middle, slew = stage.measure(result.times, result.nodes[cell_stage.output], vdd, output_rising,
-                                 thresholds[output_edge])
-    leakage = settled_supply(cell_stage, vdd, result, driver)
+    # Start from the nets the opposite edge left, its input held low before a rising one and high before a falling one
+    start_state = copy_state = None
+    overlap = 0.0
+    if previous is not None:
+        offset = frame_offset(*timing, previous, start)
+        overlap = previous.output_settles - (offset + departure(driver.times, driver.values, vdd, ACTIVE_FRACTION))
+        held = 0.0 if input_rising else vdd
+        start_state = carried(cell_stage, vdd, previous.result, held, offset)
+        if fanout > 1:
+            copy_state = carried(cell_stage, vdd, previous.copy, held, offset)
+
+    # Name the overlap where an edge that starts before the other has settled cannot be solved
+    try:
+        result = stage.Solver(cell_stage, vdd, load).run(driver, not output_rising, output_rising, start_state)
+        copy = (stage.Solver(cell_stage, vdd).run(driver, not output_rising, output_rising, copy_state)
+                if fanout > 1 else None)
+        middle, slew = stage.measure(result.times, result.nodes[cell_stage.output], vdd, output_rising,
+                                     thresholds[output_edge])
+    except stage.StageError as error:
+        if overlap <= 0:
+            raise
+        raise RingError(f"{cell_stage.name}: in a ring of {timing[0]} a stage's input leaves its rail "
+                        f"{overlap * 1e12:.1f} ps before its output has settled within {ACTIVE_FRACTION:.0%} of "
+                        f"VDD, so its edges overlap and the stage solve cannot take them apart ({error})") from None
+    after = vdd if input_rising else 0.0
+    leakage = settled_supply(cell_stage, vdd, result, after)
     if copy is not None:
-        leakage += (fanout - 1) * settled_supply(cell_stage, vdd, copy, driver)
+        leakage += (fanout - 1) * settled_supply(cell_stage, vdd, copy, after)
     traces = {net: stage.Trace(result.times, values) for net, values in result.nodes.items()}
     copy_traces = {net: stage.Trace(copy.times, values) for net, values in copy.nodes.items()} if copy else {}
     active = (departure(driver.times, driver.values, vdd, ACTIVE_FRACTION),
               arrival(result.times, result.nodes[cell_stage.output], vdd))
+    # Read stack nodes where the input crosses 1 % of VDD off its rail, as the direct ring does
+    leaves_rail = stage.departure_time(driver, vdd, input_rising, ACTIVE_FRACTION)
     return RingEdge(output_rising, start, middle - start, slew, result, copy, traces, copy_traces, leakage, load,
-                    *active)
+                    *active, leaves_rail)
 
 
 def follow(edge, vdd, output):
-    """The output of an edge as the next stage's input, leaving its rail LEAD_S into the frame."""
+    """The output of an edge as the next stage's input, a tenth of the way through its swing ALIGN_S into the frame.
+
+    A level well into the swing places the frame, because a trace's first departure from its
+    rail is its Miller dip, which begins as soon as its own input moves. Placed by that, each
+    frame began earlier than the last, pass after pass.
+    """
     trace = edge.traces[output]
-    return Shifted(trace, LEAD_S - departure(trace.times, trace.values, vdd))
+    rising = edge.output_rising
+    level = ALIGN_FRACTION * vdd if rising else (1 - ALIGN_FRACTION) * vdd
+    try:
+        placed = stage.crossing(trace.times, trace.values, level, rising)
+    except stage.StageError as error:
+        raise RingError(f"a stage output never left its rail, so the ring does not switch ({error})") from None
+    return Shifted(trace, ALIGN_S - placed)
 
 
 @dataclasses.dataclass
@@ -310,6 +412,7 @@ class RingSolve:
     rise: RingEdge
     passes: int
     seconds: float
+    between: tuple = None
 
     @property
     def t_phl(self):
@@ -353,15 +456,16 @@ class RingSolve:
                           (self.rise.output_settles, self.rise.input_leaves)))
 
     @property
-    def leakage_charge(self):
-        """Leakage of each settled state over the part of the period outside the solve windows."""
-        after_fall, after_rise = self.gaps()
-        return self.rise.leakage * after_fall + self.fall.leakage * after_rise
+    def between_charge(self):
+        """Supply charge outside the solve windows: each edge's nets held to the next edge, less any overlap."""
+        if self.between is None:
+            raise RingError("the ring holds no supply charge between its edges")
+        return sum(self.between)
 
     @property
     def charge_per_cycle(self):
-        """Supply charge of one stage (and its copies) per period, leakage of the settled gaps included."""
-        return self.fall.supply_charge(self.fanout) + self.rise.supply_charge(self.fanout) + self.leakage_charge
+        """Supply charge of one stage (and its copies) per period, the time between the edges included."""
+        return self.fall.supply_charge(self.fanout) + self.rise.supply_charge(self.fanout) + self.between_charge
 
     @property
     def energy_per_cycle(self):
@@ -378,7 +482,7 @@ def check_settled(solved, name):
     if overlap < 0:
         raise RingError(f"{name}: in a ring of {solved.stages} a stage's input leaves its rail "
                         f"{-overlap * 1e12:.1f} ps before its output has settled within "
-                        f"{ACTIVE_FRACTION:.0%} of VDD, and the solve takes every edge from a settled state")
+                        f"{ACTIVE_FRACTION:.0%} of VDD, so its edges overlap and the stage solve cannot take them apart")
 
 
 def solve_ring(cell_stage, vdd, stages, fanout=1, thresholds=None, passes=MAX_PASSES, first_slew=FIRST_SLEW_S,
@@ -406,19 +510,33 @@ def solve_ring(cell_stage, vdd, stages, fanout=1, thresholds=None, passes=MAX_PA
                                                    thresholds["rise"]["slew_lower"], thresholds["rise"]["slew_upper"]))
             else:
                 driver = follow(rise, vdd, cell_stage.output)
+            # Each edge starts from the nets the other left, over the period of the last delays solved
+            last_rise = rise.delay if rise is not None else None
             fall = solve_edge(cell_stage, vdd, fanout, driver, True, rise,
-                              fall.delay if fall is not None else 0.0, thresholds)
+                              fall.delay if fall is not None else 0.0, thresholds, rise,
+                              (stages, fall.delay, last_rise) if rise is not None else None)
             rise = solve_edge(cell_stage, vdd, fanout, follow(fall, vdd, cell_stage.output), False, fall,
-                              rise.delay if rise is not None else fall.delay, thresholds)
+                              last_rise if last_rise is not None else fall.delay, thresholds, fall,
+                              (stages, fall.delay, last_rise if last_rise is not None else fall.delay))
         except stage.StageError as error:
             raise RingError(f"{cell_stage.name} ring, pass {number}: {error}") from None
+        except RingError:
+            # Name the overlap where an edge began before the one it follows had settled
+            if fall is not None and rise is not None:
+                check_settled(RingSolve(stages, fanout, vdd, fall, rise, number, 0.0), cell_stage.name)
+            raise
         figures = (fall.delay, fall.slew, rise.delay, rise.slew)
         if log:
             log(f"{cell_stage.name} ring pass {number}: t_pHL {fall.delay * 1e12:.3f} ps, t_pLH "
                 f"{rise.delay * 1e12:.3f} ps, slews {fall.slew * 1e12:.3f} / {rise.slew * 1e12:.3f} ps")
         if previous is not None and max(abs(a - b) for a, b in zip(figures, previous)) < PASS_TOLERANCE_S:
-            solved = RingSolve(stages, fanout, vdd, fall, rise, number, time.perf_counter() - started)
+            solved = RingSolve(stages, fanout, vdd, fall, rise, number, 0.0)
             check_settled(solved, cell_stage.name)
+            try:
+                solved.between = between_charges(cell_stage, vdd, solved)
+            except stage.StageError as error:
+                raise RingError(f"{cell_stage.name} ring: {error}") from None
+            solved.seconds = time.perf_counter() - started
             return solved
         previous = figures
     raise RingError(f"{cell_stage.name}: the ring did not reach its fixed point within {passes} passes")
@@ -481,24 +599,32 @@ def breakdown(ring, solved, cell_stage, setup, params, tables, vdd):
     mu = float(params["mu"]["value"])
     law = effort.FittedDevices(params, tables, settings, vdd)
     inverter = effort.reference(mu, settings, law)
-    rows = {(row["pin"], row["edge"]): row for row in effort.cell_effort(ring.cell, mu, settings, law, inverter)}
+
+    # Leave out the closed forms of a cell of several stages (mux2_x1), which has none
+    try:
+        rows = {(row["pin"], row["edge"]): row for row in effort.cell_effort(ring.cell, mu, settings, law, inverter)}
+    except effort.EffortError:
+        rows = None
     fitted = fitted_charges(ring, settings, params, tables, vdd)
     found = []
-    for edge in (solved.fall, solved.rise):
+    for edge, between in zip((solved.fall, solved.rise), solved.between):
         name = "rise" if edge.output_rising else "fall"
         split = {key: abs(value) for key, value in node_split(cell_stage, vdd, edge).items()}
         load = split["total"] / vdd
-        i_eff = rows[(ring.pin, name)]["i_eff"]
-        try:
-            r_eff = on_resistance(law, setup, params, ring.cell, ring.pin, name, vdd)
-        except PredictionError as error:
-            raise RingError(f"{ring.name}: {error}") from None
-        estimates = {"rc": r_eff * load, "ieff": load * vdd / (2 * i_eff)}
+        i_eff = r_eff = None
+        estimates = {}
+        if rows is not None:
+            i_eff = rows[(ring.pin, name)]["i_eff"]
+            try:
+                r_eff = on_resistance(law, setup, params, ring.cell, ring.pin, name, vdd)
+            except PredictionError as error:
+                raise RingError(f"{ring.name}: {error}") from None
+            estimates = {"rc": r_eff * load, "ieff": load * vdd / (2 * i_eff)}
         found.append({"edge": name, "delay_s": edge.delay, "slew_s": edge.slew, "charge_c": split,
                       "load_f": load, "fitted_c": fitted, "i_eff_a": i_eff, "r_eff_ohm": r_eff,
                       "supply_charge_c": edge.supply_charge(ring.fanout),
                       "short_circuit_charge_c": edge.short_circuit_charge(ring.fanout),
-                      "leakage_a": edge.leakage, "steps": edge.result.steps,
+                      "leakage_a": edge.leakage, "between_charge_c": between, "steps": edge.result.steps,
                       "closed_forms": {key: {"s": value, "factor": value / edge.delay}
                                        for key, value in estimates.items()}})
     return found
@@ -611,6 +737,29 @@ def attribute(measured, predicted, probes, names, probe=PROBE):
 
 # Prediction
 
+NODE_EDGES = {"rise_in": "fall", "fall_in": "rise"}
+
+
+def stack_nodes(cell_stage, solved):
+    """The stage's internal nets where its input leaves its rail, by input edge (rise_in, fall_in), in V.
+
+    The input rises into the falling output edge and falls into the rising one, and each is read
+    where that edge's input crosses 1 % of VDD off its rail, after the nets the opposite edge left
+    have been carried over. The input's own Miller dip beyond the rail comes before that crossing.
+    """
+    nets = cell_stage.internal()
+    found = {}
+    for key, output in NODE_EDGES.items():
+        edge = solved.fall if output == "fall" else solved.rise
+        try:
+            values = edge.result.state_at(edge.leaves_rail, nets)
+        except stage.StageError as error:
+            raise RingError(f"{cell_stage.name}: the {output} edge's nets where its input leaves its rail: "
+                            f"{error}") from None
+        found[key] = {net: float(value) for net, value in zip(nets, values)}
+    return found
+
+
 @dataclasses.dataclass
 class Prediction:
     ring: Ring
@@ -622,9 +771,9 @@ class Prediction:
         solved = self.solved
         return {"ring": dataclasses.asdict(self.ring), "t_phl_s": solved.t_phl, "t_plh_s": solved.t_plh,
                 "period_s": solved.period, "frequency_hz": solved.frequency,
-                "charge_per_cycle_c": solved.charge_per_cycle, "leakage_charge_c": solved.leakage_charge,
+                "charge_per_cycle_c": solved.charge_per_cycle, "between_charge_c": solved.between_charge,
                 "energy_per_cycle_j": solved.energy_per_cycle, "power_w": solved.power, "passes": solved.passes,
-                "seconds": solved.seconds, "edges": self.breakdown}
+                "seconds": solved.seconds, "edges": self.breakdown, "nodes": stack_nodes(self.stage, solved)}
 
 
 def predict(setup, tables, params, ring, thresholds=None, log=None):
@@ -721,7 +870,8 @@ def direct_record(direct):
             "supply_current_a": direct.supply_current_a, "charge_per_cycle_c": direct.charge_per_cycle_c,
             "t_phl_s": direct.t_phl_s, "t_plh_s": direct.t_plh_s, "mean_t_phl_s": direct.mean_t_phl_s,
             "mean_t_plh_s": direct.mean_t_plh_s, "stop_s": direct.stop_s, "doublings": direct.doublings,
-            "rises": direct.rises, "seconds": direct.seconds}
+            "rises": direct.rises, "seconds": direct.seconds, "nodes": direct.nodes,
+            "node_times_s": direct.node_times_s}
 
 
 def cell_ports(cell):
@@ -735,12 +885,19 @@ def cell_ports(cell):
     raise RingError(f"{path} defines no subcircuit {cell}")
 
 
+def cell_internal(path, ports):
+    """Nets of a committed cell netlist other than its ports."""
+    from . import oscillator
+    return oscillator.internal_nets(ports, cells.read_netlist(path.read_text()))
+
+
 def run_direct(setup, pool, ring, thresholds, log):
     """The direct transient of the ring on its committed netlist."""
     from . import oscillator
     path, ports = cell_ports(ring.cell)
     includes = oscillator.kit_includes(setup, path)
-    circuit = oscillator.RingCircuit(ring.cell, ports, ring.pin, dict(ring.sides), ring.stages, ring.fanout)
+    circuit = oscillator.RingCircuit(ring.cell, ports, ring.pin, dict(ring.sides), ring.stages, ring.fanout,
+                                     cell_internal(path, ports))
     levels = oscillator.rising_levels(thresholds)
     try:
         return oscillator.run_ring(pool, circuit, includes, setup.options, setup.corner.vdd, ring.start_ns * 1e-9,
@@ -841,6 +998,31 @@ def write_rings(setup, pool, note="", rings=None, direct=True, log=print, folder
 
 # Report
 
+def node_table(predicted, direct):
+    """Report lines of the internal nets, predicted and direct, by input edge; none for a cell without any."""
+    nodes = predicted.get("nodes") or {}
+    nets = list(nodes.get("rise_in", {}))
+    if not nets:
+        return []
+    measured = (direct or {}).get("nodes") or {}
+
+    def shown(found, key, net):
+        value = found.get(key, {}).get(net)
+        return f"{value:.3f}" if value is not None else "not run"
+
+    share = f"{ACTIVE_FRACTION * 100:g} %"
+    lines = [f"Internal nets at fanout {predicted['ring']['fanout']}, in V. The prediction reads them where the "
+             f"stage's input has moved {share} of VDD from its extreme before the edge, and the direct run reads "
+             f"stage x1 where its input y0 has left its rail by {share} of VDD, at the first such instant in the "
+             f"measured window.", "",
+             "| Net | Input rising, predicted | Input rising, direct | Input falling, predicted | "
+             "Input falling, direct |", "|---|---|---|---|---|"]
+    for net in nets:
+        lines.append(f"| {net} | {shown(nodes, 'rise_in', net)} | {shown(measured, 'rise_in', net)} | "
+                     f"{shown(nodes, 'fall_in', net)} | {shown(measured, 'fall_in', net)} |")
+    return lines + [""]
+
+
 def write_report(record, path):
     note = record["note"] or "without a note"
     lines = [f"Generated by `elkin ring` for the run {note}, corner {record['corner']} at VDD = {record['vdd']:g} V, "
@@ -886,24 +1068,32 @@ def write_report(record, path):
                       "factor |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
             for edge in predicted["edges"]:
                 charge, forms = edge["charge_c"], edge["closed_forms"]
+                if forms:
+                    drive = (f"{edge['i_eff_a'] * 1e6:.1f} | {edge['r_eff_ohm'] / 1e3:.2f} | "
+                             f"{forms['rc']['s'] * 1e12:.2f} | {forms['rc']['factor']:.3f} | "
+                             f"{forms['ieff']['s'] * 1e12:.2f} | {forms['ieff']['factor']:.3f}")
+                else:
+                    drive = " | ".join(["none"] * 6)
                 lines.append(f"| {edge['edge']} | {edge['delay_s'] * 1e12:.2f} | {edge['slew_s'] * 1e12:.2f} | "
                              f"{charge['next_gate'] * 1e15:.3f} | {charge['copies'] * 1e15:.3f} | "
                              f"{charge['own_drain'] * 1e15:.3f} | {charge['miller'] * 1e15:.3f} | "
-                             f"{edge['load_f'] * 1e15:.3f} | {edge['i_eff_a'] * 1e6:.1f} | "
-                             f"{edge['r_eff_ohm'] / 1e3:.2f} | {forms['rc']['s'] * 1e12:.2f} | "
-                             f"{forms['rc']['factor']:.3f} | {forms['ieff']['s'] * 1e12:.2f} | "
-                             f"{forms['ieff']['factor']:.3f} |")
+                             f"{edge['load_f'] * 1e15:.3f} | {drive} |")
             fitted = predicted["edges"][0]["fitted_c"]
-            lines += ["", "| Output | Supply charge (fC) | Short circuit (fC) | Leakage of the settled state (pA) |",
-                      "|---|---|---|---|"]
+            lines += ["", "| Output | Supply charge (fC) | To the next edge (fC) | Short circuit (fC) | "
+                      "Leakage of the state it ends in (pA) |", "|---|---|---|---|---|"]
             for edge in predicted["edges"]:
                 lines.append(f"| {edge['edge']} | {edge['supply_charge_c'] * 1e15:.3f} | "
-                             f"{edge['short_circuit_charge_c'] * 1e15:.3f} | {edge['leakage_a'] * 1e12:.2f} |")
+                             f"{edge['between_charge_c'] * 1e15:.3f} | {edge['short_circuit_charge_c'] * 1e15:.3f} | "
+                             f"{edge['leakage_a'] * 1e12:.2f} |")
             lines += ["", f"From the fit over a full swing, the next gates hold {fitted['next_gate'] * 1e15:.3f} fC "
                       f"(C_g per um times the widths on {predicted['ring']['pin']}) and the own drains "
                       f"{fitted['own_drain'] * 1e15:.3f} fC (C_d per um). The charges in the table come from the "
                       f"charge tables along the solved waveforms, I_eff and R_eff from the I-V tables through the "
-                      f"stack model, and the delays from the solve.", ""]
+                      f"stack model, and the delays from the solve."
+                      + ("" if predicted["edges"][0]["closed_forms"] else
+                         f" {predicted['ring']['cell']} holds several stages, so it has no I_eff, R_eff or closed "
+                         f"form."), ""]
+            lines += node_table(predicted, direct)
         found = entry.get("attribution")
         if found:
             lines += ["### Attribution", "", "| Candidate | Change (%) | Residual (% rms) |", "|---|---|---|"]

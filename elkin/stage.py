@@ -27,11 +27,17 @@ SETTLE_STEP_S = 1e-11
 # threshold (nand3_x1 with C low) creeps far longer than an edge lasts
 SETTLE_MAX_STEP_S = 1e-3
 SETTLE_TOLERANCE_V = 1e-6
+# Below the tables' lowest V_DS plus this a device is read with drain and source exchanged, blended
+# with its own reverse region over this span
+SWAP_BLEND_V = 0.2
+
+# First step of a hold at a fixed input, which doubles from there
+HOLD_FIRST_STEP_S = 1e-12
 JACOBIAN_STEP_V = 1e-6
 JACOBIAN_REFRESH = 4
 
 # The output counts as settled within this share of VDD of its rail
-SETTLED_FRACTION = 0.001
+SETTLED_FRACTION = 1e-4
 
 RAILS = ("VPWR", "VPB", "VGND", "VNB")
 SUPPLY = ("VPWR", "VPB")
@@ -46,7 +52,8 @@ class StageError(ValueError):
 
 @dataclasses.dataclass(frozen=True)
 class Placement:
-    """One transistor of a stage: its nets, size and the share of a contacted strip on each side."""
+    """One transistor of a stage: its nets, size, the share of a contacted strip on each side and the
+    (area, perimeter) of each side's diffusion as the netlist draws it."""
 
     name: str
     model: str
@@ -58,6 +65,8 @@ class Placement:
     length: float
     drain_strip: float = 1.0
     source_strip: float = 1.0
+    drain_geometry: tuple = None
+    source_geometry: tuple = None
 
 
 def body_law(params, model, width, length):
@@ -77,9 +86,10 @@ class Transistor:
 
     evaluate() gives the DC current into the drain and the whole charge on each terminal.
     A PMOS is looked up in the tables' mirrored frame and its current and charges negated.
-    The tables hold the junction of a contacted drain strip at V_SB = 0, so the drain junction
-    is rescaled to the device's own strip and V_DB, and the source junction is added from the
-    same curve at V_SB.
+    The tables hold the junction of a contacted drain strip at V_SB = 0. That junction is taken
+    out, and each side's own junction is put in at V_DB and V_SB, built from the tables' strip
+    sweep (area, side and gate-edge parts) for the diffusion the netlist draws, because a shared
+    strip keeps the whole gate edge while its area shrinks.
     """
 
     def __init__(self, placement, tables, params, vdd, top_vsb, linear_vds):
@@ -103,10 +113,40 @@ class Transistor:
 
         # Integrate the drain junction along V_DS, from 0 V, on the V_GS = 0 row
         row = int(round(-self.origin / self.step))
-        capacitance = np.asarray(table.data["capbd"], float)[row]
-        steps = (capacitance[1:] + capacitance[:-1]) / 2 * self.step
-        junction = np.concatenate([[0.0], np.cumsum(steps)])
-        self.junction = junction - np.interp(0.0, table.voltages, junction)
+        self.junction = self.integrated(np.asarray(table.data["capbd"], float)[row])
+
+        # Each side's own junction from the strip sweep's parts, as the netlist draws the diffusion
+        if tables.strips is None:
+            raise StageError(f"{placement.name}: the device tables hold no junction strips; sweep the devices again")
+        sides = []
+        for geometry in (placement.drain_geometry, placement.source_geometry):
+            if geometry is None:
+                raise StageError(f"{placement.name}: the placement gives no diffusion area and perimeter")
+            area, perimeter = geometry
+            capacitance = (area * tables.strips["area"] + (perimeter - placement.width) * tables.strips["side"]
+                           + placement.width * tables.strips["gate"])
+            sides.append(self.integrated(capacitance).tolist())
+        self.drain_points, self.source_points = sides
+
+        # Overlap capacitances, taken on straight below the grid's lowest V_GS
+        self.overlaps = tuple(float(np.mean(np.asarray(table.data[name], float)[0]))
+                              for name in ("cgso", "cgdo", "cgbo"))
+
+        # Intrinsic charges away from V_SB = 0 and below the grid's V_GS, per unit of gate area
+        body = tables.body
+        if body is None:
+            raise StageError(f"{placement.name}: the device tables hold no body charges; sweep the devices again")
+        area = placement.width * placement.length / (body["w"] * body["l"])
+        self.body_gate_origin = float(body["vgs"][0])
+        self.body_gate_step = float(body["vgs"][1] - body["vgs"][0])
+        self.body_gate_last = len(body["vgs"]) - 2
+        self.body_source_step = float(body["vsb"][1] - body["vsb"][0])
+        self.body_source_last = len(body["vsb"]) - 2
+        self.body_top = float(body["vsb"][-1])
+        grid = np.stack([body[charge] for charge in ("qg", "qd", "qs", "qb")], axis=-1) * area
+        self.body_rows = [[tuple(point) for point in row] for row in grid.tolist()]
+        if not (body["vgs"][0] <= self.origin and body["vgs"][-1] >= self.high and body["vsb"][0] == 0.0):
+            raise StageError(f"{placement.name}: the body sweep does not reach past the grid's V_GS from V_SB = 0")
 
         # Keep plain lists, because scalar look-ups on them are several times faster than on arrays
         self.current_rows = self.current.tolist()
@@ -130,9 +170,8 @@ class Transistor:
                                2 * math.sqrt(fit.phi), fit.points, fit.residuals) for weight, fit in self.laws[drain]]
                       for drain in ("lin", "sat")}
 
-        # Hold the shifts and the junction at V_SB = 0, where every device on a rail sits
+        # Hold the shifts at V_SB = 0, where every device on a rail sits
         self.rest_shifts = self.body_shifts(0.0)
-        self.rest_junction = self.junction_charge(0.0)
 
         # Scales on the channel current, the intrinsic charges and the junctions, 1 unless perturbed
         self.current_scale = 1.0
@@ -174,7 +213,29 @@ class Transistor:
         return stack.OutOfRange(f"{self.placement.name}: {what} = {value:.4f} V lies outside the tables' "
                                 f"{self.origin:g} to {self.high:g} V")
 
-    def junction_charge(self, voltage):
+    def body_charge(self, vgs, vsb):
+        """Intrinsic (gate, drain, source, bulk) charges of the body sweep, bilinear in V_GS and V_SB."""
+        if vsb > self.body_top + 1e-9:
+            raise self.outside(vsb, "V_SB")
+        position = (vgs - self.body_gate_origin) / self.body_gate_step
+        column = min(max(int(position), 0), self.body_gate_last)
+        v = min(max(position - column, 0.0), 1.0)
+        position = vsb / self.body_source_step
+        row = min(max(int(position), 0), self.body_source_last)
+        u = min(max(position - row, 0.0), 1.0)
+        lower, upper = self.body_rows[row], self.body_rows[row + 1]
+        first, second, third, fourth = lower[column], lower[column + 1], upper[column], upper[column + 1]
+        w1, w2, w3, w4 = (1 - u) * (1 - v), (1 - u) * v, u * (1 - v), u * v
+        return tuple(w1 * a + w2 * b + w3 * c + w4 * d for a, b, c, d in zip(first, second, third, fourth))
+
+    def integrated(self, capacitance):
+        """Running charge of a capacitance along the voltage axis, zero at 0 V."""
+        steps = (capacitance[1:] + capacitance[:-1]) / 2 * self.step
+        charge = np.concatenate([[0.0], np.cumsum(steps)])
+        return charge - np.interp(0.0, self.voltages, charge)
+
+    def junction_charge(self, voltage, points=None):
+        """Junction charge at V_DB, of the tables' contacted strip or of the given points."""
         if not (self.lowest <= voltage <= self.highest):
             raise self.outside(voltage, "V_DB")
         position = (voltage - self.origin) / self.step
@@ -185,23 +246,50 @@ class Transistor:
             index, fraction = self.count - 2, 1.0
         else:
             fraction = position - index
-        points = self.junction_points
+        points = self.junction_points if points is None else points
         return (1 - fraction) * points[index] + fraction * points[index + 1]
 
     def evaluate(self, voltages):
-        """(drain current, (q_gate, q_drain, q_source, q_bulk)) at the device's node voltages."""
+        """(drain current, (q_gate, q_drain, q_source, q_bulk)) at the device's node voltages.
+
+        Where the drain sits further below the source (in the device's own frame) than the tables
+        reach, the device is read with the two exchanged, because a transmission gate passes either
+        way and the tables hold V_DS down to -margin_v only. Nearer 0 V the tables' own reverse
+        region is read, which holds the body at the source as a device on a rail has it.
+        """
         place = self.placement
         drain, gate, source, bulk = (voltages[place.drain], voltages[place.gate], voltages[place.source],
                                      voltages[place.bulk])
         sign = -1.0 if self.mirrored else 1.0
-        vgs, vds, vsb = sign * (gate - source), sign * (drain - source), sign * (source - bulk)
+        vds = sign * (drain - source)
+        if vds >= self.lowest + SWAP_BLEND_V:
+            current, (q_gate, q_drain, q_source, q_bulk) = self.oriented(
+                sign * (gate - source), vds, sign * (source - bulk), self.drain_points, self.source_points)
+            return sign * current, (sign * q_gate, sign * q_drain, sign * q_source, sign * q_bulk)
+
+        # Exchanged, and blended with the tables' own reverse region over SWAP_BLEND_V so the
+        # Newton steps see no jump
+        swapped, (q_gate, q_source, q_drain, q_bulk) = self.oriented(
+            sign * (gate - drain), -vds, sign * (drain - bulk), self.source_points, self.drain_points)
+        current, charges = -swapped, (q_gate, q_drain, q_source, q_bulk)
+        if vds > self.lowest:
+            weight = (vds - self.lowest) / SWAP_BLEND_V
+            direct, own = self.oriented(sign * (gate - source), vds, sign * (source - bulk), self.drain_points,
+                                        self.source_points)
+            current = weight * direct + (1 - weight) * current
+            charges = tuple(weight * first + (1 - weight) * second for first, second in zip(own, charges))
+        return sign * current, tuple(sign * charge for charge in charges)
+
+    def oriented(self, vgs, vds, vsb, drain_points, source_points):
+        """(current, charges) in the device's own frame."""
         origin, step, lowest, highest, last = self.origin, self.step, self.lowest, self.highest, self.count - 2
 
         # Current at V_GS less the body shift, along V_DS as DeviceTable.along_drain takes it (cubic
         # Hermite on gds where V_DS >= 0) and on asinh across V_GS. The table look-ups are written out
         # in line, each after its range check, because they run millions of times in a solve.
-        shifted = vgs - self.shift(vsb, vds)
-        if not (lowest <= shifted <= highest):
+        # A device driven below the tables' lowest V_GS is taken at that row, far below threshold
+        shifted = max(vgs - self.shift(vsb, vds), lowest)
+        if shifted > highest:
             raise self.outside(shifted, "V_GS less the body shift")
         position = (shifted - origin) / step
         row = int(position)
@@ -238,12 +326,13 @@ class Transistor:
         floor = self.floor
         current = floor * math.sinh((1 - u) * math.asinh(lower / floor) + u * math.asinh(upper / floor))
 
-        # Charges at the unshifted V_GS
-        if not (lowest <= vgs <= highest):
+        # Charges at the unshifted V_GS, held at the lowest row below the grid, where the body
+        # sweep's correction below takes over
+        if vgs > highest:
             raise self.outside(vgs, "V_GS")
         position = (vgs - origin) / step
         row = int(position)
-        if row < 0:
+        if position < 0:
             row, u = 0, 0.0
         elif row > last:
             row, u = last, 1.0
@@ -257,21 +346,34 @@ class Transistor:
         q_source = w1 * first[2] + w2 * second[2] + w3 * third[2] + w4 * fourth[2]
         q_bulk = w1 * first[3] + w2 * second[3] + w3 * third[3] + w4 * fourth[3]
 
-        # Junctions at the device's own strips and V_SB, apart from the intrinsic charges
+        # Junctions of the device's own diffusion at V_DB and V_SB, apart from the intrinsic charges
         table_junction = self.junction_charge(vds)
-        if vsb == 0:
-            drain_junction = place.drain_strip * table_junction
-            source_junction = place.source_strip * self.rest_junction
-        else:
-            drain_junction = place.drain_strip * self.junction_charge(vds + vsb)
-            source_junction = place.source_strip * self.junction_charge(vsb)
+        drain_junction = self.junction_charge(vds + vsb, drain_points)
+        source_junction = 0.0 if vsb == 0 else self.junction_charge(vsb, source_points)
+        # Move the intrinsic charges from the grid's V_SB = 0 to the device's own V_SB, as the body
+        # sweep (drain and source together) gives them, and past the grid's lowest V_GS
+        if vsb > 0 or vgs < lowest:
+            moved = self.body_charge(vgs, max(vsb, 0.0))
+            rest = self.body_charge(max(vgs, self.origin), 0.0)
+            q_gate += moved[0] - rest[0]
+            q_drain += moved[1] - rest[1]
+            q_source += moved[2] - rest[2]
+            q_bulk += moved[3] - rest[3]
+            if vgs < self.origin:
+                below = vgs - self.origin
+                source_overlap, drain_overlap, bulk_overlap = self.overlaps
+                q_gate += (source_overlap + drain_overlap + bulk_overlap) * below
+                q_source -= source_overlap * below
+                q_drain -= drain_overlap * below
+                q_bulk -= bulk_overlap * below
+
         intrinsic, junction = self.intrinsic_scale, self.junction_scale
         q_gate = intrinsic * q_gate
         q_drain = intrinsic * (q_drain - table_junction) + junction * drain_junction
         q_source = intrinsic * q_source + junction * source_junction
         q_bulk = intrinsic * (q_bulk + table_junction) - junction * (drain_junction + source_junction)
         current *= self.current_scale
-        return sign * current, (sign * q_gate, sign * q_drain, sign * q_source, sign * q_bulk)
+        return current, (q_gate, q_drain, q_source, q_bulk)
 
 
 # Stages
@@ -295,10 +397,15 @@ def placements(found, settings, prefix=""):
         try:
             width, length = values["w"], values["l"]
             drain_area, source_area = values["ad"], values["as"]
+            drain_perimeter, source_perimeter = values["pd"], values["ps"]
         except KeyError as error:
             raise StageError(f"device {name} has no {error.args[0]} parameter") from None
+        for perimeter in (drain_perimeter, source_perimeter):
+            if not perimeter >= 0:
+                raise StageError(f"device {name}: diffusion perimeter {perimeter:g} um cannot be drawn")
         placed.append(Placement(name, models[model.lower()], drain, gate, source, bulk, width, length,
-                                strip_share(drain_area, width, contacted), strip_share(source_area, width, contacted)))
+                                strip_share(drain_area, width, contacted), strip_share(source_area, width, contacted),
+                                (drain_area, drain_perimeter), (source_area, source_perimeter)))
     return placed
 
 
@@ -313,6 +420,11 @@ class Stage:
     sides: dict = dataclasses.field(default_factory=dict)
 
     def internal(self):
+        """Free nets other than the output: stack nodes, then nets inside the cell that drive a gate.
+
+        A gate on an internal net (mux2_x1's sb, m, a0b and a1b) puts its charge on that net, which
+        must also be driven by some device's drain or source.
+        """
         known = {self.input, self.output, *self.sides, *RAILS}
         nets = []
         for device in self.devices:
@@ -320,9 +432,10 @@ class Stage:
                 if net not in known and net not in nets:
                     nets.append(net)
         for device in self.devices:
-            if device.placement.gate not in {self.input, *self.sides}:
-                raise StageError(f"{self.name}: {device.placement.name} has its gate on {device.placement.gate}, "
-                                 f"which is neither the input nor a side pin")
+            gate = device.placement.gate
+            if gate not in {self.input, *self.sides} and gate not in nets and gate != self.output:
+                raise StageError(f"{self.name}: {device.placement.name} has its gate on {gate}, which is neither "
+                                 f"the input, a side pin nor a net that a device of the cell drives")
         return nets
 
 
@@ -386,6 +499,18 @@ class Waveform:
         return float(self.times[-1])
 
 
+def settled_end(source, tolerance):
+    """Time after which a source stays within tolerance of its last value; its end where it holds no samples."""
+    times = getattr(source, "times", None)
+    if times is None:
+        return source.end
+    values = np.asarray(source.values, float)
+    off = np.nonzero(np.abs(values - values[-1]) > tolerance)[0]
+    if not len(off):
+        return float(np.asarray(times)[0])
+    return float(np.asarray(times)[min(off[-1] + 1, len(values) - 1)])
+
+
 # Solve
 
 @dataclasses.dataclass
@@ -406,6 +531,23 @@ class Result:
     ground_charge: float
     short_circuit_charge: float
     output_charge: tuple
+    supplied: np.ndarray = None
+
+    def supply_until(self, time):
+        """Supply charge booked from the start of the solve to a time within it, linear between steps."""
+        if self.supplied is None or not (self.times[0] <= time <= self.times[-1]):
+            raise StageError(f"no supply charge is booked at {time * 1e12:.3f} ps")
+        return float(np.interp(time, self.times, self.supplied))
+
+    def state_at(self, time, nets):
+        """The named nets at a time within the solve, linear between steps."""
+        if not (self.times[0] <= time <= self.times[-1]):
+            raise StageError(f"{time * 1e12:.3f} ps lies outside the solve's {self.times[0] * 1e12:.3f} to "
+                             f"{self.times[-1] * 1e12:.3f} ps")
+        return np.array([float(np.interp(time, self.times, self.nodes[net])) for net in nets])
+
+    def final(self, nets):
+        return np.array([float(self.nodes[net][-1]) for net in nets])
 
 
 class Solver:
@@ -475,15 +617,19 @@ class Solver:
         """(charge on each free net, DC current out of each free net, supply current, ground current).
 
         It also leaves the pull-up's channel current into the output and the pull-down's out of it
-        in pullup and pulldown.
+        in pullup and pulldown, and the charge on the terminals on VPWR and VPB in supply_held.
         """
         supply = ground = 0.0
         self.pullup = self.pulldown = 0.0
+        self.supply_held = 0.0
         values = self.voltages(state, time, source)
         output = self.stage.output
         results = [device.evaluate(values) for device in self.stage.devices]
-        for device, (drain_current, _) in zip(self.stage.devices, results):
+        for device, (drain_current, charges) in zip(self.stage.devices, results):
             place = device.placement
+            for net, terminal_charge in zip((place.gate, place.drain, place.source, place.bulk), charges):
+                if net in SUPPLY:
+                    self.supply_held += terminal_charge
 
             # Channel currents at the output, for the short-circuit charge
             for net, terminal_current in ((place.drain, drain_current), (place.source, -drain_current)):
@@ -581,19 +727,24 @@ class Solver:
             step = SETTLE_STEP_S
             for _ in range(SETTLE_STEPS):
                 factor = 1 / step
+                longest = step >= SETTLE_MAX_STEP_S
                 step = min(2 * step, SETTLE_MAX_STEP_S)
                 new = self.newton(state, time, source, factor * charge, factor)
                 moved = float(np.max(np.abs(new - state)))
                 state = new
                 charge, _, _, _ = self.balance(state, time, source)
-                if moved < SETTLE_TOLERANCE_V:
+
+                # Only a step at the longest counts, because a node between two off devices moves
+                # by less than the tolerance in a short step long before it has settled
+                if longest and moved < SETTLE_TOLERANCE_V:
                     return state
         except stack.OutOfRange as error:
             raise StageError(f"{self.stage.name}: the DC state leaves the tables: {error}") from None
         raise StageError(f"{self.stage.name}: the DC state did not settle within {SETTLE_STEPS} steps")
 
     def guess(self, source, output_high):
-        """The output at its rail, and each stack node at the rail of the devices it joins."""
+        """The output at its rail, each stack node at the rail of the devices it joins, and each net that
+        drives a gate at the rail that its on devices reach, found switch by switch."""
         state = []
         for net in self.free:
             if net == self.stage.output:
@@ -602,16 +753,114 @@ class Solver:
             kinds = {device.mirrored for device in self.stage.devices
                      if net in (device.placement.drain, device.placement.source)}
             state.append(self.vdd if kinds == {True} else 0.0)
+        gates = {device.placement.gate for device in self.stage.devices} & set(self.free[1:])
+        if not gates:
+            return state
+
+        # Settle the gate-driving nets at switch level, a pass per net at most
+        levels = self.voltages(state, 0.0, source)
+        for _ in range(len(self.free)):
+            reached = self.switch_levels(levels)
+            moved = False
+            for net in gates:
+                if net in reached and reached[net] != levels[net]:
+                    levels[net] = reached[net]
+                    moved = True
+            if not moved:
+                break
+        return [levels[net] if net in gates else value for net, value in zip(self.free, state)]
+
+    def switch_levels(self, levels):
+        """{net: rail voltage} of the nets that on devices join to exactly one rail, at the given gate levels."""
+        half = self.vdd / 2
+        neighbours = {}
+        for device in self.stage.devices:
+            place = device.placement
+            on = levels[place.gate] < half if device.mirrored else levels[place.gate] > half
+            if on:
+                neighbours.setdefault(place.drain, set()).add(place.source)
+                neighbours.setdefault(place.source, set()).add(place.drain)
+        found = {}
+        for rail, value in (("VPWR", self.vdd), ("VGND", 0.0)):
+            seen, todo = {rail}, [rail]
+            while todo:
+                net = todo.pop()
+                for other in neighbours.get(net, ()):
+                    if other not in seen and other not in RAILS:
+                        seen.add(other)
+                        todo.append(other)
+            for net in seen - {rail}:
+                found[net] = None if net in found else value
+        return {net: value for net, value in found.items() if value is not None}
+
+    def hold(self, state, level, duration):
+        """The free nets after the input has been held at level for duration, from state, by backward Euler.
+
+        The step starts at HOLD_FIRST_STEP_S and doubles while no net moves by half of STEP_VOLTAGE_V,
+        and the last step ends exactly at duration, so a stack node creeping below threshold is
+        followed for the time it really has. The charge drawn from VPWR and VPB over the hold is
+        left in held_supply, booked as run books it.
+        """
+        if not (isinstance(duration, (int, float)) and math.isfinite(duration) and duration >= 0):
+            raise StageError(f"{self.stage.name}: a hold must last zero seconds or more, not {duration!r}")
+        source = Level(level)
+        state = np.array(state, float)
+        if len(state) != len(self.free):
+            raise StageError(f"{self.stage.name}: a state of {len(state)} nets for {len(self.free)} free nets")
+        try:
+            charge = self.balance(state, 0.0, source)[0]
+        except stack.OutOfRange as error:
+            raise StageError(f"{self.stage.name}: the held state leaves the tables: {error}") from None
+        held_start = self.supply_held
+        supplied = 0.0
+        elapsed = 0.0
+        step = HOLD_FIRST_STEP_S
+        steps = 0
+        while elapsed < duration * (1 - 1e-12):
+            if steps == self.max_steps:
+                raise StageError(f"{self.stage.name}: the hold did not end within {self.max_steps} steps "
+                                 f"({elapsed * 1e12:.2f} of {duration * 1e12:.2f} ps)")
+            step = min(step, duration - elapsed)
+            try:
+                new = self.newton(state, elapsed + step, source, charge / step, 1 / step)
+                moved = float(np.max(np.abs(new - state)))
+            except (StageError, stack.OutOfRange) as error:
+                if step <= MIN_STEP_S:
+                    raise StageError(f"{self.stage.name}: {error}") from None
+                moved = math.inf
+            if moved > STEP_VOLTAGE_V and step > MIN_STEP_S:
+                step = max(step / 2, MIN_STEP_S)
+                continue
+            steps += 1
+            elapsed += step
+            state = new
+            charge, _, supply_current, _ = self.balance(state, elapsed, source)
+            supplied += supply_current * step
+            if moved < STEP_VOLTAGE_V / 2:
+                step *= 2
+        self.held_steps = steps
+        self.held_supply = supplied + self.supply_held - held_start
         return state
 
     def run(self, source, start_high, end_high, start_state=None):
-        """Solve from a settled start until the input has ended and the output has settled."""
-        state = self.settle(start_state if start_state is not None else self.guess(source, start_high), source)
+        """Solve until the input has ended and the output has settled.
+
+        A given start state is taken as it is at time zero. Without one the start is the DC state
+        with the input at its first value.
+        """
+        if start_state is not None:
+            state = np.array(start_state, float)
+            if len(state) != len(self.free) or not np.all(np.isfinite(state)):
+                raise StageError(f"{self.stage.name}: a start state needs a finite voltage on each of "
+                                 f"{', '.join(self.free)}")
+        else:
+            state = self.settle(self.guess(source, start_high), source)
         times, states = [0.0], [state.copy()]
         charge, current, supply_current, ground_current = self.balance(state, 0.0, source)
         opposing = self.pulldown if end_high else self.pullup
         first_charge = charge[0]
-        supply_start = self.rail_charge(state, 0.0, source, SUPPLY)
+        supply_start = self.supply_held
+        supplied = [0.0]
         ground_start = self.rail_charge(state, 0.0, source, GROUND)
         supply = ground = short = 0.0
         final = self.vdd if end_high else 0.0
@@ -619,13 +868,14 @@ class Solver:
         last_step = step = FIRST_STEP_S
         time = 0.0
         steps = 0
-        while time < source.end or abs(state[0] - final) > SETTLED_FRACTION * self.vdd:
+        input_end = settled_end(source, SETTLED_FRACTION * self.vdd)
+        while time < input_end or abs(state[0] - final) > SETTLED_FRACTION * self.vdd:
             if steps == self.max_steps:
                 raise StageError(f"{self.stage.name}: the output is still {state[0]:.4f} V after {self.max_steps} "
                                  f"steps ({time * 1e12:.2f} ps)")
             steps += 1
-            if time < source.end:
-                step = min(step, max(source.end - time, MIN_STEP_S))
+            if time < input_end:
+                step = min(step, max(input_end - time, MIN_STEP_S))
             while True:
                 new_time = time + step
                 if previous_charge is None:
@@ -662,13 +912,15 @@ class Solver:
             state = new
             times.append(time)
             states.append(state.copy())
+            supplied.append(supply + self.supply_held - supply_start)
             if moved < STEP_VOLTAGE_V / 2:
                 step = min(step * 1.5, MAX_STEP_S)
 
-        supply += self.rail_charge(state, time, source, SUPPLY) - supply_start
+        supply = supplied[-1]
         ground -= self.rail_charge(state, time, source, GROUND) - ground_start
         nodes = {net: np.array([item[number] for item in states]) for number, net in enumerate(self.free)}
-        return Result(np.array(times), nodes, steps, supply, ground, short, (first_charge, charge[0]))
+        return Result(np.array(times), nodes, steps, supply, ground, short, (first_charge, charge[0]),
+                      np.array(supplied))
 
 
 # Load of the next stage
@@ -731,6 +983,16 @@ MAX_PASSES = 20
 PASS_TOLERANCE_S = 0.01e-12
 CHAIN_LENGTH = 3
 
+# A toggled chain's input moves rising, falling, rising and falling, one edge a phase, and the last
+# two are measured, each after a full toggle of the same input as in the arc decks
+TOGGLES = (True, False, True, False)
+MEASURED_TOGGLES = 2
+TOGGLE_SETTLE_S = 1.5e-9
+
+# Stack nodes are compared where the input has left its rail by this share of VDD, because gate
+# coupling moves them by about 180 mV over the input ramp
+LEAVES_FRACTION = 0.01
+
 
 @dataclasses.dataclass
 class Edge:
@@ -744,6 +1006,14 @@ class Edge:
     steps: int
     passes: int
     result: Result
+    results: list = None
+    leaves: float = None
+
+    def nodes_at_leaving(self, nets):
+        """The first stage's named nets where its input has left its rail by LEAVES_FRACTION of VDD."""
+        if self.leaves is None:
+            raise StageError("the edge holds no time at which its input leaves its rail")
+        return dict(zip(nets, self.result.state_at(self.leaves, nets)))
 
 
 def measure(times, values, vdd, rising, thresholds):
@@ -760,20 +1030,29 @@ DEFAULT_THRESHOLDS = {edge: {"input": 0.5, "output": 0.5, "slew_lower": 0.2, "sl
                       for edge in ("rise", "fall")}
 
 
+def output_rises(input_rising, inverting):
+    return input_rising != inverting
+
+
 def solve_chain(stage, vdd, source, input_rising, length=CHAIN_LENGTH, passes=MAX_PASSES,
-                thresholds=None, progress=None):
-    """Edge of the first of a chain of identical inverting stages, each loading the one before.
+                thresholds=None, progress=None, starts=None, inverting=True):
+    """Edge of the first of a chain of identical stages, each loading the one before.
 
     The chain is solved stage by stage, each with the one before as its input and the one
     after as its load, and passes are repeated until the first stage's delay and slew move by
-    less than PASS_TOLERANCE_S. The last stage drives nothing but its own drains.
+    less than PASS_TOLERANCE_S. The last stage drives nothing but its own drains. starts holds
+    each stage's free nets at time zero, or None for the DC state.
     """
     thresholds = thresholds or DEFAULT_THRESHOLDS
     if length < 1:
         raise StageError(f"a chain needs one stage at least, not {length}")
-    output_edge = "fall" if input_rising else "rise"
+    if starts is not None and len(starts) != length:
+        raise StageError(f"{len(starts)} start states for a chain of {length}")
+    output_rising = output_rises(input_rising, inverting)
+    output_edge = "rise" if output_rising else "fall"
     input_edge = "rise" if input_rising else "fall"
     start = crossing(source.times, source.values, thresholds[input_edge]["input"] * vdd, input_rising)
+    leaves = departure_time(source, vdd, input_rising)
     free = Solver(stage, vdd).free
     traces = [None] * length
     results = [None] * length
@@ -781,29 +1060,85 @@ def solve_chain(stage, vdd, source, input_rising, length=CHAIN_LENGTH, passes=MA
     for number in range(1, passes + 1):
         driver = source
         for index in range(length):
-            start_high = (index % 2 == 0) == input_rising
+            rising_here = input_rising if (not inverting or index % 2 == 0) else not input_rising
+            start_high = not output_rises(rising_here, inverting)
             load = None
             if index + 1 < length:
                 nets = traces[index + 1]
                 if nets is None:
-                    after_high = not start_high
-                    nets = {net: Level(vdd if (net == stage.output and after_high) else 0.0) for net in free}
+                    if starts is not None:
+                        nets = {net: Level(value) for net, value in zip(free, starts[index + 1])}
+                    else:
+                        after_high = start_high if not inverting else not start_high
+                        nets = {net: Level(vdd if (net == stage.output and after_high) else 0.0) for net in free}
                 load = GateLoad(stage, vdd, nets)
-            results[index] = Solver(stage, vdd, load).run(driver, start_high, not start_high)
+            results[index] = Solver(stage, vdd, load).run(driver, start_high, not start_high,
+                                                          None if starts is None else starts[index])
             traces[index] = {net: Trace(results[index].times, values)
                              for net, values in results[index].nodes.items()}
             driver = traces[index][stage.output]
         first = results[0]
-        middle, slew = measure(first.times, first.nodes[stage.output], vdd, not input_rising, thresholds[output_edge])
+        middle, slew = measure(first.times, first.nodes[stage.output], vdd, output_rising, thresholds[output_edge])
         figures = (middle - start, slew)
         if progress:
             progress(f"pass {number}: delay {figures[0] * 1e12:.3f} ps, slew {figures[1] * 1e12:.3f} ps, "
                      f"{first.steps} steps")
         if previous is not None and max(abs(a - b) for a, b in zip(figures, previous)) < PASS_TOLERANCE_S:
             return Edge(input_rising, figures[0], figures[1], first.supply_charge, first.short_circuit_charge,
-                        first.steps, number, first)
+                        first.steps, number, first, list(results), leaves)
         previous = figures
     raise StageError(f"{stage.name}: the chain did not settle within {passes} passes")
+
+
+def departure_time(source, vdd, rising, fraction=LEAVES_FRACTION):
+    """First time an input waveform is more than a share of VDD off the rail it starts from."""
+    level = fraction * vdd if rising else vdd - fraction * vdd
+    return crossing(source.times, source.values, level, rising)
+
+
+def toggle_phase(slew, lower=0.2, upper=0.8):
+    """Time from one input edge of a toggled chain to the next: the full ramp and TOGGLE_SETTLE_S."""
+    return slew / (upper - lower) + TOGGLE_SETTLE_S
+
+
+def carry(cell_stage, vdd, result, level, phase):
+    """A stage's free nets at the next edge's frame start, a phase after this one's, its input held at level.
+
+    Where the solve ran past the phase the nets are read back from it.
+    """
+    solver = Solver(cell_stage, vdd)
+    end = float(result.times[-1])
+    if phase <= end:
+        return result.state_at(phase, solver.free)
+    return solver.hold(result.final(solver.free), level, phase - end)
+
+
+def solve_toggled(cell_stage, vdd, slew, thresholds=None, start=50e-12, inverting=True, length=CHAIN_LENGTH,
+                  log=None):
+    """{output edge: Edge} of a chain's first stage, each edge measured after a full toggle of its input.
+
+    The input rises, falls, rises and falls, one edge every toggle_phase(slew). The chain starts
+    from its DC state before the first edge, and each stage starts every later edge from the nets
+    that its edge before left, held over the rest of the phase.
+    """
+    thresholds = thresholds or DEFAULT_THRESHOLDS
+    lower, upper = thresholds["rise"]["slew_lower"], thresholds["rise"]["slew_upper"]
+    phase = toggle_phase(slew, lower, upper)
+    starts = None
+    edges = {}
+    solves = 0
+    for number, rising in enumerate(TOGGLES):
+        source = Waveform(ramp(start, slew, 0.0, vdd, rising, lower, upper))
+        found = solve_chain(cell_stage, vdd, source, rising, length, thresholds=thresholds, starts=starts,
+                            inverting=inverting)
+        solves += found.passes * length
+        starts = []
+        for index, result in enumerate(found.results):
+            rising_here = rising if (not inverting or index % 2 == 0) else not rising
+            starts.append(carry(cell_stage, vdd, result, vdd if rising_here else 0.0, phase))
+        if number >= len(TOGGLES) - MEASURED_TOGGLES:
+            edges["rise" if output_rises(rising, inverting) else "fall"] = found
+    return edges, solves
 
 
 class Level:
@@ -824,19 +1159,12 @@ FO1_ITERATIONS = 8
 FO1_TOLERANCE_S = 0.1e-12
 
 
-def solve_edges(cell_stage, slew, vdd, thresholds=None, start=50e-12, log=None):
-    """{output edge: Edge} of a chain's first stage for one input slew, and the seconds per stage solve."""
+def solve_edges(cell_stage, slew, vdd, thresholds=None, start=50e-12, log=None, inverting=True):
+    """{output edge: Edge} of a toggled chain's first stage for one input slew, and the seconds per stage solve."""
     thresholds = thresholds or DEFAULT_THRESHOLDS
-    edges = {}
     started = time.perf_counter()
-    solves = 0
-    for input_rising in (True, False):
-        source = Waveform(ramp(start, slew, 0.0, vdd, input_rising, thresholds["rise"]["slew_lower"],
-                               thresholds["rise"]["slew_upper"]))
-        found = solve_chain(cell_stage, vdd, source, input_rising, thresholds=thresholds)
-        solves += found.passes * CHAIN_LENGTH
-        edge = "fall" if input_rising else "rise"
-        edges[edge] = found
+    edges, solves = solve_toggled(cell_stage, vdd, slew, thresholds, start, inverting)
+    for edge, found in edges.items():
         if log:
             log(f"{cell_stage.name} at {slew * 1e12:.1f} ps, output {edge}: delay {found.delay * 1e12:.3f} ps, slew "
                 f"{found.slew * 1e12:.3f} ps, supply {found.supply_charge * 1e15:.3f} fC, short circuit "
@@ -844,7 +1172,7 @@ def solve_edges(cell_stage, slew, vdd, thresholds=None, start=50e-12, log=None):
     return edges, (time.perf_counter() - started) / solves
 
 
-def fo1_slew(cell_stage, vdd, first, thresholds=None, log=None):
+def fo1_slew(cell_stage, vdd, first, thresholds=None, log=None, inverting=True):
     """Input slew that the chain returns as its first stage's mean output slew, and its edges.
 
     first holds the edges of a first guess; the slew is rounded to 0.1 ps at each solve.
@@ -852,7 +1180,7 @@ def fo1_slew(cell_stage, vdd, first, thresholds=None, log=None):
     slew = (first["rise"].slew + first["fall"].slew) / 2
     for _ in range(FO1_ITERATIONS):
         slew = round(slew * 1e13) / 1e13
-        edges, _ = solve_edges(cell_stage, slew, vdd, thresholds, log=log)
+        edges, _ = solve_edges(cell_stage, slew, vdd, thresholds, log=log, inverting=inverting)
         found = (edges["rise"].slew + edges["fall"].slew) / 2
         if abs(found - slew) < FO1_TOLERANCE_S:
             return slew, edges

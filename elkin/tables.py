@@ -221,6 +221,13 @@ class DeviceTable:
         return self.value("id", vgs, vds)
 
 
+# Parts of a drain junction in the tables' strip sweep: per um^2 of area, per um of side and of gate edge
+STRIP_PARTS = ("area", "side", "gate")
+
+# Intrinsic charges of the body sweep, over V_SB by V_GS with drain and source together
+BODY_CHARGES = ("qg", "qd", "qs", "qb")
+
+
 class DeviceTables:
     """Every swept size of one model, blended between sizes on per-um values.
 
@@ -231,8 +238,10 @@ class DeviceTables:
     A size's table is read only when a blend needs it.
     """
 
-    def __init__(self, model, voltages, files, mirrored):
+    def __init__(self, model, voltages, files, mirrored, strips=None, body=None):
         self.model = model
+        self.strips = strips
+        self.body = body
         self.voltages = np.asarray(voltages, float)
         self.files = files
         self.mirrored = mirrored
@@ -257,14 +266,33 @@ class DeviceTables:
             files = {(float(size["w"]), float(size["l"])): (folder / size["file"], str(size["sha256"]))
                      for size in entry["sizes"]}
             mirrored = bool(entry["mirrored"])
-        except (ValueError, KeyError, TypeError) as error:
+            strips = index.get("strips", {}).get(model)
+            if strips is not None:
+                strips = {part: np.asarray(strips[f"{part}_f"], float) for part in STRIP_PARTS}
+            body = index.get("body", {}).get(model)
+            if body is not None:
+                body = {"w": float(body["w"]), "l": float(body["l"]), "vgs": np.asarray(body["vgs"], float),
+                        "vsb": np.asarray(body["vsb"], float),
+                        **{charge: np.asarray(body[charge], float) for charge in BODY_CHARGES}}
+        except (ValueError, KeyError, TypeError, AttributeError) as error:
             raise TableError(f"{index_path} has no usable entry for {model}: {error!r}") from None
+        if strips is not None and any(values.shape != voltages.shape or not np.all(np.isfinite(values))
+                                      for values in strips.values()):
+            raise TableError(f"{index_path}: the junction strips of {model} do not follow the voltage axis")
         if voltages.ndim != 1 or len(voltages) < 2 or not np.all(np.diff(voltages) > 0):
             raise TableError(f"{index_path}: the voltage axis must rise")
         for path, _ in files.values():
             if not path.is_file():
                 raise TableError(f"device table {path.name} named in {index_path.name} is missing")
-        return cls(model, voltages, files, mirrored)
+        if body is not None:
+            shape = (len(body["vsb"]), len(body["vgs"]))
+            if any(body[charge].shape != shape or not np.all(np.isfinite(body[charge])) for charge in BODY_CHARGES):
+                raise TableError(f"{index_path}: the body charges of {model} are not a V_SB by V_GS grid")
+            for key in ("vgs", "vsb"):
+                steps = np.diff(body[key])
+                if len(steps) < 1 or np.max(np.abs(steps - steps[0])) > 1e-9 or steps[0] <= 0:
+                    raise TableError(f"{index_path}: the body sweep's {key} axis is not evenly stepped")
+        return cls(model, voltages, files, mirrored, strips, body)
 
     @property
     def sizes(self):

@@ -10,6 +10,18 @@ from elkin import config, devices, engine
 from elkin.engine import Engine
 
 
+# Compare by relative tolerance unless a test gives an absolute one, because figures in seconds,
+# farads and coulombs lie below pytest.approx's own default absolute tolerance of 1e-12, which
+# would pass them whatever their value
+_approx = pytest.approx
+
+
+def approx(expected, rel=1e-6, abs=1e-30, nan_ok=False):
+    return _approx(expected, rel=rel, abs=abs, nan_ok=nan_ok)
+
+
+pytest.approx = approx
+
 # The session sweeps the bin edges and the mu widths only, a third of the main job's sizes
 TEST_WIDTHS_UM = [0.42, 0.55, 0.65, 1, 2, 3, 4, 5, 7, 10]
 TEST_LENGTHS_UM = [0.15, 0.18, 0.25, 0.5, 1]

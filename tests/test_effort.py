@@ -3,10 +3,13 @@
 import copy
 import json
 import math
+import os
+import time
 from fractions import Fraction
 from pathlib import Path
 
 import pytest
+from conftest import one_worker_at_a_time
 
 from elkin import cells, cli, config, effort, engine
 from elkin.effort import Drive, EffortError, FittedDevices, IdealDevices
@@ -140,8 +143,8 @@ def test_cell_picks_the_weaker_path_in_both_orders(weak_device, other):
 
 # Bad input
 
-@pytest.mark.parametrize("name, message", [("xor9_x1", "unknown cell 'xor9_x1'"), ("mux2_x1", "mux2_x1 has no g and p prediction")])
-def test_unknown_or_unbuilt_cell(name, message):
+@pytest.mark.parametrize("name, message", [("xor9_x1", "unknown cell 'xor9_x1'"), ("mux2_x1", "mux2_x1 has no closed form")])
+def test_unknown_cell_or_one_without_a_closed_form(name, message):
     print(f"cell {name}")
     with pytest.raises(EffortError, match=message):
         effort.cell_effort(name, 2, SETTINGS, IdealDevices(2))
@@ -200,8 +203,8 @@ def test_blend_on_and_between_sizes():
     grid = effort.fit_grid(CAPACITANCE_FIT, NMOS, "cg_f_per_um")
     at_size = effort.blend(grid, 2.0, 0.15, "test")
     between = effort.blend(grid, 3.0, 0.15, "test")
-    # 1/3 lies a third of the way from 1/2 to 1/4, and L = 0.325 is halfway from 0.15 to 0.5
-    hand_between = (2 / 3) * grid[(2.0, 0.15)] + (1 / 3) * grid[(4.0, 0.15)]
+    # 1/3 lies two thirds of the way from 1/2 to 1/4, and L = 0.325 is halfway from 0.15 to 0.5
+    hand_between = (1 / 3) * grid[(2.0, 0.15)] + (2 / 3) * grid[(4.0, 0.15)]
     hand_both = 0.5 * (grid[(1.0, 0.15)] + grid[(1.0, 0.5)])
     print(f"C_g at 2/0.15: {at_size:.6e}, at 3/0.15: {between:.6e} (hand {hand_between:.6e}), "
           f"at 1/0.325: {effort.blend(grid, 1.0, 0.325, 'test'):.6e} (hand {hand_both:.6e})")
@@ -385,7 +388,7 @@ def test_fanout_deck():
     deck = effort.fanout_deck(setup, "nand3_x1", (1, 3))
     lines = deck.splitlines()
     print(lines[0])
-    assert lines[0] == "* nand3_x1 fanout sweep on pin A, h = 1, 3"
+    assert lines[0] == "* nand3_x1 fanout sweep on pin A, B = 1, C = 1, h = 1, 3"
     loads = [line.split()[0] for line in lines if line.startswith("xload")]
     assert loads == ["xload1_0", "xload3_0", "xload3_1", "xload3_2"]
     assert "xdut3 a3 vpwr vpwr y3 vpwr vgnd vpwr vgnd nand3_x1" in lines
@@ -408,6 +411,47 @@ def test_fanout_deck_bad_count(counts, message):
 def test_fanout_deck_without_the_pin():
     with pytest.raises(EffortError, match="nor2_x2 has no input A1"):
         effort.fanout_deck(config.load(), "nor2_x2", (1,), pin="A1")
+
+
+@pytest.mark.parametrize("pin, levels, inverting", [("A0", {"A1": 0, "S": 0}, False),
+                                                     ("A1", {"A0": 0, "S": 1}, False),
+                                                     ("S", {"A0": 1, "A1": 0}, True)])
+def test_mux_side_levels(pin, levels, inverting):
+    found = effort.side_levels(cells.topology("mux2_x1"), pin)
+    print(f"mux2_x1 {pin}: {found}")
+    assert found == (levels, inverting)
+
+
+def test_side_levels_of_single_stage_cells():
+    print("nand3_x1 A with the others at 1, nor2_x2 A with B at 1, and a pin mux2_x1 lacks")
+    assert effort.side_levels(cells.topology("nand3_x1"), "A") == ({"B": 1, "C": 1}, True)
+    assert effort.side_levels(cells.topology("inv_x1"), "A") == ({}, True)
+    with pytest.raises(EffortError, match="the output stays at 0 whatever A does"):
+        effort.side_levels(cells.topology("nor2_x2"), "A")
+    with pytest.raises(EffortError, match="mux2_x1 has no input B"):
+        effort.side_levels(cells.topology("mux2_x1"), "B")
+
+
+def test_mux_fanout_decks():
+    # A0 passes to Y, so its sweep's output rises at the first edge and each measurement follows that
+    setup = config.load()
+    following = effort.fanout_deck(setup, "mux2_x1", (2,), pin="A0").splitlines()
+    print(following[0])
+    assert following[0] == "* mux2_x1 fanout sweep on pin A0, A1 = 0, S = 0, h = 2"
+    assert "xdut2 a2 vgnd vgnd y2 vpwr vgnd vpwr vgnd mux2_x1" in following
+    assert "xload2_1 y2 vgnd vgnd z2_1 vpwr vgnd vpwr vgnd mux2_x1" in following
+    assert "meas tran fall_h2 trig v(a2) val=0.9 fall=1 targ v(y2) val=0.9 fall=1" in following
+    assert "meas tran rise_h2 trig v(a2) val=0.9 rise=1 targ v(y2) val=0.9 rise=1" in following
+    assert "meas tran high_h2 find v(y2) at=3.100000e-09" in following
+    assert "meas tran low_h2 find v(y2) at=6.100000e-09" in following
+
+    inverting = effort.fanout_deck(setup, "mux2_x1", (2,), pin="S").splitlines()
+    print(inverting[0])
+    assert inverting[0] == "* mux2_x1 fanout sweep on pin S, A0 = 1, A1 = 0, h = 2"
+    assert "xdut2 vpwr vgnd a2 y2 vpwr vgnd vpwr vgnd mux2_x1" in inverting
+    assert "xload2_0 vpwr vgnd y2 z2_0 vpwr vgnd vpwr vgnd mux2_x1" in inverting
+    assert "meas tran fall_h2 trig v(a2) val=0.9 rise=1 targ v(y2) val=0.9 fall=1" in inverting
+    assert "meas tran low_h2 find v(y2) at=3.100000e-09" in inverting
 
 
 def test_fanout_refuses_netlists_of_another_mu(tmp_path):
@@ -538,19 +582,193 @@ def test_real_path_choice_in_aoi21(fitted):
     assert len(rows[("B1", "rise")]["path"]) == 2
 
 
-# Fanout sweep in ngspice
+# Fanout sweeps in ngspice
 
-def test_fanout_sweep_in_ngspice(device_setup, device_pool):
-    print("running the fanout sweeps of inv_x1 and nand3_x1")
-    measured = effort.fanout_sweep(device_setup, device_pool)
-    for name, edges in measured["fits"].items():
-        for edge, fit in edges.items():
-            found = measured["effort"][name][edge]
-            print(f"{name} {edge}: slope {fit['slope'] * 1e12:.3f} ps, intercept {fit['intercept'] * 1e12:.3f} ps, "
+MUX = "mux2_x1"
+MUX_PINS = ("A0", "S")
+# Predicted g and p of a cell of several stages must agree with the sweep's within this share
+MUX_BOUND = 0.3
+
+
+@pytest.fixture(scope="module")
+def sweeps(device_setup, device_pool):
+    print(f"running the fanout sweeps of {', '.join(effort.sweep_label(*sweep) for sweep in effort.SWEEPS)}")
+    return effort.fanout_sweep(device_setup, device_pool, log=print)
+
+
+def test_fanout_sweep_in_ngspice(sweeps):
+    for label, sweep in sweeps["sweeps"].items():
+        assert len(sweep["delays_s"]["rise"]) == len(effort.FANOUTS) >= effort.MIN_FANOUTS
+        for edge, fit in sweep["fits"].items():
+            found = sweep["effort"][edge]
+            print(f"{label} {edge}: slope {fit['slope'] * 1e12:.3f} ps, intercept {fit['intercept'] * 1e12:.3f} ps, "
                   f"worst residual {fit['worst_residual'] * 1e12:.3f} ps, g = {found['g']:.3f}, p = {found['p']:.3f}")
-            assert fit["worst_residual"] < LINEARITY * max(measured["delays_s"][name][edge])
+            assert fit["worst_residual"] < LINEARITY * max(sweep["delays_s"][edge])
             assert math.isfinite(found["p"]) and found["p"] > 0
+        print(f"{label}: {sweep['ngspice']['iterations']} Newton iterations, {sweep['ngspice']['accepted']} accepted "
+              f"time points")
+        assert sweep["ngspice"]["iterations"] > 0 and sweep["ngspice"]["accepted"] > 0
+    found = {label: sweep["effort"] for label, sweep in sweeps["sweeps"].items()}
     for edge in effort.EDGES:
-        assert measured["effort"]["inv_x1"][edge]["g"] == 1.0
-        assert measured["effort"]["nand3_x1"][edge]["g"] > 1.0
-        assert measured["effort"]["nand3_x1"][edge]["p"] > measured["effort"]["inv_x1"][edge]["p"]
+        assert found["inv_x1 A"][edge]["g"] == 1.0
+        assert found["nand3_x1 A"][edge]["g"] > 1.0
+        assert found["nand3_x1 A"][edge]["p"] > found["inv_x1 A"][edge]["p"]
+        for pin in ("A0", "A1", "S"):
+            assert found[f"{MUX} {pin}"][edge]["p"] > found["nand3_x1 A"][edge]["p"]
+
+
+@pytest.fixture(scope="module")
+def mux_values(device_setup, device_pool):
+    """Printed values of the mux2_x1 S sweep, as the engine reads them."""
+    return device_pool.run_all([effort.fanout_run(device_setup, MUX, pin="S")], label="fanout")[0]["values"]
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("fall_h5", None, "measurement fall_h5 is missing"), ("rise_h2", "late", "is 'late', not a number"),
+    ("fall_h8", float("nan"), "fall_h8 is not finite"), ("rise_h1", -1e-12, "must be positive"),
+    ("low_h3", 0.9, "where it should be low"), ("high_h6", 0.9, "where it should be high")])
+def test_mux_sweep_with_a_missing_or_garbled_value(mux_values, key, value, message):
+    values = dict(mux_values)
+    if value is None:
+        del values[key]
+    else:
+        values[key] = value
+    print(f"mux2_x1 S sweep with {key} = {value!r}")
+    effort.fanout_delays(mux_values, effort.FANOUTS, 1.8, 0.01, "mux2_x1 S")
+    with pytest.raises(EffortError, match=message):
+        effort.fanout_delays(values, effort.FANOUTS, 1.8, 0.01, "mux2_x1 S")
+
+
+@pytest.mark.parametrize("number", [3, 4, 5, 8])
+def test_measured_mux_needs_five_fanouts(sweeps, number):
+    counts = sweeps["counts"][:number]
+    fits = {}
+    for label in ("inv_x1 A", f"{MUX} S"):
+        delays = sweeps["sweeps"][label]["delays_s"]
+        fits[label] = {edge: effort.line_fit(counts, delays[edge][:number], f"{label} {edge}") for edge in effort.EDGES}
+    print(f"mux2_x1 S on h = {counts}")
+    if number < effort.MIN_FANOUTS:
+        with pytest.raises(EffortError, match=f"the line holds {number} fanouts"):
+            effort.measured_effort(fits, "inv_x1 A")
+        return
+    found = effort.measured_effort(fits, "inv_x1 A")[f"{MUX} S"]
+    print(f"g = {found['fall']['g']:.3f} and {found['rise']['g']:.3f}")
+    if number == len(sweeps["counts"]):
+        assert found == sweeps["sweeps"][f"{MUX} S"]["effort"]
+
+
+# Stage solve of mux2_x1
+
+@pytest.fixture(scope="module")
+def mux_solve(tmp_path_factory, fitted):
+    """Predicted rows of A0 and S and tau, solved by one xdist worker and read back by the others."""
+    shared = None
+    if os.environ.get("PYTEST_XDIST_WORKER"):
+        shared = tmp_path_factory.getbasetemp().parent / "mux2_x1_stage_solve.json"
+    with one_worker_at_a_time(tmp_path_factory, "mux2_x1_stage_solve"):
+        if shared and shared.is_file():
+            print(f"reading the stage solve of mux2_x1 from {shared}")
+            return json.loads(shared.read_text())
+        print("solving the fanout bench of mux2_x1 A0 and S, and of inv_x1 for tau, on the device tables")
+        started = time.perf_counter()
+        setup = fitted["setup"]
+        rows, tau = effort.solved_effort(MUX, fitted["mu"], setup.settings, fitted["tables"], fitted["params"],
+                                         setup.corner.vdd, fitted["law"], pins=MUX_PINS, log=print)
+        found = {"rows": rows, "tau": tau, "seconds": time.perf_counter() - started}
+        print(f"solved in {found['seconds']:.0f} s")
+        if shared:
+            shared.write_text(json.dumps(found))
+        return found
+
+
+def within(predicted, measured, bound=MUX_BOUND):
+    return abs(predicted / measured - 1) <= bound
+
+
+@pytest.mark.parametrize("edge", effort.EDGES)
+@pytest.mark.parametrize("pin", MUX_PINS)
+def test_mux_predicted_against_measured(mux_solve, sweeps, pin, edge):
+    row = rows_by_key(mux_solve["rows"])[(pin, edge)]
+    found = sweeps["sweeps"][f"{MUX} {pin}"]["effort"][edge]
+    print(f"{MUX} {pin} {edge}: predicted g = {row['g']:.3f}, p = {row['p']:.3f} (tau {row['tau'] * 1e12:.2f} ps); "
+          f"measured g = {found['g']:.3f}, p = {found['p']:.3f} (tau {found['tau'] * 1e12:.2f} ps)")
+    print(f"loads {row['loads']}, solved delays {[round(delay * 1e12, 2) for delay in row['delays_s']]} ps")
+    assert row["loads"] == list(effort.STAGE_LOADS) and len(row["loads"]) >= effort.MIN_FANOUTS
+    assert within(row["g"], found["g"]), f"g is off by {row['g'] / found['g'] - 1:+.1%}"
+    assert within(row["p"], found["p"]), f"p is off by {row['p'] / found['p'] - 1:+.1%}"
+
+
+def test_mux_tau_of_the_solve_is_the_inverter_slope(mux_solve, sweeps):
+    for edge in effort.EDGES:
+        solved = mux_solve["tau"][edge]
+        measured = sweeps["sweeps"]["inv_x1 A"]["effort"][edge]["tau"]
+        print(f"tau {edge}: solved {solved['slope'] * 1e12:.3f} ps, measured {measured * 1e12:.3f} ps")
+        assert solved["loads"] == list(effort.STAGE_LOADS)
+        assert all(row["tau"] == solved["slope"] for row in mux_solve["rows"] if row["edge"] == edge)
+        assert within(solved["slope"], measured)
+
+
+def test_mux_against_other_definitions_misses(mux_solve, sweeps, fitted):
+    # A smaller C_in counts each copy as more than one unit of h. p is the delay at zero load on any
+    # scale of h, so only g moves.
+    devices, _ = cells.devices(cells.topology(MUX), fitted["mu"], fitted["setup"].settings)
+
+    def gate(chosen):
+        return sum(fitted["law"].gate(device) for device in devices if chosen(device))
+
+    output = gate(lambda device: device.gate == "m")
+    first = {"A0": gate(lambda device: device.name in ("MNI0", "MPI0")),
+             "S": gate(lambda device: device.name in ("MNS", "MPS"))}
+    for pin in MUX_PINS:
+        whole = gate(lambda device: device.gate == pin)
+        others = {"the output inverter's effort": whole / output}
+        if abs(first[pin] / whole - 1) > 1e-9:
+            others["C_in of the input inverter alone"] = whole / first[pin]
+        else:
+            print(f"{pin}: the input inverter holds every gate on the pin, so its C_in is the whole one")
+        for edge in effort.EDGES:
+            row = rows_by_key(mux_solve["rows"])[(pin, edge)]
+            found = sweeps["sweeps"][f"{MUX} {pin}"]["effort"][edge]
+            assert within(row["g"], found["g"])
+            for label, ratio in others.items():
+                other = found["g"] / ratio
+                print(f"{MUX} {pin} {edge}: measured g on {label} {other:.3f} (C ratio {ratio:.3f}) against "
+                      f"predicted {row['g']:.3f}, off by {row['g'] / other:.2f} times")
+                assert round(ratio) in (2, 3)
+                assert not within(row["g"], other)
+
+
+def test_mux_stage_line_needs_five_loads(fitted):
+    setup = fitted["setup"]
+    arguments = (fitted["mu"], setup.settings, fitted["tables"], fitted["params"], setup.corner.vdd)
+    driver, _ = effort.bench_stage("inv_x1", "A", *arguments)
+    cell_stage, inverting = effort.bench_stage(MUX, "S", *arguments)
+    print(f"{MUX} S stage free nets: {', '.join(cell_stage.internal())}")
+    assert set(cell_stage.internal()) == {"sb", "m", "a0b", "a1b"} and inverting
+    with pytest.raises(EffortError, match="4 loads, where a line needs 5"):
+        effort.stage_line(driver, cell_stage, inverting, setup.corner.vdd, "fall", (1, 2, 3, 4))
+
+
+def test_report_with_the_mux_rows(mux_solve, sweeps, fitted, tmp_path):
+    setup = fitted["setup"]
+    predicted = effort.predict(fitted["mu"], setup.settings, fitted["law"])
+    assert MUX not in predicted and not effort.NOT_PREDICTED
+    predicted[MUX] = mux_solve["rows"]
+    record = {"corner": "tt", "vdd": setup.corner.vdd, "note": "test session", "mu": fitted["mu"],
+              "reference": "inv_x1", "unit_width_um": 0.65, "length_um": 0.15, "not_predicted": {},
+              "cells": predicted, "measured": sweeps,
+              "stage_solve": {"cells": [MUX], "loads": list(effort.STAGE_LOADS), "ramp_s": effort.RAMP_S,
+                              "slew_s": effort.BENCH_SLEW_S, "tolerance_s": effort.BENCH_TOLERANCE_S,
+                              "tau": mux_solve["tau"]}}
+    effort.write_report(record, tmp_path / "report.md")
+    text = (tmp_path / "report.md").read_text()
+    lines = text.splitlines()
+    for row in mux_solve["rows"]:
+        found = sweeps["sweeps"][f"{MUX} {row['pin']}"]["effort"][row["edge"]]
+        line = (f"| {MUX} | {row['pin']} | {row['edge']} | {row['g']:.3f} | {row['p']:.3f} | {found['g']:.3f} | "
+                f"{found['p']:.3f} | {found['tau'] * 1e12:.2f} |")
+        print(line)
+        assert line in lines
+    assert "g is the slope of the whole cell's delay against its own electrical effort h = C_L / C_in" in text
+    assert "| mux2_x1 | S | A0 = 1, A1 = 0 | MNS, MPS, MPT0, MNT1 | 8.83 |" in text
+    assert "has no g and p prediction" not in text

@@ -468,7 +468,8 @@ def ring(stages=5):
     deck = engine.render("ring.sp", cell="inv_x1", stages=[f"x{index} {node}" for index, node in enumerate(nodes)],
                          fanout=1, includes=[], options="reltol=1e-4", vdd="1.8", loads=[], start="v(y0)=0",
                          saved="v(y0)", step="1p", stop="10n", output_level="0.9", input_level="0.9", slew_low="0.36",
-                         slew_high="1.44", first=2, needed=4, nodes=nodes)
+                         slew_high="1.44", first=2, needed=4, nodes=nodes, probes=[], leave_low="0.018",
+                         leave_high="1.782")
     return Run("inv_x1 ring", deck, expected=("rises",))
 
 

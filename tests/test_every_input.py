@@ -6,12 +6,13 @@ from elkin import cells, cli, config, ring
 from elkin.engine import Engine
 
 
-def test_every_inverting_cell_on_each_input():
+def test_every_inverting_input_of_every_cell():
     found = ring.every_input(cli.BUILT)
     names = [item.name for item in found]
     print(", ".join(f"{item.name} ({item.stages} stages, sides {item.sides})" for item in found))
     assert names == ["ring_inv_x1_a", "ring_inv_x4_a", "ring_nand3_x1_a", "ring_nand3_x1_b", "ring_nand3_x1_c",
-                     "ring_nor2_x2_a", "ring_nor2_x2_b", "ring_aoi21_x1_a1", "ring_aoi21_x1_a2", "ring_aoi21_x1_b1"]
+                     "ring_nor2_x2_a", "ring_nor2_x2_b", "ring_aoi21_x1_a1", "ring_aoi21_x1_a2", "ring_aoi21_x1_b1",
+                     "ring_mux2_x1_s"]
 
     # Check each loop inverts under its side state and takes the stage count of its cell
     for item in found:
@@ -21,13 +22,35 @@ def test_every_inverting_cell_on_each_input():
         assert item.fanout == 1
     assert found[4].sides == {"A": 1, "B": 1}
     assert found[9].sides == {"A1": 0, "A2": 0}
+    assert found[10].sides == {"A0": 1, "A1": 0}
 
 
-def test_mux_takes_no_ring():
-    print("mux2_x1 passes A0 and A1 through without inverting")
-    with pytest.raises(ring.RingError, match="none of mux2_x1 inverts from every input"):
-        ring.every_input(["mux2_x1"])
-    assert [item.cell for item in ring.every_input(["mux2_x1", "inv_x1"])] == ["inv_x1"]
+def test_mux_takes_a_ring_on_its_select_only():
+    print("mux2_x1 passes A0 and A1 through without inverting, and S inverts with A0 = 1 and A1 = 0")
+    found = ring.every_input(["mux2_x1"])
+    print([(item.name, item.pin, item.sides) for item in found])
+    assert [(item.pin, item.sides, item.stages) for item in found] == [("S", {"A0": 1, "A1": 0}, 7)]
+
+
+class Follower:
+    """A made-up cell whose output follows its only input."""
+
+    name = "nokit_buf"
+    inputs = ("A",)
+
+    def logic(self, values):
+        return values["A"]
+
+
+def test_cell_with_no_inverting_input_is_left_out(monkeypatch):
+    known = cells.topology
+    monkeypatch.setattr(ring.cells, "topology", lambda name: Follower() if name == "nokit_buf" else known(name))
+    with pytest.raises(ring.RingError, match="no input of nokit_buf inverts") as caught:
+        ring.every_input(["nokit_buf"])
+    print(caught.value)
+    found = ring.every_input(["nokit_buf", "inv_x1"])
+    print([item.name for item in found])
+    assert [item.cell for item in found] == ["inv_x1"]
 
 
 @pytest.mark.parametrize("extra", [["--cell", "inv_x1"], ["--stages", "5"], ["--pin", "A"], ["--side", "B=1"]])
@@ -66,4 +89,4 @@ def test_ring_of_the_command_line_is_written_under_its_own_name(tmp_path, monkey
     cli.command_ring(setup, pool, cli.parser().parse_args(["ring", "--no-direct"]))
     assert written["folder"] is None and "ring_nand3_c" in written["rings"]
     cli.command_ring(setup, pool, cli.parser().parse_args(["ring", "--every-input", "--no-direct"]))
-    assert written["folder"] == setup.build / "ring" / "every_input" and len(written["rings"]) == 10
+    assert written["folder"] == setup.build / "ring" / "every_input" and len(written["rings"]) == 11

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from elkin import engine, oscillator
+from elkin import cells, engine, oscillator
 from elkin.oscillator import RingCircuit, RingRunError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,6 +35,14 @@ CASE_PLH_S = 60e-12
 CASE_SLEW_RISE_S = 20e-12
 CASE_SLEW_FALL_S = 15e-12
 
+# A 7-stage nand3_x1 ring with its stack nodes, printed by node_log
+NODE_PERIOD_S = 1e-9
+NODE_START_S = 5e-9
+NODE_STOP_S = 40e-9
+NODE_SLEW_S = 20e-12
+NODE_LEAD_S = 15e-12
+NODE_VOLTS = {"node_rise_n1": 1.074, "node_rise_n2": 1.044, "node_fall_n1": -0.004, "node_fall_n2": -0.007}
+
 
 def ports_of(cell):
     """Port order of a committed cell, from its .subckt line."""
@@ -50,6 +58,10 @@ def inverter_ring(stages, fanout=1):
 
 def nand3_ring(stages):
     return RingCircuit("nand3_x1", ports_of("nand3_x1"), "A", {"B": 1, "C": 1}, stages)
+
+
+def internal_of(cell):
+    return oscillator.internal_nets(ports_of(cell), cells.read_netlist((CELLS / f"{cell}.spice").read_text()))
 
 
 def run(setup, pool, circuit, start_s, netlist=None):
@@ -197,6 +209,104 @@ def test_garbled_line_fails():
     print(caught.value)
 
 
+# Stack nodes of the probed stage
+
+def test_internal_nets_are_read_from_the_subcircuit():
+    found = {cell: internal_of(cell) for cell in ("inv_x1", "nand3_x1", "nor2_x2", "aoi21_x1", "mux2_x1")}
+    print(found)
+    assert found == {"inv_x1": (), "nand3_x1": ("n1", "n2"), "nor2_x2": ("p1",), "aoi21_x1": ("n1", "p1"),
+                     "mux2_x1": ("a0b", "a1b", "sb", "m")}
+
+
+def test_deck_probes_the_internal_nets_of_nand3_only():
+    includes = ['.include "cells.spice"']
+    nand = RingCircuit("nand3_x1", ports_of("nand3_x1"), "C", {"A": 1, "B": 1}, 7, internal=internal_of("nand3_x1"))
+    deck = oscillator.ring_deck(nand, includes, "gmin=1e-15", 1.8, 40e-9)
+    probes = [line.strip() for line in deck.splitlines() if "x1." in line or "leaves_" in line or "node_" in line]
+    print("\n".join(probes))
+    assert "save v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(x1.n1) v(x1.n2) i(vpwr)" in deck
+    assert "meas tran leaves_rise when v(y0)=0.018 rise=1 td=$&t_start" in probes
+    assert "meas tran leaves_fall when v(y0)=1.782 fall=1 td=$&t_start" in probes
+    for net in ("n1", "n2"):
+        for edge in ("rise", "fall"):
+            assert f"meas tran node_{edge}_{net} find v(x1.{net}) at=$&leaves_{edge}" in probes
+        assert f"print node_rise_{net} node_fall_{net}" in probes
+    assert "print leaves_rise leaves_fall" in probes
+
+    # Check the inverter ring probes nothing
+    deck = oscillator.ring_deck(inverter_ring(11), includes, "gmin=1e-15", 1.8, 20e-9)
+    assert not any(word in deck for word in ("x1.", "leaves_", "node_"))
+    assert "save v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7) v(y8) v(y9) v(y10) i(vpwr)" in deck
+
+
+def node_ring():
+    return RingCircuit("nand3_x1", ports_of("nand3_x1"), "C", {"A": 1, "B": 1}, 7, internal=("n1", "n2"))
+
+
+def node_log(**changes):
+    """The printed figures of a 7-stage nand3_x1 ring with its stack nodes, each change a figure's new text or None."""
+    end = NODE_START_S + oscillator.MEASURED_PERIODS * NODE_PERIOD_S
+    figures = {"rises": 33.0, "t_start": NODE_START_S, "t_end": end, "i_supply": -2e-4}
+    step = NODE_PERIOD_S / 14
+    for index in range(7):
+        # Node k rises k steps after y0 when k is even, and falls k steps after y0 rises when k is odd
+        rise = (index if index % 2 == 0 else index + 7) * step
+        fall = (rise + 7 * step) % NODE_PERIOD_S
+        for kind, moment in (("rise", rise), ("fall", fall)):
+            figures[f"{kind}_in{index}"] = figures[f"{kind}_out{index}"] = NODE_START_S + moment
+            first = NODE_START_S + (moment - NODE_SLEW_S / 2) % NODE_PERIOD_S
+            names = ("rise_low", "rise_high") if kind == "rise" else ("fall_high", "fall_low")
+            figures[f"{names[0]}{index}"], figures[f"{names[1]}{index}"] = first, first + NODE_SLEW_S
+    figures["leaves_rise"] = NODE_START_S + (-NODE_LEAD_S) % NODE_PERIOD_S
+    figures["leaves_fall"] = NODE_START_S + 7 * step - NODE_LEAD_S
+    figures.update(NODE_VOLTS)
+    lines = [f"{name} = {value:.6e}" for name, value in figures.items()]
+    for name, text in changes.items():
+        lines = [line for line in lines if not line.startswith(f"{name} =")]
+        if text is not None:
+            lines.append(f"{name} = {text}")
+    return engine.parse("\n".join(lines))[0]
+
+
+def test_node_log_is_read():
+    ring = oscillator.read_ring(node_log(), node_ring(), 1.8, NODE_STOP_S)
+    print(f"period {ring.period_s * 1e12:.2f} ps, t_pHL {ring.mean_t_phl_s * 1e12:.2f} ps, t_pLH "
+          f"{ring.mean_t_plh_s * 1e12:.2f} ps, nodes {ring.nodes}, instants {ring.node_times_s}")
+    assert ring.period_s == pytest.approx(NODE_PERIOD_S, rel=1e-6)
+    assert ring.mean_t_phl_s == pytest.approx(NODE_PERIOD_S / 14, rel=1e-5)
+    assert ring.nodes == {"rise_in": {"n1": 1.074, "n2": 1.044}, "fall_in": {"n1": -0.004, "n2": -0.007}}
+    assert ring.node_times_s["rise_in"] == pytest.approx(NODE_START_S + NODE_PERIOD_S - NODE_LEAD_S, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("rise_in3", None, "rise_in3 is missing"),
+    ("rise_in3", "nan", "rise_in3 is not a finite number"),
+    ("rise_in3", "5.2x-09", "rise_in3 is missing"),
+    ("fall_out5", "-inf", "fall_out5 is not a finite number"),
+])
+def test_missing_or_garbled_edge_line_fails(name, text, message):
+    with pytest.raises(RingRunError, match=message) as caught:
+        oscillator.read_ring(node_log(**{name: text}), node_ring(), 1.8, NODE_STOP_S)
+    print(f"{name} = {text}: {caught.value}")
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("node_rise_n1", None, "node_rise_n1 is missing"),
+    ("node_fall_n2", "nan", "node_fall_n2 is not a finite number"),
+    ("node_rise_n2", "1.04.4", "node_rise_n2 is missing"),
+    ("node_fall_n1", "2.8", "node_fall_n1 is 2.8 V, more than 0.5 VDD outside the rails"),
+    ("leaves_fall", None, "leaves_fall is missing"),
+    ("leaves_rise", "inf", "leaves_rise is not a finite number"),
+    ("leaves_rise", f"{NODE_START_S - 1e-12:.6e}", "lies outside the window"),
+    # y0 falls half a period into the window, so this instant comes 0.6 of a period before the next fall
+    ("leaves_fall", f"{NODE_START_S + 0.9 * NODE_PERIOD_S:.6e}", "not within half a period"),
+])
+def test_missing_or_garbled_node_line_fails(name, text, message):
+    with pytest.raises(RingRunError, match=message) as caught:
+        oscillator.read_ring(node_log(**{name: text}), node_ring(), 1.8, NODE_STOP_S)
+    print(f"{name} = {text}: {caught.value}")
+
+
 def test_rise_count_just_past_the_limit():
     values = case_values()
     for rises, measured in ((oscillator.NEEDED_RISES - 1, False), (oscillator.NEEDED_RISES, True)):
@@ -215,6 +325,9 @@ def test_rise_count_just_past_the_limit():
     ({"pin": "Z"}, "loop pin Z is not a port"),
     ({"start_s": 0.0}, "start length must be a positive time"),
     ({"start_s": -1e-9}, "start length must be a positive time"),
+    ({"internal": ("Y",)}, "internal net Y is a port"),
+    ({"internal": ("n1", "N1")}, "internal net N1 is listed twice"),
+    ({"internal": ("x1.n1",)}, "not a net name"),
 ])
 def test_bad_input_fails(device_setup, change, message):
     fields = {"cell": "nand3_x1", "ports": ports_of("nand3_x1"), "pin": "A", "sides": {"B": 1, "C": 1},

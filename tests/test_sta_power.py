@@ -300,3 +300,51 @@ def test_power_of_an_inverter_pair_by_hand(tmp_path):
     assert found["internal"] == pytest.approx(internal, rel=5e-3)
     assert found["switching"] == pytest.approx(switching, rel=5e-3)
     assert found["total"] == pytest.approx(hand, rel=5e-3)
+
+
+# OpenSTA's choice among the per-state tables of one arc
+
+MUX = """module one_mux (a0, a1, s, y);
+  input a0, a1, s;
+  output y;
+  mux2_x1 u1 (.A0(a0), .A1(a1), .S(s), .Y(y));
+endmodule
+"""
+
+MUX_TCL = """read_liberty $::env(ELKIN_LIBERTY)
+read_verilog $::env(ELKIN_NETLIST)
+link_design one_mux
+set_input_transition 0.05 [get_ports s]
+set_load 0.005 [get_ports y]
+set_case_analysis 1 [get_ports a0]
+set_case_analysis 0 [get_ports a1]
+set_power_activity -input_ports [get_ports a0] -density 0 -duty 1
+set_power_activity -input_ports [get_ports a1] -density 0 -duty 0
+set_power_activity -input_ports [get_ports s] -density 0.8 -duty 0.5
+report_power -format json -digits 8 > power.json
+"""
+
+
+@pytest.mark.xfail(strict=True, reason="OpenSTA weights each internal_power group of an output by the Boolean "
+                                       "difference of its function with respect to the related pin, not by the "
+                                       "group's when, so it averages the two S groups of mux2_x1 under case analysis")
+def test_opensta_takes_the_mux_select_tables_of_the_held_state(tmp_path):
+    needs_sta()
+    (tmp_path / "one_mux.v").write_text(MUX)
+    (tmp_path / "one_mux.tcl").write_text(MUX_TCL)
+    run_sta(tmp_path / "one_mux.tcl", tmp_path, "one_mux", {"liberty": SAMPLE, "netlist": tmp_path / "one_mux.v"})
+    found = sta_power.read_power(tmp_path / "power.json", "one_mux")
+
+    # Read both states' S tables at the driven slew and load
+    library = energy_bench.read_library(SAMPLE, 1.8)
+    arcs, _ = energy_bench.cell_tables(library, "mux2_x1")
+    frequency = 0.4e9
+    by_state = {}
+    for table in arcs:
+        if table.pin == "S":
+            by_state.setdefault(table.when, 0.0)
+            by_state[table.when] += energy_bench.listed(table, 0.05, 0.005) * library.energy * frequency
+    held = by_state["A0&!A1"]
+    print(f"OpenSTA internal {found['internal'] * 1e6:.4f} uW; tables of A0&!A1 {held * 1e6:.4f} uW, of !A0&A1 "
+          f"{by_state['!A0&A1'] * 1e6:.4f} uW, their mean {sum(by_state.values()) / 2 * 1e6:.4f} uW")
+    assert found["internal"] == pytest.approx(held, rel=5e-3)

@@ -1,16 +1,14 @@
 # Stage solve
 
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from elkin import prediction, stage
-from elkin.checks import stage_bench
 from elkin.engine import Run
 from elkin.tables import DeviceTables
-from helpers import patched_module, render
+from helpers import render
 
 VDD = 1.8
 RESISTANCE = 10e3
@@ -120,8 +118,9 @@ def inverter_rows(nmos_width=0.65, pmos_width=2.29):
     rows = []
     for line, model, width in zip(INVERTER, (NMOS, PMOS), (nmos_width, pmos_width)):
         name, drain, gate, source, bulk = line.split()
-        area = round(width * 0.29, 6)
-        rows.append((name, drain, gate, source, bulk, model, {"w": width, "l": 0.15, "ad": area, "as": area}))
+        area, perimeter = round(width * 0.29, 6), round(2 * (width + 0.29), 6)
+        rows.append((name, drain, gate, source, bulk, model, {"w": width, "l": 0.15, "ad": area, "as": area,
+                                                              "pd": perimeter, "ps": perimeter}))
     return rows
 
 
@@ -177,7 +176,7 @@ def test_chain_pass_cap(inverter):
 def test_gate_on_an_unknown_net_fails(tables, fit_params, device_setup):
     rows = inverter_rows()
     rows[1] = rows[1][:2] + ("Z",) + rows[1][3:]
-    with pytest.raises(stage.StageError, match="neither the input nor a side pin"):
+    with pytest.raises(stage.StageError, match="neither the input, a side pin nor a net"):
         stage.build_stage("inv_x1", rows, "A", {}, tables, fit_params, device_setup.settings, VDD)
 
 
@@ -200,93 +199,6 @@ def test_measure_reads_thresholds_of_each_edge():
     assert middle == pytest.approx(15e-12) and slew == pytest.approx(6e-12)
     with pytest.raises(stage.StageError, match="never falls"):
         stage.measure(times, [0.0, VDD, VDD], VDD, False, thresholds)
-
-
-# Bench arithmetic
-
-@pytest.mark.parametrize("direct, solve, above", [
-    (50e-12, 52.49e-12, False), (50e-12, 52.51e-12, True),
-    (20e-12, 21.99e-12, False), (20e-12, 22.01e-12, True),
-    (20e-12, 18.01e-12, False), (20e-12, 17.99e-12, True),
-])
-def test_error_ratio_just_past_the_bound(direct, solve, above):
-    ratio = stage_bench.error_ratio(solve, direct)
-    print(f"direct {direct * 1e12:.2f} ps, solve {solve * 1e12:.2f} ps: ratio {ratio:.4f}")
-    assert (ratio > 1) is above
-
-
-def test_worst_case_in_both_orders():
-    small = stage_bench.Case("inv_x1", 10e-12, "10 ps", "fall", "delay", 20e-12, 20.5e-12)
-    large = stage_bench.Case("inv_x1", 10e-12, "10 ps", "rise", "slew", 20e-12, 21.5e-12)
-    assert stage_bench.worst([small, large]) is large
-    assert stage_bench.worst([large, small]) is large
-    with pytest.raises(stage_bench.BenchError):
-        stage_bench.worst([])
-
-
-def test_direct_values_missing_or_unsettled_fail():
-    run = Run("stage test", "", expected=stage_bench.MEASURES)
-    values = {name: 1e-12 for name in stage_bench.MEASURES}
-    values.update(settled_fall=0.001, settled_rise=VDD - 0.001)
-    assert stage_bench.direct_values({"values": values}, run, VDD)["delay_fall"] == 1e-12
-    missing = dict(values)
-    del missing["slew_rise"]
-    with pytest.raises(stage_bench.BenchError, match="slew_rise"):
-        stage_bench.direct_values({"values": missing}, run, VDD)
-    with pytest.raises(stage_bench.BenchError, match="not settled"):
-        stage_bench.direct_values({"values": dict(values, settled_rise=VDD - 0.05)}, run, VDD)
-
-
-# Planted fault
-
-PATCH = Path(__file__).resolve().parent / "faults" / "stage_no_load.patch"
-
-
-@pytest.fixture(scope="module")
-def no_load(tmp_path_factory):
-    """elkin/stage.py with the planted fault, imported from a temporary copy."""
-    root = Path(__file__).resolve().parent.parent
-    return patched_module(tmp_path_factory.mktemp("no_load"), root / "elkin" / "stage.py", PATCH, "stage_no_load")
-
-
-def test_patch_says_it_is_a_test_bug():
-    head = PATCH.read_text().splitlines()[0]
-    print(head)
-    assert "deliberate test bug" in head.lower()
-
-
-def test_unloaded_stage_is_far_too_fast(no_load, tables, fit_params, device_setup):
-    source = ((0.0, 0.0), (20e-12, 0.0), (20e-12 + 10e-12 / 0.6, VDD))
-    delays = {}
-    for label, module in (("product", stage), ("patched", no_load)):
-        built = module.build_stage("inv_x1", inverter_rows(), "A", {}, tables, fit_params, device_setup.settings, VDD)
-        delays[label] = module.solve_chain(built, VDD, module.Waveform(list(source)), True).delay
-        print(f"{label}: inv_x1 output fall at 10 ps, delay {delays[label] * 1e12:.3f} ps")
-    assert stage_bench.error_ratio(delays["patched"], delays["product"]) > 2
-
-
-# Bench command line
-
-@pytest.mark.parametrize("arguments, message", [
-    (["inv_x1"], "SIGNOFF_HEADER"),
-    (["nokit_x1"], "invalid choice: 'nokit_x1'"),
-    ([], "the following arguments are required: cell"),
-])
-def test_bench_refuses_a_missing_input(tmp_path, arguments, message):
-    from test_device_benches import bench_environment, run_bench
-    environment = bench_environment(tmp_path, SIGNOFF_HEADER=None)
-    result = run_bench("elkin.checks.stage_bench", environment, *arguments)
-    assert result.returncode != 0
-    assert message in result.stderr
-
-
-def test_bench_refuses_a_netlist_without_the_cell(tmp_path, device_setup, fit_params):
-    from test_device_benches import bench_environment, run_bench
-    environment = bench_environment(tmp_path)
-    (tmp_path / "cells.spice").write_text(f'.include "{Path(__file__).resolve().parent.parent / "cells" / "inv_x1.spice"}"\n')
-    result = run_bench("elkin.checks.stage_bench", environment, "nand3_x1", "--build", str(device_setup.root))
-    assert result.returncode == 1
-    assert "defines no subcircuit nand3_x1" in result.stderr
 
 
 # Closed forms
@@ -343,7 +255,7 @@ def slew_map(monkeypatch):
     """A stand-in for the chain solve whose output slew is 15 ps plus a quarter of the input slew."""
     seen = []
 
-    def edges(cell_stage, slew, vdd, thresholds=None, start=50e-12, log=None):
+    def edges(cell_stage, slew, vdd, thresholds=None, start=50e-12, log=None, inverting=True):
         seen.append(slew)
         found = stage.Edge(True, 20e-12, 15e-12 + 0.25 * slew, 0.0, 0.0, 1, 1, None)
         return {"rise": found, "fall": found}, 0.0
@@ -364,17 +276,6 @@ def test_fo1_cap_just_past(monkeypatch):
     monkeypatch.setattr(stage, "FO1_ITERATIONS", needed - 1)
     with pytest.raises(stage.StageError, match=f"within {needed - 1} solves"):
         stage.fo1_slew(rc_stage(), VDD, first)
-
-
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_report_picks_the_worst_supply_in_both_orders(capsys, order):
-    case = stage_bench.Case("inv_x1", 10e-12, "10 ps", "fall", "delay", 20e-12, 20.5e-12)
-    supply = [("10 ps", 10e-12, 11e-15, 10.9e-15, -0.91), ("FO1", 21e-12, 10.7e-15, 10.9e-15, 1.87)]
-    stage_bench.report("inv_x1", [case], [supply[index] for index in order], 21e-12, 0.4)
-    out = capsys.readouterr().out
-    print(out)
-    assert "supply_error_pct = 1.870" in out
-    assert "worst supply charge: FO1" in out
 
 
 # Stack nodes over an off device
@@ -469,10 +370,10 @@ def test_jacobian_equals_a_full_evaluation_of_every_column(tables, fit_params, d
 def test_rest_values_equal_the_general_path_at_zero(tables, fit_params, device_setup):
     cell = nand3_on("A", tables, fit_params, device_setup)
     for device in cell.devices:
-        print(f"{device.placement.name}: shifts {device.rest_shifts} V, junction {device.rest_junction:.4e} C at V_SB = 0")
+        print(f"{device.placement.name}: shifts {device.rest_shifts} V at V_SB = 0")
         for zero in (0.0, -0.0):
             assert device.body_shifts(zero) == device.rest_shifts
-            assert device.junction_charge(zero) == device.rest_junction
+            assert device.junction_charge(zero, device.source_points) == pytest.approx(0.0, abs=1e-24)
 
 
 @pytest.mark.parametrize("vsb, general", [(0.0, False), (-0.0, False), (1e-12, True), (-1e-12, True)])
@@ -490,7 +391,7 @@ def test_only_zero_vsb_takes_the_rest_values(tables, fit_params, device_setup, m
     current, charges = device.evaluate(values)
     print(f"V_SB = {vsb!r} V: {current:.6e} A, body_shifts called {calls['body_shifts']} times, "
           f"junction_charge {calls['junction_charge']} times")
-    assert calls == ({"body_shifts": 1, "junction_charge": 3} if general else {"body_shifts": 0, "junction_charge": 1})
+    assert calls == ({"body_shifts": 1, "junction_charge": 3} if general else {"body_shifts": 0, "junction_charge": 2})
     rest_current, rest_charges = device.evaluate(dict(values, n2=0.0))
     assert current == pytest.approx(rest_current, rel=1e-6)
     assert charges == pytest.approx(rest_charges, rel=1e-6, abs=1e-21)

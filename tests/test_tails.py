@@ -252,8 +252,6 @@ def test_the_supply_current_falls_through_the_tail(reading):
 
 # The stage solve's junction of a shared strip
 
-@pytest.mark.xfail(strict=True, reason="the stage solve scales a contacted strip's junction by area, which leaves "
-                                       "out the gate-edge sidewall of a shared strip")
 def test_stage_junction_of_p1_matches_its_own_sweep(reading, device_tables):
     setup, found = reading
     kit = setup.settings["kit"]
@@ -267,9 +265,9 @@ def test_stage_junction_of_p1_matches_its_own_sweep(reading, device_tables):
         for device in solved.devices:
             place = device.placement
             if place.drain == "p1":
-                total += place.drain_strip * device.junction_charge(VDD - voltage)
+                total += device.junction_charge(VDD - voltage, device.drain_points)
             if place.source == "p1":
-                total += place.source_strip * device.junction_charge(VDD - voltage)
+                total += device.junction_charge(VDD - voltage, device.source_points)
         return total
 
     drawn = charge(high) - charge(low)

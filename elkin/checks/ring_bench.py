@@ -1,6 +1,7 @@
 # Ring prediction against a direct ring
 
 import argparse
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,6 +14,13 @@ from elkin.engine import Engine, SimulationError
 from elkin.fit import FitError, load_params
 from elkin.prediction import PredictionError
 from elkin.tables import TableError
+
+
+# An edge delay may miss its direct value by this share of it, or by the floor where that is larger
+EDGE_SHARE = 0.05
+EDGE_FLOOR_S = 2e-12
+
+INPUT_EDGES = {"rise_in": "rising", "fall_in": "falling"}
 
 
 def log(line):
@@ -32,6 +40,35 @@ def error_pct(predicted, direct):
     return 100 * (predicted - direct) / direct
 
 
+def edge_ratio(predicted, direct):
+    """Miss of one edge delay over its allowance, max(EDGE_SHARE of the direct delay, EDGE_FLOOR_S)."""
+    for value in (predicted, direct):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise BenchError(f"no edge error between {predicted!r} and {direct!r} s")
+    return abs(predicted - direct) / max(EDGE_SHARE * direct, EDGE_FLOOR_S)
+
+
+def edge_error_ratio(edges):
+    """(ratio, name) of the worse edge of {name: (predicted, direct)}."""
+    if not edges:
+        raise BenchError("no edge to judge")
+    ratios = {name: edge_ratio(*pair) for name, pair in edges.items()}
+    worst = max(ratios, key=ratios.get)
+    return ratios[worst], worst
+
+
+def node_differences(predicted, direct):
+    """(edge, net, predicted, direct) of every internal net, where both sides must hold the same nets."""
+    rows = []
+    for key, edge in INPUT_EDGES.items():
+        found, measured = predicted.get(key, {}), direct.get(key, {})
+        if sorted(found) != sorted(measured):
+            raise BenchError(f"with the input {edge}, the prediction holds the nets {', '.join(found) or 'none'} "
+                             f"and the direct run {', '.join(measured) or 'none'}")
+        rows += [(key, net, found[net], measured[net]) for net in found]
+    return rows
+
+
 def default_library(corner):
     return engine.ROOT / "build" / "lib" / corner / f"elkin_{corner}.lib"
 
@@ -45,8 +82,9 @@ def bench(build, name, library_path=None):
     vdd = context.vdd
     chosen = find_ring(setup.settings, name)
     thresholds = liberty.threshold_fractions(liberty.read_header(setup.liberty_header))
-    ports, _ = subcircuit(context.netlist, chosen.cell)
-    circuit = oscillator.RingCircuit(chosen.cell, ports, chosen.pin, dict(chosen.sides), chosen.stages, chosen.fanout)
+    ports, rows = subcircuit(context.netlist, chosen.cell)
+    circuit = oscillator.RingCircuit(chosen.cell, ports, chosen.pin, dict(chosen.sides), chosen.stages, chosen.fanout,
+                                     oscillator.internal_nets(ports, rows))
     includes = [f'.include "{context.header}"', f'.include "{context.netlist}"']
     levels = oscillator.rising_levels(thresholds)
     log(f"{name}: {chosen.title}, direct run from {chosen.start_ns:g} ns")
@@ -59,6 +97,8 @@ def bench(build, name, library_path=None):
         predicted = ring.predict(setup, tables, params, chosen, thresholds, log)
         direct = future.result()
     report(name, predicted.solved, direct)
+    report_edges(name, predicted.solved, direct)
+    report_nodes(name, ring.stack_nodes(predicted.stage, predicted.solved), direct)
 
     # Run OpenSTA on the ring at the direct frequency
     derate = liberty.read_header(library_path)["slew_derate_from_library"]
@@ -91,6 +131,28 @@ def report(name, solved, direct):
     print(f"direct_seconds = {direct.seconds:.3f}")
 
 
+def report_edges(name, solved, direct):
+    edges = {"t_pHL": (solved.t_phl, direct.mean_t_phl_s), "t_pLH": (solved.t_plh, direct.mean_t_plh_s)}
+    for label, (predicted, measured) in edges.items():
+        log(f"{name}: {label} error {(predicted - measured) * 1e12:+.3f} ps ({error_pct(predicted, measured):+.2f} %), "
+            f"{edge_ratio(predicted, measured):.3f} of max({EDGE_SHARE * 100:g} %, {EDGE_FLOOR_S * 1e12:g} ps)")
+    ratio, worst = edge_error_ratio(edges)
+    log(f"{name}: worse edge {worst}")
+    print(f"edge_error_ratio = {ratio:.4f}")
+
+
+def report_nodes(name, predicted, direct):
+    rows = node_differences(predicted, direct.nodes)
+    if not rows:
+        log(f"{name}: the cell has no internal nets to compare")
+        return
+    for key, net, value, measured in rows:
+        log(f"{name}: {net} with the input {INPUT_EDGES[key]}, predicted {value:.4f} V, direct {measured:.4f} V, "
+            f"difference {(value - measured) * 1e3:+.1f} mV")
+    worst = max(abs(value - measured) for _, _, value, measured in rows)
+    print(f"node_error_mv = {worst * 1e3:.2f}")
+
+
 def report_sta(name, runs, worst, direct):
     power = {label: run.power_w for label, run in runs.items()}
     error = error_pct(power["direct"], direct.power_w)
@@ -111,7 +173,7 @@ def report_sta(name, runs, worst, direct):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Compare a ring predicted from its devices with a direct ring.")
-    parser.add_argument("ring", help="a [[ring]] row of the configuration (ring_inv, ring_nand3, ring_nand3_c)")
+    parser.add_argument("ring", help="a [[ring]] row of the configuration (ring_inv, ring_nand3, ring_nor2_b, ...)")
     parser.add_argument("--build", type=Path, default=engine.BUILD,
                         help="build folder holding KIT/CORNER/tables and fit (default %(default)s)")
     parser.add_argument("--liberty", type=Path, help="written library (default build/lib/CORNER/elkin_CORNER.lib)")

@@ -35,13 +35,13 @@ Each stage has its own command, and each takes `--jobs N` (the number of ngspice
 
 | Command | What it does |
 |---|---|
-| `elkin devices` | sweeps `nfet_01v8` and `pfet_01v8_hvt` over ten widths (0.42 to 10 um) and fifteen lengths (0.15 to 1 um), and writes I-V, charge and threshold tables to `build/sky130/tt/tables/` |
+| `elkin devices` | sweeps `nfet_01v8` and `pfet_01v8_hvt` over ten widths (0.42 to 10 um) and fifteen lengths (0.15 to 1 um), and writes I-V, charge and threshold tables to `build/sky130/tt/tables/`, with the drain junction of three strip geometries split into its area, side and gate-edge parts |
 | `elkin fit` | fits the device parameters and mu = R_eff(P) / R_eff(N), and writes `build/sky130/tt/fit/params.json` and a short report |
 | `elkin cells` | sizes the six cells with the fitted mu and writes `cells/CELL.spice` |
 | `elkin paths` | reads the timed path netlists of `tests/cases/paths/` and writes their transistor twins to `build/sky130/tt/paths/PATH.spice`. It simulates nothing |
-| `elkin effort` | predicts g and p of every input and edge of the cell topologies, measures them on inv_x1 and nand3_x1 with a fanout sweep, and writes `build/sky130/tt/effort/` |
+| `elkin effort` | predicts g and p of every input and edge of the cell topologies (mux2_x1 from the stage solve of the whole cell), measures them on inv_x1 A, nand3_x1 A and mux2_x1 A0, A1 and S with a fanout sweep, and writes `build/sky130/tt/effort/` |
 | `elkin stage` | solves inv_x1 and nand3_x1 as stages on the device tables at three input slews, with the closed forms beside the solve, and writes `build/sky130/tt/stage/` |
-| `elkin ring` | predicts the configured rings (11 x inv_x1, and 7 x nand3_x1 with A and with C in the loop) from the device tables and fits, runs them directly in ngspice, attributes the difference to R_eff(N), R_eff(P), a common R_eff, both R_eff fitted together, node capacitance or mu, and writes `build/sky130/tt/ring/` with each ring as a Verilog netlist of its cell (`RING.v`) for OpenSTA. `--cell`, `--stages`, `--pin`, `--side PIN=LEVEL` and `--fanout` describe any other ring, and `--every-input` predicts and runs a ring of every inverting cell on each of its inputs into `build/sky130/tt/ring/every_input/` |
+| `elkin ring` | predicts the configured rings (11 x inv_x1, 7 x nand3_x1 with A and with C in the loop, 7 x nor2_x2 on B, 7 x aoi21_x1 on A1 and 7 x mux2_x1 on S) from the device tables and fits, each edge starting from the stack nodes the other left, runs them directly in ngspice, attributes the difference to R_eff(N), R_eff(P), a common R_eff, both R_eff fitted together, node capacitance or mu, and writes `build/sky130/tt/ring/` with each ring as a Verilog netlist of its cell (`RING.v`) for OpenSTA. `--cell`, `--stages`, `--pin`, `--side PIN=LEVEL` and `--fanout` describe any other ring, and `--every-input` predicts and runs a ring on every inverting input of every cell into `build/sky130/tt/ring/every_input/` |
 | `elkin characterise` | measures delay, slew, internal energy, pin capacitance and leakage of every cell on a 10-slew by 9-load grid, with points added where the pilot arcs need them, and the hidden power of every input change that leaves the output still, per side-input state, over the ten starting slews. The cells are refined side by side. Every arc and hidden vector is also read at twice its settled window at fixed points of its grid, and the vectors whose energy moves by 0.1 fJ or more (slow tails) are printed and tabled in `build/sky130/tt/char/tails.rst` with their energy to 100 ns |
 | `elkin lib` | writes `build/lib/tt/elkin_tt.lib` from the measurements, and `cells/CELL.v` with `specify` delays taken from the middle of its tables. Each pin's timing group holds its slowest side state, and a pin whose states lie further apart than the arc bound (aoi21_x1 B1 and mux2_x1 S) gets a group per state with its `when` and `sdf_cond` |
 | `elkin all` | runs devices, fit, cells and paths, then characterise in the background while effort, stage and ring run, then lib. It prints ngspice's counts by kind of work, keeps them in `build/sky130/tt/counts.json`, and its last line gives the sessions, transients, Newton iterations, accepted and rejected time points, model-loading CPU and total CPU |
@@ -64,7 +64,7 @@ Run sign-off from the repository root once `make` has built the library:
 signoff run signoff/elkin.toml
 ```
 
-Besides the checks of `signoff` itself, the benches of `signoff/elkin.toml` hold the project's own figures. The mapping bench (`elkin/checks/mapping_bench.py`) maps the designs in `tests/cases/designs/` with Yosys and ABC to the written library, using only its cells, and simulates each mapped netlist against its source with Icarus Verilog on every input vector. Its spec row `mapping_errors` must be 0. The energy benches (`elkin/checks/energy_bench.py`, one for each cell) read the internal-power tables of the written library and simulate them again between grid points with their own deck, `decks/energy_check.sp`. Their spec rows `energy_CELL` (arc energy) and `hidden_CELL` (hidden power) hold the worst error over max(5 %, 0.5 fJ), which must be at most 1. The path bench (`elkin/checks/path_bench.py`) times the four paths of `tests/cases/paths/` with OpenSTA on the written library and compares each delay with a direct ngspice transient of the path's twin, and it simulates the SDF that OpenSTA writes with Icarus Verilog. Its spec rows are `paths` (worst error at most 10 %), `sdf_annotation` (the SDF simulation against OpenSTA) and `sdf_read_back` (OpenSTA's own reading of the SDF against OpenSTA), the last two at most 1 in units of the SDF's rounding, described in `doc/characterisation.rst`. The ring benches also run OpenSTA's `report_power` on each ring at the direct ring's frequency (`tcl/ring_power.tcl`, spec rows `sta_power_inv`, `sta_power_nand3` and `sta_power_nand3_c`, at most 10 %), described in `doc/rings.rst`.
+Besides the checks of `signoff` itself, the benches of `signoff/elkin.toml` hold the project's own figures. The mapping bench (`elkin/checks/mapping_bench.py`) maps the designs in `tests/cases/designs/` with Yosys and ABC to the written library, using only its cells, and simulates each mapped netlist against its source with Icarus Verilog on every input vector. Its spec row `mapping_errors` must be 0. The energy benches (`elkin/checks/energy_bench.py`, one for each cell) read the internal-power tables of the written library and simulate them again between grid points with their own deck, `decks/energy_check.sp`. Their spec rows `energy_CELL` (arc energy) and `hidden_CELL` (hidden power) hold the worst error over max(5 %, 0.5 fJ), which must be at most 1. The path bench (`elkin/checks/path_bench.py`) times the four paths of `tests/cases/paths/` with OpenSTA on the written library and compares each delay with a direct ngspice transient of the path's twin, and it simulates the SDF that OpenSTA writes with Icarus Verilog. Its spec rows are `paths` (worst error at most 10 %), `sdf_annotation` (the SDF simulation against OpenSTA) and `sdf_read_back` (OpenSTA's own reading of the SDF against OpenSTA), the last two at most 1 in units of the SDF's rounding, described in `doc/characterisation.rst`. The ring benches (`elkin/checks/ring_bench.py`, one for each configured ring) hold the predicted frequency and power to 10 % of the direct ring (spec rows `RING_freq` and `RING_power`) and both stage delays to max(5 %, 2 ps) (`RING_edges`, at most 1). They also run OpenSTA's `report_power` on each ring at the direct ring's frequency (`tcl/ring_power.tcl`, spec rows `sta_power_inv`, `sta_power_nand3`, `sta_power_nand3_c`, `sta_power_nor2_b` and `sta_power_aoi21_a1`, at most 10 %), described in `doc/rings.rst`. ring_mux2_s has no `sta_power` row, because OpenSTA averages the per-state internal power of mux2_x1's S (a listed miss in `signoff/pending`). The stage benches (`elkin/checks/stage_bench.py`, one for each cell) solve every input of the cell as a chain of three at 10 ps, the FO1 slew and 300 ps, each edge after a full toggle, against a direct transient, and their spec rows `stage_error_CELL` hold the worst delay or slew error over max(5 %, 2 ps), at most 1.
 
 A whole run takes minutes, so you may want to start it in the background. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands on `signoff/pending`. The full report is written to `build/signoff/elkin/report.json`.
 
