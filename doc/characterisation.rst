@@ -767,6 +767,16 @@ iterations and 1,846 accepted points more than the after column of the table.
 Once the circuit is quiet the steps grow quickly, up to their cap at the
 settled window's end time.
 
+The ring-edge change adds the devices stage's strip and body session, the
+fanout sweeps of mux2_x1 and three more direct rings. In the ``.ci/run`` of
+commit 3f1cc89 the main job took 18,845,604 Newton iterations and 5,196,188
+accepted time points in 54 sessions, 483,339 iterations more than that of
+commit f781c67 (420,129 in the rings, 40,238 in the fanout sweeps and 22,972
+in the devices stage). Its CPU rose from 953 to 1,904 s and its wall time
+from 499 to 1,040 s, because the stage solves run in Python: ``elkin
+effort`` took 455 s of wall time (129 s of it the fanout sweeps, the rest
+mux2_x1's solved g and p), ``elkin stage`` 104 s and ``elkin ring`` 326 s.
+
 Step study
 ~~~~~~~~~~
 
@@ -874,11 +884,21 @@ are not counted, so they sit in the overhead.
 5824311                55,720,314  174       41.4 min   1,036 s        2026-12-21
 22a56ad                26,844,561  197       29.3 min   905 s          2026-12-21
 f781c67                28,337,885  192       29.6 min   964 s          2026-12-21
+3f1cc89                28,813,076  204       30.7 min   2,442 s        2026-12-22
 =====================  ==========  ========  =========  =============  =========
 
 The projection of commit 5824311 is the slow run's own time, because its
 counts set the constants. Every run was measured in a clean clone pinned to
 two cores with an empty HOME, the first two on a fast day.
+
+The run of commit 3f1cc89 took 10 minutes longer than its projection. The
+projection counts ngspice alone and folds Python into the iteration constant,
+which held while the main job's Python was small. That commit added stage
+solves in Python (the main job's effort and rings, and the six stage benches
+under ``signoff``, which took 13 to 219 s of wall time each in ``signoff
+sim`` runs of the working tree), so the projection no
+longer bounds the run from above. The run itself stayed within the 60
+minutes of CI.
 
 Each step of ``elkin all`` stamps its outputs with a digest of its inputs, the
 configuration, the package's code and deck templates and ngspice's version

@@ -788,7 +788,7 @@ Eighth round: ring edges and mux2_x1
 R28 and R29 were settled in the design review before this part was built.
 E3 to E6 were found while it was built, by reading the stage solve against
 the direct rings and ``signoff sim`` runs of the ring benches on the working
-tree of this round.
+tree of this round, and E7 by the ``.ci/run`` of commit 3f1cc89.
 
 .. list-table::
    :header-rows: 1
@@ -898,3 +898,13 @@ tree of this round.
        and its loop-slew row stands.
      - ``tests/test_sta_power.py::test_opensta_takes_the_mux_select_tables_of_the_held_state``,
        a strict xfail listed in ``signoff/pending``.
+   * - E7
+     - The CI projection counts ngspice alone. The ``.ci/run`` of commit
+       3f1cc89 took 2,442 s on two cores against a projection of 30.7
+       minutes, because the stage solves of this round run in Python (the
+       main job's CPU rose from 953 to 1,904 s).
+     - medium
+     - Not fixed. The measured time stands beside the projection in
+       ``doc/characterisation.rst`` (CI projection), and the run stays within
+       the 60 minutes of CI.
+     - The CI projection table.
