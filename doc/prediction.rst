@@ -258,9 +258,10 @@ Results
 -------
 
 These figures come from ``elkin effort`` and ``elkin stage`` at the commit
-named in ``doc/effort.md`` and ``doc/stage.md``, and from ``signoff sim
-signoff/elkin.toml stage_CELL`` for each cell, run on the working tree of the
-ring-edge change over commit 537dddb.
+named in ``doc/effort.md`` and ``doc/stage.md``, and from the ``signoff`` run
+of the ``.ci/run`` of commit 3f1cc89 for the stage benches (the same figures
+as ``signoff sim signoff/elkin.toml stage_CELL`` gave on the working tree
+before that commit).
 
 The stage benches compare the solve with the direct chain over every input,
 at 10 ps, the input's FO1 slew and 300 ps, both edges. The ratio is the
