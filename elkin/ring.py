@@ -19,9 +19,8 @@ MAX_PASSES = 20
 PASS_TOLERANCE_S = 0.01e-12
 FIRST_SLEW_S = 20e-12
 
-# The first driving edge leaves its rail (by this share of VDD) this long after the frame starts
+# The first pass's driving ramp starts this long after the frame starts
 LEAD_S = 5e-12
-DEPARTURE_FRACTION = 1e-3
 
 # Every later driving edge passes this share of its swing this long after the frame starts
 ALIGN_FRACTION = 0.1
@@ -194,7 +193,7 @@ class Loads:
         return sum(count * load.gate_charge(voltage, time) for count, load in self.parts)
 
 
-def departure(times, values, vdd, fraction=DEPARTURE_FRACTION):
+def departure(times, values, vdd, fraction):
     """First time a waveform leaves its starting value by a share of VDD, linear between points."""
     times = np.asarray(times, float)
     distance = np.abs(np.asarray(values, float) - values[0])
@@ -262,19 +261,6 @@ def settled_supply(cell_stage, vdd, result, level):
     held = stage.Level(level)
     state = solver.settle(result.final(solver.free), held)
     return solver.balance(state, 0.0, held)[2]
-
-
-def carried(cell_stage, vdd, result, level, offset):
-    """The free nets that an edge leaves, held at its input's final level up to the next edge's frame.
-
-    offset is the next frame's start in the edge's own frame. Where it comes before the end of
-    the solve, the nets are read back from the solve at that time.
-    """
-    solver = stage.Solver(cell_stage, vdd)
-    end = float(result.times[-1])
-    if offset < end:
-        return result.state_at(max(offset, 0.0), solver.free)
-    return solver.hold(result.final(solver.free), level, offset - end)
 
 
 def between_charge(cell_stage, vdd, result, level, offset):
@@ -347,15 +333,16 @@ def solve_edge(cell_stage, vdd, fanout, driver, input_rising, next_edge, expecte
     load = Loads(parts)
 
     # Start from the nets the opposite edge left, its input held low before a rising one and high before a falling one
+    input_leaves = departure(driver.times, driver.values, vdd, ACTIVE_FRACTION)
     start_state = copy_state = None
     overlap = 0.0
     if previous is not None:
         offset = frame_offset(*timing, previous, start)
-        overlap = previous.output_settles - (offset + departure(driver.times, driver.values, vdd, ACTIVE_FRACTION))
+        overlap = previous.output_settles - (offset + input_leaves)
         held = 0.0 if input_rising else vdd
-        start_state = carried(cell_stage, vdd, previous.result, held, offset)
+        start_state = stage.carry(cell_stage, vdd, previous.result, held, offset)
         if fanout > 1:
-            copy_state = carried(cell_stage, vdd, previous.copy, held, offset)
+            copy_state = stage.carry(cell_stage, vdd, previous.copy, held, offset)
 
     # Name the overlap where an edge that starts before the other has settled cannot be solved
     try:
@@ -376,8 +363,7 @@ def solve_edge(cell_stage, vdd, fanout, driver, input_rising, next_edge, expecte
         leakage += (fanout - 1) * settled_supply(cell_stage, vdd, copy, after)
     traces = {net: stage.Trace(result.times, values) for net, values in result.nodes.items()}
     copy_traces = {net: stage.Trace(copy.times, values) for net, values in copy.nodes.items()} if copy else {}
-    active = (departure(driver.times, driver.values, vdd, ACTIVE_FRACTION),
-              arrival(result.times, result.nodes[cell_stage.output], vdd))
+    active = (input_leaves, arrival(result.times, result.nodes[cell_stage.output], vdd))
     # Read stack nodes where the input crosses 1 % of VDD off its rail, as the direct ring does
     leaves_rail = stage.departure_time(driver, vdd, input_rising, ACTIVE_FRACTION)
     return RingEdge(output_rising, start, middle - start, slew, result, copy, traces, copy_traces, leakage, load,
@@ -601,10 +587,9 @@ def breakdown(ring, solved, cell_stage, setup, params, tables, vdd):
     inverter = effort.reference(mu, settings, law)
 
     # Leave out the closed forms of a cell of several stages (mux2_x1), which has none
-    try:
+    rows = None
+    if ring.cell not in effort.STAGE_SOLVED:
         rows = {(row["pin"], row["edge"]): row for row in effort.cell_effort(ring.cell, mu, settings, law, inverter)}
-    except effort.EffortError:
-        rows = None
     fitted = fitted_charges(ring, settings, params, tables, vdd)
     found = []
     for edge, between in zip((solved.fall, solved.rise), solved.between):

@@ -52,8 +52,8 @@ class StageError(ValueError):
 
 @dataclasses.dataclass(frozen=True)
 class Placement:
-    """One transistor of a stage: its nets, size, the share of a contacted strip on each side and the
-    (area, perimeter) of each side's diffusion as the netlist draws it."""
+    """One transistor of a stage: its nets, size and the (area, perimeter) of each side's diffusion
+    as the netlist draws it."""
 
     name: str
     model: str
@@ -63,8 +63,6 @@ class Placement:
     bulk: str
     width: float
     length: float
-    drain_strip: float = 1.0
-    source_strip: float = 1.0
     drain_geometry: tuple = None
     source_geometry: tuple = None
 
@@ -378,17 +376,9 @@ class Transistor:
 
 # Stages
 
-def strip_share(area, width, contacted_um):
-    """Share of a contacted strip that a netlist's diffusion area gives."""
-    if not (width > 0 and contacted_um > 0 and area >= 0):
-        raise StageError(f"diffusion area {area:g} um^2 at W = {width:g} um cannot be scaled")
-    return area / (width * contacted_um)
-
-
 def placements(found, settings, prefix=""):
     """Placements of a netlist's devices (cells.read_netlist rows), nets renamed by prefix where internal."""
     kit = settings["kit"]
-    contacted = float(kit["contacted_diffusion_um"])
     models = {kit["nmos"].lower(): kit["nmos"], kit["pmos"].lower(): kit["pmos"]}
     placed = []
     for name, drain, gate, source, bulk, model, values in found:
@@ -400,11 +390,13 @@ def placements(found, settings, prefix=""):
             drain_perimeter, source_perimeter = values["pd"], values["ps"]
         except KeyError as error:
             raise StageError(f"device {name} has no {error.args[0]} parameter") from None
-        for perimeter in (drain_perimeter, source_perimeter):
-            if not perimeter >= 0:
-                raise StageError(f"device {name}: diffusion perimeter {perimeter:g} um cannot be drawn")
+        if not width > 0:
+            raise StageError(f"device {name}: W = {width:g} um cannot be drawn")
+        for what, value in (("area", drain_area), ("area", source_area), ("perimeter", drain_perimeter),
+                            ("perimeter", source_perimeter)):
+            if not value >= 0:
+                raise StageError(f"device {name}: diffusion {what} {value:g} cannot be drawn")
         placed.append(Placement(name, models[model.lower()], drain, gate, source, bulk, width, length,
-                                strip_share(drain_area, width, contacted), strip_share(source_area, width, contacted),
                                 (drain_area, drain_perimeter), (source_area, source_perimeter)))
     return placed
 
@@ -1109,7 +1101,7 @@ def carry(cell_stage, vdd, result, level, phase):
     solver = Solver(cell_stage, vdd)
     end = float(result.times[-1])
     if phase <= end:
-        return result.state_at(phase, solver.free)
+        return result.state_at(max(phase, 0.0), solver.free)
     return solver.hold(result.final(solver.free), level, phase - end)
 
 

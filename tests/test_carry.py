@@ -7,8 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from elkin import cells, devices, engine, ring, stage
-from elkin.engine import Engine, Run
+from elkin import cells, config, devices, engine, ring, stage
+from elkin.engine import Engine, Run, SimulationError
 from elkin.tables import DeviceTables, TableError
 
 NMOS = "sky130_fd_pr__nfet_01v8"
@@ -148,7 +148,7 @@ def test_frame_offset_against_hand_values():
 
 def test_departure_of_a_flat_trace_fails():
     with pytest.raises(ring.RingError, match="never left its rail"):
-        ring.departure(np.array([0.0, 1e-12, 2e-12]), np.array([1.8, 1.8, 1.8]), VDD)
+        ring.departure(np.array([0.0, 1e-12, 2e-12]), np.array([1.8, 1.8, 1.8]), VDD, ring.ACTIVE_FRACTION)
 
 
 # Cells whose internal nets drive gates
@@ -196,7 +196,8 @@ def test_shared_strip_keeps_the_gate_edge(nand3_c):
     device = next(device for device in nand3_c.devices if device.placement.drain == "n1")
     shared = device.junction_charge(0.5, device.drain_points)
     contacted = device.junction_charge(0.5)
-    share = device.placement.drain_strip
+    area, _ = device.placement.drain_geometry
+    share = area / (device.placement.width * 0.29)
     print(f"shared strip {shared * 1e15:.4f} fC, area share {share:.3f} of the contacted {contacted * 1e15:.4f} fC")
     assert shared > 1.3 * share * contacted
 
@@ -272,3 +273,91 @@ def test_transmission_gate_pmos_gate_charge_against_ngspice(mux2_s, device_setup
     print(f"MPT0 {place.width:g}/{place.length:g} um, ends at 0 V, well at VDD, gate 0 to {VDD:g} V: stage "
           f"{solved * 1e15:.3f} fC, ngspice {direct * 1e15:.3f} fC")
     assert solved == pytest.approx(direct, rel=0.1, abs=0)
+
+
+# Diffusion drawn in the netlist
+
+def placement_row(**values):
+    drawn = {"w": 1.95, "l": 0.15, "ad": 0.20475, "as": 0.5655, "pd": 2.16, "ps": 4.48}
+    drawn.update(values)
+    return [("MN0", "Y", "A", "n1", "VNB", NMOS, {key: value for key, value in drawn.items() if value is not None})]
+
+
+@pytest.mark.parametrize("key, value, fails", [("ad", 0.0, False), ("ad", -1e-9, True), ("ps", 0.0, False),
+                                               ("ps", -1e-9, True), ("pd", None, True), ("w", 0.0, True)])
+def test_placement_diffusion_at_its_limits(device_setup, key, value, fails):
+    rows = placement_row(**{key: value})
+    print(f"{key} = {value!r}: {'refused' if fails else 'taken'}")
+    if fails:
+        with pytest.raises(stage.StageError, match="cannot be drawn|has no pd"):
+            stage.placements(rows, device_setup.settings)
+    else:
+        placed = stage.placements(rows, device_setup.settings)[0]
+        assert placed.drain_geometry == (rows[0][6]["ad"], rows[0][6]["pd"])
+
+
+# Strip and body sweeps read from their data files
+
+def strip_text(sweep, devices, drop=0, part_scale=1.0):
+    names = ["v(d)"] + [f"@m.x{number}.m{device['model'].lower()}[capbd]" for number, device in enumerate(devices)]
+    lines = [" ".join(names)]
+    voltages = sweep.voltages[:len(sweep.voltages) - drop]
+    for voltage in voltages:
+        values = []
+        for device in devices:
+            ad, pd = float(device["ad"]), float(device["pd"])
+            values.append(part_scale * (1e-15 * ad + 0.04e-15 * (pd - device["w"]) + 0.2e-15 * device["w"]))
+        lines.append(" ".join(f"{value:.9e}" for value in [voltage, *values]))
+    return "\n".join(lines) + "\n"
+
+
+def body_text(sweep, garble=None):
+    names = ["v(g)", "v(b)"] + [f"@m.xb{number}.m{model.lower()}[{charge}]" for number, model in enumerate(sweep.models)
+                                for charge in ("qg", "qd", "qs", "qb")]
+    lines = [" ".join(names)]
+    for vsb in sweep.body_sources():
+        for vgs in sweep.body_gates():
+            values = [vgs, -vsb] + [1e-15 * (vgs + 0.1 * vsb)] * (4 * len(sweep.models))
+            lines.append(" ".join(f"{value:.9e}" for value in values))
+    if garble == "drop":
+        lines.pop()
+    elif garble == "nan":
+        lines[5] = lines[5].rsplit(" ", 1)[0] + " nan"
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def sweep():
+    return devices.Sweep(config.load())
+
+
+def test_strip_parts_read_back_from_a_data_file(sweep):
+    _, drawn = sweep.strip_run()
+    found = sweep.strips({"files": {"strips.txt": strip_text(sweep, drawn)}}, drawn)
+    print({model: [round(entry[f"{part}_f"][0] * 1e15, 4) for part in ("area", "side", "gate")]
+           for model, entry in found.items()})
+    for entry in found.values():
+        assert entry["area_f"][0] == pytest.approx(1e-15, rel=1e-6, abs=0)
+        assert entry["gate_f"][0] == pytest.approx(0.2e-15, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("drop, scale, message", [(1, 1.0, "does not cover"), (0, -1.0, "not positive")])
+def test_strip_file_short_or_negative_fails(sweep, drop, scale, message):
+    _, drawn = sweep.strip_run()
+    with pytest.raises(SimulationError, match=message):
+        sweep.strips({"files": {"strips.txt": strip_text(sweep, drawn, drop, scale)}}, drawn)
+
+
+def test_body_charges_read_back_from_a_data_file(sweep):
+    found = sweep.body_charges({"files": {"body.txt": body_text(sweep)}})
+    entry = found[NMOS]
+    row = entry["vsb"].index(0.5)
+    column = min(range(len(entry["vgs"])), key=lambda index: abs(entry["vgs"][index] - 1.0))
+    print(f"qg at V_GS 1 V, V_SB 0.5 V: {entry['qg'][row][column]:.4e} C")
+    assert entry["qg"][row][column] == pytest.approx(1.05e-15, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("garble, message", [("drop", "does not cover"), ("nan", "not finite")])
+def test_body_file_short_or_garbled_fails(sweep, garble, message):
+    with pytest.raises(SimulationError, match=message):
+        sweep.body_charges({"files": {"body.txt": body_text(sweep, garble)}})
