@@ -663,6 +663,18 @@ def test_node_comparison_needs_the_same_nets_on_both_sides():
     print(caught.value)
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_node_in_both_orders_and_senses(order):
+    from elkin.checks import ring_bench
+    from elkin.checks.tables_bench import BenchError
+    rows = [("rise_in", "n1", 1.070, 1.085), ("fall_in", "n2", -0.004, -0.025)]
+    found = ring_bench.worst_node([rows[index] for index in order])
+    print(f"worst net {found * 1e3:.2f} mV")
+    assert found == pytest.approx(0.021, rel=1e-9, abs=0)
+    with pytest.raises(BenchError, match="no internal net"):
+        ring_bench.worst_node([])
+
+
 # Stack nodes of the nand3_x1 ring on C
 
 @pytest.fixture(scope="module")

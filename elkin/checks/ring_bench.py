@@ -69,6 +69,13 @@ def node_differences(predicted, direct):
     return rows
 
 
+def worst_node(rows):
+    """Largest difference of any net, predicted against direct, in V and in either sense."""
+    if not rows:
+        raise BenchError("no internal net was compared")
+    return max(abs(value - measured) for _, _, value, measured in rows)
+
+
 def default_library(corner):
     return engine.ROOT / "build" / "lib" / corner / f"elkin_{corner}.lib"
 
@@ -149,8 +156,7 @@ def report_nodes(name, predicted, direct):
     for key, net, value, measured in rows:
         log(f"{name}: {net} with the input {INPUT_EDGES[key]}, predicted {value:.4f} V, direct {measured:.4f} V, "
             f"difference {(value - measured) * 1e3:+.1f} mV")
-    worst = max(abs(value - measured) for _, _, value, measured in rows)
-    print(f"node_error_mv = {worst * 1e3:.2f}")
+    print(f"node_error_mv = {worst_node(rows) * 1e3:.2f}")
 
 
 def report_sta(name, runs, worst, direct):
