@@ -118,8 +118,8 @@ through metal, and a layout will need a contact on these strips. The netlist
 keeps the narrower shared strip there, which makes its junction area and
 perimeter at these three nodes smaller than a contacted strip would give.
 
-``elkin effort`` predicts g and p for single-stage gates only, so mux2_x1
-has none yet (``brief:effort_mux2_x1`` in ``signoff/pending``).
+``elkin effort`` predicts mux2_x1's g and p from the stage solve of the
+whole cell, as ``doc/prediction.rst`` describes.
 
 Arcs and measurement
 --------------------
@@ -132,15 +132,23 @@ share one source, and VGND and VNB share another. The thresholds (50 % for
 delay, 20 and 80 % for slew) and every unit are read from the kit's tt Liberty
 header at run time.
 
-Each point runs one transient with three edges of the measured
-input: an edge from the operating point, its return, and the same edge again.
+Each point runs one transient with three edges of the measured input: an edge
+from the operating point, its return, and the same edge again. Each phase of
+this toggle, from the start of one edge to the start of the next, lasts the
+full input ramp, plus 8 R C, plus 0.2 ns, and doubles each time the window
+below does. R is the larger of R_eff(N) / W_u and R_eff(P) / (mu W_u), divided
+by the cell's strength, and C is the load plus 10 fF for each unit of strength.
 Delay and slew are taken from the slower of the first and the last edge. The
 first starts with the internal nodes of a stack at their static levels, the
 last after a toggle that leaves them lower, and on nand3_x1 input C the two
 differ by up to 10 %. The time step is held by ngspice's truncation-error
 control alone, at ``trtol`` = 0.02 with no cap, the setting that the step study
-under `Engine cost`_ chose. Energy and pin charge are taken from the last edge, so
-floating nodes start from the state a previous toggle leaves.
+under `Engine cost`_ chose. Energy and pin charge are taken from the last edge,
+so floating nodes start from the state a previous toggle leaves, and the energy
+figures hang on this history. On the vectors of the table under `Slow tails`_
+the energy depends on it, and on some of them a longer hold or more toggles
+before the edge give an energy that differs by more than the bound,
+max(5 %, 0.5 fJ).
 
 The charges through VPWR, the load and the measured input are read from
 integrators in the deck. Each is a behavioural current source that copies its
@@ -204,20 +212,19 @@ Hidden power
 ------------
 
 An input change that leaves the output still also draws energy. It is
-characterised at every side-input state where the output stays still
-(nand3_x1 input A has three: (B, C) = (0, 0), (0, 1) and (1, 0)), for the
-rising and the falling input, over the cell's ten starting slews and at the
-least load of its grid (0.5 fF). The energy is defined as for an arc, with
-the leakage baseline split at the input's 50 % crossing, and each measured
-edge follows one full toggle of the same input. The window is settled when the
-output is within 1 % of its rail at the measured edge and at the window's end,
-the supply current is within 1 % of its peak excursion, and five input ramps
-have passed. Each side state is written in the input pin's group as its own
-``internal_power`` with its ``when``, and with ``rise_power`` (input rising)
-and ``fall_power`` (input falling) on a template over input transition alone.
-The slews that refinement inserts serve the delay tables and are left out of
-these tables. The six cells have 24 such states, 48 vectors with both edges
-and 480 transients.
+characterised at every side-input state where the output stays still (nand3_x1
+input A has three: (B, C) = (0, 0), (0, 1) and (1, 0)), for the rising and the
+falling input, over the cell's ten starting slews and at the least load of its
+grid (0.5 fF). The energy is defined as for an arc, with the leakage baseline
+split at the input's 50 % crossing, and each measured edge follows the toggle
+of `Arcs and measurement`_. The window is settled when the output is within 1 %
+of its rail at the measured edge and at the window's end, the supply current is
+within 1 % of its peak excursion, and five input ramps have passed. Each side
+state is written in the input pin's group as its own ``internal_power`` with
+its ``when``, and with ``rise_power`` (input rising) and ``fall_power`` (input
+falling) on a template over input transition alone. The slews that refinement
+inserts serve the delay tables and are left out of these tables. The six cells
+have 24 such states, 48 vectors with both edges and 480 transients.
 
 A rising input couples its edge onto the held output, which the conducting
 network returns to VPWR, so on a single-stage cell its hidden energy is
@@ -263,9 +270,11 @@ The Liberty keeps the settled-window value, as the window rule defines it. The
 energy of these vectors depends on the time to the next event. Up to 100 ns
 after the edge it grows by 0.37 to 0.92 fJ at the report point, more than the
 0.5 fJ bound on eight of them, and by 0.28 to 0.70 fJ for each decade of time.
-If your design holds such an input for long after the edge, add the Tail
-column to the table's value. nor2_x2 B rising with A = 1 (hidden) moves only
-at the fastest slew, and its tail at the report point is 0.006 fJ.
+The Tail column holds at the report point only. A faster edge settles sooner
+and has a larger tail, and on a hidden vector an input toggled with long holds
+draws less than the table, so the column is no correction there. nor2_x2 B
+rising with A = 1 (hidden) moves only at the fastest slew, and its tail at the
+report point is 0.006 fJ.
 
 =============================================  ============  ===============  =======  =======  =========  ======  ========  ==========
 Vector                                         Worst change  At               Settled  Doubled  To 100 ns  Tail    Window    Per decade
@@ -343,17 +352,18 @@ midpoints explain it best. Passes repeat over the new intervals until none
 misses.
 
 A midpoint is read for its delay and slew only, so its transient is shorter
-than a grid point's. Its two toggles each settle for 4 tau of the drive guess
-in place of 8, and its run ends one such phase after the measured edge, once
-the output is within 1 % of its rail, without waiting for the supply current
-or for five input ramps. Over 480 midpoint transients of nand3_x1, aoi21_x1,
-mux2_x1 and inv_x4 at 4 tau, every output settled and no delay or slew moved
-by more than 0.005 ps from the 8 tau phases. Its time step is held as a grid
-point's is, by the row that the step study chose for it. A midpoint that an inserted line
-passes through is simulated again with the full window, because the table
-also carries its energy. With these shorter pilots the characterisation chose
-the same lines and wrote the same tables, point for point, as with full
-pilots (code of commit 44fc0fa against the main job of ef1e43e).
+than a grid point's. Its toggle's phases take 4 R C in place of the 8 R C of
+`Arcs and measurement`_, and its run ends one such phase after the measured
+edge, once the output is within 1 % of its rail, without waiting for the supply
+current or for five input ramps. Over 480 midpoint transients of nand3_x1,
+aoi21_x1, mux2_x1 and inv_x4 at 4 R C, every output settled and no delay or
+slew moved by more than 0.005 ps from the 8 R C phases. Its time step is held
+as a grid point's is, by the row that the step study chose for it. A midpoint
+that an inserted line passes through is simulated again with the full window,
+because the table also carries its energy. With these shorter pilots the
+characterisation chose the same lines and wrote the same tables, point for
+point, as with full pilots (code of commit 44fc0fa against the main job of
+ef1e43e).
 
 The refinement stops the run when an axis would pass 16 points or when the
 pilot transients would pass 1,500 in a cell, so a table is never written with
@@ -436,17 +446,18 @@ interpolated bilinearly in the table's own index values, as OpenSTA does, and
 linearly for hidden power.
 
 The deck holds the side inputs at the levels of the group's ``when`` and drives
-the measured input through one full toggle before the measured edge. For each
-point it runs ``op`` in the states before and after the edge for the static
-currents, and one transient whose window follows the rule of the
-characterisation. A window that has not settled is doubled together with the
-toggle's phases, at most four times, and a window that never settles stops the
-bench with the point named. The figure is the worst
-\|table - ngspice\| / max(5 % of \|ngspice\|, 0.5 fJ) over every table of the
-cell, and its spec row allows at most 1. The bench fails, and prints no figure,
-when the library cannot be read, a table or a side state of hidden power is
-missing, a point lies outside a table's index, or a measurement is missing or
-not finite.
+the measured input through one full toggle before the measured edge. Its phases
+follow the rule of `Arcs and measurement`_, with R fixed at 5,000 ohm divided
+by the cell's strength in place of the fitted one. For each point it runs
+``op`` in the states before and after the edge for the static currents, and one
+transient whose window follows the rule of the characterisation. A window that
+has not settled is doubled together with the toggle's phases, at most four
+times, and a window that never settles stops the bench with the point named.
+The figure is the worst \|table - ngspice\| / max(5 % of \|ngspice\|, 0.5 fJ)
+over every table of the cell, and its spec row allows at most 1. The bench
+fails, and prints no figure, when the library cannot be read, a table or a side
+state of hidden power is missing, a point lies outside a table's index, or a
+measurement is missing or not finite.
 
 Each transient also runs on to twice its settled window, and the bench reads
 its charges again there by its own arithmetic. It prints every point whose

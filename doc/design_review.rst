@@ -908,3 +908,10 @@ tree of this round, and E7 by the ``.ci/run`` of commit 3f1cc89.
        ``doc/characterisation.rst`` (CI projection), and the run stays within
        the 60 minutes of CI.
      - The CI projection table.
+   * - E8
+     - (After the eighth round.) The documents offered the Tail column as a
+       general correction, gave the toggle no length, and hid why Yosys needs
+       ABC's classic mapper.
+     - medium
+     - Those three places corrected.
+     - No test: documents only.

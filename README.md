@@ -10,7 +10,7 @@ This release builds the device tables, the fits and the stack model, logical eff
 |---|---|
 | ngspice | every simulation, in batch mode |
 | OpenSTA (`sta`) | reading the written Liberty, the rings' power and the paths' timing and SDF |
-| Yosys | mapping a design with the written Liberty |
+| Yosys | mapping a design with the written Liberty. Map with ABC's classic mapper (an `abc -script` that ends in `map`), because ABC's default `&nf` crashes on a library without a buffer cell, and this one has none |
 | iverilog | the cells' Verilog models |
 | sky130A PDK under `$PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`) and the tt Liberty header of `sky130_fd_sc_hd` |
 | Python 3.10 or later | ELKIN itself |
